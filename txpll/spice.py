@@ -1,0 +1,117 @@
+# ----------------------------------------------------------------------------
+# spice.py     run ngspice decks inside a signoff run folder
+# ----------------------------------------------------------------------------
+"""Deck assembly and ngspice runs for the command benches.
+
+A bench runs in $SIGNOFF_DIR with the corner header in $SIGNOFF_HEADER and the
+cells of the bench in $SIGNOFF_NETLIST, as signoff hands them over.  The same
+variables can be set by hand while designing.
+"""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def environment():
+    """Corner header, cell netlist and run folder of this run."""
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SimulationError(f"not set: {', '.join(missing)}")
+    header, netlist, folder = (Path(os.environ[name]) for name in names)
+    for path in (header, netlist):
+        if not path.is_file():
+            raise SimulationError(f"missing file {path}")
+    folder.mkdir(parents=True, exist_ok=True)
+    return header, netlist, folder
+
+
+def corner():
+    """Corner name, supply and temperature of this run."""
+    name = os.environ.get("SIGNOFF_CORNER", "tt")
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
+    return name, vdd, temp
+
+
+def deck(title, body, includes=()):
+    """A whole deck: title line, header, cells, extra includes and body."""
+    header, netlist, _ = environment()
+    lines = [f"* {title}", f".include {header}", f".include {netlist}"]
+    lines += [f".include {ROOT / path}" for path in includes]
+    return "\n".join(lines) + "\n" + body.strip() + "\n.end\n"
+
+
+# ngspice prints these on a failed run even when it exits 0
+FATAL = re.compile(r"^(Error|ERROR)\b|doAnalyses: |Timestep too small|"
+                   r"could not find a valid modelname|simulation\(s\) aborted|"
+                   r"measure .* failed|Unknown subckt|unknown model", re.M)
+
+
+def run(name, text, allowed=()):
+    """Write the deck to the run folder, run ngspice, return its log text.
+
+    A non-zero exit, a fatal message or a failed measure raises
+    SimulationError.  Patterns in allowed are failures the caller expects.
+    """
+    _, _, folder = environment()
+    path = folder / f"{name}.spice"
+    path.write_text(text)
+    log = folder / f"{name}.log"
+    done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder,
+                          capture_output=True, text=True)
+    output = done.stdout + done.stderr
+    log.write_text(output)
+    if done.returncode != 0:
+        raise SimulationError(f"ngspice exited {done.returncode} on {path}; see {log}")
+    for match in FATAL.finditer(output):
+        line = output[match.start():output.find("\n", match.start())]
+        if not any(re.search(pattern, line) for pattern in allowed):
+            raise SimulationError(f"{line.strip()} in {log}")
+    return output
+
+
+def wrdata(path, names):
+    """Columns of an ngspice wrdata file as {name: (time, value)}.
+
+    wrdata writes a time column before every vector.  A missing file, a short
+    or non-numeric table or a wrong column count raises SimulationError.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"no waveform file {path}")
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise SimulationError(f"{path} is not a numeric table: {error}") from None
+    if table.shape[0] < 2 or table.shape[1] != 2 * len(names):
+        raise SimulationError(f"{path} has shape {table.shape}, expected {2 * len(names)} columns")
+    if not np.all(np.isfinite(table)):
+        raise SimulationError(f"{path} holds non-finite values")
+    return {name: (table[:, 2 * k], table[:, 2 * k + 1]) for k, name in enumerate(names)}
+
+
+def measures(text, names):
+    """Values of .meas or print lines 'name = number' from a log."""
+    found = {}
+    for name in names:
+        match = re.search(rf"^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)", text, re.M | re.I)
+        if not match:
+            raise SimulationError(f"no value for {name} in the ngspice log")
+        found[name] = float(match.group(1))
+    return found
+
+
+def report(name, value, digits=4):
+    """Print a figure the way signoff reads it."""
+    print(f"{name} = {value:.{digits}g}", flush=True)
