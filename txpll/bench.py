@@ -6,6 +6,7 @@
 import importlib
 import sys
 
+from txpll.measure import MeasureError
 from txpll.spice import SimulationError
 
 BENCHES = ("vco", "clkout", "pfdcp", "loop")
@@ -20,6 +21,9 @@ def main(argv):
         module.main()
     except SimulationError as error:
         print(f"simulation failed: {error}", file=sys.stderr)
+        return 1
+    except MeasureError as error:
+        print(f"measurement failed: {error}", file=sys.stderr)
         return 1
     return 0
 

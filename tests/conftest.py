@@ -1,0 +1,7 @@
+# ----------------------------------------------------------------------------
+# conftest.py   repository on the import path for plain pytest runs
+# ----------------------------------------------------------------------------
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))

@@ -1,0 +1,296 @@
+# ----------------------------------------------------------------------------
+# loop.py      closed-loop lock transient of the whole synthesizer
+# ----------------------------------------------------------------------------
+"""Lock transient of the whole synthesizer at the corner of the run.
+
+The band and the lock voltage are found first from short oscillator runs at
+the corner.  The loop then starts with vctrl and the C1 node 20 mV from lock
+and the reference 2 ns late, and lock is judged over the last 25 reference
+cycles.
+"""
+
+import re
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from txpll import measure, spice
+
+# ----------------------------------------------------------------------------
+# Settings
+# ----------------------------------------------------------------------------
+FREF       = 50e6
+DIVIDE     = 20
+RATIO_CODE = 2
+ICP_CODE   = 32
+TARGET     = FREF * DIVIDE
+
+PRESET_OFFSET = 0.02       # V from lock
+REF_DELAY     = 2e-9
+REF_EDGE      = 100e-12
+REF_IMPEDANCE = 50         # Ohm
+CLK_LOAD      = 100e-15
+
+STOP      = 4e-6
+STEP      = 20e-12
+WINDOW    = 25             # reference cycles judged
+POWER_SPAN = 1e-6          # averaged at the end
+
+# oscillator runs
+TUNE_STOP   = 40e-9
+TUNE_SETTLE = 15e-9
+TUNE_POINTS = (0.70, 0.85, 1.00)
+PRESET      = 0.85
+WINDOW_LOW, WINDOW_HIGH = 0.45, 1.25
+
+# plot data
+PLOT_FILE   = "lock_waveform.npz"
+PLOT_POINTS = 2000
+
+
+# ----------------------------------------------------------------------------
+# Netlist helpers
+# ----------------------------------------------------------------------------
+
+def _netlist_lines(path, seen=None):
+    """Lines of a netlist with its includes expanded and continuations joined."""
+    seen = set() if seen is None else seen
+    path = Path(path).resolve()
+    if path in seen:
+        return []
+    seen.add(path)
+    lines = []
+    for raw in path.read_text().splitlines():
+        line = raw.split("$")[0].rstrip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+            continue
+        words = line.split()
+        if words and words[0].lower() in (".include", ".inc"):
+            target = Path(words[1].strip("\"'"))
+            if not target.is_absolute():
+                target = path.parent / target
+            lines += _netlist_lines(target, seen)
+            continue
+        lines.append(line)
+    return lines
+
+
+def _value(text):
+    """SPICE number with an engineering suffix."""
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
+             "k": 1e3, "meg": 1e6, "g": 1e9}
+    match = re.fullmatch(r"([-+0-9.eE]+)(meg|[fpnumkg])?[a-z]*", text.lower())
+    if not match:
+        raise spice.SimulationError(f"cannot read the value {text!r}")
+    return float(match.group(1)) * scale.get(match.group(2), 1.0)
+
+
+def c1_node(netlist):
+    """The node of lpf that carries the most capacitance, other than its ports."""
+    body, ports = [], None
+    for line in _netlist_lines(netlist):
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt" and words[1].lower() == "lpf":
+            ports = {word.lower() for word in words[2:]}
+            continue
+        if ports is not None:
+            if words[0].lower().startswith(".ends"):
+                break
+            body.append(words)
+    if ports is None:
+        raise spice.SimulationError("no lpf subcircuit in the netlist")
+
+    load = {}
+    for words in body:
+        kind = words[0][0].lower()
+        if kind == "c" and len(words) >= 4:
+            nodes, farads = words[1:3], _value(words[3])
+        elif kind == "x" and any("cap_mim" in word.lower() for word in words):
+            sizes = dict(re.findall(r"(\w+)\s*=\s*([-+0-9.eE]+)", " ".join(words)))
+            nodes, farads = words[1:3], float(sizes.get("w", 0)) * float(sizes.get("l", 0)) * 2e-15
+        else:
+            continue
+        for node in nodes:
+            if node.lower() not in ports:
+                load[node] = load.get(node, 0.0) + farads
+    if not load:
+        raise spice.SimulationError("no internal capacitor node in lpf")
+    return max(load, key=load.get)
+
+
+def _level(bit):
+    return "{vdd}" if bit else "0"
+
+
+def _bits(code, width):
+    return [(code >> k) & 1 for k in reversed(range(width))]
+
+
+# ----------------------------------------------------------------------------
+# Oscillator runs
+# ----------------------------------------------------------------------------
+
+def _oscillators(name, copies, loaded):
+    """Frequencies of oscillator copies, each (band, vctrl), at this corner."""
+    lines = ["Vdd vdd 0 {vdd}", "Vpd pd 0 0", "Vref ref 0 0", "Vbypass bypass 0 0"]
+    probes = []
+    for k, (band, vctrl) in enumerate(copies):
+        pins = " ".join(f"band{k}_{j}" for j in range(4))
+        lines += [f"Vctrl{k} vctrl{k} 0 {vctrl}",
+                  f"xbias{k} vdd 0 pd icp{k} ibias{k} bias",
+                  f"Rcp{k} vdd icp{k} 100k",
+                  f"xvco{k} vdd 0 vctrl{k} ibias{k} pd {pins} out{k} vco"]
+        lines += [f"Vband{k}_{j} band{k}_{j} 0 {_level(bit)}"
+                  for j, bit in enumerate(_bits(band, 4))]
+        if loaded:
+            lines += [f"xdiv2{k} vdd 0 out{k} pd half{k} div2",
+                      f"xmmd{k} vdd 0 half{k} vdd 0 fb{k} mmd",
+                      f"xclkbuf{k} vdd 0 out{k} ref bypass pd clk{k} clkbuf",
+                      f"Cclk{k} clk{k} 0 {CLK_LOAD:g}"]
+        probes.append(f"v(out{k})")
+
+    table = Path(spice.environment()[2]) / f"{name}.txt"
+    body = "\n".join(lines) + f"""
+.option method=trap
+.save {' '.join(probes)}
+.tran {STEP:g} {TUNE_STOP:g} 0 {STEP:g}
+.control
+set num_threads=1
+run
+wrdata {table} {' '.join(probes)}
+.endc
+"""
+    spice.run(name, spice.deck(f"{name} oscillator runs", body))
+    waves = spice.wrdata(table, probes)
+    _, vdd, _ = spice.corner()
+    found = []
+    for probe in probes:
+        t, v = waves[probe]
+        try:
+            found.append(measure.frequency(t, v, vdd / 2, TUNE_SETTLE))
+        except measure.MeasureError:
+            found.append(0.0)
+    table.unlink()
+    return found
+
+
+def tune():
+    """Band nearest the target at the preset point, and the lock voltage."""
+    coarse = _oscillators("loop_bands", [(band, PRESET) for band in range(16)], loaded=False)
+    running = [(abs(np.log(f / TARGET)), band) for band, f in enumerate(coarse) if f > 0]
+    if not running:
+        raise spice.SimulationError("no band oscillates at the preset point")
+    band = min(running)[1]
+
+    fine = _oscillators("loop_tuning", [(band, v) for v in TUNE_POINTS], loaded=True)
+    if min(fine) <= 0:
+        raise spice.SimulationError(f"band {band} stops inside the control window")
+    fit = np.polyfit(TUNE_POINTS, np.array(fine) - TARGET, 2)
+    roots = [root.real for root in np.roots(fit)
+             if abs(root.imag) < 1e-9 and WINDOW_LOW - 0.2 <= root.real <= WINDOW_HIGH + 0.2]
+    if roots:
+        lock = min(roots, key=lambda root: abs(root - PRESET))
+    else:
+        lock = float(np.interp(TARGET, fine, TUNE_POINTS))
+    print(f"band {band}: {' '.join(f'{f / 1e9:.4f}' for f in fine)} GHz at "
+          f"{' '.join(f'{v:.2f}' for v in TUNE_POINTS)} V, lock near {lock:.4f} V",
+          file=sys.stderr)
+    return band, float(np.clip(lock, WINDOW_LOW, WINDOW_HIGH))
+
+
+# ----------------------------------------------------------------------------
+# Lock transient
+# ----------------------------------------------------------------------------
+
+def lock_deck(band, vctrl, c1, table):
+    half = 1 / (2 * FREF) - REF_EDGE
+    pins = {"pd": 0, "en": 1, "test_up": 0, "test_dn": 0, "preset": 0, "bypass": 0}
+    pins.update({f"band{3 - k}": bit for k, bit in enumerate(_bits(band, 4))})
+    pins.update({f"icp{5 - k}": bit for k, bit in enumerate(_bits(ICP_CODE, 6))})
+    pins.update({f"ratio{1 - k}": bit for k, bit in enumerate(_bits(RATIO_CODE, 2))})
+    sources = "\n".join(f"V{pin:<8s} {pin:<8s} 0 {_level(bit)}" for pin, bit in pins.items())
+    order = ("ref pd en test_up test_dn preset bypass band3 band2 band1 band0 "
+             "icp5 icp4 icp3 icp2 icp1 icp0 ratio1 ratio0 clk_out fb up dn")
+    probes = "v(ref) v(fb) v(xpll.vctrl) v(xpll.vco_out) i(vdd)"
+    return f"""
+* ----------------------------------------------------------------------------
+* Supply and controls
+* ----------------------------------------------------------------------------
+Vdd      vdd      0 {{vdd}}
+{sources}
+
+* reference, late by {REF_DELAY * 1e9:g} ns
+Vrefsrc  refsrc   0 pulse(0 {{vdd}} {REF_DELAY:g} {REF_EDGE:g} {REF_EDGE:g} {half:g} {1 / FREF:g})
+Rref     refsrc   ref {REF_IMPEDANCE}
+
+* ----------------------------------------------------------------------------
+* Synthesizer
+* ----------------------------------------------------------------------------
+xpll vdd 0 {order} txpll
+Cload clk_out 0 {CLK_LOAD:g}
+
+.ic v(xpll.vctrl)={vctrl:.4f} v(xpll.xlpf.{c1})={vctrl:.4f}
+
+* ----------------------------------------------------------------------------
+* Analysis
+* ----------------------------------------------------------------------------
+.option method=trap
+.save {probes}
+.tran {STEP:g} {STOP:g} 0 {STEP:g}
+.control
+set num_threads=1
+run
+wrdata {table} {probes}
+.endc
+"""
+
+
+def _cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def main():
+    _, netlist, folder = spice.environment()
+    corner, vdd, _ = spice.corner()
+    start = _cpu()
+
+    band, lock = tune()
+    preset = lock + PRESET_OFFSET
+    table = folder / "loop.txt"
+    deck = spice.deck(f"loop lock transient at {corner}",
+                      lock_deck(band, preset, c1_node(netlist), table),
+                      includes=["ip/txpll.spice"])
+    spice.run("loop", deck)
+    cpu = _cpu() - start
+
+    names = ("ref", "fb", "vctrl", "osc", "supply")
+    waves = spice.wrdata(table, names)
+    t = waves["ref"][0]
+    ref = measure.crossings(t, waves["ref"][1], vdd / 2)
+    fb = measure.crossings(t, waves["fb"][1], vdd / 2)
+    osc = measure.crossings(t, waves["osc"][1], vdd / 2)
+
+    # supply power at the end
+    late = t >= t[-1] - POWER_SPAN
+    power = -vdd * np.trapezoid(waves["supply"][1][late], t[late]) / (t[late][-1] - t[late][0])
+
+    # plot data, then drop the full table
+    grid = np.linspace(0, t[-1], PLOT_POINTS + 1)
+    np.savez(folder / PLOT_FILE, time=grid, vctrl=np.interp(grid, t, waves["vctrl"][1]),
+             ref_edges=ref, fb_edges=fb, corner=corner, band=band, preset=preset)
+    table.unlink()
+
+    verdict = measure.lock_verdict(ref, fb, osc, period=1 / FREF, window=WINDOW)
+    print(f"{corner}: {verdict.reason}", file=sys.stderr)
+    print(f"locked = {int(verdict.locked)}")
+    spice.report("static_phase_error_ps", abs(verdict.static_phase_error) * 1e12)
+    spice.report("power_mw", power * 1e3)
+    spice.report("fb_period_spread_ps", verdict.fb_period_spread * 1e12)
+    spice.report("osc_period_spread_ps", verdict.osc_period_spread * 1e12)
+    spice.report("cpu_s", cpu)
