@@ -9,11 +9,11 @@
 * ----------------------------------------------------------------------------
 
 XMN1   r_b      ref      vss      vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42   $ small load on the input pin
-XMP1   r_b      ref      vdd      vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26
+XMP1   r_b      ref      vdd      vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26   $ twice the n width for equal edges
 XMN2   clk_r    r_b      vss      vss  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26   $ drives the edge gate and clock inverter
-XMP2   clk_r    r_b      vdd      vdd  sky130_fd_pr__pfet_01v8      w=1.68  l=0.15  ad=0.487  as=0.487  pd=3.94   ps=3.94
-XMN3   clkb_r   clk_r    vss      vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42   $ arms the flip-flop after the clock falls
-XMP3   clkb_r   clk_r    vdd      vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26
+XMP2   clk_r    r_b      vdd      vdd  sky130_fd_pr__pfet_01v8      w=1.68  l=0.15  ad=0.487  as=0.487  pd=3.94   ps=3.94   $ twice the n width for equal edges
+XMN3   clkb_r   clk_r    vss      vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42   $ minimum, one latch input
+XMP3   clkb_r   clk_r    vdd      vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26   $ twice the n width for equal edges
 Cr1    clk_r    vss      2f       $ wire load
 
 * ----------------------------------------------------------------------------
@@ -21,11 +21,11 @@ Cr1    clk_r    vss      2f       $ wire load
 * ----------------------------------------------------------------------------
 
 XMN4   f_b      fb       vss      vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42   $ small load on the input pin
-XMP4   f_b      fb       vdd      vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26
+XMP4   f_b      fb       vdd      vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26   $ twice the n width for equal edges
 XMN5   clk_f    f_b      vss      vss  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26   $ drives the edge gate and clock inverter
-XMP5   clk_f    f_b      vdd      vdd  sky130_fd_pr__pfet_01v8      w=1.68  l=0.15  ad=0.487  as=0.487  pd=3.94   ps=3.94
-XMN6   clkb_f   clk_f    vss      vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42   $ arms the flip-flop after the clock falls
-XMP6   clkb_f   clk_f    vdd      vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26
+XMP5   clk_f    f_b      vdd      vdd  sky130_fd_pr__pfet_01v8      w=1.68  l=0.15  ad=0.487  as=0.487  pd=3.94   ps=3.94   $ twice the n width for equal edges
+XMN6   clkb_f   clk_f    vss      vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42   $ minimum, one latch input
+XMP6   clkb_f   clk_f    vdd      vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26   $ twice the n width for equal edges
 Cf1    clk_f    vss      2f       $ wire load
 
 * ----------------------------------------------------------------------------
@@ -34,25 +34,25 @@ Cf1    clk_f    vss      2f       $ wire load
 
 * arm latch
 XMN7   ab_u     clkb_r   vss      vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42   $ minimum, latch only
-XMN8   ab_u     a_u      vss      vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42
-XMP7   m1_u     clkb_r   vdd      vdd  sky130_fd_pr__pfet_01v8      w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
-XMP8   ab_u     a_u      m1_u     vdd  sky130_fd_pr__pfet_01v8      w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
+XMN8   ab_u     a_u      vss      vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42   $ parallel pull-down
+XMP7   m1_u     clkb_r   vdd      vdd  sky130_fd_pr__pfet_01v8      w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58   $ wide for the series pull-up
+XMP8   ab_u     a_u      m1_u     vdd  sky130_fd_pr__pfet_01v8      w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58   $ wide for the series pull-up
 XMN9   a_u      rst      vss      vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42   $ minimum, latch only
-XMN10  a_u      ab_u     vss      vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42
-XMP9   m2_u     rst      vdd      vdd  sky130_fd_pr__pfet_01v8      w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
-XMP10  a_u      ab_u     m2_u     vdd  sky130_fd_pr__pfet_01v8      w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
+XMN10  a_u      ab_u     vss      vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42   $ parallel pull-down
+XMP9   m2_u     rst      vdd      vdd  sky130_fd_pr__pfet_01v8      w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58   $ wide for the series pull-up
+XMP10  a_u      ab_u     m2_u     vdd  sky130_fd_pr__pfet_01v8      w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58   $ wide for the series pull-up
 
 * edge latch
-XMN11  qb_u     clk_r    m3_u     vss  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26   $ stacked pair sets the edge delay
-XMN12  m3_u     a_u      vss      vss  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26
-XMN13  qb_u     q_u      vss      vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42
-XMP11  m4_u     clk_r    vdd      vdd  sky130_fd_pr__pfet_01v8      w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
-XMP12  m4_u     a_u      vdd      vdd  sky130_fd_pr__pfet_01v8      w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
-XMP13  qb_u     q_u      m4_u     vdd  sky130_fd_pr__pfet_01v8      w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
+XMN11  qb_u     clk_r    m3_u     vss  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26   $ stacked pair, doubled for the clock edge
+XMN12  m3_u     a_u      vss      vss  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26   $ series pull-down
+XMN13  qb_u     q_u      vss      vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42   $ single pull-down, half width
+XMP11  m4_u     clk_r    vdd      vdd  sky130_fd_pr__pfet_01v8      w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58   $ parallel pair under the series device
+XMP12  m4_u     a_u      vdd      vdd  sky130_fd_pr__pfet_01v8      w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58   $ parallel pair under the series device
+XMP13  qb_u     q_u      m4_u     vdd  sky130_fd_pr__pfet_01v8      w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58   $ series pull-up
 XMN14  q_u      rst      vss      vss  sky130_fd_pr__nfet_01v8      w=0.64  l=0.15  ad=0.186  as=0.186  pd=1.86   ps=1.86   $ drives reset, gating and latch
-XMN15  q_u      qb_u     vss      vss  sky130_fd_pr__nfet_01v8      w=0.64  l=0.15  ad=0.186  as=0.186  pd=1.86   ps=1.86
-XMP14  m5_u     rst      vdd      vdd  sky130_fd_pr__pfet_01v8      w=1.5   l=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58
-XMP15  q_u      qb_u     m5_u     vdd  sky130_fd_pr__pfet_01v8      w=1.5   l=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58
+XMN15  q_u      qb_u     vss      vss  sky130_fd_pr__nfet_01v8      w=0.64  l=0.15  ad=0.186  as=0.186  pd=1.86   ps=1.86   $ parallel pull-down
+XMP14  m5_u     rst      vdd      vdd  sky130_fd_pr__pfet_01v8      w=1.5   l=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58   $ wide for the series pull-up
+XMP15  q_u      qb_u     m5_u     vdd  sky130_fd_pr__pfet_01v8      w=1.5   l=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58   $ wide for the series pull-up
 Cu1    q_u      vss      1f       $ wire load
 
 * ----------------------------------------------------------------------------
@@ -61,83 +61,89 @@ Cu1    q_u      vss      1f       $ wire load
 
 * arm latch
 XMN16  ab_d     clkb_f   vss      vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42   $ minimum, latch only
-XMN17  ab_d     a_d      vss      vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42
-XMP16  m1_d     clkb_f   vdd      vdd  sky130_fd_pr__pfet_01v8      w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
-XMP17  ab_d     a_d      m1_d     vdd  sky130_fd_pr__pfet_01v8      w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
+XMN17  ab_d     a_d      vss      vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42   $ parallel pull-down
+XMP16  m1_d     clkb_f   vdd      vdd  sky130_fd_pr__pfet_01v8      w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58   $ wide for the series pull-up
+XMP17  ab_d     a_d      m1_d     vdd  sky130_fd_pr__pfet_01v8      w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58   $ wide for the series pull-up
 XMN18  a_d      rst      vss      vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42   $ minimum, latch only
-XMN19  a_d      ab_d     vss      vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42
-XMP18  m2_d     rst      vdd      vdd  sky130_fd_pr__pfet_01v8      w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
-XMP19  a_d      ab_d     m2_d     vdd  sky130_fd_pr__pfet_01v8      w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
+XMN19  a_d      ab_d     vss      vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42   $ parallel pull-down
+XMP18  m2_d     rst      vdd      vdd  sky130_fd_pr__pfet_01v8      w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58   $ wide for the series pull-up
+XMP19  a_d      ab_d     m2_d     vdd  sky130_fd_pr__pfet_01v8      w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58   $ wide for the series pull-up
 
 * edge latch
-XMN20  qb_d     clk_f    m3_d     vss  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26   $ stacked pair sets the edge delay
-XMN21  m3_d     a_d      vss      vss  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26
-XMN22  qb_d     q_d      vss      vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42
-XMP20  m4_d     clk_f    vdd      vdd  sky130_fd_pr__pfet_01v8      w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
-XMP21  m4_d     a_d      vdd      vdd  sky130_fd_pr__pfet_01v8      w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
-XMP22  qb_d     q_d      m4_d     vdd  sky130_fd_pr__pfet_01v8      w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
+XMN20  qb_d     clk_f    m3_d     vss  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26   $ stacked pair, doubled for the clock edge
+XMN21  m3_d     a_d      vss      vss  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26   $ series pull-down
+XMN22  qb_d     q_d      vss      vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42   $ single pull-down, half width
+XMP20  m4_d     clk_f    vdd      vdd  sky130_fd_pr__pfet_01v8      w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58   $ parallel pair under the series device
+XMP21  m4_d     a_d      vdd      vdd  sky130_fd_pr__pfet_01v8      w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58   $ parallel pair under the series device
+XMP22  qb_d     q_d      m4_d     vdd  sky130_fd_pr__pfet_01v8      w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58   $ series pull-up
 XMN23  q_d      rst      vss      vss  sky130_fd_pr__nfet_01v8      w=0.64  l=0.15  ad=0.186  as=0.186  pd=1.86   ps=1.86   $ drives reset, gating and latch
-XMN24  q_d      qb_d     vss      vss  sky130_fd_pr__nfet_01v8      w=0.64  l=0.15  ad=0.186  as=0.186  pd=1.86   ps=1.86
-XMP23  m5_d     rst      vdd      vdd  sky130_fd_pr__pfet_01v8      w=1.5   l=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58
-XMP24  q_d      qb_d     m5_d     vdd  sky130_fd_pr__pfet_01v8      w=1.5   l=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58
+XMN24  q_d      qb_d     vss      vss  sky130_fd_pr__nfet_01v8      w=0.64  l=0.15  ad=0.186  as=0.186  pd=1.86   ps=1.86   $ parallel pull-down
+XMP23  m5_d     rst      vdd      vdd  sky130_fd_pr__pfet_01v8      w=1.5   l=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58   $ wide for the series pull-up
+XMP24  q_d      qb_d     m5_d     vdd  sky130_fd_pr__pfet_01v8      w=1.5   l=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58   $ wide for the series pull-up
 Cd1    q_d      vss      1f       $ wire load
 
 * ----------------------------------------------------------------------------
 * reset path
 * ----------------------------------------------------------------------------
 
-XMN25  both_b   q_u      m6       vss  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26   $ both flip-flops set
-XMN26  m6       q_d      vss      vss  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26
-XMP25  both_b   q_u      vdd      vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26
-XMP26  both_b   q_d      vdd      vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26
-XMN27  dly1     both_b   vss      vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42   $ reset delay
-XMP27  dly1     both_b   vdd      vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26
-XMN28  dly2     dly1     vss      vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42
-XMP28  dly2     dly1     vdd      vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26
-XMN29  rst      dly2     m7       vss  sky130_fd_pr__nfet_01v8      w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58   $ drives four latch gates
-XMN30  m7       en       vss      vss  sky130_fd_pr__nfet_01v8      w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
-XMP29  rst      dly2     vdd      vdd  sky130_fd_pr__pfet_01v8      w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
-XMP30  rst      en       vdd      vdd  sky130_fd_pr__pfet_01v8      w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
+XMN25  both_b   q_u      m6       vss  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26   $ series pair, doubled
+XMN26  m6       q_d      vss      vss  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26   $ series pull-down
+XMP25  both_b   q_u      vdd      vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26   $ parallel pull-up
+XMP26  both_b   q_d      vdd      vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26   $ parallel pull-up
+XMN27  dly1     both_b   vss      vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42   $ minimum, drives the delay resistor
+XMP27  dly1     both_b   vdd      vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26   $ twice the n width for equal edges
+
+* delay network
+* Gate capacitance loads the resistor instead of a MIM, because its spread
+* over the corners partly offsets that of the gates and keeps the reset
+* pulse inside 0.4 to 0.8 ns.
+XR1    dly1     dlyrc    vss           sky130_fd_pr__res_high_po_0p35 l=6  $ about 7 kOhm, sets most of the delay
+XMN28  vss      dlyrc    vss      vss  sky130_fd_pr__nfet_01v8      w=1     l=1     ad=0.29   as=0.29   pd=2.58   ps=2.58   $ gate capacitor, about 10 fF
+XMP28  vdd      dlyrc    vdd      vdd  sky130_fd_pr__pfet_01v8      w=2     l=1     ad=0.58   as=0.58   pd=4.58   ps=4.58   $ gate capacitor, holds the load across the swing
+XMN29  dly2     dlyrc    vss      vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42   $ minimum, restores the edge
+XMP29  dly2     dlyrc    vdd      vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26   $ twice the n width for equal edges
+
+* reset gate
+XMN30  rst      dly2     m7       vss  sky130_fd_pr__nfet_01v8      w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58   $ series pair, drives four latch inputs
+XMN31  m7       en       vss      vss  sky130_fd_pr__nfet_01v8      w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58   $ series pull-down
+XMP30  rst      dly2     vdd      vdd  sky130_fd_pr__pfet_01v8      w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58   $ parallel pull-up
+XMP31  rst      en       vdd      vdd  sky130_fd_pr__pfet_01v8      w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58   $ parallel pull-up
 Crst   rst      vss      2f       $ wire load
 
 * ----------------------------------------------------------------------------
 * test overrides
 * ----------------------------------------------------------------------------
 
-XMN31  test_up_b test_up  vss      vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42   $ static level
-XMP31  test_up_b test_up  vdd      vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26
-XMN32  test_dn_b test_dn  vss      vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42   $ static level
-XMP32  test_dn_b test_dn  vdd      vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26
+XMN32  test_upb test_up  vss      vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42   $ minimum, static level
+XMP32  test_upb test_up  vdd      vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26   $ twice the n width for equal edges
+XMN33  test_dnb test_dn  vss      vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42   $ minimum, static level
+XMP33  test_dnb test_dn  vdd      vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26   $ twice the n width for equal edges
 
 * ----------------------------------------------------------------------------
 * up outputs
 * ----------------------------------------------------------------------------
 
 * gating
-XMN33  x_u      q_u      m8_u     vss  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26   $ same stack as the edge latch
-XMN34  m8_u     test_dn_b vss      vss  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26
-XMN35  x_u      test_up  vss      vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42
-XMP33  m9_u     q_u      vdd      vdd  sky130_fd_pr__pfet_01v8      w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
-XMP34  m9_u     test_dn_b vdd      vdd  sky130_fd_pr__pfet_01v8      w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
-XMP35  x_u      test_up  m9_u     vdd  sky130_fd_pr__pfet_01v8      w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
-XMN36  p_u      x_u      vss      vss  sky130_fd_pr__nfet_01v8      w=0.64  l=0.15  ad=0.186  as=0.186  pd=1.86   ps=1.86   $ drives the phase splitter
-XMP36  p_u      x_u      vdd      vdd  sky130_fd_pr__pfet_01v8      w=1.28  l=0.15  ad=0.371  as=0.371  pd=3.14   ps=3.14
+XMN34  x_u      q_u      m8_u     vss  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26   $ same stack as the edge latch
+XMN35  m8_u     test_dnb vss      vss  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26   $ series pull-down
+XMN36  x_u      test_up  vss      vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42   $ single pull-down, half width
+XMP34  m9_u     q_u      vdd      vdd  sky130_fd_pr__pfet_01v8      w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58   $ parallel pair under the series device
+XMP35  m9_u     test_dnb vdd      vdd  sky130_fd_pr__pfet_01v8      w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58   $ parallel pair under the series device
+XMP36  x_u      test_up  m9_u     vdd  sky130_fd_pr__pfet_01v8      w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58   $ series pull-up
+XMN37  p_u      x_u      vss      vss  sky130_fd_pr__nfet_01v8      w=0.64  l=0.15  ad=0.186  as=0.186  pd=1.86   ps=1.86   $ drives the phase splitter
+XMP37  p_u      x_u      vdd      vdd  sky130_fd_pr__pfet_01v8      w=1.28  l=0.15  ad=0.371  as=0.371  pd=3.14   ps=3.14   $ twice the n width for equal edges
 
 * phase splitter
-XMN37  t_u      p_u      vss      vss  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26   $ inverter branch
-XMP37  t_u      p_u      vdd      vdd  sky130_fd_pr__pfet_01v8      w=1.68  l=0.15  ad=0.487  as=0.487  pd=3.94   ps=3.94
-XMN38  c_u      vdd      p_u      vss  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26   $ pass branch matched to the inverter branch
-XMP38  c_u      vss      p_u      vdd  sky130_fd_pr__pfet_01v8      w=1.68  l=0.15  ad=0.487  as=0.487  pd=3.94   ps=3.94
-XMN39  c_u      t_u      vss      vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42   $ weak cross pair aligns the phases
-XMP39  c_u      t_u      vdd      vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26
-XMN40  t_u      c_u      vss      vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42
-XMP40  t_u      c_u      vdd      vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26
+XMN38  t_u      p_u      vss      vss  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26   $ inverter branch
+XMP38  t_u      p_u      vdd      vdd  sky130_fd_pr__pfet_01v8      w=1.68  l=0.15  ad=0.487  as=0.487  pd=3.94   ps=3.94   $ twice the n width for equal edges
+XMN39  c_u      vdd      p_u      vss  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26   $ pass branch, delay matched to the inverter
+XMP39  c_u      vss      p_u      vdd  sky130_fd_pr__pfet_01v8      w=1.68  l=0.15  ad=0.487  as=0.487  pd=3.94   ps=3.94   $ pass branch, delay matched to the inverter
 
 * drivers
-XMN41  up       t_u      vss      vss  sky130_fd_pr__nfet_01v8      w=1.5   l=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58   $ drives a pump switch gate, 20 to 40 fF
-XMP41  up       t_u      vdd      vdd  sky130_fd_pr__pfet_01v8      w=3     l=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58
-XMN42  upb      c_u      vss      vss  sky130_fd_pr__nfet_01v8      w=1.5   l=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58   $ same as the other phase
-XMP42  upb      c_u      vdd      vdd  sky130_fd_pr__pfet_01v8      w=3     l=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58
+XMN40  up       t_u      vss      vss  sky130_fd_pr__nfet_01v8      w=1.5   l=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58   $ drives a pump switch gate, 20 to 40 fF
+XMP40  up       t_u      vdd      vdd  sky130_fd_pr__pfet_01v8      w=3     l=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58   $ twice the n width for equal edges
+XMN41  upb      c_u      vss      vss  sky130_fd_pr__nfet_01v8      w=1.5   l=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58   $ same as the other phase
+XMP41  upb      c_u      vdd      vdd  sky130_fd_pr__pfet_01v8      w=3     l=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58   $ twice the n width for equal edges
 Cu2    up       vss      3f       $ wire load
 Cu3    upb      vss      3f       $ wire load
 
@@ -146,30 +152,26 @@ Cu3    upb      vss      3f       $ wire load
 * ----------------------------------------------------------------------------
 
 * gating
-XMN43  x_d      q_d      m8_d     vss  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26   $ same stack as the edge latch
-XMN44  m8_d     test_up_b vss      vss  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26
-XMN45  x_d      test_dn  vss      vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42
-XMP43  m9_d     q_d      vdd      vdd  sky130_fd_pr__pfet_01v8      w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
-XMP44  m9_d     test_up_b vdd      vdd  sky130_fd_pr__pfet_01v8      w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
-XMP45  x_d      test_dn  m9_d     vdd  sky130_fd_pr__pfet_01v8      w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
-XMN46  p_d      x_d      vss      vss  sky130_fd_pr__nfet_01v8      w=0.64  l=0.15  ad=0.186  as=0.186  pd=1.86   ps=1.86   $ drives the phase splitter
-XMP46  p_d      x_d      vdd      vdd  sky130_fd_pr__pfet_01v8      w=1.28  l=0.15  ad=0.371  as=0.371  pd=3.14   ps=3.14
+XMN42  x_d      q_d      m8_d     vss  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26   $ same stack as the edge latch
+XMN43  m8_d     test_upb vss      vss  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26   $ series pull-down
+XMN44  x_d      test_dn  vss      vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42   $ single pull-down, half width
+XMP42  m9_d     q_d      vdd      vdd  sky130_fd_pr__pfet_01v8      w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58   $ parallel pair under the series device
+XMP43  m9_d     test_upb vdd      vdd  sky130_fd_pr__pfet_01v8      w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58   $ parallel pair under the series device
+XMP44  x_d      test_dn  m9_d     vdd  sky130_fd_pr__pfet_01v8      w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58   $ series pull-up
+XMN45  p_d      x_d      vss      vss  sky130_fd_pr__nfet_01v8      w=0.64  l=0.15  ad=0.186  as=0.186  pd=1.86   ps=1.86   $ drives the phase splitter
+XMP45  p_d      x_d      vdd      vdd  sky130_fd_pr__pfet_01v8      w=1.28  l=0.15  ad=0.371  as=0.371  pd=3.14   ps=3.14   $ twice the n width for equal edges
 
 * phase splitter
-XMN47  t_d      p_d      vss      vss  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26   $ inverter branch
-XMP47  t_d      p_d      vdd      vdd  sky130_fd_pr__pfet_01v8      w=1.68  l=0.15  ad=0.487  as=0.487  pd=3.94   ps=3.94
-XMN48  c_d      vdd      p_d      vss  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26   $ pass branch matched to the inverter branch
-XMP48  c_d      vss      p_d      vdd  sky130_fd_pr__pfet_01v8      w=1.68  l=0.15  ad=0.487  as=0.487  pd=3.94   ps=3.94
-XMN49  c_d      t_d      vss      vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42   $ weak cross pair aligns the phases
-XMP49  c_d      t_d      vdd      vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26
-XMN50  t_d      c_d      vss      vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42
-XMP50  t_d      c_d      vdd      vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26
+XMN46  t_d      p_d      vss      vss  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26   $ inverter branch
+XMP46  t_d      p_d      vdd      vdd  sky130_fd_pr__pfet_01v8      w=1.68  l=0.15  ad=0.487  as=0.487  pd=3.94   ps=3.94   $ twice the n width for equal edges
+XMN47  c_d      vdd      p_d      vss  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26   $ pass branch, delay matched to the inverter
+XMP47  c_d      vss      p_d      vdd  sky130_fd_pr__pfet_01v8      w=1.68  l=0.15  ad=0.487  as=0.487  pd=3.94   ps=3.94   $ pass branch, delay matched to the inverter
 
 * drivers
-XMN51  dn       t_d      vss      vss  sky130_fd_pr__nfet_01v8      w=1.5   l=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58   $ drives a pump switch gate, 20 to 40 fF
-XMP51  dn       t_d      vdd      vdd  sky130_fd_pr__pfet_01v8      w=3     l=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58
-XMN52  dnb      c_d      vss      vss  sky130_fd_pr__nfet_01v8      w=1.5   l=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58   $ same as the other phase
-XMP52  dnb      c_d      vdd      vdd  sky130_fd_pr__pfet_01v8      w=3     l=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58
+XMN48  dn       t_d      vss      vss  sky130_fd_pr__nfet_01v8      w=1.5   l=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58   $ drives a pump switch gate, 20 to 40 fF
+XMP48  dn       t_d      vdd      vdd  sky130_fd_pr__pfet_01v8      w=3     l=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58   $ twice the n width for equal edges
+XMN49  dnb      c_d      vss      vss  sky130_fd_pr__nfet_01v8      w=1.5   l=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58   $ same as the other phase
+XMP49  dnb      c_d      vdd      vdd  sky130_fd_pr__pfet_01v8      w=3     l=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58   $ twice the n width for equal edges
 Cd2    dn       vss      3f       $ wire load
 Cd3    dnb      vss      3f       $ wire load
 

@@ -11,11 +11,11 @@ Bcount count vss V = nint(bit(v(s0, vss), v(vdd, vss)) + 2*bit(v(s1, vss), v(vdd
 + + 4*bit(v(s2, vss), v(vdd, vss)) + 8*bit(v(s3, vss), v(vdd, vss)))
 Bnext next vss V = v(count, vss) + 1 >= nint(v(modulus, vss)) ? 0 : v(count, vss) + 1
 
-Bd0 d0 vss V = v(vdd, vss) * (floor(v(next, vss)) - 2*floor(v(next, vss) / 2))
-Bd1 d1 vss V = v(vdd, vss) * (floor(v(next, vss) / 2) - 2*floor(v(next, vss) / 4))
-Bd2 d2 vss V = v(vdd, vss) * (floor(v(next, vss) / 4) - 2*floor(v(next, vss) / 8))
-Bd3 d3 vss V = v(vdd, vss) * (floor(v(next, vss) / 8) - 2*floor(v(next, vss) / 16))
-Bdo do vss V = v(next, vss) < floor(v(modulus, vss) / 2 + 0.5) ? v(vdd, vss) : 0
+Bd0 d0 vss V = v(vdd, vss) * (floor(v(next, vss) + 0.5) - 2*floor((v(next, vss) + 0.5) / 2))
+Bd1 d1 vss V = v(vdd, vss) * (floor((v(next, vss) + 0.5) / 2) - 2*floor((v(next, vss) + 0.5) / 4))
+Bd2 d2 vss V = v(vdd, vss) * (floor((v(next, vss) + 0.5) / 4) - 2*floor((v(next, vss) + 0.5) / 8))
+Bd3 d3 vss V = v(vdd, vss) * (floor((v(next, vss) + 0.5) / 8) - 2*floor((v(next, vss) + 0.5) / 16))
+Bdo do vss V = v(next, vss) + 0.5 < floor(v(modulus, vss) / 2 + 0.5) ? v(vdd, vss) : 0
 
 * ----------------------------------------------------------------------------
 * State flip-flops, clocked by the input
@@ -43,7 +43,18 @@ Cs3 s3 vss 5f
 Cmo mo vss 5f
 Cso so vss 5f
 
-* Keep each latch node defined at DC, slow enough to hold a state.
+* Each latch node regenerates weakly to its nearest rail while its latch is
+* closed, and the resistors define it at the operating point.
+Bholdm0     vss m0     I = (v(vdd, vss) * bit(v(m0, vss), v(vdd, vss)) - v(m0, vss)) / 20k
+Bholds0     vss s0     I = (v(vdd, vss) * bit(v(s0, vss), v(vdd, vss)) - v(s0, vss)) / 20k
+Bholdm1     vss m1     I = (v(vdd, vss) * bit(v(m1, vss), v(vdd, vss)) - v(m1, vss)) / 20k
+Bholds1     vss s1     I = (v(vdd, vss) * bit(v(s1, vss), v(vdd, vss)) - v(s1, vss)) / 20k
+Bholdm2     vss m2     I = (v(vdd, vss) * bit(v(m2, vss), v(vdd, vss)) - v(m2, vss)) / 20k
+Bholds2     vss s2     I = (v(vdd, vss) * bit(v(s2, vss), v(vdd, vss)) - v(s2, vss)) / 20k
+Bholdm3     vss m3     I = (v(vdd, vss) * bit(v(m3, vss), v(vdd, vss)) - v(m3, vss)) / 20k
+Bholds3     vss s3     I = (v(vdd, vss) * bit(v(s3, vss), v(vdd, vss)) - v(s3, vss)) / 20k
+Bholdmo     vss mo     I = (v(vdd, vss) * bit(v(mo, vss), v(vdd, vss)) - v(mo, vss)) / 20k
+Bholdso     vss so     I = (v(vdd, vss) * bit(v(so, vss), v(vdd, vss)) - v(so, vss)) / 20k
 Rm0     m0     vss 1g
 Rs0     s0     vss 1g
 Rm1     m1     vss 1g

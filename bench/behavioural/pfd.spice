@@ -19,7 +19,12 @@ Bsd vss sd I = stp(v(fb, vss) - 0.61*v(vdd, vss)) * (v(md, vss) - v(sd, vss)) / 
 Cmd md vss 5f
 Csd sd vss 5f
 
-* Keep each latch node defined at DC, slow enough to hold a state.
+* Each latch node regenerates weakly to its nearest rail while its latch is
+* closed, and the resistors define it at the operating point.
+Bholdmu     vss mu     I = (v(vdd, vss) * stp(v(mu, vss) - 0.5*v(vdd, vss)) - v(mu, vss)) / 20k
+Bholdsu     vss su     I = (v(vdd, vss) * stp(v(su, vss) - 0.5*v(vdd, vss)) - v(su, vss)) / 20k
+Bholdmd     vss md     I = (v(vdd, vss) * stp(v(md, vss) - 0.5*v(vdd, vss)) - v(md, vss)) / 20k
+Bholdsd     vss sd     I = (v(vdd, vss) * stp(v(sd, vss) - 0.5*v(vdd, vss)) - v(sd, vss)) / 20k
 Rmu     mu     vss 1g
 Rsu     su     vss 1g
 Rmd     md     vss 1g

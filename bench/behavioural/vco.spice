@@ -19,11 +19,13 @@ Bfreq freq vss V = 0.55 * pow(3, v(band, vss) / 15) * (1 + 0.375 * (v(vctrl, vss
 * Phase and output
 * ----------------------------------------------------------------------------
 * The integrator holds only the phase in excess of 1 GHz, in cycles, so the
-* node stays small and its tolerances stay meaningful.
-Bphase vss phase I = 1n * (1 - bit(v(pd, vss), v(vdd, vss))) * (1e9 * v(freq, vss) - 1e9)
+* node stays small and its tolerances stay meaningful.  It is off at the
+* operating point, where the resistor defines the node.
+Bphase vss phase I = time > 0 ? 1n * (1 - bit(v(pd, vss), v(vdd, vss))) * (1e9 * v(freq, vss) - 1e9) : 0
 Cphase phase vss 1n
+Rphase phase vss 1t
 Bout out vss V = v(vdd, vss) * (1 - bit(v(pd, vss), v(vdd, vss)))
-+ * 0.5 * (1 + tanh(4 * sin(2 * pi * (1e9 * time + v(phase, vss)))))
++ * 0.5 * (1 + tanh(4 * cos(2 * pi * (1e9 * time + v(phase, vss)))))
 
 * supply load at budget
 Rload vdd vss 1080

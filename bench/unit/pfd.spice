@@ -22,14 +22,14 @@ Vtdn   test_dn  0        pwl(0 0 250n 0 250.1n {vdd} 290n {vdd} 290.1n 0)
 * ----------------------------------------------------------------------------
 
 * Edges held in reset (5, 25 ns), aligned (45, 65), fb 2 ns late (85, 105),
-* fb 2 ns early (125, 145), aligned (165, 185), test up (205 to 235) and
-* test down with en low (245 to 285).
+* fb 2 ns early (125, 145), aligned (165), fb 100 ps late (185), test up
+* (205 to 235) and test down with en low (245 to 285).
 Vrefs  ref_s    0        pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
 Vfbs   fb_s     0        pwl(0 0 5n 0 5.1n {vdd} 15n {vdd} 15.1n 0 25n 0 25.1n {vdd} 35n {vdd}
 + 35.1n 0 45n 0 45.1n {vdd} 55n {vdd} 55.1n 0 65n 0 65.1n {vdd} 75n {vdd} 75.1n 0 87n 0 87.1n {vdd}
 + 97n {vdd} 97.1n 0 107n 0 107.1n {vdd} 117n {vdd} 117.1n 0 123n 0 123.1n {vdd} 133n {vdd}
 + 133.1n 0 143n 0 143.1n {vdd} 153n {vdd} 153.1n 0 165n 0 165.1n {vdd} 175n {vdd} 175.1n 0
-+ 185n 0 185.1n {vdd} 195n {vdd} 195.1n 0 205n 0 205.1n {vdd} 215n {vdd} 215.1n 0 225n 0 225.1n {vdd}
++ 185.1n 0 185.2n {vdd} 195.1n {vdd} 195.2n 0 205n 0 205.1n {vdd} 215n {vdd} 215.1n 0 225n 0 225.1n {vdd}
 + 235n {vdd} 235.1n 0 245n 0 245.1n {vdd} 255n {vdd} 255.1n 0 265n 0 265.1n {vdd} 275n {vdd}
 + 275.1n 0 285n 0 285.1n {vdd} 295n {vdd} 295.1n 0)
 Rref   ref_s    ref      500
@@ -56,23 +56,28 @@ Cdnb   dnb      0        30f
 .meas tran dn_held_max     max v(dn)  from=1n   to=30n
 
 * reset pulse, aligned edges
-.meas tran reset_up_ns     trig v(up)  val={vdd/2} rise=1 td=60n targ v(up)  val={vdd/2} fall=1 td=60n
-.meas tran reset_dn_ns     trig v(dn)  val={vdd/2} rise=1 td=60n targ v(dn)  val={vdd/2} fall=1 td=60n
+.meas tran reset_up        trig v(up)  val={vdd/2} rise=1 td=60n targ v(up)  val={vdd/2} fall=1 td=60n
+.meas tran reset_dn        trig v(dn)  val={vdd/2} rise=1 td=60n targ v(dn)  val={vdd/2} fall=1 td=60n
 
 * complementary alignment, aligned edges
-.meas tran upb_dn_on_ps    trig v(dn)  val={vdd/2} rise=1 td=60n targ v(upb) val={vdd/2} fall=1 td=60n
-.meas tran upb_dn_off_ps   trig v(dn)  val={vdd/2} fall=1 td=60n targ v(upb) val={vdd/2} rise=1 td=60n
-.meas tran up_dnb_on_ps    trig v(dnb) val={vdd/2} fall=1 td=60n targ v(up)  val={vdd/2} rise=1 td=60n
-.meas tran up_dnb_off_ps   trig v(dnb) val={vdd/2} rise=1 td=60n targ v(up)  val={vdd/2} fall=1 td=60n
-.meas tran up_upb_on_ps    trig v(up)  val={vdd/2} rise=1 td=60n targ v(upb) val={vdd/2} fall=1 td=60n
+.meas tran upb_dn_on       trig v(dn)  val={vdd/2} rise=1 td=60n targ v(upb) val={vdd/2} fall=1 td=60n
+.meas tran upb_dn_off      trig v(dn)  val={vdd/2} fall=1 td=60n targ v(upb) val={vdd/2} rise=1 td=60n
+.meas tran up_dnb_on       trig v(dnb) val={vdd/2} fall=1 td=60n targ v(up)  val={vdd/2} rise=1 td=60n
+.meas tran up_dnb_off      trig v(dnb) val={vdd/2} rise=1 td=60n targ v(up)  val={vdd/2} fall=1 td=60n
+.meas tran up_upb_on       trig v(up)  val={vdd/2} rise=1 td=60n targ v(upb) val={vdd/2} fall=1 td=60n
 
 * fb late by 2 ns
-.meas tran lag_up_ns       trig v(up)  val={vdd/2} rise=1 td=100n targ v(up)  val={vdd/2} fall=1 td=100n
-.meas tran lag_dn_ns       trig v(dn)  val={vdd/2} rise=1 td=100n targ v(dn)  val={vdd/2} fall=1 td=100n
+.meas tran lag_up          trig v(up)  val={vdd/2} rise=1 td=100n targ v(up)  val={vdd/2} fall=1 td=100n
+.meas tran lag_dn          trig v(dn)  val={vdd/2} rise=1 td=100n targ v(dn)  val={vdd/2} fall=1 td=100n
 
 * fb early by 2 ns
-.meas tran lead_up_ns      trig v(up)  val={vdd/2} rise=1 td=140n targ v(up)  val={vdd/2} fall=1 td=140n
-.meas tran lead_dn_ns      trig v(dn)  val={vdd/2} rise=1 td=140n targ v(dn)  val={vdd/2} fall=1 td=140n
+.meas tran lead_up         trig v(up)  val={vdd/2} rise=1 td=140n targ v(up)  val={vdd/2} fall=1 td=140n
+.meas tran lead_dn         trig v(dn)  val={vdd/2} rise=1 td=140n targ v(dn)  val={vdd/2} fall=1 td=140n
+
+* fb late by 100 ps, no dead zone
+.meas tran near_up         trig v(up)  val={vdd/2} rise=1 td=180n targ v(up)  val={vdd/2} fall=1 td=180n
+.meas tran near_dn         trig v(dn)  val={vdd/2} rise=1 td=180n targ v(dn)  val={vdd/2} fall=1 td=180n
+.meas tran near_diff       param='near_up-near_dn'
 
 * test up with en high, test down with en low
 .meas tran tup_up_min      min v(up)  from=202n to=240n
@@ -83,7 +88,7 @@ Cdnb   dnb      0        30f
 .meas tran tdn_dnb_max     max v(dnb) from=252n to=290n
 
 * supply power at 50 MHz, aligned edges
-.meas tran power_uw        avg par('-i(Vdd)*vdd*1e6') from=160n to=200n
+.meas tran power_uw        avg par('-i(Vdd)*vdd*1e6') from=160n to=180n
 
 .control
 set num_threads=1

@@ -1,13 +1,7 @@
 # ----------------------------------------------------------------------------
 # loop.py      closed-loop lock transient of the whole synthesizer
 # ----------------------------------------------------------------------------
-"""Lock transient of the whole synthesizer at the corner of the run.
-
-The band and the lock voltage are found first from short oscillator runs at
-the corner.  The loop then starts with vctrl and the C1 node 20 mV from lock
-and the reference 2 ns late, and lock is judged over the last 25 reference
-cycles.
-"""
+"""Lock transient of the whole synthesizer at the corner of the run."""
 
 import re
 import resource

@@ -1,0 +1,175 @@
+* ----------------------------------------------------------------------------
+* vco.spice    current-starved ring oscillator with MIM bands
+* ----------------------------------------------------------------------------
+.subckt vco vdd vss vctrl ibias pd band3 band2 band1 band0 out
+
+* ----------------------------------------------------------------------------
+* Controls
+* ----------------------------------------------------------------------------
+XMI0  pdb   pd    vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ control inverter
+XMI1  pdb   pd    vdd   vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ control inverter
+XMI2  bk3   band3 vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ control inverter
+XMI3  bk3   band3 vdd   vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ control inverter
+XMI4  bk2   band2 vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ control inverter
+XMI5  bk2   band2 vdd   vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ control inverter
+XMI6  bk1   band1 vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ control inverter
+XMI7  bk1   band1 vdd   vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ control inverter
+XMI8  bk0   band0 vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ control inverter
+XMI9  bk0   band0 vdd   vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ control inverter
+
+* ----------------------------------------------------------------------------
+* Bias from the 10 uA sink
+* ----------------------------------------------------------------------------
+XMB0  ibias ibias vdd   vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ diode for the bias sink, low density keeps the sink saturated
+XMB1  ibias pdb   vdd   vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ off in power-down
+XMB2  tp    ibias vdd   vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ 5 uA tail, PMOS pair
+XMB3  tx    ibias vdd   vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ 5 uA tail, low-node amplifier
+XMB4  nb    ibias vdd   vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ 5 uA into the NMOS tail diode
+XMB5  nb    nb    vss   vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ NMOS tail diode
+XMB6  tn    nb    vss   vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 5 uA tail, NMOS pair
+
+* ----------------------------------------------------------------------------
+* Control buffer
+* ----------------------------------------------------------------------------
+* Complementary pairs keep the follower working from 0.45 V at cold corners up
+* to 1.25 V at 1.71 V supply, and vctrl only sees gates.
+XMA1  dn1   vctrl tn    vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ NMOS pair, weak inversion for a low common mode
+XMA2  dn2   va    tn    vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ NMOS pair, weak inversion for a low common mode
+XMA3  dn1   dn1   vdd   vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ load diode, short for a small drop
+XMA4  dn2   dn2   vdd   vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ load diode, short for a small drop
+XMA5  ga    dn2   vdd   vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ output source
+XMA6  fn    dn1   vdd   vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ turned copy
+XMA7  fn    fn    vss   vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ turning diode
+XMA8  ga    fn    vss   vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ output sink
+XMA9  dp1   vctrl tp    vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ PMOS pair, short and wide for a high common mode
+XMA10 dp2   va    tp    vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ PMOS pair, short and wide for a high common mode
+XMA11 dp1   dp1   vss   vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ load diode
+XMA12 dp2   dp2   vss   vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ load diode
+XMA13 ga    dp2   vss   vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ output sink
+XMA14 fp    dp1   vss   vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ turned copy
+XMA15 fp    fp    vdd   vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ turning diode
+XMA16 ga    fp    vdd   vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ output source
+XMA17 va    ga    vdd   vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ drives the V-to-I resistor, up to 45 uA
+XMA18 ga    pdb   vdd   vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ off in power-down
+XCA   ga    va    sky130_fd_pr__cap_mim_m3_1 w=12 l=12                         $ Miller compensation
+
+* ----------------------------------------------------------------------------
+* V-to-I
+* ----------------------------------------------------------------------------
+XRV   va    vx    vss sky130_fd_pr__res_high_po_0p35 l=26.5                     $ sets Kvco
+XMX1  dx1   vx    tx    vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ PMOS pair at a low common mode
+XMX2  gx    vref  tx    vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ PMOS pair at a low common mode
+XMX3  dx1   dx1   vss   vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ load diode
+XMX4  gx    dx1   vss   vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ load mirror
+XMX5  vx    gx    vss   vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ holds the low node, saturated at 0.2 V
+XMX6  gx    pd    vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ off in power-down
+XCX   gx    vx    sky130_fd_pr__cap_mim_m3_1 w=12 l=12                         $ Miller compensation
+XRR1  vdd   vref  vss sky130_fd_pr__res_high_po_0p35 l=160                     $ 0.2 V reference, upper leg
+XRR2  vref  vrs   vss sky130_fd_pr__res_high_po_0p35 l=20                     $ 0.2 V reference, lower leg
+XMX7  vrs   pdb   vss   vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ divider off in power-down
+
+* ----------------------------------------------------------------------------
+* Fixed current
+* ----------------------------------------------------------------------------
+* The reference node is held at vref like vx, so the fixed current is a
+* share of VDD over a res_high_po and carries no threshold voltage, which
+* would make the ring faster when hot.  The low-pass sits on this branch
+* alone, so no pole lands in the loop.
+XMF0  fs    pd    vdd   vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ off in power-down
+XRF   fs    fy    vss sky130_fd_pr__res_high_po_0p35 l=100                     $ VDD-derived reference
+XMF1  fy    fgr   vss   vss sky130_fd_pr__nfet_01v8 w=30 l=4 ad=8.7 as=8.7 pd=60.58 ps=60.58  $ holds the reference node, long and wide for flicker
+XMF2  df1   fy    tf    vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ PMOS pair at a low common mode
+XMF3  fgr   vref  tf    vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ PMOS pair at a low common mode
+XMF4  df1   df1   vss   vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ load diode
+XMF5  fgr   df1   vss   vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ load mirror
+XMF6  fgr   pd    vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ off in power-down
+XMB7  tf    ibias vdd   vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ 5 uA tail, reference amplifier
+XCF   fgr   fy    sky130_fd_pr__cap_mim_m3_1 w=12 l=12                         $ Miller compensation
+XRL   fgr   fg    vss sky130_fd_pr__res_high_po_0p35 l=220                     $ low-pass, about 70 kHz
+XCL   fg    vss   sky130_fd_pr__cap_mim_m3_1 w=70 l=70                         $ low-pass, about 10 pF
+
+* ----------------------------------------------------------------------------
+* Summing mirrors
+* ----------------------------------------------------------------------------
+XMS1  pbias fg    vss   vss sky130_fd_pr__nfet_01v8 w=203 l=4 ad=58.87 as=58.87 pd=406.58 ps=406.58  $ fixed share
+XMS2  pbias gx    vss   vss sky130_fd_pr__nfet_01v8 w=64.6 l=1 ad=18.734 as=18.734 pd=129.78 ps=129.78  $ copy of the V-to-I current
+XMS3  pbias pbias vdd   vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ summing diode, matched to the ring sources
+XMS4  nbias pbias vdd   vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ copy for the NMOS side
+XMS5  nbias nbias vss   vss sky130_fd_pr__nfet_01v8 w=5.4 l=0.5 ad=1.566 as=1.566 pd=11.38 ps=11.38  $ NMOS summing diode, matched to the ring sinks
+XMS6  pbias pdb   vdd   vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ ring off in power-down
+XMS7  nbias pd    vss   vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ ring off in power-down
+
+* ----------------------------------------------------------------------------
+* Ring
+* ----------------------------------------------------------------------------
+XMH1  vp1   pbias vdd   vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ starving source
+XMP1  n1    n3    vp1   vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ inverter
+XMN1  n1    n3    vn1   vss sky130_fd_pr__nfet_01v8 w=5 l=0.3 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ inverter
+XMT1  vn1   nbias vss   vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ starving sink
+XMH2  vp2   pbias vdd   vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ starving source
+XMP2  n2    n1    vp2   vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ inverter
+XMN2  n2    n1    vn2   vss sky130_fd_pr__nfet_01v8 w=5 l=0.3 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ inverter
+XMT2  vn2   nbias vss   vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ starving sink
+XMH3  vp3   pbias vdd   vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ starving source
+XMP3  n3    n2    vp3   vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ inverter
+XMN3  n3    n2    vn3   vss sky130_fd_pr__nfet_01v8 w=5 l=0.3 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ inverter
+XMT3  vn3   nbias vss   vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ starving sink
+XMK   n3    pd    vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ parks the ring in power-down
+
+* ----------------------------------------------------------------------------
+* Band capacitors
+* ----------------------------------------------------------------------------
+* A cap is in when its band bit is low, so band 0 is the slowest.
+XC10  n1    c10   sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55
+XC11  n1    c11   sky130_fd_pr__cap_mim_m3_1 w=1.55 l=3.1
+XC12  n1    c12   sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
+XC13  n1    c13   sky130_fd_pr__cap_mim_m3_1 w=3.1 l=6.2
+XW10  c10   bk0   vss   vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78  $ switch
+XW11  c11   bk1   vss   vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98  $ switch
+XW12  c12   bk2   vss   vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38  $ switch
+XW13  c13   bk3   vss   vss sky130_fd_pr__nfet_01v8 w=4.8 l=0.15 ad=1.392 as=1.392 pd=10.18 ps=10.18  $ switch
+
+XC20  n2    c20   sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55
+XC21  n2    c21   sky130_fd_pr__cap_mim_m3_1 w=1.55 l=3.1
+XC22  n2    c22   sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
+XC23  n2    c23   sky130_fd_pr__cap_mim_m3_1 w=3.1 l=6.2
+XW20  c20   bk0   vss   vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78  $ switch
+XW21  c21   bk1   vss   vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98  $ switch
+XW22  c22   bk2   vss   vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38  $ switch
+XW23  c23   bk3   vss   vss sky130_fd_pr__nfet_01v8 w=4.8 l=0.15 ad=1.392 as=1.392 pd=10.18 ps=10.18  $ switch
+
+XC30  n3    c30   sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55
+XC31  n3    c31   sky130_fd_pr__cap_mim_m3_1 w=1.55 l=3.1
+XC32  n3    c32   sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
+XC33  n3    c33   sky130_fd_pr__cap_mim_m3_1 w=3.1 l=6.2
+XW30  c30   bk0   vss   vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78  $ switch
+XW31  c31   bk1   vss   vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98  $ switch
+XW32  c32   bk2   vss   vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38  $ switch
+XW33  c33   bk3   vss   vss sky130_fd_pr__nfet_01v8 w=4.8 l=0.15 ad=1.392 as=1.392 pd=10.18 ps=10.18  $ switch
+
+* ----------------------------------------------------------------------------
+* Level-restoring tap
+* ----------------------------------------------------------------------------
+* Each ring node carries the same first inverter so the stages stay matched.
+XMR1  t1    n1    vss   vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ dummy tap load
+XMR2  t1    n1    vdd   vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ dummy tap load
+XMR3  t2    n2    vss   vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ dummy tap load
+XMR4  t2    n2    vdd   vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ dummy tap load
+XMR5  t3    n3    vss   vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ restores the slow ring edge
+XMR6  t3    n3    vdd   vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ restores the slow ring edge
+XMR7  out   t3    vss   vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ drives div2 and clkbuf
+XMR8  out   t3    vdd   vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ drives div2 and clkbuf
+
+* ----------------------------------------------------------------------------
+* Wire loads
+* ----------------------------------------------------------------------------
+Cw1   n1    vss 5f
+Cw2   n2    vss 5f
+Cw3   n3    vss 5f
+Cwt   t3    vss 3f
+Cwp   pbias vss 20f
+Cwn   nbias vss 20f
+Cwa   va    vss 10f
+Cwx   vx    vss 10f
+Cwo   out   vss 5f
+.ends vco

@@ -1,0 +1,276 @@
+# ----------------------------------------------------------------------------
+# pfdcp.py     static phase error and reference spur of the pump
+# ----------------------------------------------------------------------------
+"""Static phase error and reference spur of detector, pump and filter.
+
+The oscillator band nearest 1.0 GHz at the 0.85 V preset is found first, and
+the oscillator gain at each control point is taken in that band from short
+runs of the oscillator alone.
+
+The pump runs share one ngspice session, so a mismatch sample is the same in
+all of them.  For each control point vctrl is held by a source while ref and
+fb run at two offsets, and the static phase error is the offset at which the
+net charge into vctrl over one reference cycle is zero.  The loop filter and
+the oscillator input stay on vctrl, so their leakage counts.  The oscillator
+is powered down in these runs, because its ring would set the time step.  The
+circuit then runs at the zero-charge offset with vctrl on the filter, held
+only through a large resistor, and the spur follows from the ripple at the
+reference frequency and the oscillator gain.
+"""
+
+import resource
+import sys
+
+import numpy as np
+
+from txpll import measure, spice
+
+# ----------------------------------------------------------------------------
+# Settings
+# ----------------------------------------------------------------------------
+FREF     = 50e6
+PERIOD   = 1 / FREF
+TARGET   = 1.0e9
+ICP_CODE = 32
+PRESET   = 0.85
+POINTS   = (0.65, 0.85, 1.05)
+
+# ref and fb edges, as from an inverter through its output resistance
+EDGE       = 70e-12
+SOURCE_R   = 100             # Ohm
+FIRST_EDGE = 2e-9
+
+# The detector is held in reset at the operating point, where its latches
+# could otherwise settle with both outputs high.
+EN_RELEASE = 1e-9
+OFFSETS    = (-40e-12, 40e-12)   # fb minus ref
+
+# vctrl is held through HOLD_R in the charge runs and through FREE_R, which
+# only sets the operating point, in the ripple runs
+HOLD_R = 1e-3
+FREE_R = 1e6
+
+CHARGE_CYCLES = 2            # the last cycle is integrated
+RIPPLE_CYCLES = 5
+RIPPLE_SKIP   = 2            # cycles before the ripple is judged
+
+# The default charge tolerance (10 fC) is far above the charges measured here.
+PUMP_OPTIONS  = "method=trap chgtol=1e-17"
+PUMP_STEP     = 5e-12
+PUMP_MAX_STEP = 200e-12
+
+# oscillator runs
+KICK_NODE   = "xvco.n1"      # held low at the operating point, then released
+OSC_STOP    = 10e-9
+OSC_SETTLE  = 3e-9
+OSC_STEP    = 10e-12
+KVCO_SPAN   = 0.05           # V either side of a point
+DIV_LOAD    = 5e-15          # div2 input, wire load
+
+
+def _cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def _levels(value, bits):
+    """Control pins of a code tied to the rails, MSB first."""
+    return " ".join("vdd" if (value >> k) & 1 else "0" for k in reversed(range(bits)))
+
+
+# ----------------------------------------------------------------------------
+# Oscillator runs
+# ----------------------------------------------------------------------------
+
+def oscillator_frequencies(name, band, voltages):
+    """Oscillator frequency (Hz) at each control voltage, one session."""
+    _, _, folder = spice.environment()
+    corner, vdd, _ = spice.corner()
+    tables = [folder / f"{name}_{k}.txt" for k in range(len(voltages))]
+    runs = "".join(f"alter Vctrl dc={volts:g}\nrun\nwrdata {table} v(osc)\n"
+                   for volts, table in zip(voltages, tables))
+    body = f"""
+Vdd    vdd    0 {{vdd}}
+Vctrl  vctrl  0 {voltages[0]:g}
+xbias  vdd 0 0 ibias_cp ibias_vco bias
+XMcp   ibias_cp ibias_cp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.6 ps=8.6
+xvco   vdd 0 vctrl ibias_vco 0 {_levels(band, 4)} osc vco
+Cdiv   osc 0 {DIV_LOAD:g}
+
+.ic v({KICK_NODE})=0
+.option method=trap
+.save v(osc)
+.tran {OSC_STEP:g} {OSC_STOP:g} 0 {OSC_STEP:g}
+.control
+set num_threads=1
+{runs}.endc
+"""
+    spice.run(name, spice.deck(f"{name} band {band} at {corner}", body))
+
+    rates = []
+    for volts, table in zip(voltages, tables):
+        t, v = spice.wrdata(table, ("osc",))["osc"]
+        table.unlink()
+        try:
+            rates.append(measure.frequency(t, v, vdd / 2, OSC_SETTLE))
+        except measure.MeasureError as error:
+            raise spice.SimulationError(f"band {band} at {volts:g} V: {error}") from None
+    return rates
+
+
+def find_band():
+    """Band whose frequency at the preset is nearest the target (log scale)."""
+    found = {}
+
+    def run(band):
+        if band not in found:
+            found[band], = oscillator_frequencies(f"pfdcp_band{band}", band, [PRESET])
+        return found[band]
+
+    low, high = 0, 15
+    while high - low > 1:
+        middle = (low + high) // 2
+        if run(middle) < TARGET:
+            low = middle
+        else:
+            high = middle
+    band = min((low, high), key=lambda b: abs(np.log(run(b) / TARGET)))
+    print("bands " + " ".join(f"{b}:{found[b] / 1e9:.3f}" for b in sorted(found)) + " GHz",
+          file=sys.stderr)
+    return band
+
+
+# ----------------------------------------------------------------------------
+# Pump runs
+# ----------------------------------------------------------------------------
+
+def _fb_pulse(vdd, delay):
+    return (f"[ 0 {vdd:g} {delay} {EDGE:g} {EDGE:g} {PERIOD / 2 - EDGE:g} {PERIOD:g} ]")
+
+
+def pump_deck(band, tables):
+    """Charge runs at every point and offset, then one ripple run a point."""
+    _, vdd, _ = spice.corner()
+    charge_stop = FIRST_EDGE + (CHARGE_CYCLES - 0.5) * PERIOD + 0.1e-9
+    ripple_stop = FIRST_EDGE + (RIPPLE_CYCLES - 0.5) * PERIOD
+    window_mid = FIRST_EDGE + (CHARGE_CYCLES - 1) * PERIOD
+    window = f"from={window_mid - PERIOD / 2:g} to={window_mid + PERIOD / 2:g}"
+    low, high = OFFSETS
+
+    # charge runs
+    control = ""
+    for index, point in enumerate(POINTS):
+        control += f"alter Vhold dc={point:g}\n"
+        for number, offset in enumerate(OFFSETS):
+            control += (f"alter @Vfb[pulse] = {_fb_pulse(vdd, f'{FIRST_EDGE + offset:g}')}\n"
+                        f"tran {PUMP_STEP:g} {charge_stop:g} 0 {PUMP_MAX_STEP:g}\n"
+                        f"meas tran q_{index}_{number} integ i(Vhold) {window}\n"
+                        f"set q_{index}_{number} = $&q_{index}_{number}\n")
+        # measures live in the plot of their run, so they travel as variables
+        control += (f"let delay = {FIRST_EDGE + low:g} - ($q_{index}_0) * {high - low:g}"
+                    f" / (($q_{index}_1) - ($q_{index}_0))\n"
+                    f"set delay_{index} = $&delay\n")
+
+    # ripple runs
+    control += f"alter Rhold = {FREE_R:g}\n"
+    for index, (point, table) in enumerate(zip(POINTS, tables)):
+        control += (f"alter Vhold dc={point:g}\n"
+                    f"alter @Vfb[pulse] = {_fb_pulse(vdd, f'$delay_{index}')}\n"
+                    f"tran {PUMP_STEP:g} {ripple_stop:g} 0 {PUMP_MAX_STEP:g}\n"
+                    f"wrdata {table} v(vctrl)\n")
+
+    code = {k: "{vdd}" if ICP_CODE >> k & 1 else "0" for k in range(6)}
+    return f"""
+* ----------------------------------------------------------------------------
+* Supplies and controls
+* ----------------------------------------------------------------------------
+Vdd    vdd     0 {{vdd}}
+Ven    en      0 pwl(0 0 {EN_RELEASE:g} 0 {EN_RELEASE + EDGE:g} {{vdd}})
+Vtup   test_up 0 0
+Vtdn   test_dn 0 0
+Vpre   preset  0 0
+Vi5    icp5    0 {code[5]}
+Vi4    icp4    0 {code[4]}
+Vi3    icp3    0 {code[3]}
+Vi2    icp2    0 {code[2]}
+Vi1    icp1    0 {code[1]}
+Vi0    icp0    0 {code[0]}
+Vhold  hold    0 {POINTS[0]:g}
+Rhold  hold    vctrl {HOLD_R:g}
+
+* ----------------------------------------------------------------------------
+* ref and fb
+* ----------------------------------------------------------------------------
+Vref   ref_s   0 pulse(0 {{vdd}} {FIRST_EDGE:g} {EDGE:g} {EDGE:g} {PERIOD / 2 - EDGE:g} {PERIOD:g})
+Rref   ref_s   ref {SOURCE_R}
+Vfb    fb_s    0 pulse(0 {{vdd}} {FIRST_EDGE:g} {EDGE:g} {EDGE:g} {PERIOD / 2 - EDGE:g} {PERIOD:g})
+Rfb    fb_s    fb {SOURCE_R}
+
+* ----------------------------------------------------------------------------
+* Blocks
+* ----------------------------------------------------------------------------
+xbias  vdd 0 0 ibias_cp ibias_vco bias
+xpfd   vdd 0 ref fb en test_up test_dn up upb dn dnb pfd
+xcp    vdd 0 ibias_cp up upb dn dnb icp5 icp4 icp3 icp2 icp1 icp0 vctrl cp
+xlpf   vdd 0 vctrl preset lpf
+xvco   vdd 0 vctrl ibias_vco vdd {_levels(band, 4)} osc vco
+Cdiv   osc 0 {DIV_LOAD:g}
+
+* ----------------------------------------------------------------------------
+* Analysis
+* ----------------------------------------------------------------------------
+.option {PUMP_OPTIONS}
+.save i(Vhold) v(vctrl)
+.control
+set num_threads=1
+{control}.endc
+"""
+
+
+# ----------------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------------
+
+def main():
+    corner, _, _ = spice.corner()
+    _, _, folder = spice.environment()
+    start = _cpu()
+
+    band = find_band()
+    probes = [p + d for p in POINTS for d in (-KVCO_SPAN, KVCO_SPAN)]
+    rates = oscillator_frequencies("pfdcp_kvco", band, probes)
+    kvco = {p: (rates[2 * k + 1] - rates[2 * k]) / (2 * KVCO_SPAN) for k, p in enumerate(POINTS)}
+
+    tables = [folder / f"pfdcp_ripple{k}.txt" for k in range(len(POINTS))]
+    log = spice.run("pfdcp", spice.deck(f"pfdcp band {band} at {corner}", pump_deck(band, tables)))
+    names = [f"q_{k}_{n}" for k in range(len(POINTS)) for n in range(len(OFFSETS))]
+    charge = spice.measures(log, names)
+
+    zero, spur = {}, {}
+    low, high = OFFSETS
+    for index, point in enumerate(POINTS):
+        first, second = charge[f"q_{index}_0"], charge[f"q_{index}_1"]
+        slope = (second - first) / (high - low)
+        if slope <= 0:
+            raise spice.SimulationError(f"net charge does not rise with fb later at {point} V")
+        zero[point] = low - first / slope
+
+        t, v = spice.wrdata(tables[index], ("vctrl",))["vctrl"]
+        tables[index].unlink()
+        keep = t >= FIRST_EDGE + (RIPPLE_SKIP - 0.5) * PERIOD
+        try:
+            spur[point] = measure.ripple_spur_dbc(t[keep], v[keep], FREF, kvco[point])
+        except measure.MeasureError as error:
+            raise spice.SimulationError(f"ripple at {point} V: {error}") from None
+
+        print(f"{point:.2f} V: charge {first * 1e15:+.2f} / {second * 1e15:+.2f} fC at "
+              f"{low * 1e12:+.0f} / {high * 1e12:+.0f} ps, pump {slope * 1e6:.1f} uA, "
+              f"zero at {zero[point] * 1e12:+.1f} ps, Kvco {kvco[point] / 1e6:.0f} MHz/V, "
+              f"ripple drift {(v[keep][-1] - v[keep][0]) * 1e3:+.2f} mV", file=sys.stderr)
+
+    print(f"{corner}: band {band}", file=sys.stderr)
+    for point in POINTS:
+        spice.report("static_phase_error_ps", abs(zero[point]) * 1e12)
+    for point in POINTS:
+        spice.report("spur_dbc", spur[point])
+    spice.report("cpu_s", _cpu() - start)
