@@ -25,7 +25,7 @@ XMN5  en_ref    pd       vss       vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=
 * Input gates
 * ----------------------------------------------------------------------------
 * The clock drives the upper device of each stack, so the enable device below
-* keeps the stack node discharged and both edges see the same path.
+* keeps the stack node discharged between clock edges.
 XMP6  sel_in    in       vdd       vdd sky130_fd_pr__pfet_01v8 w=2.6  l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78  $ switching point at mid-supply; wide for mismatch
 XMP7  sel_in    en_in    vdd       vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ static enable
 XMN6  sel_in    in       sel_in_n  vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94  $ stacked pair, fall matched to the rise of XMP6
@@ -54,7 +54,7 @@ XMN13 mux_b     sel_in   vss       vss sky130_fd_pr__nfet_01v8 w=1.4  l=0.15 ad=
 XMP14 drive     mux      vdd       vdd sky130_fd_pr__pfet_01v8 w=5.6  l=0.15 ad=1.62  as=1.62  pd=11.8 ps=11.8  $ P/N 2.8 balances the edges between ss and ff
 XMN14 drive     mux      vss       vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58  $ fanout about 3 from the merge gate
 XMP15 out       drive    vdd       vdd sky130_fd_pr__pfet_01v8 w=14   l=0.15 ad=4.06  as=4.06  pd=28.6 ps=28.6  $ P/N 3.1 for equal edges into 100 fF at tt
-XMN15 out       drive    vss       vss sky130_fd_pr__nfet_01v8 w=4.5  l=0.15 ad=1.3   as=1.3   pd=9.58 ps=9.58  $ 70 ps edges into 100 fF at tt
+XMN15 out       drive    vss       vss sky130_fd_pr__nfet_01v8 w=4.5  l=0.15 ad=1.3   as=1.3   pd=9.58 ps=9.58  $ 65 ps edges into 100 fF at tt
 
 * ----------------------------------------------------------------------------
 * Wire loads

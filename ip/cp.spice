@@ -43,8 +43,8 @@ XCBN2 vbn    vss    sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * ----------------------------------------------------------------------------
 XMQE  qps    vss    vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  ad=0.122 as=0.122 pd=1.13  ps=1.13  m=8 mult=8  $ eight enable units, always on
 XMQP  qy     pctl   qps    vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=1     ad=0.073 as=0.073 pd=0.79  ps=0.79  m=8 mult=8  $ eight source units
-XMQU  qy     vss    vrep   vdd  sky130_fd_pr__pfet_01v8     w=5     l=0.3   ad=0.725 as=0.725 pd=5.29  ps=5.29  m=1 mult=1  $ quarter of the UP switch, always on
-XMQD  vrep   vdd    qx     vss  sky130_fd_pr__nfet_01v8     w=1.5   l=0.15  ad=0.218 as=0.218 pd=1.79  ps=1.79  m=1 mult=1  $ quarter of the DN switch, always on
+XMQU  qy     vss    vrep   vdd  sky130_fd_pr__pfet_01v8     w=5     l=0.3   ad=0.725 as=0.725 pd=5.29  ps=5.29  $ quarter of the UP switch, always on
+XMQD  vrep   vdd    qx     vss  sky130_fd_pr__nfet_01v8     w=1.5   l=0.15  ad=0.218 as=0.218 pd=1.79  ps=1.79  $ quarter of the DN switch, always on
 XMQN  qx     vbn    qns    vss  sky130_fd_pr__nfet_01v8     w=0.42  l=1     ad=0.061 as=0.061 pd=0.71  ps=0.71  m=8 mult=8  $ eight source units
 XMQF  qns    vdd    vss    vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  ad=0.061 as=0.061 pd=0.71  ps=0.71  m=8 mult=8  $ eight enable units, always on
 XCQ   vrep   vss    sky130_fd_pr__cap_mim_m3_1 w=30 l=30                                                         $ dominant pole of the replica loop
@@ -58,8 +58,8 @@ XMB3  pm     vrep   ptail  vdd  sky130_fd_pr__pfet_01v8_lvt w=4     l=1     ad=1
 XMB4  vss    vctrl  ptail  vdd  sky130_fd_pr__pfet_01v8_lvt w=4     l=1     ad=1.16  as=1.16  pd=8.58  ps=8.58
 XMB5  pm     pm     vss    vss  sky130_fd_pr__nfet_01v8     w=2     l=1     ad=0.58  as=0.58  pd=4.58  ps=4.58   $ folds the PMOS pair onto pctl
 XMB6  pctl   pm     vss    vss  sky130_fd_pr__nfet_01v8     w=2     l=1     ad=0.58  as=0.58  pd=4.58  ps=4.58
-XMB7  dps    vss    vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  ad=0.122 as=0.122 pd=1.13  ps=1.13  m=2 mult=2  $ diode made as a two-unit copy of the UP side, so its
-XMB8  dy     pctl   dps    vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=1     ad=0.073 as=0.073 pd=0.79  ps=0.79  m=2 mult=2  $ source sees the same drain voltage as the replica
+XMB7  dps    vss    vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  ad=0.122 as=0.122 pd=1.13  ps=1.13  m=2 mult=2  $ diode as a two-unit copy of the UP side, so its
+XMB8  dy     pctl   dps    vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=1     ad=0.073 as=0.073 pd=0.79  ps=0.79  m=2 mult=2  $ source unit sees the replica's drain voltage
 XMB9  pctl   vss    dy     vdd  sky130_fd_pr__pfet_01v8     w=1.25  l=0.3   ad=0.362 as=0.362 pd=3.08  ps=3.08
 
 * The legs see pctl through a low-pass, so turn-on kicks from vy do not reach
@@ -76,36 +76,41 @@ XMPE4 pe4    icpb4  vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  ad=0
 XMPE3 pe3    icpb3  vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  ad=0.122 as=0.122 pd=1.13  ps=1.13  m=8 mult=8
 XMPE2 pe2    icpb2  vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  ad=0.122 as=0.122 pd=1.13  ps=1.13  m=4 mult=4
 XMPE1 pe1    icpb1  vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  ad=0.122 as=0.122 pd=1.13  ps=1.13  m=2 mult=2
-XMPE0 pe0    icpb0  vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  ad=0.122 as=0.122 pd=1.13  ps=1.13  m=1 mult=1
-XMPL5 vy     pbias  pe5    vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=1     ad=0.073 as=0.073 pd=0.79  ps=0.79  m=32 mult=32  $ unit of 3.125 uA, repeated as in the replica
+XMPE0 pe0    icpb0  vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  ad=0.122 as=0.122 pd=1.13  ps=1.13 
+XMPL5 vy     pbias  pe5    vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=1     ad=0.073 as=0.073 pd=0.79  ps=0.79  m=32 mult=32  $ 3.125 uA units as in the replica; long for matching
 XMPL4 vy     pbias  pe4    vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=1     ad=0.073 as=0.073 pd=0.79  ps=0.79  m=16 mult=16
 XMPL3 vy     pbias  pe3    vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=1     ad=0.073 as=0.073 pd=0.79  ps=0.79  m=8 mult=8
 XMPL2 vy     pbias  pe2    vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=1     ad=0.073 as=0.073 pd=0.79  ps=0.79  m=4 mult=4
 XMPL1 vy     pbias  pe1    vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=1     ad=0.073 as=0.073 pd=0.79  ps=0.79  m=2 mult=2
-XMPL0 vy     pbias  pe0    vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=1     ad=0.073 as=0.073 pd=0.79  ps=0.79  m=1 mult=1
+XMPL0 vy     pbias  pe0    vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=1     ad=0.073 as=0.073 pd=0.79  ps=0.79 
 
 * ----------------------------------------------------------------------------
 * DN source legs
 * ----------------------------------------------------------------------------
-XMNL5 vx     vbn    ne5    vss  sky130_fd_pr__nfet_01v8     w=0.42  l=1     ad=0.061 as=0.061 pd=0.71  ps=0.71  m=32 mult=32  $ unit of 3.125 uA, repeated as in the replica
+XMNL5 vx     vbn    ne5    vss  sky130_fd_pr__nfet_01v8     w=0.42  l=1     ad=0.061 as=0.061 pd=0.71  ps=0.71  m=32 mult=32  $ 3.125 uA units as in the replica; long for matching
 XMNL4 vx     vbn    ne4    vss  sky130_fd_pr__nfet_01v8     w=0.42  l=1     ad=0.061 as=0.061 pd=0.71  ps=0.71  m=16 mult=16
 XMNL3 vx     vbn    ne3    vss  sky130_fd_pr__nfet_01v8     w=0.42  l=1     ad=0.061 as=0.061 pd=0.71  ps=0.71  m=8 mult=8
 XMNL2 vx     vbn    ne2    vss  sky130_fd_pr__nfet_01v8     w=0.42  l=1     ad=0.061 as=0.061 pd=0.71  ps=0.71  m=4 mult=4
 XMNL1 vx     vbn    ne1    vss  sky130_fd_pr__nfet_01v8     w=0.42  l=1     ad=0.061 as=0.061 pd=0.71  ps=0.71  m=2 mult=2
-XMNL0 vx     vbn    ne0    vss  sky130_fd_pr__nfet_01v8     w=0.42  l=1     ad=0.061 as=0.061 pd=0.71  ps=0.71  m=1 mult=1
+XMNL0 vx     vbn    ne0    vss  sky130_fd_pr__nfet_01v8     w=0.42  l=1     ad=0.061 as=0.061 pd=0.71  ps=0.71 
 XMNE5 ne5    icp5   vss    vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  ad=0.061 as=0.061 pd=0.71  ps=0.71  m=32 mult=32  $ leg enable, 0.42 um a unit
 XMNE4 ne4    icp4   vss    vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  ad=0.061 as=0.061 pd=0.71  ps=0.71  m=16 mult=16
 XMNE3 ne3    icp3   vss    vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  ad=0.061 as=0.061 pd=0.71  ps=0.71  m=8 mult=8
 XMNE2 ne2    icp2   vss    vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  ad=0.061 as=0.061 pd=0.71  ps=0.71  m=4 mult=4
 XMNE1 ne1    icp1   vss    vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  ad=0.061 as=0.061 pd=0.71  ps=0.71  m=2 mult=2
-XMNE0 ne0    icp0   vss    vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  ad=0.061 as=0.061 pd=0.71  ps=0.71  m=1 mult=1
+XMNE0 ne0    icp0   vss    vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  ad=0.061 as=0.061 pd=0.71  ps=0.71 
 
 * ----------------------------------------------------------------------------
 * Switches
 * ----------------------------------------------------------------------------
+* The switch and leg sizes and XCX set the charge dumped from vy and vx at
+* turn-on, and with the detector's edges the two cancel at 0.85 V.  A faster
+* or slower upb edge moves the balance, because the UP switch only conducts
+* in the last 0.3 V of the upb swing.
 XMSU  vy     upb    vctrl  vdd  sky130_fd_pr__pfet_01v8     w=5     l=0.3   ad=0.725 as=0.725 pd=5.29  ps=5.29  m=4 mult=4  $ wide: vy sits near the PMOS threshold; long for leakage
 XMDU  vctrl  up     vctrl  vdd  sky130_fd_pr__pfet_01v8     w=5     l=0.3   ad=0.725 as=0.725 pd=5.29  ps=5.29  m=2 mult=2  $ half-size dummy on the opposite phase
-XMSD  vx     dn     vctrl  vss  sky130_fd_pr__nfet_01v8     w=1.5   l=0.15  ad=0.218 as=0.218 pd=1.79  ps=1.79  m=4 mult=4  $ 50 mV at 100 uA with vx at 0.4 V
+XCX   vx     vss    sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6                                                       $ 6 fF trims the DN dump to the UP dump at 0.85 V
+XMSD  vx     dn     vctrl  vss  sky130_fd_pr__nfet_01v8     w=1.5   l=0.15  ad=0.218 as=0.218 pd=1.79  ps=1.79  m=4 mult=4  $ 20 mV at 100 uA keeps the legs saturated at 0.45 V
 XMDD  vctrl  dnb    vctrl  vss  sky130_fd_pr__nfet_01v8     w=1.5   l=0.15  ad=0.218 as=0.218 pd=1.79  ps=1.79  m=2 mult=2  $ half-size dummy on the opposite phase
 
 * ----------------------------------------------------------------------------

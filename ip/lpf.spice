@@ -3,7 +3,7 @@
 * ----------------------------------------------------------------------------
 .subckt lpf vdd vss vctrl preset
 
-XR     vctrl  c1     vss   sky130_fd_pr__res_high_po_2p85 l=42.6                 $ 5.0 kOhm; same unit as the pump's reference resistor
+XR     vctrl  c1     vss   sky130_fd_pr__res_high_po_2p85 l=42.6    $ 5.0 kOhm, the unit of the pump's reference resistor
 
 * ----------------------------------------------------------------------------
 * C2, 4.3 pF
@@ -74,13 +74,14 @@ XC155 c1     vss    sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * ----------------------------------------------------------------------------
 * Preset
 * ----------------------------------------------------------------------------
-* The divider draws current only while preset is high.  Its Thevenin
-* resistance is 625 Ohm (R/8) including the foot switch, and the preset switch
-* adds at most R/100 (about 40 Ohm at the slow corner).
+* The tap sits at 0.472 of vdd (0.85 V at 1.8 V), and the divider draws current
+* only while preset is high.  Its Thevenin resistance is 625 Ohm (R/8) with the
+* foot switch, and the preset switch adds at most R/100 (38 Ohm at ss).  With
+* preset low the tap rises to vdd, so the preset switch sits at Vgs = -0.85 V.
 XRT    vdd    tap    vss   sky130_fd_pr__res_high_po_2p85 l=10.36
 XRB    tap    foot   vss   sky130_fd_pr__res_high_po_2p85 l=8.94
 XMF    foot   preset vss    vss  sky130_fd_pr__nfet_01v8 w=8.5   l=0.15  ad=1.23  as=1.23  pd=9.08  ps=9.08  m=4 mult=4  $ about 22 Ohm, counted in the lower leg
-XMS    c1     preset tap    vss  sky130_fd_pr__nfet_01v8 w=5.5   l=0.15  ad=0.8   as=0.8   pd=5.79  ps=5.79  m=48 mult=48  $ wide for under R/100 at 0.85 V and the slow corner; off at Vgs = -0.85 V
+XMS    c1     preset tap    vss  sky130_fd_pr__nfet_01v8 w=5.5   l=0.15  ad=0.8   as=0.8   pd=5.79  ps=5.79  m=48 mult=48  $ wide for R/100 at 0.85 V and the slow corner
 
 * ----------------------------------------------------------------------------
 * Wire loads

@@ -18,8 +18,10 @@ C1     ck0      vss      3f       $ wire load
 * cell 0
 * ----------------------------------------------------------------------------
 
-* The modulus output of the first cell has no user, so its flip-flop
-* is left out.
+* Each cell is the flip-flop form of the 2/3 cell. Its next states are
+* f = not (f or e), e = f and mod and p, and mod_out = f and mod, where
+* mod comes from the next cell. The modulus output of the first cell has
+* no user, so its flip-flop is left out.
 
 * next state
 XMN3   df0      f0       vss      vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42   $ minimum, light load

@@ -33,6 +33,9 @@ Cf1    clk_f    vss      2f       $ wire load
 * ----------------------------------------------------------------------------
 
 * arm latch
+* The arm latch is set from clkb, taken after clk, so that it arms only
+* once clk is low. Armed from the first buffer stage it would arm while
+* clk is still high and set q on a falling edge.
 XMN7   ab_u     clkb_r   vss      vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42   $ minimum, latch only
 XMN8   ab_u     a_u      vss      vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42   $ parallel pull-down
 XMP7   m1_u     clkb_r   vdd      vdd  sky130_fd_pr__pfet_01v8      w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58   $ wide for the series pull-up
@@ -130,20 +133,20 @@ XMN36  x_u      test_up  vss      vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.
 XMP34  m9_u     q_u      vdd      vdd  sky130_fd_pr__pfet_01v8      w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58   $ parallel pair under the series device
 XMP35  m9_u     test_dnb vdd      vdd  sky130_fd_pr__pfet_01v8      w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58   $ parallel pair under the series device
 XMP36  x_u      test_up  m9_u     vdd  sky130_fd_pr__pfet_01v8      w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58   $ series pull-up
-XMN37  p_u      x_u      vss      vss  sky130_fd_pr__nfet_01v8      w=0.64  l=0.15  ad=0.186  as=0.186  pd=1.86   ps=1.86   $ drives the phase splitter
-XMP37  p_u      x_u      vdd      vdd  sky130_fd_pr__pfet_01v8      w=1.28  l=0.15  ad=0.371  as=0.371  pd=3.14   ps=3.14   $ twice the n width for equal edges
+XMN37  p_u      x_u      vss      vss  sky130_fd_pr__nfet_01v8      w=1.3   l=0.15  ad=0.377  as=0.377  pd=3.18   ps=3.18   $ drives the phase splitter
+XMP37  p_u      x_u      vdd      vdd  sky130_fd_pr__pfet_01v8      w=2.6   l=0.15  ad=0.754  as=0.754  pd=5.78   ps=5.78   $ twice the n width for equal edges
 
 * phase splitter
-XMN38  t_u      p_u      vss      vss  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26   $ inverter branch
-XMP38  t_u      p_u      vdd      vdd  sky130_fd_pr__pfet_01v8      w=1.68  l=0.15  ad=0.487  as=0.487  pd=3.94   ps=3.94   $ twice the n width for equal edges
-XMN39  c_u      vdd      p_u      vss  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26   $ pass branch, delay matched to the inverter
-XMP39  c_u      vss      p_u      vdd  sky130_fd_pr__pfet_01v8      w=1.68  l=0.15  ad=0.487  as=0.487  pd=3.94   ps=3.94   $ pass branch, delay matched to the inverter
+XMN38  t_u      p_u      vss      vss  sky130_fd_pr__nfet_01v8      w=2     l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58   $ inverter branch
+XMP38  t_u      p_u      vdd      vdd  sky130_fd_pr__pfet_01v8      w=4.8   l=0.15  ad=1.392  as=1.392  pd=10.18  ps=10.18  $ wide pull-up matches the pass branch edge
+XMN39  c_u      vdd      p_u      vss  sky130_fd_pr__nfet_01v8      w=2     l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58   $ pass branch, delay matched to the inverter
+XMP39  c_u      vss      p_u      vdd  sky130_fd_pr__pfet_01v8      w=4     l=0.15  ad=1.16   as=1.16   pd=8.58   ps=8.58   $ pass branch, delay matched to the inverter
 
 * drivers
-XMN40  up       t_u      vss      vss  sky130_fd_pr__nfet_01v8      w=1.5   l=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58   $ drives a pump switch gate, 20 to 40 fF
-XMP40  up       t_u      vdd      vdd  sky130_fd_pr__pfet_01v8      w=3     l=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58   $ twice the n width for equal edges
-XMN41  upb      c_u      vss      vss  sky130_fd_pr__nfet_01v8      w=1.5   l=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58   $ same as the other phase
-XMP41  upb      c_u      vdd      vdd  sky130_fd_pr__pfet_01v8      w=3     l=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58   $ twice the n width for equal edges
+XMN40  up       t_u      vss      vss  sky130_fd_pr__nfet_01v8      w=4     l=0.15  ad=1.16   as=1.16   pd=8.58   ps=8.58   $ drives a pump switch gate, 20 to 40 fF
+XMP40  up       t_u      vdd      vdd  sky130_fd_pr__pfet_01v8      w=8     l=0.15  ad=2.32   as=2.32   pd=16.58  ps=16.58  $ twice the n width for equal edges
+XMN41  upb      c_u      vss      vss  sky130_fd_pr__nfet_01v8      w=4     l=0.15  ad=1.16   as=1.16   pd=8.58   ps=8.58   $ same as the other phase
+XMP41  upb      c_u      vdd      vdd  sky130_fd_pr__pfet_01v8      w=8     l=0.15  ad=2.32   as=2.32   pd=16.58  ps=16.58  $ twice the n width for equal edges
 Cu2    up       vss      3f       $ wire load
 Cu3    upb      vss      3f       $ wire load
 
@@ -158,20 +161,20 @@ XMN44  x_d      test_dn  vss      vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.
 XMP42  m9_d     q_d      vdd      vdd  sky130_fd_pr__pfet_01v8      w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58   $ parallel pair under the series device
 XMP43  m9_d     test_upb vdd      vdd  sky130_fd_pr__pfet_01v8      w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58   $ parallel pair under the series device
 XMP44  x_d      test_dn  m9_d     vdd  sky130_fd_pr__pfet_01v8      w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58   $ series pull-up
-XMN45  p_d      x_d      vss      vss  sky130_fd_pr__nfet_01v8      w=0.64  l=0.15  ad=0.186  as=0.186  pd=1.86   ps=1.86   $ drives the phase splitter
-XMP45  p_d      x_d      vdd      vdd  sky130_fd_pr__pfet_01v8      w=1.28  l=0.15  ad=0.371  as=0.371  pd=3.14   ps=3.14   $ twice the n width for equal edges
+XMN45  p_d      x_d      vss      vss  sky130_fd_pr__nfet_01v8      w=1.3   l=0.15  ad=0.377  as=0.377  pd=3.18   ps=3.18   $ drives the phase splitter
+XMP45  p_d      x_d      vdd      vdd  sky130_fd_pr__pfet_01v8      w=2.6   l=0.15  ad=0.754  as=0.754  pd=5.78   ps=5.78   $ twice the n width for equal edges
 
 * phase splitter
-XMN46  t_d      p_d      vss      vss  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26   $ inverter branch
-XMP46  t_d      p_d      vdd      vdd  sky130_fd_pr__pfet_01v8      w=1.68  l=0.15  ad=0.487  as=0.487  pd=3.94   ps=3.94   $ twice the n width for equal edges
-XMN47  c_d      vdd      p_d      vss  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26   $ pass branch, delay matched to the inverter
-XMP47  c_d      vss      p_d      vdd  sky130_fd_pr__pfet_01v8      w=1.68  l=0.15  ad=0.487  as=0.487  pd=3.94   ps=3.94   $ pass branch, delay matched to the inverter
+XMN46  t_d      p_d      vss      vss  sky130_fd_pr__nfet_01v8      w=2     l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58   $ inverter branch
+XMP46  t_d      p_d      vdd      vdd  sky130_fd_pr__pfet_01v8      w=4.8   l=0.15  ad=1.392  as=1.392  pd=10.18  ps=10.18  $ wide pull-up matches the pass branch edge
+XMN47  c_d      vdd      p_d      vss  sky130_fd_pr__nfet_01v8      w=2     l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58   $ pass branch, delay matched to the inverter
+XMP47  c_d      vss      p_d      vdd  sky130_fd_pr__pfet_01v8      w=4     l=0.15  ad=1.16   as=1.16   pd=8.58   ps=8.58   $ pass branch, delay matched to the inverter
 
 * drivers
-XMN48  dn       t_d      vss      vss  sky130_fd_pr__nfet_01v8      w=1.5   l=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58   $ drives a pump switch gate, 20 to 40 fF
-XMP48  dn       t_d      vdd      vdd  sky130_fd_pr__pfet_01v8      w=3     l=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58   $ twice the n width for equal edges
-XMN49  dnb      c_d      vss      vss  sky130_fd_pr__nfet_01v8      w=1.5   l=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58   $ same as the other phase
-XMP49  dnb      c_d      vdd      vdd  sky130_fd_pr__pfet_01v8      w=3     l=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58   $ twice the n width for equal edges
+XMN48  dn       t_d      vss      vss  sky130_fd_pr__nfet_01v8      w=4     l=0.15  ad=1.16   as=1.16   pd=8.58   ps=8.58   $ drives a pump switch gate, 20 to 40 fF
+XMP48  dn       t_d      vdd      vdd  sky130_fd_pr__pfet_01v8      w=8     l=0.15  ad=2.32   as=2.32   pd=16.58  ps=16.58  $ twice the n width for equal edges
+XMN49  dnb      c_d      vss      vss  sky130_fd_pr__nfet_01v8      w=4     l=0.15  ad=1.16   as=1.16   pd=8.58   ps=8.58   $ same as the other phase
+XMP49  dnb      c_d      vdd      vdd  sky130_fd_pr__pfet_01v8      w=8     l=0.15  ad=2.32   as=2.32   pd=16.58  ps=16.58  $ twice the n width for equal edges
 Cd2    dn       vss      3f       $ wire load
 Cd3    dnb      vss      3f       $ wire load
 

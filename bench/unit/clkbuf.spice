@@ -4,9 +4,9 @@
 .include corner.spice
 .include ../../ip/clkbuf.spice
 
-.param tclk = 1n
-.param tslow = 1.25n
-.param tedge = 50p
+.param tclk    = 1n
+.param tslow   = 1.25n
+.param tedge   = 50p
 .param rsource = 500
 
 * ----------------------------------------------------------------------------
@@ -45,7 +45,7 @@ Cload_slow out_slow 0 100f
 .option method=trap
 .tran 2p 45n
 
-* duty, delay and edges at 1.0 GHz over cycles 10 to 30
+* duty, delay and edges at 1.0 GHz, from cycles 10 and 30
 .meas tran rise_a  when v(out_run)={vdd/2} rise=10
 .meas tran fall_a  when v(out_run)={vdd/2} fall=10
 .meas tran rise_b  when v(out_run)={vdd/2} rise=30
@@ -62,7 +62,7 @@ Cload_slow out_slow 0 100f
 .meas tran irun avg i(Vrun) from=10n to=30n
 .meas tran power_mw param='-irun*vdd*1e3'
 
-* duty at 0.8 GHz
+* duty at 0.8 GHz, from cycles 10 and 30
 .meas tran slow_rise_a when v(out_slow)={vdd/2} rise=10
 .meas tran slow_fall_a when v(out_slow)={vdd/2} fall=10
 .meas tran slow_rise_b when v(out_slow)={vdd/2} rise=30

@@ -45,6 +45,14 @@ Cupb   upb      0        30f
 Cdn    dn       0        30f
 Cdnb   dnb      0        30f
 
+* second copy with the loads split to the ends of the 20 to 40 fF range
+Vdd2   vdd2     0        {vdd}
+Xpfd2  vdd2 vss ref fb en test_up test_dn up2 upb2 dn2 dnb2 pfd
+Cup2   up2      0        20f
+Cupb2  upb2     0        40f
+Cdn2   dn2      0        20f
+Cdnb2  dnb2     0        40f
+
 .tran 2p 300n 0 5p
 
 * ----------------------------------------------------------------------------
@@ -65,6 +73,10 @@ Cdnb   dnb      0        30f
 .meas tran up_dnb_on       trig v(dnb) val={vdd/2} fall=1 td=60n targ v(up)  val={vdd/2} rise=1 td=60n
 .meas tran up_dnb_off      trig v(dnb) val={vdd/2} rise=1 td=60n targ v(up)  val={vdd/2} fall=1 td=60n
 .meas tran up_upb_on       trig v(up)  val={vdd/2} rise=1 td=60n targ v(upb) val={vdd/2} fall=1 td=60n
+
+* complementary alignment, split loads
+.meas tran split_on        trig v(dn2)  val={vdd/2} rise=1 td=60n targ v(upb2) val={vdd/2} fall=1 td=60n
+.meas tran split_off       trig v(dn2)  val={vdd/2} fall=1 td=60n targ v(upb2) val={vdd/2} rise=1 td=60n
 
 * fb late by 2 ns
 .meas tran lag_up          trig v(up)  val={vdd/2} rise=1 td=100n targ v(up)  val={vdd/2} fall=1 td=100n

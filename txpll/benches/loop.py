@@ -255,6 +255,7 @@ def main():
     start = _cpu()
 
     band, lock = tune()
+    tuned = _cpu()
     preset = lock + PRESET_OFFSET
     table = folder / "loop.txt"
     deck = spice.deck(f"loop lock transient at {corner}",
@@ -281,7 +282,8 @@ def main():
     table.unlink()
 
     verdict = measure.lock_verdict(ref, fb, osc, period=1 / FREF, window=WINDOW)
-    print(f"{corner}: {verdict.reason}", file=sys.stderr)
+    print(f"{corner}: {verdict.reason}; oscillator runs {tuned - start:.0f} s, "
+          f"lock transient {cpu - (tuned - start):.0f} s of CPU", file=sys.stderr)
     print(f"locked = {int(verdict.locked)}")
     spice.report("static_phase_error_ps", abs(verdict.static_phase_error) * 1e12)
     spice.report("power_mw", power * 1e3)

@@ -18,6 +18,7 @@ only through a large resistor, and the spur follows from the ripple at the
 reference frequency and the oscillator gain.
 """
 
+import re
 import resource
 import sys
 
@@ -39,11 +40,11 @@ POINTS   = (0.65, 0.85, 1.05)
 EDGE       = 70e-12
 SOURCE_R   = 100             # Ohm
 FIRST_EDGE = 2e-9
+OFFSETS    = (-40e-12, 40e-12)   # fb minus ref
 
 # The detector is held in reset at the operating point, where its latches
 # could otherwise settle with both outputs high.
 EN_RELEASE = 1e-9
-OFFSETS    = (-40e-12, 40e-12)   # fb minus ref
 
 # vctrl is held through HOLD_R in the charge runs and through FREE_R, which
 # only sets the operating point, in the ripple runs
@@ -51,13 +52,14 @@ HOLD_R = 1e-3
 FREE_R = 1e6
 
 CHARGE_CYCLES = 2            # the last cycle is integrated
-RIPPLE_CYCLES = 5
+RIPPLE_CYCLES = 4
 RIPPLE_SKIP   = 2            # cycles before the ripple is judged
 
 # The default charge tolerance (10 fC) is far above the charges measured here.
-PUMP_OPTIONS  = "method=trap chgtol=1e-17"
-PUMP_STEP     = 5e-12
-PUMP_MAX_STEP = 200e-12
+PUMP_OPTIONS    = "method=trap chgtol=1e-17"
+PUMP_STEP       = 5e-12
+PUMP_MAX_STEP   = 100e-12
+RIPPLE_MAX_STEP = 200e-12    # the ripple needs less accuracy than the charge
 
 # oscillator runs
 KICK_NODE   = "xvco.n1"      # held low at the operating point, then released
@@ -158,6 +160,8 @@ def pump_deck(band, tables):
     low, high = OFFSETS
 
     # charge runs
+    # Two offsets give the slope, and a run at the predicted zero corrects for
+    # any bend in the charge against the offset.
     control = ""
     for index, point in enumerate(POINTS):
         control += f"alter Vhold dc={point:g}\n"
@@ -167,16 +171,23 @@ def pump_deck(band, tables):
                         f"meas tran q_{index}_{number} integ i(Vhold) {window}\n"
                         f"set q_{index}_{number} = $&q_{index}_{number}\n")
         # measures live in the plot of their run, so they travel as variables
-        control += (f"let delay = {FIRST_EDGE + low:g} - ($q_{index}_0) * {high - low:g}"
-                    f" / (($q_{index}_1) - ($q_{index}_0))\n"
-                    f"set delay_{index} = $&delay\n")
+        control += (f"let slope = (($q_{index}_1) - ($q_{index}_0)) / {high - low:g}\n"
+                    f"let guess = {FIRST_EDGE + low:g} - ($q_{index}_0) / slope\n"
+                    f"set slope_{index} = $&slope\n"
+                    f"set guess_{index} = $&guess\n"
+                    f"alter @Vfb[pulse] = {_fb_pulse(vdd, f'$guess_{index}')}\n"
+                    f"tran {PUMP_STEP:g} {charge_stop:g} 0 {PUMP_MAX_STEP:g}\n"
+                    f"meas tran q_{index}_2 integ i(Vhold) {window}\n"
+                    f"let delay = $guess_{index} - q_{index}_2 / ($slope_{index})\n"
+                    f"set delay_{index} = $&delay\n"
+                    f"print delay\n")
 
     # ripple runs
     control += f"alter Rhold = {FREE_R:g}\n"
     for index, (point, table) in enumerate(zip(POINTS, tables)):
         control += (f"alter Vhold dc={point:g}\n"
                     f"alter @Vfb[pulse] = {_fb_pulse(vdd, f'$delay_{index}')}\n"
-                    f"tran {PUMP_STEP:g} {ripple_stop:g} 0 {PUMP_MAX_STEP:g}\n"
+                    f"tran {PUMP_STEP:g} {ripple_stop:g} 0 {RIPPLE_MAX_STEP:g}\n"
                     f"wrdata {table} v(vctrl)\n")
 
     code = {k: "{vdd}" if ICP_CODE >> k & 1 else "0" for k in range(6)}
@@ -243,17 +254,20 @@ def main():
 
     tables = [folder / f"pfdcp_ripple{k}.txt" for k in range(len(POINTS))]
     log = spice.run("pfdcp", spice.deck(f"pfdcp band {band} at {corner}", pump_deck(band, tables)))
-    names = [f"q_{k}_{n}" for k in range(len(POINTS)) for n in range(len(OFFSETS))]
+    names = [f"q_{k}_{n}" for k in range(len(POINTS)) for n in range(3)]
     charge = spice.measures(log, names)
+    delays = [float(value) for value in re.findall(r"^delay = ([-+0-9.eE]+)", log, re.M)]
+    if len(delays) != len(POINTS):
+        raise spice.SimulationError(f"{len(delays)} zero-charge offsets in the log, expected {len(POINTS)}")
 
     zero, spur = {}, {}
     low, high = OFFSETS
     for index, point in enumerate(POINTS):
-        first, second = charge[f"q_{index}_0"], charge[f"q_{index}_1"]
+        first, second, third = (charge[f"q_{index}_{n}"] for n in range(3))
         slope = (second - first) / (high - low)
         if slope <= 0:
             raise spice.SimulationError(f"net charge does not rise with fb later at {point} V")
-        zero[point] = low - first / slope
+        zero[point] = delays[index] - FIRST_EDGE
 
         t, v = spice.wrdata(tables[index], ("vctrl",))["vctrl"]
         tables[index].unlink()
@@ -265,6 +279,7 @@ def main():
 
         print(f"{point:.2f} V: charge {first * 1e15:+.2f} / {second * 1e15:+.2f} fC at "
               f"{low * 1e12:+.0f} / {high * 1e12:+.0f} ps, pump {slope * 1e6:.1f} uA, "
+              f"{third * 1e15:+.2f} fC at the predicted zero, "
               f"zero at {zero[point] * 1e12:+.1f} ps, Kvco {kvco[point] / 1e6:.0f} MHz/V, "
               f"ripple drift {(v[keep][-1] - v[keep][0]) * 1e3:+.2f} mV", file=sys.stderr)
 

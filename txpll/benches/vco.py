@@ -32,21 +32,22 @@ R_SOURCE = 1e3             # vctrl source resistance
 # ring node is held low there and released at t = 0.
 KICK_NODE = "xvco.n1"
 
-SETTLE     = 4e-9
-CYCLES     = 12            # whole periods measured after SETTLE
+SETTLE     = 3e-9          # at least, and two periods
+CYCLES     = 12            # whole periods measured after settling
 MIN_CYCLES = 10
 STEPS      = 52            # time steps a period at the high guess
 MIN_STEPS  = 50
 
-# Each run is sized from a guess of the typical tuning curve.  A point that
-# turns out too slow for MIN_CYCLES or too fast for MIN_STEPS is run again,
-# sized from its measured frequency.
+# Each run is sized from a guess of the tuning curve at the corner.  A point
+# that turns out too slow for MIN_CYCLES or too fast for MIN_STEPS is run
+# again, sized from its measured frequency.  The period grows linearly with
+# the switched-in capacitance, that is with 15 - band.
 GUESS_BAND0  = 0.55e9      # band 0 at the preset
 GUESS_BAND15 = 1.45e9      # band 15 at the preset
 GUESS_SLOPE  = 0.40        # relative gain (1/V)
 GUESS_CORNER = {"ss": 0.84, "ff": 1.2}
-GUESS_LOW    = 0.85
-GUESS_HIGH   = 1.25
+GUESS_LOW    = 0.90
+GUESS_HIGH   = 1.15
 
 
 def _cpu():
@@ -56,13 +57,17 @@ def _cpu():
 
 def _guess(band, v):
     corner, _, _ = spice.corner()
-    preset = GUESS_BAND0 * (GUESS_BAND15 / GUESS_BAND0) ** (band / 15)
-    return GUESS_CORNER.get(corner[:2], 1.0) * preset * (1 + GUESS_SLOPE * (v - PRESET))
+    period = 1 / GUESS_BAND15 + (15 - band) * (1 / GUESS_BAND0 - 1 / GUESS_BAND15) / 15
+    return GUESS_CORNER.get(corner[:2], 1.0) * (1 + GUESS_SLOPE * (v - PRESET)) / period
+
+
+def _settle(low):
+    return max(SETTLE, 2 / low)
 
 
 def _sizing(low, high):
-    """Stop time and time step for a frequency between low and high."""
-    return SETTLE + CYCLES / low, 1 / (STEPS * high)
+    """Stop time, time step and settling time for a frequency between low and high."""
+    return _settle(low) + CYCLES / low, 1 / (STEPS * high), _settle(low)
 
 
 # ----------------------------------------------------------------------------
@@ -74,7 +79,7 @@ def bench_deck(band, plan, prefix):
     runs = "\n".join(f"alter Vctrl dc = {v:.2f}\n"
                      f"tran {step:.4g} {stop:.4g} 0 {step:.4g}\n"
                      f"wrdata {prefix}_{v:.2f} v(vco_out)"
-                     for v, stop, step in plan)
+                     for v, stop, step, _ in plan)
     return f"""
 * ----------------------------------------------------------------------------
 * Supplies and controls
@@ -118,14 +123,14 @@ def run_band(band, plan, name):
     spice.run(name, spice.deck(f"{name} at {corner}", bench_deck(band, plan, prefix)))
 
     found = {}
-    for v, _, step in plan:
+    for v, _, step, settle in plan:
         table = folder / f"{name}_{v:.2f}"
         t, wave = spice.wrdata(table, ["vco_out"])["vco_out"]
         table.unlink()
         try:
             edges = measure.crossings(t, wave, vdd / 2, "rise")
-            edges = edges[edges >= SETTLE]
-            f = measure.frequency(t, wave, vdd / 2, SETTLE)
+            edges = edges[edges >= settle]
+            f = measure.frequency(t, wave, vdd / 2, settle)
         except measure.MeasureError as error:
             raise spice.SimulationError(f"band {band} at {v:.2f} V: {error}") from None
         found[v] = (f, edges.size - 1, step)
@@ -134,10 +139,8 @@ def run_band(band, plan, name):
 
 def sweep_band(band):
     """Tuning curve of one band (Hz at each point of VCTRL)."""
-    plan = []
-    for v in VCTRL:
-        stop, step = _sizing(GUESS_LOW * _guess(band, v), GUESS_HIGH * _guess(band, v))
-        plan.append((v, stop, step))
+    plan = [(v, *_sizing(GUESS_LOW * _guess(band, v), GUESS_HIGH * _guess(band, v)))
+            for v in VCTRL]
     found = run_band(band, plan, f"vco_band{band}")
 
     def fits(v):
