@@ -35,7 +35,7 @@ XMA3  ra     ra     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=1     ad=0
 XMA4  vbn    ra     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=1     ad=0.58  as=0.58  pd=4.58  ps=4.58
 XMRF  r      vbn    rs     vss  sky130_fd_pr__nfet_01v8     w=0.42  l=1     ad=0.061 as=0.061 pd=0.71  ps=0.71  m=8 mult=8  $ eight source units carry Iref
 XMRE  rs     vdd    vss    vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  ad=0.061 as=0.061 pd=0.71  ps=0.71  m=8 mult=8  $ copy of eight enable units
-XCBN1 vbn    vss    sky130_fd_pr__cap_mim_m3_1 w=30 l=30                                                         $ dominant pole of the reference loop; holds vbn against kicks
+XCBN1 vbn    vss    sky130_fd_pr__cap_mim_m3_1 w=30 l=30                                                         $ dominant pole of the reference loop, holds vbn against kicks
 XCBN2 vbn    vss    sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * ----------------------------------------------------------------------------
@@ -54,7 +54,7 @@ XCQ   vrep   vss    sky130_fd_pr__cap_mim_m3_1 w=30 l=30                        
 * the diode at pctl, so the loop has one slow node (vrep).
 XMB1  pctl   vctrl  ntail  vss  sky130_fd_pr__nfet_01v8     w=4     l=1     ad=1.16  as=1.16  pd=8.58  ps=8.58   $ NMOS pair serves the upper window
 XMB2  vdd    vrep   ntail  vss  sky130_fd_pr__nfet_01v8     w=4     l=1     ad=1.16  as=1.16  pd=8.58  ps=8.58
-XMB3  pm     vrep   ptail  vdd  sky130_fd_pr__pfet_01v8_lvt w=4     l=1     ad=1.16  as=1.16  pd=8.58  ps=8.58   $ lvt: regular PMOS leaves no headroom for inputs near 0.45 V
+XMB3  pm     vrep   ptail  vdd  sky130_fd_pr__pfet_01v8_lvt w=4     l=1     ad=1.16  as=1.16  pd=8.58  ps=8.58   $ lvt, since a regular PMOS pair has no headroom near 0.45 V
 XMB4  vss    vctrl  ptail  vdd  sky130_fd_pr__pfet_01v8_lvt w=4     l=1     ad=1.16  as=1.16  pd=8.58  ps=8.58
 XMB5  pm     pm     vss    vss  sky130_fd_pr__nfet_01v8     w=2     l=1     ad=0.58  as=0.58  pd=4.58  ps=4.58   $ folds the PMOS pair onto pctl
 XMB6  pctl   pm     vss    vss  sky130_fd_pr__nfet_01v8     w=2     l=1     ad=0.58  as=0.58  pd=4.58  ps=4.58
@@ -77,7 +77,7 @@ XMPE3 pe3    icpb3  vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  ad=0
 XMPE2 pe2    icpb2  vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  ad=0.122 as=0.122 pd=1.13  ps=1.13  m=4 mult=4
 XMPE1 pe1    icpb1  vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  ad=0.122 as=0.122 pd=1.13  ps=1.13  m=2 mult=2
 XMPE0 pe0    icpb0  vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  ad=0.122 as=0.122 pd=1.13  ps=1.13 
-XMPL5 vy     pbias  pe5    vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=1     ad=0.073 as=0.073 pd=0.79  ps=0.79  m=32 mult=32  $ 3.125 uA units as in the replica; long for matching
+XMPL5 vy     pbias  pe5    vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=1     ad=0.073 as=0.073 pd=0.79  ps=0.79  m=32 mult=32  $ 3.125 uA units as in the replica, long for matching
 XMPL4 vy     pbias  pe4    vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=1     ad=0.073 as=0.073 pd=0.79  ps=0.79  m=16 mult=16
 XMPL3 vy     pbias  pe3    vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=1     ad=0.073 as=0.073 pd=0.79  ps=0.79  m=8 mult=8
 XMPL2 vy     pbias  pe2    vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=1     ad=0.073 as=0.073 pd=0.79  ps=0.79  m=4 mult=4
@@ -87,7 +87,7 @@ XMPL0 vy     pbias  pe0    vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=1     ad=0
 * ----------------------------------------------------------------------------
 * DN source legs
 * ----------------------------------------------------------------------------
-XMNL5 vx     vbn    ne5    vss  sky130_fd_pr__nfet_01v8     w=0.42  l=1     ad=0.061 as=0.061 pd=0.71  ps=0.71  m=32 mult=32  $ 3.125 uA units as in the replica; long for matching
+XMNL5 vx     vbn    ne5    vss  sky130_fd_pr__nfet_01v8     w=0.42  l=1     ad=0.061 as=0.061 pd=0.71  ps=0.71  m=32 mult=32  $ 3.125 uA units as in the replica, long for matching
 XMNL4 vx     vbn    ne4    vss  sky130_fd_pr__nfet_01v8     w=0.42  l=1     ad=0.061 as=0.061 pd=0.71  ps=0.71  m=16 mult=16
 XMNL3 vx     vbn    ne3    vss  sky130_fd_pr__nfet_01v8     w=0.42  l=1     ad=0.061 as=0.061 pd=0.71  ps=0.71  m=8 mult=8
 XMNL2 vx     vbn    ne2    vss  sky130_fd_pr__nfet_01v8     w=0.42  l=1     ad=0.061 as=0.061 pd=0.71  ps=0.71  m=4 mult=4
@@ -107,7 +107,7 @@ XMNE0 ne0    icp0   vss    vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  ad=0
 * turn-on, and with the detector's edges the two cancel at 0.85 V.  A faster
 * or slower upb edge moves the balance, because the UP switch only conducts
 * in the last 0.3 V of the upb swing.
-XMSU  vy     upb    vctrl  vdd  sky130_fd_pr__pfet_01v8     w=5     l=0.3   ad=0.725 as=0.725 pd=5.29  ps=5.29  m=4 mult=4  $ wide: vy sits near the PMOS threshold; long for leakage
+XMSU  vy     upb    vctrl  vdd  sky130_fd_pr__pfet_01v8     w=5     l=0.3   ad=0.725 as=0.725 pd=5.29  ps=5.29  m=4 mult=4  $ wide because vy sits near the PMOS threshold, long for leakage
 XMDU  vctrl  up     vctrl  vdd  sky130_fd_pr__pfet_01v8     w=5     l=0.3   ad=0.725 as=0.725 pd=5.29  ps=5.29  m=2 mult=2  $ half-size dummy on the opposite phase
 XCX   vx     vss    sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6                                                       $ 6 fF trims the DN dump to the UP dump at 0.85 V
 XMSD  vx     dn     vctrl  vss  sky130_fd_pr__nfet_01v8     w=1.5   l=0.15  ad=0.218 as=0.218 pd=1.79  ps=1.79  m=4 mult=4  $ 20 mV at 100 uA keeps the legs saturated at 0.45 V

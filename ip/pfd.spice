@@ -143,7 +143,7 @@ XMN39  c_u      vdd      p_u      vss  sky130_fd_pr__nfet_01v8      w=2     l=0.
 XMP39  c_u      vss      p_u      vdd  sky130_fd_pr__pfet_01v8      w=4     l=0.15  ad=1.16   as=1.16   pd=8.58   ps=8.58   $ pass branch, delay matched to the inverter
 
 * drivers
-XMN40  up       t_u      vss      vss  sky130_fd_pr__nfet_01v8      w=4     l=0.15  ad=1.16   as=1.16   pd=8.58   ps=8.58   $ drives a pump switch gate, 20 to 40 fF
+XMN40  up       t_u      vss      vss  sky130_fd_pr__nfet_01v8      w=4     l=0.15  ad=1.16   as=1.16   pd=8.58   ps=8.58   $ wide, keeps the phases aligned over 20 to 40 fF
 XMP40  up       t_u      vdd      vdd  sky130_fd_pr__pfet_01v8      w=8     l=0.15  ad=2.32   as=2.32   pd=16.58  ps=16.58  $ twice the n width for equal edges
 XMN41  upb      c_u      vss      vss  sky130_fd_pr__nfet_01v8      w=4     l=0.15  ad=1.16   as=1.16   pd=8.58   ps=8.58   $ same as the other phase
 XMP41  upb      c_u      vdd      vdd  sky130_fd_pr__pfet_01v8      w=8     l=0.15  ad=2.32   as=2.32   pd=16.58  ps=16.58  $ twice the n width for equal edges
@@ -171,7 +171,7 @@ XMN47  c_d      vdd      p_d      vss  sky130_fd_pr__nfet_01v8      w=2     l=0.
 XMP47  c_d      vss      p_d      vdd  sky130_fd_pr__pfet_01v8      w=4     l=0.15  ad=1.16   as=1.16   pd=8.58   ps=8.58   $ pass branch, delay matched to the inverter
 
 * drivers
-XMN48  dn       t_d      vss      vss  sky130_fd_pr__nfet_01v8      w=4     l=0.15  ad=1.16   as=1.16   pd=8.58   ps=8.58   $ drives a pump switch gate, 20 to 40 fF
+XMN48  dn       t_d      vss      vss  sky130_fd_pr__nfet_01v8      w=4     l=0.15  ad=1.16   as=1.16   pd=8.58   ps=8.58   $ wide, keeps the phases aligned over 20 to 40 fF
 XMP48  dn       t_d      vdd      vdd  sky130_fd_pr__pfet_01v8      w=8     l=0.15  ad=2.32   as=2.32   pd=16.58  ps=16.58  $ twice the n width for equal edges
 XMN49  dnb      c_d      vss      vss  sky130_fd_pr__nfet_01v8      w=4     l=0.15  ad=1.16   as=1.16   pd=8.58   ps=8.58   $ same as the other phase
 XMP49  dnb      c_d      vdd      vdd  sky130_fd_pr__pfet_01v8      w=8     l=0.15  ad=2.32   as=2.32   pd=16.58  ps=16.58  $ twice the n width for equal edges

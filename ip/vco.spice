@@ -83,10 +83,29 @@ XMF3  fgr   vref  tf    vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=
 XMF4  df1   df1   vss   vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ load diode
 XMF5  fgr   df1   vss   vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ load mirror
 XMF6  fgr   pd    vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ off in power-down
-XMB7  tf    ibias vdd   vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ 5 uA tail, reference amplifier
+XMB7  tf    ibias vdd   vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ 10 uA tail, slews the filter cap in the fast start
 XCF   fgr   fy    sky130_fd_pr__cap_mim_m3_1 w=12 l=12                         $ Miller compensation
-XRL   fgr   fg    vss sky130_fd_pr__res_high_po_0p35 l=220                     $ low-pass, about 70 kHz
+XRL   fgr   fg    vss sky130_fd_pr__res_high_po_0p35 l=240                     $ low-pass, 65 kHz typical and 90 kHz fast
 XCL   fg    vss   sky130_fd_pr__cap_mim_m3_1 w=70 l=70                         $ low-pass, about 10 pF
+
+* ----------------------------------------------------------------------------
+* Fast start
+* ----------------------------------------------------------------------------
+* The low-pass alone would take over 20 us to settle after power-down, so
+* XMQ0 shorts its resistor for about 3 us after pd falls.  The timer
+* settles in the operating point, so a run started from DC sees the switch
+* open and the fixed current settled.
+XRT   pdb   pdd   vss sky130_fd_pr__res_high_po_0p35 l=800                     $ timer, about 4 us
+XCT   pdd   vss   sky130_fd_pr__cap_mim_m3_1 w=49 l=49                         $ timer, about 5 pF
+XMQ1  pddb  pdd   vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ long against crowbar on the slow ramp
+XMQ2  pddb  pdd   vdd   vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ long against crowbar on the slow ramp
+XMQ3  fastb pdb   qn    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ start window NAND
+XMQ4  qn    pddb  vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ start window NAND
+XMQ5  fastb pdb   vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ start window NAND
+XMQ6  fastb pddb  vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ start window NAND
+XMQ7  fast  fastb vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ start window driver
+XMQ8  fast  fastb vdd   vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ start window driver
+XMQ0  fgr   fast  fg    vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ bypass of XRL, 30 ns with XCL
 
 * ----------------------------------------------------------------------------
 * Summing mirrors

@@ -1,0 +1,66 @@
+* ----------------------------------------------------------------------------
+* vco.spice    unit deck for oscillator bands, start and power-down
+* ----------------------------------------------------------------------------
+.include /tmp/team/corners/tt.spice
+.include /work/main/ip/bias.spice
+.include /work/main/ip/vco.spice
+
+* ----------------------------------------------------------------------------
+* Supplies and controls
+* ----------------------------------------------------------------------------
+Vdd   vdd   0 {vdd}
+Vpd   pd    0 0
+Vsrc  vsrc  0 0.85
+Rsrc  vsrc  vctrl 1k
+Vb3   band3 0 0
+Vb2   band2 0 0
+Vb1   band1 0 0
+Vb0   band0 0 0
+
+* ----------------------------------------------------------------------------
+* Oscillator and loads
+* ----------------------------------------------------------------------------
+Xbias vdd 0 pd ibias_cp ibias_vco bias
+XMcp  ibias_cp ibias_cp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=81 ps=81
+Xvco  vdd 0 vctrl ibias_vco pd band3 band2 band1 band0 out vco
+Cout  out 0 15f
+
+* ----------------------------------------------------------------------------
+* Analysis
+* ----------------------------------------------------------------------------
+* Every run starts from its operating point without a kick, so the first
+* edge also shows how fast the ring leaves its metastable point.
+.option method=trap
+.control
+set num_threads=1
+
+* bands 0, 11 and 15 over the control window
+foreach code 0 11 15
+  if $code = 11
+    alter Vb3 dc = 1.8
+    alter Vb1 dc = 1.8
+    alter Vb0 dc = 1.8
+  end
+  if $code = 15
+    alter Vb2 dc = 1.8
+  end
+  foreach v 0.45 0.85 1.25
+    alter Vsrc dc = $v
+    tran 10p 45n 0 10p
+    meas tran first when v(out)=0.9 rise=1
+    meas tran t1 when v(out)=0.9 rise=10
+    meas tran t2 when v(out)=0.9 rise=20
+    let f = 10/(t2-t1)
+    meas tran idd avg i(Vdd) from=t1 to=t2
+    let power = -1.8*idd
+    echo band $code vctrl $v f $&f first_edge $&first power $&power
+  end
+end
+
+* power-down
+alter Vpd dc = 1.8
+op
+let ipd = -i(Vdd)
+echo power-down supply current $&ipd out $&v(out)
+.endc
+.end
