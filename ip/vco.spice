@@ -49,9 +49,10 @@ XMA13 ga    dp2   vss   vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4
 XMA14 fp    dp1   vss   vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ turned copy
 XMA15 fp    fp    vdd   vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ turning diode
 XMA16 ga    fp    vdd   vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ output source
-XMA17 va    ga    vdd   vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ drives the V-to-I resistor, up to 45 uA
+XMA17 va    ga    vdd   vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ drives the V-to-I resistor, up to 40 uA
 XMA18 ga    pdb   vdd   vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ off in power-down
-XCA   ga    va    sky130_fd_pr__cap_mim_m3_1 w=12 l=12                         $ Miller compensation
+XCA   ga    za    sky130_fd_pr__cap_mim_m3_1 w=12 l=12                         $ Miller compensation
+XRZA  za    va    vss sky130_fd_pr__res_high_po_0p35 l=6                     $ nulling resistor, cancels the right-half-plane zero
 
 * ----------------------------------------------------------------------------
 * V-to-I
@@ -63,7 +64,8 @@ XMX3  dx1   dx1   vss   vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4
 XMX4  gx    dx1   vss   vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ load mirror
 XMX5  vx    gx    vss   vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ holds the low node, saturated at 0.2 V
 XMX6  gx    pd    vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ off in power-down
-XCX   gx    vx    sky130_fd_pr__cap_mim_m3_1 w=12 l=12                         $ Miller compensation
+XCX   gx    zx    sky130_fd_pr__cap_mim_m3_1 w=12 l=12                         $ Miller compensation
+XRZX  zx    vx    vss sky130_fd_pr__res_high_po_0p35 l=6                     $ nulling resistor, cancels the right-half-plane zero
 XRR1  vdd   vref  vss sky130_fd_pr__res_high_po_0p35 l=160                     $ 0.2 V reference, upper leg
 XRR2  vref  vrs   vss sky130_fd_pr__res_high_po_0p35 l=20                     $ 0.2 V reference, lower leg
 XMX7  vrs   pdb   vss   vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ divider off in power-down
@@ -76,7 +78,7 @@ XMX7  vrs   pdb   vss   vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 p
 * would make the ring faster when hot.  The low-pass sits on this branch
 * alone, so no pole lands in the loop.
 XMF0  fs    pd    vdd   vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ off in power-down
-XRF   fs    fy    vss sky130_fd_pr__res_high_po_0p35 l=100                     $ VDD-derived reference
+XRF   fs    fy    vss sky130_fd_pr__res_high_po_0p35 l=100                     $ VDD-derived reference, 16 uA
 XMF1  fy    fgr   vss   vss sky130_fd_pr__nfet_01v8 w=30 l=4 ad=8.7 as=8.7 pd=60.58 ps=60.58  $ holds the reference node, long and wide for flicker
 XMF2  df1   fy    tf    vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ PMOS pair at a low common mode
 XMF3  fgr   vref  tf    vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ PMOS pair at a low common mode
@@ -84,7 +86,8 @@ XMF4  df1   df1   vss   vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4
 XMF5  fgr   df1   vss   vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ load mirror
 XMF6  fgr   pd    vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ off in power-down
 XMB7  tf    ibias vdd   vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ 10 uA tail, slews the filter cap in the fast start
-XCF   fgr   fy    sky130_fd_pr__cap_mim_m3_1 w=12 l=12                         $ Miller compensation
+XCF   fgr   zf    sky130_fd_pr__cap_mim_m3_1 w=12 l=12                         $ Miller compensation
+XRZF  zf    fy    vss sky130_fd_pr__res_high_po_0p35 l=6                     $ nulling resistor, cancels the right-half-plane zero
 XRL   fgr   fg    vss sky130_fd_pr__res_high_po_0p35 l=240                     $ low-pass, 65 kHz typical and 90 kHz fast
 XCL   fg    vss   sky130_fd_pr__cap_mim_m3_1 w=70 l=70                         $ low-pass, about 10 pF
 
@@ -110,29 +113,36 @@ XMQ0  fgr   fast  fg    vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 p
 * ----------------------------------------------------------------------------
 * Summing mirrors
 * ----------------------------------------------------------------------------
-XMS1  pbias fg    vss   vss sky130_fd_pr__nfet_01v8 w=203 l=4 ad=58.87 as=58.87 pd=406.58 ps=406.58  $ fixed share
-XMS2  pbias gx    vss   vss sky130_fd_pr__nfet_01v8 w=64.6 l=1 ad=18.734 as=18.734 pd=129.78 ps=129.78  $ copy of the V-to-I current
-XMS3  pbias pbias vdd   vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ summing diode, matched to the ring sources
+* The ring sources and sinks are small, so their drains add little charge
+* to the ring nodes and the ring stays current-starved.  The PMOS mirror
+* stays at L = 0.15 because the kit's PMOS need over 1.2 V of gate drive
+* at L = 0.3 and above, which 1.71 V does not leave.
+XMS1  pbias fg    vss   vss sky130_fd_pr__nfet_01v8 w=203 l=4 ad=58.87 as=58.87 pd=406.58 ps=406.58  $ fixed share, 6.8 times XMF1, long and large for flicker
+XMS2  pbias gx    vss   vss sky130_fd_pr__nfet_01v8 w=64.6 l=1 ad=18.734 as=18.734 pd=129.78 ps=129.78  $ 3.2 times the V-to-I current, long for flicker
+XMS3  pbias pbias vdd   vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ summing diode, density of the ring sources
 XMS4  nbias pbias vdd   vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ copy for the NMOS side
-XMS5  nbias nbias vss   vss sky130_fd_pr__nfet_01v8 w=5.4 l=0.5 ad=1.566 as=1.566 pd=11.38 ps=11.38  $ NMOS summing diode, matched to the ring sinks
+XMS5  nbias nbias vss   vss sky130_fd_pr__nfet_01v8 w=5.4 l=0.5 ad=1.566 as=1.566 pd=11.38 ps=11.38  $ NMOS summing diode, density of the ring sinks
 XMS6  pbias pdb   vdd   vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ ring off in power-down
 XMS7  nbias pd    vss   vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ ring off in power-down
 
 * ----------------------------------------------------------------------------
 * Ring
 * ----------------------------------------------------------------------------
-XMH1  vp1   pbias vdd   vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ starving source
-XMP1  n1    n3    vp1   vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ inverter
-XMN1  n1    n3    vn1   vss sky130_fd_pr__nfet_01v8 w=5 l=0.3 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ inverter
-XMT1  vn1   nbias vss   vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ starving sink
-XMH2  vp2   pbias vdd   vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ starving source
-XMP2  n2    n1    vp2   vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ inverter
-XMN2  n2    n1    vn2   vss sky130_fd_pr__nfet_01v8 w=5 l=0.3 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ inverter
-XMT2  vn2   nbias vss   vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ starving sink
-XMH3  vp3   pbias vdd   vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ starving source
-XMP3  n3    n2    vp3   vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ inverter
-XMN3  n3    n2    vn3   vss sky130_fd_pr__nfet_01v8 w=5 l=0.3 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ inverter
-XMT3  vn3   nbias vss   vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ starving sink
+* The NMOS are at twice minimum length.  The PMOS are at minimum length
+* because at L = 0.3 their threshold is near 1 V and leaves them no
+* overdrive under the starving source at the slow corner.
+XMH1  vp1   pbias vdd   vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ starving source, 3 times XMS3, small to keep vp light
+XMP1  n1    n3    vp1   vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ minimum length, see note
+XMN1  n1    n3    vn1   vss sky130_fd_pr__nfet_01v8 w=5 l=0.3 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ twice minimum length for flicker
+XMT1  vn1   nbias vss   vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ starving sink, 3 times XMS5, small to keep vn light
+XMH2  vp2   pbias vdd   vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ starving source, 3 times XMS3, small to keep vp light
+XMP2  n2    n1    vp2   vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ minimum length, see note
+XMN2  n2    n1    vn2   vss sky130_fd_pr__nfet_01v8 w=5 l=0.3 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ twice minimum length for flicker
+XMT2  vn2   nbias vss   vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ starving sink, 3 times XMS5, small to keep vn light
+XMH3  vp3   pbias vdd   vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ starving source, 3 times XMS3, small to keep vp light
+XMP3  n3    n2    vp3   vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ minimum length, see note
+XMN3  n3    n2    vn3   vss sky130_fd_pr__nfet_01v8 w=5 l=0.3 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ twice minimum length for flicker
+XMT3  vn3   nbias vss   vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ starving sink, 3 times XMS5, small to keep vn light
 XMK   n3    pd    vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ parks the ring in power-down
 
 * ----------------------------------------------------------------------------
@@ -143,28 +153,28 @@ XC10  n1    c10   sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55
 XC11  n1    c11   sky130_fd_pr__cap_mim_m3_1 w=1.55 l=3.1
 XC12  n1    c12   sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
 XC13  n1    c13   sky130_fd_pr__cap_mim_m3_1 w=3.1 l=6.2
-XW10  c10   bk0   vss   vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78  $ switch
-XW11  c11   bk1   vss   vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98  $ switch
-XW12  c12   bk2   vss   vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38  $ switch
-XW13  c13   bk3   vss   vss sky130_fd_pr__nfet_01v8 w=4.8 l=0.15 ad=1.392 as=1.392 pd=10.18 ps=10.18  $ switch
+XW10  c10   bk0   vss   vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78  $ switch, about 10 ps with its cap
+XW11  c11   bk1   vss   vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98  $ switch, about 10 ps with its cap
+XW12  c12   bk2   vss   vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38  $ switch, about 10 ps with its cap
+XW13  c13   bk3   vss   vss sky130_fd_pr__nfet_01v8 w=4.8 l=0.15 ad=1.392 as=1.392 pd=10.18 ps=10.18  $ switch, about 10 ps with its cap
 
 XC20  n2    c20   sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55
 XC21  n2    c21   sky130_fd_pr__cap_mim_m3_1 w=1.55 l=3.1
 XC22  n2    c22   sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
 XC23  n2    c23   sky130_fd_pr__cap_mim_m3_1 w=3.1 l=6.2
-XW20  c20   bk0   vss   vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78  $ switch
-XW21  c21   bk1   vss   vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98  $ switch
-XW22  c22   bk2   vss   vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38  $ switch
-XW23  c23   bk3   vss   vss sky130_fd_pr__nfet_01v8 w=4.8 l=0.15 ad=1.392 as=1.392 pd=10.18 ps=10.18  $ switch
+XW20  c20   bk0   vss   vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78  $ switch, about 10 ps with its cap
+XW21  c21   bk1   vss   vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98  $ switch, about 10 ps with its cap
+XW22  c22   bk2   vss   vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38  $ switch, about 10 ps with its cap
+XW23  c23   bk3   vss   vss sky130_fd_pr__nfet_01v8 w=4.8 l=0.15 ad=1.392 as=1.392 pd=10.18 ps=10.18  $ switch, about 10 ps with its cap
 
 XC30  n3    c30   sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55
 XC31  n3    c31   sky130_fd_pr__cap_mim_m3_1 w=1.55 l=3.1
 XC32  n3    c32   sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
 XC33  n3    c33   sky130_fd_pr__cap_mim_m3_1 w=3.1 l=6.2
-XW30  c30   bk0   vss   vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78  $ switch
-XW31  c31   bk1   vss   vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98  $ switch
-XW32  c32   bk2   vss   vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38  $ switch
-XW33  c33   bk3   vss   vss sky130_fd_pr__nfet_01v8 w=4.8 l=0.15 ad=1.392 as=1.392 pd=10.18 ps=10.18  $ switch
+XW30  c30   bk0   vss   vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78  $ switch, about 10 ps with its cap
+XW31  c31   bk1   vss   vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98  $ switch, about 10 ps with its cap
+XW32  c32   bk2   vss   vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38  $ switch, about 10 ps with its cap
+XW33  c33   bk3   vss   vss sky130_fd_pr__nfet_01v8 w=4.8 l=0.15 ad=1.392 as=1.392 pd=10.18 ps=10.18  $ switch, about 10 ps with its cap
 
 * ----------------------------------------------------------------------------
 * Level-restoring tap

@@ -2,8 +2,8 @@
 * cp.spice     unit testbench of the charge pump
 * ----------------------------------------------------------------------------
 
-.include /tmp/team/corners/tt.spice
-.include /work/main/ip/cp.spice
+.include corner.spice
+.include ../../ip/cp.spice
 
 .option method=trap chgtol=1e-17 noinit
 

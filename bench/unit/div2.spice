@@ -2,8 +2,8 @@
 * div2.spice   unit testbench of the divide-by-two
 * ----------------------------------------------------------------------------
 
-.include /tmp/team/corners/tt.spice
-.include /work/main/ip/div2.spice
+.include corner.spice
+.include ../../ip/div2.spice
 
 .option method=trap
 
@@ -53,15 +53,11 @@ Cout4  out4     0        6f
 * measurements
 * ----------------------------------------------------------------------------
 
-* ratio of output to input period, 8 or 10 output cycles after 10 ns
+* output period over 8 or 10 cycles after 10 ns, twice the input period
 .meas tran period_0g4      trig v(out1) val={vdd/2} rise=1 td=10n targ v(out1) val={vdd/2} rise=9 td=10n
 .meas tran period_1g0      trig v(out2) val={vdd/2} rise=1 td=10n targ v(out2) val={vdd/2} rise=11 td=10n
 .meas tran period_2g0      trig v(out3) val={vdd/2} rise=1 td=10n targ v(out3) val={vdd/2} rise=11 td=10n
 .meas tran period_pd       trig v(out4) val={vdd/2} rise=1 td=20n targ v(out4) val={vdd/2} rise=11 td=20n
-.meas tran ratio_0g4       param='period_0g4/20n'
-.meas tran ratio_1g0       param='period_1g0/10n'
-.meas tran ratio_2g0       param='period_2g0/5n'
-.meas tran ratio_pd        param='period_pd/5n'
 
 * span of 40 output periods at 2 GHz, 40 ns when no edge is missed
 .meas tran span_2g0        trig v(out3) val={vdd/2} rise=1 td=10n targ v(out3) val={vdd/2} rise=41 td=10n

@@ -2,8 +2,8 @@
 * lpf.spice    unit testbench of the loop filter
 * ----------------------------------------------------------------------------
 
-.include /tmp/team/corners/tt.spice
-.include /work/main/ip/lpf.spice
+.include corner.spice
+.include ../../ip/lpf.spice
 
 * ----------------------------------------------------------------------------
 * supplies and controls

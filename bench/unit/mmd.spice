@@ -2,8 +2,8 @@
 * mmd.spice    unit testbench of the multi-modulus divider
 * ----------------------------------------------------------------------------
 
-.include /tmp/team/corners/tt.spice
-.include /work/main/ip/mmd.spice
+.include corner.spice
+.include ../../ip/mmd.spice
 
 .option method=trap
 

@@ -2,8 +2,8 @@
 * pfd.spice    unit testbench of the phase-frequency detector
 * ----------------------------------------------------------------------------
 
-.include /tmp/team/corners/tt.spice
-.include /work/main/ip/pfd.spice
+.include corner.spice
+.include ../../ip/pfd.spice
 
 .option method=trap
 
@@ -89,7 +89,6 @@ Cdnb2  dnb2     0        40f
 * fb late by 100 ps, no dead zone
 .meas tran near_up         trig v(up)  val={vdd/2} rise=1 td=180n targ v(up)  val={vdd/2} fall=1 td=180n
 .meas tran near_dn         trig v(dn)  val={vdd/2} rise=1 td=180n targ v(dn)  val={vdd/2} fall=1 td=180n
-.meas tran near_diff       param='near_up-near_dn'
 
 * test up with en high, test down with en low
 .meas tran tup_up_min      min v(up)  from=202n to=240n

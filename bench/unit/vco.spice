@@ -1,9 +1,9 @@
 * ----------------------------------------------------------------------------
 * vco.spice    unit deck for oscillator bands, start and power-down
 * ----------------------------------------------------------------------------
-.include /tmp/team/corners/tt.spice
-.include /work/main/ip/bias.spice
-.include /work/main/ip/vco.spice
+.include corner.spice
+.include ../../ip/bias.spice
+.include ../../ip/vco.spice
 
 * ----------------------------------------------------------------------------
 * Supplies and controls
@@ -34,27 +34,55 @@ Cout  out 0 15f
 .control
 set num_threads=1
 
-* bands 0, 11 and 15 over the control window
-foreach code 0 11 15
-  if $code = 11
-    alter Vb3 dc = 1.8
-    alter Vb1 dc = 1.8
-    alter Vb0 dc = 1.8
-  end
-  if $code = 15
-    alter Vb2 dc = 1.8
-  end
-  foreach v 0.45 0.85 1.25
-    alter Vsrc dc = $v
-    tran 10p 45n 0 10p
-    meas tran first when v(out)=0.9 rise=1
-    meas tran t1 when v(out)=0.9 rise=10
-    meas tran t2 when v(out)=0.9 rise=20
-    let f = 10/(t2-t1)
-    meas tran idd avg i(Vdd) from=t1 to=t2
-    let power = -1.8*idd
-    echo band $code vctrl $v f $&f first_edge $&first power $&power
-  end
+* code 0
+alter Vb3 dc = 0
+alter Vb2 dc = 0
+alter Vb1 dc = 0
+alter Vb0 dc = 0
+foreach v 0.45 0.85 1.25
+  alter Vsrc dc = $v
+  tran 10p 60n 0 10p
+  meas tran first when v(out)=0.9 rise=1
+  meas tran t1 when v(out)=0.9 rise=10
+  meas tran t2 when v(out)=0.9 rise=20
+  let f = 10/(t2-t1)
+  meas tran idd avg i(Vdd) from=t1 to=t2
+  let power = -1.8*idd
+  echo code 0 vctrl $v f $&f first_edge $&first power $&power
+end
+
+* code 11
+alter Vb3 dc = 1.8
+alter Vb2 dc = 0
+alter Vb1 dc = 1.8
+alter Vb0 dc = 1.8
+foreach v 0.45 0.85 1.25
+  alter Vsrc dc = $v
+  tran 10p 45n 0 10p
+  meas tran first when v(out)=0.9 rise=1
+  meas tran t1 when v(out)=0.9 rise=10
+  meas tran t2 when v(out)=0.9 rise=20
+  let f = 10/(t2-t1)
+  meas tran idd avg i(Vdd) from=t1 to=t2
+  let power = -1.8*idd
+  echo code 11 vctrl $v f $&f first_edge $&first power $&power
+end
+
+* code 15
+alter Vb3 dc = 1.8
+alter Vb2 dc = 1.8
+alter Vb1 dc = 1.8
+alter Vb0 dc = 1.8
+foreach v 0.45 0.85 1.25
+  alter Vsrc dc = $v
+  tran 10p 45n 0 10p
+  meas tran first when v(out)=0.9 rise=1
+  meas tran t1 when v(out)=0.9 rise=10
+  meas tran t2 when v(out)=0.9 rise=20
+  let f = 10/(t2-t1)
+  meas tran idd avg i(Vdd) from=t1 to=t2
+  let power = -1.8*idd
+  echo code 15 vctrl $v f $&f first_edge $&first power $&power
 end
 
 * power-down

@@ -33,8 +33,9 @@ WINDOW    = 25             # reference cycles judged
 POWER_SPAN = 1e-6          # averaged at the end
 
 # oscillator runs
+BAND_STOP   = 25e-9
 TUNE_STOP   = 40e-9
-TUNE_SETTLE = 15e-9
+TUNE_SETTLE = 10e-9
 TUNE_POINTS = (0.70, 0.85, 1.00)
 PRESET      = 0.85
 WINDOW_LOW, WINDOW_HIGH = 0.45, 1.25
@@ -129,7 +130,7 @@ def _bits(code, width):
 # Oscillator runs
 # ----------------------------------------------------------------------------
 
-def _oscillators(name, copies, loaded):
+def _oscillators(name, copies, loaded, stop):
     """Frequencies of oscillator copies, each (band, vctrl), at this corner."""
     lines = ["Vdd vdd 0 {vdd}", "Vpd pd 0 0", "Vref ref 0 0", "Vbypass bypass 0 0"]
     probes = []
@@ -143,16 +144,15 @@ def _oscillators(name, copies, loaded):
                   for j, bit in enumerate(_bits(band, 4))]
         if loaded:
             lines += [f"xdiv2{k} vdd 0 out{k} pd half{k} div2",
-                      f"xmmd{k} vdd 0 half{k} vdd 0 fb{k} mmd",
                       f"xclkbuf{k} vdd 0 out{k} ref bypass pd clk{k} clkbuf",
                       f"Cclk{k} clk{k} 0 {CLK_LOAD:g}"]
         probes.append(f"v(out{k})")
 
     table = Path(spice.environment()[2]) / f"{name}.txt"
     body = "\n".join(lines) + f"""
-.option method=trap
+.option method=trap klu
 .save {' '.join(probes)}
-.tran {STEP:g} {TUNE_STOP:g} 0 {STEP:g}
+.tran {STEP:g} {stop:g} 0 {STEP:g}
 .control
 set num_threads=1
 run
@@ -175,13 +175,15 @@ wrdata {table} {' '.join(probes)}
 
 def tune():
     """Band nearest the target at the preset point, and the lock voltage."""
-    coarse = _oscillators("loop_bands", [(band, PRESET) for band in range(16)], loaded=False)
+    coarse = _oscillators("loop_bands", [(band, PRESET) for band in range(16)],
+                          loaded=False, stop=BAND_STOP)
     running = [(abs(np.log(f / TARGET)), band) for band, f in enumerate(coarse) if f > 0]
     if not running:
         raise spice.SimulationError("no band oscillates at the preset point")
     band = min(running)[1]
 
-    fine = _oscillators("loop_tuning", [(band, v) for v in TUNE_POINTS], loaded=True)
+    fine = _oscillators("loop_tuning", [(band, v) for v in TUNE_POINTS],
+                        loaded=True, stop=TUNE_STOP)
     if min(fine) <= 0:
         raise spice.SimulationError(f"band {band} stops inside the control window")
     fit = np.polyfit(TUNE_POINTS, np.array(fine) - TARGET, 2)
@@ -233,12 +235,13 @@ Cload clk_out 0 {CLK_LOAD:g}
 * ----------------------------------------------------------------------------
 * Analysis
 * ----------------------------------------------------------------------------
-.option method=trap
+.option method=trap klu
 .save {probes}
 .tran {STEP:g} {STOP:g} 0 {STEP:g}
 .control
 set num_threads=1
 run
+rusage totiter traniter tranpoints accept rejected trantime
 wrdata {table} {probes}
 .endc
 """
