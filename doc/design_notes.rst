@@ -1,0 +1,154 @@
+.. ----------------------------------------------------------------------------
+.. design_notes.rst   design failures met and run times
+.. ----------------------------------------------------------------------------
+
+===================
+txpll design notes
+===================
+
+1. Design failures
+==================
+
+Each failure below was met in a simulation of the schematic, and its fix is
+in the block as committed. The run named is the deck or bench where the
+failure showed.
+
+1.1 Bias and oscillator
+-----------------------
+
+**Long PMOS out of headroom.** The kit's PMOS needs 1.2 to 1.6 V of gate drive
+from L = 0.3 um upward (its threshold is about 1 V there). The first bias and
+mirror drafts with PMOS at L = 1 to 2 um left the NMOS sinks in triode, and
+slow and cold they stopped working. Fix: wide PMOS at L = 0.5 um, and
+L = 0.15 um where headroom is tight.
+
+**Ring not starved.** Large, long starving devices acted through their drain
+capacitance as local supply reservoirs, so band 0 moved only from 0.52 to
+0.60 GHz for four times the current and the swing collapsed. Fix: small
+starving devices, which give a full-rail swing.
+
+**Ring PMOS at L = 0.3 um too slow.** A bare ring ran at 2.4 GHz with the PMOS
+at L = 0.3 um against 4.75 GHz at L = 0.15 um, which compressed band 15. Fix:
+ring PMOS at L = 0.15 um, ring NMOS kept at L = 0.3 um.
+
+**DC load on vctrl.** A resistor straight from vctrl draws 10 to 40 uA from the
+loop filter, which is a large static phase error. An NMOS-only or PMOS-only
+buffer fails at one end of the window at 1.71 V and cold. Fix: a
+complementary rail-to-rail follower ahead of the V-to-I resistor.
+
+**Control follower unstable.** In the first closed loop with the transistor
+oscillator (loop bench, tt) the fb periods swung by 50 ps in a three-cycle
+pattern. An open-loop 5 mV step on vctrl showed the follower ringing at
+87 MHz and growing. Miller capacitors stopped the growth but left 20 to 30%
+of peaking at 45 to 63 MHz, next to the reference. Fix: Miller compensation
+with 6 kOhm nulling resistors, which removes the peaking.
+
+**band15_preset missed slow and cold.** The fixed current was (VDD - Vgs)/R
+and the ring runs faster hot, so band 15 read 0.998 GHz at ss models, -40 C
+and 1.71 V. Fix: the fixed reference node is regulated so that the current is
+VDD/R, the current was raised by 20% and the bank widened. Band 15 now reads
+1.145 GHz there.
+
+**Fixed-current filter slow to settle.** The 100 kHz filter on the fixed
+branch took 22 to 28 us to settle after power-down. Fix: a one-shot shorts the
+filter resistor for about 3 us after pd falls, so the current is within 1% in
+about 1 us.
+
+**Model bin with a negative Pclm.** The bias start-up PMOS at 0.42/20 um fell
+into a model bin that stops the ss run with a fatal model check. Fix: 0.5/4 um.
+
+1.2 Charge pump and filter
+--------------------------
+
+**nf on kit devices.** ngspice picks the model bin by total width but
+evaluates it at the finger width, which gave a fatal negative u0 at ff and
+14% of error on the DN legs. Fix: single-finger units, repeated.
+
+**m= without mult=.** The current scaled with m, but the mismatch term of the
+kit's model stayed that of one unit, so one mismatch sample showed UP 23% off
+DN. Fix: every repeated kit device carries m=N and mult=N.
+
+**Narrow source units.** At 0.42/0.5 um the kit's width and area mismatch gave
+2.8% for a 32-unit leg. Fix: L = 1 um units, about twice as well matched.
+
+**Replica off at the window ends.** A plain diode at the replica amplifier's
+output saw 1.3 V of drain voltage against the replica's 0.55 V, and the
+amplifier could not hold vrep, which was 116 mV off at 0.45 V. Fix: the diode
+is a two-unit copy of the UP side at the same drain voltage.
+
+**UP switch and amplifier input without headroom.** With PMOS thresholds near
+1 V the UP switch conducts only with its source near 1.25 V, and a plain PMOS
+input pair is dead near 0.45 V. Fix: a 20 um UP switch and a complementary
+amplifier with a pfet_01v8_lvt pair.
+
+**Gate kick on the leg bias.** The turn-on of 1/1 um PMOS units pulled pbias by
+35 mV, 30% more UP current. Fix: pbias filtered by 50 kOhm and 3.6 pF, and
+3.6 pF on vbn.
+
+**Dump balance follows the upb edge.** The UP switch conducts only in the last
+0.3 V of the upb swing, so a faster PFD driver added about 4 fC of UP charge.
+Fix: the trim capacitor moved from the UP drain to the DN drain and was
+re-balanced at 0.85 V with the final PFD.
+
+**Preset divider legs swapped.** The first filter had its divider tap at
+0.945 V and a 228 Ohm preset switch at ss. Fix: legs corrected, switch widened
+to 264 um.
+
+**Resistor sheet value.** res_high_po was first sized from 2 kOhm/sq, which
+belongs to the extra-high poly. The kit's res_high_po measures about
+330 Ohm/sq at tt (3.45 kOhm for 0.35 x 2.5 um). Fix: every res_high_po was
+sized again from a measured value at each corner.
+
+1.3 Detector and dividers
+-------------------------
+
+**Reset pulse too short.** Two inverters in the reset path gave 0.23 ns at tt.
+Fix: an RC stage with a res_high_po in the reset path.
+
+**RC spread with MIM.** A MIM-loaded RC spread 1.93 times from ff to ss, and
+the reset pulse reached 0.83 ns at ss. Fix: NMOS and PMOS gate capacitors in
+place of the MIM, so the pulse runs 0.46 to 0.74 ns over corners.
+
+**Keepers in the phase splitter.** Cross-coupled keepers fought the splitter
+at ff, slowed it by 0.4 ns and swallowed the short pulse on the late side when
+edges were aligned. Fix: keepers removed, the matched inverter and pass gate
+keep the phases within 10 ps.
+
+**Phase alignment and load.** With 1.5/3 um drivers, 40 fF on upb against
+20 fF on dn gave 23 to 48 ps of skew. Fix: 4/8 um drivers and a splitter
+scaled to match, 18.6 ps worst at ss.
+
+1.4 Output buffer
+-----------------
+
+**Threshold tuned on the wrong stimulus.** The input gate was first centred
+on a sharp pulse, but behind the oscillator's slower output edge it cost 0.5
+to 0.7% of duty, because gate delay depends on input slope. Fix: input gate at
+mid-supply and the output stage at P/N 3.1.
+
+**Mismatch spread at ss.** The first sizes gave 0.64% sigma of duty at ss for
+the buffer alone. Fix: input, merge and drive gates doubled and the output
+stage made 1.5 times larger, 0.31% sigma.
+
+1.5 Benches
+-----------
+
+**Band pins as node names.** A deck that wrote "{vdd}" as a node name left
+those band pins floating, with a singular matrix and minute-long runs. Fix:
+band pins tied to the vdd node or to 0.
+
+**Ring held at its metastable point.** After the operating point the ring can
+sit at mid-supply for the whole run. Fix: the oscillator and output benches
+hold xvco.n1 low in the operating point and release it at t = 0.
+
+**Charge accuracy of the pump bench.** The default chgtol of 10 fC and a
+200 ps step gave 2 fC errors. Fix: chgtol = 1e-17, 100 ps steps, and a third
+run at the predicted zero.
+
+**PFD latches both set at the operating point.** The pump bench started with
+up and dn both high, and vctrl at 1.28 V. Fix: en held low for the first ns.
+
+**Parameter measures in unit decks.** ngspice 45 fails a ``.meas ... param=``
+that divides one measure by a constant ("insertnumber: fails") in the
+divider and detector decks. Fix: the decks print the periods and pulse widths
+themselves.
