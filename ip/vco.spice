@@ -149,45 +149,61 @@ XMK   n3    pd    vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.
 * Band capacitors
 * ----------------------------------------------------------------------------
 * A cap is in when its band bit is low, so band 0 is the slowest.
+* XB ties the plate of an out cap to its ring node, where its swing stays inside the rails.
+* A floating plate is pumped by its switch junction and drifts the frequency for microseconds.
 XC10  n1    c10   sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55
 XC11  n1    c11   sky130_fd_pr__cap_mim_m3_1 w=1.55 l=3.1
 XC12  n1    c12   sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
 XC13  n1    c13   sky130_fd_pr__cap_mim_m3_1 w=3.1 l=6.2
 XW10  c10   bk0   vss   vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78  $ switch, about 10 ps with its cap
+XB10  c10   band0 n1    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ plate to node while out, minimum size for the least load
 XW11  c11   bk1   vss   vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98  $ switch, about 10 ps with its cap
+XB11  c11   band1 n1    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ plate to node while out, minimum size for the least load
 XW12  c12   bk2   vss   vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38  $ switch, about 10 ps with its cap
+XB12  c12   band2 n1    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ plate to node while out, minimum size for the least load
 XW13  c13   bk3   vss   vss sky130_fd_pr__nfet_01v8 w=4.8 l=0.15 ad=1.392 as=1.392 pd=10.18 ps=10.18  $ switch, about 10 ps with its cap
+XB13  c13   band3 n1    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ plate to node while out, minimum size for the least load
 
 XC20  n2    c20   sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55
 XC21  n2    c21   sky130_fd_pr__cap_mim_m3_1 w=1.55 l=3.1
 XC22  n2    c22   sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
 XC23  n2    c23   sky130_fd_pr__cap_mim_m3_1 w=3.1 l=6.2
 XW20  c20   bk0   vss   vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78  $ switch, about 10 ps with its cap
+XB20  c20   band0 n2    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ plate to node while out, minimum size for the least load
 XW21  c21   bk1   vss   vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98  $ switch, about 10 ps with its cap
+XB21  c21   band1 n2    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ plate to node while out, minimum size for the least load
 XW22  c22   bk2   vss   vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38  $ switch, about 10 ps with its cap
+XB22  c22   band2 n2    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ plate to node while out, minimum size for the least load
 XW23  c23   bk3   vss   vss sky130_fd_pr__nfet_01v8 w=4.8 l=0.15 ad=1.392 as=1.392 pd=10.18 ps=10.18  $ switch, about 10 ps with its cap
+XB23  c23   band3 n2    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ plate to node while out, minimum size for the least load
 
 XC30  n3    c30   sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55
 XC31  n3    c31   sky130_fd_pr__cap_mim_m3_1 w=1.55 l=3.1
 XC32  n3    c32   sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
 XC33  n3    c33   sky130_fd_pr__cap_mim_m3_1 w=3.1 l=6.2
 XW30  c30   bk0   vss   vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78  $ switch, about 10 ps with its cap
+XB30  c30   band0 n3    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ plate to node while out, minimum size for the least load
 XW31  c31   bk1   vss   vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98  $ switch, about 10 ps with its cap
+XB31  c31   band1 n3    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ plate to node while out, minimum size for the least load
 XW32  c32   bk2   vss   vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38  $ switch, about 10 ps with its cap
+XB32  c32   band2 n3    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ plate to node while out, minimum size for the least load
 XW33  c33   bk3   vss   vss sky130_fd_pr__nfet_01v8 w=4.8 l=0.15 ad=1.392 as=1.392 pd=10.18 ps=10.18  $ switch, about 10 ps with its cap
+XB33  c33   band3 n3    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ plate to node while out, minimum size for the least load
 
 * ----------------------------------------------------------------------------
 * Level-restoring tap
 * ----------------------------------------------------------------------------
-* Each ring node carries the same first inverter so the stages stay matched.
+* The tap inverter on n3 is four times the dummies on n1 and n2 because its
+* threshold mismatch set most of the spread of the output duty cycle.  The
+* dummies stay small to keep band 15 fast at the slow corner.
 XMR1  t1    n1    vss   vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ dummy tap load
 XMR2  t1    n1    vdd   vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ dummy tap load
 XMR3  t2    n2    vss   vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ dummy tap load
 XMR4  t2    n2    vdd   vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ dummy tap load
-XMR5  t3    n3    vss   vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ restores the slow ring edge
-XMR6  t3    n3    vdd   vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ restores the slow ring edge
-XMR7  out   t3    vss   vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ drives div2 and clkbuf
-XMR8  out   t3    vdd   vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ drives div2 and clkbuf
+XMR5  t3    n3    vss   vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ restores the slow ring edge, wide for matching
+XMR6  t3    n3    vdd   vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ restores the slow ring edge, wide for matching
+XMR7  out   t3    vss   vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ drives div2 and clkbuf
+XMR8  out   t3    vdd   vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ drives div2 and clkbuf
 
 * ----------------------------------------------------------------------------
 * Wire loads

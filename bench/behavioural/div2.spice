@@ -15,8 +15,8 @@ Bslave  vss slave  I = bit(v(in, vss), 1.22*v(vdd, vss)) * (v(master, vss) - v(s
 Cmaster master vss 5f
 Cslave  slave  vss 5f
 
-* Each latch node regenerates weakly to its nearest rail while its latch is
-* closed, and the resistors define it at the operating point.
+* Each latch node is pulled weakly to its nearest rail, which holds its state
+* while the latch is closed.  The resistors define it at the operating point.
 Bholdmaster vss master I = (v(vdd, vss) * bit(v(master, vss), v(vdd, vss)) - v(master, vss)) / 20k
 Bholdslave  vss slave  I = (v(vdd, vss) * bit(v(slave, vss), v(vdd, vss)) - v(slave, vss)) / 20k
 Rmaster master vss 1g

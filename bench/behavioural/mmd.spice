@@ -43,8 +43,8 @@ Cs3 s3 vss 5f
 Cmo mo vss 5f
 Cso so vss 5f
 
-* Each latch node regenerates weakly to its nearest rail while its latch is
-* closed, and the resistors define it at the operating point.
+* Each latch node is pulled weakly to its nearest rail, which holds its state
+* while the latch is closed.  The resistors define it at the operating point.
 Bholdm0     vss m0     I = (v(vdd, vss) * bit(v(m0, vss), v(vdd, vss)) - v(m0, vss)) / 20k
 Bholds0     vss s0     I = (v(vdd, vss) * bit(v(s0, vss), v(vdd, vss)) - v(s0, vss)) / 20k
 Bholdm1     vss m1     I = (v(vdd, vss) * bit(v(m1, vss), v(vdd, vss)) - v(m1, vss)) / 20k

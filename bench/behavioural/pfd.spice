@@ -19,8 +19,8 @@ Bsd vss sd I = stp(v(fb, vss) - 0.61*v(vdd, vss)) * (v(md, vss) - v(sd, vss)) / 
 Cmd md vss 5f
 Csd sd vss 5f
 
-* Each latch node regenerates weakly to its nearest rail while its latch is
-* closed, and the resistors define it at the operating point.
+* Each latch node is pulled weakly to its nearest rail, which holds its state
+* while the latch is closed.  The resistors define it at the operating point.
 Bholdmu     vss mu     I = (v(vdd, vss) * stp(v(mu, vss) - 0.5*v(vdd, vss)) - v(mu, vss)) / 20k
 Bholdsu     vss su     I = (v(vdd, vss) * stp(v(su, vss) - 0.5*v(vdd, vss)) - v(su, vss)) / 20k
 Bholdmd     vss md     I = (v(vdd, vss) * stp(v(md, vss) - 0.5*v(vdd, vss)) - v(md, vss)) / 20k
@@ -33,9 +33,9 @@ Rsd     sd     vss 1g
 * ----------------------------------------------------------------------------
 * Reset path
 * ----------------------------------------------------------------------------
-* The RC delays the reset by about 0.3 ns, so the pulse on both outputs is
-* about 0.4 ns wide, as in the transistor detector.
-Band vss rdel I = (max(stp(v(su, vss) - 0.5*v(vdd, vss)) * stp(v(sd, vss) - 0.5*v(vdd, vss)), 1 - stp(v(en, vss) - 0.5*v(vdd, vss))) - v(rdel, vss)) / 1k
+* The RC delays the reset by about 0.3 ns, so both outputs pulse for about
+* 0.4 ns in lock.
+Breset vss rdel I = (max(stp(v(su, vss) - 0.5*v(vdd, vss)) * stp(v(sd, vss) - 0.5*v(vdd, vss)), 1 - stp(v(en, vss) - 0.5*v(vdd, vss))) - v(rdel, vss)) / 1k
 Crdel rdel vss 0.4p
 Brst rst vss V = stp(v(rdel, vss) - 0.5)
 

@@ -85,6 +85,22 @@ foreach v 0.45 0.85 1.25
   echo code 15 vctrl $v f $&f first_edge $&first power $&power
 end
 
+* drift of code 12 from the operating point
+alter Vb3 dc = 1.8
+alter Vb2 dc = 1.8
+alter Vb1 dc = 0
+alter Vb0 dc = 0
+alter Vsrc dc = 0.85
+tran 20p 600n 0 20p
+meas tran a1 when v(out)=0.9 rise=50
+meas tran a2 when v(out)=0.9 rise=70
+meas tran b1 when v(out)=0.9 rise=530
+meas tran b2 when v(out)=0.9 rise=550
+let early = (a2-a1)/20
+let late = (b2-b1)/20
+let drift = late-early
+echo code 12 period early $&early late $&late drift $&drift
+
 * power-down
 alter Vpd dc = 1.8
 op

@@ -27,10 +27,10 @@ REF_EDGE      = 100e-12
 REF_IMPEDANCE = 50         # Ohm
 CLK_LOAD      = 100e-15
 
-STOP      = 4e-6
-STEP      = 20e-12
-WINDOW    = 25             # reference cycles judged
-POWER_SPAN = 1e-6          # averaged at the end
+STOP          = 4e-6
+STEP          = 20e-12
+WINDOW        = 25         # reference cycles judged
+POWER_SPAN    = 1e-6       # averaged at the end
 
 # oscillator runs
 BAND_STOP   = 25e-9
