@@ -22,12 +22,13 @@ ICP_CODE   = 32
 TARGET     = FREF * DIVIDE
 
 PRESET_OFFSET = 0.02       # V from lock
-REF_DELAY     = 2e-9
+REF_DELAY     = 2e-9       # after the first fb edge
 REF_EDGE      = 100e-12
 REF_IMPEDANCE = 50         # Ohm
 CLK_LOAD      = 100e-15
 
 STOP          = 4e-6
+FIRST_STOP    = 40e-9      # finds the first fb edge
 STEP          = 20e-12
 WINDOW        = 25         # reference cycles judged
 POWER_SPAN    = 1e-6       # averaged at the end
@@ -203,7 +204,7 @@ def tune():
 # Lock transient
 # ----------------------------------------------------------------------------
 
-def lock_deck(band, vctrl, c1, table):
+def lock_deck(band, vctrl, c1, table, ref_start, stop, probes):
     half = 1 / (2 * FREF) - REF_EDGE
     pins = {"pd": 0, "en": 1, "test_up": 0, "test_dn": 0, "preset": 0, "bypass": 0}
     pins.update({f"band{3 - k}": bit for k, bit in enumerate(_bits(band, 4))})
@@ -212,7 +213,6 @@ def lock_deck(band, vctrl, c1, table):
     sources = "\n".join(f"V{pin:<8s} {pin:<8s} 0 {_level(bit)}" for pin, bit in pins.items())
     order = ("ref pd en test_up test_dn preset bypass band3 band2 band1 band0 "
              "icp5 icp4 icp3 icp2 icp1 icp0 ratio1 ratio0 clk_out fb up dn")
-    probes = "v(ref) v(fb) v(xpll.vctrl) v(xpll.vco_out) i(vdd)"
     return f"""
 * ----------------------------------------------------------------------------
 * Supply and controls
@@ -220,8 +220,8 @@ def lock_deck(band, vctrl, c1, table):
 Vdd      vdd      0 {{vdd}}
 {sources}
 
-* reference, late by {REF_DELAY * 1e9:g} ns
-Vrefsrc  refsrc   0 pulse(0 {{vdd}} {REF_DELAY:g} {REF_EDGE:g} {REF_EDGE:g} {half:g} {1 / FREF:g})
+* reference
+Vrefsrc  refsrc   0 pulse(0 {{vdd}} {ref_start:.6g} {REF_EDGE:g} {REF_EDGE:g} {half:g} {1 / FREF:g})
 Rref     refsrc   ref {REF_IMPEDANCE}
 
 * ----------------------------------------------------------------------------
@@ -237,7 +237,7 @@ Cload clk_out 0 {CLK_LOAD:g}
 * ----------------------------------------------------------------------------
 .option method=trap klu
 .save {probes}
-.tran {STEP:g} {STOP:g} 0 {STEP:g}
+.tran {STEP:g} {stop:g} 0 {STEP:g}
 .control
 set num_threads=1
 run
@@ -258,11 +258,27 @@ def main():
     start = _cpu()
 
     band, lock = tune()
-    tuned = _cpu()
     preset = lock + PRESET_OFFSET
+    c1 = c1_node(netlist)
+
+    # first fb edge, with the reference held low
+    # The loop runs the same way up to the first reference edge, so the
+    # reference can then start exactly REF_DELAY after the first fb edge.
+    table = folder / "loop_first.txt"
+    deck = spice.deck(f"loop first feedback edge at {corner}",
+                      lock_deck(band, preset, c1, table, 1, FIRST_STOP, "v(fb)"),
+                      includes=["ip/txpll.spice"])
+    spice.run("loop_first", deck)
+    t, v = spice.wrdata(table, ["fb"])["fb"]
+    first = measure.crossings(t, v, vdd / 2)[0]
+    table.unlink()
+    tuned = _cpu()
+
+    # lock transient
     table = folder / "loop.txt"
+    probes = "v(ref) v(fb) v(xpll.vctrl) v(xpll.vco_out) i(vdd)"
     deck = spice.deck(f"loop lock transient at {corner}",
-                      lock_deck(band, preset, c1_node(netlist), table),
+                      lock_deck(band, preset, c1, table, first + REF_DELAY - REF_EDGE / 2, STOP, probes),
                       includes=["ip/txpll.spice"])
     spice.run("loop", deck)
     cpu = _cpu() - start
@@ -285,7 +301,7 @@ def main():
     table.unlink()
 
     verdict = measure.lock_verdict(ref, fb, osc, period=1 / FREF, window=WINDOW)
-    print(f"{corner}: {verdict.reason}; oscillator runs {tuned - start:.0f} s, "
+    print(f"{corner}: {verdict.reason}; set-up runs {tuned - start:.0f} s, "
           f"lock transient {cpu - (tuned - start):.0f} s of CPU", file=sys.stderr)
     print(f"locked = {int(verdict.locked)}")
     spice.report("static_phase_error_ps", abs(verdict.static_phase_error) * 1e12)
