@@ -54,6 +54,26 @@ branch took 22 to 28 us to settle after power-down. Fix: a one-shot shorts the
 filter resistor for about 3 us after pd falls, so the current is within 1% in
 about 1 us.
 
+**Floating plates of deselected band capacitors.** With its switch off, a
+band capacitor's bottom plate floated, swung from -0.6 to +1.07 V with the
+ring, forward-biased the switch drain junction, and crept upward for hundreds
+of ns. The junction capacitance followed it, so the oscillator kept speeding
+up: open loop from the operating point the fb period moved by 24 ps over
+350 ns (band 12, 0.846 V, tt), and the closed loop settled 13.5 mV away from
+the lock voltage read from short tuning runs. Fix: a small NMOS ties each
+deselected plate to its own ring node, so the capacitor holds no DC voltage
+and no junction conducts. The period now holds within 0.005 ps from 50 to
+600 ns, and the frequency fell by about 4.6% from the added channel
+capacitance.
+
+**Output duty spread from the tap.** The clkout bench met its row at tt only
+narrowly, 46.3% worst of 16 seeds with 1.4% sigma, and nearly all of it came
+from the oscillator's minimum-size tap inverter. Stacking the starving devices
+changed nothing, and enlarging all three taps cost 8% of frequency and nearly
+lost band15_preset at ss. Fix: only the output tap grows to 2/4 um and the
+output inverter to 4/8 um, which gives 0.5% sigma. The mean duty now moves with
+the corner, from about 51% at ss to 47.8% at ff, so ff keeps the least margin.
+
 **Model bin with a negative Pclm.** The bias start-up PMOS at 0.42/20 um fell
 into a model bin that stops the ss run with a fatal model check. Fix: 0.5/4 um.
 
@@ -152,3 +172,60 @@ up and dn both high, and vctrl at 1.28 V. Fix: en held low for the first ns.
 that divides one measure by a constant ("insertnumber: fails") in the
 divider and detector decks. Fix: the decks print the periods and pulse widths
 themselves.
+
+2. Closing the loop
+===================
+
+The loop was first closed on behavioural stand-ins (``bench/behavioural/``)
+and then one block at a time was swapped for its transistor schematic, with the
+loop bench run at tt after each swap. The table below lists those runs. Power
+in the early runs includes the behavioural blocks' budget loads.
+
+=====  ====================================  ======  ========  =========
+Run    Blocks on transistors                 Locked  SPE (ps)  CPU (s)
+=====  ====================================  ======  ========  =========
+1      none                                  yes     10        71
+2      lpf                                   yes     10        117
+3      lpf, bias                             yes     10        136
+4      lpf, pfd                              yes     29        295
+5      lpf, bias, pfd, cp                    yes     81        387
+6      lpf, bias, pfd, clkbuf                yes     30        342
+7      lpf, bias, pfd, cp, clkbuf, vco       no      63        996
+8      lpf, bias, pfd, cp, clkbuf, div2      yes     80        638
+9      as run 7, follower compensated        yes     5         1048
+10     all but vco                           yes     11        1272
+11     all eight                             yes     21        1429
+=====  ====================================  ======  ========  =========
+
+Run 7 failed on the unstable control follower of the oscillator (section 1.1).
+The last oscillator changes, the band plates and the output tap, came after
+run 11, and the sign-off run of section 3 holds them.
+
+3. Run times
+============
+
+The loop bench runs 4 us of the whole synthesizer on transistors at 20 ps
+steps, about 200,000 time points, after short oscillator runs that pick the
+band and the lock voltage. Its CPU time per corner, from the sign-off run at
+commit f408099 with every other bench running beside it on eight cores, is
+given in the table below.
+
+=======  ============  ==========================================
+Corner   CPU time      Note
+=======  ============  ==========================================
+tt       1780 s        29.7 minutes
+ss       1678 s        28.0 minutes
+ff       1996 s        33.3 minutes, over 30 minutes
+=======  ============  ==========================================
+
+The ff corner ran over 30 minutes in that run. The same deck took 1349 s
+(22.5 minutes) at ff on a lightly loaded machine, and the same tt run took
+1319 s and 1669 s of CPU for an equal count of iterations, so machine load moves
+the figure by about 30%. The two-run form of the specification (a settling run
+with a fitted behavioural oscillator and dividers, and ten reference cycles on
+transistors) is not built, and stands in the open items.
+
+The other benches in the same run took 215 to 257 s a corner (vco), 39 to
+77 s a sample (pfdcp) and 13 to 29 s a sample (clkout).
+
+CI_TIME_PLACEHOLDER

@@ -32,7 +32,8 @@ that covers the finding, or says that it is not built yet.
        0.55 to 1.65 GHz at tt, sized for a 35% corner shift.
      - Rows range_low, range_high and band_overlap, and the project's rows
        band0_preset and band15_preset of the vco bench at tt, ss and ff.
-       The crossing corners are not run yet.
+       The bench ran once at the crossings (ss models cold, ff models hot at
+       1.71 V) before the last oscillator change, not since.
    * - DR-2
      - Three comparisons cannot tell nine outcomes, so at ff and ratio 16
        band 0 is chosen unmeasured, and in range the one-sided search locks

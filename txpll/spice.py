@@ -10,6 +10,7 @@ variables can be set by hand while designing.
 
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 
@@ -115,3 +116,9 @@ def measures(text, names):
 def report(name, value, digits=4):
     """Print a figure the way signoff reads it."""
     print(f"{name} = {value:.{digits}g}", flush=True)
+
+
+def cpu_seconds():
+    """CPU time of the simulator runs of this process so far."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime

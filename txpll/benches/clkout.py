@@ -8,12 +8,12 @@ preset.  The oscillator output then drives div2 and clkbuf into 100 fF, and
 the duty cycle is the mean over whole periods after settling.
 """
 
-import resource
 import sys
 
 import numpy as np
 
 from txpll import measure, spice
+from txpll.benches import nearest_band
 
 # ----------------------------------------------------------------------------
 # Settings
@@ -39,11 +39,6 @@ STEP   = 5e-12
 # ----------------------------------------------------------------------------
 # Deck
 # ----------------------------------------------------------------------------
-
-def _cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
 
 def bench_deck(band, stop, step, table, loaded):
     bits = " ".join("vdd" if (band >> k) & 1 else "0" for k in (3, 2, 1, 0))
@@ -119,26 +114,9 @@ def oscillate(name, band, stop, step, settle, loaded):
 # ----------------------------------------------------------------------------
 
 def find_band():
-    """Band whose frequency at the preset is nearest the target (log scale)."""
-    found = {}
-
-    def run(band):
-        if band not in found:
-            found[band], _ = oscillate(f"clkout_band{band}", band, SEARCH_STOP,
-                                       SEARCH_STEP, SEARCH_SETTLE, loaded=False)
-        return found[band]
-
-    low, high = 0, 15
-    while high - low > 1:
-        middle = (low + high) // 2
-        if run(middle) < TARGET:
-            low = middle
-        else:
-            high = middle
-    band = min((low, high), key=lambda b: abs(np.log(run(b) / TARGET)))
-    print("bands " + " ".join(f"{b}:{found[b] / 1e9:.3f}" for b in sorted(found)) + " GHz",
-          file=sys.stderr)
-    return band
+    """Band nearest the target at the preset point."""
+    return nearest_band(lambda band: oscillate(f"clkout_band{band}", band, SEARCH_STOP, SEARCH_STEP,
+                                               SEARCH_SETTLE, loaded=False)[0], TARGET)
 
 
 # ----------------------------------------------------------------------------
@@ -147,7 +125,7 @@ def find_band():
 
 def main():
     corner, vdd, _ = spice.corner()
-    start = _cpu()
+    start = spice.cpu_seconds()
 
     band = find_band()
     f_osc, waves = oscillate("clkout", band, STOP, STEP, SETTLE, loaded=True)
@@ -172,4 +150,4 @@ def main():
     spice.report("osc_duty_pct", duty_osc)
     print(f"band = {band}")
     spice.report("clkbuf_power_mw", power * 1e3)
-    spice.report("cpu_s", _cpu() - start)
+    spice.report("cpu_s", spice.cpu_seconds() - start)

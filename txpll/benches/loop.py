@@ -4,7 +4,6 @@
 """Lock transient of the whole synthesizer at the corner of the run."""
 
 import re
-import resource
 import sys
 from pathlib import Path
 
@@ -247,15 +246,10 @@ wrdata {table} {probes}
 """
 
 
-def _cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def main():
     _, netlist, folder = spice.environment()
     corner, vdd, _ = spice.corner()
-    start = _cpu()
+    start = spice.cpu_seconds()
 
     band, lock = tune()
     preset = lock + PRESET_OFFSET
@@ -272,7 +266,7 @@ def main():
     t, v = spice.wrdata(table, ["fb"])["fb"]
     first = measure.crossings(t, v, vdd / 2)[0]
     table.unlink()
-    tuned = _cpu()
+    tuned = spice.cpu_seconds()
 
     # lock transient
     table = folder / "loop.txt"
@@ -281,7 +275,7 @@ def main():
                       lock_deck(band, preset, c1, table, first + REF_DELAY - REF_EDGE / 2, STOP, probes),
                       includes=["ip/txpll.spice"])
     spice.run("loop", deck)
-    cpu = _cpu() - start
+    cpu = spice.cpu_seconds() - start
 
     names = ("ref", "fb", "vctrl", "osc", "supply")
     waves = spice.wrdata(table, names)

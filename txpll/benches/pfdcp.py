@@ -19,12 +19,10 @@ reference frequency and the oscillator gain.
 """
 
 import re
-import resource
 import sys
 
-import numpy as np
-
 from txpll import measure, spice
+from txpll.benches import nearest_band
 
 # ----------------------------------------------------------------------------
 # Settings
@@ -68,11 +66,6 @@ OSC_SETTLE  = 3e-9
 OSC_STEP    = 10e-12
 KVCO_SPAN   = 0.05           # V either side of a point
 DIV_LOAD    = 5e-15          # div2 input, wire load
-
-
-def _cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def _levels(value, bits):
@@ -121,25 +114,9 @@ set num_threads=1
 
 
 def find_band():
-    """Band whose frequency at the preset is nearest the target (log scale)."""
-    found = {}
-
-    def run(band):
-        if band not in found:
-            found[band], = oscillator_frequencies(f"pfdcp_band{band}", band, [PRESET])
-        return found[band]
-
-    low, high = 0, 15
-    while high - low > 1:
-        middle = (low + high) // 2
-        if run(middle) < TARGET:
-            low = middle
-        else:
-            high = middle
-    band = min((low, high), key=lambda b: abs(np.log(run(b) / TARGET)))
-    print("bands " + " ".join(f"{b}:{found[b] / 1e9:.3f}" for b in sorted(found)) + " GHz",
-          file=sys.stderr)
-    return band
+    """Band nearest the target at the preset point."""
+    return nearest_band(lambda band: oscillator_frequencies(f"pfdcp_band{band}", band, [PRESET])[0],
+                        TARGET)
 
 
 # ----------------------------------------------------------------------------
@@ -245,7 +222,7 @@ set num_threads=1
 def main():
     corner, _, _ = spice.corner()
     _, _, folder = spice.environment()
-    start = _cpu()
+    start = spice.cpu_seconds()
 
     band = find_band()
     probes = [p + d for p in POINTS for d in (-KVCO_SPAN, KVCO_SPAN)]
@@ -288,4 +265,4 @@ def main():
         spice.report("static_phase_error_ps", abs(zero[point]) * 1e12)
     for point in POINTS:
         spice.report("spur_dbc", spur[point])
-    spice.report("cpu_s", _cpu() - start)
+    spice.report("cpu_s", spice.cpu_seconds() - start)

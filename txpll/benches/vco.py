@@ -9,7 +9,6 @@ current are settled when the ring starts.
 """
 
 import csv
-import resource
 import sys
 
 import numpy as np
@@ -48,11 +47,6 @@ GUESS_SLOPE  = 0.40        # relative gain (1/V)
 GUESS_CORNER = {"ss": 0.84, "ff": 1.2}
 GUESS_LOW    = 0.90
 GUESS_HIGH   = 1.15
-
-
-def _cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def _guess(band, v):
@@ -196,7 +190,7 @@ def plot_tuning(csv_path, png_path):
 def main():
     _, _, folder = spice.environment()
     corner, _, _ = spice.corner()
-    start = _cpu()
+    start = spice.cpu_seconds()
 
     curves = {band: sweep_band(band) for band in BANDS}
     volts = np.array(VCTRL)
@@ -228,4 +222,4 @@ def main():
     print(f"{corner}: band {nearest} nearest {TARGET / 1e9:g} GHz at {PRESET} V "
           f"({curves[nearest][preset] / 1e9:.4f} GHz)", file=sys.stderr)
     spice.report("kvco_mhz_per_v", kvco / 1e6)
-    print(f"{corner}: {_cpu() - start:.0f} s of simulator CPU", file=sys.stderr)
+    print(f"{corner}: {spice.cpu_seconds() - start:.0f} s of simulator CPU", file=sys.stderr)
