@@ -206,26 +206,31 @@ run 11, and the sign-off run of section 3 holds them.
 
 The loop bench runs 4 us of the whole synthesizer on transistors at 20 ps
 steps, about 200,000 time points, after short oscillator runs that pick the
-band and the lock voltage. Its CPU time per corner, from the sign-off run at
-commit f408099 with every other bench running beside it on eight cores, is
-given in the table below.
+band and the lock voltage. The table below gives its CPU time per corner in
+two whole sign-off runs on eight cores, each with every other bench running
+beside it: the run at commit f408099 in the work tree, and the run inside
+``.ci/run`` on a fresh clone at commit fdf3dd4.
 
-=======  ============  ==========================================
-Corner   CPU time      Note
-=======  ============  ==========================================
-tt       1780 s        29.7 minutes
-ss       1678 s        28.0 minutes
-ff       1996 s        33.3 minutes, over 30 minutes
-=======  ============  ==========================================
+=======  ===============  ===============
+Corner   f408099          fdf3dd4 (CI)
+=======  ===============  ===============
+tt       1780 s           1501 s
+ss       1678 s           1446 s
+ff       1996 s           1805 s
+=======  ===============  ===============
 
-The ff corner ran over 30 minutes in that run. The same deck took 1349 s
-(22.5 minutes) at ff on a lightly loaded machine, and the same tt run took
-1319 s and 1669 s of CPU for an equal count of iterations, so machine load moves
-the figure by about 30%. The two-run form of the specification (a settling run
-with a fitted behavioural oscillator and dividers, and ten reference cycles on
-transistors) is not built, and stands in the open items.
+The ff corner ran over 30 minutes in both runs (33.3 and 30.1 minutes). The
+same deck took 1349 s (22.5 minutes) at ff on a lightly loaded machine, and
+two tt runs of an equal count of iterations took 1319 s and 1669 s, so
+machine load moves the figure by about 30%. The two-run form of the
+specification (a settling run with a fitted behavioural oscillator and
+dividers, and ten reference cycles on transistors) is not built, and stands
+in the open items.
 
-The other benches in the same run took 215 to 257 s a corner (vco), 39 to
-77 s a sample (pfdcp) and 13 to 29 s a sample (clkout).
+In the CI run the other benches took 226 to 268 s a corner (vco), 48 to 68 s
+a sample (pfdcp) and 15 to 20 s a sample (clkout).
 
-CI_TIME_PLACEHOLDER
+The whole of ``.ci/run`` on a fresh clone of commit fdf3dd4, with an empty
+HOME, took 2395 s (40 minutes) and ended with SIGNOFF OPEN, every failing item
+being listed in ``signoff/pending``. The loop bench started about ten minutes
+into the run, after the pump and output benches had begun.

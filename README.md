@@ -29,7 +29,7 @@ Every analog block is a hand-written SPICE subcircuit on the kit's transistors, 
 
 ## 2. Results
 
-The figures below come from one whole sign-off run, `signoff run signoff/txpll.toml` at commit f408099, on the schematics of every block with junction areas and estimated wire loads. No figure here comes from the model or from an extracted layout, since neither exists yet. Mismatch rows ran 16 fixed seeds at each corner. The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, high R and C) and ff (1.89 V, -40 C, low R and C).
+The figures below come from one whole sign-off run, the `signoff run signoff/txpll.toml` inside `.ci/run` on a fresh clone at commit fdf3dd4, on the schematics of every block with junction areas and estimated wire loads. No figure here comes from the model or from an extracted layout, since neither exists yet. Mismatch rows ran 16 fixed seeds at each corner. The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, high R and C) and ff (1.89 V, -40 C, low R and C).
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
@@ -43,12 +43,12 @@ The figures below come from one whole sign-off run, `signoff run signoff/txpll.t
 | phase_error_mismatch, worst of 16 seeds at 0.65, 0.85, 1.05 V | at most 300 ps | 78.8 | 91.0 | 91.3 | pfdcp |
 | duty_cycle, 16 seeds | 46 to 54% | 49.1 to 51.0 | 50.2 to 52.3 | 46.9 to 48.6 | clkout |
 | lock_tt and lock, closed loop on transistors | locked | locked | locked | locked | loop |
-| phase_error, closed loop | at most 300 ps | 9.4 | 13.2 | 28.8 | loop |
+| phase_error, closed loop | at most 300 ps | 9.3 | 12.4 | 21.7 | loop |
 | power, closed loop at 1.0 GHz | at most 14 mW | 2.74 | – | – | loop |
 
 The rows of the model (bandwidth, phase margin, lock time, jitter and agreement with the transistors) and of the logic (bench, reset test, slack and routing) are not measured yet and stand in `signoff/pending`. The stretch spur row (-38 dBc) is met at every corner in the same run.
 
-The closed loop at tt locks in band 12, 20 mV from its lock voltage of 0.832 V, with the reference started 2 ns late. The lock transient is `doc/lock_transient.png` and the tuning curves of all bands at tt are `doc/vco_tuning.png`, both from schematic runs named in the design notes.
+In that run the closed loop at tt picks band 12 and starts 20 mV above its lock voltage of 0.832 V, with the reference edge 2 ns after the first fb edge. At ss it locks in band 14 near 0.762 V and at ff in band 9 near 0.873 V. The lock transient is `doc/lock_transient.png` and the tuning curves of all bands at tt are `doc/vco_tuning.png`, both from schematic runs named in the design notes.
 
 ## 3. Set-up and use
 
