@@ -234,3 +234,13 @@ The whole of ``.ci/run`` on a fresh clone of commit fdf3dd4, with an empty
 HOME, took 2395 s (40 minutes) and ended with SIGNOFF OPEN, every failing item
 being listed in ``signoff/pending``. The loop bench started about ten minutes
 into the run, after the pump and output benches had begun.
+
+4. Plots
+========
+
+Both plots in this folder are drawn from the schematic runs of the ``.ci/run``
+sign-off at commit fdf3dd4. ``lock_transient.png`` is the tt corner of the loop
+bench (``python3 -m txpll.plots lock`` on its run folder), and
+``vco_tuning.png`` is the tt corner of the vco bench (``plot_tuning`` on its
+``vco_tuning.csv``). ``make loop`` and ``make vco-plot`` draw them again from
+fresh tt runs.

@@ -48,7 +48,7 @@ The figures below come from one whole sign-off run, the `signoff run signoff/txp
 
 The rows of the model (bandwidth, phase margin, lock time, jitter and agreement with the transistors) and of the logic (bench, reset test, slack and routing) are not measured yet and stand in `signoff/pending`. The stretch spur row (-38 dBc) is met at every corner in the same run.
 
-In that run the closed loop at tt picks band 12 and starts 20 mV above its lock voltage of 0.832 V, with the reference edge 2 ns after the first fb edge. At ss it locks in band 14 near 0.762 V and at ff in band 9 near 0.873 V. The lock transient is `doc/lock_transient.png` and the tuning curves of all bands at tt are `doc/vco_tuning.png`, both from schematic runs named in the design notes.
+In that run the closed loop at tt picks band 12 and starts 20 mV above its lock voltage of 0.832 V, with the reference edge 2 ns after the first fb edge. At ss it locks in band 14 near 0.762 V and at ff in band 9 near 0.873 V. The lock transient is `doc/lock_transient.png` and the tuning curves of all bands at tt are `doc/vco_tuning.png`, both from the tt runs of the same sign-off, on the schematics.
 
 ## 3. Set-up and use
 
