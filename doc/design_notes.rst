@@ -168,6 +168,17 @@ run at the predicted zero.
 **PFD latches both set at the operating point.** The pump bench started with
 up and dn both high, and vctrl at 1.28 V. Fix: en held low for the first ns.
 
+**Initial phase set by the dividers.** The loop bench first started the
+reference 2 ns after t = 0, so the dividers' starting state set the initial
+phase error (about -10 ns at tt). Fix: a 40 ns run finds the first fb edge,
+and the reference starts 2 ns after it.
+
+**Behavioural stand-ins without a DC path.** The behavioural oscillator's
+phase node had no DC path, so the operating point failed and the presets were
+dropped, and the behavioural divider latches started at mid-supply. Fix: the
+integrator is held off at t = 0 through 1 TOhm, the latches have a weak pull
+to the rails, and the mmd stand-in's next-state rounding was corrected.
+
 **Parameter measures in unit decks.** ngspice 45 fails a ``.meas ... param=``
 that divides one measure by a constant ("insertnumber: fails") in the
 divider and detector decks. Fix: the decks print the periods and pulse widths
