@@ -10,11 +10,17 @@ txpll design notes
 ==================
 
 Each failure below was met in a simulation of the schematic, and its fix is
-in the block as committed. The run named is the deck or bench where the
-failure showed.
+in the block as committed. Every figure in this section is a schematic
+figure. Each subsection names the decks and benches its figures come from.
+Some figures come from design decks that were run once and are not kept in
+the repository, and the subsection says so.
 
 1.1 Bias and oscillator
 -----------------------
+
+Figures from ``bench/unit/bias.spice``, ``bench/unit/vco.spice``, the vco
+bench and the loop bench at tt, and from open-loop oscillator decks that are
+not kept.
 
 **Long PMOS out of headroom.** The kit's PMOS needs 1.2 to 1.6 V of gate drive
 from L = 0.3 um upward (its threshold is about 1 V there). The first bias and
@@ -80,6 +86,9 @@ into a model bin that stops the ss run with a fatal model check. Fix: 0.5/4 um.
 1.2 Charge pump and filter
 --------------------------
 
+Figures from ``bench/unit/cp.spice``, ``bench/unit/lpf.spice`` and the pfdcp
+bench, and from mismatch and step decks that are not kept.
+
 **nf on kit devices.** ngspice picks the model bin by total width but
 evaluates it at the finger width, which gave a fatal negative u0 at ff and
 14% of error on the DN legs. Fix: single-finger units, repeated.
@@ -122,6 +131,9 @@ sized again from a measured value at each corner.
 1.3 Detector and dividers
 -------------------------
 
+Figures from ``bench/unit/pfd.spice``, ``bench/unit/div2.spice`` and
+``bench/unit/mmd.spice`` at tt, ss and ff.
+
 **Reset pulse too short.** Two inverters in the reset path gave 0.23 ns at tt.
 Fix: an RC stage with a res_high_po in the reset path.
 
@@ -141,6 +153,9 @@ scaled to match, 18.6 ps worst at ss.
 1.4 Output buffer
 -----------------
 
+Figures from ``bench/unit/clkbuf.spice``, the clkout bench, and a buffer
+mismatch deck that is not kept.
+
 **Threshold tuned on the wrong stimulus.** The input gate was first centred
 on a sharp pulse, but behind the oscillator's slower output edge it cost 0.5
 to 0.7% of duty, because gate delay depends on input slope. Fix: input gate at
@@ -152,6 +167,8 @@ stage made 1.5 times larger, 0.31% sigma.
 
 1.5 Benches
 -----------
+
+Failures of the benches themselves, met while running them at tt.
 
 **Band pins as node names.** A deck that wrote "{vdd}" as a node name left
 those band pins floating, with a singular matrix and minute-long runs. Fix:
@@ -189,7 +206,8 @@ themselves.
 
 The loop was first closed on behavioural stand-ins (``bench/behavioural/``)
 and then one block at a time was swapped for its transistor schematic, with the
-loop bench run at tt after each swap. The table below lists those runs. Power
+loop bench deck run at tt after each swap, outside signoff, on a netlist that
+mixed the stand-ins and the schematics named in the table. The table below lists those runs. Power
 in the early runs includes the behavioural blocks' budget loads.
 
 =====  ====================================  ======  ========  =========

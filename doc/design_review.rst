@@ -10,7 +10,9 @@ txpll design review record
 ===========
 
 The plan was read against the specification before design work began, and each
-fault below was shown with a concrete failing case. Every fix is in the
+fault below was shown with a concrete failing case. The figures in the failing
+cases are hand calculations from the plan and the kit's model files, not
+simulations. Every fix is in the
 architecture, and no limit was eased. The last column names the test or run
 that covers the finding, or says that it is not built yet.
 
