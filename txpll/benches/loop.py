@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------------
 """Lock transient of the whole synthesizer at the corner of the run."""
 
-import re
 import sys
 from pathlib import Path
 
@@ -21,6 +20,7 @@ ICP_CODE   = 32
 TARGET     = FREF * DIVIDE
 
 PRESET_OFFSET = 0.02       # V from lock
+C1_NODE       = "c1"       # C1 node of lpf, preset with vctrl
 REF_DELAY     = 2e-9       # after the first fb edge
 REF_EDGE      = 100e-12
 REF_IMPEDANCE = 50         # Ohm
@@ -48,75 +48,6 @@ PLOT_POINTS = 2000
 # ----------------------------------------------------------------------------
 # Netlist helpers
 # ----------------------------------------------------------------------------
-
-def _netlist_lines(path, seen=None):
-    """Lines of a netlist with its includes expanded and continuations joined."""
-    seen = set() if seen is None else seen
-    path = Path(path).resolve()
-    if path in seen:
-        return []
-    seen.add(path)
-    lines = []
-    for raw in path.read_text().splitlines():
-        line = raw.split("$")[0].rstrip()
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-            continue
-        words = line.split()
-        if words and words[0].lower() in (".include", ".inc"):
-            target = Path(words[1].strip("\"'"))
-            if not target.is_absolute():
-                target = path.parent / target
-            lines += _netlist_lines(target, seen)
-            continue
-        lines.append(line)
-    return lines
-
-
-def _value(text):
-    """SPICE number with an engineering suffix."""
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
-             "k": 1e3, "meg": 1e6, "g": 1e9}
-    match = re.fullmatch(r"([-+0-9.eE]+)(meg|[fpnumkg])?[a-z]*", text.lower())
-    if not match:
-        raise spice.SimulationError(f"cannot read the value {text!r}")
-    return float(match.group(1)) * scale.get(match.group(2), 1.0)
-
-
-def c1_node(netlist):
-    """The node of lpf that carries the most capacitance, other than its ports."""
-    body, ports = [], None
-    for line in _netlist_lines(netlist):
-        words = line.split()
-        if not words:
-            continue
-        if words[0].lower() == ".subckt" and words[1].lower() == "lpf":
-            ports = {word.lower() for word in words[2:]}
-            continue
-        if ports is not None:
-            if words[0].lower().startswith(".ends"):
-                break
-            body.append(words)
-    if ports is None:
-        raise spice.SimulationError("no lpf subcircuit in the netlist")
-
-    load = {}
-    for words in body:
-        kind = words[0][0].lower()
-        if kind == "c" and len(words) >= 4:
-            nodes, farads = words[1:3], _value(words[3])
-        elif kind == "x" and any("cap_mim" in word.lower() for word in words):
-            sizes = dict(re.findall(r"(\w+)\s*=\s*([-+0-9.eE]+)", " ".join(words)))
-            nodes, farads = words[1:3], float(sizes.get("w", 0)) * float(sizes.get("l", 0)) * 2e-15
-        else:
-            continue
-        for node in nodes:
-            if node.lower() not in ports:
-                load[node] = load.get(node, 0.0) + farads
-    if not load:
-        raise spice.SimulationError("no internal capacitor node in lpf")
-    return max(load, key=load.get)
-
 
 def _level(bit):
     return "{vdd}" if bit else "0"
@@ -247,13 +178,13 @@ wrdata {table} {probes}
 
 
 def main():
-    _, netlist, folder = spice.environment()
+    _, _, folder = spice.environment()
     corner, vdd, _ = spice.corner()
     start = spice.cpu_seconds()
 
     band, lock = tune()
     preset = lock + PRESET_OFFSET
-    c1 = c1_node(netlist)
+    c1 = C1_NODE
 
     # first fb edge, with the reference held low
     # The loop runs the same way up to the first reference edge, so the
