@@ -1,0 +1,44 @@
+# ----------------------------------------------------------------------------
+# test_logic.py     trim arithmetic of the pll_ctrl sequencer
+# ----------------------------------------------------------------------------
+import pytest
+
+from txpll.logic import CODE_MAX, CODE_MIN, TRIM_CODE, trim_code
+
+TARGET = 72
+
+
+@pytest.mark.parametrize("difference", range(1, 400))
+def test_code_is_rounded_quotient(difference):
+    exact = TRIM_CODE * TARGET / difference
+    code = trim_code(difference, TARGET)
+    if CODE_MIN < code < CODE_MAX:
+        assert abs(code - exact) <= 0.5
+    else:
+        assert code == min(max(round(exact + 1e-9), CODE_MIN), CODE_MAX)
+
+
+def test_half_rounds_up():
+    assert trim_code(64, TARGET) == 18
+    assert trim_code(768, TARGET) == 2      # 1.5
+    assert trim_code(461, TARGET) == 2      # 2.499
+
+
+def test_limits():
+    assert trim_code(0, TARGET) == CODE_MAX
+    assert trim_code(-5, TARGET) == CODE_MAX
+    assert trim_code(10, TARGET) == CODE_MAX
+    assert trim_code(5000, TARGET) == CODE_MIN
+
+
+@pytest.mark.parametrize("true_difference", [30, 36, 40, 48])
+@pytest.mark.parametrize("miscount", [-2, -1, 0, 1, 2])
+def test_two_counts_of_error(true_difference, miscount):
+    # loop gain after the trim over its target, the count off by up to two
+    measured = true_difference + miscount
+    code = trim_code(measured, TARGET)
+    gain = code * true_difference / (TRIM_CODE * TARGET)
+    budget = abs(miscount) / measured + 0.5 * true_difference / (TRIM_CODE * TARGET) + 1e-9
+    assert abs(gain - 1) <= budget
+    if true_difference == 36:
+        assert abs(gain - 1) <= 0.08
