@@ -201,6 +201,58 @@ that divides one measure by a constant ("insertnumber: fails") in the
 divider and detector decks. Fix: the decks print the periods and pulse widths
 themselves.
 
+1.6 Loop model and logic
+------------------------
+
+Figures from ``tests/test_model.py`` on the design-value parameter file, and
+from the logic bench (``make logic-bench``, pll_ctrl in Icarus against the
+model). Every figure in this subsection is a model figure.
+
+**Sampling costs less margin than planned.** The plan allowed about 5 deg for
+sampling, which is the rule for a zero-order hold. With the detector as an
+impulse sampler the exact sampled loop at the design values loses 0.74 deg
+(66.95 deg continuous, 66.21 deg sampled), and the control delay, its lag and
+the divider delay cost 1.7 deg more, 64.5 deg in all. The sampled bandwidth
+is 2.16 MHz against 2.05 MHz continuous. The result agrees with the alias sum
+of the continuous loop gain and with the time-domain plant.
+
+**Sub-picosecond steps broke the control-lag integral.** A step of about
+1e-24 s at the divider's start point let rounding swamp the quadratic fit of
+the control input and moved later fb edges by 2 ps. Fix: a linear fit on steps
+under 1 ps and expm1 in the lag integral. The edges now agree within 2 fs
+between 1 ns and 25 ps steps, which a test holds.
+
+**A test tolerance hid a sign error.** pytest.approx keeps an absolute
+tolerance of 1e-12 unless told otherwise, which is larger than the charge of a
+pulse pair, so a case with the wrong pump sign passed. Fix: every comparison
+of charge, current or time carries its own tolerance.
+
+**Enum state refused by Icarus 13.** An enum state assigned from a conditional
+expression failed to elaborate. Fix: a 3-bit state vector with named
+constants.
+
+**Testbench writes lost in reset.** The first cold start never released pd,
+because the control write reached pll_ctrl while rst_n was still low. Fix:
+the bus stays idle until three cycles after reset release. Status is also
+kept from the last idle read, since a read during another write decoded
+false states.
+
+**End band not short in the model.** The first DR-8 runs scaled band 15's
+table to 3% under the target at 1.25 V, and the model's pump, which drives
+vctrl to the supply, locked it at 1.34 V. Fix: the cases scale band 15's
+frequency at the supply, so the band really is short.
+
+**Lock claimed on a slowly slipping loop.** With band 15 0.1% or 0.5% short
+of the target, three exact 32-cycle windows claimed lock 3 and 2 times, each
+withdrawn within one slip. A loop that drifts by less than a reference period
+in the detect counts exactly, and the UP/DN rule sees only phase errors beyond
+half a period. Fix: four exact windows, and acquisition drops its run on an
+UP/DN slip, so at 0.5% the phase reaches half a period before lock can be
+claimed. At 0.1% the drift in 128 cycles is about 2.6 ns and lock is still
+claimed and withdrawn within one slip. Catching it would need about 500
+exact cycles (10 us) against the 25 us lock-time limit, so the case stays in
+the bench as a listed miss.
+
 2. Closing the loop
 ===================
 

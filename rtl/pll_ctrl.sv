@@ -2,7 +2,8 @@
 // pll_ctrl.sv     start-up, calibration, lock detect and registers
 // ----------------------------------------------------------------------------
 module pll_ctrl #(
-  parameter int TRIM_TARGET    = 72,    // trim count difference that is right for code 16, below 256
+  parameter int TRIM_TARGET    = 77,    // count difference that code 16 + TRIM_OFFSET suits, below 256
+  parameter int TRIM_OFFSET    = 9,     // pulse gain over DC current, as a code offset
   parameter int PD_HOLD_CYCLES = 500    // shortest power-down, below 1024
 ) (
   input  logic        clk_ref,
@@ -186,6 +187,7 @@ module pll_ctrl #(
   logic [1:0]  trim_step;
   logic [9:0]  count_up;
   logic [5:0]  icp_result;
+  logic [6:0]  trim_count;
   logic [17:0] trim_sum;
   logic [10:0] trim_step_size;
   logic [1:0]  exact_run;
@@ -224,6 +226,7 @@ module pll_ctrl #(
       trim_step      <= '0;
       count_up       <= '0;
       icp_result     <= 6'd32;
+      trim_count     <= '0;
       trim_sum       <= '0;
       trim_step_size <= '0;
       exact_run      <= '0;
@@ -331,14 +334,17 @@ module pll_ctrl #(
 
           // pump forced up, then down, then the code
           TRIM: begin
-            // code = round(16 x TRIM_TARGET / difference) by repeated addition,
-            // one step a cycle, to keep a divider out of the block
+            // code = round(16 x TRIM_TARGET / difference) - TRIM_OFFSET by
+            // repeated addition, one step a cycle, to keep a divider out of the
+            // block.  The offset carries the pump's pulse gain, which exceeds
+            // its DC current by a nearly fixed current rather than a ratio.
             if (trim_step == 2'd2) begin
-              if (trim_sum <= 18'(TRIM_LIMIT) && icp_result != 6'(CODE_MAX)) begin
-                icp_result <= icp_result + 6'd1;
+              if (trim_sum <= 18'(TRIM_LIMIT) && trim_count != 7'(CODE_MAX + TRIM_OFFSET)) begin
+                trim_count <= trim_count + 7'd1;
                 trim_sum   <= trim_sum + {7'd0, trim_step_size};
               end else begin
-                if (icp_result == 6'd0) icp_result <= 6'd1;
+                if (trim_count <= 7'(TRIM_OFFSET)) icp_result <= 6'd1;
+                else                               icp_result <= 6'(trim_count - 7'(TRIM_OFFSET));
                 state         <= ACQUIRE;
                 timer         <= '0;
                 exact_run     <= '0;
@@ -353,11 +359,11 @@ module pll_ctrl #(
               end else begin
                 trim_step <= 2'd2;
                 if (trim_difference[10] || trim_difference == 11'd0) begin
-                  icp_result     <= 6'(CODE_MAX);
+                  trim_count     <= 7'(CODE_MAX + TRIM_OFFSET);
                   trim_sum       <= '1;
                   trim_step_size <= '0;
                 end else begin
-                  icp_result     <= '0;
+                  trim_count     <= '0;
                   trim_sum       <= {7'd0, trim_difference};
                   trim_step_size <= {trim_difference[9:0], 1'b0};
                 end

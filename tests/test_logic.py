@@ -5,7 +5,8 @@ import pytest
 
 from txpll.logic import CODE_MAX, CODE_MIN, TRIM_CODE, trim_code
 
-TARGET = 72
+TARGET = 77
+OFFSET = 9
 
 
 @pytest.mark.parametrize("difference", range(1, 400))
@@ -19,9 +20,9 @@ def test_code_is_rounded_quotient(difference):
 
 
 def test_half_rounds_up():
-    assert trim_code(64, TARGET) == 18
-    assert trim_code(768, TARGET) == 2      # 1.5
-    assert trim_code(461, TARGET) == 2      # 2.499
+    assert trim_code(64, 72) == 18
+    assert trim_code(768, 72) == 2          # 1.5
+    assert trim_code(461, 72) == 2          # 2.499
 
 
 def test_limits():
@@ -42,3 +43,21 @@ def test_two_counts_of_error(true_difference, miscount):
     assert abs(gain - 1) <= budget
     if true_difference == 36:
         assert abs(gain - 1) <= 0.08
+
+
+def test_offset_is_taken_after_rounding():
+    assert trim_code(64, TARGET, OFFSET) == trim_code(64, TARGET) - OFFSET
+    assert trim_code(40, TARGET, OFFSET) == 22            # 30.8 rounds to 31
+    assert trim_code(5000, TARGET, OFFSET) == CODE_MIN
+    assert trim_code(10, TARGET, OFFSET) == CODE_MAX
+
+
+@pytest.mark.parametrize("true_difference", [30, 36, 40, 48])
+@pytest.mark.parametrize("miscount", [-2, -1, 0, 1, 2])
+def test_two_counts_of_error_with_offset(true_difference, miscount):
+    # pulse gain goes as code + OFFSET
+    measured = true_difference + miscount
+    code = trim_code(measured, TARGET, OFFSET)
+    gain = (code + OFFSET) * true_difference / (TRIM_CODE * TARGET)
+    budget = abs(miscount) / measured + 0.5 * true_difference / (TRIM_CODE * TARGET) + 1e-9
+    assert abs(gain - 1) <= budget

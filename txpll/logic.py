@@ -35,11 +35,11 @@ CODE_MIN  = 1
 CODE_MAX  = 63
 
 
-def trim_code(difference, target):
-    """Pump code for a count difference, rounded half up and limited."""
+def trim_code(difference, target, offset=0):
+    """Pump code for a count difference, rounded half up, less the offset, limited."""
     if difference <= 0:
         return CODE_MAX
-    code = (2 * TRIM_CODE * target + difference) // (2 * difference)
+    code = (2 * TRIM_CODE * target + difference) // (2 * difference) - offset
     return min(max(code, CODE_MIN), CODE_MAX)
 
 
@@ -175,7 +175,7 @@ def bench(build_dir, cases=CASES):
     print(f"listed_misses = {len(misses)}")
     for case, note in misses:
         print(f"listed miss {case}: {note}")
-    unknown_listed = sorted(set(listed) - set(cases))
+    unknown_listed = sorted(set(listed) - set(CASES))
     if unknown_listed:
         raise BenchError(f"signoff/pending lists unknown cases: {', '.join(unknown_listed)}")
     print(f"unknown_outputs = {unknown}")

@@ -403,6 +403,7 @@ async def case_end_band(dut, corners, corner, end):
 async def case_trim(dut, corners, gain):
     params = scaled_pump(corners["tt"], gain)
     target = int(dut.TRIM_TARGET.value)
+    offset = int(dut.TRIM_OFFSET.value)
     loop = await new_loop(dut, params)
     loop.monitor = ADDR_COUNT
     loop.keep_fb = True
@@ -431,7 +432,7 @@ async def case_trim(dut, corners, gain):
         rates[name] = (len(edges) - 1) / (edges[-1] - edges[0])
     ideal = 192 * (rates["test_up"] - rates["test_dn"]) / FREF
     difference = counts["test_up"] - counts["test_dn"]
-    expected = trim_code(difference, target)
+    expected = trim_code(difference, target, offset)
     code = loop.snapshot.icp
     note = (f"gain {gain}: counts {counts['test_up']} and {counts['test_dn']}, difference {difference} "
             f"(rate {ideal:.2f}), code {code}, arithmetic {expected}")
