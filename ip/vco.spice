@@ -73,12 +73,14 @@ XMX7  vrs   pdb   vss   vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 p
 * ----------------------------------------------------------------------------
 * Fixed current
 * ----------------------------------------------------------------------------
-* The reference node is held at vref like vx, so the fixed current is a
-* share of VDD over a res_high_po and carries no threshold voltage, which
-* would make the ring faster when hot.  The low-pass sits on this branch
-* alone, so no pole lands in the loop.
-XMF0  fs    pd    vdd   vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ off in power-down
-XRF   fs    fy    vss sky130_fd_pr__res_high_po_0p35 l=100                     $ VDD-derived reference, 16 uA
+* The reference node is held at vref like vx.  XRF feeds it a share of VDD,
+* and the XMC branch draws off a current that rises faster than VDD and
+* rises hot, so the fixed current falls hot and at a high supply.  That
+* cancels most of the ring's own drift at fixed codes, which was +18% from
+* -40 to 125 C and +13% for +10% of supply.  The low-pass sits on this
+* branch alone, so no pole lands in the loop.
+XMF0  fs    pd    vdd   vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ off in power-down, wide for the 38 uA of XRF
+XRF   fs    fy    vss sky130_fd_pr__res_high_po_0p35 l=40.1                    $ VDD-derived share, 38 uA
 XMF1  fy    fgr   vss   vss sky130_fd_pr__nfet_01v8 w=30 l=4 ad=8.7 as=8.7 pd=60.58 ps=60.58  $ holds the reference node, long and wide for flicker
 XMF2  df1   fy    tf    vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ PMOS pair at a low common mode
 XMF3  fgr   vref  tf    vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ PMOS pair at a low common mode
@@ -88,6 +90,16 @@ XMF6  fgr   pd    vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.
 XMB7  tf    ibias vdd   vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ 10 uA tail, slews the filter cap in the fast start
 XCF   fgr   zf    sky130_fd_pr__cap_mim_m3_1 w=12 l=12                         $ Miller compensation
 XRZF  zf    fy    vss sky130_fd_pr__res_high_po_0p35 l=6                     $ nulling resistor, cancels the right-half-plane zero
+
+* drift correction
+XMC1  fc    fc    vdd   vdd sky130_fd_pr__pfet_01v8 w=3.35 l=1.5 ad=0.972 as=0.972 pd=7.28 ps=7.28  $ strong inversion, leaves XRC about 0.24 V that grows with VDD and hot
+XRC   fc    fcs   vss sky130_fd_pr__res_high_po_0p35 l=8.93                    $ 22 uA at tt
+XMC0  fcs   pdb   vss   vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ off in power-down
+XMC2  fd    fc    vdd   vdd sky130_fd_pr__pfet_01v8 w=3.35 l=1.5 ad=0.972 as=0.972 pd=7.28 ps=7.28  $ copy of XMC1
+XMC3  fd    fd    vss   vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ mirror diode
+XMC4  fy    fd    vss   vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ draws the copy off the reference node, wide to stay saturated at 0.19 V
+
+* low-pass
 XRL   fgr   fg    vss sky130_fd_pr__res_high_po_0p35 l=240                     $ low-pass, 65 kHz typical and 90 kHz fast
 XCL   fg    vss   sky130_fd_pr__cap_mim_m3_1 w=70 l=70                         $ low-pass, about 10 pF
 
@@ -98,8 +110,12 @@ XCL   fg    vss   sky130_fd_pr__cap_mim_m3_1 w=70 l=70                         $
 * XMQ0 shorts its resistor for about 3 us after pd falls.  The timer
 * settles in the operating point, so a run started from DC sees the switch
 * open and the fixed current settled.
+* XMQ9 empties the timer within 0.1 us of pd rising.  Through XRT alone it
+* took about 4 us, so after a shorter pd pulse the window never opened and
+* the ring started from a half-drained filter.
 XRT   pdb   pdd   vss sky130_fd_pr__res_high_po_0p35 l=800                     $ timer, about 4 us
 XCT   pdd   vss   sky130_fd_pr__cap_mim_m3_1 w=49 l=49                         $ timer, about 5 pF
+XMQ9  pdd   pd    vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ timer reset while pd is high, minimum size is fast enough
 XMQ1  pddb  pdd   vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ long against crowbar on the slow ramp
 XMQ2  pddb  pdd   vdd   vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ long against crowbar on the slow ramp
 XMQ3  fastb pdb   qn    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ start window NAND

@@ -5,10 +5,12 @@
 
 One deck per band steps vctrl through the sweep points with alter, and every
 point starts again from its own operating point, so the V-to-I and the fixed
-current are settled when the ring starts.
+current are settled when the ring starts.  The drift decks rerun bands 0, 8
+and 15 at the preset over temperature and supply at the corner's process.
 """
 
 import csv
+import re
 import sys
 
 import numpy as np
@@ -19,13 +21,24 @@ from txpll import measure, spice
 # Settings
 # ----------------------------------------------------------------------------
 BANDS    = range(16)
-VCTRL    = (0.45, 0.60, 0.75, 0.85, 0.95, 1.10, 1.25)
-PRESET   = 0.85
+VCTRL    = (0.45, 0.60, 0.70, 0.75, 0.85, 0.95, 1.00, 1.10, 1.25)
+PRESET   = 0.85            # centre of the linearity row and of the guesses
+PRESET_SHARE = 0.472       # the lpf's preset divider, a share of VDD
 TRIM     = (0.60, 1.10)
+LOCK     = (0.65, 1.05)    # ends of the lock region
+END_SPAN = 0.05            # half-width of the secant taken at each end
 TARGET   = 1.0e9
 CLK_LOAD = 100e-15
 DIV_LOAD = 5e-15           # mmd input, wire load
 R_SOURCE = 1e3             # vctrl source resistance
+
+# Drift at fixed codes: bands at the preset over temperature and supply
+DRIFT_BANDS  = (0, 8, 15)
+DRIFT_TEMPS  = (-40, 27, 125)
+DRIFT_SUPPLY = (0.95, 1.0, 1.05)
+NOMINAL_VDD  = 1.8
+LEAK_TEMP    = 125
+LEAK_VCTRL   = (0.45, 0.85, 1.25)
 
 # The ring sits at its metastable point after the operating point, so one
 # ring node is held low there and released at t = 0.
@@ -131,25 +144,106 @@ def run_band(band, plan, name):
     return found
 
 
-def sweep_band(band):
-    """Tuning curve of one band (Hz at each point of VCTRL)."""
+def sweep_band(band, points=VCTRL):
+    """Tuning curve of one band (Hz at each of the points)."""
     plan = [(v, *_sizing(GUESS_LOW * _guess(band, v), GUESS_HIGH * _guess(band, v)))
-            for v in VCTRL]
+            for v in points]
     found = run_band(band, plan, f"vco_band{band}")
 
     def fits(v):
         f, cycles, step = found[v]
         return cycles >= MIN_CYCLES and f * step * MIN_STEPS <= 1
 
-    again = [v for v in VCTRL if not fits(v)]
+    again = [v for v in points if not fits(v)]
     if again:
         plan = [(v, *_sizing(0.8 * found[v][0], 1.25 * found[v][0])) for v in again]
         found.update(run_band(band, plan, f"vco_band{band}_again"))
-    missed = [v for v in VCTRL if not fits(v)]
+    missed = [v for v in points if not fits(v)]
     if missed:
         raise spice.SimulationError(f"band {band} at {', '.join(f'{v:.2f}' for v in missed)} V "
                                     f"gives fewer than {MIN_CYCLES} periods or {MIN_STEPS} steps a period")
-    return np.array([found[v][0] for v in VCTRL])
+    return np.array([found[v][0] for v in points])
+
+
+def slope_at(volts, curve, centre):
+    """Secant of a tuning curve over END_SPAN either side of centre (Hz/V)."""
+    points = []
+    for v in (centre - END_SPAN, centre + END_SPAN):
+        match = np.flatnonzero(np.abs(volts - v) <= 1e-6)
+        if match.size != 1:
+            raise measure.MeasureError(f"sweep has no point at {v:.2f} V")
+        points.append(curve[match[0]])
+    return (points[1] - points[0]) / (2 * END_SPAN)
+
+
+# ----------------------------------------------------------------------------
+# Drift and input leakage
+# ----------------------------------------------------------------------------
+
+def header_copy(name, temp, vdd):
+    """The corner header with its .temp and supply replaced, in the run folder."""
+    header, _, folder = spice.environment()
+    text = header.read_text()
+    text, temps = re.subn(r"^\.temp\s+\S+\s*$", f".temp {temp:g}", text, flags=re.M)
+    text, supplies = re.subn(r"^\.param\s+vdd\s*=\s*\S+\s*$", f".param vdd={vdd:.4g}", text, flags=re.M)
+    if temps != 1 or supplies != 1:
+        raise spice.SimulationError(f"{header} does not hold exactly one .temp and one .param vdd line")
+    path = folder / f"{name}_header.spice"
+    path.write_text(f"* copy of the corner header with .temp and .param vdd changed\n{text}")
+    return path
+
+
+def wrapper(title, header, deck, params):
+    _, netlist, _ = spice.environment()
+    values = " ".join(f"{key}={value:.6g}" for key, value in params.items())
+    lines = [f"* {title}", f".include {header}", f".include {netlist}"]
+    if values:
+        lines.append(f".param {values}")
+    lines.append(f".include {spice.ROOT / deck}")
+    return "\n".join(lines) + "\n.end\n"
+
+
+def drift(vctrl):
+    """Frequency of bands 0, 8 and 15 at vctrl over DRIFT_TEMPS and DRIFT_SUPPLY."""
+    _, _, folder = spice.environment()
+    corner, _, _ = spice.corner()
+    found = {}
+    for temp in DRIFT_TEMPS:
+        for share in DRIFT_SUPPLY:
+            vdd = share * NOMINAL_VDD
+            name = f"drift_{temp:+d}c_{vdd:.2f}v".replace("+", "p").replace("-", "m").replace(".", "p")
+            header = header_copy(name, temp, vdd)
+            spice.run(name, wrapper(f"{name} at {corner}", header, "bench/drift/drift.spice",
+                                    {"vctrl_v": vctrl}))
+            for band in DRIFT_BANDS:
+                table = folder / f"drift_band{band}"
+                t, wave = spice.wrdata(table, ["vco_out"])["vco_out"]
+                table.unlink()
+                step = np.diff(t).max()
+                try:
+                    rough = measure.frequency(t, wave, vdd / 2, t[-1] / 2)
+                    settle = max(SETTLE, 2 / rough)
+                    f = measure.frequency(t, wave, vdd / 2, settle)
+                    edges = measure.crossings(t, wave, vdd / 2, "rise")
+                except measure.MeasureError as error:
+                    raise spice.SimulationError(f"drift band {band} at {temp} C, {vdd:.3f} V: {error}") from None
+                cycles = np.count_nonzero(edges >= settle) - 1
+                if cycles < MIN_CYCLES or f * step * MIN_STEPS > 1:
+                    raise spice.SimulationError(f"drift band {band} at {temp} C, {vdd:.3f} V runs at "
+                                                f"{f / 1e9:.3f} GHz, outside the sizing of bench/drift/drift.spice")
+                found[band, temp, vdd] = f
+    return found
+
+
+def vctrl_leak():
+    """DC current drawn from vctrl at LEAK_VCTRL and LEAK_TEMP (A)."""
+    _, vdd, _ = spice.corner()
+    header = header_copy("leak", LEAK_TEMP, vdd)
+    log = spice.run("leak", wrapper("leak", header, "bench/drift/leak.spice", {}))
+    values = re.findall(r"^\s*-i\(vctrl\)\s*=\s*([-+0-9.eE]+)", log, re.M | re.I)
+    if len(values) != len(LEAK_VCTRL):
+        raise spice.SimulationError(f"leak deck printed {len(values)} currents, expected {len(LEAK_VCTRL)}")
+    return [float(value) for value in values]
 
 
 # ----------------------------------------------------------------------------
@@ -192,7 +286,16 @@ def main():
     corner, _, _ = spice.corner()
     start = spice.cpu_seconds()
 
-    curves = {band: sweep_band(band) for band in BANDS}
+    # The end bands also run at the preset the lpf makes at this supply.
+    _, vdd, _ = spice.corner()
+    preset_v = round(PRESET_SHARE * vdd, 3)
+    extra = () if any(abs(preset_v - v) < 1e-6 for v in VCTRL) else (preset_v,)
+    points = {band: tuple(sorted(VCTRL + (extra if band in (0, 15) else ())))
+              for band in BANDS}
+    found = {band: sweep_band(band, points[band]) for band in BANDS}
+    curves = {band: np.array([f for v, f in zip(points[band], found[band]) if v in VCTRL])
+              for band in BANDS}
+    at_preset = {band: found[band][points[band].index(preset_v)] for band in (0, 15)}
     volts = np.array(VCTRL)
     preset = VCTRL.index(PRESET)
 
@@ -200,20 +303,54 @@ def main():
         writer = csv.writer(handle)
         writer.writerow(["band", "vctrl", "f_hz"])
         for band in BANDS:
-            for v, f in zip(VCTRL, curves[band]):
-                writer.writerow([band, f"{v:.2f}", f"{f:.6e}"])
+            for v, f in zip(points[band], found[band]):
+                writer.writerow([band, f"{v:.3f}", f"{f:.6e}"])
 
     # range and overlap
     spice.report("f_low_ghz", curves[0][0] / 1e9)
     spice.report("f_high_ghz", curves[15][-1] / 1e9)
     spice.report("overlap_pct", measure.band_overlap_pct(
         [(curve.min(), curve.max()) for curve in curves.values()]))
-    spice.report("f_band0_preset_ghz", curves[0][preset] / 1e9)
-    spice.report("f_band15_preset_ghz", curves[15][preset] / 1e9)
+    print(f"{corner}: end bands read at the {preset_v:.3f} V preset", file=sys.stderr)
+    spice.report("f_band0_preset_ghz", at_preset[0] / 1e9)
+    spice.report("f_band15_preset_ghz", at_preset[15] / 1e9)
 
     # gain linearity, one line a band
     for band in BANDS:
         spice.report("kvco_ratio", measure.kvco_ratio(volts, curves[band], TRIM, PRESET))
+
+    # gain at the ends of the lock region over the trim secant, two lines a band
+    for band in BANDS:
+        curve = curves[band]
+        secant = (curve[VCTRL.index(TRIM[1])] - curve[VCTRL.index(TRIM[0])]) / (TRIM[1] - TRIM[0])
+        for end in LOCK:
+            spice.report("kvco_end_ratio", slope_at(volts, curve, end) / secant)
+
+    # drift at fixed codes, one line a band
+    drift_start = spice.cpu_seconds()
+    table = drift(preset_v)
+    for band in DRIFT_BANDS:
+        values = np.array([table[band, temp, share * NOMINAL_VDD]
+                           for temp in DRIFT_TEMPS for share in DRIFT_SUPPLY])
+        nominal = table[band, 27, NOMINAL_VDD]
+        print(f"{corner}: band {band} at {preset_v:.3f} V over -40..125 C and "
+              f"{DRIFT_SUPPLY[0] * NOMINAL_VDD:.2f}..{DRIFT_SUPPLY[-1] * NOMINAL_VDD:.2f} V: "
+              f"{100 * (values.min() / nominal - 1):+.2f}% to {100 * (values.max() / nominal - 1):+.2f}% "
+              f"of {nominal / 1e9:.4f} GHz at 27 C, {NOMINAL_VDD} V", file=sys.stderr)
+        spice.report("drift_pct", 100 * (values.max() - values.min()) / nominal)
+    with open(folder / "vco_drift.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["band", "temp_c", "vdd_v", "vctrl_v", "f_hz"])
+        for (band, temp, supply), f in sorted(table.items()):
+            writer.writerow([band, temp, f"{supply:.3f}", f"{preset_v:.3f}", f"{f:.6e}"])
+    print(f"{corner}: {spice.cpu_seconds() - drift_start:.0f} s of simulator CPU for the drift",
+          file=sys.stderr)
+
+    # input leakage at 125 C, one line a point
+    # The kit's MOS models have no gate tunnelling (igcmod = igbmod = 0), and
+    # vctrl reaches gates only, so this reads the junction and solver floor.
+    for current in vctrl_leak():
+        spice.report("vctrl_leak_na", current * 1e9 + 0.0)
 
     # gain near the top ratio
     nearest = min(BANDS, key=lambda b: abs(np.log(curves[b][preset] / TARGET)))
