@@ -26,23 +26,28 @@ XMN5  en_ref    pd       vss       vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=
 * ----------------------------------------------------------------------------
 * The clock drives the upper device of each stack, so the enable device below
 * keeps the stack node discharged between clock edges.
+* The input stack is narrow on purpose.  Its fall slows down more than the
+* other edges from ff to ss and shortens the output high time most at ss,
+* which takes out the duty shift of about 3% that the ring brings to the
+* tap.  The strong merge pull-up and the narrow output pull-down bring the
+* mean back to 50%.
 XMP6  sel_in    in       vdd       vdd sky130_fd_pr__pfet_01v8 w=2.6  l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78  $ switching point at mid-supply; wide for mismatch
 XMP7  sel_in    en_in    vdd       vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ static enable
-XMN6  sel_in    in       sel_in_n  vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94  $ stacked pair, fall matched to the rise of XMP6
-XMN7  sel_in_n  en_in    vss       vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94  $ as XMN6
+XMN6  sel_in    in       sel_in_n  vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ stacked pair, narrow so its fall slows most at ss
+XMN7  sel_in_n  en_in    vss       vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ as XMN6
 
 XMP8  sel_ref   ref      vdd       vdd sky130_fd_pr__pfet_01v8 w=2.6  l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78  $ copy of XMP6 for equal paths
 XMP9  sel_ref   en_ref   vdd       vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ static enable
-XMN8  sel_ref   ref      sel_ref_n vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94  $ copy of XMN6
-XMN9  sel_ref_n en_ref   vss       vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94  $ copy of XMN7
+XMN8  sel_ref   ref      sel_ref_n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ copy of XMN6
+XMN9  sel_ref_n en_ref   vss       vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ copy of XMN7
 
 * ----------------------------------------------------------------------------
 * Merge gate
 * ----------------------------------------------------------------------------
 * The pull-down is split into two stacks with the input order swapped, so
 * sel_in and sel_ref see the same delay.
-XMP10 mux       sel_in   vdd       vdd sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58  $ rise matched to the stacked fall
-XMP11 mux       sel_ref  vdd       vdd sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58  $ as XMP10
+XMP10 mux       sel_in   vdd       vdd sky130_fd_pr__pfet_01v8 w=6    l=0.15 ad=1.74  as=1.74  pd=12.6 ps=12.6  $ strong rise, restores the mean duty
+XMP11 mux       sel_ref  vdd       vdd sky130_fd_pr__pfet_01v8 w=6    l=0.15 ad=1.74  as=1.74  pd=12.6 ps=12.6  $ as XMP10
 XMN10 mux       sel_in   mux_a     vss sky130_fd_pr__nfet_01v8 w=1.4  l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38  $ half of a 2.8 um stack
 XMN11 mux_a     sel_ref  vss       vss sky130_fd_pr__nfet_01v8 w=1.4  l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38  $ half of a 2.8 um stack
 XMN12 mux       sel_ref  mux_b     vss sky130_fd_pr__nfet_01v8 w=1.4  l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38  $ swapped half
@@ -53,8 +58,8 @@ XMN13 mux_b     sel_in   vss       vss sky130_fd_pr__nfet_01v8 w=1.4  l=0.15 ad=
 * ----------------------------------------------------------------------------
 XMP14 drive     mux      vdd       vdd sky130_fd_pr__pfet_01v8 w=5.6  l=0.15 ad=1.62  as=1.62  pd=11.8 ps=11.8  $ P/N 2.8 balances the edges between ss and ff
 XMN14 drive     mux      vss       vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58  $ fanout about 3 from the merge gate
-XMP15 out       drive    vdd       vdd sky130_fd_pr__pfet_01v8 w=14   l=0.15 ad=4.06  as=4.06  pd=28.6 ps=28.6  $ P/N 3.1 for equal edges into 100 fF at tt
-XMN15 out       drive    vss       vss sky130_fd_pr__nfet_01v8 w=4.5  l=0.15 ad=1.3   as=1.3   pd=9.58 ps=9.58  $ 65 ps edges into 100 fF at tt
+XMP15 out       drive    vdd       vdd sky130_fd_pr__pfet_01v8 w=16   l=0.15 ad=4.64  as=4.64  pd=32.6 ps=32.6  $ 57 ps rise into 100 fF at tt
+XMN15 out       drive    vss       vss sky130_fd_pr__nfet_01v8 w=3.1  l=0.15 ad=0.899 as=0.899 pd=6.78 ps=6.78  $ 93 ps fall at tt, restores the mean duty
 
 * ----------------------------------------------------------------------------
 * Wire loads

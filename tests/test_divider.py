@@ -1,0 +1,62 @@
+# ----------------------------------------------------------------------------
+# test_divider.py   fb period count of the divider bench
+# ----------------------------------------------------------------------------
+import numpy as np
+import pytest
+
+from txpll.benches.divider import miscounts
+from txpll.measure import MeasureError
+
+PERIOD = 1e-9
+
+
+def edges(count, period=PERIOD):
+    return 0.2e-9 + period * np.arange(count)
+
+
+def fb_edges(ratio, delay, count, period=PERIOD):
+    return 0.2e-9 + delay + ratio * period * np.arange(1, count + 1)
+
+
+def test_exact_division_counts_nothing():
+    assert miscounts(edges(200), fb_edges(16, 0.3e-9, 10), 16, 0.0, 6) == 0
+
+
+def test_delay_of_a_whole_period_counts_nothing():
+    fb = fb_edges(20, PERIOD, 8) + 1e-15 * (-1) ** np.arange(8)
+    assert miscounts(edges(200), fb, 20, 0.0, 6) == 0
+
+
+def test_factor_of_two_counts_every_period():
+    assert miscounts(edges(400), fb_edges(32, 0.3e-9, 10), 16, 0.0, 6) == 6
+
+
+def test_wrong_ratio_counts_every_period():
+    assert miscounts(edges(200), fb_edges(18, 0.3e-9, 10), 20, 0.0, 6) == 6
+
+
+def test_one_long_period_counts_once():
+    fb = fb_edges(16, 0.3e-9, 10)
+    fb[5:] += PERIOD
+    assert miscounts(edges(200), fb, 16, 0.0, 6) == 1
+
+
+def test_missing_fb_periods_count():
+    assert miscounts(edges(200), fb_edges(16, 0.3e-9, 3), 16, 0.0, 6) == 4
+
+
+def test_settle_drops_early_periods():
+    fb = np.concatenate([[0.5e-9, 3.1e-9], fb_edges(16, 0.3e-9, 10)])
+    assert miscounts(edges(200), fb, 16, 10e-9, 6) == 0
+
+
+@pytest.mark.parametrize("inputs, fb", [
+    ([], fb_edges(16, 0.3e-9, 10)),
+    (edges(200)[::-1], fb_edges(16, 0.3e-9, 10)),
+    (np.where(np.arange(200) == 7, np.nan, edges(200)), fb_edges(16, 0.3e-9, 10)),
+    (edges(200), ["x"] * 5),
+    (edges(200), []),
+])
+def test_garbled_input_fails(inputs, fb):
+    with pytest.raises(MeasureError):
+        miscounts(inputs, fb, 16, 0.0, 6)

@@ -1,0 +1,163 @@
+# ----------------------------------------------------------------------------
+# divider.py   div2 and mmd division count over frequency
+# ----------------------------------------------------------------------------
+"""Division count of div2 and mmd from 0.4 to 2.0 GHz at each ratio.
+
+Each run drives div2 from a pulse source through a kit inverter chain, with
+the output buffer and the detector as loads, and counts input periods in
+every fb period.  Above the span a bisection finds the highest frequency
+that still divides, which is printed for information.
+"""
+
+import os
+import sys
+
+import numpy as np
+
+from txpll import measure, spice
+
+# ----------------------------------------------------------------------------
+# Settings
+# ----------------------------------------------------------------------------
+RATIOS   = {16: (0, 0), 18: (0, 1), 20: (1, 0)}
+SPAN     = (0.4e9, 1.2e9, 2.0e9)
+CEILING  = 5.0e9           # top of the search above the span, taken to fail
+RESOLVE  = 0.2e9           # resolution of that search
+SETTLE   = 1               # fb periods left out at the start
+COUNTED  = 4               # fb periods counted
+STEPS    = 50              # time steps an input period
+
+DECK     = spice.ROOT / "bench" / "divider.spice"
+CELLS    = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+
+# ----------------------------------------------------------------------------
+# Count
+# ----------------------------------------------------------------------------
+
+def miscounts(input_edges, fb_edges, ratio, settle, counted):
+    """fb periods among the counted ones that do not hold exactly ratio input periods.
+
+    Input edges are counted between boundaries placed half an input period
+    ahead of the input edge that each fb edge follows, so a fixed divider
+    delay near a whole period cannot flip a count.  fb periods missing from
+    the run count as wrong.  Edge lists that are empty, unsorted or too
+    short to place the boundaries raise MeasureError.
+    """
+    ratio = int(measure._number(ratio, "ratio", positive=True))
+    counted = int(measure._number(counted, "counted", positive=True))
+    settle = measure._number(settle, "settle")
+    edges = measure._increasing(input_edges, "input edges", 2 * ratio)
+    fb = measure._increasing(fb_edges, "fb edges", 1)
+    fb = fb[fb >= settle]
+
+    period = np.median(np.diff(edges))
+    later = fb[(fb > edges[0] + period) & (fb < edges[-1])]
+    if later.size == 0:
+        return counted
+
+    # fb edge phase against the input edge before it, circular mean
+    before = edges[np.searchsorted(edges, later, side="right") - 1]
+    angle = 2 * np.pi * (later - before) / period
+    lag = (np.angle(np.mean(np.exp(1j * angle))) % (2 * np.pi)) * period / (2 * np.pi)
+
+    boundaries = later - lag - period / 2
+    counts = np.diff(np.searchsorted(edges, boundaries))[:counted]
+    return int(np.count_nonzero(counts != ratio) + counted - counts.size)
+
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+def divide(ratio, freq):
+    """Miscounts of one run at one ratio and input frequency."""
+    header, netlist, folder = spice.environment()
+    corner, vdd, _ = spice.corner()
+    fb_period = ratio / freq
+    stop = 0.2e-9 + (SETTLE + COUNTED + 1.3) * fb_period
+    step = 1 / (STEPS * freq)
+    name = f"divider_{ratio}_{freq / 1e6:.0f}"
+    bit1, bit0 = RATIOS[ratio]
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    text = "\n".join([
+        f"* divider ratio {ratio} at {freq / 1e9:.2f} GHz, {corner}",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {pdk}/{CELLS}",
+        f".param freq={freq:.6g} ratio1={bit1} ratio0={bit0} step={step:.4g} stop={stop:.4g}",
+        f".include {DECK}",
+        ".end", ""])
+    spice.run(name, text)
+
+    table = folder / "divider.txt"
+    waves = spice.wrdata(table, ["osc", "fb"])
+    table.unlink()
+    try:
+        edges = measure.crossings(*waves["osc"], vdd / 2, "rise")
+        period = np.median(measure.periods(edges))
+    except measure.MeasureError as error:
+        raise spice.SimulationError(f"driver at {freq / 1e9:.2f} GHz: {error}") from None
+    if abs(period * freq - 1) > 0.01 or edges.size < (stop - 0.2e-9) * freq - 2:
+        raise spice.SimulationError(f"driver at {freq / 1e9:.2f} GHz misses edges")
+    try:
+        fb = measure.crossings(*waves["fb"], vdd / 2, "rise")
+    except measure.MeasureError:
+        return COUNTED
+    return miscounts(edges, fb, ratio, SETTLE * fb_period, COUNTED)
+
+
+def search(ratio, low, guess=None):
+    """Highest frequency from low up to CEILING that divides, to RESOLVE.
+
+    The result of the previous ratio, when given, is tried first with the
+    step above it, since the ratios usually share their limit.
+    """
+    high = CEILING
+    if guess is not None and low < guess < high:
+        if divide(ratio, guess):
+            high = guess
+        else:
+            low = guess
+            if guess + RESOLVE < high:
+                if divide(ratio, guess + RESOLVE):
+                    return guess
+                low = guess + RESOLVE
+    while high - low > 1.001 * RESOLVE:
+        middle = low + RESOLVE * round((high - low) / RESOLVE / 2)
+        if divide(ratio, middle):
+            high = middle
+        else:
+            low = middle
+    return low
+
+
+# ----------------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------------
+
+def main():
+    corner, _, _ = spice.corner()
+    start = spice.cpu_seconds()
+
+    total, guess = 0, None
+    for ratio in RATIOS:
+        wrong = {freq: divide(ratio, freq) for freq in SPAN}
+        total += sum(wrong.values())
+        failed = [f"{freq / 1e9:.1f}" for freq, count in wrong.items() if count]
+        if failed:
+            print(f"{corner}: ratio {ratio} miscounts at {', '.join(failed)} GHz", file=sys.stderr)
+
+        # highest frequency that still divides, from the bottom of the span up
+        highest = 0.0
+        for freq in SPAN:
+            if wrong[freq]:
+                break
+            highest = freq
+        if highest == SPAN[-1]:
+            highest = search(ratio, highest, guess)
+            guess = highest
+        spice.report(f"f_max_ghz_{ratio}", highest / 1e9)
+
+    spice.report("miscounts", total)
+    spice.report("cpu_s", spice.cpu_seconds() - start)
