@@ -28,7 +28,12 @@ def lock(folder, output):
     top.set_title(f"Lock transient, corner {data['corner']}, band {int(data['band'])}")
     top.grid(alpha=0.3)
 
-    bottom.plot(fb * 1e6, errors * 1e12, ".", color="tab:red", markersize=3)
+    bottom.plot(fb * 1e6, errors * 1e12, ".", color="tab:red", markersize=3, label="transistors")
+    if "model_errors" in data.files:
+        ref = ref[:data["model_errors"].size]
+        bottom.plot(ref * 1e6, data["model_errors"] * 1e12, "-", color="tab:grey",
+                    linewidth=1, label="model")
+        bottom.legend(loc="lower right")
     bottom.set_ylabel("phase error (ps)")
     bottom.set_xlabel("time (us)")
     bottom.grid(alpha=0.3)

@@ -1,53 +1,69 @@
 # ----------------------------------------------------------------------------
 # loop.py      closed-loop lock transient of the whole synthesizer
 # ----------------------------------------------------------------------------
-"""Lock transient of the whole synthesizer at the corner of the run."""
+"""Lock transient of the whole synthesizer at the corner of the run.
 
+The transistor run starts as the logic hands over: band and code are those
+that pll_ctrl picks against the model measured at this corner, the detector is
+held in reset at the operating point and enabled before the first edges, the
+filter is preset near lock, and the reference arrives 2 ns after the first fb
+edge.
+"""
+
+import os
 import sys
-from pathlib import Path
 
 import numpy as np
+from scipy.optimize import minimize_scalar
 
-from txpll import measure, spice
+from txpll import characterise, measure, model, spice
+from txpll.benches import vco as vco_bench
+from txpll.logic import BenchError, cold_start
 
 # ----------------------------------------------------------------------------
 # Settings
 # ----------------------------------------------------------------------------
 FREF       = 50e6
-DIVIDE     = 20
+PERIOD     = 1 / FREF
 RATIO_CODE = 2
-ICP_CODE   = 32
+DIVIDE     = 20
 TARGET     = FREF * DIVIDE
 
-PRESET_OFFSET = 0.02       # V from lock
-C1_NODE       = "c1"       # C1 node of lpf, preset with vctrl
-REF_DELAY     = 2e-9       # after the first fb edge
-REF_EDGE      = 100e-12
-REF_IMPEDANCE = 50         # Ohm
-CLK_LOAD      = 100e-15
+DECK          = "bench/loop.spice"
+TABLE         = "loop.txt"
+PROBES        = ("ref", "fb", "up", "dn", "vctrl", "c1", "osc", "supply")
 
-STOP          = 4e-6
-FIRST_STOP    = 40e-9      # finds the first fb edge
+EDGE          = 100e-12
+REF_R         = 50          # Ohm
+EN_R          = 1e3         # Ohm, a logic output
+CLK_LOAD      = 100e-15
+EN_START      = 2e-9
+EN_SETTLE     = 1e-9        # en high before the first judged fb edge
+REF_DELAY     = 2e-9        # after the first fb edge
 STEP          = 20e-12
-WINDOW        = 25         # reference cycles judged
-POWER_SPAN    = 1e-6       # averaged at the end
+
+# The run stops a fixed count of reference cycles after the first reference
+# edge.  The phase error stays within 50 ps of final from cycle 43 at ff to
+# cycle 54 at ss, so the judged last 25 cycles hold it within 4 to 28 ps.
+FIRST_STOP     = 40e-9      # finds the first fb edge
+STOP_CYCLES    = 90
+WINDOW         = 25         # reference cycles judged, also averaged for power
+EXCURSION_SPAN = 50e-9
+KVCO_SPAN      = 0.05       # V either side of lock
 
 # oscillator runs
-BAND_STOP   = 25e-9
-TUNE_STOP   = 40e-9
-TUNE_SETTLE = 10e-9
-TUNE_POINTS = (0.70, 0.85, 1.00)
-PRESET      = 0.85
+BAND_STOP     = 25e-9
+TUNE_SETTLE   = 10e-9
+PRESET_SHARE  = 0.472       # of vdd, the filter's preset tap
 WINDOW_LOW, WINDOW_HIGH = 0.45, 1.25
 
-# plot data
-PLOT_FILE   = "lock_waveform.npz"
-PLOT_POINTS = 2000
+# plot data and model parameters
+# Bins that divide the reference period see the ripple at the same phase in
+# every cycle, so the plot shows no beat between ripple and bins.
+PLOT_FILE     = "lock_waveform.npz"
+PARAMS_FILE   = "loop_params.json"
+PLOT_BIN      = PERIOD / 20
 
-
-# ----------------------------------------------------------------------------
-# Netlist helpers
-# ----------------------------------------------------------------------------
 
 def _level(bit):
     return "{vdd}" if bit else "0"
@@ -79,7 +95,7 @@ def _oscillators(name, copies, loaded, stop):
                       f"Cclk{k} clk{k} 0 {CLK_LOAD:g}"]
         probes.append(f"v(out{k})")
 
-    table = Path(spice.environment()[2]) / f"{name}.txt"
+    table = spice.environment()[2] / f"{name}.txt"
     body = "\n".join(lines) + f"""
 .option method=trap klu
 .save {' '.join(probes)}
@@ -104,133 +120,389 @@ wrdata {table} {' '.join(probes)}
     return found
 
 
-def tune():
-    """Band nearest the target at the preset point, and the lock voltage."""
-    coarse = _oscillators("loop_bands", [(band, PRESET) for band in range(16)],
-                          loaded=False, stop=BAND_STOP)
-    running = [(abs(np.log(f / TARGET)), band) for band, f in enumerate(coarse) if f > 0]
-    if not running:
-        raise spice.SimulationError("no band oscillates at the preset point")
-    band = min(running)[1]
-
-    fine = _oscillators("loop_tuning", [(band, v) for v in TUNE_POINTS],
-                        loaded=True, stop=TUNE_STOP)
-    if min(fine) <= 0:
-        raise spice.SimulationError(f"band {band} stops inside the control window")
-    fit = np.polyfit(TUNE_POINTS, np.array(fine) - TARGET, 2)
-    roots = [root.real for root in np.roots(fit)
-             if abs(root.imag) < 1e-9 and WINDOW_LOW - 0.2 <= root.real <= WINDOW_HIGH + 0.2]
-    if roots:
-        lock = min(roots, key=lambda root: abs(root - PRESET))
-    else:
-        lock = float(np.interp(TARGET, fine, TUNE_POINTS))
-    print(f"band {band}: {' '.join(f'{f / 1e9:.4f}' for f in fine)} GHz at "
-          f"{' '.join(f'{v:.2f}' for v in TUNE_POINTS)} V, lock near {lock:.4f} V",
-          file=sys.stderr)
-    return band, float(np.clip(lock, WINDOW_LOW, WINDOW_HIGH))
-
-
 # ----------------------------------------------------------------------------
 # Lock transient
 # ----------------------------------------------------------------------------
 
-def lock_deck(band, vctrl, c1, table, ref_start, stop, probes):
-    half = 1 / (2 * FREF) - REF_EDGE
-    pins = {"pd": 0, "en": 1, "test_up": 0, "test_dn": 0, "preset": 0, "bypass": 0}
-    pins.update({f"band{3 - k}": bit for k, bit in enumerate(_bits(band, 4))})
-    pins.update({f"icp{5 - k}": bit for k, bit in enumerate(_bits(ICP_CODE, 6))})
-    pins.update({f"ratio{1 - k}": bit for k, bit in enumerate(_bits(RATIO_CODE, 2))})
-    sources = "\n".join(f"V{pin:<8s} {pin:<8s} 0 {_level(bit)}" for pin, bit in pins.items())
-    order = ("ref pd en test_up test_dn preset bypass band3 band2 band1 band0 "
-             "icp5 icp4 icp3 icp2 icp1 icp0 ratio1 ratio0 clk_out fb up dn")
-    return f"""
-* ----------------------------------------------------------------------------
-* Supply and controls
-* ----------------------------------------------------------------------------
-Vdd      vdd      0 {{vdd}}
-{sources}
+def _run_deck(name, values):
+    """Run bench/loop.spice with the given parameters, return its waveforms."""
+    _, _, folder = spice.environment()
+    corner, _, _ = spice.corner()
+    params = "\n".join(f".param {key} = {value:.9g}" for key, value in values.items())
+    body = f"{params}\n.include {spice.ROOT / DECK}"
+    log = spice.run(name, spice.deck(f"{name} at {corner}", body, includes=["ip/txpll.spice"]))
+    table = folder / TABLE
+    waves = spice.wrdata(table, PROBES)
 
-* reference
-Vrefsrc  refsrc   0 pulse(0 {{vdd}} {ref_start:.6g} {REF_EDGE:g} {REF_EDGE:g} {half:g} {1 / FREF:g})
-Rref     refsrc   ref {REF_IMPEDANCE}
+    # ngspice can write a breakpoint twice, so repeated time points are dropped
+    t = waves[PROBES[0]][0]
+    step = np.diff(t)
+    if np.any(step < 0):
+        raise spice.SimulationError(f"time runs backwards in {table}")
+    keep = np.concatenate(([True], step > 0))
+    table.unlink()
+    return {name: (time[keep], value[keep]) for name, (time, value) in waves.items()}, log
 
-* ----------------------------------------------------------------------------
-* Synthesizer
-* ----------------------------------------------------------------------------
-xpll vdd 0 {order} txpll
-Cload clk_out 0 {CLK_LOAD:g}
 
-.ic v(xpll.vctrl)={vctrl:.4f} v(xpll.xlpf.{c1})={vctrl:.4f}
+def transient(band, icp, vctrl, c1=None, cycles=STOP_CYCLES):
+    """Lock transient from the handover state: codes, filter preset, first edges.
 
-* ----------------------------------------------------------------------------
-* Analysis
-* ----------------------------------------------------------------------------
-.option method=trap klu
-.save {probes}
-.tran {STEP:g} {stop:g} 0 {STEP:g}
-.control
-set num_threads=1
-run
-rusage totiter traniter tranpoints accept rejected trantime
-wrdata {table} {probes}
-.endc
-"""
+    A short run with the reference held low finds the first fb edge after en
+    rises, and the full run starts the reference REF_DELAY after it.  The runs
+    are identical up to that edge.
+    """
+    _, vdd, _ = spice.corner()
+    values = {"band": band, "icp": icp, "ratio": RATIO_CODE,
+              "vctrl_preset": vctrl, "c1_preset": vctrl if c1 is None else c1,
+              "en_start": EN_START, "edge": EDGE, "en_r": EN_R, "ref_r": REF_R,
+              "fref": FREF, "clk_load": CLK_LOAD, "step": STEP,
+              "ref_start": 1.0, "stop": FIRST_STOP}
 
+    waves, _ = _run_deck("loop_first", values)
+    t, v = waves["fb"]
+    edges = measure.crossings(t, v, vdd / 2)
+    edges = edges[edges >= EN_START + EDGE + EN_SETTLE]
+    if edges.size == 0:
+        raise spice.SimulationError(f"no fb edge within {FIRST_STOP * 1e9:g} ns after en rises")
+    first_fb = float(edges[0])
+
+    # the reference source's edge is centred on the intended crossing
+    ref_start = first_fb + REF_DELAY - EDGE / 2
+    values.update(ref_start=ref_start, stop=ref_start + (cycles - 0.5) * PERIOD)
+    waves, log = _run_deck("loop", values)
+
+    # The detector must come out of reset clean, so neither output may rise
+    # before the first fb edge.
+    early = {}
+    for name in ("up", "dn"):
+        t, v = waves[name]
+        early[name] = float(np.max(v[t < first_fb]))
+        if early[name] > vdd / 2:
+            raise spice.SimulationError(f"{name} rises before the first fb edge "
+                                        f"({early[name]:.3f} V)")
+    return {"band": band, "icp": icp, "first_fb": first_fb,
+            "vctrl_start": float(waves["vctrl"][1][0]), "c1_start": float(waves["c1"][1][0]),
+            "early": early, "waves": waves, "log": log}
+
+
+def excursion(t, v, span):
+    """Largest departure of v from its value at t[0] over the first span (V)."""
+    t, v = measure._waveform(t, v)
+    span = measure._number(span, "span", positive=True)
+    if t[-1] - t[0] < span:
+        raise measure.MeasureError(f"waveform is shorter than {span:g} s")
+    early = t <= t[0] + span
+    return float(np.max(np.abs(v[early] - v[0])))
+
+
+def window_mean(t, v, start, stop):
+    """Time average of v between start and stop."""
+    t, v = measure._waveform(t, v)
+    if not t[0] <= start < stop <= t[-1]:
+        raise measure.MeasureError(f"span {start:g} to {stop:g} s lies outside the waveform")
+    inside = (t > start) & (t < stop)
+    time = np.concatenate(([start], t[inside], [stop]))
+    value = np.concatenate(([np.interp(start, t, v)], v[inside], [np.interp(stop, t, v)]))
+    return float(np.trapezoid(value, time) / (stop - start))
+
+
+def bin_means(t, v, width):
+    """Time averages of v over consecutive bins of the given width from t[0]."""
+    t, v = measure._waveform(t, v)
+    width = measure._number(width, "width", positive=True)
+    edges = t[0] + width * np.arange(int((t[-1] - t[0]) / width * (1 + 1e-12)) + 1)
+    if edges.size < 2:
+        raise measure.MeasureError(f"waveform is shorter than one bin of {width:g} s")
+    area = np.concatenate(([0.0], np.cumsum(np.diff(t) * (v[1:] + v[:-1]) / 2)))
+    return (edges[1:] + edges[:-1]) / 2, np.diff(np.interp(edges, t, area)) / width
+
+
+# ----------------------------------------------------------------------------
+# Comparison with the model
+# ----------------------------------------------------------------------------
+
+def errors_at_reference(ref_edges, fb_edges):
+    """For each reference edge, the nearest fb edge minus it (s)."""
+    ref = measure._increasing(ref_edges, "ref edges")
+    fb = measure._increasing(fb_edges, "fb edges")
+    after = np.clip(np.searchsorted(fb, ref), 0, fb.size - 1)
+    before = np.clip(after - 1, 0, fb.size - 1)
+    nearest = np.where(np.abs(fb[before] - ref) <= np.abs(fb[after] - ref), fb[before], fb[after])
+    return nearest - ref
+
+
+def model_error_pct(model_errors, transistor_errors, step):
+    """Largest difference of two phase-error responses, as a share of the step (%)."""
+    model_errors = measure._vector(model_errors, "model phase errors", 2)
+    transistor_errors = measure._vector(transistor_errors, "transistor phase errors", 2)
+    if model_errors.size != transistor_errors.size:
+        raise measure.MeasureError(f"{model_errors.size} model phase errors against "
+                                   f"{transistor_errors.size} from the transistors")
+    step = abs(measure._number(step, "step"))
+    if step == 0:
+        raise measure.MeasureError("the phase step is zero")
+    return float(100 * np.max(np.abs(model_errors - transistor_errors)) / step)
+
+
+def step_responses(loop, cycles):
+    """Responses of a sampled loop at reference edges, each 1 at the first edge.
+
+    The first answers a phase step, the second an offset of the filter's
+    voltages from lock.  loop holds transition, input and output as the
+    model's SampledLoop does, and its last state is the phase.
+    """
+    closed = loop.transition - np.outer(loop.input, loop.output)
+    size = loop.input.size
+    phase = np.zeros(size)
+    phase[-1] = 1.0
+    offset = np.ones(size)
+    offset[-1] = 0.0
+    unit = loop.output @ phase
+    found = np.empty((2, cycles))
+    for row, state in enumerate((phase, offset)):
+        for k in range(cycles):
+            found[row, k] = loop.output @ state
+            state = closed @ state
+    return found[0] / unit, found[1] / unit
+
+
+def fit_loop_gain(errors, loop_at, low=0.25, high=4.0, points=97):
+    """Gain scale whose loop best fits the phase errors at the reference edges.
+
+    loop_at(scale) gives the sampled loop with its charge gain scaled.  At
+    each scale a phase step, an offset from lock and a static error are
+    fitted by least squares, and the best scale is refined between its
+    neighbours.  Returns the scale and the rms misfit (s).
+    """
+    errors = measure._vector(errors, "phase errors", 8)
+    low = measure._number(low, "low", positive=True)
+    high = measure._number(high, "high", positive=True)
+
+    def misfit(scale):
+        phase, offset = step_responses(loop_at(scale), errors.size)
+        basis = np.column_stack([phase, offset, np.ones(errors.size)])
+        weights = np.linalg.lstsq(basis, errors, rcond=None)[0]
+        return float(np.sqrt(np.mean((basis @ weights - errors) ** 2)))
+
+    scales = np.geomspace(low, high, points)
+    misses = [misfit(scale) for scale in scales]
+    best = int(np.argmin(misses))
+    if best in (0, points - 1):
+        raise measure.MeasureError(f"the best gain scale lies at an end of {low:g} to {high:g}")
+    fit = minimize_scalar(lambda x: misfit(np.exp(x)), method="bounded",
+                          bounds=(np.log(scales[best - 1]), np.log(scales[best + 1])),
+                          options={"xatol": 1e-7})
+    return float(np.exp(fit.x)), float(fit.fun)
+
+
+def pump_slope(hold, code):
+    """Slope (A) of the pump's net charge against the fb minus ref offset."""
+    offsets = characterise.PUMP_OFFSETS
+    values = {"hold": hold, **characterise._bits(code, 6, "icp")}
+    values.update({f"offset{k}": offset for k, offset in enumerate(offsets)})
+    log = characterise.run_deck("pump", f"loop_pump_{code}", values)
+    charges = spice.measures(log, [f"charge{k}" for k in range(len(offsets))])
+    slope = np.polyfit(offsets, [charges[f"charge{k}"] for k in range(len(offsets))], 1)[0]
+    if slope <= 0:
+        raise spice.SimulationError(f"net charge does not rise with fb later at {hold:.3f} V")
+    return float(slope)
+
+
+def kvco_at(band, volts):
+    """Oscillator gain (Hz/V) at volts, loaded and sized as in the oscillator bench."""
+    points = (volts - KVCO_SPAN, volts + KVCO_SPAN)
+    plan = []
+    for v in points:
+        guess = vco_bench._guess(band, v)
+        plan.append((v, *vco_bench._sizing(vco_bench.GUESS_LOW * guess,
+                                           vco_bench.GUESS_HIGH * guess)))
+    found = vco_bench.run_band(band, plan, "loop_kvco")
+    for v, (frequency, cycles, step) in found.items():
+        if cycles < vco_bench.MIN_CYCLES or frequency * step * vco_bench.MIN_STEPS > 1:
+            raise spice.SimulationError(f"band {band} at {v:.3f} V runs {cycles} periods at "
+                                        f"{1 / (frequency * step):.0f} steps a period")
+    return (found[points[1]][0] - found[points[0]][0]) / (2 * KVCO_SPAN)
+
+
+def model_parameters(curves, preset, band, volts, blocks):
+    """Model parameters measured at this corner for the bands the logic sees.
+
+    The search and the trim see every band only at the preset point, and the
+    loop only its lock band, so the bands measured in full are those near the
+    target.  Every other band's curve is the nearest measured one scaled by
+    the two bands' frequencies at the preset.  The oscillator starts settled,
+    so the start-up run is left out.
+    """
+    corner, vdd, temp = spice.corner()
+    table = []
+    for number in range(model.BANDS):
+        nearest = min(curves, key=lambda measured: abs(measured - number))
+        table.append([float(f * preset[number] / preset[nearest]) for f in curves[nearest]]
+                     if number not in curves else [float(f) for f in curves[number]])
+    frequency = float(np.interp(volts, characterise.VCTRL, table[band]))
+    control_delay, control_tau = characterise.control_step(band, volts, frequency)
+    pump_tables, reset, lpf, delay = blocks
+    return {
+        "generated": f"loop bench at {corner}, bands {sorted(curves)} measured in full",
+        "corner": corner, "process": os.environ.get("SIGNOFF_PROCESS", corner[:2]),
+        "vdd_v": vdd, "temp_c": temp, "fref_hz": FREF,
+        "detector": {"reset_delay_s": reset},
+        "pump": pump_tables,
+        "filter": lpf,
+        "vco": {"vctrl_v": list(characterise.VCTRL), "f_hz": table,
+                "control_delay_s": control_delay, "control_tau_s": control_tau,
+                "start_t_s": [0.0], "start_ratio": [1.0]},
+        "divider": {"delay_s": delay},
+    }
+
+
+def calibrate():
+    """Band, code and lock voltage that pll_ctrl gives against the model here.
+
+    Returns them with the parameter file the model comparison uses.
+    """
+    _, _, folder = spice.environment()
+    _, vdd, _ = spice.corner()
+    coarse = _oscillators("loop_bands", [(band, PRESET_SHARE * vdd) for band in range(16)],
+                          loaded=False, stop=BAND_STOP)
+    if min(coarse) <= 0:
+        raise spice.SimulationError("a band does not oscillate at the preset point")
+    nearest = min(range(16), key=lambda band: abs(np.log(coarse[band] / TARGET)))
+    bands = [band for band in (nearest - 1, nearest, nearest + 1) if 0 <= band < 16]
+    curves = characterise.tuning(bands)
+    pump_tables, reset = characterise.pump()
+    blocks = (pump_tables, reset, characterise.loop_filter(), characterise.divider())
+    preset_v = blocks[2]["preset_v"]
+
+    # a band outside the measured ones is measured and the search run again
+    band, volts = nearest, preset_v
+    for _ in range(2):
+        params = model_parameters(curves, coarse, band, volts, blocks)
+        path = folder / PARAMS_FILE
+        characterise.write(params, path)
+        try:
+            found = cold_start(str(path), RATIO_CODE, str(folder / "logic"))
+        except BenchError as error:
+            raise spice.SimulationError(f"cold start: {error}") from None
+        if not found.get("locked"):
+            raise spice.SimulationError(f"the logic did not lock against the model: {found}")
+        band, code = int(found["band"]), int(found["icp"])
+        volts = model.lock_voltage(model.check_params(params), band, TARGET)
+        if band in curves:
+            break
+        curves.update(characterise.tuning([band]))
+    else:
+        raise spice.SimulationError(f"the search chose band {band}, outside the measured bands")
+
+    params = model_parameters(curves, coarse, band, volts, blocks)
+    characterise.write(params, folder / PARAMS_FILE)
+    print(f"calibration against the model: band {band}, code {code}, lock near {volts:.4f} V "
+          f"(bands {sorted(curves)} measured in full)", file=sys.stderr)
+    return band, code, float(np.clip(volts, WINDOW_LOW, WINDOW_HIGH)), params
+
+
+def compare(run, edges, lock, measured):
+    """Model against transistors from the same start; the four figures."""
+    band, icp = run["band"], run["icp"]
+    ref, fb = edges
+    errors = errors_at_reference(ref, fb)
+    params = model.check_params(measured)
+    model_errors = model.phase_errors(params, RATIO_CODE, band, icp, run["vctrl_start"],
+                                      run["c1_start"], run["first_fb"], ref[0], ref.size)
+
+    # gains at lock, model against transistors
+    table = model.PumpTable(params["pump"], icp)
+    model_gain = float(np.interp(lock, table.vctrl, table.gain))
+    curve = model.TuningCurve(params["vco"]["vctrl_v"], params["vco"]["f_hz"][band])
+    model_kvco = curve.gain(lock)
+    pump_gain = pump_slope(lock, icp)
+    kvco = kvco_at(band, lock)
+
+    # bandwidth fitted to the transistor response
+    lpf, vco = params["filter"], params["vco"]
+
+    def loop_at(scale):
+        return model.SampledLoop(gain=scale * model_gain, kvco=model_kvco,
+                                 divide=model.RATIOS[RATIO_CODE], fref=FREF,
+                                 r=lpf["r_ohm"], c1=lpf["c1_f"], c2=lpf["c2_f"],
+                                 delay=vco["control_delay_s"] + params["divider"]["delay_s"],
+                                 tau=vco["control_tau_s"])
+
+    scale, misfit = fit_loop_gain(errors, loop_at)
+    fitted = loop_at(scale).bandwidth()
+    bandwidth, margin = model.sampled_loop(params, RATIO_CODE, band, icp, lock)
+
+    print(f"model: pump {model_gain * 1e6:.1f} uA against {pump_gain * 1e6:.1f} uA, "
+          f"Kvco {model_kvco / 1e6:.1f} against {kvco / 1e6:.1f} MHz/V at {lock:.4f} V; "
+          f"fitted gain {scale:.3f} of the model's (rms misfit {misfit * 1e12:.1f} ps), "
+          f"bandwidth {fitted / 1e6:.3f} MHz against {bandwidth / 1e6:.3f} MHz, "
+          f"margin {margin:.1f} deg", file=sys.stderr)
+    return {"model_errors": model_errors,
+            "model_error_pct": model_error_pct(model_errors, errors, errors[0]),
+            "pump_gain_error_pct": 100 * (model_gain / pump_gain - 1),
+            "kvco_error_pct": 100 * (model_kvco / kvco - 1),
+            "bandwidth_fit_error_pct": 100 * (fitted / bandwidth - 1)}
+
+
+# ----------------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------------
 
 def main():
     _, _, folder = spice.environment()
     corner, vdd, _ = spice.corner()
     start = spice.cpu_seconds()
 
-    band, lock = tune()
-    preset = lock + PRESET_OFFSET
-    c1 = C1_NODE
-
-    # first fb edge, with the reference held low
-    # The loop runs the same way up to the first reference edge, so the
-    # reference can then start exactly REF_DELAY after the first fb edge.
-    table = folder / "loop_first.txt"
-    deck = spice.deck(f"loop first feedback edge at {corner}",
-                      lock_deck(band, preset, c1, table, 1, FIRST_STOP, "v(fb)"),
-                      includes=["ip/txpll.spice"])
-    spice.run("loop_first", deck)
-    t, v = spice.wrdata(table, ["fb"])["fb"]
-    first = measure.crossings(t, v, vdd / 2)[0]
-    table.unlink()
+    # handover from the logic
+    band, code, lock, measured = calibrate()
     tuned = spice.cpu_seconds()
 
-    # lock transient
-    table = folder / "loop.txt"
-    probes = "v(ref) v(fb) v(xpll.vctrl) v(xpll.vco_out) i(vdd)"
-    deck = spice.deck(f"loop lock transient at {corner}",
-                      lock_deck(band, preset, c1, table, first + REF_DELAY - REF_EDGE / 2, STOP, probes),
-                      includes=["ip/txpll.spice"])
-    spice.run("loop", deck)
-    cpu = spice.cpu_seconds() - start
-
-    names = ("ref", "fb", "vctrl", "osc", "supply")
-    waves = spice.wrdata(table, names)
+    run = transient(band, code, lock)
+    ran = spice.cpu_seconds()
+    waves = run["waves"]
     t = waves["ref"][0]
     ref = measure.crossings(t, waves["ref"][1], vdd / 2)
     fb = measure.crossings(t, waves["fb"][1], vdd / 2)
     osc = measure.crossings(t, waves["osc"][1], vdd / 2)
+    vctrl = waves["vctrl"]
 
-    # supply power at the end
-    late = t >= t[-1] - POWER_SPAN
-    power = -vdd * np.trapezoid(waves["supply"][1][late], t[late]) / (t[late][-1] - t[late][0])
+    # plot data, kept even when the loop fails to lock
+    middle, mean = bin_means(*vctrl, PLOT_BIN)
+    plot = {"time": middle, "vctrl": mean, "ref_edges": ref, "fb_edges": fb,
+            "corner": corner, "band": band, "preset": run["vctrl_start"]}
+    np.savez(folder / PLOT_FILE, **plot)
 
-    # plot data, then drop the full table
-    grid = np.linspace(0, t[-1], PLOT_POINTS + 1)
-    np.savez(folder / PLOT_FILE, time=grid, vctrl=np.interp(grid, t, waves["vctrl"][1]),
-             ref_edges=ref, fb_edges=fb, corner=corner, band=band, preset=preset)
-    table.unlink()
-
-    verdict = measure.lock_verdict(ref, fb, osc, period=1 / FREF, window=WINDOW)
-    print(f"{corner}: {verdict.reason}; set-up runs {tuned - start:.0f} s, "
-          f"lock transient {cpu - (tuned - start):.0f} s of CPU", file=sys.stderr)
+    # lock, power and the start
+    verdict = measure.lock_verdict(ref, fb, osc, period=PERIOD, window=WINDOW)
+    swing = excursion(*vctrl, EXCURSION_SPAN)
+    judged = (ref[-WINDOW - 1], ref[-1])
+    power = -vdd * window_mean(*waves["supply"], *judged)
+    settled = window_mean(*vctrl, *judged)
+    errors = errors_at_reference(ref, fb)
+    print(f"{corner}: band {band}, code {code}, vctrl {run['vctrl_start']:.4f} V and "
+          f"C1 {run['c1_start']:.4f} V at the start, UP and DN at most "
+          f"{run['early']['up']:.3f} and {run['early']['dn']:.3f} V before the "
+          f"first fb edge at {run['first_fb'] * 1e9:.3f} ns, first phase error "
+          f"{errors[0] * 1e12:.0f} ps, vctrl {settled:.4f} V in lock; {verdict.reason}",
+          file=sys.stderr)
+    print(f"{corner}: CPU {tuned - start:.0f} s calibration, "
+          f"{ran - tuned:.0f} s lock transient", file=sys.stderr)
     print(f"locked = {int(verdict.locked)}")
     spice.report("static_phase_error_ps", abs(verdict.static_phase_error) * 1e12)
     spice.report("power_mw", power * 1e3)
+    spice.report("vctrl_excursion_mv", swing * 1e3)
     spice.report("fb_period_spread_ps", verdict.fb_period_spread * 1e12)
     spice.report("osc_period_spread_ps", verdict.osc_period_spread * 1e12)
-    spice.report("cpu_s", cpu)
+    spice.report("transient_cpu_s", ran - tuned)
+
+    # model from the same start
+    try:
+        found = compare(run, (ref, fb), settled, measured)
+    except model.ModelError as error:
+        raise measure.MeasureError(f"model: {error}") from None
+    np.savez(folder / PLOT_FILE, **plot, model_errors=found["model_errors"])
+    for name in ("model_error_pct", "pump_gain_error_pct", "kvco_error_pct",
+                 "bandwidth_fit_error_pct"):
+        spice.report(name, found[name])
+    print(f"{corner}: CPU {spice.cpu_seconds() - ran:.0f} s model comparison", file=sys.stderr)
+    spice.report("cpu_s", spice.cpu_seconds() - start)

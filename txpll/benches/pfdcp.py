@@ -15,13 +15,19 @@ the oscillator input stay on vctrl, so their leakage counts.  The oscillator
 is powered down in these runs, because its ring would set the time step.  The
 circuit then runs at the zero-charge offset with vctrl on the filter, held
 only through a large resistor, and the spur follows from the ripple at the
-reference frequency and the oscillator gain.
+reference frequency and the oscillator gain.  The same runs are made at the
+ends of the control window that temperature drift can reach.
+
+Pulse gain over DC current comes from the model bench's pump deck, one
+session a code.  Pulse and DC runs of a code share that session and so one
+mismatch draw, which the ratio needs; its draw differs from that of the
+static phase error runs, whose netlist order differs.
 """
 
 import re
 import sys
 
-from txpll import measure, spice
+from txpll import characterise, measure, spice
 from txpll.benches import nearest_band
 
 # ----------------------------------------------------------------------------
@@ -33,6 +39,12 @@ TARGET   = 1.0e9
 ICP_CODE = 32
 PRESET   = 0.85
 POINTS   = (0.65, 0.85, 1.05)
+
+# placeholders for the control voltages that drift at fixed codes reaches
+DRIFT_POINTS = (0.55, 1.15)
+
+# pulse gain over DC current, at the preset
+GAIN_CODES = (16, 32, 48)
 
 # ref and fb edges, as from an inverter through its output resistance
 EDGE       = 70e-12
@@ -127,7 +139,7 @@ def _fb_pulse(vdd, delay):
     return (f"[ 0 {vdd:g} {delay} {EDGE:g} {EDGE:g} {PERIOD / 2 - EDGE:g} {PERIOD:g} ]")
 
 
-def pump_deck(band, tables):
+def pump_deck(band, tables, points):
     """Charge runs at every point and offset, then one ripple run a point."""
     _, vdd, _ = spice.corner()
     charge_stop = FIRST_EDGE + (CHARGE_CYCLES - 0.5) * PERIOD + 0.1e-9
@@ -140,7 +152,7 @@ def pump_deck(band, tables):
     # Two offsets give the slope, and a run at the predicted zero corrects for
     # any bend in the charge against the offset.
     control = ""
-    for index, point in enumerate(POINTS):
+    for index, point in enumerate(points):
         control += f"alter Vhold dc={point:g}\n"
         for number, offset in enumerate(OFFSETS):
             control += (f"alter @Vfb[pulse] = {_fb_pulse(vdd, f'{FIRST_EDGE + offset:g}')}\n"
@@ -161,7 +173,7 @@ def pump_deck(band, tables):
 
     # ripple runs
     control += f"alter Rhold = {FREE_R:g}\n"
-    for index, (point, table) in enumerate(zip(POINTS, tables)):
+    for index, (point, table) in enumerate(zip(points, tables)):
         control += (f"alter Vhold dc={point:g}\n"
                     f"alter @Vfb[pulse] = {_fb_pulse(vdd, f'$delay_{index}')}\n"
                     f"tran {PUMP_STEP:g} {ripple_stop:g} 0 {RIPPLE_MAX_STEP:g}\n"
@@ -183,7 +195,7 @@ Vi3    icp3    0 {code[3]}
 Vi2    icp2    0 {code[2]}
 Vi1    icp1    0 {code[1]}
 Vi0    icp0    0 {code[0]}
-Vhold  hold    0 {POINTS[0]:g}
+Vhold  hold    0 {points[0]:g}
 Rhold  hold    vctrl {HOLD_R:g}
 
 * ----------------------------------------------------------------------------
@@ -225,21 +237,23 @@ def main():
     start = spice.cpu_seconds()
 
     band = find_band()
-    probes = [p + d for p in POINTS for d in (-KVCO_SPAN, KVCO_SPAN)]
+    points = sorted(POINTS + DRIFT_POINTS)
+    probes = [p + d for p in points for d in (-KVCO_SPAN, KVCO_SPAN)]
     rates = oscillator_frequencies("pfdcp_kvco", band, probes)
-    kvco = {p: (rates[2 * k + 1] - rates[2 * k]) / (2 * KVCO_SPAN) for k, p in enumerate(POINTS)}
+    kvco = {p: (rates[2 * k + 1] - rates[2 * k]) / (2 * KVCO_SPAN) for k, p in enumerate(points)}
 
-    tables = [folder / f"pfdcp_ripple{k}.txt" for k in range(len(POINTS))]
-    log = spice.run("pfdcp", spice.deck(f"pfdcp band {band} at {corner}", pump_deck(band, tables)))
-    names = [f"q_{k}_{n}" for k in range(len(POINTS)) for n in range(3)]
+    tables = [folder / f"pfdcp_ripple{k}.txt" for k in range(len(points))]
+    log = spice.run("pfdcp", spice.deck(f"pfdcp band {band} at {corner}",
+                                        pump_deck(band, tables, points)))
+    names = [f"q_{k}_{n}" for k in range(len(points)) for n in range(3)]
     charge = spice.measures(log, names)
     delays = [float(value) for value in re.findall(r"^delay = ([-+0-9.eE]+)", log, re.M)]
-    if len(delays) != len(POINTS):
-        raise spice.SimulationError(f"{len(delays)} zero-charge offsets in the log, expected {len(POINTS)}")
+    if len(delays) != len(points):
+        raise spice.SimulationError(f"{len(delays)} zero-charge offsets in the log, expected {len(points)}")
 
     zero, spur = {}, {}
     low, high = OFFSETS
-    for index, point in enumerate(POINTS):
+    for index, point in enumerate(points):
         first, second, third = (charge[f"q_{index}_{n}"] for n in range(3))
         slope = (second - first) / (high - low)
         if slope <= 0:
@@ -260,9 +274,23 @@ def main():
               f"zero at {zero[point] * 1e12:+.1f} ps, Kvco {kvco[point] / 1e6:.0f} MHz/V, "
               f"ripple drift {(v[keep][-1] - v[keep][0]) * 1e3:+.2f} mV", file=sys.stderr)
 
+    # pulse gain over DC current
+    ratios = []
+    for code in GAIN_CODES:
+        found = characterise.pump_point(PRESET, code)
+        ratios.append(found["pulse_gain_a"] / (0.5 * (found["up_dc_a"] + found["dn_dc_a"])))
+        print(f"code {code} at {PRESET:.2f} V: pulse gain {found['pulse_gain_a'] * 1e6:.1f} uA, "
+              f"DC {found['up_dc_a'] * 1e6:.1f} / {found['dn_dc_a'] * 1e6:.1f} uA", file=sys.stderr)
+
     print(f"{corner}: band {band}", file=sys.stderr)
     for point in POINTS:
         spice.report("static_phase_error_ps", abs(zero[point]) * 1e12)
     for point in POINTS:
         spice.report("spur_dbc", spur[point])
+    for point in DRIFT_POINTS:
+        spice.report("static_phase_error_drift_ps", abs(zero[point]) * 1e12)
+    for point in DRIFT_POINTS:
+        spice.report("spur_drift_dbc", spur[point])
+    for ratio in ratios:
+        spice.report("pulse_gain_ratio", ratio)
     spice.report("cpu_s", spice.cpu_seconds() - start)

@@ -1,0 +1,202 @@
+# ----------------------------------------------------------------------------
+# test_characterise.py   fits and reductions of the block measurements
+# ----------------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from txpll import characterise as c
+from txpll.measure import MeasureError
+
+# ----------------------------------------------------------------------------
+# Pulse gain
+# ----------------------------------------------------------------------------
+
+def test_pulse_gain_known_slope():
+    width = np.array([-80e-12, 0.0, 80e-12])
+    assert c.pulse_gain(width, 1e-15 + 120e-6 * width) == pytest.approx(120e-6, rel=1e-9)
+
+
+def test_pulse_gain_doubles_with_charge():
+    width = np.array([-80e-12, 2e-12, 81e-12])
+    charge = 3e-16 + 110e-6 * width
+    assert c.pulse_gain(width, 2 * charge) == pytest.approx(2 * c.pulse_gain(width, charge), rel=1e-9)
+
+
+@pytest.mark.parametrize("width, charge", [
+    ([1e-12], [1e-15]),
+    ([1e-12, 1e-12], [1e-15, 2e-15]),
+    ([1e-12, 2e-12], [1e-15]),
+    ([0.0, float("nan")], [0.0, 1e-15]),
+    ([-1e-12, 1e-12], [1e-15, -1e-15]),
+    (["a", "b"], [1e-15, 2e-15]),
+])
+def test_pulse_gain_rejects(width, charge):
+    with pytest.raises(MeasureError):
+        c.pulse_gain(width, charge)
+
+
+# ----------------------------------------------------------------------------
+# Preset source
+# ----------------------------------------------------------------------------
+
+def test_thevenin_known_source():
+    volts, ohms = 0.85, 640.0
+    low, high = -9e-6, 9e-6
+    assert c.thevenin(low, volts + low * ohms, high, volts + high * ohms) == \
+        pytest.approx((volts, ohms), rel=1e-12)
+
+
+def test_thevenin_doubles_resistance():
+    _, once = c.thevenin(-1e-5, 0.8, 1e-5, 0.9)
+    _, twice = c.thevenin(-0.5e-5, 0.8, 0.5e-5, 0.9)
+    assert twice == pytest.approx(2 * once)
+
+
+@pytest.mark.parametrize("values", [
+    (1e-5, 0.8, 1e-5, 0.9),
+    (-1e-5, 0.9, 1e-5, 0.8),
+    (None, 0.8, 1e-5, 0.9),
+    (-1e-5, float("inf"), 1e-5, 0.9),
+])
+def test_thevenin_rejects(values):
+    with pytest.raises(MeasureError):
+        c.thevenin(*values)
+
+
+# ----------------------------------------------------------------------------
+# Filter fit
+# ----------------------------------------------------------------------------
+
+def _admittance(frequency, resistance, c1, c2, conductance=1e-9):
+    omega = 2 * np.pi * frequency
+    return conductance + 1j * omega * c2 + 1j * omega * c1 / (1 + 1j * omega * resistance * c1)
+
+
+FREQUENCY = np.logspace(4, 8.5, 46)
+
+
+def test_filter_known_values():
+    found = c.fit_filter(FREQUENCY, _admittance(FREQUENCY, 5e3, 100e-12, 4.3e-12))
+    assert found == pytest.approx((5e3, 100e-12, 4.3e-12), rel=1e-4)
+
+
+def test_filter_half_c1():
+    whole = c.fit_filter(FREQUENCY, _admittance(FREQUENCY, 5e3, 100e-12, 4.3e-12))
+    half = c.fit_filter(FREQUENCY, _admittance(FREQUENCY, 5e3, 50e-12, 4.3e-12))
+    assert half[1] == pytest.approx(whole[1] / 2, rel=1e-4)
+    assert half[0] == pytest.approx(whole[0], rel=1e-4)
+
+
+def test_filter_rejects_garbled():
+    admittance = _admittance(FREQUENCY, 5e3, 100e-12, 4.3e-12)
+    with pytest.raises(MeasureError):
+        c.fit_filter(FREQUENCY[:5], admittance[:5])
+    with pytest.raises(MeasureError):
+        c.fit_filter(FREQUENCY, admittance[:-1])
+    with pytest.raises(MeasureError):
+        c.fit_filter(FREQUENCY, -admittance)
+    with pytest.raises(MeasureError):
+        c.fit_filter(FREQUENCY, admittance * (1 + 0.2 * np.sin(np.arange(FREQUENCY.size))))
+
+
+# ----------------------------------------------------------------------------
+# Divider delay
+# ----------------------------------------------------------------------------
+
+def _divider_edges(frequency, delay, ratio=20, cycles=45):
+    inputs = 0.2e-9 + np.arange(cycles) / frequency
+    return inputs, inputs[ratio - 3::ratio] + delay
+
+
+@pytest.mark.parametrize("delay", [0.476e-9, 1.3e-9, 2.7e-9])
+def test_divider_known_delay(delay):
+    fast = _divider_edges(1.0e9, delay)
+    slow = _divider_edges(0.8e9, delay)
+    assert c.divider_delay(*fast, *slow, 1.0e9, 0.8e9) == pytest.approx(delay, abs=1e-15)
+
+
+def test_divider_double_delay():
+    once = c.divider_delay(*_divider_edges(1.0e9, 0.6e9 ** -1 / 2),
+                           *_divider_edges(0.8e9, 0.6e9 ** -1 / 2), 1.0e9, 0.8e9)
+    twice = c.divider_delay(*_divider_edges(1.0e9, 0.6e9 ** -1),
+                            *_divider_edges(0.8e9, 0.6e9 ** -1), 1.0e9, 0.8e9)
+    assert twice == pytest.approx(2 * once)
+
+
+def test_divider_rejects():
+    fast = _divider_edges(1.0e9, 0.5e-9)
+    slow = _divider_edges(0.8e9, 0.6e-9)
+    with pytest.raises(MeasureError):
+        c.divider_delay(*fast, *slow, 1.0e9, 0.8e9)
+    with pytest.raises(MeasureError):
+        c.divider_delay(fast[0], [], *slow, 1.0e9, 0.8e9)
+    with pytest.raises(MeasureError):
+        c.divider_delay(fast[0][::-1], fast[1], *slow, 1.0e9, 0.8e9)
+
+
+# ----------------------------------------------------------------------------
+# Control step
+# ----------------------------------------------------------------------------
+
+def _step_edges(frequency, shift, delay, tau, at=10e-9, stop=60e-9):
+    t = np.linspace(0, stop, 600001)
+    late = np.maximum(t - at - delay, 0)
+    phase = frequency * t + shift * (late - tau * (1 - np.exp(-late / tau)))
+    turns = np.arange(1, int(phase[-1]))
+    return np.interp(turns, phase, t)
+
+
+def test_step_known_response():
+    delay, tau, shift = c.fit_step(_step_edges(1.0e9, 15e6, 2e-9, 3e-9), 10e-9, 3e-9)
+    assert delay == pytest.approx(2e-9, abs=0.05e-9)
+    assert tau == pytest.approx(3e-9, abs=0.05e-9)
+    assert shift == pytest.approx(15e6, rel=0.01)
+
+
+def test_step_double_lag():
+    _, once, _ = c.fit_step(_step_edges(1.0e9, 15e6, 1e-9, 2e-9), 10e-9, 3e-9)
+    _, twice, _ = c.fit_step(_step_edges(1.0e9, 15e6, 1e-9, 4e-9), 10e-9, 3e-9)
+    assert twice == pytest.approx(2 * once, rel=0.05)
+
+
+def test_step_rejects():
+    edges = _step_edges(1.0e9, 15e6, 1e-9, 2e-9)
+    with pytest.raises(MeasureError):
+        c.fit_step(edges[:6], 10e-9)
+    with pytest.raises(MeasureError):
+        c.fit_step(edges, 100e-9)
+    with pytest.raises(MeasureError):
+        c.fit_step(np.sort(np.append(edges, edges[20])), 10e-9)
+    with pytest.raises(MeasureError):
+        c.fit_step(1e-9 * np.arange(60), 10e-9, 3e-9)
+
+
+# ----------------------------------------------------------------------------
+# Start-up ratio
+# ----------------------------------------------------------------------------
+
+def test_start_ratio_known():
+    t = np.linspace(0, 40e-6, 4001)
+    current = 400e-6 * (1 - np.exp(-t / 2e-6))
+    ratio = c.start_ratio(t, current, [2e-6, 40e-6])
+    assert ratio == pytest.approx([(1 - np.exp(-1)) / (1 - np.exp(-20)), 1.0], rel=1e-6)
+
+
+def test_start_ratio_scale_free():
+    t = np.linspace(0, 10e-6, 101)
+    current = 1e-4 * (1 + t / 10e-6)
+    assert c.start_ratio(t, 2 * current, [0, 5e-6]) == pytest.approx(
+        c.start_ratio(t, current, [0, 5e-6]))
+
+
+def test_start_ratio_rejects():
+    t = np.linspace(0, 10e-6, 101)
+    with pytest.raises(MeasureError):
+        c.start_ratio(t, -np.ones_like(t), [1e-6])
+    with pytest.raises(MeasureError):
+        c.start_ratio(t, np.ones_like(t), [20e-6])
+    with pytest.raises(MeasureError):
+        c.start_ratio(t[:-1], np.ones_like(t), [1e-6])
+    with pytest.raises(MeasureError):
+        c.start_ratio(t, np.ones_like(t), [])

@@ -1,0 +1,158 @@
+# ----------------------------------------------------------------------------
+# model.py     loop model from the blocks measured at the corner
+# ----------------------------------------------------------------------------
+"""Loop dynamics and cold start of the model, from blocks measured here.
+
+The blocks are measured at the corner of the run and written to params.json
+in the run folder.  For each ratio the logic runs a cold start against the
+model, and the sampled loop is linearised at the band, code and control
+voltage it locks with.  At tt the blocks are measured again at -40 and
+125 C (the header with only its temperature changed), and the loop trimmed
+at one end runs at the other with the same codes.
+"""
+
+import sys
+from pathlib import Path
+
+from txpll import characterise, spice
+from txpll.model import RATIOS, ModelError, load_params, lock_voltage, sampled_loop
+
+# ----------------------------------------------------------------------------
+# Settings
+# ----------------------------------------------------------------------------
+FREF        = 50e6
+WINDOW      = (0.45, 1.25)
+DRIFT_TEMPS = (-40, 125)
+DRIFT_AT    = "tt"
+
+
+def _cold_start(path, ratio, build):
+    from txpll.logic import BenchError, cold_start
+
+    try:
+        result = cold_start(str(Path(path).resolve()), ratio, str(Path(build).resolve()))
+    except BenchError as error:
+        raise spice.SimulationError(f"cold start at ratio {ratio}: {error}") from None
+    if not isinstance(result, dict):
+        raise spice.SimulationError(f"cold start at ratio {ratio} reported no figures")
+    return result
+
+
+def _loop(params, ratio, band, icp, vctrl):
+    try:
+        return sampled_loop(params, ratio, band, icp, vctrl)
+    except ModelError as error:
+        raise spice.SimulationError(f"sampled loop at ratio {ratio}: {error}") from None
+
+
+# ----------------------------------------------------------------------------
+# Parameter files
+# ----------------------------------------------------------------------------
+
+def measured(name, generated, temp=None):
+    """Parameters measured at the corner, or at temp with the corner's header."""
+    _, _, folder = spice.environment()
+    header = None if temp is None else characterise.header_at(temp)
+    tag = "" if temp is None else f"_{temp:g}C"
+    params = characterise.parameters(generated, header, temp, tag)
+    path = folder / name
+    characterise.write(params, path)
+    try:
+        return path, load_params(path)
+    except ModelError as error:
+        raise spice.SimulationError(f"{name}: {error}") from None
+
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+def trimmed_loops(path, params, folder):
+    """Cold start and sampled loop for every ratio."""
+    results = {}
+    for ratio in RATIOS:
+        start = _cold_start(path, ratio, folder / f"logic_ratio{ratio}")
+        locked = bool(start.get("locked")) and not start.get("cal_fail")
+        band, icp, vctrl = int(start["band"]), int(start["icp"]), float(start["vctrl"])
+        bandwidth, margin = _loop(params, ratio, band, icp, vctrl)
+        results[ratio] = dict(start, locked=locked, band=band, icp=icp, vctrl=vctrl,
+                              bandwidth=bandwidth, margin=margin)
+        lock_time = start.get("lock_time_s")
+        state = "locked" if locked else "not locked"
+        if lock_time is not None:
+            state += f" after {lock_time * 1e6:.2f} us"
+        print(f"ratio {RATIOS[ratio]}: band {band}, code {icp}, lock at {vctrl:.3f} V, {state}, "
+              f"{bandwidth / 1e6:.3f} MHz, {margin:.1f} deg", file=sys.stderr)
+    return results
+
+
+def drift(trim_label, trims, run_label, params):
+    """The loop trimmed at one temperature, run at another with the same codes."""
+    for ratio, trim in trims.items():
+        target = RATIOS[ratio] * FREF
+        try:
+            vctrl = lock_voltage(params, trim["band"], target)
+        except ModelError:
+            vctrl = None
+        held = vctrl is not None and WINDOW[0] <= vctrl <= WINDOW[1]
+        print(f"drift_lock_held = {int(held)}")
+        if vctrl is None:
+            print(f"trimmed at {trim_label}, run at {run_label}, ratio {RATIOS[ratio]}: "
+                  f"band {trim['band']} never reaches {target / 1e9:g} GHz", file=sys.stderr)
+            continue
+        spice.report("drift_vctrl_v", vctrl)
+        if not held:
+            print(f"trimmed at {trim_label}, run at {run_label}, ratio {RATIOS[ratio]}: "
+                  f"lock needs {vctrl:.3f} V, outside the control window", file=sys.stderr)
+            continue
+        bandwidth, margin = _loop(params, ratio, trim["band"], trim["icp"], vctrl)
+        spice.report("drift_bandwidth_mhz", bandwidth / 1e6)
+        spice.report("drift_phase_margin_deg", margin)
+        print(f"trimmed at {trim_label}, run at {run_label}, ratio {RATIOS[ratio]}: band "
+              f"{trim['band']}, code {trim['icp']}, lock at {trim['vctrl']:.3f} -> {vctrl:.3f} V, "
+              f"{trim['bandwidth'] / 1e6:.3f} -> {bandwidth / 1e6:.3f} MHz, "
+              f"{trim['margin']:.1f} -> {margin:.1f} deg", file=sys.stderr)
+
+
+# ----------------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------------
+
+def main():
+    _, _, folder = spice.environment()
+    corner, vdd, temp = spice.corner()
+    start = spice.cpu_seconds()
+
+    # corner of the run
+    path, params = measured("params.json", f"model bench at {corner} ({vdd:g} V, {temp:g} C), "
+                                           f"transistor schematics of every block")
+    measuring = spice.cpu_seconds() - start
+    results = trimmed_loops(path, params, folder)
+    for ratio, result in results.items():
+        print(f"locked = {int(result['locked'])}")
+        spice.report("band", result["band"])
+        spice.report("icp_code", result["icp"])
+        spice.report("vctrl_lock_v", result["vctrl"])
+        if result["locked"] and result.get("lock_time_s") is not None:
+            spice.report("lock_time_us", result["lock_time_s"] * 1e6)
+        spice.report("bandwidth_mhz", result["bandwidth"] / 1e6)
+        spice.report("phase_margin_deg", result["margin"])
+    spice.report("cpu_s", spice.cpu_seconds() - start)
+    print(f"{corner}: {measuring:.0f} s of simulator CPU for the blocks, "
+          f"{spice.cpu_seconds() - start - measuring:.0f} s for the logic", file=sys.stderr)
+
+    # temperature ends at tt
+    if corner != DRIFT_AT:
+        return
+    begin = spice.cpu_seconds()
+    ends = {}
+    for end in DRIFT_TEMPS:
+        end_path, end_params = measured(
+            f"params_{end:g}C.json",
+            f"model bench at {corner} with the temperature set to {end:g} C, transistor "
+            f"schematics of every block", end)
+        ends[end] = (end_params, trimmed_loops(end_path, end_params, folder / f"{end:g}C"))
+    cold, hot = DRIFT_TEMPS
+    drift(f"{cold:g} C", ends[cold][1], f"{hot:g} C", ends[hot][0])
+    drift(f"{hot:g} C", ends[hot][1], f"{cold:g} C", ends[cold][0])
+    spice.report("drift_cpu_s", spice.cpu_seconds() - begin)

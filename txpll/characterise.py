@@ -1,0 +1,539 @@
+# ----------------------------------------------------------------------------
+# characterise.py   block measurements for the loop model's parameters
+# ----------------------------------------------------------------------------
+"""Block measurements at the corner of the run, for the loop model.
+
+Each measurement runs one plain deck of bench/model through a small wrapper
+that includes the corner header, the cells and the values of the run as
+.param lines.  The fits and reductions below take plain arrays, so they can
+be checked on signals with known answers.
+"""
+
+import json
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import least_squares
+
+from txpll import measure, spice
+from txpll.benches import vco as vco_bench
+
+# ----------------------------------------------------------------------------
+# Settings
+# ----------------------------------------------------------------------------
+DECKS   = spice.ROOT / "bench" / "model"
+FREF    = 50e6
+TARGET  = 1.0e9
+BANDS   = range(16)
+VCTRL   = (0.45, 0.60, 0.75, 0.85, 0.95, 1.10, 1.25)   # the seven points of the tuning deck
+
+# The ring runs about 0.09% faster a degree (oscillator bench, tt, -40 to
+# 125 C), which sizes the runs at other temperatures.
+DRIFT_PER_C = 0.0009
+
+# pump
+PUMP_CODES   = (16, 32, 48)
+PUMP_POINTS  = (0.65, 0.85, 1.05)
+PUMP_OFFSETS = (-40e-12, 0.0, 40e-12)     # fb edge minus ref edge
+RESET_POINT  = (32, 0.85)                 # code and vctrl of the reset-delay run
+
+# filter
+PRESET_SPAN   = 0.05                      # V either side of the preset
+FILTER_CENTRE = 0.85
+FIT_LOW       = 1e4
+FIT_HIGH      = 3e8
+
+# divider
+DIVIDER_RATIO = 2
+DIVIDER_FAST  = 1.0e9
+DIVIDER_SLOW  = 0.8e9
+DIVIDER_MATCH = 20e-12                    # agreement of the two copies
+DIVIDE        = {0: 16, 1: 18, 2: 20}
+
+# control step
+STEP_RISE    = 0.04                       # V
+STEP_AT      = 10e-9
+STEP_AFTER   = 50e-9
+STEP_SETTLE  = 3e-9
+
+# start-up
+START_RELEASE = 10e-9
+START_STOP    = 40e-6
+START_TIMES   = tuple(np.round(np.arange(0, 3e-6, 50e-9), 12)) + (
+                3.5e-6, 4e-6, 5e-6, 6e-6, 8e-6, 10e-6, 15e-6, 20e-6, 30e-6)
+START_AGREE   = 0.01                      # end of the run against the operating point
+
+
+# ----------------------------------------------------------------------------
+# Deck runs
+# ----------------------------------------------------------------------------
+
+def header_at(temp):
+    """Copy of the corner header in the run folder with only .temp changed."""
+    header, _, folder = spice.environment()
+    text = header.read_text()
+    changed, count = re.subn(r"^\.temp\s+\S+", f".temp {temp:g}", text, flags=re.M)
+    if count != 1:
+        raise spice.SimulationError(f"{header} holds {count} .temp lines, expected one")
+    path = folder / f"header_{temp:g}C.spice"
+    path.write_text(f"* copy of {header.name}, only the temperature differs\n" + changed)
+    return path
+
+
+def _format(value):
+    return f"{value:.9g}" if isinstance(value, float) else str(value)
+
+
+def run_deck(deck, name, values, header=None, allowed=()):
+    """Run one deck of bench/model with its .param values; the log text."""
+    default, netlist, _ = spice.environment()
+    path = DECKS / f"{deck}.spice"
+    if not path.is_file():
+        raise spice.SimulationError(f"missing deck {path}")
+    params = " ".join(f"{key}={_format(value)}" for key, value in values.items())
+    text = (f"* {name}\n"
+            f".include {header or default}\n"
+            f".include {netlist}\n"
+            f".param {params}\n"
+            f".include {path}\n"
+            f".end\n")
+    return spice.run(name, text, allowed)
+
+
+def _bits(code, width, prefix):
+    return {f"{prefix}{k}": (code >> k) & 1 for k in range(width)}
+
+
+def _table(name, columns):
+    """Columns of a wrdata file in the run folder, removed once read."""
+    _, _, folder = spice.environment()
+    path = folder / name
+    waves = spice.wrdata(path, columns)
+    path.unlink()
+    return waves
+
+
+# ----------------------------------------------------------------------------
+# Reductions
+# ----------------------------------------------------------------------------
+
+def pulse_gain(width_difference, charge):
+    """Slope (A) of net charge against UP minus DN pulse width, least squares."""
+    width = measure._vector(width_difference, "pulse width difference", 2)
+    charge = measure._vector(charge, "charge", 2)
+    if width.size != charge.size:
+        raise measure.MeasureError(f"{width.size} widths against {charge.size} charges")
+    if np.ptp(width) <= 0:
+        raise measure.MeasureError("pulse width difference does not vary")
+    slope = np.polyfit(width, charge, 1)[0]
+    if slope <= 0:
+        raise measure.MeasureError(f"net charge falls as UP widens (slope {slope:g} A)")
+    return float(slope)
+
+
+def thevenin(current_low, node_low, current_high, node_high):
+    """Voltage and resistance of a source from two loads (current into it, node voltage)."""
+    values = [measure._number(value, name) for value, name in
+              ((current_low, "current_low"), (node_low, "node_low"),
+               (current_high, "current_high"), (node_high, "node_high"))]
+    current_low, node_low, current_high, node_high = values
+    if current_high == current_low:
+        raise measure.MeasureError("the two preset runs draw the same current")
+    resistance = (node_high - node_low) / (current_high - current_low)
+    if resistance <= 0:
+        raise measure.MeasureError(f"preset source resistance {resistance:g} Ohm is not positive")
+    return node_low - current_low * resistance, resistance
+
+
+def _filter_admittance(values, omega):
+    conductance, resistance, c1, c2 = np.exp(values)
+    return conductance + 1j * omega * c2 + 1j * omega * c1 / (1 + 1j * omega * resistance * c1)
+
+
+def fit_filter(frequency, admittance):
+    """R, C1 and C2 of a series R-C1 branch beside C2, from the admittance.
+
+    A small shunt conductance is fitted beside them for the pump's output and
+    leakage, and dropped.  The fit minimises the relative error.
+    """
+    frequency = measure._increasing(frequency, "frequency", 8)
+    admittance = np.asarray(admittance, dtype=complex)
+    if admittance.shape != frequency.shape or not np.all(np.isfinite(admittance)):
+        raise measure.MeasureError("admittance does not match the frequency points")
+    omega = 2 * np.pi * frequency
+    if np.any(admittance.imag <= 0):
+        raise measure.MeasureError("admittance is not capacitive at every point")
+
+    # starting point
+    total = admittance.imag[0] / omega[0]
+    c2 = admittance.imag[-1] / omega[-1]
+    resistance = 1 / max(admittance.real[-1], 1e-12)
+    if not total > c2 > 0:
+        raise measure.MeasureError("capacitance does not fall with frequency")
+    start = np.log([max(admittance.real[0], 1e-15), resistance, total - c2, c2])
+
+    def error(values):
+        misfit = (_filter_admittance(values, omega) - admittance) / np.abs(admittance)
+        return np.concatenate([misfit.real, misfit.imag])
+
+    fit = least_squares(error, start, x_scale=1.0, xtol=1e-12, ftol=1e-12)
+    if not fit.success or np.max(np.abs(error(fit.x))) > 0.02:
+        raise measure.MeasureError("filter admittance does not fit R, C1 and C2 within 2%")
+    _, resistance, c1, c2 = np.exp(fit.x)
+    return float(resistance), float(c1), float(c2)
+
+
+def divider_delay(fast_in, fast_fb, slow_in, slow_fb, fast, slow, tolerance=DIVIDER_MATCH):
+    """Delay (s) from an input rising edge to an fb rising edge.
+
+    Each copy gives the delay modulo its input period, from its last fb edge;
+    the smallest delay that both agree on within tolerance is returned.
+    """
+    residues = []
+    for inputs, outputs, name in ((fast_in, fast_fb, "fast"), (slow_in, slow_fb, "slow")):
+        inputs = measure._increasing(inputs, f"{name} input edges", 2)
+        outputs = measure._increasing(outputs, f"{name} fb edges", 1)
+        before = inputs[inputs < outputs[-1]]
+        if before.size == 0:
+            raise measure.MeasureError(f"no {name} input edge before its last fb edge")
+        residues.append(outputs[-1] - before[-1])
+    fast_period = 1 / measure._number(fast, "fast", positive=True)
+    slow_period = 1 / measure._number(slow, "slow", positive=True)
+    for turns in range(int(np.ceil(slow_period / abs(slow_period - fast_period))) + 1):
+        delay = residues[0] + turns * fast_period
+        miss = (delay - residues[1]) % slow_period
+        if min(miss, slow_period - miss) <= tolerance:
+            return float(delay)
+    raise measure.MeasureError("the two divider copies agree on no delay")
+
+
+def _phase_excess(values, t):
+    shift, delay, tau = values
+    late = np.maximum(t - delay, 0)
+    return shift * (late - tau * (1 - np.exp(-late / tau)))
+
+
+def fit_step(edges, at, settle=0.0):
+    """Delay (s), time constant (s) and frequency shift (Hz) after a control step.
+
+    The rising edges before the step give the phase line; the excess phase
+    after it is fitted to a frequency step that starts after a delay and
+    settles with one time constant.
+    """
+    edges = measure._increasing(edges, "edges", 8)
+    at = measure._number(at, "step time")
+    before = edges[(edges >= settle) & (edges < at)]
+    after = edges[edges >= at]
+    if before.size < 4 or after.size < 8:
+        raise measure.MeasureError(f"{before.size} edges before the step and {after.size} after, "
+                                   f"need 4 and 8")
+    count = np.arange(edges.size)
+    early = (edges >= settle) & (edges < at)
+    slope, offset = np.polyfit(edges[early], count[early], 1)
+    excess = (count[edges >= at] - (offset + slope * after)) / slope
+    t = after - at
+
+    # late slope as the starting shift
+    half = t.size // 2
+    shift = np.polyfit(t[half:], excess[half:], 1)[0] * slope
+    if shift == 0:
+        raise measure.MeasureError("the control step does not move the frequency")
+    span = t[-1]
+
+    # coarse grid, the shift solved at each point, then a refined fit
+    best = None
+    for delay in np.linspace(0, 0.3 * span, 61):
+        for tau in np.geomspace(1e-12, 0.3 * span, 61):
+            shape = _phase_excess((1.0, delay, tau), t)
+            norm = shape @ shape
+            if norm == 0:
+                continue
+            relative = (shape @ excess) / norm
+            misfit = np.sum((relative * shape - excess) ** 2)
+            if best is None or misfit < best[0]:
+                best = (misfit, (relative, delay, tau))
+    if best is None:
+        raise measure.MeasureError("the step response does not fit a delay and a lag")
+    relative, delay, tau = best[1]
+
+    # refined fit, times in units of the record
+    start = (relative / (abs(shift) / slope), delay / span, tau / span)
+    low, high = (-np.inf, 0.0, 1e-6), (np.inf, 0.5, 1.0)
+    start = tuple(np.clip(start, low, high))
+
+    def error(values):
+        scaled = (values[0] * abs(shift) / slope, values[1] * span, values[2] * span)
+        return (_phase_excess(scaled, t) - excess) / (abs(shift) / slope * span)
+
+    fit = least_squares(error, start, bounds=(low, high), x_scale="jac",
+                        xtol=1e-12, ftol=1e-12, gtol=1e-12)
+    if not fit.success:
+        raise measure.MeasureError("the step response does not fit a delay and a lag")
+    if np.sqrt(np.mean(error(fit.x) ** 2)) > 0.01:
+        raise measure.MeasureError("the step response is not a delay and a lag within 1%")
+    relative, delay, tau = fit.x
+    return float(delay * span), float(tau * span), float(relative * abs(shift))
+
+
+def start_ratio(t, current, times):
+    """Current over its value at the end of the record, at each of times."""
+    t, current = measure._waveform(t, current)
+    times = measure._increasing(times, "times", 1)
+    if times[0] < t[0] or times[-1] > t[-1]:
+        raise measure.MeasureError("sample times lie outside the record")
+    final = current[-1]
+    if final <= 0:
+        raise measure.MeasureError("the settled current is not positive")
+    # The ring is off until the bias starts, and leakage of either sign then
+    # reads as no current.
+    return np.maximum(np.interp(times, t, current) / final, 0.0)
+
+
+# ----------------------------------------------------------------------------
+# Tuning curves
+# ----------------------------------------------------------------------------
+
+def _tuning_run(band, plan, name, header):
+    """Frequency, whole periods and time step at each point of the plan."""
+    _, vdd, _ = spice.corner()
+    values = {f"band{k}": (band >> k) & 1 for k in range(4)}
+    for index, (point, stop, step, _) in enumerate(plan):
+        values.update({f"point{index}": point, f"stop{index}": stop, f"step{index}": step})
+    run_deck("vco", name, values, header)
+
+    found = []
+    for index, (point, _, step, settle) in enumerate(plan):
+        t, wave = _table(f"tuning_{index}.txt", ["out"])["out"]
+        try:
+            edges = measure.crossings(t, wave, vdd / 2, "rise")
+            edges = edges[edges >= settle]
+            frequency = measure.frequency(t, wave, vdd / 2, settle)
+        except measure.MeasureError as error:
+            raise spice.SimulationError(f"band {band} at {point:.2f} V: {error}") from None
+        found.append((frequency, edges.size - 1, step))
+    return found
+
+
+def tuning(bands=BANDS, header=None, tag="", scale=1.0):
+    """Tuning curve of each named band (Hz at each point of VCTRL), as a dict.
+
+    Runs are sized by cycles from a guess of the curve, as in the oscillator
+    bench, times scale, and a band with a point out of size runs again from
+    its measured frequencies.
+    """
+    curves = {}
+    for band in bands:
+        guess = [scale * vco_bench._guess(band, v) for v in VCTRL]
+        plan = [(v, *vco_bench._sizing(vco_bench.GUESS_LOW * f, vco_bench.GUESS_HIGH * f))
+                for v, f in zip(VCTRL, guess)]
+        found = _tuning_run(band, plan, f"model_band{band}{tag}", header)
+
+        def fits(result):
+            frequency, cycles, step = result
+            return cycles >= vco_bench.MIN_CYCLES and frequency * step * vco_bench.MIN_STEPS <= 1
+
+        if not all(fits(result) for result in found):
+            plan = [(v, *vco_bench._sizing(0.8 * result[0], 1.25 * result[0]))
+                    for v, result in zip(VCTRL, found)]
+            found = _tuning_run(band, plan, f"model_band{band}{tag}_again", header)
+            if not all(fits(result) for result in found):
+                raise spice.SimulationError(f"band {band} has a point with fewer than "
+                                            f"{vco_bench.MIN_CYCLES} periods or "
+                                            f"{vco_bench.MIN_STEPS} steps a period")
+        curves[band] = np.array([result[0] for result in found])
+    return curves
+
+
+def nearest_band(curves, volts, target=TARGET):
+    """Band whose frequency at volts is nearest the target on a log scale."""
+    return min(curves, key=lambda band: abs(np.log(np.interp(volts, VCTRL, curves[band]) / target)))
+
+
+# ----------------------------------------------------------------------------
+# Pump and detector
+# ----------------------------------------------------------------------------
+
+def pump_point(hold, code, header=None, tag=""):
+    """Charge runs and forced currents at one control voltage and code."""
+    values = {"hold": hold, **_bits(code, 6, "icp")}
+    values.update({f"offset{k}": offset for k, offset in enumerate(PUMP_OFFSETS)})
+    log = run_deck("pump", f"model_pump_{code}_{hold:.2f}{tag}", values, header)
+    names = ["up_dc", "dn_dc"] + [f"{kind}{k}" for k in range(len(PUMP_OFFSETS))
+                                  for kind in ("charge", "up_width", "dn_width")]
+    found = spice.measures(log, names)
+    charge = np.array([found[f"charge{k}"] for k in range(len(PUMP_OFFSETS))])
+    up = np.array([found[f"up_width{k}"] for k in range(len(PUMP_OFFSETS))])
+    dn = np.array([found[f"dn_width{k}"] for k in range(len(PUMP_OFFSETS))])
+    aligned = PUMP_OFFSETS.index(0.0)
+    try:
+        gain = pulse_gain(up - dn, charge)
+    except measure.MeasureError as error:
+        raise spice.SimulationError(f"code {code} at {hold:.2f} V: {error}") from None
+    return {"pulse_gain_a": gain, "offset_c": float(charge[aligned]),
+            "up_dc_a": abs(found["up_dc"]), "dn_dc_a": abs(found["dn_dc"]),
+            "up_width_s": float(up[aligned]), "dn_width_s": float(dn[aligned])}
+
+
+def pump(header=None, tag=""):
+    """Pump tables (one row a code) and the detector's reset delay."""
+    tables = {key: [] for key in ("pulse_gain_a", "offset_c", "up_dc_a", "dn_dc_a")}
+    reset = None
+    for code in PUMP_CODES:
+        rows = {key: [] for key in tables}
+        for point in PUMP_POINTS:
+            found = pump_point(point, code, header, tag)
+            for key in rows:
+                rows[key].append(found[key])
+            if (code, point) == RESET_POINT:
+                reset = 0.5 * (found["up_width_s"] + found["dn_width_s"])
+            print(f"pump code {code} at {point:.2f} V: pulse gain {found['pulse_gain_a'] * 1e6:.1f} uA, "
+                  f"DC {found['up_dc_a'] * 1e6:.1f} / {found['dn_dc_a'] * 1e6:.1f} uA, "
+                  f"aligned {found['offset_c'] * 1e15:+.2f} fC, "
+                  f"pulses {found['up_width_s'] * 1e12:.0f} / {found['dn_width_s'] * 1e12:.0f} ps",
+                  file=sys.stderr)
+        for key in tables:
+            tables[key].append(rows[key])
+    return {"codes": list(PUMP_CODES), "vctrl_v": list(PUMP_POINTS), **tables}, reset
+
+
+# ----------------------------------------------------------------------------
+# Filter, divider, control path and start-up
+# ----------------------------------------------------------------------------
+
+def loop_filter(header=None, tag=""):
+    """R, C1, C2 and the preset's Thevenin source at the corner's supply."""
+    _, vdd, _ = spice.corner()
+    preset = 0.472 * vdd
+    values = {"low": preset - PRESET_SPAN, "high": preset + PRESET_SPAN, "centre": FILTER_CENTRE}
+    log = run_deck("filter", f"model_filter{tag}", values, header)
+    found = spice.measures(log, ["preset_current_low", "preset_node_low",
+                                 "preset_current_high", "preset_node_high"])
+    table = _table("filter.txt", ["real", "imag"])
+    frequency, real = table["real"]
+    imag = table["imag"][1]
+    keep = (frequency >= FIT_LOW) & (frequency <= FIT_HIGH)
+    try:
+        preset_v, preset_r = thevenin(found["preset_current_low"], found["preset_node_low"],
+                                      found["preset_current_high"], found["preset_node_high"])
+        resistance, c1, c2 = fit_filter(frequency[keep], real[keep] + 1j * imag[keep])
+    except measure.MeasureError as error:
+        raise spice.SimulationError(f"filter: {error}") from None
+    return {"r_ohm": resistance, "c1_f": c1, "c2_f": c2,
+            "preset_v": preset_v, "preset_r_ohm": preset_r}
+
+
+def _edges(wave, vdd):
+    t, v = wave
+    return measure.crossings(t, v, vdd / 2, "rise")
+
+
+def divider(header=None, tag=""):
+    """div2 and mmd delay from an oscillator edge to the fb edge."""
+    _, vdd, _ = spice.corner()
+    ratio = DIVIDE[DIVIDER_RATIO]
+    values = {**_bits(DIVIDER_RATIO, 2, "ratio"), "fast": DIVIDER_FAST, "slow": DIVIDER_SLOW,
+              "stop": 1.2 * ratio / DIVIDER_SLOW}
+    run_deck("divider", f"model_divider{tag}", values, header)
+    waves = _table("divider.txt", ["fast_in", "fast_fb", "slow_in", "slow_fb"])
+    try:
+        edges = {name: _edges(wave, vdd) for name, wave in waves.items()}
+        return divider_delay(edges["fast_in"], edges["fast_fb"], edges["slow_in"],
+                             edges["slow_fb"], DIVIDER_FAST, DIVIDER_SLOW)
+    except measure.MeasureError as error:
+        raise spice.SimulationError(f"divider: {error}") from None
+
+
+def control_step(band, volts, frequency, header=None, tag=""):
+    """Delay and time constant of the oscillator's control path."""
+    _, vdd, _ = spice.corner()
+    step = 1 / (vco_bench.STEPS * 1.1 * frequency)
+    values = {**_bits(band, 4, "band"), "start": volts - STEP_RISE / 2, "rise": STEP_RISE,
+              "at": STEP_AT, "stop": STEP_AT + STEP_AFTER, "step": step}
+    run_deck("step", f"model_step{tag}", values, header)
+    wave = _table("step.txt", ["out"])["out"]
+    try:
+        delay, tau, shift = fit_step(_edges(wave, vdd), STEP_AT, STEP_SETTLE)
+    except measure.MeasureError as error:
+        raise spice.SimulationError(f"control step: {error}") from None
+    print(f"control step of {STEP_RISE * 1e3:.0f} mV in band {band}: {shift / 1e6:+.2f} MHz "
+          f"after {delay * 1e9:.2f} ns with {tau * 1e9:.2f} ns", file=sys.stderr)
+    return delay, tau
+
+
+def start(band, volts, header=None, tag=""):
+    """Ring current over its settled value after pd falls, ring held still."""
+    values = {**_bits(band, 4, "band"), "hold": volts, "release": START_RELEASE,
+              "stop": START_RELEASE + START_STOP}
+    log = run_deck("start", f"model_start{tag}", values, header)
+    settled = spice.measures(log, ["settled_current"])["settled_current"]
+    t, current = _table("start.txt", ["current"])["current"]
+    if settled <= 0 or abs(current[-1] / settled - 1) > START_AGREE:
+        raise spice.SimulationError(f"ring current {current[-1]:g} A at the end of the start-up "
+                                    f"run, {settled:g} A settled")
+    t = t - START_RELEASE
+    times = START_TIMES + (float(t[-1]),)
+    try:
+        ratio = start_ratio(t, current, times)
+    except measure.MeasureError as error:
+        raise spice.SimulationError(f"start-up: {error}") from None
+    return list(times), [float(value) for value in ratio]
+
+
+# ----------------------------------------------------------------------------
+# Parameter file
+# ----------------------------------------------------------------------------
+
+def parameters(generated, header=None, temp=None, tag=""):
+    """The whole parameter file as a dict, measured at the corner of the run.
+
+    header and temp name a copy of the corner header at another temperature.
+    """
+    corner, vdd, corner_temp = spice.corner()
+    process = os.environ.get("SIGNOFF_PROCESS", corner[:2])
+    scale = 1.0 if temp is None else 1 + DRIFT_PER_C * (temp - corner_temp)
+    curves = tuning(BANDS, header, tag, scale)
+    pump_tables, reset = pump(header, tag)
+    lpf = loop_filter(header, tag)
+    delay = divider(header, tag)
+    band = nearest_band(curves, lpf["preset_v"])
+    frequency = float(np.interp(lpf["preset_v"], VCTRL, curves[band]))
+    control_delay, control_tau = control_step(band, lpf["preset_v"], frequency, header, tag)
+    start_t, ratio = start(band, lpf["preset_v"], header, tag)
+    return {
+        "generated": generated,
+        "corner": corner, "process": process, "vdd_v": vdd,
+        "temp_c": corner_temp if temp is None else temp,
+        "fref_hz": FREF,
+        "detector": {"reset_delay_s": reset},
+        "pump": pump_tables,
+        "filter": lpf,
+        "vco": {"vctrl_v": list(VCTRL),
+                "f_hz": [[float(f) for f in curves[band]] for band in BANDS],
+                "control_delay_s": control_delay, "control_tau_s": control_tau,
+                "start_t_s": start_t, "start_ratio": ratio},
+        "divider": {"delay_s": delay},
+    }
+
+
+def write(params, path):
+    Path(path).write_text(json.dumps(params, indent=2) + "\n")
+
+
+def export(source, target, generated):
+    """Copy of a bench's parameter file with its generated note replaced."""
+    from txpll.model import load_params
+
+    load_params(source)
+    params = json.loads(Path(source).read_text())
+    params["generated"] = generated
+    write(params, target)
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 4:
+        print("usage: python3 -m txpll.characterise PARAMS TARGET NOTE", file=sys.stderr)
+        sys.exit(2)
+    export(*sys.argv[1:])
