@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 import pytest
 
-from txpll.logic import CODE_MAX, CODE_MIN, TRIM_CODE, trim_code
+from txpll.logic import CODE_MAX, CODE_MIN, TRIM_CODE, BenchError, trim_code, trim_constants
 
 TARGET = 77
 OFFSET = 9
@@ -61,3 +61,11 @@ def test_two_counts_of_error_with_offset(true_difference, miscount):
     gain = (code + OFFSET) * true_difference / (TRIM_CODE * TARGET)
     budget = abs(miscount) / measured + 0.5 * true_difference / (TRIM_CODE * TARGET) + 1e-9
     assert abs(gain - 1) <= budget
+
+
+def test_trim_constants_from_the_rtl(tmp_path):
+    assert trim_constants() == (TARGET, OFFSET)
+    garbled = tmp_path / "pll_ctrl.sv"
+    garbled.write_text("module pll_ctrl #(parameter int TRIM_TARGET = 77) ();\nendmodule\n")
+    with pytest.raises(BenchError):
+        trim_constants(garbled)

@@ -5,6 +5,7 @@
 
 import json
 import os
+import re
 import resource
 import sys
 from pathlib import Path
@@ -41,6 +42,18 @@ def trim_code(difference, target, offset=0):
         return CODE_MAX
     code = (2 * TRIM_CODE * target + difference) // (2 * difference) - offset
     return min(max(code, CODE_MIN), CODE_MAX)
+
+
+def trim_constants(path=RTL):
+    """TRIM_TARGET and TRIM_OFFSET as pll_ctrl's parameter defaults give them."""
+    text = Path(path).read_text()
+    found = {}
+    for name in ("TRIM_TARGET", "TRIM_OFFSET"):
+        match = re.search(rf"parameter\s+int\s+{name}\s*=\s*(\d+)", text)
+        if not match:
+            raise BenchError(f"no default for {name} in {path}")
+        found[name] = int(match.group(1))
+    return found["TRIM_TARGET"], found["TRIM_OFFSET"]
 
 
 def params_path(corner):

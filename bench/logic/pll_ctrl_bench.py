@@ -31,7 +31,7 @@ ADDR_CONTROL, ADDR_STATUS, ADDR_BAND, ADDR_ICP, ADDR_COUNT = range(5)
 OFF, POWER_UP, SEARCH, TRIM, ACQUIRE, LOCKED = range(6)
 RESET_VALUES = {0: 0x0029, 1: 0x0000, 2: 0x0008, 3: 0x0020, 4: 0x0000, 5: 0, 6: 0, 7: 0}
 
-PD_HOLD       = 500            # cycles, power-down held after a request
+PD_HOLD       = 16             # cycles, power-down held after a request
 CAL_TIMEOUT   = 1000           # cycles from acquisition to cal_fail
 LOCK_LIMIT_S  = 25e-6          # cold start to lock, specification
 LOCK_REGION   = (0.65, 1.05)   # V

@@ -29,6 +29,7 @@ import sys
 
 from txpll import characterise, measure, spice
 from txpll.benches import nearest_band
+from txpll.logic import trim_constants
 
 # ----------------------------------------------------------------------------
 # Settings
@@ -40,8 +41,9 @@ ICP_CODE = 32
 PRESET   = 0.85
 POINTS   = (0.65, 0.85, 1.05)
 
-# placeholders for the control voltages that drift at fixed codes reaches
-DRIFT_POINTS = (0.55, 1.15)
+# control voltages that a loop locked at an end of the lock region reaches at
+# the other end of the temperature range (oscillator bench drift, tt, ss, ff)
+DRIFT_POINTS = (0.48, 1.34)
 
 # pulse gain over DC current, at the preset
 GAIN_CODES = (16, 32, 48)
@@ -275,10 +277,14 @@ def main():
               f"ripple drift {(v[keep][-1] - v[keep][0]) * 1e3:+.2f} mV", file=sys.stderr)
 
     # pulse gain over DC current
+    # The trim takes the pulse gain to go as code + TRIM_OFFSET where the DC
+    # current goes as code, so the ratio is read against that.
+    _, offset = trim_constants()
     ratios = []
     for code in GAIN_CODES:
         found = characterise.pump_point(PRESET, code)
-        ratios.append(found["pulse_gain_a"] / (0.5 * (found["up_dc_a"] + found["dn_dc_a"])))
+        ratio = found["pulse_gain_a"] / (0.5 * (found["up_dc_a"] + found["dn_dc_a"]))
+        ratios.append(ratio * code / (code + offset))
         print(f"code {code} at {PRESET:.2f} V: pulse gain {found['pulse_gain_a'] * 1e6:.1f} uA, "
               f"DC {found['up_dc_a'] * 1e6:.1f} / {found['dn_dc_a'] * 1e6:.1f} uA", file=sys.stderr)
 
