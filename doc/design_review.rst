@@ -43,7 +43,9 @@ that covers the finding, or says that it is not built yet.
      - high
      - Four-bit binary search plus one window on the neighbour of the result,
        keeping the band whose count is nearer the target.
-     - Not built yet (logic bench against the model).
+     - The logic bench's band sweeps in 1% steps across two bands on the tt,
+       ss and ff tables (locked vctrl within 0.65 to 1.05 V) and its end-band
+       cases; the model bench's row lock_region at tt, ss and ff.
    * - DR-3
      - Design values already give 2.10 to 2.33 MHz in the sampled loop, and
        count, preset and slope errors stack to about 2.8 MHz.
@@ -51,7 +53,9 @@ that covers the finding, or says that it is not built yet.
      - Sampled-loop bandwidth centred at 2.0 MHz, trim about the 0.85 V preset
        at code 16 with 192-cycle windows, 6-bit code, divider resistance
        divided out of the target, switch under R/100.
-     - Not built yet (model bandwidth row, trim arithmetic test, logic bench).
+     - The model bench's bandwidth row for each ratio at tt, ss and ff; the
+       pytest of the trim arithmetic at plus and minus two counts; the logic
+       bench's cases at plant gain 0.6 to 1.5 times.
    * - DR-4
      - A gate-driven NMOS V-to-I conducts nothing at 0.45 V cold, so the trim
        reads half the slope and the loop reaches about 3.7 MHz with 51 deg.
@@ -59,16 +63,17 @@ that covers the finding, or says that it is not built yet.
      - V-to-I through a res_high_po into a low node held by a regulated
        common-gate NMOS, linear from 0.45 to 1.25 V.
      - The project's row kvco_linearity of the vco bench (Kvco between the
-       trim points over Kvco at 0.85 V, 0.9 to 1.1) at tt, ss and ff. The
-       model's clamp check is not built yet.
+       trim points over Kvco at 0.85 V, 0.9 to 1.1) at tt, ss and ff, and the
+       model bench's row trim_code (never at 1 or 63).
    * - DR-5
      - With a beta-multiplier pump current, Icp x R doubles from -40 to
        125 C, so a loop trimmed cold and run hot reaches about 3.7 MHz.
      - high
      - Pump reference from a fraction of VDD across a res_high_po matched to
        R, and a V-to-I set by a res_high_po.
-     - Designed into the pump and oscillator. The model case that trims at
-       one temperature end and runs at the other is not built yet.
+     - The model bench's rows drift_lock, drift_window, drift_bandwidth and
+       drift_phase_margin at tt: the loop trimmed at -40 C runs at 125 C with
+       the same codes, and the reverse, for each ratio.
    * - DR-6
      - The fixed 70 to 87% of the ring current, mirrored 100 times from a
        10 uA bias, gives 18 to 49 ps rms of jitter from flicker noise.
@@ -91,7 +96,10 @@ that covers the finding, or says that it is not built yet.
      - high
      - Windows half a period from fb, any count other than the window length
        sets lol, and so does UP or DN high at the falling ref edge twice.
-     - Not built yet (logic bench against the model).
+     - The logic bench's cases with band 15 short by 0.1, 0.5, 1 and 3% and a
+       locked run with 300 ps of static error for 1 ms. Lock is needed after
+       four exact windows. At 0.1% lock is still claimed and withdrawn within
+       one slip, a listed miss.
    * - DR-9
      - A -32 dBc spur is FM with 0.25% deviation, so a per-cycle 0.1% period
        rule calls a legal loop unlocked.
@@ -102,3 +110,166 @@ that covers the finding, or says that it is not built yet.
      - pytest of the lock measurement: -34 dBc FM reads locked, a 0.2% offset
        reads unlocked, an empty or garbled edge list fails. The loop bench
        applies the same rule.
+
+2. Findings on the first transistor loop
+=======================================
+
+The first closed loop on transistors was read against its netlists, bench
+decks and logs, with hand calculations of the loop from the logged pump and
+oscillator figures and the pump's DC currents simulated at ss and ff. The
+table below keeps each finding with its fix and the test or run that covers
+it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-10
+     - The pfdcp bench's charge slope against ref/fb offset is 121 to
+       132 uA at tt against a DC current of 98.8 uA at code 32, because the
+       shared leg drains have not settled when the reset pulse ends. A trim
+       that lands 2.0 MHz on DC figures leaves 2.5 to 2.7 MHz in the loop.
+     - high
+     - The model takes its pump gain from charge-against-width runs, never
+       from the DC current, and the trim target of the logic carries the
+       ratio of pulse gain to DC current.
+     - The pfdcp row pulse_gain_ratio (charge per unit phase offset over DC
+       current, read against the trim's code offset) at codes 16, 32 and 48
+       with 16 seeds at tt, ss and ff; the model bench's bandwidth row after
+       trim at tt, ss and ff. The pump itself still gives 1.09 to 1.60 times
+       its DC current, so the correction sits in the logic.
+   * - DR-11
+     - At ss Kvco is 385, 328 and 281 MHz/V at 0.65, 0.85 and 1.05 V, so at
+       the lock-region ends it differs from the trim's secant by +17 and
+       -14%, which kvco_linearity cannot see on an evenly curved curve.
+     - high
+     - The model's bandwidth uses the measured tuning curve at the locked
+       voltage, and the vco bench prints Kvco at each end over the secant.
+     - The vco row kvco_ends at tt, ss and ff (open, listed), and the model
+       bench's bandwidth row, which takes Kvco from the measured curve at the
+       locked voltage.
+   * - DR-12
+     - The preset divider gives 0.472 x VDD, which is 0.807 V at 1.71 V and
+       0.892 V at 1.89 V, while rows and benches assumed 0.85 V.
+     - medium
+     - Benches, rows and the model use the preset that lpf makes at the
+       corner's supply.
+     - The vco rows band0_preset and band15_preset read at 0.472 x VDD; the
+       model bench measures the preset's Thevenin source at the corner's
+       supply; the logic bench's band sweeps run on the tt, ss and ff tables.
+   * - DR-13
+     - A power-down pulse of about 3 us or less leaves the fast-start timer
+       charged, so the window never opens and the search reads an oscillator
+       still drifting by percents.
+     - high
+     - A minimum NMOS empties the fast-start timer while pd is high, and
+       pll_ctrl holds pd for at least 16 reference cycles.
+     - The startup bench (pd pulses of 0.3, 1, 3 and 10 us, supply ramps of
+       1 and 100 us) at tt, ss and ff, rows start_error, start_error_pd_low
+       and started.
+   * - DR-14
+     - A model fed DC currents still meets the 20% agreement row while it
+       reports 2.0 MHz for a loop at 2.6 MHz.
+     - medium
+     - The project's own rows compare the model's pump gain and Kvco with
+       the transistor figures within 3%, and the bandwidth fitted to the
+       transistor step response with the model's within 10%.
+     - The loop bench's rows model_pump_gain, model_kvco and
+       model_bandwidth_fit at tt, ss and ff, beside model_agreement.
+   * - DR-15
+     - The lock transient fell 228 mV in its first 14 ns because the
+       detector started with DN set, a start the product never makes.
+     - medium
+     - The loop bench holds the detector in reset at the operating point and
+       enables it before the first edges, as the logic hands over.
+     - The loop bench's row start_excursion (largest vctrl excursion in the
+       first 50 ns, at most 120 mV) at tt, ss and ff, and the bench's own
+       check that neither UP nor DN rises before the first fb edge.
+   * - DR-16
+     - The loop bench took 25 to 33 CPU-minutes a corner and CI 40 minutes.
+     - medium
+     - The transient ends once settling leaves the judged 25 cycles, and the
+       bench measures only what its comparison needs.
+     - Loop CPU per corner and the whole CI wall time, recorded in the design
+       notes.
+   * - DR-17
+     - Output duty was 46.9 to 48.6% at ff and 50.2 to 52.3% at ss over 16
+       seeds, so ff kept 0.9% of margin.
+     - medium
+     - The input stack of clkbuf is narrowed, since its fall slows most at ss,
+       and the merge pull-up and output pull-down restore the mean.
+     - The duty_cycle row with 16 seeds at tt, ss and ff; one seed-free run at
+       each crossing, recorded in the design notes.
+   * - DR-18
+     - The follower and V-to-I lag by a few degrees at crossover, which a
+       static tuning curve leaves out.
+     - medium
+     - The control path's response to a small vctrl step is measured and
+       carried in the model as a delay and a first-order lag.
+     - The model bench measures a 40 mV vctrl step as a delay and a lag, and
+       the phase_margin row carries it; the loop bench's model_bandwidth_fit
+       row.
+   * - DR-19
+     - At fixed band and vctrl the oscillator ran 12.8 to 18% faster at
+       125 C than at -40 C, about the whole control window, so a loop
+       calibrated at one end of the range loses lock at the other.
+     - high
+     - A PMOS diode in strong inversion over a res_high_po draws a current
+       off the fixed reference node that rises hot and faster than VDD, so
+       the fixed current falls where the ring speeds up.
+     - The vco row drift at tt, ss and ff (open at ff, listed); the model
+       bench's drift rows at tt, with the loop trimmed at one temperature end
+       and run at the other; the pfdcp rows phase_error_drift and spur_drift
+       at 0.48 and 1.34 V.
+
+3. Cases from the second review of the plan
+===========================================
+
+The cases below came from a second reading of the plan. Each was run in the
+shortest simulation that shows it, and the table gives the outcome.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 34
+
+   * - Case
+     - Failing case
+     - Outcome
+     - Covered by
+   * - R2-1
+     - The band search starts at 1.28 us while the filtered fixed current of
+       the oscillator still lacks about a third of its value, so the search
+       lands several bands too high.
+     - Held for the plan only in part. The fast-start window already shorted
+       the filter resistor after pd falls, but a pd pulse under about 3 us
+       skipped it (DR-13). Fixed with the timer reset.
+     - The startup bench: within 0.1% of settled at 1.28 us after every pd
+       pulse at tt, ss and ff; the model carries the measured ring-current
+       settling after pd falls.
+   * - R2-2
+     - A V-to-I resistor fed straight from vctrl draws about 10 uA from the
+       loop filter, 2 ns of static phase error.
+     - Already handled. vctrl drives only the gates of a complementary
+       follower, which drives the resistor.
+     - The vco bench prints vctrl_leak_na at 0.45, 0.85 and 1.25 V at 125 C
+       (row vctrl_leak). The kit's models carry no gate current, so it reads
+       zero.
+   * - R2-3
+     - A ratio written while locked keeps the old band and code, and the
+       loop can settle outside the control window with lock still high.
+     - Fixed in pll_ctrl. Any accepted ratio write while running clears
+       lock and restarts from the band search, whatever auto_recal says.
+     - The logic bench's case ratio_write_locked, with auto_recal set and
+       clear.
+   * - R2-4
+     - Nothing checks that a band chosen at one temperature holds at the
+       other, and the plan has no drift figure.
+     - Held. The oscillator drifted 21 to 32% over temperature and supply at
+       fixed codes. Cut to 4.5 to 8.9% by the fixed-current correction
+       (DR-19), still open at ff.
+     - The vco row drift and the model bench's drift rows, as for DR-19.
