@@ -19,8 +19,9 @@ the repository, and the subsection says so.
 -----------------------
 
 Figures from ``bench/unit/bias.spice``, ``bench/unit/vco.spice``, the vco
-bench and the loop bench at tt, and from open-loop oscillator decks that are
-not kept.
+bench and the loop bench at tt, the vco, startup and clkout benches at tt, ss
+and ff and at the crossings, and from open-loop oscillator and drift decks
+that are not kept.
 
 **Long PMOS out of headroom.** The kit's PMOS needs 1.2 to 1.6 V of gate drive
 from L = 0.3 um upward (its threshold is about 1 V there). The first bias and
@@ -83,11 +84,80 @@ the corner, from about 51% at ss to 47.8% at ff, so ff keeps the least margin.
 **Model bin with a negative Pclm.** The bias start-up PMOS at 0.42/20 um fell
 into a model bin that stops the ss run with a fatal model check. Fix: 0.5/4 um.
 
+**Oscillator drift at fixed codes.** At the typical process the oscillator at
+a fixed band and vctrl ran 18% faster at 125 C than at -40 C (band 0 at the
+preset, 0.482 to 0.570 GHz) and 13% faster for 10% more supply, so a loop
+calibrated at one temperature end needed 0.32 or 1.70 V at the other. The
+fixed current was a share of VDD over a res_high_po, which rises with VDD and
+barely moves with temperature. Runs with an ideal fixed current showed that
+the ring needs 1.26 times the nominal current at -40 C and 0.75 times at
+125 C, and 1.14 and 0.89 times at 1.71 and 1.89 V. Fix: a PMOS diode in
+strong inversion over a res_high_po draws a current off the fixed reference
+node that rises hot and faster than VDD. The change at fixed codes over
+-40 to 125 C and 1.71 to 1.89 V fell from 25 to 29% to 4.7% at tt, from 21
+to 24% to 6.7% at ss and from 27 to 32% to 8.9% at ff (vco bench and short
+drift decks).
+
+**Drift correction does not follow the process.** Over temperature the ring
+needs its fixed current to fall by a factor of 1.46 at ss, 1.68 at tt and
+1.94 at ff, because from ss to ff the ring drifts more and follows its
+current less. The diode branch gives nearly the same factor at every process.
+Three attempts were made: the correction fitted at tt (4.7, 6.7 and 8.9% at
+tt, ss and ff, kept), refitted for tt and ss together (ss 4.7%, ff 11.7%),
+and the tt fit with a share of the bias current added (ff 7.1%, ss 10.4%).
+Every change that helps ff over-corrects ss by about as much. The drift row
+stays open at ff, and a correction that follows the ring's own threshold, or
+a ring that drifts less, is the next step.
+
+**Kvco at the ends of the lock region.** The vco bench reads Kvco at 0.65 and
+1.05 V over the trim's 0.60 to 1.10 V secant as 0.85 to 1.16 at ss, 0.91 to
+1.11 at tt and 0.95 to 1.08 at ff, against the 5% that the trim budget
+allows. The tuning curves bend down towards the top of the window. The model
+takes Kvco from the measured curve at the locked voltage, so the bandwidth
+rows carry the effect, but the row kvco_ends stays open.
+
+**band15_preset short at ss and -40 C.** Before the drift correction band 15
+read 1.024 GHz at the 0.85 V preset at ss models, -40 C and 1.71 V, because
+the ring was slowest cold. The correction raises the fixed current cold, and
+band 15 now reads 1.145 GHz there at the real 0.807 V preset.
+
+**vctrl leakage reads zero.** The kit's MOS models have no gate tunnelling and
+vctrl reaches only gates inside the oscillator, so the leakage figure is 0 nA
+at 125 C. The row bounds nothing that the models cannot show.
+
+**Fast-start window skipped after a short power-down.** The timer node pdd
+discharged only through its 743 kOhm resistor while pd was high, so after a
+pd pulse of a few microseconds the window that shorts the fixed-current
+filter never opened, and the ring restarted from a half-drained filter. In
+the startup bench at tt it was 17.7% slow 1.28 us after a 0.3 us pulse, and
+under about 0.5 GHz against 0.77 GHz settled until 2.5 us after a 1 us
+pulse. Fix: a minimum NMOS empties the timer while pd is high. Every pd pulse
+from 0.3 to 10 us now gives a frequency within 0.1% of settled from 1.28 us
+through the close of the window at tt, ss and ff.
+
+**Slow supply ramp with pd low.** On a 100 us supply ramp with pd low the
+timer follows the supply, the fast start never opens, and the filtered
+current lags the ramp. The oscillator is then 1.6 to 2.2% off 1.28 us after
+the ramp ends (startup bench, tt, ss and ff). With pd held through the ramp,
+as pll_ctrl's reset holds it, the error is under 0.1%. The row
+start_error_pd_low stays open.
+
+**Output duty follows the ring.** The duty at the ring node itself moved from
+47.0% at ff to 50.2% at ss, and the tap and buffer passed it on, so the
+clkout bench gave 46.9 to 52.3% over corners and seeds. Every buffer size
+moves the duty further at ss than at ff, by different factors. Fix: the input
+stack of clkbuf is narrowed, whose fall slows most at ss, and the merge
+pull-up and output pull-down restore the mean. The clkout bench now gives
+49.5 to 51.0% at tt, 49.2 to 51.2% at ss and 48.6 to 50.0% at ff over 16
+seeds, with a 93 ps output fall at tt. At the crossings ff with high R and C
+reads 47.2% and ff hot at 1.71 V 51.8% without mismatch, inside the row but
+short of 2% of margin, because the ring's own duty spreads further there.
+
 1.2 Charge pump and filter
 --------------------------
 
-Figures from ``bench/unit/cp.spice``, ``bench/unit/lpf.spice`` and the pfdcp
-bench, and from mismatch and step decks that are not kept.
+Figures from ``bench/unit/cp.spice``, ``bench/unit/lpf.spice``, the pfdcp
+and model benches, and from mismatch and step decks that are not kept.
 
 **nf on kit devices.** ngspice picks the model bin by total width but
 evaluates it at the finger width, which gave a fatal negative u0 at ff and
@@ -127,6 +197,23 @@ to 264 um.
 belongs to the extra-high poly. The kit's res_high_po measures about
 330 Ohm/sq at tt (3.45 kOhm for 0.35 x 2.5 um). Fix: every res_high_po was
 sized again from a measured value at each corner.
+
+**Pulse gain at the default tolerance.** The pump's charge-against-width
+slope at code 32 and 0.85 V read 112.8 uA in one run and 123.8 uA in
+another of the same deck, differing only in run options, and 119.1 uA at
+reltol 1e-4 and 1e-5 alike. The slope is a difference of about 10 fC between
+runs 80 ps apart. Fix: the model bench's pump deck runs at reltol = 1e-4.
+
+**Bandwidth above 2.5 MHz after trim.** The pump's charge per unit phase error
+is 1.54, 1.21 and 1.09 times its DC current at codes 16, 32 and 48 at every
+corner (model bench), so the pulse gain exceeds the DC current by a nearly
+fixed 14 to 27 uA rather than a ratio. With the plain trim (target 72) the
+loop sat at 2.35 to 2.56 MHz. Fix: the trim computes
+round(16 x 77 / difference) - 9, where the offset of 9 codes carries the
+fixed excess. The constants were fitted on the sampled loop of the model at
+tt, ss, ff and at tt -40 and 125 C for every ratio (codes within 1.8 of the
+2.0 MHz code), and the model bench now gives 1.91 to 2.15 MHz. The pump's
+drain settling inside the reset pulse, DR-10's first fix, is not made.
 
 1.3 Detector and dividers
 -------------------------
@@ -200,6 +287,47 @@ to the rails, and the mmd stand-in's next-state rounding was corrected.
 that divides one measure by a constant ("insertnumber: fails") in the
 divider and detector decks. Fix: the decks print the periods and pulse widths
 themselves.
+
+**Deck defaults hid the driver's values.** A first tuning deck of the model
+bench defined default .param values after the wrapper's, and ngspice keeps
+the last definition, so band 8 ran as band 0. Fix: the decks define no value
+that the driver sets, so a missing value fails the run.
+
+**Control-path fit stuck at a pure delay.** The first least-squares fit of the
+step response returned a delay of 4.86 ns and a lag of 0.01 ns, because its
+variables in seconds lay below the solver's step tolerances. Fix: a coarse
+grid, then a refined fit in units of the record length.
+
+**Start-up ratio below zero.** The ring current read -8e-5 of its settled
+value before the bias starts, and the model refuses a negative ratio. Fix:
+the ratio is clipped at zero, since it is leakage before the bias runs.
+
+**Pulse breakpoints too close.** The divider bench's clock source stopped
+ngspice with a time step too small at 2.0 and 4.0 GHz, because two of the
+pulse's breakpoints fell femtoseconds apart after many periods. Fix:
+minbreak = 1e-14 in the divider and start-up decks.
+
+**Hold device seen only in one window.** The first start-up bench held the
+ring with two series NMOS, one for the settled window and one for the later
+windows, and the other device's channel loaded the ring node in the settled
+window, so the settled frequency read 1.4% low. Fix: one hold device driven
+by both window sources.
+
+**Detector enabled at the operating point.** The loop bench had en high from
+t = 0, so the detector's DN latch settled set and vctrl fell from 0.852 to
+0.624 V before the first reference edge. Fix: en is low through the
+operating point and rises at 2 ns through 1 kOhm, before the first fb edge,
+and the bench fails if UP or DN rises before that edge. vctrl now moves by
+60 to 91 mV in the first 50 ns over the corners, which is the 2 ns step
+itself (three DN pulses on C2, about 112 mV at the largest pulse gain).
+
+**Repeated time point in the waveform table.** A 3 us loop run at ff stopped
+after 16 CPU-minutes because ngspice had written one time point twice. Fix:
+the bench drops a repeated time point and fails only if time runs backwards.
+
+**Lock plot beat.** The lock plot sampled vctrl on a grid not commensurate
+with the reference period, so the ripple showed as false 5 mV dips late in
+lock. Fix: vctrl is plotted as means over 1 ns bins.
 
 1.6 Loop model and logic
 ------------------------
