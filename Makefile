@@ -11,7 +11,9 @@ SIM      = build/signoff/txpll.sim
 all: build
 
 build:
-	$(PYTHON) -m compileall -q txpll tests
+	$(PYTHON) -m compileall -q txpll tests bench/logic
+	@mkdir -p build/rtl
+	iverilog -g2012 -o build/rtl/pll_ctrl.vvp rtl/pll_ctrl.sv
 
 test: pytest signoff
 
