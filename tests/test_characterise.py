@@ -13,17 +13,17 @@ from txpll.measure import MeasureError
 # ----------------------------------------------------------------------------
 
 def test_pulse_gain_known_slope():
-    width = np.array([-80e-12, 0.0, 80e-12])
-    assert c.pulse_gain(width, 1e-15 + 120e-6 * width) == pytest.approx(120e-6, rel=1e-9)
+    offset = np.array([-40e-12, 0.0, 40e-12])
+    assert c.pulse_gain(offset, 1e-15 + 120e-6 * offset) == pytest.approx(120e-6, rel=1e-9)
 
 
 def test_pulse_gain_doubles_with_charge():
-    width = np.array([-80e-12, 2e-12, 81e-12])
-    charge = 3e-16 + 110e-6 * width
-    assert c.pulse_gain(width, 2 * charge) == pytest.approx(2 * c.pulse_gain(width, charge), rel=1e-9)
+    offset = np.array([-80e-12, 2e-12, 81e-12])
+    charge = 3e-16 + 110e-6 * offset
+    assert c.pulse_gain(offset, 2 * charge) == pytest.approx(2 * c.pulse_gain(offset, charge), rel=1e-9)
 
 
-@pytest.mark.parametrize("width, charge", [
+@pytest.mark.parametrize("offset, charge", [
     ([1e-12], [1e-15]),
     ([1e-12, 1e-12], [1e-15, 2e-15]),
     ([1e-12, 2e-12], [1e-15]),
@@ -31,9 +31,64 @@ def test_pulse_gain_doubles_with_charge():
     ([-1e-12, 1e-12], [1e-15, -1e-15]),
     (["a", "b"], [1e-15, 2e-15]),
 ])
-def test_pulse_gain_rejects(width, charge):
+def test_pulse_gain_rejects(offset, charge):
     with pytest.raises(MeasureError):
-        c.pulse_gain(width, charge)
+        c.pulse_gain(offset, charge)
+
+
+# ----------------------------------------------------------------------------
+# Pump droop
+# ----------------------------------------------------------------------------
+
+DROOP_GAIN = 125e-6
+DROOP_UP   = 98.8e-6
+DROOP_DN   = 101.5e-6
+
+
+def droop_charges(tau, offsets=(-1e-9, 0.0, 1e-9)):
+    charges = []
+    for offset in offsets:
+        dc = DROOP_UP if offset > 0 else DROOP_DN
+        width = abs(offset)
+        excess = (DROOP_GAIN - dc) * tau * (1 - np.exp(-width / tau))
+        charges.append(2e-15 + np.sign(offset) * (dc * width + excess))
+    return offsets, charges
+
+
+@pytest.mark.parametrize("tau", [0.2e-9, 0.7e-9, 3e-9])
+def test_droop_known_time(tau):
+    offsets, charges = droop_charges(tau)
+    found = c.droop_time(offsets, charges, DROOP_GAIN, DROOP_UP, DROOP_DN)
+    assert found == pytest.approx(tau, rel=1e-6)
+
+
+def test_droop_double_time():
+    once = c.droop_time(*droop_charges(0.6e-9), DROOP_GAIN, DROOP_UP, DROOP_DN)
+    twice = c.droop_time(*droop_charges(1.2e-9), DROOP_GAIN, DROOP_UP, DROOP_DN)
+    assert twice == pytest.approx(2 * once, rel=1e-6)
+
+
+def test_droop_uneven_offsets():
+    offsets, charges = droop_charges(0.9e-9, (-2e-9, -0.5e-9, 0.0, 1e-9))
+    found = c.droop_time(offsets, charges, DROOP_GAIN, DROOP_UP, DROOP_DN)
+    assert found == pytest.approx(0.9e-9, rel=1e-6)
+
+
+@pytest.mark.parametrize("offsets, charges, gain", [
+    ((-1e-9, 1e-9), (-1e-13, 1e-13), DROOP_GAIN),                      # no aligned run
+    ((0.0, 0.0), (0.0, 0.0), DROOP_GAIN),                              # no offset run
+    ((-1e-9, 0.0, 1e-9), (-1e-13, 0.0, float("nan")), DROOP_GAIN),     # non-finite
+    ((-1e-9, 0.0, 1e-9), (-1e-13, 0.0), DROOP_GAIN),                   # ragged
+    ((-1e-9, 0.0, 1e-9), (-1.3e-13, 0.0, 1.3e-13), DROOP_GAIN),        # above the gain line
+    ((-1e-9, 0.0, 1e-9), (-0.9e-13, 0.0, 0.9e-13), DROOP_GAIN),        # below the DC line
+    ((-1e-9, 0.0, 1e-9), (1.1e-13, 0.0, -1.1e-13), DROOP_GAIN),        # wrong sign
+    ((-1e-9, 0.0, 1e-9), (-1.1e-13, 0.0, 1.1e-13), 90e-6),             # gain under DC
+    ((-1e-9, 0.0, 1e-9), (-1.1e-13, 0.0, 1.1e-13), float("inf")),      # garbled gain
+    (("a", 0.0, 1e-9), (-1.1e-13, 0.0, 1.1e-13), DROOP_GAIN),          # text
+])
+def test_droop_rejects(offsets, charges, gain):
+    with pytest.raises(MeasureError):
+        c.droop_time(offsets, charges, gain, DROOP_UP, DROOP_DN)
 
 
 # ----------------------------------------------------------------------------

@@ -12,7 +12,8 @@ from scipy.interpolate import PchipInterpolator
 from scipy.linalg import expm
 
 from txpll.model import (RATIOS, Filter, ModelError, Plant, PumpTable, TuningCurve,
-                         load_params, lock_voltage, open_loop, phase_errors, sampled_loop)
+                         check_params, load_params, lock_voltage, open_loop, phase_errors,
+                         sampled_loop)
 
 DESIGN = Path(__file__).parent / "cases" / "model_params_design.json"
 TREF   = 20e-9
@@ -116,6 +117,10 @@ def edited(change):
     edited(lambda p: p["vco"]["f_hz"][3].__setitem__(2, float("nan"))),      # non-finite
     edited(lambda p: p["detector"].update(reset_delay_s=float("inf"))),      # non-finite
     edited(lambda p: p["vco"]["f_hz"][5].reverse()),                         # falling curve
+    edited(lambda p: p["pump"].pop("droop_s")),                              # missing droop
+    edited(lambda p: p["pump"].update(droop_s=-1e-10)),                      # negative droop
+    edited(lambda p: p["pump"].update(droop_s="0.5n")),                      # text for a number
+    edited(lambda p: p["pump"].update(droop_s=[1e-10])),                     # list for a number
 ])
 def test_bad_parameter_file_raises(tmp_path, text):
     with pytest.raises(ModelError):
@@ -244,6 +249,62 @@ def test_pulse_pair_charge_uses_pulse_gain(design, lock, first_fb):
     plant.advance(30e-9)
     charge = plant.vctrl * 4.3e-12 + plant.vc1 * 1e-10 - before
     assert charge == pytest.approx(100e-6 * (first_fb - TREF) + 7e-15, rel=1e-9, abs=0)
+
+
+def drooping(params, droop=0.8e-9):
+    params = copy.deepcopy(params)
+    params["pump"]["up_dc_a"] = params["pump"]["up_dc_a"] * 0.8
+    params["pump"]["dn_dc_a"] = params["pump"]["dn_dc_a"] * 0.7
+    params["pump"]["offset_c"] = np.full((3, 3), 7e-15)
+    params["pump"]["droop_s"] = droop
+    return params
+
+
+@pytest.mark.parametrize("offset", [-2e-9, -1e-9, -0.3e-9, 0.0, 0.5e-9, 1e-9, 3e-9])
+def test_droop_charge_closed_form(design, offset):
+    table = PumpTable(drooping(design)["pump"], ICP)
+    dc = 80e-6 if offset > 0 else 70e-6
+    width = abs(offset)
+    expected = 7e-15 + math.copysign(
+        dc * width + (100e-6 - dc) * 0.8e-9 * (1 - math.exp(-width / 0.8e-9)), offset)
+    assert table.charge(offset, 0.85) == pytest.approx(expected, rel=1e-12, abs=1e-24)
+
+
+def test_droop_zero_is_linear_pump(design):
+    table = PumpTable(drooping(design, droop=0.0)["pump"], ICP)
+    for offset in (-3e-9, -1e-9, -40e-12, 40e-12, 1e-9, 3e-9):
+        assert table.charge(offset, 0.85) == pytest.approx(7e-15 + 100e-6 * offset, rel=1e-12)
+
+
+@pytest.mark.parametrize("sign", [-1, 1])
+def test_droop_slope_from_gain_to_dc(design, sign):
+    table = PumpTable(drooping(design)["pump"], ICP)
+    dc = 80e-6 if sign > 0 else 70e-6
+
+    def slope(at, step):
+        return (table.charge(at + step, 0.85) - table.charge(at - step, 0.85)) / (2 * step)
+
+    # small offsets see g, long ones the DC current
+    assert slope(sign * 1e-12, 0.5e-12) == pytest.approx(100e-6, rel=2e-3)
+    assert slope(sign * 20e-9, 1e-12) == pytest.approx(dc, rel=1e-9)
+    assert slope(sign * 0.8e-9, 1e-12) == pytest.approx(dc + (100e-6 - dc) / math.e, rel=1e-6)
+    assert table.gain == [100e-6] * 3
+
+
+@pytest.mark.parametrize("first_fb", [17e-9, 18.5e-9, 19.96e-9, 20.04e-9, 21e-9, 22.5e-9])
+def test_plant_delivers_droop_charge(design, lock, first_fb):
+    params = drooping(design)
+    plant = warm_plant(params, lock, lock, first_fb)
+    before = lock * (4.3e-12 + 1e-10)
+    plant.advance(30e-9)
+    charge = plant.vctrl * 4.3e-12 + plant.vc1 * 1e-10 - before
+    expected = PumpTable(check_params(params)["pump"], ICP).charge(first_fb - TREF, lock)
+    assert charge == pytest.approx(expected, rel=1e-9, abs=0)
+
+
+def test_droop_leaves_small_signal_gain(design, lock):
+    assert sampled_loop(drooping(design), RATIO, BAND, ICP, lock) == pytest.approx(
+        sampled_loop(design, RATIO, BAND, ICP, lock), rel=1e-12)
 
 
 def test_detector_held_in_reset(design, lock):
@@ -387,9 +448,9 @@ def test_design_settles_from_two_ns(design, lock):
 
 
 def test_swapped_pump_sign_never_locks(design, lock, monkeypatch):
-    def swapped_current(self):
+    def swapped_current(self, h):
         # Deliberate test bug: the pump's current has the wrong sign.
-        return -correct_current(self)
+        return -correct_current(self, h)
 
     correct_current = Plant._current
     errors = phase_errors(design, RATIO, BAND, ICP, lock, lock, TREF - 100e-12, TREF, 100)

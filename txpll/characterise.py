@@ -39,6 +39,8 @@ PUMP_CODES   = (16, 32, 48)
 PUMP_POINTS  = (0.65, 0.85, 1.05)
 PUMP_OFFSETS = (-40e-12, 0.0, 40e-12)     # fb edge minus ref edge
 RESET_POINT  = (32, 0.85)                 # code and vctrl of the reset-delay run
+DROOP_POINT  = (32, 0.85)                 # code and vctrl of the droop run
+DROOP_OFFSETS = (-1e-9, 0.0, 1e-9)
 
 # filter
 PRESET_SPAN   = 0.05                      # V either side of the preset
@@ -120,18 +122,57 @@ def _table(name, columns):
 # Reductions
 # ----------------------------------------------------------------------------
 
-def pulse_gain(width_difference, charge):
-    """Slope (A) of net charge against UP minus DN pulse width, least squares."""
-    width = measure._vector(width_difference, "pulse width difference", 2)
+def pulse_gain(offset, charge):
+    """Slope (A) of net charge against the fb minus ref offset, least squares."""
+    offset = measure._vector(offset, "ref/fb offset", 2)
     charge = measure._vector(charge, "charge", 2)
-    if width.size != charge.size:
-        raise measure.MeasureError(f"{width.size} widths against {charge.size} charges")
-    if np.ptp(width) <= 0:
-        raise measure.MeasureError("pulse width difference does not vary")
-    slope = np.polyfit(width, charge, 1)[0]
+    if offset.size != charge.size:
+        raise measure.MeasureError(f"{offset.size} offsets against {charge.size} charges")
+    if np.ptp(offset) <= 0:
+        raise measure.MeasureError("ref/fb offset does not vary")
+    slope = np.polyfit(offset, charge, 1)[0]
     if slope <= 0:
-        raise measure.MeasureError(f"net charge falls as UP widens (slope {slope:g} A)")
+        raise measure.MeasureError(f"net charge falls as fb comes later (slope {slope:g} A)")
     return float(slope)
+
+
+def droop_time(offset, charge, gain, up_dc, dn_dc):
+    """Time constant (s) of the pump's droop from the small-signal gain to DC.
+
+    Fits q(d) - q(0) = sign(d) (I |d| + (g - I) tau (1 - exp(-|d| / tau)))
+    by least squares, with I = up_dc for d > 0 and dn_dc for d < 0.  The
+    offsets must include 0.
+    """
+    offset = measure._vector(offset, "ref/fb offset", 2)
+    charge = measure._vector(charge, "charge", 2)
+    if offset.size != charge.size:
+        raise measure.MeasureError(f"{offset.size} offsets against {charge.size} charges")
+    if not np.any(offset == 0) or np.all(offset == 0):
+        raise measure.MeasureError("droop runs need an aligned run and an offset one")
+    for name, value in (("gain", gain), ("up_dc", up_dc), ("dn_dc", dn_dc)):
+        if not np.isfinite(value) or value <= 0:
+            raise measure.MeasureError(f"{name} = {value!r} is not a positive current")
+    aligned = float(np.mean(charge[offset == 0]))
+
+    # share of the excess charge left by the droop, (1 - exp(-x)) / x with x = |d| / tau
+    moving = offset != 0
+    width = np.abs(offset[moving])
+    dc = np.where(offset[moving] > 0, up_dc, dn_dc)
+    if np.any(gain <= dc):
+        raise measure.MeasureError(f"gain {gain:g} A does not exceed the DC current")
+    share = (np.sign(offset[moving]) * (charge[moving] - aligned) - dc * width) / ((gain - dc) * width)
+    if np.any(share <= 0) or np.any(share >= 1):
+        raise measure.MeasureError(f"charge outside the DC and small-signal lines (shares {share})")
+
+    def error(log_tau):
+        x = width / np.exp(log_tau[0])
+        return -np.expm1(-x) / x - share
+
+    guess = np.log(np.mean(width) * (1 - np.mean(share)) / 0.5 + 1e-15)
+    fit = least_squares(error, [guess], x_scale=1.0, xtol=1e-12, ftol=1e-12)
+    if not fit.success:
+        raise measure.MeasureError(f"droop fit failed: {fit.message}")
+    return float(np.exp(fit.x[0]))
 
 
 def thevenin(current_low, node_low, current_high, node_high):
@@ -356,20 +397,26 @@ def nearest_band(curves, volts, target=TARGET):
 # Pump and detector
 # ----------------------------------------------------------------------------
 
-def pump_point(hold, code, header=None, tag=""):
-    """Charge runs and forced currents at one control voltage and code."""
+def _charge_runs(hold, code, offsets, name, header):
     values = {"hold": hold, **_bits(code, 6, "icp")}
-    values.update({f"offset{k}": offset for k, offset in enumerate(PUMP_OFFSETS)})
-    log = run_deck("pump", f"model_pump_{code}_{hold:.2f}{tag}", values, header)
-    names = ["up_dc", "dn_dc"] + [f"{kind}{k}" for k in range(len(PUMP_OFFSETS))
+    values.update({f"offset{k}": offset for k, offset in enumerate(offsets)})
+    log = run_deck("pump", name, values, header)
+    names = ["up_dc", "dn_dc"] + [f"{kind}{k}" for k in range(len(offsets))
                                   for kind in ("charge", "up_width", "dn_width")]
     found = spice.measures(log, names)
-    charge = np.array([found[f"charge{k}"] for k in range(len(PUMP_OFFSETS))])
-    up = np.array([found[f"up_width{k}"] for k in range(len(PUMP_OFFSETS))])
-    dn = np.array([found[f"dn_width{k}"] for k in range(len(PUMP_OFFSETS))])
+    charge = np.array([found[f"charge{k}"] for k in range(len(offsets))])
+    up = np.array([found[f"up_width{k}"] for k in range(len(offsets))])
+    dn = np.array([found[f"dn_width{k}"] for k in range(len(offsets))])
+    return found, charge, up, dn
+
+
+def pump_point(hold, code, header=None, tag=""):
+    """Charge runs and forced currents at one control voltage and code."""
+    found, charge, up, dn = _charge_runs(hold, code, PUMP_OFFSETS,
+                                         f"model_pump_{code}_{hold:.2f}{tag}", header)
     aligned = PUMP_OFFSETS.index(0.0)
     try:
-        gain = pulse_gain(up - dn, charge)
+        gain = pulse_gain(PUMP_OFFSETS, charge)
     except measure.MeasureError as error:
         raise spice.SimulationError(f"code {code} at {hold:.2f} V: {error}") from None
     return {"pulse_gain_a": gain, "offset_c": float(charge[aligned]),
@@ -377,10 +424,26 @@ def pump_point(hold, code, header=None, tag=""):
             "up_width_s": float(up[aligned]), "dn_width_s": float(dn[aligned])}
 
 
+def droop(point, header=None, tag=""):
+    """Droop time constant from charge runs at +-1 ns at one code and vctrl."""
+    code, hold = DROOP_POINT
+    _, charge, _, _ = _charge_runs(hold, code, DROOP_OFFSETS,
+                                   f"model_droop_{code}_{hold:.2f}{tag}", header)
+    try:
+        tau = droop_time(DROOP_OFFSETS, charge, point["pulse_gain_a"],
+                         point["up_dc_a"], point["dn_dc_a"])
+    except measure.MeasureError as error:
+        raise spice.SimulationError(f"droop at code {code} and {hold:.2f} V: {error}") from None
+    slope = (charge[-1] - charge[0]) / (DROOP_OFFSETS[-1] - DROOP_OFFSETS[0])
+    print(f"pump droop at code {code} and {hold:.2f} V: {tau * 1e12:.0f} ps "
+          f"(slope over +-1 ns {slope * 1e6:.1f} uA)", file=sys.stderr)
+    return tau
+
+
 def pump(header=None, tag=""):
     """Pump tables (one row a code) and the detector's reset delay."""
     tables = {key: [] for key in ("pulse_gain_a", "offset_c", "up_dc_a", "dn_dc_a")}
-    reset = None
+    reset = droop_point = None
     for code in PUMP_CODES:
         rows = {key: [] for key in tables}
         for point in PUMP_POINTS:
@@ -389,6 +452,8 @@ def pump(header=None, tag=""):
                 rows[key].append(found[key])
             if (code, point) == RESET_POINT:
                 reset = 0.5 * (found["up_width_s"] + found["dn_width_s"])
+            if (code, point) == DROOP_POINT:
+                droop_point = found
             print(f"pump code {code} at {point:.2f} V: pulse gain {found['pulse_gain_a'] * 1e6:.1f} uA, "
                   f"DC {found['up_dc_a'] * 1e6:.1f} / {found['dn_dc_a'] * 1e6:.1f} uA, "
                   f"aligned {found['offset_c'] * 1e15:+.2f} fC, "
@@ -396,7 +461,8 @@ def pump(header=None, tag=""):
                   file=sys.stderr)
         for key in tables:
             tables[key].append(rows[key])
-    return {"codes": list(PUMP_CODES), "vctrl_v": list(PUMP_POINTS), **tables}, reset
+    return {"codes": list(PUMP_CODES), "vctrl_v": list(PUMP_POINTS), **tables,
+            "droop_s": droop(droop_point, header, tag)}, reset
 
 
 # ----------------------------------------------------------------------------

@@ -138,6 +138,7 @@ def check_params(params):
         if key != "offset_c" and np.any(table < 0):
             raise ModelError(f"parameter pump.{key} holds negative currents")
         checked["pump"][key] = table
+    checked["pump"]["droop_s"] = _scalar(pump, "droop_s", "pump.")
 
     # tuning curves and start-up
     vco = _section(params, "vco")
@@ -223,6 +224,36 @@ class PumpTable:
         self.offset = [float(x) for x in rows["offset_c"]]
         self.up_dc = [float(x) for x in rows["up_dc_a"]]
         self.dn_dc = [float(x) for x in rows["dn_dc_a"]]
+        self.droop = float(pump["droop_s"])
+
+    def charge(self, offset, v):
+        """Net charge (C) of one detector cycle with fb minus ref offset (s)."""
+        g = _linear(self.vctrl, self.gain, v)
+        dc = _linear(self.vctrl, self.up_dc if offset > 0 else self.dn_dc, v)
+        return (_linear(self.vctrl, self.offset, v)
+                + math.copysign(_droop(g, dc, self.droop, abs(offset)), offset))
+
+    def pulse_current(self, up, age, h, v):
+        """Mean current over [age, age + h] of a pulse, UP or DN alone."""
+        g = _linear(self.vctrl, self.gain, v)
+        dc = _linear(self.vctrl, self.up_dc if up else self.dn_dc, v)
+        if self.droop <= 0 or h <= 0:
+            current = g
+        else:
+            tau = self.droop
+            fall = -math.expm1(-h / tau) * math.exp(-age / tau)
+            current = dc + (g - dc) * tau * fall / h
+        return current if up else -current
+
+
+def _droop(gain, dc, tau, width):
+    """Charge (C) of a pulse of width s: dc w + (g - dc) tau (1 - exp(-w / tau)).
+
+    tau = 0 turns the droop off and leaves the linear pump, g w.
+    """
+    if tau <= 0:
+        return gain * width
+    return dc * width - (gain - dc) * tau * math.expm1(-width / tau)
 
 
 class TuningCurve:
@@ -344,16 +375,21 @@ class Detector:
         self.up = False
         self.dn = False
         self.reset_at = None
+        self.since = None
 
     def hold(self):
         self.up = self.dn = False
         self.reset_at = None
 
     def ref(self, t):
+        if not (self.up or self.dn):
+            self.since = t
         self.up = True
         self._arm(t)
 
     def fb(self, t):
+        if not (self.up or self.dn):
+            self.since = t
         self.dn = True
         self._arm(t)
 
@@ -575,7 +611,7 @@ class Plant:
             return 1.0
         return _linear(self.start_t, self.start_ratio, age)
 
-    def _current(self):
+    def _current(self, h):
         v = self._v
         c = self.controls
         pump = self.pump
@@ -587,13 +623,12 @@ class Plant:
             # overlap: i = offset_c / reset delay
             delay = self.detector.reset_delay
             current = _linear(pump.vctrl, pump.offset, v) / delay if delay > 0 else 0.0
-        elif self.detector.up:
-            # pulse: i = +-pulse_gain(vctrl, code)
-            # Pulses take the pulse gain, never the DC current, because the
-            # pump's off drains have not settled when a pulse ends.
-            current = _linear(pump.vctrl, pump.gain, v)
-        elif self.detector.dn:
-            current = -_linear(pump.vctrl, pump.gain, v)
+        elif self.detector.up != self.detector.dn:
+            # pulse: i = +-(dc + (g - dc) exp(-age / droop)), mean over the step
+            # Pulses start at the pulse gain, never the DC current, because the
+            # pump's off drains have not settled early in a pulse.
+            age = self._t - self.detector.since
+            current = pump.pulse_current(self.detector.up, age, h, v)
         else:
             return 0.0
 
@@ -618,7 +653,7 @@ class Plant:
     def _step(self, h, end):
         t = self._t
         preset = self.controls["preset"]
-        current = self._current()
+        current = self._current(h)
         knots = self._knots
         knots.append((t, self._v, self._v1, current, preset))
         while len(knots) > 2 and knots[1][0] <= t - self.control_delay:
@@ -632,6 +667,8 @@ class Plant:
             # step) ends the step there, so the detector sees it on time.
             h = arrival - t
             end = arrival
+            current = self._current(h)
+            knots[-1] = (t, self._v, self._v1, current, preset)
 
         self._v, self._v1 = self.filter.step(self._v, self._v1, current, preset, h)
         self._t = end

@@ -8,8 +8,10 @@
 * the filter and the oscillator input included.  The oscillator is powered
 * down, because its ring would set the time step, and its input still loads
 * vctrl.
+* The first edges come 2 ns after en rises, so an fb edge 1 ns early still
+* finds the detector enabled.
 
-.param period=20n edge=70p first_edge=2n source_r=100 en_release=1n
+.param period=20n edge=70p first_edge=3n source_r=100 en_release=1n
 .param hold_r=1m div_load=5f
 
 .csparam supply={vdd} half={vdd/2}

@@ -428,20 +428,25 @@ def compare(run, edges, lock, measured):
                                  delay=vco["control_delay_s"] + params["divider"]["delay_s"],
                                  tau=vco["control_tau_s"])
 
+    # The same fit runs on the model's own step response, because a 2 ns step
+    # sits in the pump's droop and reads less gain than the small signal.
     scale, misfit = fit_loop_gain(errors, loop_at)
     fitted = loop_at(scale).bandwidth()
+    model_scale, _ = fit_loop_gain(model_errors, loop_at)
+    model_fitted = loop_at(model_scale).bandwidth()
     bandwidth, margin = model.sampled_loop(params, RATIO_CODE, band, icp, lock)
 
     print(f"model: pump {model_gain * 1e6:.1f} uA against {pump_gain * 1e6:.1f} uA, "
           f"Kvco {model_kvco / 1e6:.1f} against {kvco / 1e6:.1f} MHz/V at {lock:.4f} V; "
           f"fitted gain {scale:.3f} of the model's (rms misfit {misfit * 1e12:.1f} ps), "
-          f"bandwidth {fitted / 1e6:.3f} MHz against {bandwidth / 1e6:.3f} MHz, "
+          f"bandwidth {fitted / 1e6:.3f} MHz against {model_fitted / 1e6:.3f} MHz fitted "
+          f"to the model's step and {bandwidth / 1e6:.3f} MHz small-signal, "
           f"margin {margin:.1f} deg", file=sys.stderr)
     return {"model_errors": model_errors,
             "model_error_pct": model_error_pct(model_errors, errors, errors[0]),
             "pump_gain_error_pct": 100 * (model_gain / pump_gain - 1),
             "kvco_error_pct": 100 * (model_kvco / kvco - 1),
-            "bandwidth_fit_error_pct": 100 * (fitted / bandwidth - 1)}
+            "bandwidth_fit_error_pct": 100 * (fitted / model_fitted - 1)}
 
 
 # ----------------------------------------------------------------------------
