@@ -215,6 +215,22 @@ tt, ss, ff and at tt -40 and 125 C for every ratio (codes within 1.8 of the
 2.0 MHz code), and the model bench now gives 1.91 to 2.15 MHz. The pump's
 drain settling inside the reset pulse, DR-10's first fix, is not made.
 
+**Pump gain per pulse width against per phase offset (DR-14).** The model
+first took its pump gain against the UP-minus-DN pulse width, and the loop
+bench read it 4.5 to 5.5% below the charge slope against the ref/fb offset
+at lock at tt, ss and ff. The detector's width difference grows about 1.05
+times the offset, and the charge is not linear over long pulses: at tt and
+code 32 the slope is 125 uA over +-40 ps and 112 uA over +-1 ns, because the
+current at the end of a long pulse falls toward its DC value (98.8 uA). Fix:
+the gain is taken against the offset, and a droop time constant (610 ps at
+tt) is fitted from one run at +-1 ns, so the model delivers
+offset_c + sign(d) (I_dc |d| + (g - I_dc) tau (1 - exp(-|d| / tau))) a cycle.
+At tt the pump row then read -0.3% and the model's phase-step response agreed
+with the transistors within 1.2% of the step. A linear loop fitted to the
+2 ns step still read 15% below the small-signal bandwidth, because that step
+sits in the droop, so the bandwidth-fit row compares the same fit applied to
+the transistor and the model responses.
+
 1.3 Detector and dividers
 -------------------------
 
