@@ -113,6 +113,9 @@ XCL   fg    vss   sky130_fd_pr__cap_mim_m3_1 w=70 l=70                         $
 * XMQ9 empties the timer within 0.1 us of pd rising.  Through XRT alone it
 * took about 4 us, so after a shorter pd pulse the window never opened and
 * the ring started from a half-drained filter.
+* XMQ10 triples the amplifier's tail while the window is open.  From an
+* empty filter at ss and -40 C, fg must slew 0.73 V on XCL and the XMS1
+* gate, which 10 uA took 1.6 us, past the first search window at 1.28 us.
 XRT   pdb   pdd   vss sky130_fd_pr__res_high_po_0p35 l=800                     $ timer, about 4 us
 XCT   pdd   vss   sky130_fd_pr__cap_mim_m3_1 w=49 l=49                         $ timer, about 5 pF
 XMQ9  pdd   pd    vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ timer reset while pd is high, minimum size is fast enough
@@ -125,6 +128,8 @@ XMQ6  fastb pddb  vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.
 XMQ7  fast  fastb vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ start window driver
 XMQ8  fast  fastb vdd   vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ start window driver
 XMQ0  fgr   fast  fg    vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ bypass of XRL, 30 ns with XCL
+XMQ10 tb    ibias vdd   vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 m=2 mult=2  $ 20 uA more tail in the window, two copies of XMB7
+XMQ11 tf    fastb tb    vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ adds XMQ10 to the tail only while the window is open
 
 * ----------------------------------------------------------------------------
 * Summing mirrors

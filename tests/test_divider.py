@@ -4,8 +4,9 @@
 import numpy as np
 import pytest
 
-from txpll.benches.divider import miscounts
+from txpll.benches.divider import DriverError, miscounts, search
 from txpll.measure import MeasureError
+from txpll.spice import SimulationError
 
 PERIOD = 1e-9
 
@@ -60,3 +61,36 @@ def test_settle_drops_early_periods():
 def test_garbled_input_fails(inputs, fb):
     with pytest.raises(MeasureError):
         miscounts(inputs, fb, 16, 0.0, 6)
+
+
+def probe_with(divides_to, driver_to=None):
+    def probe(ratio, freq):
+        if driver_to is not None and freq > driver_to + 1e6:
+            raise DriverError(f"driver at {freq / 1e9:.2f} GHz misses edges")
+        return 0 if freq <= divides_to + 1e6 else 4
+    return probe
+
+
+def test_search_finds_the_divider_limit():
+    assert search(16, 2.0e9, probe=probe_with(3.0e9)) == (pytest.approx(3.0e9), None)
+
+
+def test_search_stops_at_the_driver_limit():
+    highest, limit = search(16, 2.0e9, probe=probe_with(4.4e9, driver_to=3.4e9))
+    assert highest == pytest.approx(3.4e9)
+    assert limit == pytest.approx(3.6e9)
+
+
+def test_search_from_a_guess_stops_at_the_driver_limit():
+    highest, limit = search(18, 2.0e9, 3.4e9, probe=probe_with(4.4e9, driver_to=3.4e9))
+    assert highest == pytest.approx(3.4e9)
+    assert limit == pytest.approx(3.6e9)
+
+
+def test_search_below_the_driver_limit_is_the_divider_limit():
+    assert search(20, 2.0e9, probe=probe_with(2.6e9, driver_to=3.4e9)) == (pytest.approx(2.6e9), None)
+
+
+def test_driver_error_is_a_simulation_error():
+    with pytest.raises(SimulationError):
+        probe_with(4.4e9, driver_to=3.4e9)(16, 3.6e9)

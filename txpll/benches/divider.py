@@ -6,7 +6,8 @@
 Each run drives div2 from a pulse source through a kit inverter chain, with
 the output buffer and the detector as loads, and counts input periods in
 every fb period.  Above the span a bisection finds the highest frequency
-that still divides, which is printed for information.
+that still divides, which is printed for information.  A driver that misses
+edges above the span bounds that search, and inside the span fails the run.
 """
 
 import os
@@ -70,6 +71,10 @@ def miscounts(input_edges, fb_edges, ratio, settle, counted):
 # Runs
 # ----------------------------------------------------------------------------
 
+class DriverError(spice.SimulationError):
+    """The bench's driver did not make the input frequency."""
+
+
 def divide(ratio, freq):
     """Miscounts of one run at one ratio and input frequency."""
     header, netlist, folder = spice.environment()
@@ -97,9 +102,9 @@ def divide(ratio, freq):
         edges = measure.crossings(*waves["osc"], vdd / 2, "rise")
         period = np.median(measure.periods(edges))
     except measure.MeasureError as error:
-        raise spice.SimulationError(f"driver at {freq / 1e9:.2f} GHz: {error}") from None
+        raise DriverError(f"driver at {freq / 1e9:.2f} GHz: {error}") from None
     if abs(period * freq - 1) > 0.01 or edges.size < (stop - 0.2e-9) * freq - 2:
-        raise spice.SimulationError(f"driver at {freq / 1e9:.2f} GHz misses edges")
+        raise DriverError(f"driver at {freq / 1e9:.2f} GHz misses edges")
     try:
         fb = measure.crossings(*waves["fb"], vdd / 2, "rise")
     except measure.MeasureError:
@@ -107,29 +112,43 @@ def divide(ratio, freq):
     return miscounts(edges, fb, ratio, SETTLE * fb_period, COUNTED)
 
 
-def search(ratio, low, guess=None):
+def search(ratio, low, guess=None, probe=divide):
     """Highest frequency from low up to CEILING that divides, to RESOLVE.
 
-    The result of the previous ratio, when given, is tried first with the
-    step above it, since the ratios usually share their limit.
+    Returns that frequency and the driver's limit, which is the lowest
+    frequency the driver missed when that bounds the result, else None.
+    A driver that misses a probe ends the search there like a miscount,
+    since nothing above it can be judged.  The result of the previous
+    ratio, when given, is tried first with the step above it, since the
+    ratios usually share their limit.
     """
-    high = CEILING
+    high, limit = CEILING, None
+
+    def fails(freq):
+        nonlocal limit
+        try:
+            return probe(ratio, freq) > 0
+        except DriverError:
+            limit = freq if limit is None else min(limit, freq)
+            return True
+
     if guess is not None and low < guess < high:
-        if divide(ratio, guess):
+        if fails(guess):
             high = guess
         else:
             low = guess
             if guess + RESOLVE < high:
-                if divide(ratio, guess + RESOLVE):
-                    return guess
-                low = guess + RESOLVE
+                if fails(guess + RESOLVE):
+                    high = guess + RESOLVE
+                else:
+                    low = guess + RESOLVE
     while high - low > 1.001 * RESOLVE:
         middle = low + RESOLVE * round((high - low) / RESOLVE / 2)
-        if divide(ratio, middle):
+        if fails(middle):
             high = middle
         else:
             low = middle
-    return low
+    return low, limit if limit is not None and limit <= high else None
 
 
 # ----------------------------------------------------------------------------
@@ -154,10 +173,15 @@ def main():
             if wrong[freq]:
                 break
             highest = freq
+        limit = None
         if highest == SPAN[-1]:
-            highest = search(ratio, highest, guess)
+            highest, limit = search(ratio, highest, guess)
             guess = highest
+        if limit is not None:
+            print(f"{corner}: ratio {ratio} divides up to {highest / 1e9:.1f} GHz, where the "
+                  f"driver limits the search (it misses edges at {limit / 1e9:.1f} GHz)", file=sys.stderr)
         spice.report(f"f_max_ghz_{ratio}", highest / 1e9)
+        spice.report(f"f_max_driver_limited_{ratio}", int(limit is not None))
 
     spice.report("miscounts", total)
     spice.report("cpu_s", spice.cpu_seconds() - start)
