@@ -153,6 +153,16 @@ seeds, with a 93 ps output fall at tt. At the crossings ff with high R and C
 reads 47.2% and ff hot at 1.71 V 51.8% without mismatch, inside the row but
 short of 2% of margin, because the ring's own duty spreads further there.
 
+**Fast start too slow from an empty filter at ss and -40 C.** After a 10 us
+power-down or a supply ramp the fixed-current filter is empty, and the fast
+start charged it with the amplifier's 10 uA tail. At ss and -40 C the filter
+settles at its highest voltage, 0.73 V, and charging took about 1.6 us, so
+the oscillator was 47 to 53% slow at the first search window (startup bench,
+ss_cold crossing). Shorter pulses leave the filter partly charged and passed.
+Fix: the tail is tripled while the fast-start window is open, so the filter
+settles by 0.75 us. Every pd pulse and pd-held ramp is then within 0.34% at
+ss_cold, tt, ss and ff, and the vco bench's figures are unchanged.
+
 1.2 Charge pump and filter
 --------------------------
 
@@ -344,6 +354,13 @@ the bench drops a repeated time point and fails only if time runs backwards.
 **Lock plot beat.** The lock plot sampled vctrl on a grid not commensurate
 with the reference period, so the ripple showed as false 5 mV dips late in
 lock. Fix: vctrl is plotted as means over 1 ns bins.
+
+**Divider search stopped by its driver.** Above the 0.4 to 2.0 GHz span the
+divider bench searches for the highest frequency that divides. At the ss_cold
+crossing the bench's inverter chain could not make 3.6 GHz, and its edge
+check failed the whole bench although the span divided. Fix: a driver
+failure above the span ends the search there, while inside the span it still
+fails the run. At ss_cold the divider's own limit is 2.4 GHz.
 
 1.6 Loop model and logic
 ------------------------
