@@ -198,6 +198,7 @@ module pll_ctrl #(
   logic        window_end, restart, lost;
   logic [9:0]  count_now;
   logic [9:0]  distance_trial, distance_now;
+  logic        top_checked;
   logic [10:0] trim_difference;
 
   assign window_end = measuring && timer == 10'd0;
@@ -223,6 +224,7 @@ module pll_ctrl #(
       band_trial     <= 4'd8;
       band_result    <= 4'd8;
       trial_count    <= '0;
+      top_checked    <= 1'b0;
       trim_step      <= '0;
       count_up       <= '0;
       icp_result     <= 6'd32;
@@ -321,9 +323,14 @@ module pll_ctrl #(
                 if (count_now > 10'(TARGET_COUNT)) band_trial <= band_trial - 4'd1;
                 else if (band_trial == 4'd15)      band_trial <= 4'd14;
                 else                               band_trial <= band_trial + 4'd1;
+                top_checked <= count_now <= 10'(TARGET_COUNT) && band_trial == 4'd15;
                 search_step <= 3'd4;
               end else begin
-                if (distance_now < distance_trial) band_result <= band_trial;
+                // A tie goes to the neighbour, which lies towards the target
+                // unless the trial was band 15 read slow.
+                if (distance_now < distance_trial
+                    || (distance_now == distance_trial && !top_checked))
+                  band_result <= band_trial;
                 state         <= icp_override ? ACQUIRE : TRIM;
                 timer         <= 10'(icp_override ? 0 : TRIM_SETTLE);
                 trim_step     <= '0;
