@@ -403,6 +403,15 @@ table to 3% under the target at 1.25 V, and the model's pump, which drives
 vctrl to the supply, locked it at 1.34 V. Fix: the cases scale band 15's
 frequency at the supply, so the band really is short.
 
+**Tie in the neighbour window at ff.** With the target placed on band 0 at
+0.5 V on the ff table, the search chose band 1 and locked at 0.44 V, outside
+the control window. At the slow end of the ff table bands 0 and 1 lie only
+3.5% apart at the preset, about one count in a 32-cycle window, so their
+windows read equal and the tie kept the binary search's last trial. Fix: a
+tie goes to the neighbour, which lies towards the target when both counts
+sit on one side of it, except when band 15 read slow and band 14 was
+measured below it.
+
 **Lock claimed on a slowly slipping loop.** With band 15 0.1% or 0.5% short
 of the target, three exact 32-cycle windows claimed lock 3 and 2 times, each
 withdrawn within one slip. A loop that drifts by less than a reference period
