@@ -421,7 +421,11 @@ UP/DN slip, so at 0.5% the phase reaches half a period before lock can be
 claimed. At 0.1% the drift in 128 cycles is about 2.6 ns and lock is still
 claimed and withdrawn within one slip. Catching it would need about 500
 exact cycles (10 us) against the 25 us lock-time limit, so the case stays in
-the bench as a listed miss.
+the bench as a listed miss. On the final tt table, with the pump's droop in
+the model, the phase drifts unevenly: at 0.5% one claim came after all and
+was withdrawn after 76 cycles, and at 0.1% one claim outlasted a slip. Five
+exact windows (tried once) still claimed at 0.5%, so both cases are listed
+misses.
 
 2. Closing the loop
 ===================
