@@ -30,7 +30,7 @@ Vratio0  ratio0   0 {vdd * (ratio - 2 * floor(ratio / 2))}
 * Enable and reference
 * ----------------------------------------------------------------------------
 * The detector stays in reset through the operating point, as the sequencer
-* holds it, and en rises before the first fb edge.
+* holds it, and en rises inside a whole fb period.
 Ven      en_src   0 pwl(0 0 {en_start} 0 {en_start + edge} {vdd})
 Ren      en_src   en {en_r}
 

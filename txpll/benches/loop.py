@@ -37,7 +37,8 @@ EDGE          = 100e-12
 REF_R         = 50          # Ohm
 EN_R          = 1e3         # Ohm, a logic output
 CLK_LOAD      = 100e-15
-EN_START      = 2e-9
+EN_AFTER      = 4e-9        # en rises this long after an fb edge
+EN_GAP        = 12e-9       # least gap between the fb edges that en falls between
 EN_SETTLE     = 1e-9        # en high before the first judged fb edge
 REF_DELAY     = 2e-9        # after the first fb edge
 STEP          = 20e-12
@@ -45,7 +46,7 @@ STEP          = 20e-12
 # The run stops a fixed count of reference cycles after the first reference
 # edge.  The phase error stays within 50 ps of final from cycle 43 at ff to
 # cycle 54 at ss, so the judged last 25 cycles hold it within 4 to 28 ps.
-FIRST_STOP     = 40e-9      # finds the first fb edge
+FIRST_STOP     = 60e-9      # finds the fb edges around en
 STOP_CYCLES    = 90
 WINDOW         = 25         # reference cycles judged, also averaged for power
 EXCURSION_SPAN = 50e-9
@@ -147,24 +148,29 @@ def _run_deck(name, values):
 def transient(band, icp, vctrl, c1=None, cycles=STOP_CYCLES):
     """Lock transient from the handover state: codes, filter preset, first edges.
 
-    A short run with the reference held low finds the first fb edge after en
-    rises, and the full run starts the reference REF_DELAY after it.  The runs
-    are identical up to that edge.
+    A short run with the detector held in reset finds the fb edges, which
+    depend on the dividers' state at the operating point.  The full run
+    raises en early in a whole fb period and starts the reference REF_DELAY
+    after the next fb edge.  The runs are identical up to en.
     """
     _, vdd, _ = spice.corner()
     values = {"band": band, "icp": icp, "ratio": RATIO_CODE,
               "vctrl_preset": vctrl, "c1_preset": vctrl if c1 is None else c1,
-              "en_start": EN_START, "edge": EDGE, "en_r": EN_R, "ref_r": REF_R,
+              "en_start": 2 * FIRST_STOP, "edge": EDGE, "en_r": EN_R, "ref_r": REF_R,
               "fref": FREF, "clk_load": CLK_LOAD, "step": STEP,
               "ref_start": 1.0, "stop": FIRST_STOP}
 
     waves, _ = _run_deck("loop_first", values)
     t, v = waves["fb"]
     edges = measure.crossings(t, v, vdd / 2)
-    edges = edges[edges >= EN_START + EDGE + EN_SETTLE]
-    if edges.size == 0:
-        raise spice.SimulationError(f"no fb edge within {FIRST_STOP * 1e9:g} ns after en rises")
-    first_fb = float(edges[0])
+    gaps = [k for k in range(edges.size - 1) if edges[k + 1] - edges[k] >= EN_GAP]
+    if not gaps:
+        raise spice.SimulationError(f"no whole fb period within {FIRST_STOP * 1e9:g} ns")
+    en_start = float(edges[gaps[0]]) + EN_AFTER
+    first_fb = float(edges[gaps[0] + 1])
+    if first_fb < en_start + EDGE + EN_SETTLE:
+        raise spice.SimulationError(f"fb edge at {first_fb * 1e9:.3f} ns too close to en")
+    values["en_start"] = en_start
 
     # the reference source's edge is centred on the intended crossing
     ref_start = first_fb + REF_DELAY - EDGE / 2
@@ -182,7 +188,7 @@ def transient(band, icp, vctrl, c1=None, cycles=STOP_CYCLES):
                                         f"({early[name]:.3f} V)")
     return {"band": band, "icp": icp, "first_fb": first_fb,
             "vctrl_start": float(waves["vctrl"][1][0]), "c1_start": float(waves["c1"][1][0]),
-            "early": early, "waves": waves, "log": log}
+            "en_start": en_start, "early": early, "waves": waves, "log": log}
 
 
 def excursion(t, v, span):
@@ -479,7 +485,8 @@ def main():
 
     # lock, power and the start
     verdict = measure.lock_verdict(ref, fb, osc, period=PERIOD, window=WINDOW)
-    swing = excursion(*vctrl, EXCURSION_SPAN)
+    # nothing moves vctrl before en rises, so the span counts from en
+    swing = excursion(*vctrl, run["en_start"] + EXCURSION_SPAN)
     judged = (ref[-WINDOW - 1], ref[-1])
     power = -vdd * window_mean(*waves["supply"], *judged)
     settled = window_mean(*vctrl, *judged)
