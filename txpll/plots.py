@@ -17,9 +17,17 @@ from txpll import measure  # noqa: E402
 LOCK_FILE = "lock_waveform.npz"
 
 
+def measure_fref(ref):
+    """Reference frequency from its edges."""
+    return (ref.size - 1) / (ref[-1] - ref[0])
+
+
 def lock(folder, output):
     data = np.load(Path(folder) / LOCK_FILE)
     ref, fb = data["ref_edges"], data["fb_edges"]
+
+    # fb runs before the reference starts, and those edges have no partner
+    fb = fb[fb >= ref[0] - 0.5 / measure_fref(ref)]
     errors = measure.phase_errors(ref, fb)
 
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(8, 5), dpi=100)
