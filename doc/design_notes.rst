@@ -518,36 +518,39 @@ both mended as section 1 describes.
 4. Run times
 ============
 
-The loop bench runs 4 us of the whole synthesizer on transistors at 20 ps
-steps, about 200,000 time points, after short oscillator runs that pick the
-band and the lock voltage. The table below gives its CPU time per corner in
-two whole sign-off runs on eight cores, each with every other bench running
-beside it: the run at commit f408099 in the work tree, and the run inside
-``.ci/run`` on a fresh clone at commit fdf3dd4.
+The loop bench now runs the whole synthesizer on transistors for 90 reference
+cycles after the first reference edge (1.8 us at 20 ps steps), after the
+block runs that the handover and the model comparison need. The phase error
+is within 50 ps of its final value from cycle 42 to 62 over the corners. The
+table below gives the bench's CPU time per corner, the transient alone and
+the whole bench, in two sets of runs: the whole sign-off inside ``.ci/run`` on
+a fresh clone of commit f68ca62, with every other bench beside it, and the
+three ``signoff sim`` runs of the loop bench at commit f9adcc3, run side by
+side on the same eight cores while the CI run's faults check went on.
 
-=======  ===============  ===============
-Corner   f408099          fdf3dd4 (CI)
-=======  ===============  ===============
-tt       1780 s           1501 s
-ss       1678 s           1446 s
-ff       1996 s           1805 s
-=======  ===============  ===============
+=======  ========================  ========================
+Corner   f68ca62 (CI), transient   f9adcc3, transient/bench
+=======  ========================  ========================
+tt       585 s                     686 s / 1079 s
+ss       570 s                     647 s / 1017 s
+ff       stopped (section 1.5)     816 s / 1269 s
+=======  ========================  ========================
 
-The ff corner ran over 30 minutes in both runs (33.3 and 30.1 minutes). The
-same deck took 1349 s (22.5 minutes) at ff on a lightly loaded machine, and
-two tt runs of an equal count of iterations took 1319 s and 1669 s, so
-machine load moves the figure by about 30%. The two-run form of the
-specification (a settling run with a fitted behavioural oscillator and
-dividers, and ten reference cycles on transistors) is not built, and stands
-in the open items.
+The transient stays under the 15 CPU-minutes a corner that the plan gives
+it, against 1446 to 1996 s before. The whole bench, with the calibration
+against the model and the comparison, takes 17 to 21 minutes.
 
-In the CI run the other benches took 226 to 268 s a corner (vco), 48 to 68 s
-a sample (pfdcp) and 15 to 20 s a sample (clkout).
-
-The whole of ``.ci/run`` on a fresh clone of commit fdf3dd4, with an empty
-HOME, took 2395 s (40 minutes) and ended with SIGNOFF OPEN, every failing item
-being listed in ``signoff/pending``. The loop bench started about ten minutes
-into the run, after the pump and output benches had begun.
+The whole of ``.ci/run`` on a fresh clone of commit f68ca62, with an empty
+HOME, took about 63 minutes of wall time (02:54 to 03:57 UTC on this
+machine) and ended SIGNOFF FAIL on the loop bench, every other failing item
+being listed in ``signoff/pending``. The spec check took 2262 s and the
+faults check 1447 s, most of it the filter fault, which reruns the model
+bench at three corners with its cross-temperature runs at tt. Adding the
+benches' own CPU figures gives about 300 CPU-minutes (pfdcp about 90, loop
+50, model 38 and again 38 under the fault, divider 20 and again 20 under the
+fault, vco 17, clkout 14, startup 8). Both exceed the 30 minutes and 200
+CPU-minutes that the plan aims at, and a 2-core machine would take about
+150 minutes, over CI's limit. The open items list this.
 
 5. Plots
 ========
