@@ -31,7 +31,6 @@ ADDR_CONTROL, ADDR_STATUS, ADDR_BAND, ADDR_ICP, ADDR_COUNT = range(5)
 OFF, POWER_UP, SEARCH, TRIM, ACQUIRE, LOCKED = range(6)
 RESET_VALUES = {0: 0x0029, 1: 0x0000, 2: 0x0008, 3: 0x0020, 4: 0x0000, 5: 0, 6: 0, 7: 0}
 
-PD_HOLD       = 16             # cycles, power-down held after a request
 CAL_TIMEOUT   = 1000           # cycles from acquisition to cal_fail
 LOCK_LIMIT_S  = 25e-6          # cold start to lock, specification
 LOCK_REGION   = (0.65, 1.05)   # V
@@ -449,7 +448,7 @@ async def case_short(dut, corners, short_pct):
     recorder = Recorder(loop)
     slip = math.ceil(100 / short_pct) + 32 + 4
     loop.write(ADDR_CONTROL, control(pd=0, ratio=2, auto_recal=1))
-    run = PD_HOLD + 900 + CAL_TIMEOUT + max(3 * slip, 1000)
+    run = int(dut.PD_HOLD_CYCLES.value) + 900 + CAL_TIMEOUT + max(3 * slip, 1000)
     await loop.run(run)
 
     # an open claim runs on until its bound
@@ -577,7 +576,7 @@ async def case_power_down(dut, corners):
     require(risen is not None and fallen is not None, "no power-down seen")
     held = fallen - risen
     note = f"pd held {held} cycles for a 1-cycle request"
-    require(held >= PD_HOLD, f"pd held too short, {note}")
+    require(held >= int(dut.PD_HOLD_CYCLES.value), f"pd held too short, {note}")
     require(figures["locked"], f"no relock after power-down, {note}")
     note += f", relock {figures['lock_time_s'] * 1e6:.2f} us after release"
     require(figures["lock_time_s"] <= LOCK_LIMIT_S, f"relock too late, {note}")
@@ -675,7 +674,7 @@ async def case_impossible(dut, corners):
     loop = await new_loop(dut, scaled_vco(params, IMPOSSIBLE * target / top))
     recorder = Recorder(loop)
     loop.write(ADDR_CONTROL, control(pd=0, ratio=2, auto_recal=1))
-    await loop.run(PD_HOLD + 900 + CAL_TIMEOUT + 600)
+    await loop.run(int(dut.PD_HOLD_CYCLES.value) + 900 + CAL_TIMEOUT + 600)
     acquired = recorder.first("rise", "en")
     failed = recorder.first("rise", "cal_fail")
     note = (f"band 15 top at {IMPOSSIBLE} of target: band {loop.snapshot.band}, "
