@@ -6,11 +6,11 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 SIM      = build/signoff/txpll.sim
 
-.PHONY: all build test pytest signoff loop vco-plot model-params unit clean
+.PHONY: all build test pytest signoff loop vco-plot model-params unit clean layout layout-plot
 
 all: build
 
-build:
+build: layout
 	$(PYTHON) -m compileall -q txpll tests bench/logic
 	@mkdir -p build/rtl
 	iverilog -g2012 -o build/rtl/pll_ctrl.vvp rtl/pll_ctrl.sv
@@ -39,6 +39,15 @@ loop:
 vco-plot:
 	-signoff sim signoff/txpll.toml vco --corner tt --samples 0
 	$(PYTHON) -c "from txpll.benches.vco import plot_tuning; plot_tuning('$(SIM).vco/spec/vco/tt/vco_tuning.csv', 'doc/vco_tuning.png')"
+
+# phase noise by source at tt; a missed row is printed and does not stop the plot
+.PHONY: noise-plot
+NOISE_CONFIG ?= signoff/txpll.toml
+NOISE_RUN     = build/signoff/$(basename $(notdir $(NOISE_CONFIG))).sim.model/spec/model/tt
+
+noise-plot:
+	-signoff sim $(NOISE_CONFIG) model --corner tt --samples 0
+	$(PYTHON) -m txpll.plots noise $(NOISE_RUN) doc/phase_noise.png
 
 # parameter files of the loop model, for the logic's tests
 MODEL_CONFIG  ?= signoff/txpll.toml
@@ -89,6 +98,22 @@ unit:
 
 clean:
 	rm -rf build
+
+# ----------------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------------
+MAGIC_RC    = $(or $(PDK_ROOT),/opt/pdk)/sky130A/libs.tech/magic/sky130A.magicrc
+PLOT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+# Magic exits with 0 after a script error, so the GDS is removed first and checked.
+layout:
+	@mkdir -p build/layout
+	@rm -f build/layout/cp.gds
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/cp.tcl < /dev/null > build/layout/cp.log 2>&1
+	@test -s build/layout/cp.gds || { tail -20 build/layout/cp.log; echo "layout/cp.tcl wrote no GDS"; exit 1; }
+
+layout-plot: layout
+	$(PLOT_PYTHON) layout/plot.py build/layout/cp.gds doc/cp_layout.png
 
 # ----------------------------------------------------------------------------
 # Logic

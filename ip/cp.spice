@@ -103,13 +103,13 @@ XMNE0 ne0    icp0   vss    vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  ad=0
 * ----------------------------------------------------------------------------
 * Switches
 * ----------------------------------------------------------------------------
-* The switch and leg sizes and XCX set the charge dumped from vy and vx at
-* turn-on, and with the detector's edges the two cancel at 0.85 V.  A faster
-* or slower upb edge moves the balance, because the UP switch only conducts
-* in the last 0.3 V of the upb swing.
+* The switch and leg sizes and the drawn wiring of vy and vx (about 40 fF
+* each) set the charge dumped from those nodes at turn-on, and with the
+* detector's edges the two cancel near 0.85 V.  A faster or slower upb edge
+* moves the balance, because the UP switch only conducts in the last 0.3 V
+* of the upb swing.
 XMSU  vy     upb    vctrl  vdd  sky130_fd_pr__pfet_01v8     w=5     l=0.3   ad=0.725 as=0.725 pd=5.29  ps=5.29  m=4 mult=4  $ wide because vy sits near the PMOS threshold, long for leakage
 XMDU  vctrl  up     vctrl  vdd  sky130_fd_pr__pfet_01v8     w=5     l=0.3   ad=0.725 as=0.725 pd=5.29  ps=5.29  m=2 mult=2  $ half-size dummy on the opposite phase
-XCX   vx     vss    sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6                                                       $ 6 fF trims the DN dump to the UP dump at 0.85 V
 XMSD  vx     dn     vctrl  vss  sky130_fd_pr__nfet_01v8     w=1.5   l=0.15  ad=0.218 as=0.218 pd=1.79  ps=1.79  m=4 mult=4  $ 20 mV at 100 uA keeps the legs saturated at 0.45 V
 XMDD  vctrl  dnb    vctrl  vss  sky130_fd_pr__nfet_01v8     w=1.5   l=0.15  ad=0.218 as=0.218 pd=1.79  ps=1.79  m=2 mult=2  $ half-size dummy on the opposite phase
 
@@ -128,15 +128,5 @@ XMIP1 icpb1  icp1   vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  ad=0
 XMIN1 icpb1  icp1   vss    vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42  ps=1.42
 XMIP0 icpb0  icp0   vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  ad=0.244 as=0.244 pd=2.26  ps=2.26
 XMIN0 icpb0  icp0   vss    vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42  ps=1.42
-
-* ----------------------------------------------------------------------------
-* Wire loads
-* ----------------------------------------------------------------------------
-CWV   vctrl  vss    20f
-CWY   vy     vss    5f
-CWX   vx     vss    5f
-CWP   pbias  vss    10f
-CWN   vbn    vss    10f
-CWR   vrep   vss    3f
 
 .ends cp
