@@ -439,6 +439,70 @@ was withdrawn after 76 cycles, and at 0.1% one claim outlasted a slip. Five
 exact windows (tried once) still claimed at 0.5%, so both cases are listed
 misses.
 
+1.7 Drawn pump
+--------------
+
+Figures from ``make layout``, ``signoff extract`` and ``signoff run`` of the
+pump's own configuration, from the pump bench (``bench/pump.spice``) and from
+the pfdcp bench with the extracted pump (``signoff sim`` at tt, ss and ff,
+``--samples 0``). Pump-bench and pfdcp figures in this subsection are
+extracted figures unless they say schematic.
+
+**Generator cell without an instance.** The first ``magic::gencell_create``
+in a new layout returned no instance, because the generator leaves the box
+in the new device cell the first time. Fix: the script's device procedure
+repeats the call once when no instance comes back.
+
+**Contacts without metal.** ``magic::gencell_makecell`` skips the generator's
+parameter check and drew the devices with no metal1 on their contacts. Fix:
+``magic::gencell_create`` places the first unit of each size, and further
+units are instances of that cell.
+
+**XCX under the generator's minimum.** The MIM generator clamps a 1.6 um
+plate to its 2 um minimum, which LVS flagged. Fix: XCX was painted by hand
+(the kit's rule allows 1 um). It left the design later (below).
+
+**Tap strips and stubs.** The first DRC run found metal1 notches where a
+stub ended on a tap strip beside the strip's own via, and a tap strip tied
+to vdd only through the n-well. Fix: the strip's metal1 covers its via pads,
+a stub ending on a strip gets no via of its own, and every strip carries its
+own metal2 bus.
+
+**Magic exits 0 after a script error.** Fix: ``make layout`` removes the GDS
+first and fails when none is written.
+
+**Switch nodes loaded by the routing.** The first extracted pump gave 197 to
+508 ps in the pump bench at tt against 89 ps on the schematic, with 100 and
+122 fF of wiring on vy and vx against the 5 fF wire loads of the schematic.
+The switches sat in the rows of small devices behind long trunks. Fix: the
+switches moved to the inner end of the source rows on the legs' own drain
+bus, which gave 41 and 40 fF. A vctrl guard bus along vy and vx made the
+pump 3.5 fC more DN-heavy at 0.85 V and was removed.
+
+**XCX overcompensated once drawn.** XCX trimmed the DN dump to the UP dump on
+the schematic. On the extracted pump vy and vx carry about 40 fF each, and
+the pump read 5.5 fC DN-heavy at 0.85 V (105 ps at tt, 165 ps at ss in the
+pump bench). Fix: XCX was removed from the schematic and the layout, so the
+drawn wiring balances the dumps. The pump bench then read 98 ps at tt and
+115 ps at ss.
+
+**Pulse gain grew with the routing (DR-10).** With the extracted pump the
+pfdcp bench read a pulse gain of 103.9, 138.6 and 176.0 uA at codes 16, 32
+and 48 (tt) against 48, 96 and 143 uA of DC current, so pulse_gain_ratio
+reached 1.38 against its 1.11 limit. A disabled leg's shared node pe_k
+(ne_k) floats up to vy (down to vx) while the switch is open and drains
+through its legs into vy (vx) during the pulse, so its capacitance adds
+charge that grows with the pulse width. The disabled legs' nodes carried 187,
+161 and 100 fF at the three codes, which tracks the excess. Fix: each unit's
+node joins its enable and leg by one short stub, the node buses moved beyond
+the legs on metal3 risers at minimum width, and the rail buses stop at the
+array ends. The disabled nodes fell to 79, 70 and 36 fF and the excess to
+45, 39 and 28 uA. The remaining excess, about 15, 13 and 9 code units at
+every corner (pfdcp bench at tt, ss and ff), is carried by the trim's code
+offset, raised from 9 to 13, which puts pulse_gain_ratio at 0.93 to 1.07
+(nominal, all three corners). Folding each array into two rows would
+shorten the buses further and was not drawn.
+
 2. Closing the loop
 ===================
 

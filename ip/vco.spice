@@ -49,7 +49,7 @@ XMA13 ga    dp2   vss   vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4
 XMA14 fp    dp1   vss   vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ turned copy
 XMA15 fp    fp    vdd   vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ turning diode
 XMA16 ga    fp    vdd   vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ output source
-XMA17 va    ga    vdd   vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ drives the V-to-I resistor, up to 40 uA
+XMA17 va    ga    vdd   vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ drives the V-to-I resistor, up to 80 uA
 XMA18 ga    pdb   vdd   vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ off in power-down
 XCA   ga    za    sky130_fd_pr__cap_mim_m3_1 w=12 l=12                         $ Miller compensation
 XRZA  za    va    vss sky130_fd_pr__res_high_po_0p35 l=6                     $ nulling resistor, cancels the right-half-plane zero
@@ -57,12 +57,16 @@ XRZA  za    va    vss sky130_fd_pr__res_high_po_0p35 l=6                     $ n
 * ----------------------------------------------------------------------------
 * V-to-I
 * ----------------------------------------------------------------------------
-XRV   va    vx    vss sky130_fd_pr__res_high_po_0p35 l=26.5                     $ sets Kvco
+* XMX5's noise reaches the ring through XMS2 multiplied by their ratio, so
+* the V-to-I runs twice the current through half the resistance and XMS2
+* copies it 1.6 times.  With a ratio of 3.2 and half the gate area the jitter
+* estimate read 17.5 ps at tt, with most of it from XMX5 and XMS2.
+XRV   va    vx    vss sky130_fd_pr__res_high_po_0p35 l=13.25                    $ sets Kvco
 XMX1  dx1   vx    tx    vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ PMOS pair at a low common mode
 XMX2  gx    vref  tx    vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ PMOS pair at a low common mode
-XMX3  dx1   dx1   vss   vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ load diode
-XMX4  gx    dx1   vss   vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ load mirror
-XMX5  vx    gx    vss   vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ holds the low node, saturated at 0.2 V
+XMX3  dx1   dx1   vss   vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ load diode, large against flicker
+XMX4  gx    dx1   vss   vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ load mirror, large against flicker
+XMX5  vx    gx    vss   vss sky130_fd_pr__nfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58  $ holds the low node, saturated at 0.2 V; large against flicker
 XMX6  gx    pd    vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ off in power-down
 XCX   gx    zx    sky130_fd_pr__cap_mim_m3_1 w=12 l=12                         $ Miller compensation
 XRZX  zx    vx    vss sky130_fd_pr__res_high_po_0p35 l=6                     $ nulling resistor, cancels the right-half-plane zero
@@ -139,7 +143,7 @@ XMQ11 tf    fastb tb    vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 p
 * stays at L = 0.15 because the kit's PMOS need over 1.2 V of gate drive
 * at L = 0.3 and above, which 1.71 V does not leave.
 XMS1  pbias fg    vss   vss sky130_fd_pr__nfet_01v8 w=203 l=4 ad=58.87 as=58.87 pd=406.58 ps=406.58  $ fixed share, 6.8 times XMF1, long and large for flicker
-XMS2  pbias gx    vss   vss sky130_fd_pr__nfet_01v8 w=64.6 l=1 ad=18.734 as=18.734 pd=129.78 ps=129.78  $ 3.2 times the V-to-I current, long for flicker
+XMS2  pbias gx    vss   vss sky130_fd_pr__nfet_01v8 w=129.2 l=2 ad=37.468 as=37.468 pd=259.5 ps=259.5  $ 1.6 times the V-to-I current, long for flicker
 XMS3  pbias pbias vdd   vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ summing diode, density of the ring sources
 XMS4  nbias pbias vdd   vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ copy for the NMOS side
 XMS5  nbias nbias vss   vss sky130_fd_pr__nfet_01v8 w=5.4 l=0.5 ad=1.566 as=1.566 pd=11.38 ps=11.38  $ NMOS summing diode, density of the ring sinks

@@ -7,6 +7,7 @@ import pytest
 
 from txpll import characterise as c
 from txpll.measure import MeasureError
+from txpll.spice import SimulationError
 
 # ----------------------------------------------------------------------------
 # Pulse gain
@@ -34,6 +35,44 @@ def test_pulse_gain_doubles_with_charge():
 def test_pulse_gain_rejects(offset, charge):
     with pytest.raises(MeasureError):
         c.pulse_gain(offset, charge)
+
+
+# ----------------------------------------------------------------------------
+# Gain deck log
+# ----------------------------------------------------------------------------
+
+def gain_log(gain, skip=None):
+    low, high = c.PUMP_OFFSETS[0], c.PUMP_OFFSETS[-1]
+    lines = [f"up_dc = {0.8 * gain:.10e}", f"dn_dc = {-0.79 * gain:.10e}",
+             f"charge_low          =  {3e-16 + gain * low:.6e} from=  1.3e-08 to=  3.3e-08",
+             f"charge_high         =  {3e-16 + gain * high:.6e} from=  1.3e-08 to=  3.3e-08"]
+    return "\n".join(line for line in lines if skip is None or not line.startswith(skip)) + "\n"
+
+
+@pytest.mark.parametrize("gain", [60e-6, 125e-6, 170e-6])
+def test_gain_known_values(gain):
+    found = c.gain_results(gain_log(gain), 32, 0.85)
+    assert found["pulse_gain_a"] == pytest.approx(gain, rel=1e-5)
+    assert found["up_dc_a"] == pytest.approx(0.8 * gain, rel=1e-9)
+    assert found["dn_dc_a"] == pytest.approx(0.79 * gain, rel=1e-9)
+
+
+def test_gain_outer_offsets_give_the_fitted_slope():
+    offsets = np.array(c.PUMP_OFFSETS)
+    charge = 2e-16 + 118e-6 * offsets + 4e3 * offsets ** 2
+    assert c.pulse_gain(offsets[[0, -1]], charge[[0, -1]]) == pytest.approx(
+        c.pulse_gain(offsets, charge), rel=1e-12)
+
+
+@pytest.mark.parametrize("log", [
+    gain_log(125e-6, skip="charge_high"),       # missing charge
+    gain_log(125e-6, skip="up_dc"),             # missing current
+    gain_log(-125e-6),                          # falling charge
+    "",                                         # empty log
+])
+def test_gain_rejects(log):
+    with pytest.raises(SimulationError):
+        c.gain_results(log, 32, 0.85)
 
 
 # ----------------------------------------------------------------------------

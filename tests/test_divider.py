@@ -91,6 +91,23 @@ def test_search_below_the_driver_limit_is_the_divider_limit():
     assert search(20, 2.0e9, probe=probe_with(2.6e9, driver_to=3.4e9)) == (pytest.approx(2.6e9), None)
 
 
+@pytest.mark.parametrize("guess", [None, 2.2e9, 3.0e9, 3.6e9, 4.2e9, 4.8e9])
+@pytest.mark.parametrize("limit", [2.0e9, 2.4e9, 3.6e9, 3.8e9, 4.8e9])
+def test_search_result_does_not_depend_on_the_guess(guess, limit):
+    assert search(16, 2.0e9, guess, probe=probe_with(limit)) == (pytest.approx(limit), None)
+
+
+def test_search_from_the_right_guess_takes_two_runs():
+    probes = []
+
+    def probe(ratio, freq):
+        probes.append(freq)
+        return probe_with(3.6e9)(ratio, freq)
+
+    assert search(16, 2.0e9, 3.6e9, probe=probe) == (pytest.approx(3.6e9), None)
+    assert probes == [pytest.approx(3.6e9), pytest.approx(3.8e9)]
+
+
 def test_driver_error_is_a_simulation_error():
     with pytest.raises(SimulationError):
         probe_with(4.4e9, driver_to=3.4e9)(16, 3.6e9)

@@ -424,6 +424,36 @@ def pump_point(hold, code, header=None, tag=""):
             "up_width_s": float(up[aligned]), "dn_width_s": float(dn[aligned])}
 
 
+def gain_results(log, code, hold):
+    """Pulse gain and forced currents from a gain deck log.
+
+    A missing value or a charge that falls as fb comes later raises
+    SimulationError.
+    """
+    found = spice.measures(log, ["up_dc", "dn_dc", "charge_low", "charge_high"])
+    try:
+        gain = pulse_gain([PUMP_OFFSETS[0], PUMP_OFFSETS[-1]],
+                          [found["charge_low"], found["charge_high"]])
+    except measure.MeasureError as error:
+        raise spice.SimulationError(f"code {code} at {hold:.2f} V: {error}") from None
+    return {"pulse_gain_a": gain, "up_dc_a": abs(found["up_dc"]), "dn_dc_a": abs(found["dn_dc"])}
+
+
+def pump_gains(hold, codes, header=None, tag=""):
+    """Pulse gain and forced currents of each code at one control voltage.
+
+    pump_point's slope over the three evenly spaced PUMP_OFFSETS equals the
+    slope through the outer two, so the aligned run is left out.
+    """
+    results = []
+    for code in codes:
+        values = {"hold": hold, **_bits(code, 6, "icp"),
+                  "offset_low": PUMP_OFFSETS[0], "offset_high": PUMP_OFFSETS[-1]}
+        log = run_deck("gain", f"model_gain_{code}_{hold:.2f}{tag}", values, header)
+        results.append(gain_results(log, code, hold))
+    return results
+
+
 def droop(point, header=None, tag=""):
     """Droop time constant from charge runs at +-1 ns at one code and vctrl."""
     code, hold = DROOP_POINT

@@ -6,8 +6,10 @@
 Each run drives div2 from a pulse source through a kit inverter chain, with
 the output buffer and the detector as loads, and counts input periods in
 every fb period.  Above the span a bisection finds the highest frequency
-that still divides, which is printed for information.  A driver that misses
-edges above the span bounds that search, and inside the span fails the run.
+that still divides, which is printed for information.  The search starts
+from a guess, the last ratio's limit or the corner's, since the ratios
+usually share their limit.  A driver that misses edges above the span
+bounds that search, and inside the span fails the run.
 """
 
 import os
@@ -27,6 +29,11 @@ RESOLVE  = 0.2e9           # resolution of that search
 SETTLE   = 1               # fb periods left out at the start
 COUNTED  = 4               # fb periods counted
 STEPS    = 50              # time steps an input period
+
+# The first ratio's search starts from the corner's limit in the CI run of
+# commit f68ca62 (schematic), and two runs then settle it where bisection
+# from the span takes four.  A wrong guess costs runs, not a different result.
+F_MAX_GUESS = {"tt": 3.6e9, "ss": 3.0e9, "ff": 4.2e9}
 
 DECK     = spice.ROOT / "bench" / "divider.spice"
 CELLS    = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -159,7 +166,7 @@ def main():
     corner, _, _ = spice.corner()
     start = spice.cpu_seconds()
 
-    total, guess = 0, None
+    total, guess = 0, F_MAX_GUESS.get(corner)
     for ratio in RATIOS:
         wrong = {freq: divide(ratio, freq) for freq in SPAN}
         total += sum(wrong.values())

@@ -9,12 +9,17 @@ model, and the sampled loop is linearised at the band, code and control
 voltage it locks with.  At tt the blocks are measured again at -40 and
 125 C (the header with only its temperature changed), and the loop trimmed
 at one end runs at the other with the same codes.
+
+The random jitter is estimated at the ratio whose trimmed loop is slowest,
+from the noise of the oscillator, pump, filter, divider and detector at the
+lock point, shaped by the sampled loop.
 """
 
 import sys
 from pathlib import Path
 
-from txpll import characterise, spice
+from txpll import characterise, jitter, spice
+from txpll.measure import MeasureError
 from txpll.model import RATIOS, ModelError, load_params, lock_voltage, sampled_loop
 
 # ----------------------------------------------------------------------------
@@ -24,6 +29,7 @@ FREF        = 50e6
 WINDOW      = (0.45, 1.25)
 DRIFT_TEMPS = (-40, 125)
 DRIFT_AT    = "tt"
+SPECTRA     = "phase_noise.csv"
 
 
 def _cold_start(path, ratio, build):
@@ -115,6 +121,42 @@ def drift(trim_label, trims, run_label, params):
 
 
 # ----------------------------------------------------------------------------
+# Random jitter
+# ----------------------------------------------------------------------------
+
+def slowest(results):
+    """Ratio whose trimmed loop has the lowest bandwidth."""
+    return min(results, key=lambda ratio: (results[ratio]["bandwidth"], ratio))
+
+
+def random_jitter(params, results, folder):
+    """Jitter estimate at the slowest trimmed loop, with its share table."""
+    from txpll import ring_noise
+
+    ratio = slowest(results)
+    trim = results[ratio]
+    band, icp, vctrl = trim["band"], trim["icp"], trim["vctrl"]
+    try:
+        locked = jitter.locked_loop(params, ratio, band, icp, vctrl)
+        sources = list(ring_noise.sources(band, vctrl)) + jitter.block_sources(params, icp, vctrl)
+        result = jitter.estimate(locked, sources)
+    except (jitter.JitterError, ModelError) as error:
+        raise spice.SimulationError(f"jitter estimate: {error}") from None
+    jitter.write_spectra(result, folder / SPECTRA)
+    spice.report("jitter_ps", result.jitter_s * 1e12)
+
+    lo, hi = jitter.BAND
+    print(f"random jitter {result.jitter_s * 1e12:.2f} ps rms from {lo / 1e3:g} kHz to "
+          f"{hi / 1e6:g} MHz at ratio {RATIOS[ratio]}, band {band}, code {icp}, "
+          f"lock at {vctrl:.3f} V, {trim['bandwidth'] / 1e6:.3f} MHz", file=sys.stderr)
+    print("This is an estimate from simulated sensitivities and device noise (model, "
+          "schematic blocks), not a noise simulation of the loop. The reference is "
+          "external and not included.", file=sys.stderr)
+    for line in jitter.table(result):
+        print(line, file=sys.stderr)
+
+
+# ----------------------------------------------------------------------------
 # Main
 # ----------------------------------------------------------------------------
 
@@ -137,12 +179,26 @@ def main():
             spice.report("lock_time_us", result["lock_time_s"] * 1e6)
         spice.report("bandwidth_mhz", result["bandwidth"] / 1e6)
         spice.report("phase_margin_deg", result["margin"])
+    logic = spice.cpu_seconds() - start - measuring
+
+    # A failed estimate is raised once the temperature ends have run, so
+    # their figures still print.
+    begin = spice.cpu_seconds()
+    failed = None
+    try:
+        random_jitter(params, results, folder)
+    except (spice.SimulationError, MeasureError) as error:
+        failed = error
+    noise = spice.cpu_seconds() - begin
+    spice.report("jitter_cpu_s", noise)
     spice.report("cpu_s", spice.cpu_seconds() - start)
-    print(f"{corner}: {measuring:.0f} s of simulator CPU for the blocks, "
-          f"{spice.cpu_seconds() - start - measuring:.0f} s for the logic", file=sys.stderr)
+    print(f"{corner}: {measuring:.0f} s of simulator CPU for the blocks, {logic:.0f} s for the "
+          f"logic, {noise:.0f} s for the noise sources", file=sys.stderr)
 
     # temperature ends at tt
     if corner != DRIFT_AT:
+        if failed:
+            raise failed
         return
     begin = spice.cpu_seconds()
     ends = {}
@@ -156,3 +212,5 @@ def main():
     drift(f"{cold:g} C", ends[cold][1], f"{hot:g} C", ends[hot][0])
     drift(f"{hot:g} C", ends[hot][1], f"{cold:g} C", ends[cold][0])
     spice.report("drift_cpu_s", spice.cpu_seconds() - begin)
+    if failed:
+        raise failed

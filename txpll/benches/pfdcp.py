@@ -18,9 +18,9 @@ only through a large resistor, and the spur follows from the ripple at the
 reference frequency and the oscillator gain.  The same runs are made at the
 ends of the control window that temperature drift can reach.
 
-Pulse gain over DC current comes from the model bench's pump deck, one
-session a code.  Pulse and DC runs of a code share that session and so one
-mismatch draw, which the ratio needs; its draw differs from that of the
+Pulse gain over DC current comes from the gain deck of the model benches,
+one session a code.  Pulse and DC runs of a code share that session and so
+one mismatch draw, which the ratio needs; its draw differs from that of the
 static phase error runs, whose netlist order differs.
 """
 
@@ -281,8 +281,7 @@ def main():
     # current goes as code, so the ratio is read against that.
     _, offset = trim_constants()
     ratios = []
-    for code in GAIN_CODES:
-        found = characterise.pump_point(PRESET, code)
+    for code, found in zip(GAIN_CODES, characterise.pump_gains(PRESET, GAIN_CODES)):
         ratio = found["pulse_gain_a"] / (0.5 * (found["up_dc_a"] + found["dn_dc_a"]))
         ratios.append(ratio * code / (code + offset))
         print(f"code {code} at {PRESET:.2f} V: pulse gain {found['pulse_gain_a'] * 1e6:.1f} uA, "
