@@ -110,11 +110,28 @@ stays open at ff, and a correction that follows the ring's own threshold, or
 a ring that drifts less, is the next step.
 
 **Kvco at the ends of the lock region.** The vco bench reads Kvco at 0.65 and
-1.05 V over the trim's 0.60 to 1.10 V secant as 0.85 to 1.16 at ss, 0.91 to
-1.11 at tt and 0.95 to 1.08 at ff, against the 5% that the trim budget
-allows. The tuning curves bend down towards the top of the window. The model
+1.05 V over the trim's 0.60 to 1.10 V secant as 0.85 to 1.16 at ss, 0.92 to
+1.10 at tt and 0.95 to 1.08 at ff, against the 5% that the trim budget
+allows. The follower, the V-to-I and the summing mirror are linear within 2
+to 4% over the window (DC decks with the ring held static). The ring's
+starving devices run in triode with about 0.1 V across them, so the
+frequency follows their conductance and flattens as their gate drive rises.
+With an ideal summing current, band 8 at tt loses 12% of its gain from
+current over the lock region, and the loss grows hot. Three attempts were
+made (vco bench at tt, ss and ff). A weak-inversion NMOS on the summing
+node, driven from a tap at 0.35 of the V-to-I resistor, adds a current that
+grows towards the top of the window and grows hot. It met the row at every
+corner (1.009 to 1.047), but its current at the preset also grows hot, and
+the drift at ff rose to 11.3%. A replica on the fixed reference node, with
+its gate at a VDD tap set to the preset, took that current back (tt drift
+4.7%) and still met the row (worst 1.049 at tt). The tap follows VDD more
+than the branch's gate does, so the drift rose to 7.3% at ss and 9.9% at ff.
+A steeper tap with a smaller branch left ss at 1.051 and the drift at 7.0%
+and 9.8%. The schematic is unchanged and the row stays open. The next step
+is a correction whose current at the preset does not move with temperature
+or supply, or a ring whose own devices set less of its delay. The model
 takes Kvco from the measured curve at the locked voltage, so the bandwidth
-rows carry the effect, but the row kvco_ends stays open.
+rows carry the effect.
 
 **band15_preset short at ss and -40 C.** Before the drift correction band 15
 read 1.024 GHz at the 0.85 V preset at ss models, -40 C and 1.71 V, because
@@ -503,6 +520,55 @@ offset, raised from 9 to 13, which puts pulse_gain_ratio at 0.93 to 1.07
 (nominal, all three corners). Folding each array into two rows would
 shorten the buses further and was not drawn.
 
+1.8 Random jitter
+-----------------
+
+Figures from the model bench (``signoff sim`` at tt, ss and ff,
+``--samples 0``) and from runs of ``txpll/ring_noise.py`` and the jitter
+estimate alone at tt on the same parameter file (band 8, code 20, 0.876 V,
+ratio 16). Every jitter figure is an estimate from simulated sensitivities and
+device noise (model, schematic blocks, extracted pump), not a noise
+simulation of the loop.
+
+**Kick trains on a pulse breakpoint.** The kick transient stopped with
+"Timestep too small" at the start of its second kick train, because ngspice
+keeps a breakpoint for the pulse after the last one of a train and the next
+train started within rounding of it. Fix: each train starts half a cycle
+later.
+
+**No plot named noise1.** ngspice numbers plots by a global count, so after
+two ``op`` runs the noise spectra sat in noise2. Fix: ``setplot previous``
+right after ``noise``.
+
+**KLU in this build.** KLU breaks ``.noise`` and is compiled in. Fix: the
+noise decks set ``.option sparse``, and the drivers fail a run whose log does
+not show the sparse solver.
+
+**Edge noise over the whole node.** The first edge-jitter figure took the
+whole integrated output noise of an inverter at its threshold over the edge
+slope, 272 fs an edge at tt. The node's time constant at the threshold is far
+longer than the 90 ps edge, so the node never gathers that noise. Fix: the
+noise current is integrated on the node for the edge's duration only (115 fs).
+The divider and detector carry well under 1% of the variance either way.
+
+**Flicker fit read low.** The kit's flicker falls slower than 1/f, so a
+white plus 1/f fit over 1 kHz to 100 MHz read about 25% low near 1 MHz for the
+largest devices. Fix: the fit is taken over 100 kHz to 25 MHz, where the loop
+passes the oscillator's noise to the output. The estimate at tt rose from
+15.9 to 17.5 ps.
+
+**Jitter over the limit from the V-to-I.** The first whole estimates read
+17.6 ps at tt, 18.3 ps at ss and 16.3 ps at ff against 15 ps, with 99.7% of the
+variance from the oscillator: the V-to-I's low-node device XMX5 36 to 41%,
+the summing mirrors 34 to 40%, the V-to-I amplifier about 10%. XMX5's noise
+reaches the ring through XMS2 times their ratio of 3.2. Attempt 1 doubled W
+and L of XMX5, XMS2 and the amplifier's NMOS load (same ratios, a quarter of
+the flicker): 17.5 to 15.6 ps at tt. Attempt 2 also halved the mirror ratio,
+with twice the V-to-I current through half of XRV, so Kvco holds (370 MHz/V,
+vco bench at tt, every oscillator row as before): 14.0 ps at tt. Attempt 2 is
+in the schematic. What remains is shared by XMS5, XMX5, XMS1, XMS2 and XMS3
+at 11 to 18% each.
+
 2. Closing the loop
 ===================
 
@@ -616,6 +682,23 @@ fault, vco 17, clkout 14, startup 8). Both exceed the 30 minutes and 200
 CPU-minutes that the plan aims at, and a 2-core machine would take about
 150 minutes, over CI's limit. The open items list this.
 
+Two cuts keep every figure to its last printed digit (pfdcp at tt, ss and ff
+with two seeds, divider at tt, ss and ff). The pulse-gain runs no longer
+repeat the run at zero offset, since a slope over three evenly spaced offsets
+equals the slope through the outer two, which saves 13 to 16 CPU-s a pfdcp
+run. The divider's frequency search starts from the limit of the last CI run
+at the corner, and a right guess takes two runs where bisection took four.
+Cuts that moved a figure were measured and left out: no warm-up edge in the
+pump runs (pulse gain up to 0.9%), reltol 2e-4 (0.26%), KLU (zero-charge
+offset up to 4.4 ps), one ripple settling cycle instead of two (spur
+0.05 dB), and the three codes in one session (pulse gain up to 0.21%, which an
+``alter`` to an unchanged value causes by itself).
+
+The extracted pump roughly doubles the CPU of a run that holds it: the pfdcp
+bench takes 245 to 370 CPU-s a run against about 120 s on the schematic
+(``signoff sim`` at tt, ss and ff). The random-jitter estimate adds 110 to
+125 CPU-s to each model run. No whole sign-off was run with both.
+
 5. Plots
 ========
 
@@ -625,3 +708,8 @@ bench (``python3 -m txpll.plots lock`` on its run folder), and
 ``vco_tuning.png`` is the tt corner of the vco bench (``plot_tuning`` on its
 ``vco_tuning.csv``). ``make loop`` and ``make vco-plot`` draw them again from
 fresh tt runs.
+
+``cp_layout.png`` is drawn from the GDS that ``make layout`` builds, by
+``make layout-plot``. ``phase_noise.png`` shows the output phase noise of
+every source at tt from the model bench's ``phase_noise.csv`` (``make
+noise-plot``). The lock transient was drawn before the pump was extracted.

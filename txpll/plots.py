@@ -90,7 +90,7 @@ def phase_noise(folder, output):
     axes.set_xlabel("offset (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")
     axes.set_title(f"Output phase noise by source, model bench at {folder.name} (estimate from "
-                   f"simulated device noise of the schematic blocks)", fontsize=10)
+                   f"simulated device noise; schematic blocks, extracted pump)", fontsize=10)
     axes.grid(alpha=0.3, which="both")
     axes.legend(fontsize=7, loc="lower left", ncol=2)
     figure.tight_layout()

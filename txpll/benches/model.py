@@ -150,7 +150,7 @@ def random_jitter(params, results, folder):
           f"{hi / 1e6:g} MHz at ratio {RATIOS[ratio]}, band {band}, code {icp}, "
           f"lock at {vctrl:.3f} V, {trim['bandwidth'] / 1e6:.3f} MHz", file=sys.stderr)
     print("This is an estimate from simulated sensitivities and device noise (model, "
-          "schematic blocks), not a noise simulation of the loop. The reference is "
+          "schematic blocks and the extracted pump), not a noise simulation of the loop. The reference is "
           "external and not included.", file=sys.stderr)
     for line in jitter.table(result):
         print(line, file=sys.stderr)
@@ -167,7 +167,7 @@ def main():
 
     # corner of the run
     path, params = measured("params.json", f"model bench at {corner} ({vdd:g} V, {temp:g} C), "
-                                           f"transistor schematics of every block")
+                                           f"transistor schematics of every block, the pump extracted from its layout")
     measuring = spice.cpu_seconds() - start
     results = trimmed_loops(path, params, folder)
     for ratio, result in results.items():
@@ -206,7 +206,7 @@ def main():
         end_path, end_params = measured(
             f"params_{end:g}C.json",
             f"model bench at {corner} with the temperature set to {end:g} C, transistor "
-            f"schematics of every block", end)
+            f"schematics of every block, the pump extracted from its layout", end)
         ends[end] = (end_params, trimmed_loops(end_path, end_params, folder / f"{end:g}C"))
     cold, hot = DRIFT_TEMPS
     drift(f"{cold:g} C", ends[cold][1], f"{hot:g} C", ends[hot][0])
