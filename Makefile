@@ -125,3 +125,12 @@ LOGIC_DIR = $(if $(SIGNOFF_DIR),$(SIGNOFF_DIR)/logic,build/logic)
 # cocotb cases against the model, then the reset test
 logic-bench:
 	$(PYTHON) -m txpll.logic $(LOGIC_DIR)
+
+# ----------------------------------------------------------------------------
+# Flow
+# ----------------------------------------------------------------------------
+.PHONY: flow
+
+# pll_ctrl through the OpenROAD flow into build/flow
+flow:
+	flow/run.sh

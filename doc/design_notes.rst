@@ -520,6 +520,53 @@ offset, raised from 9 to 13, which puts pulse_gain_ratio at 0.93 to 1.07
 (nominal, all three corners). Folding each array into two rows would
 shorten the buses further and was not drawn.
 
+**Pulse gain ratio missed under mismatch (DR-10).** The whole sign-off of
+commit 07685c1 read pulse_gain_ratio from 0.922 to 1.13 over 16 seeds, 1.13
+at ss, against 0.89 to 1.11, while the nominal figures lay inside 0.93 to
+1.07. The excess of the pulse gain over the DC current falls from about 15
+code units at code 16 to 9 at code 48, and a fixed code offset cannot
+follow it. Three attempts were made, each run with the pump's gain decks
+(``bench/model/gain.spice`` at codes 16, 32 and 48, tt and ss, design runs
+not kept) and the pfdcp and pump benches:
+
+1. A longer reset pulse. Doubling and quintupling the detector's delay
+   resistor stretched the reset pulse from 0.61 to 0.70 and 0.99 ns at tt
+   and moved the pulse gain at code 32 only from 106.3 to 105.7 uA, so the
+   excess at the pulse's end is not a settling tail. The runs showed that
+   the detector itself had a gain of 1.055: the second flip-flop to fire
+   carried the reset gate's Miller load as both_b fell, so q_u rose 3.6 ps
+   later when fb led by 40 ps. Fix, kept: the reset gate takes q_u and q_d
+   through buffers, and the width difference now follows the offset within
+   0.8%. This took about 4% off every pulse gain, and the trim was refitted
+   to an offset of 11 codes and a target of 74 (pfdcp bench on the
+   extracted pump at tt, ss and ff: excess 12.5, 10.1 and 6.5 code units at
+   codes 16, 32 and 48 at tt, within 0.9 units at ss and ff).
+2. Legs on the rail and enables on the drain side, so a disabled leg's node
+   stays at the rail behind its open enable. On the schematic the ratio over
+   the DC current came to 1.023, 1.040 and 1.050 at tt with the detector fix
+   (nearly flat, so a code offset of 1 would serve), but each enabled
+   group's node now follows vy or vx through its enable, and its wiring
+   adds to the dumped charge. The drawn pump of attempt 3, which has this
+   order, dumped a charge that fell with vctrl at 149 fC/V extracted
+   against 56 fC/V on its schematic, and its pump bench read 375 to 490 ps
+   at 0.65 V against the 190 ps limit. The group nodes' wiring alone was
+   about 31 fC/V of that, so no drawing of these arrays gets the row back.
+3. The same order with lvt UP switches (L = 0.35 um) and UP enables of
+   0.42 um, so vy settles near vctrl within the pulse instead of hanging at
+   a PMOS threshold above it. The dumps balanced at 0.85 V and the ratio
+   came to 1.063 to 1.084 before the detector fix, but the lvt switches leak
+   at 125 C (vctrl drifts 1.3 mV a cycle at ss and the spur rose from -59 to
+   -48 dBc), and the static phase error at 1.34 V reached 463 ps at ss on
+   the schematic.
+
+The pump was left in its committed order, and the row stays open with its
+figures in ``signoff/pending``. A pump without enables, whose legs' gates
+are switched per bit between pbias (vbn) and the rail, gave a ratio of 1.02
+to 1.07 and a dump slope of -18 fC/V on the schematic at tt (design runs,
+not kept). It needs decoupling on each gate line against the legs' Miller
+kicks, the dumps balanced again and a new unit row in the layout, and was
+not drawn.
+
 1.8 Random jitter
 -----------------
 
@@ -568,6 +615,33 @@ with twice the V-to-I current through half of XRV, so Kvco holds (370 MHz/V,
 vco bench at tt, every oscillator row as before): 14.0 ps at tt. Attempt 2 is
 in the schematic. What remains is shared by XMS5, XMX5, XMS1, XMS2 and XMS3
 at 11 to 18% each.
+
+1.9 pll_ctrl flow
+-----------------
+
+Figures from ``make flow`` and the flow bench (OpenROAD flow scripts on
+sky130hd, one or two cores). Slack is the worst at the slow (ss, 100 C,
+1.60 V) and fast (ff, -40 C, 1.95 V) Liberty views with the 5% derates, and
+is taken after extraction unless it says otherwise.
+
+**Count arithmetic in half a period.** The Gray count is taken at the falling
+edge of clk_ref and must be decoded, less the window start, compared with the
+target and reach band_result by the next rising edge, so the path has 10 ns.
+With the platform's adder map the subtraction became a ripple of the kit's
+full- and half-adder cells, and the path from gray_sync to band_result missed
+by 1.50 ns before placement and 0.86 ns after clock tree synthesis at the slow
+view. Fix: the flow's ADDER_MAP_FILE is empty, so ABC maps the arithmetic for
+delay, and setup is repaired to 0.3 ns of slack. Without the adder map alone
+the path met by 0.13 ns after routing, while the global-route estimate read
+0.14 ns short and its repair spent 2.5 minutes without closing it. With the
+margin as well the path meets by 0.69 ns (trim constants 74 and 11).
+
+**Pins against the edge stripe.** With the core 1.4 um inside the die, the
+VSS stripe on met4 at the right core edge took its via stack down to met1
+0.2 um from the met3 pins, and the detailed router kept 10 met3 spacing
+violations from its fifth iteration to its eleventh, where the run was
+stopped. Fix: a core margin of 4 um, after which the router ended with no
+violation at its fifth iteration.
 
 2. Closing the loop
 ===================
@@ -698,6 +772,17 @@ The extracted pump roughly doubles the CPU of a run that holds it: the pfdcp
 bench takes 245 to 370 CPU-s a run against about 120 s on the schematic
 (``signoff sim`` at tt, ss and ff). The random-jitter estimate adds 110 to
 125 CPU-s to each model run. No whole sign-off was run with both.
+
+The model bench at tt then ran past its 45-minute limit in ``make
+model-params`` (three corners side by side, with pfdcp and flow runs on the
+same machine): the corner's own runs took about 32 minutes with the jitter
+estimate, and the two temperature ends, which ran after them, about 30
+minutes each. Fix: each end runs in a process and run folder of its own
+beside the corner's runs, which leaves the figures as they were (the same
+decks), and the bench takes about as long as its slowest part. On this
+machine one pump gain deck took 22.4 CPU-s alone and 38 to 42 CPU-s with
+eight runs side by side, so every CPU figure here depends on the load it
+was taken under.
 
 5. Plots
 ========

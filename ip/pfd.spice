@@ -89,10 +89,25 @@ Cd1    q_d      vss      1f       $ wire load
 * reset path
 * ----------------------------------------------------------------------------
 
-XMN25  both_b   q_u      m6       vss  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26   $ series pair, doubled
-XMN26  m6       q_d      vss      vss  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26   $ series pull-down
-XMP25  both_b   q_u      vdd      vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26   $ parallel pull-up
-XMP26  both_b   q_d      vdd      vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26   $ parallel pull-up
+* reset inputs
+* The reset gate sees q_u and q_d through buffers.  Driven directly, the
+* second flip-flop to fire carried the gate's Miller load as both_b fell, so
+* q_u rose 3.6 ps later when fb led by 40 ps and the width difference grew
+* 1.05 times the phase offset.
+XMN53  qi_u     q_u      vss      vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42   $ minimum, one fixed load on q_u
+XMP53  qi_u     q_u      vdd      vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26   $ twice the n width for equal edges
+XMN54  qr_u     qi_u     vss      vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42   $ minimum, drives one gate input
+XMP54  qr_u     qi_u     vdd      vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26   $ twice the n width for equal edges
+XMN55  qi_d     q_d      vss      vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42   $ as on the UP side
+XMP55  qi_d     q_d      vdd      vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26
+XMN56  qr_d     qi_d     vss      vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42
+XMP56  qr_d     qi_d     vdd      vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26
+
+* reset gate inputs
+XMN25  both_b   qr_u     m6       vss  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26   $ series pair, doubled
+XMN26  m6       qr_d     vss      vss  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26   $ series pull-down
+XMP25  both_b   qr_u     vdd      vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26   $ parallel pull-up
+XMP26  both_b   qr_d     vdd      vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26   $ parallel pull-up
 XMN27  dly1     both_b   vss      vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42   $ minimum, drives the delay resistor
 XMP27  dly1     both_b   vdd      vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26   $ twice the n width for equal edges
 

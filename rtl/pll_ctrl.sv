@@ -2,8 +2,8 @@
 // pll_ctrl.sv     start-up, calibration, lock detect and registers
 // ----------------------------------------------------------------------------
 module pll_ctrl #(
-  parameter int TRIM_TARGET    = 77,    // count difference that code 16 + TRIM_OFFSET suits, below 256
-  parameter int TRIM_OFFSET    = 13,    // pulse gain over DC current, as a code offset
+  parameter int TRIM_TARGET    = 74,    // count difference that code 16 + TRIM_OFFSET suits, below 256
+  parameter int TRIM_OFFSET    = 11,    // pulse gain over DC current, as a code offset
   parameter int PD_HOLD_CYCLES = 16     // shortest power-down, below 1024
 ) (
   input  logic        clk_ref,

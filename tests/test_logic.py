@@ -5,8 +5,8 @@ import pytest
 
 from txpll.logic import CODE_MAX, CODE_MIN, TRIM_CODE, BenchError, trim_code, trim_constants
 
-TARGET = 77
-OFFSET = 13
+TARGET = 74
+OFFSET = 11
 
 
 @pytest.mark.parametrize("difference", range(1, 400))
@@ -47,7 +47,7 @@ def test_two_counts_of_error(true_difference, miscount):
 
 def test_offset_is_taken_after_rounding():
     assert trim_code(64, TARGET, OFFSET) == trim_code(64, TARGET) - OFFSET
-    assert trim_code(40, TARGET, OFFSET) == 18            # 30.8 rounds to 31
+    assert trim_code(40, TARGET, OFFSET) == 19            # 29.6 rounds to 30
     assert trim_code(5000, TARGET, OFFSET) == CODE_MIN
     assert trim_code(10, TARGET, OFFSET) == CODE_MAX
 

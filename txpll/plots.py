@@ -89,7 +89,7 @@ def phase_noise(folder, output):
                   np.ceil(jitter.dbc(total).max() / 10) * 10 + 5)
     axes.set_xlabel("offset (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")
-    axes.set_title(f"Output phase noise by source, model bench at {folder.name} (estimate from "
+    axes.set_title(f"Output phase noise by source, model bench at {folder.name}\n(estimate from "
                    f"simulated device noise; schematic blocks, extracted pump)", fontsize=10)
     axes.grid(alpha=0.3, which="both")
     axes.legend(fontsize=7, loc="lower left", ncol=2)

@@ -7,14 +7,18 @@ The blocks are measured at the corner of the run and written to params.json
 in the run folder.  For each ratio the logic runs a cold start against the
 model, and the sampled loop is linearised at the band, code and control
 voltage it locks with.  At tt the blocks are measured again at -40 and
-125 C (the header with only its temperature changed), and the loop trimmed
-at one end runs at the other with the same codes.
+125 C (the header with only its temperature changed), each end in a process
+and subfolder of its own beside the corner's runs, and the loop trimmed at
+one end runs at the other with the same codes.
 
 The random jitter is estimated at the ratio whose trimmed loop is slowest,
 from the noise of the oscillator, pump, filter, divider and detector at the
 lock point, shaped by the sampled loop.
 """
 
+import json
+import os
+import subprocess
 import sys
 from pathlib import Path
 
@@ -160,57 +164,103 @@ def random_jitter(params, results, folder):
 # Main
 # ----------------------------------------------------------------------------
 
+def temperature_end(end):
+    """Blocks measured at one temperature end and the loop trimmed there.
+
+    Runs in a process of its own, whose run folder is a subfolder of the
+    bench's, and writes its parameters and trimmed loops there.
+    """
+    _, _, folder = spice.environment()
+    corner, _, _ = spice.corner()
+    path, params = measured(
+        f"params_{end:g}C.json",
+        f"model bench at {corner} with the temperature set to {end:g} C, transistor "
+        f"schematics of every block, the pump extracted from its layout", end)
+    results = trimmed_loops(path, params, folder)
+    (folder / f"trimmed_{end:g}C.json").write_text(json.dumps(results, indent=1, default=float) + "\n")
+
+
+def start_end(folder, end):
+    """Start a temperature end beside the corner's own runs."""
+    sub = folder / f"{end:g}C"
+    sub.mkdir(parents=True, exist_ok=True)
+    log = (sub / "command.log").open("w")
+    process = subprocess.Popen([sys.executable, "-m", "txpll.benches.model", f"{end:g}"],
+                               env=dict(os.environ, SIGNOFF_DIR=str(sub)),
+                               stdout=log, stderr=subprocess.STDOUT)
+    log.close()
+    return process, sub
+
+
+def finish_end(process, sub, end):
+    """Parameters and trimmed loops of a temperature end, once it has run."""
+    code = process.wait()
+    if code != 0:
+        raise spice.SimulationError(f"temperature end {end:g} C exited {code}; see {sub / 'command.log'}")
+    try:
+        params = load_params(sub / f"params_{end:g}C.json")
+        found = json.loads((sub / f"trimmed_{end:g}C.json").read_text())
+    except (OSError, ValueError, ModelError) as error:
+        raise spice.SimulationError(f"temperature end {end:g} C: {error}") from None
+    return params, {int(ratio): result for ratio, result in found.items()}
+
+
 def main():
     _, _, folder = spice.environment()
     corner, vdd, temp = spice.corner()
     start = spice.cpu_seconds()
 
-    # corner of the run
-    path, params = measured("params.json", f"model bench at {corner} ({vdd:g} V, {temp:g} C), "
-                                           f"transistor schematics of every block, the pump extracted from its layout")
-    measuring = spice.cpu_seconds() - start
-    results = trimmed_loops(path, params, folder)
-    for ratio, result in results.items():
-        print(f"locked = {int(result['locked'])}")
-        spice.report("band", result["band"])
-        spice.report("icp_code", result["icp"])
-        spice.report("vctrl_lock_v", result["vctrl"])
-        if result["locked"] and result.get("lock_time_s") is not None:
-            spice.report("lock_time_us", result["lock_time_s"] * 1e6)
-        spice.report("bandwidth_mhz", result["bandwidth"] / 1e6)
-        spice.report("phase_margin_deg", result["margin"])
-    logic = spice.cpu_seconds() - start - measuring
-
-    # A failed estimate is raised once the temperature ends have run, so
-    # their figures still print.
-    begin = spice.cpu_seconds()
-    failed = None
-    try:
-        random_jitter(params, results, folder)
-    except (spice.SimulationError, MeasureError) as error:
-        failed = error
-    noise = spice.cpu_seconds() - begin
-    spice.report("jitter_cpu_s", noise)
-    spice.report("cpu_s", spice.cpu_seconds() - start)
-    print(f"{corner}: {measuring:.0f} s of simulator CPU for the blocks, {logic:.0f} s for the "
-          f"logic, {noise:.0f} s for the noise sources", file=sys.stderr)
-
-    # temperature ends at tt
-    if corner != DRIFT_AT:
-        if failed:
-            raise failed
-        return
-    begin = spice.cpu_seconds()
+    # The temperature ends at tt run beside the corner's own runs, each in a
+    # process and run folder of its own, so the bench ends within its time
+    # limit.
     ends = {}
-    for end in DRIFT_TEMPS:
-        end_path, end_params = measured(
-            f"params_{end:g}C.json",
-            f"model bench at {corner} with the temperature set to {end:g} C, transistor "
-            f"schematics of every block, the pump extracted from its layout", end)
-        ends[end] = (end_params, trimmed_loops(end_path, end_params, folder / f"{end:g}C"))
-    cold, hot = DRIFT_TEMPS
-    drift(f"{cold:g} C", ends[cold][1], f"{hot:g} C", ends[hot][0])
-    drift(f"{hot:g} C", ends[hot][1], f"{cold:g} C", ends[cold][0])
-    spice.report("drift_cpu_s", spice.cpu_seconds() - begin)
+    try:
+        if corner == DRIFT_AT:
+            ends = {end: start_end(folder, end) for end in DRIFT_TEMPS}
+
+        # corner of the run
+        path, params = measured("params.json", f"model bench at {corner} ({vdd:g} V, {temp:g} C), "
+                                               f"transistor schematics of every block, the pump extracted from its layout")
+        results = trimmed_loops(path, params, folder)
+        for ratio, result in results.items():
+            print(f"locked = {int(result['locked'])}")
+            spice.report("band", result["band"])
+            spice.report("icp_code", result["icp"])
+            spice.report("vctrl_lock_v", result["vctrl"])
+            if result["locked"] and result.get("lock_time_s") is not None:
+                spice.report("lock_time_us", result["lock_time_s"] * 1e6)
+            spice.report("bandwidth_mhz", result["bandwidth"] / 1e6)
+            spice.report("phase_margin_deg", result["margin"])
+
+        # A failed estimate is raised once the temperature ends have run, so
+        # their figures still print.
+        failed = None
+        try:
+            random_jitter(params, results, folder)
+        except (spice.SimulationError, MeasureError) as error:
+            failed = error
+
+        # temperature ends at tt
+        if ends:
+            found = {end: finish_end(*ends.pop(end), end) for end in DRIFT_TEMPS}
+            cold, hot = DRIFT_TEMPS
+            drift(f"{cold:g} C", found[cold][1], f"{hot:g} C", found[hot][0])
+            drift(f"{hot:g} C", found[hot][1], f"{cold:g} C", found[cold][0])
+    finally:
+        for process, _ in ends.values():
+            process.kill()
+            process.wait()
+
+    # CPU of every simulator and logic run of the bench, the ends included
+    spice.report("cpu_s", spice.cpu_seconds() - start)
     if failed:
         raise failed
+
+
+if __name__ == "__main__":
+    # python3 -m txpll.benches.model END runs one temperature end
+    try:
+        temperature_end(float(sys.argv[1]))
+    except (spice.SimulationError, MeasureError, ModelError) as error:
+        print(f"temperature end failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -2,7 +2,7 @@
 
 txpll is an integer-N charge-pump PLL for SKY130 at 1.8 V. It multiplies a 50 MHz reference by 16, 18 or 20 and gives the 0.8, 0.9 or 1.0 GHz half-rate transmit clock of a 1.6 to 2.0 Gb/s serializer, into a 100 fF load. The loop is a type-II, third-order loop designed for a 2 MHz bandwidth. Its charge pump switches the drains of its current sources, and a replica branch with its own amplifier keeps the UP and DN currents equal over the control window. A controller clocked by the reference, pll_ctrl, powers the loop up, picks the oscillator band by counting fb, trims the pump current so that the bandwidth holds across bands and corners, and reports lock.
 
-Every analog block is a hand-written SPICE subcircuit on the kit's transistors, resistors and MIM capacitors. pll_ctrl is synthesisable SystemVerilog. An edge-by-edge loop model in Python takes its parameters from block simulations at each corner, and pll_ctrl's testbench closes its loops around that model. The drawn pump, the jitter estimate and pll_ctrl's physical flow are not built yet (section 6).
+Every analog block is a hand-written SPICE subcircuit on the kit's transistors, resistors and MIM capacitors. The charge pump is drawn in Magic from the kit's device generators by one script (`layout/cp.tcl`), and every bench that holds the pump simulates its extracted netlist with wiring capacitance. pll_ctrl is synthesisable SystemVerilog. An edge-by-edge loop model in Python takes its parameters from block simulations at each corner, pll_ctrl's testbench closes its loops around that model, and the model estimates the random jitter from simulated sensitivities and device noise.
 
 ## 1. Block diagram
 
@@ -143,17 +143,23 @@ After reset pd is set. Clearing pd, with the wanted ratio in the same write, sta
 | acquisition | 4 | preset released, detector enabled | until lock |
 | locked | 5 | lock set | until loss of lock |
 
-The search keeps the band whose count is nearer the target of 32 fb edges a window. The trim sets icp = round(16 x 77 / difference) - 9, limited to 1 to 63, where the difference is the fb count with UP forced less the count with DN forced. The offset of 9 codes carries the pump's pulse gain, which exceeds its DC current by a nearly fixed current. lock is set after four consecutive 32-cycle windows count exactly 32, with UP and DN low at the falling reference edges. cal_fail is set when the loop has not locked 1000 cycles (20 us) after acquisition starts. band_override skips the search and icp_override skips the trim.
+The search keeps the band whose count is nearer the target of 32 fb edges a window. The trim sets icp = round(16 x 74 / difference) - 11, limited to 1 to 63, where the difference is the fb count with UP forced less the count with DN forced. The offset of 11 codes carries the drawn pump's pulse gain, which exceeds its DC current by 6.5 to 12.5 code units (design notes, section 1.7). lock is set after four consecutive 32-cycle windows count exactly 32, with UP and DN low at the falling reference edges. cal_fail is set when the loop has not locked 1000 cycles (20 us) after acquisition starts. band_override skips the search and icp_override skips the trim.
 
 ### 3.4 Loss of lock and recalibration
 
 Once locked, a window count other than 32, or UP or DN still high at the falling edge of clk_ref in two consecutive cycles, clears lock and sets lol. With auto_recal set the sequencer then restarts from the band search, otherwise it returns to acquisition. A write that changes ratio while the sequencer is past power-up clears lock and restarts from the band search whatever auto_recal says. pd stays high for at least 16 reference cycles (0.32 us) after reset and after every power-down request, however short. The oscillator's fast-start timer empties within 0.1 us of pd rising.
+
+### 3.5 Physical flow
+
+pll_ctrl goes through the stock OpenROAD flow on sky130hd by one script (`flow/run.sh`, `make flow`), routed to the end. The constraints (`flow/pll_ctrl.sdc`) give clk_ref at 50 MHz and fb as an asynchronous second clock at 9.0 ns, the period of band 15's highest frequency at ff (1.697 GHz, oscillator bench at ff on the schematic) over 16, rounded down. up and dn arrive up to 3 ns after the rising edge of clk_ref, the register port has 6 ns on each side, and the analog controls have half a period. Setup and hold are timed at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty views, the nearest that the kit's hd library has to the project's corners, with a 5% derate early and late. The flow bench reads the flow's own reports and prints the worst slack and the count of routing violations and unrouted nets. In the flow bench's run on the working tree before commit FLOWCOMMIT the worst slack was 0.100 ns (hold at the fast corner) with no violation, and pll_ctrl took 15,720 um2 of standard cells at 48% utilisation on a die of about 189 x 189 um (reported only).
 
 ## 4. Loop model
 
 The model (`txpll/model.py`) steps the loop edge by edge. The detector's UP and DN pulses follow from the ref and fb edge times and the measured reset delay. The pump's charge for a pulse pair comes from charge-against-offset runs at three codes and three control voltages, never from the DC current, with a droop toward the DC current on long pulses fitted from one run at +/-1 ns. The forced UP and DN currents of the trim come from the measured DC currents. The filter is solved exactly between edges with R, C1 and C2 measured at the corner, and with the preset's Thevenin source while preset is high. The oscillator's phase follows the band's measured tuning curve through the measured delay and lag of its control path, scaled by the measured settling of the ring current after pd falls. The divider counts N cycles and adds its measured delay. Bandwidth and phase margin come from the sampled loop linearised at the locked control voltage, with the detector as an impulse sampler.
 
 The model bench (`txpll/benches/model.py`, decks in `bench/model/`) measures every parameter at the corner of its run, writes `params.json` into its run folder, runs pll_ctrl in Icarus through cocotb against the model from a cold start at each ratio, and prints the bandwidth, phase margin and lock time with the band, code and control voltage at lock. At tt it also measures the blocks at -40 and 125 C and runs the loop trimmed at one end with the codes of the other.
+
+The model bench also estimates the random jitter at its corner (`txpll/jitter.py`). The oscillator's phase noise comes from an impulse-sensitivity function of the ring, taken from charge kicks in one transient at the locked band and control voltage, with each ring device's noise from `.noise` at bias points along the cycle (`txpll/ring_noise.py`, decks in `bench/noise/`). The noise of the control path, the fixed current, the summing mirrors and the bias comes from `.noise` at the operating point, turned into frequency noise with the oscillator's measured gain from current. The pump, filter resistor, divider and detector are taken from `.noise` or their edges. Each source is shaped by the model's transfer functions at the lowest trimmed bandwidth and integrated from 10 kHz to 25 MHz, and the bench lists every source with its share of the variance. The figure is an estimate from sensitivities and device noise, not a noise simulation of the loop.
 
 ## 5. Set-up and use
 
@@ -173,8 +179,12 @@ make test           # pytest, then signoff run on each configuration in signoff/
 | `make vco-plot` | tuning curves of all bands at tt into `doc/vco_tuning.png` |
 | `make crossings` | the shortest bench of each block at the four crossing corners of `bench/crossings.toml`, into `build/crossings.txt` |
 | `make unit` | the block decks in `bench/unit/` at tt |
+| `make layout` | the drawn pump, `build/layout/cp.gds`, from `layout/cp.tcl` in Magic |
+| `make layout-plot` | `doc/cp_layout.png` from the built GDS |
+| `make noise-plot` | the model bench at tt and `doc/phase_noise.png`, phase noise by source |
+| `make flow` | pll_ctrl through the stock OpenROAD flow on sky130hd into `build/flow` (`flow/run.sh`) |
 
-`.ci/run` installs what the project uses and runs `make build` and `make test`.
+`.ci/run` installs what the project uses and runs `make build`, which draws the pump, and `make test`. `signoff/cp.toml` signs off the drawn pump on its own (DRC, LVS, capacitance extraction and the pump bench), and `signoff/txpll.toml` the synthesizer.
 
 ## 6. Repository
 
@@ -184,6 +194,8 @@ The folders are listed in the table below.
 |---|---|
 | `ip/` | block subcircuits and the top level of the analog blocks |
 | `rtl/` | pll_ctrl |
+| `layout/` | the pump's layout script and its plot script |
+| `flow/` | the OpenROAD flow script of pll_ctrl, its flow configuration and constraints |
 | `bench/` | plain ngspice decks of the newer benches (`loop.spice`, `divider.spice`, `startup.spice`, `model/`, `drift/`), the crossing configuration, the logic testbench (`logic/`), behavioural stand-ins and unit decks |
 | `txpll/` | bench drivers (`python3 -m txpll.bench NAME`), block measurements, loop model, logic runner, measurements and plots |
 | `tests/` | pytest of the measurements, the model and the trim arithmetic; `tests/cases/` holds the project's own test inputs, `tests/faults/` the planted faults |
@@ -192,4 +204,4 @@ The folders are listed in the table below.
 
 ## 7. Open items
 
-Everything not met or not built yet stands in `signoff/pending`, which CI prints. The drawn pump, the jitter estimate, pll_ctrl's OpenROAD flow and the layout fault are not built yet.
+Everything not met or not built yet stands in `signoff/pending`, which CI prints. The rows still missed are the oscillator's drift at fixed codes at ff, Kvco at the window's ends, the pump's pulse gain over the trim's assumption, the static phase error at the high drift point at ss and the start error with pd low through a supply ramp, each with its best figure and its attempts in the design notes. The crossings have not been run on the extracted pump, and CI takes longer than the 30 minutes it aims at.
