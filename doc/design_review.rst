@@ -141,8 +141,11 @@ it.
      - The pfdcp row pulse_gain_ratio (charge per unit phase offset over DC
        current, read against the trim's code offset) at codes 16, 32 and 48
        with 16 seeds at tt, ss and ff; the model bench's bandwidth row after
-       trim at tt, ss and ff. The pump itself still gives 1.09 to 1.60 times
-       its DC current, so the correction sits in the logic.
+       trim at tt, ss and ff. The drawn pump gives 1.14 to 1.78 times its DC
+       current at codes 48 to 16 (pfdcp bench on the extracted pump at tt),
+       after the detector's own gain of 1.055 against the offset was removed
+       with buffered reset inputs. The correction sits in the logic's code
+       offset, and the row is open (design notes, section 1.7).
    * - DR-11
      - At ss Kvco is 385, 328 and 281 MHz/V at 0.65, 0.85 and 1.05 V, so at
        the lock-region ends it differs from the trim's secant by +17 and

@@ -109,15 +109,6 @@ def _bits(code, width, prefix):
     return {f"{prefix}{k}": (code >> k) & 1 for k in range(width)}
 
 
-def _table(name, columns):
-    """Columns of a wrdata file in the run folder, removed once read."""
-    _, _, folder = spice.environment()
-    path = folder / name
-    waves = spice.wrdata(path, columns)
-    path.unlink()
-    return waves
-
-
 # ----------------------------------------------------------------------------
 # Reductions
 # ----------------------------------------------------------------------------
@@ -347,7 +338,7 @@ def _tuning_run(band, plan, name, header):
 
     found = []
     for index, (point, _, step, settle) in enumerate(plan):
-        t, wave = _table(f"tuning_{index}.txt", ["out"])["out"]
+        t, wave = spice.table(f"tuning_{index}.txt", ["out"])["out"]
         try:
             edges = measure.crossings(t, wave, vdd / 2, "rise")
             edges = edges[edges >= settle]
@@ -507,7 +498,7 @@ def loop_filter(header=None, tag=""):
     log = run_deck("filter", f"model_filter{tag}", values, header)
     found = spice.measures(log, ["preset_current_low", "preset_node_low",
                                  "preset_current_high", "preset_node_high"])
-    table = _table("filter.txt", ["real", "imag"])
+    table = spice.table("filter.txt", ["real", "imag"])
     frequency, real = table["real"]
     imag = table["imag"][1]
     keep = (frequency >= FIT_LOW) & (frequency <= FIT_HIGH)
@@ -533,7 +524,7 @@ def divider(header=None, tag=""):
     values = {**_bits(DIVIDER_RATIO, 2, "ratio"), "fast": DIVIDER_FAST, "slow": DIVIDER_SLOW,
               "stop": 1.2 * ratio / DIVIDER_SLOW}
     run_deck("divider", f"model_divider{tag}", values, header)
-    waves = _table("divider.txt", ["fast_in", "fast_fb", "slow_in", "slow_fb"])
+    waves = spice.table("divider.txt", ["fast_in", "fast_fb", "slow_in", "slow_fb"])
     try:
         edges = {name: _edges(wave, vdd) for name, wave in waves.items()}
         return divider_delay(edges["fast_in"], edges["fast_fb"], edges["slow_in"],
@@ -549,7 +540,7 @@ def control_step(band, volts, frequency, header=None, tag=""):
     values = {**_bits(band, 4, "band"), "start": volts - STEP_RISE / 2, "rise": STEP_RISE,
               "at": STEP_AT, "stop": STEP_AT + STEP_AFTER, "step": step}
     run_deck("step", f"model_step{tag}", values, header)
-    wave = _table("step.txt", ["out"])["out"]
+    wave = spice.table("step.txt", ["out"])["out"]
     try:
         delay, tau, shift = fit_step(_edges(wave, vdd), STEP_AT, STEP_SETTLE)
     except measure.MeasureError as error:
@@ -565,7 +556,7 @@ def start(band, volts, header=None, tag=""):
               "stop": START_RELEASE + START_STOP}
     log = run_deck("start", f"model_start{tag}", values, header)
     settled = spice.measures(log, ["settled_current"])["settled_current"]
-    t, current = _table("start.txt", ["current"])["current"]
+    t, current = spice.table("start.txt", ["current"])["current"]
     if settled <= 0 or abs(current[-1] / settled - 1) > START_AGREE:
         raise spice.SimulationError(f"ring current {current[-1]:g} A at the end of the start-up "
                                     f"run, {settled:g} A settled")

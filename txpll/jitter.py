@@ -362,14 +362,6 @@ def white_flicker(f_hz, psd, band=FIT_BAND):
     return float(white), float(flicker)
 
 
-def _noise_table(name, columns):
-    _, _, folder = spice.environment()
-    path = folder / name
-    table = spice.wrdata(path, columns)
-    path.unlink()
-    return table
-
-
 def _run(deck, name, values, header=None):
     default, netlist, _ = spice.environment()
     path = DECKS / f"{deck}.spice"
@@ -410,7 +402,7 @@ def pump_source(params, icp, vctrl, header=None, tag=""):
     """
     bits = {f"icp{k}": (icp >> k) & 1 for k in range(6)}
     _run("pump", f"noise_pump{tag}", {"hold": vctrl, **bits}, header)
-    f_hz, density = _noise_table("pump_noise.txt", ["current"])["current"]
+    f_hz, density = spice.table("pump_noise.txt", ["current"])["current"]
     duty = params["detector"]["reset_delay_s"] * params["fref_hz"]
     white, flicker = gated(*white_flicker(f_hz, density ** 2), duty)
     return Source("pump, UP and DN on", "pump_current", white, flicker)
@@ -470,7 +462,7 @@ def edge_sources(params, header=None, tag=""):
     """Divider and detector edge noise as timing noise of fb against ref."""
     log = _run("edge", f"noise_edge{tag}", {}, header)
     found = spice.measures(log, ["threshold", "bias_out", "rise_slope", "fall_slope"])
-    table = _noise_table("edge_noise.txt", ["output", "referred"])
+    table = spice.table("edge_noise.txt", ["output", "referred"])
     f_hz, output = table["output"]
     referred = table["referred"][1]
     variance, flicker = stage_timing(f_hz, output ** 2, referred ** 2, params["vdd_v"],

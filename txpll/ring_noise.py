@@ -340,14 +340,6 @@ def _run(deck, name, values, header=None):
     return spice.run(name, text)
 
 
-def _table(name, columns):
-    _, _, folder = spice.environment()
-    path = folder / name
-    waves = spice.wrdata(path, columns)
-    path.unlink()
-    return waves
-
-
 def device_sizes(netlist, instances):
     """w, l, ad, as, pd and ps of instances of the vco subcircuit."""
     text = Path(netlist).read_text()
@@ -383,8 +375,8 @@ def gain_runs(band, vctrl, header=None, tag=""):
     _run("vco_gain", f"ring_gain{tag}", values, header)
 
     names = ["n1", "n2", "n3", "vp1", "vp2", "vp3", "vn1", "vn2", "vn3", "pbias", "nbias"]
-    free = _table("vco_gain_free.txt", names)
-    pulled = [_table(f"vco_gain_{node}.txt", ["n1", "pbias", "nbias"]) for node in ("pbias", "nbias", "vctrl")]
+    free = spice.table("vco_gain_free.txt", names)
+    pulled = [spice.table(f"vco_gain_{node}.txt", ["n1", "pbias", "nbias"]) for node in ("pbias", "nbias", "vctrl")]
 
     runs = []
     for waves in [free] + pulled:
@@ -480,7 +472,7 @@ def kick_run(band, vctrl, period, header=None, tag=""):
               "count_n3": CHECKS, "double_n1": double_n1, "double_vn1": double_vn1}
     _run("vco_kick", f"ring_kick{tag}", values, header)
 
-    t, n1 = _table("vco_kick.txt", ["n1"])["n1"]
+    t, n1 = spice.table("vco_kick.txt", ["n1"])["n1"]
     edges = measure.crossings(t, n1, vdd / 2, "rise")
     quiet = edges[(edges >= SETTLE * period) & (edges < first)]
     if quiet.size < REFERENCE:

@@ -82,6 +82,15 @@ def run(name, text, allowed=()):
     return output
 
 
+def table(name, names):
+    """Columns of a wrdata file in the run folder, removed once read."""
+    _, _, folder = environment()
+    path = folder / name
+    waves = wrdata(path, names)
+    path.unlink()
+    return waves
+
+
 def wrdata(path, names):
     """Columns of an ngspice wrdata file as {name: (time, value)}.
 
