@@ -33,58 +33,64 @@ The blocks are listed in the table below.
 
 ## 2. Results
 
-The figures below come from one whole sign-off run, the `signoff run signoff/txpll.toml` inside `.ci/run` on a fresh clone at commit f68ca62. That run ended SIGNOFF FAIL on the loop bench alone, so the loop rows come from the later runs named below the tables. The analog blocks are schematics with junction areas and estimated wire loads. Rows marked model come from the loop model with parameters measured by the model bench at the same corner, and the logic rows from pll_ctrl in Icarus against that model. No figure comes from an extracted layout, since the pump is not drawn yet. Mismatch rows ran 16 fixed seeds at each corner. The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, high R and C) and ff (1.89 V, -40 C, low R and C).
+The figures below come from several runs, and the run column of each table names the one a figure comes from. No whole sign-off of the synthesizer has finished with the drawn pump: the `.ci/run` of commit b6ed1d3 on a fresh clone signed off the pump (SIGNOFF PASS) and finished the oscillator bench and the pfdcp bench at tt with 16 seeds, and was then stopped (section 7). The runs are these.
 
-The rows of the specification are listed in the table below.
+| Run | What was run |
+|---|---|
+| CI b6ed1d3 | `.ci/run` of commit b6ed1d3 on a fresh clone with an empty HOME, stopped after about an hour |
+| sim 3167bb6 | `signoff sim` of one bench on the working tree that became commit 3167bb6, `--samples 0` (nominal) |
+| model 3167bb6 | `make model-params` on that tree (model bench at tt, ss and ff, nominal; the tt run stopped at its time limit after its main figures) |
+| flow 3167bb6 | the flow bench on that tree |
+| CI f68ca62 | the `.ci/run` of commit f68ca62, on the schematic pump, for the blocks that have not changed since |
+| sim f9adcc3 | `signoff sim` of the loop bench at tt, ss and ff at commit f9adcc3, on the schematic pump and the earlier detector |
 
-| Row | Limit | tt | ss | ff | Source |
+The pfdcp, model and loop benches simulate the pump extracted from its layout with its wiring capacitance, and every other block as its schematic with junction areas and estimated wire loads. Rows marked model come from the loop model with parameters measured at the same corner, and the logic rows from pll_ctrl in Icarus against that model. The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, high R and C) and ff (1.89 V, -40 C, low R and C). Rows with seeds give the worst figure over the seeds.
+
+The drawn pump's own rows are listed in the table below. The pump bench holds vctrl at 0.65, 0.85 and 1.05 V at code 32.
+
+| Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| range_low, lowest frequency of band 0 | at most 0.8 GHz | 0.443 | 0.350 | 0.553 | vco, schematic |
-| range_high, highest frequency of band 15 | at least 1.0 GHz | 1.488 | 1.247 | 1.724 | vco, schematic |
-| band_overlap, least adjacent pair | at least 20% | 72.6 | 65.0 | 76.9 | vco, schematic |
-| bandwidth, after trim, ratios 16, 18, 20 | 1.5 to 2.5 MHz | 2.03 to 2.16 | 1.91 to 2.11 | 2.04 to 2.15 | model |
-| phase_margin, after trim | at least 55 deg | 63.9 | 63.0 to 63.5 | 62.8 to 63.1 | model |
-| lock_time, pd release to lock | at most 25 us | 17.2 | 17.2 to 17.3 | 16.5 to 17.2 | logic against the model |
-| jitter | at most 15 ps rms | not measured | not measured | not measured | open |
-| spur, worst of 16 seeds and three vctrl points | at most -32 dBc | -59.3 | -59.1 | -59.9 | pfdcp, schematic |
-| phase_error_mismatch, worst of 16 seeds | at most 300 ps | 89.3 | 97.4 | 82.1 | pfdcp, schematic |
-| duty_cycle, 16 seeds | 46 to 54% | 48.9 to 50.7 | 49.1 to 51.3 | 48.0 to 49.8 | clkout, schematic |
-| power, closed loop at 1.0 GHz | at most 14 mW | 2.87 | – | – | loop, schematic |
-| lock_tt and lock, closed loop | locked | locked | locked | locked | loop, schematic |
-| phase_error, closed loop | at most 300 ps | 83.6 | 6.7 | 81.8 | loop, schematic |
-| model_agreement, phase-step response | at most 20% | 1.20 | 2.09 | 1.06 | loop against the model |
-| logic_bench, failing cases | 0 | 0 | – | – | logic bench |
-| logic_reset, unknown outputs | 0 | 0 | – | – | Icarus |
-| slack and routing | met | not built | – | – | open |
+| pump static phase error, worst of three control voltages, extracted | at most 190 ps | 117.6 | 136.3 | 113.3 | CI b6ed1d3, `signoff/cp.toml` |
+| DRC (KLayout and Magic), LVS | clean, match | clean, 82 devices and 14 ports match | – | – | CI b6ed1d3, `signoff/cp.toml` |
+| area from LVS, wiring capacitance | reported only | 31337 um2, 2752 fF | – | – | CI b6ed1d3, `signoff/cp.toml` |
+| pulse_gain_ratio (DR-10), 16 seeds at tt, first 4 at ss | 0.89 to 1.11 | 0.912 to 1.158 | 0.929 to 1.187 | 0.895 to 0.959 (nominal) | CI b6ed1d3; ff sim 3167bb6, open |
+| static phase error at 0.65, 0.85 and 1.05 V in the loop's detector and pump, 16 seeds at tt | at most 300 ps | 120.3 | 130.8 (first 4 seeds) | 72.0 (nominal) | CI b6ed1d3; ff sim 3167bb6 |
+| spur, three control voltages, 16 seeds at tt | at most -32 dBc | -54.4 | -54.9 (first 4 seeds) | -58.4 (nominal) | CI b6ed1d3; ff sim 3167bb6 |
+| static phase error at 0.48 and 1.34 V | at most 300 ps | 237.2 (16 seeds) | 469 (first 4 seeds) | 127.5 (nominal) | CI b6ed1d3; ff sim 3167bb6, open at ss |
 
-The project's own rows, which follow the design review, are listed in the table below.
+The schematic of the same pump, before its wire loads left the schematic, read 89, 76 and 85 ps in the pump bench at tt, ss and ff, so the drawn wiring adds about 30 to 60 ps (design notes, section 1.7).
 
-| Row | Limit | tt | ss | ff | Source |
+The other rows are listed in the table below.
+
+| Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| band0_preset, band 0 at the preset | at most 0.76 GHz | 0.540 | 0.419 | 0.683 | vco, schematic |
-| band15_preset, band 15 at the preset | at least 1.05 GHz | 1.318 | 1.107 | 1.540 | vco, schematic |
-| kvco_linearity, trim secant over Kvco at 0.85 V | 0.9 to 1.1 | 1.005 to 1.007 | 1.005 to 1.007 | 1.008 to 1.011 | vco, schematic |
-| kvco_ends, Kvco at 0.65 and 1.05 V over the trim secant (DR-11) | 0.95 to 1.05 | 0.91 to 1.11 | 0.85 to 1.16 | 0.95 to 1.07 | vco, schematic, open |
-| drift, fixed codes, -40 to 125 C and +/-5% supply (DR-19) | at most 8% | 4.4 to 4.7 | 6.4 to 6.7 | 8.1 to 8.9 | vco, schematic, open at ff |
-| vctrl_leak at 125 C | +/-50 nA | 0 | 0 | 0 | vco, schematic |
-| pulse_gain_ratio over the trim's assumption (DR-10), 16 seeds | 0.89 to 1.11 | 0.96 to 1.08 | 0.95 to 1.08 | 0.97 to 1.06 | pfdcp, schematic |
-| phase_error_drift at 0.48 and 1.34 V, 16 seeds | at most 300 ps | 151.5 | 381.7 | 111.4 | pfdcp, schematic, open at ss |
-| spur_drift at 0.48 and 1.34 V, 16 seeds | at most -32 dBc | -57.4 | -56.2 | -58.0 | pfdcp, schematic |
-| trim_code (DR-4) | 2 to 62 | 20 to 22 | 23 to 25 | 20 to 21 | logic against the model |
-| lock_region, vctrl at lock (DR-2) | 0.65 to 1.05 V | 0.77 to 0.88 | 0.78 to 0.89 | 0.88 to 0.96 | logic against the model |
-| drift_lock, drift_window, trimmed at one temperature end and run at the other (DR-5) | locked, 0.45 to 1.25 V | locked, 0.77 to 0.96 | – | – | model |
-| drift_bandwidth and drift_phase_margin (DR-5) | 1.5 to 2.5 MHz, 55 deg | 2.01 to 2.22, 63.8 to 64.0 | – | – | model |
-| model_pump_gain, model_kvco (DR-14) | +/-3% | -0.23, +0.01 | -0.06, -0.75 | -0.28, -0.17 | loop against the model |
-| model_bandwidth_fit (DR-14) | +/-10% | -1.57 | +0.04 | -1.76 | loop against the model |
-| start_excursion (DR-15) | at most 120 mV | 54.4 | 51.0 | 68.2 | loop, schematic |
-| divider_miscounts, 0.4 to 2.0 GHz | 0 | 0 | 0 | 0 | divider, schematic |
-| start_error, pd pulses and ramps with pd held (DR-13) | at most 1% | 0.18 | 0.34 | 0.13 | startup, schematic |
-| start_error_pd_low, ramps with pd low | at most 1% | 1.90 | 2.19 | 1.59 | startup, schematic, open |
-| started | 1 | 1 | 1 | 1 | startup, schematic |
+| range_low, lowest frequency of band 0 | at most 0.8 GHz | 0.439 | 0.346 | 0.548 | CI b6ed1d3 |
+| range_high, highest frequency of band 15 | at least 1.0 GHz | 1.468 | 1.233 | 1.697 | CI b6ed1d3 |
+| band_overlap, least adjacent pair | at least 20% | 71.9 | 64.5 | 76.2 | CI b6ed1d3 |
+| band0_preset, band15_preset | at most 0.76, at least 1.05 GHz | 0.533, 1.302 | 0.413, 1.094 | 0.673, 1.519 | CI b6ed1d3 |
+| kvco_linearity | 0.9 to 1.1 | 1.004 to 1.007 | 1.002 to 1.006 | 1.007 to 1.011 | CI b6ed1d3 |
+| kvco_ends (DR-11) | 0.95 to 1.05 | 0.912 to 1.103 | 0.859 to 1.156 | 0.949 to 1.075 | CI b6ed1d3, open |
+| drift at fixed codes (DR-19) | at most 8% | 4.3 to 4.6 | 6.8 to 7.2 | 8.0 to 8.8 | CI b6ed1d3, open at ff |
+| vctrl_leak at 125 C | +/-50 nA | 0 | 0 | 0 | CI b6ed1d3 |
+| bandwidth, after trim, ratios 16, 18, 20 | 1.5 to 2.5 MHz | 2.08 to 2.18 | 2.05 to 2.37 | 2.08 to 2.12 | model 3167bb6 |
+| phase_margin | at least 55 deg | 62.0 | 59.9 to 60.9 | 61.5 | model 3167bb6 |
+| lock_time, cold start to lock | at most 25 us | 16.6 to 17.2 | 16.6 to 17.3 | 16.5 to 17.2 | model 3167bb6 |
+| jitter, 10 kHz to 25 MHz, estimate | at most 15 ps rms | 14.15 | 14.80 | 13.28 | model 3167bb6 |
+| trim_code (DR-4), lock_region (DR-2) | 2 to 62, 0.65 to 1.05 V | 20, 0.83 to 0.94 | 21 to 22, 0.73 to 0.83 | 18 to 19, 0.85 to 0.92 | model 3167bb6 |
+| logic_bench, logic_reset | 0, 0 | 0, 0 | – | – | `make logic-bench` on commit 3167bb6's parameter files, after the pending fix of this commit |
+| slack, routing | at least 0 ns, 0 | 0.100, 0 | – | – | flow 3167bb6 |
+| duty_cycle, 16 seeds | 46 to 54% | 48.9 to 50.7 | 49.1 to 51.3 | 48.0 to 49.8 | CI f68ca62 |
+| divider_miscounts, 0.4 to 2.0 GHz | 0 | 0 | 0 | 0 | CI f68ca62 |
+| start_error, started (DR-13) | at most 1%, 1 | 0.18, 1 | 0.34, 1 | 0.13, 1 | CI f68ca62 |
+| start_error_pd_low | at most 1% | 1.90 | 2.19 | 1.59 | CI f68ca62, open |
+| lock_tt and lock, closed loop | locked | locked | locked | locked | sim f9adcc3, schematic pump |
+| phase_error, closed loop | at most 300 ps | 83.6 | 6.7 | 81.8 | sim f9adcc3, schematic pump |
+| power, closed loop at 1.0 GHz | at most 14 mW | 2.87 | – | – | sim f9adcc3, schematic pump |
+| model_agreement, phase-step response | at most 20% | 1.20 | 2.09 | 1.06 | sim f9adcc3, schematic pump |
 
-The loop rows come from `signoff sim signoff/txpll.toml loop` at tt, ss and ff on commit f9adcc3, after the loop bench's handover was changed. In the CI run the bench had raised en at a fixed time, which fell close to an fb edge once the dividers started in another state, so the loop at tt started from a larger step and had not settled in its judged window, and the ff run stopped on its own reset check (design notes, section 1.5). The rows the CI run judged on the other benches are unchanged by that fix. The stretch spur row (-38 dBc) is met at every corner, worst -61.6 dBc. The faults check of the same run caught all three planted faults.
+The jitter estimate lists 35 sources. At tt the V-to-I's low-node device and four summing-mirror devices carry 11 to 18% of the variance each, and the pump, filter resistor, divider and detector together 0.36% (`doc/phase_noise.png`, model 3167bb6 at tt). The stretch rows are printed and not judged: jitter_stretch (11 ps) is missed at every corner, and spur_stretch (-38 dBc) is met.
 
-In those loop runs pll_ctrl, run against the model measured in the same bench, picks band 12 and code 21 at tt, band 14 and code 25 at ss, and band 8 and code 21 at ff. The transistor loop starts from the model's lock voltage with the reference 2 ns after the first fb edge, and the model started from the same state follows it within 1.2% of the step at tt. The lock transient is `doc/lock_transient.png` (tt loop run above), and the tuning curves of all bands at tt are `doc/vco_tuning.png` (tt vco run of the CI run), both on the schematics.
+The closed loop on transistors with the drawn pump and the buffered detector has not finished a run on this commit, so the loop rows above are those of `signoff sim` of the loop bench at commit f9adcc3, on the schematic pump and the earlier detector. The lock transient `doc/lock_transient.png` is from that run, and the tuning curves `doc/vco_tuning.png` are from the vco bench at tt before the oscillator's last change.
 ## 3. Control logic and register port
 
 pll_ctrl runs on the reference clock (clk_ref). rst_n is asserted asynchronously and released on a clock edge, and every output is defined during and after reset. fb is counted by a Gray-code counter in its own clock domain and read in the reference domain through two flip-flops. Count windows open and close on the falling edge of clk_ref, half a period from the locked fb edge, so every count in lock is exact.
