@@ -238,74 +238,95 @@ code. Acquisition sets lock after four consecutive 32-cycle windows of exactly
 
 From the write that clears pd, once the 16-cycle hold has passed, the lock pin
 rises after at least 811 cycles plus the trim code, which is 16.2 us plus 20 ns
-a code step. The lock time from a cold start is the lock_time row of section 6
-(TBD), against the specification's 25 us. The timing figure from the model's
+a code step. The lock time from a cold start is 16.5 to 17.3 us at tt, ss
+and ff over the three ratios (lock_time row of section 6, model bench on the
+tree of commit 3167bb6), against the specification's 25 us. The timing figure from the model's
 cold start is not drawn yet.
 
 6. Electrical characteristics
 =============================
 
-Every figure below will come from one whole sign-off run of the synthesizer
-(``signoff run signoff/txpll.toml``), which is running now, and reads TBD
-until it ends. The corners are tt (tt models, 1.8 V, 27 C), ss (ss models,
+No whole sign-off of the synthesizer with the drawn pump has finished yet, so
+the figures below come from the runs listed in the table below, and the run
+column of the main table names the one each figure comes from.
+
+=============  ==========================================================================
+Run            What was run
+=============  ==========================================================================
+CI b6ed1d3     ``.ci/run`` of commit b6ed1d3 on a fresh clone, stopped after about an
+               hour: the pump's sign-off, the vco bench and the pfdcp bench at tt with
+               16 seeds and at ss with 4 seeds had finished
+sim 3167bb6    ``signoff sim`` of the pfdcp bench, nominal, on the tree of commit 3167bb6
+model 3167bb6  the model bench at tt, ss and ff, nominal, on that tree; its runs at the
+               temperature ends were stopped by the bench's time limit
+flow 3167bb6   the flow bench on that tree
+logic e10ed7b  ``make logic-bench`` on the parameter files of commit e10ed7b
+CI f68ca62     the ``.ci/run`` of commit f68ca62 (clkout, divider and startup benches),
+               before the oscillator's V-to-I change and the detector's buffers
+sim f9adcc3    the loop bench at commit f9adcc3, on the schematic pump and the earlier
+               detector
+=============  ==========================================================================
+
+In the main table, (4) marks a figure over the first 4 seeds and (n) a
+nominal figure where the row asks for 16 seeds. The corners are tt (tt models, 1.8 V, 27 C), ss (ss models,
 1.71 V, 125 C, high R and C) and ff (ff models, 1.89 V, -40 C, low R and C).
 The first 21 rows carry the specification's limits, and the other 23 are the
 project's own rows, which follow the design review record. The source column
 says whether a figure comes from the model, the schematic or the extracted
-pump, and the run column names the bench. The model bench takes the extracted
+pump. The model bench takes the extracted
 pump's parameters, and runs pll_ctrl against the model for lock_time,
 trim_code and lock_region. The logic and flow benches have no corner, so their
 figure stands in the tt column. A dash marks a corner at which a row is not
 run. The rows are listed in the table below.
 
-====================  =========================================  =================  ===  ===  ===  =====================  ================
-Row                   Meaning                                    Limit              tt   ss   ff   Source                 Run
-====================  =========================================  =================  ===  ===  ===  =====================  ================
-range_low             band 0, lowest frequency in the window     at most 0.8 GHz    TBD  TBD  TBD  schematic              vco
-range_high            top band, highest frequency in the window  at least 1.0 GHz   TBD  TBD  TBD  schematic              vco
-band_overlap          overlap of adjacent bands, least pair      at least 20%       TBD  TBD  TBD  schematic              vco
-bandwidth             -3 dB bandwidth after trim, each ratio     1.5 to 2.5 MHz     TBD  TBD  TBD  model, extracted pump  model
-phase_margin          sampled-loop phase margin after trim       at least 55 deg    TBD  TBD  TBD  model, extracted pump  model
-lock_time             cold start to lock, logic with the model   at most 25 us      TBD  TBD  TBD  model, extracted pump  model
-jitter                random jitter 10 kHz to 25 MHz, estimate   at most 15 ps rms  TBD  TBD  TBD  model, extracted pump  model
-jitter_stretch        stretch goal for the random jitter         at most 11 ps rms  TBD  TBD  TBD  model, extracted pump  model
-spur                  reference spur                             at most -32 dBc    TBD  TBD  TBD  extracted pump         pfdcp, 16 seeds
-spur_stretch          stretch goal for the reference spur        at most -38 dBc    TBD  TBD  TBD  extracted pump         pfdcp
-phase_error           static phase error, nominal                at most 300 ps     TBD  TBD  TBD  extracted pump         loop
-phase_error_mismatch  static phase error under mismatch          at most 300 ps     TBD  TBD  TBD  extracted pump         pfdcp, 16 seeds
-duty_cycle            output duty cycle into 100 fF              46 to 54%          TBD  TBD  TBD  schematic              clkout, 16 seeds
-power                 supply power in lock at 1.0 GHz            at most 14 mW      TBD  –    –    extracted pump         loop
-lock_tt               closed loop reaches and holds lock         locked             TBD  –    –    extracted pump         loop
-lock                  closed loop reaches and holds lock         locked             TBD  TBD  TBD  extracted pump         loop
-model_agreement       model against transistors, phase step      at most 20%        TBD  TBD  TBD  extracted pump         loop
-logic_bench           failing cases of the logic bench           0                  TBD  –    –    logic against model    logic
-logic_reset           unknown outputs after reset                0                  TBD  –    –    logic in Icarus        logic
-slack                 worst setup and hold slack, 5% derate      at least 0 ns      TBD  –    –    routed logic           flow
-routing               routing and design-rule violations         0                  TBD  –    –    routed logic           flow
-band0_preset          band 0 at the preset                       at most 0.76 GHz   TBD  TBD  TBD  schematic              vco
-band15_preset         band 15 at the preset                      at least 1.05 GHz  TBD  TBD  TBD  schematic              vco
-kvco_linearity        trim secant over Kvco at 0.85 V            0.9 to 1.1         TBD  TBD  TBD  schematic              vco
-kvco_ends             Kvco at 0.65 and 1.05 V over the secant    0.95 to 1.05       TBD  TBD  TBD  schematic              vco
-drift                 change at fixed codes over T and supply    at most 8%         TBD  TBD  TBD  schematic              vco
-vctrl_leak            current drawn from vctrl at 125 C          -50 to 50 nA       TBD  TBD  TBD  schematic              vco
-pulse_gain_ratio      pulse gain over DC, over the trim's ratio  0.89 to 1.11       TBD  TBD  TBD  extracted pump         pfdcp, 16 seeds
-phase_error_drift     static phase error at 0.48 and 1.34 V      at most 300 ps     TBD  TBD  TBD  extracted pump         pfdcp, 16 seeds
-spur_drift            reference spur at 0.48 and 1.34 V          at most -32 dBc    TBD  TBD  TBD  extracted pump         pfdcp, 16 seeds
-trim_code             pump code chosen by the trim               2 to 62            TBD  TBD  TBD  model, extracted pump  model
-lock_region           vctrl at lock after the band search        0.65 to 1.05 V     TBD  TBD  TBD  model, extracted pump  model
-drift_lock            lock held with the other end's codes       locked             TBD  –    –    model, extracted pump  model
-drift_window          vctrl with the other end's codes           0.45 to 1.25 V     TBD  –    –    model, extracted pump  model
-drift_bandwidth       bandwidth with the other end's codes       1.5 to 2.5 MHz     TBD  –    –    model, extracted pump  model
-drift_phase_margin    phase margin with the other end's codes    at least 55 deg    TBD  –    –    model, extracted pump  model
-model_pump_gain       model pump gain against transistors        -3 to 3%           TBD  TBD  TBD  extracted pump         loop
-model_kvco            model Kvco against transistors             -3 to 3%           TBD  TBD  TBD  extracted pump         loop
-model_bandwidth_fit   fitted bandwidth, model against loop       -10 to 10%         TBD  TBD  TBD  extracted pump         loop
-start_excursion       vctrl excursion 50 ns after en rises       at most 120 mV     TBD  TBD  TBD  extracted pump         loop
-divider_miscounts     miscounts at 0.4 to 2.0 GHz                0                  TBD  TBD  TBD  schematic              divider
-start_error           start error, pd pulses and pd held         at most 1%         TBD  TBD  TBD  schematic              startup
-start_error_pd_low    start error, ramps with pd low             at most 1%         TBD  TBD  TBD  schematic              startup
-started               bias and oscillator start on a ramp        started            TBD  TBD  TBD  schematic              startup
-====================  =========================================  =================  ===  ===  ===  =====================  ================
+====================  =========================================  =================  ===============  ===============  ===============  =====================  =============
+Row                   Meaning                                    Limit              tt               ss               ff               Source                 Run
+====================  =========================================  =================  ===============  ===============  ===============  =====================  =============
+range_low             band 0, lowest frequency in the window     at most 0.8 GHz    0.439            0.346            0.548            schematic              CI b6ed1d3
+range_high            top band, highest frequency in the window  at least 1.0 GHz   1.468            1.233            1.697            schematic              CI b6ed1d3
+band_overlap          overlap of adjacent bands, least pair      at least 20%       71.9             64.5             76.2             schematic              CI b6ed1d3
+bandwidth             -3 dB bandwidth after trim, each ratio     1.5 to 2.5 MHz     2.08-2.18        2.05-2.37        2.08-2.12        model, extracted pump  model 3167bb6
+phase_margin          sampled-loop phase margin after trim       at least 55 deg    62.0             59.9-60.9        61.5             model, extracted pump  model 3167bb6
+lock_time             cold start to lock, logic with the model   at most 25 us      16.6-17.2        16.6-17.3        16.5-17.2        model, extracted pump  model 3167bb6
+jitter                random jitter 10 kHz to 25 MHz, estimate   at most 15 ps rms  14.15            14.80            13.28            model, extracted pump  model 3167bb6
+jitter_stretch        stretch goal for the random jitter         at most 11 ps rms  14.15            14.80            13.28            model, extracted pump  model 3167bb6
+spur                  reference spur                             at most -32 dBc    -54.4            -54.9 (4)        -58.4 (n)        extracted pump         CI b6ed1d3
+spur_stretch          stretch goal for the reference spur        at most -38 dBc    -54.4            -54.9 (4)        -58.4 (n)        extracted pump         CI b6ed1d3
+phase_error           static phase error, nominal                at most 300 ps     83.6             6.7              81.8             schematic pump         sim f9adcc3
+phase_error_mismatch  static phase error under mismatch          at most 300 ps     120.3            130.8 (4)        72.0 (n)         extracted pump         CI b6ed1d3
+duty_cycle            output duty cycle into 100 fF              46 to 54%          48.9-50.7        49.1-51.3        48.0-49.8        schematic              CI f68ca62
+power                 supply power in lock at 1.0 GHz            at most 14 mW      2.87             –                –                schematic pump         sim f9adcc3
+lock_tt               closed loop reaches and holds lock         locked             locked           –                –                schematic pump         sim f9adcc3
+lock                  closed loop reaches and holds lock         locked             locked           locked           locked           schematic pump         sim f9adcc3
+model_agreement       model against transistors, phase step      at most 20%        1.20             2.09             1.06             schematic pump         sim f9adcc3
+logic_bench           failing cases of the logic bench           0                  0                –                –                logic against model    logic e10ed7b
+logic_reset           unknown outputs after reset                0                  0                –                –                logic in Icarus        logic e10ed7b
+slack                 worst setup and hold slack, 5% derate      at least 0 ns      0.100            –                –                routed logic           flow 3167bb6
+routing               routing and design-rule violations         0                  0                –                –                routed logic           flow 3167bb6
+band0_preset          band 0 at the preset                       at most 0.76 GHz   0.533            0.413            0.673            schematic              CI b6ed1d3
+band15_preset         band 15 at the preset                      at least 1.05 GHz  1.302            1.094            1.519            schematic              CI b6ed1d3
+kvco_linearity        trim secant over Kvco at 0.85 V            0.9 to 1.1         1.004-1.007      1.002-1.006      1.007-1.011      schematic              CI b6ed1d3
+kvco_ends             Kvco at 0.65 and 1.05 V over the secant    0.95 to 1.05       0.912-1.103      0.859-1.156      0.949-1.075      schematic              CI b6ed1d3
+drift                 change at fixed codes over T and supply    at most 8%         4.3-4.6          6.8-7.2          8.0-8.8          schematic              CI b6ed1d3
+vctrl_leak            current drawn from vctrl at 125 C          -50 to 50 nA       0                0                0                schematic              CI b6ed1d3
+pulse_gain_ratio      pulse gain over DC, over the trim's ratio  0.89 to 1.11       0.912-1.158      0.929-1.187 (4)  0.895-0.959 (n)  extracted pump         CI b6ed1d3
+phase_error_drift     static phase error at 0.48 and 1.34 V      at most 300 ps     237.2            469 (4)          127.5 (n)        extracted pump         CI b6ed1d3
+spur_drift            reference spur at 0.48 and 1.34 V          at most -32 dBc    -51.1            -51.3 (4)        -54.8 (n)        extracted pump         CI b6ed1d3
+trim_code             pump code chosen by the trim               2 to 62            20               21-22            18-19            model, extracted pump  model 3167bb6
+lock_region           vctrl at lock after the band search        0.65 to 1.05 V     0.83-0.94        0.73-0.83        0.85-0.92        model, extracted pump  model 3167bb6
+drift_lock            lock held with the other end's codes       locked             not run          –                –                model, extracted pump  model 3167bb6
+drift_window          vctrl with the other end's codes           0.45 to 1.25 V     not run          –                –                model, extracted pump  model 3167bb6
+drift_bandwidth       bandwidth with the other end's codes       1.5 to 2.5 MHz     not run          –                –                model, extracted pump  model 3167bb6
+drift_phase_margin    phase margin with the other end's codes    at least 55 deg    not run          –                –                model, extracted pump  model 3167bb6
+model_pump_gain       model pump gain against transistors        -3 to 3%           -0.23            -0.06            -0.28            schematic pump         sim f9adcc3
+model_kvco            model Kvco against transistors             -3 to 3%           +0.01            -0.75            -0.17            schematic pump         sim f9adcc3
+model_bandwidth_fit   fitted bandwidth, model against loop       -10 to 10%         -1.57            +0.04            -1.76            schematic pump         sim f9adcc3
+start_excursion       vctrl excursion 50 ns after en rises       at most 120 mV     54.4             51.0             68.2             schematic pump         sim f9adcc3
+divider_miscounts     miscounts at 0.4 to 2.0 GHz                0                  0                0                0                schematic              CI f68ca62
+start_error           start error, pd pulses and pd held         at most 1%         0.18             0.34             0.13             schematic              CI f68ca62
+start_error_pd_low    start error, ramps with pd low             at most 1%         1.90             2.19             1.59             schematic              CI f68ca62
+started               bias and oscillator start on a ramp        started            1                1                1                schematic              CI f68ca62
+====================  =========================================  =================  ===============  ===============  ===============  =====================  =============
 
 The stretch rows (jitter_stretch and spur_stretch) are printed but not judged.
 Rows with 16 seeds give the worst figure over the seeds. The rows drift,
@@ -316,8 +337,10 @@ missed in earlier runs and stand open (section 9.4).
 =================
 
 The supply power in lock at tt and 1.0 GHz is measured as a whole by the loop
-bench, with every analog block on transistors and the extracted pump (power
-row of section 6, TBD), against the specification's 14 mW. A split of the
+bench, with every analog block on transistors. The last figure is 2.87 mW
+(power row of section 6, loop bench at commit f9adcc3 on the schematic pump
+and the earlier detector), against the specification's 14 mW. The loop bench
+has not finished a run with the drawn pump. A split of the
 power by block has not been measured yet, and no figure is given for the
 supply current in power-down.
 
