@@ -441,14 +441,14 @@ moves with the lock voltage. The model's bandwidth rows carry the effect.
 pulse gain exceeds its DC current by 12.5, 10.1 and 6.5 code units at codes
 16, 32 and 48, which the trim's fixed offset of 11 cannot follow. The ratio
 reads 0.92 to 1.06 nominal (pfdcp bench, extracted pump, tt, ss and ff), and
-read 0.922 to 1.13 over 16 seeds in the whole run of commit 07685c1, against
-0.89 to 1.11.
+0.912 to 1.158 over 16 seeds at tt and 0.929 to 1.187 over the first 4 seeds
+at ss (CI b6ed1d3), against 0.89 to 1.11.
 
 **Static phase error at 1.34 V (phase_error_drift).** At ss the UP sources
 lose headroom above the 1.25 V window, and the static phase error at 1.34 V
 reaches 426 ps nominal, against 300 ps (pfdcp bench, extracted pump, 201 ps
-at tt and 128 ps at ff). It read 435 ps over 16 seeds in the whole run of
-commit 07685c1. A loop locked at 1.05 V at one temperature end reaches 1.34 V
+at tt and 128 ps at ff), and 469 ps over the first 4 seeds at ss (CI
+b6ed1d3). A loop locked at 1.05 V at one temperature end reaches 1.34 V
 at the other.
 
 **Start with pd low (start_error_pd_low).** With pd low through a 100 us
@@ -456,11 +456,11 @@ supply ramp the fast start never opens, and the oscillator is 1.6 to 2.2% off
 at the first search window, against 1% (startup bench, schematic). With pd
 held through the ramp, as reset holds it, the error is under 0.1%.
 
-**Lock on a slowly slipping loop.** With the end band 0.1% or 0.5% short of the
+**Lock on a slowly slipping loop.** With the end band 0.1% short of the
 target, lock can be claimed on a loop that slips too slowly for the count
-windows to see. At 0.5% one claim was withdrawn after 76 cycles, and at 0.1%
-one claim outlasted a slip (logic bench against the model, listed misses of
-DR-8).
+windows to see: two claims were held up to 627 of 1036 cycles (logic bench
+against the model on the parameter files of commit e10ed7b, a listed miss of
+DR-8). At 0.5% short no lock was claimed in that run.
 
 **Crossings.** The crossing corners were run once, without mismatch, on the
 schematic pump only (design notes, section 3). There the static phase error at
