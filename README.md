@@ -43,6 +43,7 @@ The figures below come from several runs, and the run column of each table names
 | flow 3167bb6 | the flow bench on that tree |
 | CI f68ca62 | the `.ci/run` of commit f68ca62 (clkout, divider and startup benches), before the oscillator's V-to-I change and the detector's buffers |
 | sim f9adcc3 | `signoff sim` of the loop bench at tt, ss and ff at commit f9adcc3, on the schematic pump and the earlier detector |
+| sim e4b45a7 | `signoff sim` of the divider bench at tt at commit e4b45a7 |
 
 The pfdcp, model and loop benches simulate the pump extracted from its layout with its wiring capacitance, and every other block as its schematic with junction areas and estimated wire loads. Rows marked model come from the loop model with parameters measured at the same corner, and the logic rows from pll_ctrl in Icarus against that model. The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, high R and C) and ff (1.89 V, -40 C, low R and C). Rows with seeds give the worst figure over the seeds.
 
@@ -80,7 +81,7 @@ The other rows are listed in the table below.
 | logic_bench, logic_reset | 0, 0 | 0, 0 | – | – | `make logic-bench` on commit 3167bb6's parameter files, after the pending fix of this commit |
 | slack, routing | at least 0 ns, 0 | 0.100, 0 | – | – | flow 3167bb6 |
 | duty_cycle, 16 seeds | 46 to 54% | 48.9 to 50.7 | 49.1 to 51.3 | 48.0 to 49.8 | CI f68ca62 |
-| divider_miscounts, 0.4 to 2.0 GHz | 0 | 0 | 0 | 0 | CI f68ca62 |
+| divider_miscounts, 0.4 to 2.0 GHz | 0 | 0 | 0 | 0 | tt sim e4b45a7 (buffered detector), ss and ff CI f68ca62 |
 | start_error, started (DR-13) | at most 1%, 1 | 0.18, 1 | 0.34, 1 | 0.13, 1 | CI f68ca62 |
 | start_error_pd_low | at most 1% | 1.90 | 2.19 | 1.59 | CI f68ca62, open |
 | lock_tt and lock, closed loop | locked | locked | locked | locked | sim f9adcc3, schematic pump |
