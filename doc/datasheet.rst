@@ -260,7 +260,7 @@ sim 3167bb6    ``signoff sim`` of the pfdcp bench, nominal, on the tree of commi
 model 3167bb6  the model bench at tt, ss and ff, nominal, on that tree; its runs at the
                temperature ends were stopped by the bench's time limit
 flow 3167bb6   the flow bench on that tree
-sim ad30081    the model bench at tt on the tree of commit ad30081, with its
+sim e4b45a7    the model bench at tt at commit e4b45a7, with its
                temperature ends
 logic e10ed7b  ``make logic-bench`` on the parameter files of commit e10ed7b
 CI f68ca62     the ``.ci/run`` of commit f68ca62 (clkout, divider and startup benches),
@@ -316,10 +316,10 @@ phase_error_drift     static phase error at 0.48 and 1.34 V      at most 300 ps 
 spur_drift            reference spur at 0.48 and 1.34 V          at most -32 dBc    -51.1            -51.3 (4)        -54.8 (n)        extracted pump         CI b6ed1d3
 trim_code             pump code chosen by the trim               2 to 62            20               21-22            18-19            model, extracted pump  model 3167bb6
 lock_region           vctrl at lock after the band search        0.65 to 1.05 V     0.83-0.94        0.73-0.83        0.85-0.92        model, extracted pump  model 3167bb6
-drift_lock            lock held with the other end's codes       locked             locked           –                –                model, extracted pump  sim ad30081
-drift_window          vctrl with the other end's codes           0.45 to 1.25 V     0.81-1.00        –                –                model, extracted pump  sim ad30081
-drift_bandwidth       bandwidth with the other end's codes       1.5 to 2.5 MHz     1.98-2.33        –                –                model, extracted pump  sim ad30081
-drift_phase_margin    phase margin with the other end's codes    at least 55 deg    61.5-62.1        –                –                model, extracted pump  sim ad30081
+drift_lock            lock held with the other end's codes       locked             locked           –                –                model, extracted pump  sim e4b45a7
+drift_window          vctrl with the other end's codes           0.45 to 1.25 V     0.81-1.00        –                –                model, extracted pump  sim e4b45a7
+drift_bandwidth       bandwidth with the other end's codes       1.5 to 2.5 MHz     1.98-2.33        –                –                model, extracted pump  sim e4b45a7
+drift_phase_margin    phase margin with the other end's codes    at least 55 deg    61.5-62.1        –                –                model, extracted pump  sim e4b45a7
 model_pump_gain       model pump gain against transistors        -3 to 3%           -0.23            -0.06            -0.28            schematic pump         sim f9adcc3
 model_kvco            model Kvco against transistors             -3 to 3%           +0.01            -0.75            -0.17            schematic pump         sim f9adcc3
 model_bandwidth_fit   fitted bandwidth, model against loop       -10 to 10%         -1.57            +0.04            -1.76            schematic pump         sim f9adcc3

@@ -39,12 +39,12 @@ The figures below come from several runs, and the run column of each table names
 |---|---|
 | CI b6ed1d3 | `.ci/run` of commit b6ed1d3 on a fresh clone with an empty HOME, stopped after about an hour |
 | sim 3167bb6 | `signoff sim` of one bench on the working tree that became commit 3167bb6, `--samples 0` (nominal) |
-| model 3167bb6 | `make model-params` on that tree (model bench at tt, ss and ff, nominal; the tt run stopped at its time limit after its main figures, and sim ad30081 gives the same main figures) |
+| model 3167bb6 | `make model-params` on that tree (model bench at tt, ss and ff, nominal; the tt run stopped at its time limit after its main figures, and sim e4b45a7 gives the same main figures) |
 | flow 3167bb6 | the flow bench on that tree |
 | CI f68ca62 | the `.ci/run` of commit f68ca62 (clkout, divider and startup benches), before the oscillator's V-to-I change and the detector's buffers |
 | sim f9adcc3 | `signoff sim` of the loop bench at tt, ss and ff at commit f9adcc3, on the schematic pump and the earlier detector |
 | sim e4b45a7 | `signoff sim` of the divider bench at tt at commit e4b45a7 |
-| sim ad30081 | `signoff sim` of the model bench at tt on the tree of commit ad30081, with its temperature ends in their own processes (44 minutes beside three loop runs) |
+| sim e4b45a7 | `signoff sim` of the model bench at tt at commit e4b45a7, with its temperature ends in their own processes (44 minutes beside three loop runs) |
 
 The pfdcp, model and loop benches simulate the pump extracted from its layout with its wiring capacitance, and every other block as its schematic with junction areas and estimated wire loads. Rows marked model come from the loop model with parameters measured at the same corner, and the logic rows from pll_ctrl in Icarus against that model. The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, high R and C) and ff (1.89 V, -40 C, low R and C). Rows with seeds give the worst figure over the seeds.
 
@@ -79,7 +79,7 @@ The other rows are listed in the table below.
 | lock_time, cold start to lock | at most 25 us | 16.6 to 17.2 | 16.6 to 17.3 | 16.5 to 17.2 | model 3167bb6 |
 | jitter, 10 kHz to 25 MHz, estimate | at most 15 ps rms | 14.15 | 14.80 | 13.28 | model 3167bb6 |
 | trim_code (DR-4), lock_region (DR-2) | 2 to 62, 0.65 to 1.05 V | 20, 0.83 to 0.94 | 21 to 22, 0.73 to 0.83 | 18 to 19, 0.85 to 0.92 | model 3167bb6 |
-| drift_lock, drift_window, drift_bandwidth, drift_phase_margin: trimmed at one temperature end, run at the other (DR-5) | locked, 0.45 to 1.25 V, 1.5 to 2.5 MHz, 55 deg | locked, 0.81 to 1.00 V, 1.98 to 2.33 MHz, 61.5 to 62.1 deg | – | – | sim ad30081 |
+| drift_lock, drift_window, drift_bandwidth, drift_phase_margin: trimmed at one temperature end, run at the other (DR-5) | locked, 0.45 to 1.25 V, 1.5 to 2.5 MHz, 55 deg | locked, 0.81 to 1.00 V, 1.98 to 2.33 MHz, 61.5 to 62.1 deg | – | – | sim e4b45a7 |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | – | – | `make logic-bench` on commit 3167bb6's parameter files, after the pending fix of this commit |
 | slack, routing | at least 0 ns, 0 | 0.100, 0 | – | – | flow 3167bb6 |
 | duty_cycle, 16 seeds | 46 to 54% | 48.9 to 50.7 | 49.1 to 51.3 | 48.0 to 49.8 | CI f68ca62 |
