@@ -43,8 +43,7 @@ The figures below come from several runs, and the run column of each table names
 | flow 3167bb6 | the flow bench on that tree |
 | CI f68ca62 | the `.ci/run` of commit f68ca62 (clkout, divider and startup benches), before the oscillator's V-to-I change and the detector's buffers |
 | sim f9adcc3 | `signoff sim` of the loop bench at tt, ss and ff at commit f9adcc3, on the schematic pump and the earlier detector |
-| sim e4b45a7 | `signoff sim` of the divider bench at tt at commit e4b45a7 |
-| sim e4b45a7 | `signoff sim` of the model bench at tt at commit e4b45a7, with its temperature ends in their own processes (44 minutes beside three loop runs) |
+| sim e4b45a7 | `signoff sim` at tt at commit e4b45a7 of the divider bench and of the model bench, whose temperature ends ran in their own processes (44 minutes beside three loop runs) |
 
 The pfdcp, model and loop benches simulate the pump extracted from its layout with its wiring capacitance, and every other block as its schematic with junction areas and estimated wire loads. Rows marked model come from the loop model with parameters measured at the same corner, and the logic rows from pll_ctrl in Icarus against that model. The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, high R and C) and ff (1.89 V, -40 C, low R and C). Rows with seeds give the worst figure over the seeds.
 
