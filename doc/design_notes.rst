@@ -784,6 +784,37 @@ machine one pump gain deck took 22.4 CPU-s alone and 38 to 42 CPU-s with
 eight runs side by side, so every CPU figure here depends on the load it
 was taken under.
 
+The ``.ci/run`` of commit abac502 did not finish within CI's two hours. The
+sign-off runs the benches' runs in the order of the rows, the specification's
+rows first, on as many workers as the machine has cores. So the 48 pfdcp
+samples of the spur row start before any loop run, the loop runs start
+late, and the faults check, which reruns the model bench at three corners,
+only starts once the spec check has ended. The longest path was the wait for
+the pfdcp samples, then a loop run, then the filter fault's model runs.
+Several cuts shorten it.
+
+* The temperature ends left the model bench for a drift bench of their own,
+  whose rows stand at tt alone. The filter fault, which reruns the model
+  bench, no longer measures the ends, and the model bench at tt takes as long
+  as at the other corners.
+* The independent block measurements of the model, drift and loop benches
+  (the pump table a code at a time, the filter, the divider and groups of
+  bands) run side by side in four processes, each in a subfolder of the run folder, because the decks write
+  their tables under fixed names. The figures come from the same decks.
+* The divider bench's search above the 2.0 GHz span judges no row and took
+  about as many runs as the span itself. It moved to ``make divider-limit``.
+* The pump and the txpll configurations are signed off side by side.
+* The loop bench's pump slope at lock is the pump point of the model's
+  tables, run at the lock voltage, in place of a second copy of that run.
+
+The loop transient alone, with the extracted pump and the buffered detector
+at tt (band 12, code 20, preset 0.8187 V), took 2400 CPU-s with five other
+simulations on the machine. It locked, with a static phase error of -81.9 ps
+and an fb period spread of 3.2 ps. With a 40 ps time step it took 1880 CPU-s,
+but the phase error moved to -60.5 ps and the fb period spread to 19.7 ps,
+so the step stays at 20 ps. The bench's limit is now 90 minutes, because the
+handover runs and the model comparison add about 15 minutes under load.
+
 5. Plots
 ========
 
@@ -798,3 +829,219 @@ fresh tt runs.
 ``make layout-plot``. ``phase_noise.png`` shows the output phase noise of
 every source at tt from the model bench's ``phase_noise.csv`` (``make
 noise-plot``). The lock transient was drawn before the pump was extracted.
+
+6. Pump decks
+=============
+
+The pump decks of the model benches (``bench/model/pump.spice`` and
+``gain.spice``) and the charge runs of the pfdcp bench now run one transient
+a point in place of one a charge offset. Each transient starts with warm-up
+cycles, after which every reference cycle has its own fb offset (a PWL
+source set from ``.param`` values) and its own integration window of one
+reference period, from the middle of the cycle before to the middle of its
+own. The pump deck runs two warm-up cycles and a measured cycle at 0 ps,
+then cycles at -40, +40 and -40 ps, and the mean of the two -40 ps cycles is
+taken, which cancels a steady drift of the charge from cycle to cycle. The
+gain deck runs the same without the aligned cycles (-40 ps twice as warm-up,
+then -40, +40 and -40 ps). Their options are reltol 2e-4 and chgtol 3e-17,
+chosen from runs against reltol 1e-5 and chgtol 1e-18 at code 32 and 0.85 V.
+The table below gives those runs.
+
+========  =============  ==================  ================  ===============
+Corner    Deck           Pulse gain change   Aligned charge    Time points
+========  =============  ==================  ================  ===============
+tt        pump           +0.03%              0.003 fC          3093 / 18144
+tt        gain           +0.002%             not measured      2367 / 14157
+ss        gain           +0.16%              not measured      2261 / 14316
+========  =============  ==================  ================  ===============
+
+The time points are those of the chosen options against those of the
+reference. These runs were made on the first form of the decks, with one
+warm-up cycle and the offsets in rising order, and were not repeated on the
+final form. On the same deck, reltol 5e-4 moved the pulse gain by 0.56% and
+a 500 ps largest step by 0.61%, so neither was kept. chgtol 1e-16 with reltol
+2e-4 moved it by 0.02% at tt and cut the time points by another 16%, but was
+not checked at ss.
+
+The pfdcp bench runs, at every control point, a warm-up cycle and cycles at
+-40 and +40 ps. The run then pauses (``stop when`` and ``resume``), fb's next
+edge is moved to the zero that the two charges predict, and the charge of
+that cycle over their slope corrects the zero, as the third run did before.
+ngspice reports each pause with a ``doAnalyses`` line whose text can be a
+stale message of the operating point, so the bench counts those lines and
+accepts them only as pauses. The charge runs now take the gain deck's
+options. At the default reltol that the old runs used, the new 0.48 V point
+at tt read -125.2 ps against -146.9 ps with the gain deck's options, and the
+old three-run method at the gain deck's options gives -66.3 ps at 0.65 V
+(tt) against -61.6 ps in the old bench, so the old figures carried several
+picoseconds of numerical error.
+
+The spur no longer needs the five 72 ns ripple runs. The reference-frequency
+component of the pump current over the cycle at the zero (vctrl held) times
+the impedance at vctrl at 50 MHz, from an ac run with the filter, the idle
+pump and the oscillator input, gives the ripple, which the
+conversion of ``measure.ripple_spur_dbc`` turns into the spur.
+
+The pfdcp figures of the old and the new bench (``signoff sim`` at tt, ss
+and ff, no samples, side by side with other simulations on the machine) are
+given in the table below, points in the order of the rows.
+
+=============================  =======================  =======================  =======================
+Figure                         tt old / new             ss old / new             ff old / new
+=============================  =======================  =======================  =======================
+static_phase_error_ps          61.6 15.9 54.8 /         94.8 4.5 62.4 /          72.0 5.9 36.6 /
+                               66.1 15.5 55.6           96.6 3.8 63.9            71.7 6.1 37.5
+spur_dbc                       -58.2 -64.4 -73.1 /      -57.1 -64.8 -77.1 /      -58.4 -63.2 -70.0 /
+                               -58.0 -64.0 -73.6        -57.1 -64.5 -77.8        -58.5 -62.7 -70.1
+static_phase_error_drift_ps    147.1 200.6 /            206.8 426.2 /            127.5 100.5 /
+                               146.9 201.9              210.1 427.0              131.0 101.5
+spur_drift_dbc                 -54.1 -63.8 /            -52.6 -58.1 /            -54.8 -72.0 /
+                               -54.2 -63.5              -52.8 -58.1              -54.7 -71.0
+pulse_gain_ratio               1.055 0.980 0.925 /      1.064 0.982 0.925 /      1.030 0.973 0.925 /
+                               1.058 0.980 0.925        1.067 0.986 0.927        1.024 0.971 0.925
+cpu_s                          740 / 503                708 / 474                840 / 537
+=============================  =======================  =======================  =======================
+
+The pulse gain ratios of the new bench come from the final gain deck, run by
+``pump_gains`` in a folder of its own with the corner's header, because the
+pfdcp runs above took an earlier gain deck of the same length, whose
+ratios at code 16 were 1.6% low at tt. Every spur agrees within 1 dB
+(largest 0.95 dB, ff at 1.34 V), and every ratio within 0.35% but code 16 at
+ff (0.54%). The static phase errors agree within 3 ps but at tt 0.65 V
+(4.5 ps), ss 0.48 V (3.3 ps) and ff 0.48 V (3.5 ps). There the old method
+(three transients and a ripple run) at the new options gives -66.3, -209.8
+and -133.5 ps, against -66.1, -210.1 and -131.0 ps new, so the old figures
+carried the numerical error described above. Its ripple runs give -58.03,
+-52.54 and -54.55 dBc at those points, against -58.02, -52.75 and
+-54.69 dBc from the pump current. The bench's CPU fell by 1.5 times, not
+the three times that was aimed at, because the charge runs now take the gain
+deck's options.
+
+The pump tables of the model benches were compared at tt on three points
+and the droop run (old and new ``pump_point`` and ``droop`` in run folders
+of their own), as the table below gives.
+
+==============================  ==============  ==============
+Figure                          old             new
+==============================  ==============  ==============
+pulse gain, code 32, 0.85 V     126.39 uA       126.72 uA
+pulse gain, code 16, 0.65 V     84.46 uA        84.46 uA
+pulse gain, code 48, 1.05 V     163.89 uA       163.98 uA
+aligned charge, code 32         -2.064 fC       -2.031 fC
+pulse widths, code 32           624.0/622.5 ps  624.1/622.6 ps
+droop time                      863 ps          873 ps
+CPU of the four sessions        465 s           339 s
+==============================  ==============  ==============
+
+The old sessions ran two at a time and the new ones one at a time, beside
+other simulations. ``characterise.pump`` runs nine such points and the
+droop run, so its CPU falls by about 1.4 times, not the 2.5 times that was aimed at, because
+the new deck runs six cycles, as many as the three old transients.
+
+The pump's charge is not settled after one warm-up cycle. At ss (code 32)
+the charge at a fixed offset rises by about 0.1 fC from the second cycle to
+the third and then stays. At tt and code 16 it falls by about 0.05 fC a
+cycle through the fifth, which is 0.7% of the slope between -40 and +40 ps
+for every cycle between the two cycles that give it. A cycle right after one
+at another offset carried 0.03 fC more at tt and code 32 (+40 ps after -40
+ps). The old decks measured the cycle right after the warm-up, so they were
+not settled either. Decks that measured -40, 0 and +40 ps in rising order
+after one or two warm-up cycles read the pulse gain 1.3 to 1.6% low at code
+16 (tt), which the repeated -40 ps cycle removes.
+
+The oscillator was kept in the pump decks. With xvco replaced by its bias
+branch load (the diode and power-down switch on ibias_vco) the pulse gain
+moved by -0.19% at tt, and with the gates on ibias_vco added it moved by
++0.17%, both at the 0.2% limit of the check, though the runs took about a
+fifth less CPU.
+
+7. Oscillator, output-clock and start-up benches
+================================================
+
+The vco, clkout and startup benches were cut in simulator CPU with their
+judged figures kept. Each bench ran once with ``signoff sim`` at tt, ss and
+ff nominal from a tree at commit abac502 and once from the changed tree, one
+or two runs side by side while other runs kept five to seven of the eight
+cores busy. CPU figures therefore move by up to about 50% between runs, and
+the ngspice iteration counts (``rusage``) are quoted where they show a cut
+better.
+
+1. Sweep in one session. The 16 band decks are now one deck that sets the
+   band bits through 0/1 sources, as the drift deck does, so the kit's models
+   are loaded once instead of 16 times (2.7 to 3.5 CPU-s a load here).
+2. Operating-point guesses. Every sweep and drift point started its
+   operating point from zero and needed gmin stepping, about 700 Newton
+   iterations at tt. An ``op`` at band 8 and 0.85 V now gives ``.nodeset``
+   values for every circuit node but the kicked one. At tt each point then
+   converges in about 30 iterations and the frequencies are the same to the
+   last bit. At ff most points still need gmin stepping, which is why the
+   ff sweep gains least.
+3. Frequency on the ring node. The frequency is read on xvco.n3 instead of
+   vco_out. The output's edges are fast against the time step, so linear
+   interpolation put up to 3 ps on a crossing and up to 140 ppm on a
+   12-period reading. The slow edges of n3 interpolate to a few hundredths
+   of a picosecond, and 3 ns of settling (at least one period) and four
+   periods replace 3 ns (at least two periods) and 12 periods. The step per
+   period is unchanged, because its bias of about -0.08% in frequency would
+   otherwise move the Kvco ratios. Band 0 at tt took 14468 iterations
+   against 41838.
+4. Drift in one session. The nine temperature and supply conditions run in
+   one session through ``option temp`` and an ``alter`` of the supply, which
+   gives the same frequencies as the rewritten headers to the last bit
+   (checked at -40 C and 1.71 V). The runs read n3 over 15, 11 and 8 ns for
+   bands 0, 8 and 15 instead of vco_out over 40, 28 and 17.5 ns.
+5. Output-clock search. The search runs the band expected at the corner (12
+   at tt, 14 at ss, 9 at ff) and its two neighbours in one session, where the
+   binary search took four sessions, and steps outward only when they do not
+   bracket 1.0 GHz. The answer is the same as the binary search's for any
+   rising tuning.
+6. Output-clock run. The measured run is 13 ns at 10 ps steps with 3 ns of
+   settling instead of 45 ns at 5 ps with 5 ns. The duty cycle holds to
+   0.001 points from the second period on, and the 10 ps step moves it by
+   less than 0.01 points.
+7. Start-up windows. A run stops after the first window that starts
+   0.1 us past the close of the fast-start window expected at the corner
+   (1.95, 2.77 and 1.41 us after pd falls at tt, ss and ff). Later windows
+   are never judged, so the figures are unchanged. A run whose window closes
+   later or never opens runs again with all ten windows, and the ramps with
+   pd low always run all ten, since started is read there. The errors by
+   window that the bench prints for information stop at the last window run.
+
+The following table gives the CPU that each bench reports for itself,
+before and after the cuts, in CPU-s.
+
+=========  ==============  ==============  ==============
+Bench      tt              ss              ff
+=========  ==============  ==============  ==============
+vco        598 / 268       797 / 309       784 / 557
+(drift)    188 / 74        178 / 79        201 / 85
+clkout     24.6 / 11.0     49.8 / 13.8     48.3 / 13.4
+startup    441 / 233       388 / 275       574 / 224
+=========  ==============  ==============  ==============
+
+The clkout figure is a single nominal run. The duty-cycle row runs it 16
+times at each corner, so the bench's share of a sign-off falls from about
+1970 to about 610 CPU-s.
+
+Every printed figure of the three benches stayed within its tolerance
+(duty cycle 0.05 points, frequency 0.1%, drift 0.1 points, start error
+0.05 points) except the Kvco ratios. The start errors and started are the
+same to the last printed digit. Frequencies moved by up to 0.02%, drift by
+up to 0.001 points and the duty cycle by up to 0.01 points. The Kvco end
+ratios moved by up to 0.0041, 0.0042 and 0.0033 at tt, ss and ff, and the
+linearity ratios by up to 0.0013, 0.0024 and 0.0019, against a tolerance
+of 0.002. The old readings carried the interpolation noise of vco_out. With
+24 periods on n3 at the same steps as a reference, the end ratios of bands
+0 to 2 at tt lie within 0.0002 of it after the cuts and up to 0.0039 away
+before. The clkbuf power, printed for information, moved by 0.2% at tt,
+0.6% at ss and 1.1% at ff with the 10 ps step.
+
+Four cuts were measured and left out. One period of settling in the sweep
+read bands 13 to 15 fast by 40 to 110 ppm, because the ring runs up to
+800 ppm fast for the first 3 ns after the kick. A guess taken from the
+operating point with the kick held was so close for band 8 that Newton
+stopped early, and it moved band 8 by up to 37 ppm at tt and 235 ppm at ss.
+A 100 ns maximum step over the 100 us supply ramp saved 15% of that run's
+iterations and moved window frequencies by up to 0.045%. Running the clkout
+search on the loaded circuit in the session of the measured run saved no
+CPU (10.4 to 11.4 CPU-s against 10.6 to 12.1 CPU-s at tt).

@@ -71,7 +71,7 @@ that covers the finding, or says that it is not built yet.
      - high
      - Pump reference from a fraction of VDD across a res_high_po matched to
        R, and a V-to-I set by a res_high_po.
-     - The model bench's rows drift_lock, drift_window, drift_bandwidth and
+     - The drift bench's rows drift_lock, drift_window, drift_bandwidth and
        drift_phase_margin at tt: the loop trimmed at -40 C runs at 125 C with
        the same codes, and the reverse, for each ratio.
    * - DR-6
@@ -225,8 +225,8 @@ it.
      - A PMOS diode in strong inversion over a res_high_po draws a current
        off the fixed reference node that rises hot and faster than VDD, so
        the fixed current falls where the ring speeds up.
-     - The vco row drift at tt, ss and ff (open at ff, listed); the model
-       bench's drift rows at tt, with the loop trimmed at one temperature end
+     - The vco row drift at tt, ss and ff (open at ff, listed); the drift
+       bench's rows at tt, with the loop trimmed at one temperature end
        and run at the other; the pfdcp rows phase_error_drift and spur_drift
        at 0.48 and 1.34 V.
 
@@ -275,4 +275,4 @@ shortest simulation that shows it, and the table gives the outcome.
      - Held. The oscillator drifted 21 to 32% over temperature and supply at
        fixed codes. Cut to 4.5 to 8.9% by the fixed-current correction
        (DR-19), still open at ff.
-     - The vco row drift and the model bench's drift rows, as for DR-19.
+     - The vco row drift and the drift bench's rows, as for DR-19.

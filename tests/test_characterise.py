@@ -2,6 +2,8 @@
 # test_characterise.py   fits and reductions of the block measurements
 # ----------------------------------------------------------------------------
 
+import re
+
 import numpy as np
 import pytest
 
@@ -41,11 +43,12 @@ def test_pulse_gain_rejects(offset, charge):
 # Gain deck log
 # ----------------------------------------------------------------------------
 
-def gain_log(gain, skip=None):
+def gain_log(gain, skip=None, drift=0.0):
     low, high = c.PUMP_OFFSETS[0], c.PUMP_OFFSETS[-1]
     lines = [f"up_dc = {0.8 * gain:.10e}", f"dn_dc = {-0.79 * gain:.10e}",
-             f"charge_low          =  {3e-16 + gain * low:.6e} from=  1.3e-08 to=  3.3e-08",
-             f"charge_high         =  {3e-16 + gain * high:.6e} from=  1.3e-08 to=  3.3e-08"]
+             f"charge_low          =  {3e-16 + drift + gain * low:.6e} from=  3.3e-08 to=  5.3e-08",
+             f"charge_high         =  {3e-16 + 2 * drift + gain * high:.6e} from=  5.3e-08 to=  7.3e-08",
+             f"charge_low_again    =  {3e-16 + 3 * drift + gain * low:.6e} from=  7.3e-08 to=  9.3e-08"]
     return "\n".join(line for line in lines if skip is None or not line.startswith(skip)) + "\n"
 
 
@@ -57,6 +60,11 @@ def test_gain_known_values(gain):
     assert found["dn_dc_a"] == pytest.approx(0.79 * gain, rel=1e-9)
 
 
+def test_gain_cancels_a_steady_drift():
+    found = c.gain_results(gain_log(86e-6, drift=5e-17), 16, 0.85)
+    assert found["pulse_gain_a"] == pytest.approx(86e-6, rel=1e-5)
+
+
 def test_gain_outer_offsets_give_the_fitted_slope():
     offsets = np.array(c.PUMP_OFFSETS)
     charge = 2e-16 + 118e-6 * offsets + 4e3 * offsets ** 2
@@ -66,6 +74,7 @@ def test_gain_outer_offsets_give_the_fitted_slope():
 
 @pytest.mark.parametrize("log", [
     gain_log(125e-6, skip="charge_high"),       # missing charge
+    gain_log(125e-6, skip="charge_low_again"),  # missing second low cycle
     gain_log(125e-6, skip="up_dc"),             # missing current
     gain_log(-125e-6),                          # falling charge
     "",                                         # empty log
@@ -73,6 +82,72 @@ def test_gain_outer_offsets_give_the_fitted_slope():
 def test_gain_rejects(log):
     with pytest.raises(SimulationError):
         c.gain_results(log, 32, 0.85)
+
+
+# ----------------------------------------------------------------------------
+# Pump decks
+# ----------------------------------------------------------------------------
+
+def deck_csparams(deck):
+    """.csparam lines of a deck of bench/model as text."""
+    text = (c.DECKS / f"{deck}.spice").read_text()
+    return " ".join(line for line in text.splitlines() if line.startswith(".csparam"))
+
+
+def deck_params(deck):
+    """.param assignments of a deck of bench/model as text, continuation lines joined."""
+    text = (c.DECKS / f"{deck}.spice").read_text().replace("\n+", " ")
+    return " ".join(line[len(".param"):] for line in text.splitlines() if line.startswith(".param"))
+
+
+@pytest.mark.parametrize("deck, offsets", [
+    ("pump", ("offset1", "offset1", "offset1", "offset0", "offset2", "offset0")),
+    ("gain", ("offset_low", "offset_low", "offset_low", "offset_high", "offset_low")),
+])
+def test_pump_deck_cycles(deck, offsets):
+    # two warm-up cycles, then one cycle a charge, each in its own reference period
+    params = deck_params(deck)
+    for cycle, offset in enumerate(offsets):
+        shift = {0: "", 1: "period+"}.get(cycle, f"{cycle}*period+")
+        assert f"fb{cycle}={{first_edge+{shift}{offset}}}" in params
+    windows = re.findall(r"(?:from|to)\d=\{first_edge\+(\S+)\*period\}", deck_csparams(deck))
+    assert sorted(float(value) for value in windows) == [k + 0.5 for k in range(1, len(offsets))]
+
+
+def test_pump_decks_share_options():
+    assert c.deck_options("pump") == c.deck_options("gain")
+    assert "reltol" in c.deck_options("gain") and "chgtol" in c.deck_options("gain")
+
+
+def test_deck_options_needs_one_line(tmp_path, monkeypatch):
+    (tmp_path / "twice.spice").write_text(".option reltol=1e-4\n.option chgtol=1e-17\n")
+    monkeypatch.setattr(c, "DECKS", tmp_path)
+    with pytest.raises(SimulationError):
+        c.deck_options("twice")
+
+
+def pump_log(gain, drift, aligned=-2e-15):
+    """Pump deck log with the cycles in deck order and a steady drift a cycle."""
+    charges = {"charge1": aligned, "charge0": aligned - gain * 40e-12 + drift,
+               "charge2": aligned + gain * 40e-12 + 2 * drift,
+               "charge0_again": aligned - gain * 40e-12 + 3 * drift}
+    lines = ["up_dc = 9.6e-05", "dn_dc = -9.59e-05"]
+    lines += [f"{name} = {value:.9e}" for name, value in charges.items()]
+    lines += [f"{kind}_width{k} = 6.2e-10" for kind in ("up", "dn") for k in range(3)]
+    return "\n".join(lines) + "\n"
+
+
+def test_pump_point_cancels_a_steady_drift(monkeypatch):
+    monkeypatch.setattr(c, "run_deck", lambda *args, **kwargs: pump_log(126e-6, 5e-17))
+    found = c.pump_point(0.85, 32)
+    assert found["pulse_gain_a"] == pytest.approx(126e-6, rel=1e-6)
+    assert found["offset_c"] == pytest.approx(-2e-15, rel=1e-9)
+    assert found["up_dc_a"] == pytest.approx(9.6e-5)
+
+
+def test_charge_runs_take_three_offsets():
+    with pytest.raises(ValueError):
+        c._charge_runs(0.85, 32, (-40e-12, 40e-12), "two", None)
 
 
 # ----------------------------------------------------------------------------

@@ -6,7 +6,7 @@ import pytest
 
 from txpll.measure import (LockVerdict, MeasureError, band_overlap_pct, crossings,
                            duty_cycle, frequency, kvco_ratio, lock_verdict, periods,
-                           phase_errors, ripple_spur_dbc)
+                           phase_errors, ripple_spur_dbc, current_spur_dbc)
 
 FREF = 50e6
 TREF = 1 / FREF
@@ -352,6 +352,52 @@ def test_ripple_spur_rejects_bad_input():
     v[100] = np.nan
     with pytest.raises(MeasureError):
         ripple_spur_dbc(t, v, FREF, 375e6)
+
+
+def pump_current(amplitude, leak=2e-9, seed=3):
+    """Pump current over one reference cycle on uneven steps: a leak and a fref tone."""
+    steps = np.random.default_rng(seed).uniform(2e-12, 40e-12, 2000)
+    t = 1e-9 + np.concatenate(([0.0], np.cumsum(steps)))
+    t = t[t < 1e-9 + TREF]
+    t = np.append(t, 1e-9 + TREF)
+    return t, leak + amplitude * np.cos(2 * np.pi * FREF * t + 0.4)
+
+
+@pytest.mark.parametrize("amplitude, impedance", [(1e-6, 1e3), (3e-7, 2.5e3)])
+def test_current_spur_is_the_ripple_of_its_fundamental(amplitude, impedance):
+    t, current = pump_current(amplitude)
+    closed_form = 20 * np.log10(375e6 * amplitude * impedance / (2 * FREF))
+    assert current_spur_dbc(t, current, impedance, FREF, 375e6) == pytest.approx(closed_form, abs=0.01)
+
+    # the same ripple on vctrl, read by ripple_spur_dbc; a cosine over whole
+    # cycles is left whole by the straight-line detrend
+    time = np.linspace(0, 4 * TREF, 8001)
+    v = 0.85 + amplitude * impedance * np.cos(2 * np.pi * FREF * time)
+    assert ripple_spur_dbc(time, v, FREF, 375e6) == pytest.approx(closed_form, abs=0.01)
+
+
+def test_current_spur_of_a_pulse_pair():
+    # UP for 300 ps, then DN for 300 ps, against the closed-form fundamental
+    t = np.linspace(0, TREF, 20001)
+    pulse = 100e-6 * (((t >= 5e-9) & (t < 5.3e-9)).astype(float) - ((t >= 5.3e-9) & (t < 5.6e-9)))
+    omega = 2 * np.pi * FREF
+    up = (np.exp(-1j * omega * 5.3e-9) - np.exp(-1j * omega * 5e-9)) / (-1j * omega)
+    dn = (np.exp(-1j * omega * 5.6e-9) - np.exp(-1j * omega * 5.3e-9)) / (-1j * omega)
+    amplitude = 2 * FREF * 100e-6 * abs(up - dn)
+    closed_form = 20 * np.log10(375e6 * amplitude * 1e3 / (2 * FREF))
+    assert current_spur_dbc(t, pulse, 1e3, FREF, 375e6) == pytest.approx(closed_form, abs=0.05)
+
+
+def test_current_spur_rejects_bad_input():
+    t, current = pump_current(1e-6)
+    with pytest.raises(MeasureError):
+        current_spur_dbc(t[:400], current[:400], 1e3, FREF, 375e6)
+    with pytest.raises(MeasureError):
+        current_spur_dbc(t, current, 0.0, FREF, 375e6)
+    with pytest.raises(MeasureError):
+        current_spur_dbc(t, current, 1e3, FREF, -375e6)
+    with pytest.raises(MeasureError):
+        current_spur_dbc(t, np.zeros_like(t), 1e3, FREF, 375e6)
 
 
 # ----------------------------------------------------------------------------

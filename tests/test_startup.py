@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from txpll.benches.startup import last_fall, micro, window_frequencies
+from txpll.benches.startup import complete, last_fall, micro, window_frequencies
 from txpll.measure import MeasureError
 
 STEP = 1e-12
@@ -69,3 +69,10 @@ def test_last_fall():
 
 def test_micro_names():
     assert [micro(x) for x in (0.3e-6, 1e-6, 10e-6, 100e-6)] == ["0u3", "1u", "10u", "100u"]
+
+
+def test_complete_needs_a_window_after_the_close():
+    offsets = 1.28e-6 + 0.25e-6 * np.arange(5)
+    assert complete((None, offsets, None, 1.95e-6))
+    assert not complete((None, offsets, None, 2.30e-6))
+    assert not complete((None, offsets, None, None))

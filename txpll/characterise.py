@@ -28,6 +28,9 @@ DECKS   = spice.ROOT / "bench" / "model"
 FREF    = 50e6
 TARGET  = 1.0e9
 BANDS   = range(16)
+
+# Independent measurements run side by side in this many processes.
+WORKERS = 4
 VCTRL   = (0.45, 0.60, 0.75, 0.85, 0.95, 1.10, 1.25)   # the seven points of the tuning deck
 
 # The ring runs about 0.09% faster a degree (oscillator bench, tt, -40 to
@@ -103,6 +106,37 @@ def run_deck(deck, name, values, header=None, allowed=()):
             f".include {path}\n"
             f".end\n")
     return spice.run(name, text, allowed)
+
+
+def _in_folder(folder, function, args):
+    os.environ["SIGNOFF_DIR"] = str(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    return function(*args)
+
+
+def side_by_side(tasks, workers=WORKERS):
+    """Results of (name, function, args) tasks, each in a run subfolder of its name.
+
+    The decks write their tables under fixed names in the run folder, so
+    every task runs in a process and subfolder of its own.
+    """
+    from concurrent.futures import ProcessPoolExecutor
+    from multiprocessing import get_context
+
+    _, _, folder = spice.environment()
+    with ProcessPoolExecutor(min(workers, len(tasks)), mp_context=get_context("fork")) as pool:
+        futures = [pool.submit(_in_folder, folder / name, function, args)
+                   for name, function, args in tasks]
+        return [future.result() for future in futures]
+
+
+def deck_options(deck):
+    """The .option line of a deck of bench/model, without the keyword."""
+    text = (DECKS / f"{deck}.spice").read_text()
+    found = re.findall(r"^\.option\s+(.+?)\s*$", text, re.M)
+    if len(found) != 1:
+        raise spice.SimulationError(f"{deck}.spice holds {len(found)} .option lines, expected one")
+    return found[0]
 
 
 def _bits(code, width, prefix):
@@ -389,12 +423,16 @@ def nearest_band(curves, volts, target=TARGET):
 # ----------------------------------------------------------------------------
 
 def _charge_runs(hold, code, offsets, name, header):
+    """Charges, pulse widths and forced currents of the pump deck, offset0's the mean of two."""
+    if len(offsets) != 3:
+        raise ValueError(f"the pump deck runs three offsets, not {len(offsets)}")
     values = {"hold": hold, **_bits(code, 6, "icp")}
     values.update({f"offset{k}": offset for k, offset in enumerate(offsets)})
     log = run_deck("pump", name, values, header)
-    names = ["up_dc", "dn_dc"] + [f"{kind}{k}" for k in range(len(offsets))
-                                  for kind in ("charge", "up_width", "dn_width")]
+    names = ["up_dc", "dn_dc", "charge0_again"] + [f"{kind}{k}" for k in range(len(offsets))
+                                                   for kind in ("charge", "up_width", "dn_width")]
     found = spice.measures(log, names)
+    found["charge0"] = 0.5 * (found["charge0"] + found["charge0_again"])
     charge = np.array([found[f"charge{k}"] for k in range(len(offsets))])
     up = np.array([found[f"up_width{k}"] for k in range(len(offsets))])
     dn = np.array([found[f"dn_width{k}"] for k in range(len(offsets))])
@@ -402,7 +440,7 @@ def _charge_runs(hold, code, offsets, name, header):
 
 
 def pump_point(hold, code, header=None, tag=""):
-    """Charge runs and forced currents at one control voltage and code."""
+    """Charges at PUMP_OFFSETS and forced currents at one control voltage and code."""
     found, charge, up, dn = _charge_runs(hold, code, PUMP_OFFSETS,
                                          f"model_pump_{code}_{hold:.2f}{tag}", header)
     aligned = PUMP_OFFSETS.index(0.0)
@@ -418,13 +456,13 @@ def pump_point(hold, code, header=None, tag=""):
 def gain_results(log, code, hold):
     """Pulse gain and forced currents from a gain deck log.
 
-    A missing value or a charge that falls as fb comes later raises
+    The charge at offset_low is the mean of its two cycles.  A missing value or a charge that falls as fb comes later raises
     SimulationError.
     """
-    found = spice.measures(log, ["up_dc", "dn_dc", "charge_low", "charge_high"])
+    found = spice.measures(log, ["up_dc", "dn_dc", "charge_low", "charge_high", "charge_low_again"])
+    low = 0.5 * (found["charge_low"] + found["charge_low_again"])
     try:
-        gain = pulse_gain([PUMP_OFFSETS[0], PUMP_OFFSETS[-1]],
-                          [found["charge_low"], found["charge_high"]])
+        gain = pulse_gain([PUMP_OFFSETS[0], PUMP_OFFSETS[-1]], [low, found["charge_high"]])
     except measure.MeasureError as error:
         raise spice.SimulationError(f"code {code} at {hold:.2f} V: {error}") from None
     return {"pulse_gain_a": gain, "up_dc_a": abs(found["up_dc"]), "dn_dc_a": abs(found["dn_dc"])}
@@ -434,7 +472,7 @@ def pump_gains(hold, codes, header=None, tag=""):
     """Pulse gain and forced currents of each code at one control voltage.
 
     pump_point's slope over the three evenly spaced PUMP_OFFSETS equals the
-    slope through the outer two, so the aligned run is left out.
+    slope through the outer two, so the aligned cycle is left out.
     """
     results = []
     for code in codes:
@@ -446,7 +484,7 @@ def pump_gains(hold, codes, header=None, tag=""):
 
 
 def droop(point, header=None, tag=""):
-    """Droop time constant from charge runs at +-1 ns at one code and vctrl."""
+    """Droop time constant from cycles at -1, 0 and +1 ns at one code and vctrl."""
     code, hold = DROOP_POINT
     _, charge, _, _ = _charge_runs(hold, code, DROOP_OFFSETS,
                                    f"model_droop_{code}_{hold:.2f}{tag}", header)
@@ -461,29 +499,50 @@ def droop(point, header=None, tag=""):
     return tau
 
 
-def pump(header=None, tag=""):
-    """Pump tables (one row a code) and the detector's reset delay."""
+def pump_code(code, header=None, tag=""):
+    """Pump points of one code at every control voltage, and the droop at its code."""
+    found = []
+    for point in PUMP_POINTS:
+        values = pump_point(point, code, header, tag)
+        found.append(values)
+        print(f"pump code {code} at {point:.2f} V: pulse gain {values['pulse_gain_a'] * 1e6:.1f} uA, "
+              f"DC {values['up_dc_a'] * 1e6:.1f} / {values['dn_dc_a'] * 1e6:.1f} uA, "
+              f"aligned {values['offset_c'] * 1e15:+.2f} fC, "
+              f"pulses {values['up_width_s'] * 1e12:.0f} / {values['dn_width_s'] * 1e12:.0f} ps",
+              file=sys.stderr)
+    droop_s = None
+    if code == DROOP_POINT[0]:
+        droop_s = droop(found[PUMP_POINTS.index(DROOP_POINT[1])], header, tag)
+    return code, found, droop_s
+
+
+def pump_tasks(header=None, tag=""):
+    """side_by_side tasks of the pump table, one a code, the droop's code first."""
+    codes = sorted(PUMP_CODES, key=lambda code: code != DROOP_POINT[0])
+    return [(f"pump{code}", pump_code, (code, header, tag)) for code in codes]
+
+
+def pump_tables(results):
+    """Pump tables (one row a code) and the detector's reset delay from pump_code's results."""
+    by_code = {code: (found, droop_s) for code, found, droop_s in results}
     tables = {key: [] for key in ("pulse_gain_a", "offset_c", "up_dc_a", "dn_dc_a")}
-    reset = droop_point = None
+    reset = droop_s = None
     for code in PUMP_CODES:
-        rows = {key: [] for key in tables}
-        for point in PUMP_POINTS:
-            found = pump_point(point, code, header, tag)
-            for key in rows:
-                rows[key].append(found[key])
-            if (code, point) == RESET_POINT:
-                reset = 0.5 * (found["up_width_s"] + found["dn_width_s"])
-            if (code, point) == DROOP_POINT:
-                droop_point = found
-            print(f"pump code {code} at {point:.2f} V: pulse gain {found['pulse_gain_a'] * 1e6:.1f} uA, "
-                  f"DC {found['up_dc_a'] * 1e6:.1f} / {found['dn_dc_a'] * 1e6:.1f} uA, "
-                  f"aligned {found['offset_c'] * 1e15:+.2f} fC, "
-                  f"pulses {found['up_width_s'] * 1e12:.0f} / {found['dn_width_s'] * 1e12:.0f} ps",
-                  file=sys.stderr)
+        found, this_droop = by_code[code]
         for key in tables:
-            tables[key].append(rows[key])
+            tables[key].append([values[key] for values in found])
+        if code == RESET_POINT[0]:
+            values = found[PUMP_POINTS.index(RESET_POINT[1])]
+            reset = 0.5 * (values["up_width_s"] + values["dn_width_s"])
+        if this_droop is not None:
+            droop_s = this_droop
     return {"codes": list(PUMP_CODES), "vctrl_v": list(PUMP_POINTS), **tables,
-            "droop_s": droop(droop_point, header, tag)}, reset
+            "droop_s": droop_s}, reset
+
+
+def pump(header=None, tag=""):
+    """Pump tables (one row a code) and the detector's reset delay, in this process."""
+    return pump_tables([pump_code(code, header, tag) for code in PUMP_CODES])
 
 
 # ----------------------------------------------------------------------------
@@ -581,10 +640,15 @@ def parameters(generated, header=None, temp=None, tag=""):
     corner, vdd, corner_temp = spice.corner()
     process = os.environ.get("SIGNOFF_PROCESS", corner[:2])
     scale = 1.0 if temp is None else 1 + DRIFT_PER_C * (temp - corner_temp)
-    curves = tuning(BANDS, header, tag, scale)
-    pump_tables, reset = pump(header, tag)
-    lpf = loop_filter(header, tag)
-    delay = divider(header, tag)
+    groups = [BANDS[k::WORKERS] for k in range(WORKERS)]
+    pumps = pump_tasks(header, tag)
+    found = side_by_side(pumps + [("filter", loop_filter, (header, tag)),
+                                  ("divider", divider, (header, tag))]
+                         + [(f"bands{k}", tuning, (group, header, tag, scale))
+                            for k, group in enumerate(groups)])
+    tables, reset = pump_tables(found[:len(pumps)])
+    lpf, delay = found[len(pumps):len(pumps) + 2]
+    curves = {band: curve for part in found[len(pumps) + 2:] for band, curve in part.items()}
     band = nearest_band(curves, lpf["preset_v"])
     frequency = float(np.interp(lpf["preset_v"], VCTRL, curves[band]))
     control_delay, control_tau = control_step(band, lpf["preset_v"], frequency, header, tag)
@@ -595,7 +659,7 @@ def parameters(generated, header=None, temp=None, tag=""):
         "temp_c": corner_temp if temp is None else temp,
         "fref_hz": FREF,
         "detector": {"reset_delay_s": reset},
-        "pump": pump_tables,
+        "pump": tables,
         "filter": lpf,
         "vco": {"vctrl_v": list(VCTRL),
                 "f_hz": [[float(f) for f in curves[band]] for band in BANDS],

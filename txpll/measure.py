@@ -215,6 +215,34 @@ def lock_verdict(ref_edges, fb_edges, osc_edges=None, period=20e-9,
 # spur, bands and tuning
 # ----------------------------------------------------------------------------
 
+def _last_cycles(t, v, fref):
+    """The last whole number of reference cycles of a waveform, start interpolated."""
+    cycles = int(np.floor((t[-1] - t[0]) * fref * (1 + 1e-9)))
+    if cycles < 1:
+        raise MeasureError("waveform is shorter than one reference cycle")
+    begin = t[-1] - cycles / fref
+    inside = t > begin
+    time = np.concatenate(([begin], t[inside]))
+    value = np.concatenate(([np.interp(begin, t, v)], v[inside]))
+    return time, value
+
+
+def _fundamental(time, value, fref):
+    """Amplitude of the fref component over whole cycles, single bin."""
+    span = time[-1] - time[0]
+    phase = 2 * np.pi * fref * time
+    cosine = 2 / span * np.trapezoid(value * np.cos(phase), time)
+    sine = 2 / span * np.trapezoid(value * np.sin(phase), time)
+    return np.hypot(cosine, sine)
+
+
+def _spur_dbc(amplitude, fref, kvco):
+    # A ripple of amplitude A gives a peak deviation kvco*A, narrow-band FM.
+    if amplitude == 0:
+        raise MeasureError("vctrl holds no ripple at fref")
+    return 20 * np.log10(kvco * amplitude / (2 * fref))
+
+
 def ripple_spur_dbc(t, vctrl, fref, kvco):
     """Reference spur (dBc) from the fref fundamental of vctrl, narrow-band FM.
 
@@ -226,16 +254,7 @@ def ripple_spur_dbc(t, vctrl, fref, kvco):
     t, vctrl = _waveform(t, vctrl)
     fref = _number(fref, "fref", positive=True)
     kvco = _number(kvco, "kvco", positive=True)
-
-    # last whole reference cycles
-    cycles = int(np.floor((t[-1] - t[0]) * fref * (1 + 1e-9)))
-    if cycles < 1:
-        raise MeasureError("waveform is shorter than one reference cycle")
-    begin = t[-1] - cycles / fref
-    inside = t > begin
-    time = np.concatenate(([begin], t[inside]))
-    value = np.concatenate(([np.interp(begin, t, vctrl)], vctrl[inside]))
-    span = time[-1] - time[0]
+    time, value = _last_cycles(t, vctrl, fref)
 
     # detrend, weighted by the time each sample covers
     weight = np.zeros_like(time)
@@ -244,15 +263,23 @@ def ripple_spur_dbc(t, vctrl, fref, kvco):
     slope, offset = np.polyfit(time - time[0], value, 1, w=np.sqrt(weight))
     ripple = value - (offset + slope * (time - time[0]))
 
-    # fundamental, single bin
-    phase = 2 * np.pi * fref * time
-    cosine = 2 / span * np.trapezoid(ripple * np.cos(phase), time)
-    sine = 2 / span * np.trapezoid(ripple * np.sin(phase), time)
-    amplitude = np.hypot(cosine, sine)
-    if amplitude == 0:
-        raise MeasureError("vctrl holds no ripple at fref")
+    return _spur_dbc(_fundamental(time, ripple, fref), fref, kvco)
 
-    return 20 * np.log10(kvco * amplitude / (2 * fref))
+
+def current_spur_dbc(t, current, impedance, fref, kvco):
+    """Reference spur (dBc) from the pump current with vctrl held.
+
+    The fref fundamental of the current over its last whole reference cycles,
+    times the impedance magnitude (Ohm) at vctrl at fref, is the ripple that
+    ripple_spur_dbc converts.  The current is not detrended, because a DC
+    current adds nothing to the fundamental over whole cycles.
+    """
+    t, current = _waveform(t, current)
+    fref = _number(fref, "fref", positive=True)
+    kvco = _number(kvco, "kvco", positive=True)
+    impedance = _number(impedance, "impedance", positive=True)
+    time, value = _last_cycles(t, current, fref)
+    return _spur_dbc(impedance * _fundamental(time, value, fref), fref, kvco)
 
 
 def band_overlap_pct(bands):

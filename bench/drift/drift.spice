@@ -1,8 +1,8 @@
 * ----------------------------------------------------------------------------
 * drift.spice  oscillator at fixed codes, bands 0, 8 and 15
 * ----------------------------------------------------------------------------
-* The driver sets vctrl_v and writes the corner header with its own .temp
-* and supply ahead of this deck.
+* The driver sets vctrl_v ahead of this deck and the corner header.  The
+* deck sets each temperature and supply itself, so one session runs them all.
 
 * ----------------------------------------------------------------------------
 * Supplies and controls
@@ -40,26 +40,81 @@ Cload   clk_out  0 100f
 * ----------------------------------------------------------------------------
 * Each band is sized for its range over every corner and condition: band 0
 * from 0.35 to 0.9 GHz, band 8 from 0.5 to 1.4 GHz, band 15 from 0.85 to
-* 2.2 GHz.  The driver checks the periods and steps it gets.
+* 2.2 GHz.  A run holds 3 ns to settle and four periods at the low end,
+* measured on n3, whose slow edges interpolate well.  The driver checks the
+* periods and steps it gets.
 .ic v(xvco.n1)=0
 .option method=trap
-.save v(vco_out)
+.save v(xvco.n3)
 .control
 set num_threads=1
 
-* band 0
-tran 21p 40n 0 21p
-wrdata drift_band0 v(vco_out)
+* -40 C
+option temp=-40
+foreach supply 1.71 1.80 1.89
+  alter Vdd dc = $supply
+  alter Vs3 dc = 0
+  alter Vs2 dc = 0
+  alter Vs1 dc = 0
+  alter Vs0 dc = 0
+  tran 21p 15n 0 21p
+  wrdata drift_m40c_{$supply}_band0 v(xvco.n3)
+  destroy all
+  alter Vs3 dc = 1
+  tran 13.7p 11n 0 13.7p
+  wrdata drift_m40c_{$supply}_band8 v(xvco.n3)
+  destroy all
+  alter Vs2 dc = 1
+  alter Vs1 dc = 1
+  alter Vs0 dc = 1
+  tran 8.7p 8n 0 8.7p
+  wrdata drift_m40c_{$supply}_band15 v(xvco.n3)
+  destroy all
+end
 
-* band 8
-alter Vs3 dc = 1
-tran 13.7p 28n 0 13.7p
-wrdata drift_band8 v(vco_out)
+* 27 C
+option temp=27
+foreach supply 1.71 1.80 1.89
+  alter Vdd dc = $supply
+  alter Vs3 dc = 0
+  alter Vs2 dc = 0
+  alter Vs1 dc = 0
+  alter Vs0 dc = 0
+  tran 21p 15n 0 21p
+  wrdata drift_p27c_{$supply}_band0 v(xvco.n3)
+  destroy all
+  alter Vs3 dc = 1
+  tran 13.7p 11n 0 13.7p
+  wrdata drift_p27c_{$supply}_band8 v(xvco.n3)
+  destroy all
+  alter Vs2 dc = 1
+  alter Vs1 dc = 1
+  alter Vs0 dc = 1
+  tran 8.7p 8n 0 8.7p
+  wrdata drift_p27c_{$supply}_band15 v(xvco.n3)
+  destroy all
+end
 
-* band 15
-alter Vs2 dc = 1
-alter Vs1 dc = 1
-alter Vs0 dc = 1
-tran 8.7p 17.5n 0 8.7p
-wrdata drift_band15 v(vco_out)
+* 125 C
+option temp=125
+foreach supply 1.71 1.80 1.89
+  alter Vdd dc = $supply
+  alter Vs3 dc = 0
+  alter Vs2 dc = 0
+  alter Vs1 dc = 0
+  alter Vs0 dc = 0
+  tran 21p 15n 0 21p
+  wrdata drift_p125c_{$supply}_band0 v(xvco.n3)
+  destroy all
+  alter Vs3 dc = 1
+  tran 13.7p 11n 0 13.7p
+  wrdata drift_p125c_{$supply}_band8 v(xvco.n3)
+  destroy all
+  alter Vs2 dc = 1
+  alter Vs1 dc = 1
+  alter Vs0 dc = 1
+  tran 8.7p 8n 0 8.7p
+  wrdata drift_p125c_{$supply}_band15 v(xvco.n3)
+  destroy all
+end
 .endc

@@ -1,23 +1,32 @@
 * ----------------------------------------------------------------------------
 * gain.spice   pump pulse gain and DC currents at one point
 * ----------------------------------------------------------------------------
-* The pump deck without its aligned run.  The driver sets hold (the control
-* voltage), icp5 to icp0 (0 or 1) and offset_low and offset_high, the fb edge
-* minus the ref edge of the two charge runs.  A slope over three evenly spaced
-* offsets depends on the outer two alone.  Circuit, sources, options and the
-* order of the runs are the pump deck's, so these runs give its charges and a
-* mismatch sample draws the same values.
+* The pump deck's circuit, sources and options with the outer two offsets
+* alone.  The driver sets hold (the control voltage), icp5 to icp0 (0 or 1)
+* and offset_low and offset_high, the fb edge minus the ref edge of the
+* measured cycles.  A slope over three evenly spaced offsets depends on the
+* outer two alone.  One transient runs two warm-up cycles at offset_low, then
+* cycles at offset_low, offset_high and offset_low again, each integrated
+* over its own reference period from the middle of the cycle before.  The
+* driver takes the mean of the two offset_low cycles, which cancels a steady
+* drift of the charge from cycle to cycle (about 0.05 fC a cycle at tt and
+* code 16, 0.7% of the slope).
 * Each code runs in a session of its own.  An alter of the code sources, even
 * to the values they hold, moves the pulse gain by up to 0.2% at ss.
 
 .param period=20n edge=70p first_edge=3n source_r=100 en_release=1n
 .param hold_r=1m div_load=5f
 
-.csparam supply={vdd} half={vdd/2}
-.csparam delay_low={first_edge+offset_low} delay_high={first_edge+offset_high}
-.csparam edge={edge} high={period/2-edge} period={period}
-.csparam stop={first_edge+1.5*period+0.1n}
-.csparam window_from={first_edge+0.5*period} window_to={first_edge+1.5*period}
+* fb rising edges, warm-up first
+.param fb0={first_edge+offset_low}          fb1={first_edge+period+offset_low}
+.param fb2={first_edge+2*period+offset_low} fb3={first_edge+3*period+offset_high}
+.param fb4={first_edge+4*period+offset_low}
+.param fall={period/2}
+
+.csparam supply={vdd}
+.csparam stop={first_edge+4.5*period+0.1n}
+.csparam from2={first_edge+1.5*period} from3={first_edge+2.5*period}
+.csparam from4={first_edge+3.5*period} to4={first_edge+4.5*period}
 
 * ----------------------------------------------------------------------------
 * Supplies and controls
@@ -41,7 +50,12 @@ Rhold  held    vctrl {hold_r}
 * ----------------------------------------------------------------------------
 Vref   ref_s   0 pulse(0 {vdd} {first_edge} {edge} {edge} {period/2-edge} {period})
 Rref   ref_s   ref {source_r}
-Vfb    fb_s    0 pulse(0 {vdd} {first_edge} {edge} {edge} {period/2-edge} {period})
+Vfb    fb_s    0 pwl(0 0
++                    {fb0} 0 {fb0+edge} {vdd} {fb0+fall} {vdd} {fb0+fall+edge} 0
++                    {fb1} 0 {fb1+edge} {vdd} {fb1+fall} {vdd} {fb1+fall+edge} 0
++                    {fb2} 0 {fb2+edge} {vdd} {fb2+fall} {vdd} {fb2+fall+edge} 0
++                    {fb3} 0 {fb3+edge} {vdd} {fb3+fall} {vdd} {fb3+fall+edge} 0
++                    {fb4} 0 {fb4+edge} {vdd} {fb4+fall} {vdd} {fb4+fall+edge} 0)
 Rfb    fb_s    fb {source_r}
 
 * ----------------------------------------------------------------------------
@@ -58,10 +72,12 @@ Cdiv   osc 0 {div_load}
 * Analysis
 * ----------------------------------------------------------------------------
 * The default charge tolerance (10 fC) is far above the charges measured
-* here.  At the default reltol the pulse gain moves by up to 10% with the
-* options of the run; at 1e-4 it agrees with 1e-5 within 0.1%.
-.option method=trap chgtol=1e-17 reltol=1e-4
-.save i(Vhold) v(up) v(dn)
+* here, and at the default reltol the pulse gain moves by up to 10% with the
+* options of the run.  Against reltol 1e-5 and chgtol 1e-18 these options
+* move the pulse gain by 0.03% at tt and 0.16% at ss and the aligned charge
+* by 0.003 fC (code 32, 0.85 V), with a sixth of the time points.
+.option method=trap chgtol=3e-17 reltol=2e-4
+.save i(Vhold)
 .control
 set num_threads=1
 
@@ -77,11 +93,9 @@ let dn_dc = -i(Vhold)
 print dn_dc
 alter Vtdn dc = 0
 
-* charge runs
-alter @Vfb[pulse] = [ 0 $&supply $&delay_low $&edge $&edge $&high $&period ]
+* warm-up and measured cycles
 tran 5p $&stop 0 100p
-meas tran charge_low integ i(Vhold) from=$&window_from to=$&window_to
-alter @Vfb[pulse] = [ 0 $&supply $&delay_high $&edge $&edge $&high $&period ]
-tran 5p $&stop 0 100p
-meas tran charge_high integ i(Vhold) from=$&window_from to=$&window_to
+meas tran charge_low integ i(Vhold) from=$&from2 to=$&from3
+meas tran charge_high integ i(Vhold) from=$&from3 to=$&from4
+meas tran charge_low_again integ i(Vhold) from=$&from4 to=$&to4
 .endc

@@ -2,23 +2,36 @@
 * pump.spice   pump charge against detector pulse width at one point
 * ----------------------------------------------------------------------------
 * The driver sets hold (the control voltage), icp5 to icp0 (0 or 1) and
-* offset0 to offset2, the fb edge minus the ref edge of each charge run.
+* offset0 to offset2, the fb edge minus the ref edge of the three measured
+* offsets.  One transient runs two warm-up cycles at offset1, then cycles at
+* offset1, offset0, offset2 and offset0 again, each integrated over its own
+* reference period from the middle of the cycle before.  The driver takes
+* the mean of the two offset0 cycles, which cancels a steady drift of the
+* charge from cycle to cycle in the slope.  That drift is about 0.05 fC a
+* cycle at tt and code 16, and at ss the second cycle after the operating
+* point still sits about 0.1 fC below the later ones, so nothing is measured
+* before the third.
 * vctrl is held through a small resistor, so the charge into the holding
-* source over the second reference cycle is the pump's net charge, leakage of
-* the filter and the oscillator input included.  The oscillator is powered
-* down, because its ring would set the time step, and its input still loads
-* vctrl.
+* source is the pump's net charge, leakage of the filter and the oscillator
+* input included.  The oscillator is powered down, because its ring would set
+* the time step, and its input still loads vctrl.
 * The first edges come 2 ns after en rises, so an fb edge 1 ns early still
 * finds the detector enabled.
 
 .param period=20n edge=70p first_edge=3n source_r=100 en_release=1n
 .param hold_r=1m div_load=5f
 
+* fb rising edges, warm-up first
+.param fb0={first_edge+offset1}          fb1={first_edge+period+offset1}
+.param fb2={first_edge+2*period+offset1} fb3={first_edge+3*period+offset0}
+.param fb4={first_edge+4*period+offset2} fb5={first_edge+5*period+offset0}
+.param fall={period/2}
+
 .csparam supply={vdd} half={vdd/2}
-.csparam delay0={first_edge+offset0} delay1={first_edge+offset1} delay2={first_edge+offset2}
-.csparam edge={edge} high={period/2-edge} period={period}
-.csparam stop={first_edge+1.5*period+0.1n}
-.csparam window_from={first_edge+0.5*period} window_to={first_edge+1.5*period}
+.csparam stop={first_edge+5.5*period+0.1n}
+.csparam from2={first_edge+1.5*period} from3={first_edge+2.5*period}
+.csparam from4={first_edge+3.5*period} from5={first_edge+4.5*period}
+.csparam to5={first_edge+5.5*period}
 
 * ----------------------------------------------------------------------------
 * Supplies and controls
@@ -42,7 +55,13 @@ Rhold  held    vctrl {hold_r}
 * ----------------------------------------------------------------------------
 Vref   ref_s   0 pulse(0 {vdd} {first_edge} {edge} {edge} {period/2-edge} {period})
 Rref   ref_s   ref {source_r}
-Vfb    fb_s    0 pulse(0 {vdd} {first_edge} {edge} {edge} {period/2-edge} {period})
+Vfb    fb_s    0 pwl(0 0
++                    {fb0} 0 {fb0+edge} {vdd} {fb0+fall} {vdd} {fb0+fall+edge} 0
++                    {fb1} 0 {fb1+edge} {vdd} {fb1+fall} {vdd} {fb1+fall+edge} 0
++                    {fb2} 0 {fb2+edge} {vdd} {fb2+fall} {vdd} {fb2+fall+edge} 0
++                    {fb3} 0 {fb3+edge} {vdd} {fb3+fall} {vdd} {fb3+fall+edge} 0
++                    {fb4} 0 {fb4+edge} {vdd} {fb4+fall} {vdd} {fb4+fall+edge} 0
++                    {fb5} 0 {fb5+edge} {vdd} {fb5+fall} {vdd} {fb5+fall+edge} 0)
 Rfb    fb_s    fb {source_r}
 
 * ----------------------------------------------------------------------------
@@ -59,9 +78,11 @@ Cdiv   osc 0 {div_load}
 * Analysis
 * ----------------------------------------------------------------------------
 * The default charge tolerance (10 fC) is far above the charges measured
-* here.  At the default reltol the pulse gain moves by up to 10% with the
-* options of the run; at 1e-4 it agrees with 1e-5 within 0.1%.
-.option method=trap chgtol=1e-17 reltol=1e-4
+* here, and at the default reltol the pulse gain moves by up to 10% with the
+* options of the run.  Against reltol 1e-5 and chgtol 1e-18 these options
+* move the pulse gain by 0.03% at tt and 0.16% at ss and the aligned charge
+* by 0.003 fC (code 32, 0.85 V), with a sixth of the time points.
+.option method=trap chgtol=3e-17 reltol=2e-4
 .save i(Vhold) v(up) v(dn)
 .control
 set num_threads=1
@@ -78,20 +99,16 @@ let dn_dc = -i(Vhold)
 print dn_dc
 alter Vtdn dc = 0
 
-* charge runs
-alter @Vfb[pulse] = [ 0 $&supply $&delay0 $&edge $&edge $&high $&period ]
+* warm-up and measured cycles
 tran 5p $&stop 0 100p
-meas tran charge0 integ i(Vhold) from=$&window_from to=$&window_to
-meas tran up_width0 trig v(up) val=$&half rise=2 targ v(up) val=$&half fall=2
-meas tran dn_width0 trig v(dn) val=$&half rise=2 targ v(dn) val=$&half fall=2
-alter @Vfb[pulse] = [ 0 $&supply $&delay1 $&edge $&edge $&high $&period ]
-tran 5p $&stop 0 100p
-meas tran charge1 integ i(Vhold) from=$&window_from to=$&window_to
-meas tran up_width1 trig v(up) val=$&half rise=2 targ v(up) val=$&half fall=2
-meas tran dn_width1 trig v(dn) val=$&half rise=2 targ v(dn) val=$&half fall=2
-alter @Vfb[pulse] = [ 0 $&supply $&delay2 $&edge $&edge $&high $&period ]
-tran 5p $&stop 0 100p
-meas tran charge2 integ i(Vhold) from=$&window_from to=$&window_to
-meas tran up_width2 trig v(up) val=$&half rise=2 targ v(up) val=$&half fall=2
-meas tran dn_width2 trig v(dn) val=$&half rise=2 targ v(dn) val=$&half fall=2
+meas tran charge1 integ i(Vhold) from=$&from2 to=$&from3
+meas tran charge0 integ i(Vhold) from=$&from3 to=$&from4
+meas tran charge2 integ i(Vhold) from=$&from4 to=$&from5
+meas tran charge0_again integ i(Vhold) from=$&from5 to=$&to5
+meas tran up_width1 trig v(up) val=$&half rise=3 targ v(up) val=$&half fall=3
+meas tran dn_width1 trig v(dn) val=$&half rise=3 targ v(dn) val=$&half fall=3
+meas tran up_width0 trig v(up) val=$&half rise=4 targ v(up) val=$&half fall=4
+meas tran dn_width0 trig v(dn) val=$&half rise=4 targ v(dn) val=$&half fall=4
+meas tran up_width2 trig v(up) val=$&half rise=5 targ v(up) val=$&half fall=5
+meas tran dn_width2 trig v(dn) val=$&half rise=5 targ v(dn) val=$&half fall=5
 .endc

@@ -3,9 +3,10 @@
 # ----------------------------------------------------------------------------
 """Duty cycle of clk_out with the oscillator near 1.0 GHz at this corner.
 
-The band is found by a binary search on short oscillator runs at the 0.85 V
-preset.  The oscillator output then drives div2 and clkbuf into 100 fF, and
-the duty cycle is the mean over whole periods after settling.
+The band nearest the target is found on short oscillator runs at the 0.85 V
+preset, which share one ngspice session and start from the band expected at
+the corner.  The oscillator output then drives div2 and clkbuf into 100 fF,
+and the duty cycle is the mean over whole periods after settling.
 """
 
 import sys
@@ -13,7 +14,6 @@ import sys
 import numpy as np
 
 from txpll import measure, spice
-from txpll.benches import nearest_band
 
 # ----------------------------------------------------------------------------
 # Settings
@@ -31,18 +31,51 @@ SEARCH_STOP   = 10e-9
 SEARCH_SETTLE = 3e-9
 SEARCH_STEP   = 10e-12
 
-STOP   = 45e-9
-SETTLE = 5e-9
-STEP   = 5e-12
+# Band nearest the target at each corner, where the search starts
+GUESS_BAND = {"tt": 12, "ss": 14, "ff": 9}
+BANDS      = 16
+
+# The duty cycle holds to 0.001 points from the second period on, and a
+# 10 ps step moves it by less than 0.01 points against 5 ps.
+STOP   = 13e-9
+SETTLE = 3e-9
+STEP   = 10e-12
 
 
 # ----------------------------------------------------------------------------
 # Deck
 # ----------------------------------------------------------------------------
 
-def bench_deck(band, stop, step, table, loaded):
+BIT_SOURCES = """
+* band bits as full-swing levels, selected by the 0/1 sources
+Vs3    s3     0 0
+Vs2    s2     0 0
+Vs1    s1     0 0
+Vs0    s0     0 0
+Bb3    b3     0 v = v(vdd) * v(s3)
+Bb2    b2     0 v = v(vdd) * v(s2)
+Bb1    b1     0 v = v(vdd) * v(s1)
+Bb0    b0     0 v = v(vdd) * v(s0)
+"""
+
+
+def bench_deck(band, stop, step, table):
     bits = " ".join("vdd" if (band >> k) & 1 else "0" for k in (3, 2, 1, 0))
-    probes = "v(osc) v(clk_out) i(vbuf)" if loaded else "v(osc)"
+    probes = "v(osc) v(clk_out) i(vbuf)"
+    runs = f"run\nwrdata {table} {probes}"
+    return oscillator_deck(bits, "", True, probes, f".tran {step:g} {stop:g} 0 {step:g}", runs)
+
+
+def search_deck(bands, stop, step, prefix):
+    """Unloaded oscillator runs of several bands in one session."""
+    runs = []
+    for band in bands:
+        runs += [f"alter Vs{k} dc = {(band >> k) & 1}" for k in (3, 2, 1, 0)]
+        runs += [f"tran {step:g} {stop:g} 0 {step:g}", f"wrdata {prefix}{band}.txt v(osc)", "destroy all"]
+    return oscillator_deck("b3 b2 b1 b0", BIT_SOURCES, False, "v(osc)", "", "\n".join(runs))
+
+
+def oscillator_deck(bits, controls, loaded, probes, analysis, runs):
     lines = f"""
 * ----------------------------------------------------------------------------
 * Supplies and controls
@@ -53,7 +86,7 @@ Vpd    pd     0 0
 Vref   ref    0 0
 Vbyp   bypass 0 0
 Vctrl  vctrl  0 {VCTRL}
-
+{controls}
 * ----------------------------------------------------------------------------
 * Oscillator
 * ----------------------------------------------------------------------------
@@ -80,24 +113,22 @@ Cload   clk_out  0 {CLK_LOAD:g}
 .ic v({KICK_NODE})=0
 .option method=trap
 .save {probes}
-.tran {step:g} {stop:g} 0 {step:g}
+{analysis}
 .control
 set num_threads=1
-run
-wrdata {table} {probes}
+{runs}
 .endc
 """
     return lines
 
 
-def oscillate(name, band, stop, step, settle, loaded):
-    """Waveforms of one run; raises SimulationError when the ring is still."""
+def oscillate(name, band, stop, step, settle):
+    """Waveforms of one loaded run; raises SimulationError when the ring is still."""
     _, _, folder = spice.environment()
     corner, vdd, _ = spice.corner()
     table = folder / f"{name}.txt"
-    names = ("osc", "clk_out", "supply") if loaded else ("osc",)
-    deck = spice.deck(f"{name} band {band} at {corner}",
-                      bench_deck(band, stop, step, table, loaded))
+    names = ("osc", "clk_out", "supply")
+    deck = spice.deck(f"{name} band {band} at {corner}", bench_deck(band, stop, step, table))
     spice.run(name, deck)
     waves = spice.wrdata(table, names)
     table.unlink()
@@ -113,10 +144,57 @@ def oscillate(name, band, stop, step, settle, loaded):
 # Band search
 # ----------------------------------------------------------------------------
 
+def search(bands):
+    """Unloaded frequency of each band, one session for all."""
+    _, _, folder = spice.environment()
+    corner, vdd, _ = spice.corner()
+    name = f"clkout_search{bands[0]}"
+    prefix = folder / f"{name}_band"
+    spice.run(name, spice.deck(f"{name} at {corner}",
+                               search_deck(bands, SEARCH_STOP, SEARCH_STEP, prefix)))
+    found = {}
+    for band in bands:
+        t, v = spice.table(f"{prefix.name}{band}.txt", ["osc"])["osc"]
+        try:
+            found[band] = measure.frequency(t, v, vdd / 2, SEARCH_SETTLE)
+        except measure.MeasureError as error:
+            raise spice.SimulationError(f"band {band} does not oscillate: {error}") from None
+    return found
+
+
 def find_band():
-    """Band nearest the target at the preset point."""
-    return nearest_band(lambda band: oscillate(f"clkout_band{band}", band, SEARCH_STOP, SEARCH_STEP,
-                                               SEARCH_SETTLE, loaded=False)[0], TARGET)
+    """Band nearest the target at the preset point, on a log scale.
+
+    Frequency rises with the band code, so the answer is the nearer of the
+    first band at or above the target and the band below it.  The runs start
+    at the expected band and its neighbours and step outward until that pair
+    is known.
+    """
+    corner, _, _ = spice.corner()
+    guess = min(max(GUESS_BAND.get(corner[:2], BANDS // 2), 1), BANDS - 2)
+    found = search([guess - 1, guess, guess + 1])
+    while True:
+        above = [band for band in found if found[band] >= TARGET]
+        below = [band for band in found if found[band] < TARGET]
+        if above and min(above) == 0:
+            band = 0
+            break
+        if below and max(below) == BANDS - 1:
+            band = BANDS - 1
+            break
+        if above and below and min(above) - max(below) == 1:
+            pair = (max(below), min(above))
+            band = min(pair, key=lambda b: abs(np.log(found[b] / TARGET)))
+            break
+        if above and not below:
+            start = min(above)
+            found.update(search(list(range(max(start - 2, 0), start))))
+        else:
+            start = max(below)
+            found.update(search(list(range(start + 1, min(start + 3, BANDS)))))
+    print("bands " + " ".join(f"{b}:{found[b] / 1e9:.3f}" for b in sorted(found)) + " GHz",
+          file=sys.stderr)
+    return band
 
 
 # ----------------------------------------------------------------------------
@@ -128,7 +206,7 @@ def main():
     start = spice.cpu_seconds()
 
     band = find_band()
-    f_osc, waves = oscillate("clkout", band, STOP, STEP, SETTLE, loaded=True)
+    f_osc, waves = oscillate("clkout", band, STOP, STEP, SETTLE)
     t, v = waves["clk_out"]
     try:
         duty = measure.duty_cycle(t, v, vdd / 2, SETTLE)

@@ -5,8 +5,8 @@
 
 Each run drives div2 from a pulse source through a kit inverter chain, with
 the output buffer and the detector as loads, and counts input periods in
-every fb period.  Above the span a bisection finds the highest frequency
-that still divides, which is printed for information.  The search starts
+every fb period.  With DIVIDER_SEARCH=1 a bisection above the span finds the
+highest frequency that still divides, which is printed for information.  The search starts
 from a guess, the last ratio's limit or the corner's, since the ratios
 usually share their limit.  A driver that misses edges above the span
 bounds that search, and inside the span fails the run.
@@ -36,6 +36,10 @@ STEPS    = 50              # time steps an input period
 F_MAX_GUESS = {"tt": 3.6e9, "ss": 3.0e9, "ff": 4.2e9}
 
 DECK     = spice.ROOT / "bench" / "divider.spice"
+
+# The search above the span judges no row and costs as many runs as the span,
+# so sign-off leaves it out and make divider-limit runs it.
+SEARCH   = os.environ.get("DIVIDER_SEARCH") == "1"
 CELLS    = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 
@@ -174,7 +178,9 @@ def main():
         if failed:
             print(f"{corner}: ratio {ratio} miscounts at {', '.join(failed)} GHz", file=sys.stderr)
 
-        # highest frequency that still divides, from the bottom of the span up
+        # highest frequency that still divides, searched only in make divider-limit
+        if not SEARCH:
+            continue
         highest = 0.0
         for freq in SPAN:
             if wrong[freq]:

@@ -303,15 +303,7 @@ def fit_loop_gain(errors, loop_at, low=0.25, high=4.0, points=97):
 
 def pump_slope(hold, code):
     """Slope (A) of the pump's net charge against the fb minus ref offset."""
-    offsets = characterise.PUMP_OFFSETS
-    values = {"hold": hold, **characterise._bits(code, 6, "icp")}
-    values.update({f"offset{k}": offset for k, offset in enumerate(offsets)})
-    log = characterise.run_deck("pump", f"loop_pump_{code}", values)
-    charges = spice.measures(log, [f"charge{k}" for k in range(len(offsets))])
-    slope = np.polyfit(offsets, [charges[f"charge{k}"] for k in range(len(offsets))], 1)[0]
-    if slope <= 0:
-        raise spice.SimulationError(f"net charge does not rise with fb later at {hold:.3f} V")
-    return float(slope)
+    return characterise.pump_point(hold, code, tag="_loop")["pulse_gain_a"]
 
 
 def kvco_at(band, volts):
@@ -375,9 +367,15 @@ def calibrate():
         raise spice.SimulationError("a band does not oscillate at the preset point")
     nearest = min(range(16), key=lambda band: abs(np.log(coarse[band] / TARGET)))
     bands = [band for band in (nearest - 1, nearest, nearest + 1) if 0 <= band < 16]
-    curves = characterise.tuning(bands)
-    pump_tables, reset = characterise.pump()
-    blocks = (pump_tables, reset, characterise.loop_filter(), characterise.divider())
+    pumps = characterise.pump_tasks()
+    found = characterise.side_by_side(pumps + [("filter", characterise.loop_filter, ()),
+                                               ("divider", characterise.divider, ())]
+                                      + [(f"band{band}", characterise.tuning, ([band],))
+                                         for band in bands])
+    pump_tables, reset = characterise.pump_tables(found[:len(pumps)])
+    lpf, delay = found[len(pumps):len(pumps) + 2]
+    curves = {band: curve for part in found[len(pumps) + 2:] for band, curve in part.items()}
+    blocks = (pump_tables, reset, lpf, delay)
     preset_v = blocks[2]["preset_v"]
 
     # a band outside the measured ones is measured and the search run again

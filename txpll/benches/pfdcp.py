@@ -8,24 +8,33 @@ the oscillator gain at each control point is taken in that band from short
 runs of the oscillator alone.
 
 The pump runs share one ngspice session, so a mismatch sample is the same in
-all of them.  For each control point vctrl is held by a source while ref and
-fb run at two offsets, and the static phase error is the offset at which the
-net charge into vctrl over one reference cycle is zero.  The loop filter and
-the oscillator input stay on vctrl, so their leakage counts.  The oscillator
-is powered down in these runs, because its ring would set the time step.  The
-circuit then runs at the zero-charge offset with vctrl on the filter, held
-only through a large resistor, and the spur follows from the ripple at the
-reference frequency and the oscillator gain.  The same runs are made at the
-ends of the control window that temperature drift can reach.
+all of them.  For each control point vctrl is held by a source, and the
+static phase error is the offset at which the net charge into vctrl over one
+reference cycle is zero.  The loop filter and the oscillator input stay on
+vctrl, so their leakage counts.  The oscillator is powered down in these
+runs, because its ring would set the time step.  One transient a point runs
+a warm-up cycle and two measured cycles, at -40 and +40 ps, whose charges
+give a slope and a first zero.  Because the net charge bends at zero offset,
+where UP and DN swap which is longer, the run then pauses, fb's next edge is
+moved to that zero, and the charge of that cycle over the slope corrects it.
+The same runs are made at the ends of the control window that temperature
+drift can reach.
+
+The spur follows from the pump current over the cycle at the zero: its
+reference-frequency component times the impedance at vctrl, taken from an ac
+run with the pump idle and vctrl held only through a large resistor, is the
+ripple that the oscillator gain converts.
 
 Pulse gain over DC current comes from the gain deck of the model benches,
 one session a code.  Pulse and DC runs of a code share that session and so
-one mismatch draw, which the ratio needs; its draw differs from that of the
+one mismatch draw, which the ratio needs.  Its draw differs from that of the
 static phase error runs, whose netlist order differs.
 """
 
 import re
 import sys
+
+import numpy as np
 
 from txpll import characterise, measure, spice
 from txpll.benches import nearest_band
@@ -59,19 +68,23 @@ OFFSETS    = (-40e-12, 40e-12)   # fb minus ref
 EN_RELEASE = 1e-9
 
 # vctrl is held through HOLD_R in the charge runs and through FREE_R, which
-# only sets the operating point, in the ripple runs
+# only sets the operating point, in the ac runs
 HOLD_R = 1e-3
 FREE_R = 1e6
 
-CHARGE_CYCLES = 2            # the last cycle is integrated
-RIPPLE_CYCLES = 4
-RIPPLE_SKIP   = 2            # cycles before the ripple is judged
+# The charge runs take the gain deck's options.  At the default reltol the
+# zero of the 0.48 V point read -125 ps against -147 ps (tt).
+PUMP_OPTIONS  = characterise.deck_options("gain")
+PUMP_STEP     = 5e-12
+PUMP_MAX_STEP = 100e-12
 
-# The default charge tolerance (10 fC) is far above the charges measured here.
-PUMP_OPTIONS    = "method=trap chgtol=1e-17"
-PUMP_STEP       = 5e-12
-PUMP_MAX_STEP   = 100e-12
-RIPPLE_MAX_STEP = 200e-12    # the ripple needs less accuracy than the charge
+# The charge run pauses this long after the +40 ps cycle's window, before
+# the earliest zero that the fb source can place.
+PAUSE_AFTER = 1e-9
+
+# ngspice reports each pause with a doAnalyses line, whose text can be a
+# stale message of the operating point, so those lines are counted instead.
+PAUSED = r"^doAnalyses: "
 
 # oscillator runs
 KICK_NODE   = "xvco.n1"      # held low at the operating point, then released
@@ -137,49 +150,82 @@ def find_band():
 # Pump runs
 # ----------------------------------------------------------------------------
 
-def _fb_pulse(vdd, delay):
-    return (f"[ 0 {vdd:g} {delay} {EDGE:g} {EDGE:g} {PERIOD / 2 - EDGE:g} {PERIOD:g} ]")
+def fb_wave(vdd, offsets):
+    """PWL pairs of fb with one rising edge a reference cycle at each offset.
+
+    An offset may be a number or the name of a control variable.
+    """
+    values = []
+    for cycle, offset in enumerate(offsets):
+        rise = f"{FIRST_EDGE + cycle * PERIOD:g}"
+        if isinstance(offset, str):
+            names = [f"{offset}_{cycle}_{k}" for k in range(4)]
+            lets = [f"let {name} = {rise} + {offset} + {shift:g}\n"
+                    for name, shift in zip(names, (0, EDGE, PERIOD / 2, PERIOD / 2 + EDGE))]
+            times = [f"$&{name}" for name in names]
+        else:
+            lets = []
+            start = FIRST_EDGE + cycle * PERIOD + offset
+            times = [f"{start + shift:.12g}" for shift in (0, EDGE, PERIOD / 2, PERIOD / 2 + EDGE)]
+        values.append(("".join(lets), times))
+    lets = "".join(let for let, _ in values)
+    pairs = ["0 0"]
+    for _, (rise, top, fall, bottom) in values:
+        pairs += [f"{rise} 0", f"{top} {vdd:g}", f"{fall} {vdd:g}", f"{bottom} 0"]
+    return lets, " ".join(pairs)
+
+
+def _window(cycle):
+    """Reference period of a measured cycle, from the middle of the one before."""
+    middle = FIRST_EDGE + cycle * PERIOD
+    return f"from={middle - PERIOD / 2:g} to={middle + PERIOD / 2:g}"
 
 
 def pump_deck(band, tables, points):
-    """Charge runs at every point and offset, then one ripple run a point."""
+    """One paused charge run at every point, then an ac run at every point."""
     _, vdd, _ = spice.corner()
-    charge_stop = FIRST_EDGE + (CHARGE_CYCLES - 0.5) * PERIOD + 0.1e-9
-    ripple_stop = FIRST_EDGE + (RIPPLE_CYCLES - 0.5) * PERIOD
-    window_mid = FIRST_EDGE + (CHARGE_CYCLES - 1) * PERIOD
-    window = f"from={window_mid - PERIOD / 2:g} to={window_mid + PERIOD / 2:g}"
+    stop = FIRST_EDGE + 3.5 * PERIOD + 0.1e-9
+    pause = FIRST_EDGE + 2.5 * PERIOD + PAUSE_AFTER
     low, high = OFFSETS
+    _, first_wave = fb_wave(vdd, (low, low, high, high))
 
     # charge runs
-    # Two offsets give the slope, and a run at the predicted zero corrects for
-    # any bend in the charge against the offset.
+    # A warm-up cycle, -40 and +40 ps give the slope and a first zero.  The run
+    # pauses while fb's last edge is moved to that zero, and the charge of
+    # that cycle over the slope corrects for the bend at zero offset.
     control = ""
-    for index, point in enumerate(points):
-        control += f"alter Vhold dc={point:g}\n"
-        for number, offset in enumerate(OFFSETS):
-            control += (f"alter @Vfb[pulse] = {_fb_pulse(vdd, f'{FIRST_EDGE + offset:g}')}\n"
-                        f"tran {PUMP_STEP:g} {charge_stop:g} 0 {PUMP_MAX_STEP:g}\n"
-                        f"meas tran q_{index}_{number} integ i(Vhold) {window}\n"
-                        f"set q_{index}_{number} = $&q_{index}_{number}\n")
-        # measures live in the plot of their run, so they travel as variables
-        control += (f"let slope = (($q_{index}_1) - ($q_{index}_0)) / {high - low:g}\n"
-                    f"let guess = {FIRST_EDGE + low:g} - ($q_{index}_0) / slope\n"
+    for index, (point, table) in enumerate(zip(points, tables)):
+        if index:
+            control += (f"alter Vhold dc={point:g}\n"
+                        f"alter @Vfb[pwl] = [ {first_wave} ]\n")
+        lets, wave = fb_wave(vdd, (low, low, high, "guess"))
+        control += (f"stop when time > {pause:g}\n"
+                    f"tran {PUMP_STEP:g} {stop:g} 0 {PUMP_MAX_STEP:g}\n"
+                    f"delete all\n"
+                    f"meas tran q_{index}_0 integ i(Vhold) {_window(1)}\n"
+                    f"meas tran q_{index}_1 integ i(Vhold) {_window(2)}\n"
+                    # measures live in the plot of their run, so they travel as variables
+                    f"set q_{index}_0 = $&q_{index}_0\n"
+                    f"set q_{index}_1 = $&q_{index}_1\n"
+                    f"let slope = (($q_{index}_1) - ($q_{index}_0)) / {high - low:g}\n"
+                    f"let guess = {low:g} - ($q_{index}_0) / slope\n"
                     f"set slope_{index} = $&slope\n"
                     f"set guess_{index} = $&guess\n"
-                    f"alter @Vfb[pulse] = {_fb_pulse(vdd, f'$guess_{index}')}\n"
-                    f"tran {PUMP_STEP:g} {charge_stop:g} 0 {PUMP_MAX_STEP:g}\n"
-                    f"meas tran q_{index}_2 integ i(Vhold) {window}\n"
-                    f"let delay = $guess_{index} - q_{index}_2 / ($slope_{index})\n"
-                    f"set delay_{index} = $&delay\n"
-                    f"print delay\n")
+                    + lets +
+                    f"alter @Vfb[pwl] = [ {wave} ]\n"
+                    f"resume\n"
+                    f"meas tran q_{index}_2 integ i(Vhold) {_window(3)}\n"
+                    f"let zero = $guess_{index} - q_{index}_2 / ($slope_{index})\n"
+                    f"print zero\n"
+                    f"wrdata {table} i(Vhold)\n")
 
-    # ripple runs
+    # impedance at vctrl, pump idle
     control += f"alter Rhold = {FREE_R:g}\n"
-    for index, (point, table) in enumerate(zip(points, tables)):
+    for index, point in enumerate(points):
         control += (f"alter Vhold dc={point:g}\n"
-                    f"alter @Vfb[pulse] = {_fb_pulse(vdd, f'$delay_{index}')}\n"
-                    f"tran {PUMP_STEP:g} {ripple_stop:g} 0 {RIPPLE_MAX_STEP:g}\n"
-                    f"wrdata {table} v(vctrl)\n")
+                    f"ac lin 1 {FREF:g} {FREF:g}\n"
+                    f"let impedance_{index} = mag(v(vctrl))\n"
+                    f"print impedance_{index}\n")
 
     code = {k: "{vdd}" if ICP_CODE >> k & 1 else "0" for k in range(6)}
     return f"""
@@ -199,13 +245,14 @@ Vi1    icp1    0 {code[1]}
 Vi0    icp0    0 {code[0]}
 Vhold  hold    0 {points[0]:g}
 Rhold  hold    vctrl {HOLD_R:g}
+Iac    0       vctrl dc 0 ac 1
 
 * ----------------------------------------------------------------------------
 * ref and fb
 * ----------------------------------------------------------------------------
 Vref   ref_s   0 pulse(0 {{vdd}} {FIRST_EDGE:g} {EDGE:g} {EDGE:g} {PERIOD / 2 - EDGE:g} {PERIOD:g})
 Rref   ref_s   ref {SOURCE_R}
-Vfb    fb_s    0 pulse(0 {{vdd}} {FIRST_EDGE:g} {EDGE:g} {EDGE:g} {PERIOD / 2 - EDGE:g} {PERIOD:g})
+Vfb    fb_s    0 pwl({first_wave})
 Rfb    fb_s    fb {SOURCE_R}
 
 * ----------------------------------------------------------------------------
@@ -229,6 +276,15 @@ set num_threads=1
 """
 
 
+def check_pauses(log, runs):
+    """Every doAnalyses line of the log must be the pause of a charge run."""
+    messages = re.findall(PAUSED + ".*$", log, re.M)
+    pauses = re.findall(PAUSED + r".*\n\s*tran simulation interrupted$", log, re.M)
+    if len(messages) != len(pauses) or len(pauses) != runs:
+        raise spice.SimulationError(f"{len(messages)} doAnalyses lines and {len(pauses)} pauses "
+                                    f"in the log, expected {runs} pauses")
+
+
 # ----------------------------------------------------------------------------
 # Main
 # ----------------------------------------------------------------------------
@@ -244,48 +300,55 @@ def main():
     rates = oscillator_frequencies("pfdcp_kvco", band, probes)
     kvco = {p: (rates[2 * k + 1] - rates[2 * k]) / (2 * KVCO_SPAN) for k, p in enumerate(points)}
 
-    tables = [folder / f"pfdcp_ripple{k}.txt" for k in range(len(points))]
+    tables = [folder / f"pfdcp_current{k}.txt" for k in range(len(points))]
     log = spice.run("pfdcp", spice.deck(f"pfdcp band {band} at {corner}",
-                                        pump_deck(band, tables, points)))
+                                        pump_deck(band, tables, points)), allowed=(PAUSED,))
+    check_pauses(log, len(points))
     names = [f"q_{k}_{n}" for k in range(len(points)) for n in range(3)]
-    charge = spice.measures(log, names)
-    delays = [float(value) for value in re.findall(r"^delay = ([-+0-9.eE]+)", log, re.M)]
-    if len(delays) != len(points):
-        raise spice.SimulationError(f"{len(delays)} zero-charge offsets in the log, expected {len(points)}")
+    names += [f"impedance_{k}" for k in range(len(points))]
+    found = spice.measures(log, names)
+    zeros = [float(value) for value in re.findall(r"^zero = ([-+0-9.eE]+)", log, re.M)]
+    if len(zeros) != len(points):
+        raise spice.SimulationError(f"{len(zeros)} zero-charge offsets in the log, expected {len(points)}")
 
     zero, spur = {}, {}
     low, high = OFFSETS
+    middle = FIRST_EDGE + 3 * PERIOD
     for index, point in enumerate(points):
-        first, second, third = (charge[f"q_{index}_{n}"] for n in range(3))
+        first, second, third = (found[f"q_{index}_{n}"] for n in range(3))
         slope = (second - first) / (high - low)
         if slope <= 0:
             raise spice.SimulationError(f"net charge does not rise with fb later at {point} V")
-        zero[point] = delays[index] - FIRST_EDGE
+        zero[point] = zeros[index]
 
-        t, v = spice.wrdata(tables[index], ("vctrl",))["vctrl"]
+        # pump current over the period of the cycle at the zero
+        t, current = spice.wrdata(tables[index], ("current",))["current"]
         tables[index].unlink()
-        keep = t >= FIRST_EDGE + (RIPPLE_SKIP - 0.5) * PERIOD
+        inside = (t > middle - PERIOD / 2) & (t < middle + PERIOD / 2)
+        window = np.concatenate(([middle - PERIOD / 2], t[inside], [middle + PERIOD / 2]))
+        impedance = found[f"impedance_{index}"]
         try:
-            spur[point] = measure.ripple_spur_dbc(t[keep], v[keep], FREF, kvco[point])
+            spur[point] = measure.current_spur_dbc(window, np.interp(window, t, current), impedance,
+                                                   FREF, kvco[point])
         except measure.MeasureError as error:
-            raise spice.SimulationError(f"ripple at {point} V: {error}") from None
+            raise spice.SimulationError(f"pump current at {point} V: {error}") from None
 
         print(f"{point:.2f} V: charge {first * 1e15:+.2f} / {second * 1e15:+.2f} fC at "
               f"{low * 1e12:+.0f} / {high * 1e12:+.0f} ps, pump {slope * 1e6:.1f} uA, "
-              f"{third * 1e15:+.2f} fC at the predicted zero, "
+              f"{third * 1e15:+.2f} fC at the first zero, "
               f"zero at {zero[point] * 1e12:+.1f} ps, Kvco {kvco[point] / 1e6:.0f} MHz/V, "
-              f"ripple drift {(v[keep][-1] - v[keep][0]) * 1e3:+.2f} mV", file=sys.stderr)
+              f"{impedance:.0f} Ohm at vctrl", file=sys.stderr)
 
     # pulse gain over DC current
     # The trim takes the pulse gain to go as code + TRIM_OFFSET where the DC
     # current goes as code, so the ratio is read against that.
     _, offset = trim_constants()
     ratios = []
-    for code, found in zip(GAIN_CODES, characterise.pump_gains(PRESET, GAIN_CODES)):
-        ratio = found["pulse_gain_a"] / (0.5 * (found["up_dc_a"] + found["dn_dc_a"]))
+    for code, gain in zip(GAIN_CODES, characterise.pump_gains(PRESET, GAIN_CODES)):
+        ratio = gain["pulse_gain_a"] / (0.5 * (gain["up_dc_a"] + gain["dn_dc_a"]))
         ratios.append(ratio * code / (code + offset))
-        print(f"code {code} at {PRESET:.2f} V: pulse gain {found['pulse_gain_a'] * 1e6:.1f} uA, "
-              f"DC {found['up_dc_a'] * 1e6:.1f} / {found['dn_dc_a'] * 1e6:.1f} uA", file=sys.stderr)
+        print(f"code {code} at {PRESET:.2f} V: pulse gain {gain['pulse_gain_a'] * 1e6:.1f} uA, "
+              f"DC {gain['up_dc_a'] * 1e6:.1f} / {gain['dn_dc_a'] * 1e6:.1f} uA", file=sys.stderr)
 
     print(f"{corner}: band {band}", file=sys.stderr)
     for point in POINTS:

@@ -12,6 +12,11 @@ of a case is the largest over the windows from 1.28 us to the first window
 after the fast-start window closes.  start_error_pct is the worst over the pd
 pulses and the ramps with pd held, start_error_pd_low_pct over the ramps with
 pd low.
+
+A run stops after the windows that its error needs, sized from the close
+expected at the corner, and runs again with every window when the fast-start
+window closes later or never opens.  The ramps with pd low always run every
+window, since a window without a ring there clears started.
 """
 
 import os
@@ -35,6 +40,12 @@ SKIP     = 6e-9            # start of the ring in each window
 WINDOWS  = 10              # windows from SEARCH on
 MIN_EDGES = 3             # a ring under about 0.2 GHz reads 0
 LIMIT    = 1.0             # percent
+
+# Close of the fast-start window after pd falls at each corner, which sizes
+# the first try of a run.  The run holds the windows up to the first one that
+# starts at least CLOSE_MARGIN after it.
+CLOSE        = {"tt": 1.95e-6, "ss": 2.77e-6, "ff": 1.41e-6}
+CLOSE_MARGIN = 0.1e-6
 
 DECK     = spice.ROOT / "bench" / "startup.spice"
 
@@ -84,11 +95,12 @@ def last_fall(t, v, level, after):
 # Runs
 # ----------------------------------------------------------------------------
 
-def run_case(name, ramp, width, held=False):
+def run_case(name, ramp, width, held=False, windows=WINDOWS):
     """Settled frequency, window starts, window frequencies and close time of one case.
 
     A pulse case (width) starts settled and pulses pd.  A ramp case ramps
     the supply with pd low, or with pd high until the ramp ends (held).
+    The run stops after the given number of windows.
     """
     header, netlist, folder = spice.environment()
     corner, vdd, _ = spice.corner()
@@ -101,7 +113,7 @@ def run_case(name, ramp, width, held=False):
         pd_rise, release = ramp + 1e-9, ramp + 2e-9
         maxstep = 20e-9 if ramp > 10e-6 else 5e-9
     first = release + SEARCH
-    stop = first + (WINDOWS - 1) * SPACING + WINDOW + 1e-9
+    stop = first + (windows - 1) * SPACING + WINDOW + 1e-9
     values = {"v0": v0, "ramp": max(ramp, 1e-9), "pd0": levels[0], "pd1": levels[1], "pd2": levels[2],
               "pd_rise": pd_rise, "pd_fall": release, "settle": SETTLE, "first": first,
               "spacing": SPACING, "window": WINDOW, "maxstep": maxstep, "stop": stop}
@@ -117,11 +129,32 @@ def run_case(name, ramp, width, held=False):
     table = folder / "startup.txt"
     waves = spice.wrdata(table, ["out", "fast", "fg", "vdd"])
     table.unlink()
-    starts = first + SPACING * np.arange(WINDOWS)
+    starts = first + SPACING * np.arange(windows)
     found = window_frequencies(*waves["out"], vdd / 2, starts, SKIP, WINDOW)
     settled = window_frequencies(*waves["out"], vdd / 2, [SETTLE], SKIP, WINDOW)[0]
     close = last_fall(*waves["fast"], vdd / 2, release)
     return settled if width else None, starts - release, found, None if close is None else close - release
+
+
+def complete(result):
+    """True when a run holds every window that its error is taken over."""
+    _, offsets, _, close = result
+    return close is not None and offsets[-1] > close
+
+
+def run_judged(name, ramp, width, held):
+    """A case run with the windows its error needs, every window if in doubt."""
+    corner, _, _ = spice.corner()
+    close = CLOSE.get(corner[:2])
+    if (ramp and not held) or close is None:
+        return run_case(name, ramp, width, held)
+    windows = min(WINDOWS, int((close + CLOSE_MARGIN - SEARCH) // SPACING) + 2)
+    result = run_case(name, ramp, width, held, windows)
+    if not complete(result):
+        print(f"{corner}: {name}: the fast-start window outlasts {windows} windows, run again with "
+              f"{WINDOWS}", file=sys.stderr)
+        result = run_case(name, ramp, width, held)
+    return result
 
 
 def micro(seconds):
@@ -141,7 +174,7 @@ def main():
     cases = [(f"pd_{micro(width)}", 0.0, width, False) for width in PULSES]
     cases += [(f"ramp_{micro(ramp)}", ramp, 0.0, False) for ramp in RAMPS]
     cases += [(f"ramp_{micro(ramp)}_pd", ramp, 0.0, True) for ramp in RAMPS]
-    results = {name: run_case(name, ramp, width, held) for name, ramp, width, held in cases}
+    results = {name: run_judged(name, ramp, width, held) for name, ramp, width, held in cases}
 
     settled = [result[0] for result in results.values() if result[0] is not None]
     if not settled or min(settled) <= 0:

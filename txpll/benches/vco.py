@@ -3,10 +3,12 @@
 # ----------------------------------------------------------------------------
 """Tuning curves of the oscillator, loaded by div2 and clkbuf as in the top.
 
-One deck per band steps vctrl through the sweep points with alter, and every
+One deck steps every band through the sweep points with alter, and every
 point starts again from its own operating point, so the V-to-I and the fixed
-current are settled when the ring starts.  The drift decks rerun bands 0, 8
-and 15 at the preset over temperature and supply at the corner's process.
+current are settled when the ring starts.  The frequency is read on the ring
+node n3, whose slow edges interpolate to a small fraction of a picosecond.
+The drift deck reruns bands 0, 8 and 15 at the preset over temperature and
+supply at the corner's process, all in one session.
 """
 
 import csv
@@ -43,10 +45,15 @@ LEAK_VCTRL   = (0.45, 0.85, 1.25)
 # The ring sits at its metastable point after the operating point, so one
 # ring node is held low there and released at t = 0.
 KICK_NODE = "xvco.n1"
+RING_NODE = "xvco.n3"
 
-SETTLE     = 3e-9          # at least, and two periods
-CYCLES     = 12            # whole periods measured after settling
-MIN_CYCLES = 10
+# The period on n3 settles to 3e-5 within 3 ns of the kick, and then beats
+# against the time step by about 2e-5 over four periods, which four whole
+# periods average out.  The step per period is kept, because its bias of
+# about -0.08% in frequency would otherwise move the Kvco ratios.
+SETTLE     = 3e-9          # at least, and one period
+CYCLES     = 4             # whole periods measured after settling
+MIN_CYCLES = 3
 STEPS      = 52            # time steps a period at the high guess
 MIN_STEPS  = 50
 
@@ -61,6 +68,14 @@ GUESS_CORNER = {"ss": 0.84, "ff": 1.2}
 GUESS_LOW    = 0.90
 GUESS_HIGH   = 1.15
 
+# Every sweep and drift point starts its operating point from the plain op
+# of this point, without the kick.  At tt Newton then converges directly,
+# where from zero it needs gmin stepping and about 700 iterations, and the
+# frequencies are the same to the last bit.  A guess taken with the kick
+# held was too close for band 8, where Newton stopped early and moved the
+# frequency by up to 235 ppm.
+GUESS_POINT  = (8, PRESET)
+
 
 def _guess(band, v):
     corner, _, _ = spice.corner()
@@ -69,7 +84,7 @@ def _guess(band, v):
 
 
 def _settle(low):
-    return max(SETTLE, 2 / low)
+    return max(SETTLE, 1 / low)
 
 
 def _sizing(low, high):
@@ -81,12 +96,27 @@ def _sizing(low, high):
 # Deck
 # ----------------------------------------------------------------------------
 
-def bench_deck(band, plan, prefix):
-    bits = " ".join("vdd" if (band >> k) & 1 else "0" for k in (3, 2, 1, 0))
-    runs = "\n".join(f"alter Vctrl dc = {v:.2f}\n"
-                     f"tran {step:.4g} {stop:.4g} 0 {step:.4g}\n"
-                     f"wrdata {prefix}_{v:.2f} v(vco_out)"
-                     for v, stop, step, _ in plan)
+def sweep_runs(plan, prefix):
+    runs = []
+    for band, v, stop, step, _ in plan:
+        runs += [f"alter Vs{k} dc = {(band >> k) & 1}" for k in (3, 2, 1, 0)]
+        runs += [f"alter Vctrl dc = {v:.2f}",
+                 f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
+                 f"wrdata {prefix}_{band}_{v:.3f} v({RING_NODE})",
+                 "destroy all"]
+    return "\n".join(runs)
+
+
+def operating_point_runs(band, v, raw):
+    bits = [f"alter Vs{k} dc = {(band >> k) & 1}" for k in (3, 2, 1, 0)]
+    return "\n".join(bits + [f"alter Vctrl dc = {v:.2f}", "save all", "op", "set filetype=ascii", f"write {raw}"])
+
+
+def guesses(nodeset):
+    return ".nodeset " + " ".join(f"v({node})={value:.6g}" for node, value in nodeset.items())
+
+
+def bench_deck(runs, nodeset=None):
     return f"""
 * ----------------------------------------------------------------------------
 * Supplies and controls
@@ -98,12 +128,22 @@ Vbyp   bypass 0 0
 Vctrl  vsrc   0 {PRESET}
 Rctrl  vsrc   vctrl {R_SOURCE:g}
 
+* band bits as full-swing levels, selected by the 0/1 sources
+Vs3    s3     0 0
+Vs2    s2     0 0
+Vs1    s1     0 0
+Vs0    s0     0 0
+Bb3    b3     0 v = v(vdd) * v(s3)
+Bb2    b2     0 v = v(vdd) * v(s2)
+Bb1    b1     0 v = v(vdd) * v(s1)
+Bb0    b0     0 v = v(vdd) * v(s0)
+
 * ----------------------------------------------------------------------------
 * Oscillator and its loads
 * ----------------------------------------------------------------------------
 xbias   vdd 0 pd ibias_cp ibias_vco bias
 XMcp    ibias_cp ibias_cp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=81 ps=81
-xvco    vdd 0 vctrl ibias_vco pd {bits} vco_out vco
+xvco    vdd 0 vctrl ibias_vco pd b3 b2 b1 b0 vco_out vco
 xdiv2   vdd 0 vco_out pd div2_out div2
 Cdiv    div2_out 0 {DIV_LOAD:g}
 xclkbuf vdd 0 vco_out ref bypass pd clk_out clkbuf
@@ -113,8 +153,9 @@ Cload   clk_out  0 {CLK_LOAD:g}
 * Analysis
 * ----------------------------------------------------------------------------
 .ic v({KICK_NODE})=0
+{guesses(nodeset) if nodeset else ""}
 .option method=trap
-.save v(vco_out)
+.save v({RING_NODE})
 .control
 set num_threads=1
 {runs}
@@ -122,47 +163,67 @@ set num_threads=1
 """
 
 
-def run_band(band, plan, name):
-    """Frequency and whole periods at each point of the plan."""
+def operating_point(band=GUESS_POINT[0], v=GUESS_POINT[1]):
+    """Node voltages of one sweep point, as .nodeset guesses for the others."""
+    _, _, folder = spice.environment()
+    corner, _, _ = spice.corner()
+    raw = folder / "vco_guess.raw"
+    spice.run("vco_guess", spice.deck(f"vco_guess at {corner}", bench_deck(operating_point_runs(band, v, raw))))
+    lines = raw.read_text().splitlines()
+    raw.unlink()
+    try:
+        names = [line.split()[1] for line in lines[lines.index("Variables:") + 1:lines.index("Values:")]]
+        values = [float(line.split()[-1]) for line in lines[lines.index("Values:") + 1:] if line.strip()]
+    except (ValueError, IndexError):
+        raise spice.SimulationError(f"{raw} is not an ascii operating point") from None
+    if len(names) != len(values):
+        raise spice.SimulationError(f"{raw} holds {len(values)} values for {len(names)} vectors")
+    # circuit nodes only; device-internal nodes and the kicked node are left alone
+    return {name[2:-1]: value for name, value in zip(names, values)
+            if name.startswith("v(") and "#" not in name and not name.startswith("v(m.")
+            and name[2:-1] != KICK_NODE}
+
+
+def run_plan(plan, name, nodeset):
+    """Frequency and whole periods at each (band, vctrl) of the plan, one session."""
     _, _, folder = spice.environment()
     corner, vdd, _ = spice.corner()
     prefix = folder / name
-    spice.run(name, spice.deck(f"{name} at {corner}", bench_deck(band, plan, prefix)))
+    spice.run(name, spice.deck(f"{name} at {corner}", bench_deck(sweep_runs(plan, prefix), nodeset)))
 
     found = {}
-    for v, _, step, settle in plan:
-        table = folder / f"{name}_{v:.2f}"
-        t, wave = spice.wrdata(table, ["vco_out"])["vco_out"]
-        table.unlink()
+    for band, v, _, step, settle in plan:
+        t, wave = spice.table(f"{name}_{band}_{v:.3f}", ["ring"])["ring"]
         try:
             edges = measure.crossings(t, wave, vdd / 2, "rise")
             edges = edges[edges >= settle]
             f = measure.frequency(t, wave, vdd / 2, settle)
         except measure.MeasureError as error:
-            raise spice.SimulationError(f"band {band} at {v:.2f} V: {error}") from None
-        found[v] = (f, edges.size - 1, step)
+            raise spice.SimulationError(f"band {band} at {v:.3f} V: {error}") from None
+        found[band, v] = (f, edges.size - 1, step)
     return found
 
 
-def sweep_band(band, points=VCTRL):
-    """Tuning curve of one band (Hz at each of the points)."""
-    plan = [(v, *_sizing(GUESS_LOW * _guess(band, v), GUESS_HIGH * _guess(band, v)))
-            for v in points]
-    found = run_band(band, plan, f"vco_band{band}")
+def sweep(points, nodeset):
+    """Tuning curves of every band (Hz at each of its points)."""
+    plan = [(band, v, *_sizing(GUESS_LOW * _guess(band, v), GUESS_HIGH * _guess(band, v)))
+            for band in BANDS for v in points[band]]
+    found = run_plan(plan, "vco_sweep", nodeset)
 
-    def fits(v):
-        f, cycles, step = found[v]
+    def fits(key):
+        f, cycles, step = found[key]
         return cycles >= MIN_CYCLES and f * step * MIN_STEPS <= 1
 
-    again = [v for v in points if not fits(v)]
+    again = [key for key in found if not fits(key)]
     if again:
-        plan = [(v, *_sizing(0.8 * found[v][0], 1.25 * found[v][0])) for v in again]
-        found.update(run_band(band, plan, f"vco_band{band}_again"))
-    missed = [v for v in points if not fits(v)]
+        plan = [(band, v, *_sizing(0.8 * found[band, v][0], 1.25 * found[band, v][0]))
+                for band, v in again]
+        found.update(run_plan(plan, "vco_sweep_again", nodeset))
+    missed = [key for key in found if not fits(key)]
     if missed:
-        raise spice.SimulationError(f"band {band} at {', '.join(f'{v:.2f}' for v in missed)} V "
-                                    f"gives fewer than {MIN_CYCLES} periods or {MIN_STEPS} steps a period")
-    return np.array([found[v][0] for v in points])
+        raise spice.SimulationError(", ".join(f"band {band} at {v:.2f} V" for band, v in missed)
+                                    + f" gives fewer than {MIN_CYCLES} periods or {MIN_STEPS} steps a period")
+    return {band: np.array([found[band, v][0] for v in points[band]]) for band in BANDS}
 
 
 def slope_at(volts, curve, centre):
@@ -193,36 +254,35 @@ def header_copy(name, temp, vdd):
     return path
 
 
-def wrapper(title, header, deck, params):
+def wrapper(title, header, deck, params, nodeset=None):
     _, netlist, _ = spice.environment()
     values = " ".join(f"{key}={value:.6g}" for key, value in params.items())
     lines = [f"* {title}", f".include {header}", f".include {netlist}"]
     if values:
         lines.append(f".param {values}")
+    if nodeset:
+        lines.append(guesses(nodeset))
     lines.append(f".include {spice.ROOT / deck}")
     return "\n".join(lines) + "\n.end\n"
 
 
-def drift(vctrl):
-    """Frequency of bands 0, 8 and 15 at vctrl over DRIFT_TEMPS and DRIFT_SUPPLY."""
-    _, _, folder = spice.environment()
+def drift(vctrl, nodeset):
+    """Frequency of bands 0, 8 and 15 at vctrl over DRIFT_TEMPS and DRIFT_SUPPLY, one session."""
+    header, _, _ = spice.environment()
     corner, _, _ = spice.corner()
+    spice.run("drift", wrapper(f"drift at {corner}", header, "bench/drift/drift.spice",
+                               {"vctrl_v": vctrl}, nodeset))
     found = {}
     for temp in DRIFT_TEMPS:
         for share in DRIFT_SUPPLY:
             vdd = share * NOMINAL_VDD
-            name = f"drift_{temp:+d}c_{vdd:.2f}v".replace("+", "p").replace("-", "m").replace(".", "p")
-            header = header_copy(name, temp, vdd)
-            spice.run(name, wrapper(f"{name} at {corner}", header, "bench/drift/drift.spice",
-                                    {"vctrl_v": vctrl}))
             for band in DRIFT_BANDS:
-                table = folder / f"drift_band{band}"
-                t, wave = spice.wrdata(table, ["vco_out"])["vco_out"]
-                table.unlink()
+                name = f"drift_{temp:+d}c_{vdd:.2f}_band{band}".replace("+", "p").replace("-", "m")
+                t, wave = spice.table(name, ["ring"])["ring"]
                 step = np.diff(t).max()
                 try:
                     rough = measure.frequency(t, wave, vdd / 2, t[-1] / 2)
-                    settle = max(SETTLE, 2 / rough)
+                    settle = _settle(rough)
                     f = measure.frequency(t, wave, vdd / 2, settle)
                     edges = measure.crossings(t, wave, vdd / 2, "rise")
                 except measure.MeasureError as error:
@@ -292,7 +352,8 @@ def main():
     extra = () if any(abs(preset_v - v) < 1e-6 for v in VCTRL) else (preset_v,)
     points = {band: tuple(sorted(VCTRL + (extra if band in (0, 15) else ())))
               for band in BANDS}
-    found = {band: sweep_band(band, points[band]) for band in BANDS}
+    nodeset = operating_point()
+    found = sweep(points, nodeset)
     curves = {band: np.array([f for v, f in zip(points[band], found[band]) if v in VCTRL])
               for band in BANDS}
     at_preset = {band: found[band][points[band].index(preset_v)] for band in (0, 15)}
@@ -328,7 +389,7 @@ def main():
 
     # drift at fixed codes, one line a band
     drift_start = spice.cpu_seconds()
-    table = drift(preset_v)
+    table = drift(preset_v, nodeset)
     for band in DRIFT_BANDS:
         values = np.array([table[band, temp, share * NOMINAL_VDD]
                            for temp in DRIFT_TEMPS for share in DRIFT_SUPPLY])

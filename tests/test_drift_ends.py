@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_model_ends.py   temperature ends of the model bench in their own process
+# test_drift_ends.py   temperature ends of the drift bench in their own process
 # ----------------------------------------------------------------------------
 import stat
 from pathlib import Path
@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from txpll import spice
-from txpll.benches import model
+from txpll.benches import drift
 
 CASES = Path(__file__).parent / "cases"
 
@@ -26,25 +26,25 @@ cp {params} "params_$3C.json"
 echo '{{"0": {{"band": 8, "icp": 20, "vctrl": 0.9, "locked": true, "bandwidth": 2.0e6, "margin": 60.0}}}}' > "trimmed_$3C.json"
 echo "ran $2 $3 in $SIGNOFF_DIR"
 """)
-    monkeypatch.setattr(model.sys, "executable", script)
-    process, sub = model.start_end(tmp_path, -40)
-    found_params, found = model.finish_end(process, sub, -40)
+    monkeypatch.setattr(drift.sys, "executable", script)
+    process, sub = drift.start_end(tmp_path, -40)
+    found_params, found = drift.finish_end(process, sub, -40)
     assert sub == tmp_path / "-40C"
     assert found == {0: {"band": 8, "icp": 20, "vctrl": 0.9, "locked": True,
                          "bandwidth": 2.0e6, "margin": 60.0}}
-    assert "txpll.benches.model -40 in" in (sub / "command.log").read_text()
+    assert "txpll.benches.drift -40 in" in (sub / "command.log").read_text()
     assert found_params
 
 
 def test_failed_end_raises(tmp_path, monkeypatch):
-    monkeypatch.setattr(model.sys, "executable", fake_python(tmp_path / "python", "exit 1\n"))
-    process, sub = model.start_end(tmp_path, 125)
+    monkeypatch.setattr(drift.sys, "executable", fake_python(tmp_path / "python", "exit 1\n"))
+    process, sub = drift.start_end(tmp_path, 125)
     with pytest.raises(spice.SimulationError, match="exited 1"):
-        model.finish_end(process, sub, 125)
+        drift.finish_end(process, sub, 125)
 
 
 def test_end_without_its_files_raises(tmp_path, monkeypatch):
-    monkeypatch.setattr(model.sys, "executable", fake_python(tmp_path / "python", "exit 0\n"))
-    process, sub = model.start_end(tmp_path, 125)
+    monkeypatch.setattr(drift.sys, "executable", fake_python(tmp_path / "python", "exit 0\n"))
+    process, sub = drift.start_end(tmp_path, 125)
     with pytest.raises(spice.SimulationError, match="temperature end 125 C"):
-        model.finish_end(process, sub, 125)
+        drift.finish_end(process, sub, 125)

@@ -165,7 +165,9 @@ pll_ctrl goes through the stock OpenROAD flow on sky130hd by one script (`flow/r
 
 The model (`txpll/model.py`) steps the loop edge by edge. The detector's UP and DN pulses follow from the ref and fb edge times and the measured reset delay. The pump's charge for a pulse pair comes from charge-against-offset runs at three codes and three control voltages, never from the DC current, with a droop toward the DC current on long pulses fitted from one run at +/-1 ns. The forced UP and DN currents of the trim come from the measured DC currents. The filter is solved exactly between edges with R, C1 and C2 measured at the corner, and with the preset's Thevenin source while preset is high. The oscillator's phase follows the band's measured tuning curve through the measured delay and lag of its control path, scaled by the measured settling of the ring current after pd falls. The divider counts N cycles and adds its measured delay. Bandwidth and phase margin come from the sampled loop linearised at the locked control voltage, with the detector as an impulse sampler.
 
-The model bench (`txpll/benches/model.py`, decks in `bench/model/`) measures every parameter at the corner of its run, writes `params.json` into its run folder, runs pll_ctrl in Icarus through cocotb against the model from a cold start at each ratio, and prints the bandwidth, phase margin and lock time with the band, code and control voltage at lock. At tt it also measures the blocks at -40 and 125 C and runs the loop trimmed at one end with the codes of the other.
+The model bench (`txpll/benches/model.py`, decks in `bench/model/`) measures every parameter at the corner of its run, writes `params.json` into its run folder, runs pll_ctrl in Icarus through cocotb against the model from a cold start at each ratio, and prints the bandwidth, phase margin and lock time with the band, code and control voltage at lock.
+
+The drift bench (`txpll/benches/drift.py`, tt only) measures the same blocks at -40 and 125 C, each end in a process and run folder of its own, and runs the loop trimmed at one end with the codes of the other. The model, drift and loop benches take their independent block measurements (the pump table a code at a time, the filter, the divider and groups of bands) side by side in four processes, each in a subfolder of the run folder.
 
 The model bench also estimates the random jitter at its corner (`txpll/jitter.py`). The oscillator's phase noise comes from an impulse-sensitivity function of the ring, taken from charge kicks in one transient at the locked band and control voltage, with each ring device's noise from `.noise` at bias points along the cycle (`txpll/ring_noise.py`, decks in `bench/noise/`). The noise of the control path, the fixed current, the summing mirrors and the bias comes from `.noise` at the operating point, turned into frequency noise with the oscillator's measured gain from current. The pump, filter resistor, divider and detector are taken from `.noise` or their edges. Each source is shaped by the model's transfer functions at the lowest trimmed bandwidth and integrated from 10 kHz to 25 MHz, and the bench lists every source with its share of the variance. The figure is an estimate from sensitivities and device noise, not a noise simulation of the loop.
 
@@ -175,7 +177,7 @@ The project needs ngspice 45, the sky130A kit under `$PDK_ROOT`, Icarus Verilog 
 
 ```
 make loop           # closed loop on transistors at tt, its rows and doc/lock_transient.png
-make test           # pytest, then signoff run on each configuration in signoff/
+make test           # pytest, then signoff run on every configuration in signoff/, side by side
 ```
 
 `make loop` fails only where the loop does not lock, and prints every other row it misses. Other targets are listed in the table below.
@@ -191,8 +193,9 @@ make test           # pytest, then signoff run on each configuration in signoff/
 | `make layout-plot` | `doc/cp_layout.png` from the built GDS |
 | `make noise-plot` | the model bench at tt and `doc/phase_noise.png`, phase noise by source |
 | `make flow` | pll_ctrl through the stock OpenROAD flow on sky130hd into `build/flow` (`flow/run.sh`) |
+| `make divider-limit` | the divider bench with its search above the span, the highest frequency each ratio divides at `CORNER` (default tt), into `build/divider_limit_CORNER.txt` |
 
-`.ci/run` installs what the project uses and runs `make build`, which draws the pump, and `make test`. `signoff/cp.toml` signs off the drawn pump on its own (DRC, LVS, capacitance extraction and the pump bench), and `signoff/txpll.toml` the synthesizer.
+`.ci/run` installs what the project uses and runs `make build`, which draws the pump, and `make test`. `signoff/cp.toml` signs off the drawn pump on its own (DRC, LVS, capacitance extraction and the pump bench), and `signoff/txpll.toml` the synthesizer. Each configuration's log goes to `build/signoff_NAME.log` and is printed when its run ends.
 
 ## 6. Repository
 
