@@ -308,18 +308,18 @@ def pump_slope(hold, code):
 
 def kvco_at(band, volts):
     """Oscillator gain (Hz/V) at volts, loaded and sized as in the oscillator bench."""
-    points = (volts - KVCO_SPAN, volts + KVCO_SPAN)
     plan = []
-    for v in points:
+    for v in (volts - KVCO_SPAN, volts + KVCO_SPAN):
         guess = vco_bench._guess(band, v)
-        plan.append((v, *vco_bench._sizing(vco_bench.GUESS_LOW * guess,
-                                           vco_bench.GUESS_HIGH * guess)))
-    found = vco_bench.run_band(band, plan, "loop_kvco")
-    for v, (frequency, cycles, step) in found.items():
+        plan.append((band, v, *vco_bench._sizing(vco_bench.GUESS_LOW * guess,
+                                                 vco_bench.GUESS_HIGH * guess)))
+    found = vco_bench.run_plan(plan, "loop_kvco", None)
+    for (_, v, *_), (frequency, cycles, step) in zip(plan, found.values()):
         if cycles < vco_bench.MIN_CYCLES or frequency * step * vco_bench.MIN_STEPS > 1:
             raise spice.SimulationError(f"band {band} at {v:.3f} V runs {cycles} periods at "
                                         f"{1 / (frequency * step):.0f} steps a period")
-    return (found[points[1]][0] - found[points[0]][0]) / (2 * KVCO_SPAN)
+    low, high = (found[band, v][0] for _, v, *_ in plan)
+    return (high - low) / (2 * KVCO_SPAN)
 
 
 def model_parameters(curves, preset, band, volts, blocks):
