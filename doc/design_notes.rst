@@ -391,6 +391,16 @@ check failed the whole bench although the span divided. Fix: a driver
 failure above the span ends the search there, while inside the span it still
 fails the run. At ss_cold the divider's own limit is 2.4 GHz.
 
+**Loop bench calling a removed function.** When the oscillator bench moved
+to one session for all its sweep points, its per-band runner left the file,
+but the loop bench still called it for the oscillator gain at lock, after
+the lock transient. No test reached that call, and the first ``.ci/run`` of
+commit a8741f0 would have failed there after 40 minutes of transient. It
+was found by reading the callers before that run ended. Fix: the loop bench
+takes the gain through the oscillator bench's one-session runner (374.6 MHz/V at
+band 12 and 0.8187 V at tt), and every attribute that the project's modules take
+from one another was checked to exist.
+
 1.6 Loop model and logic
 ------------------------
 
@@ -949,11 +959,110 @@ not settled either. Decks that measured -40, 0 and +40 ps in rising order
 after one or two warm-up cycles read the pulse gain 1.3 to 1.6% low at code
 16 (tt), which the repeated -40 ps cycle removes.
 
-The oscillator was kept in the pump decks. With xvco replaced by its bias
-branch load (the diode and power-down switch on ibias_vco) the pulse gain
-moved by -0.19% at tt, and with the gates on ibias_vco added it moved by
-+0.17%, both at the 0.2% limit of the check, though the runs took about a
-fifth less CPU.
+The oscillator was kept in the pump decks at first. With xvco replaced by
+its bias branch load (the diode and power-down switch on ibias_vco) the pulse
+gain moved by -0.19% at tt, and with the gates on ibias_vco added it moved by
++0.17%, both at the 0.2% limit of the check then in force.
+
+6.1 Second cut
+--------------
+
+The pfdcp bench still took about 500 CPU-s a run after the first cut, and
+the 48 mismatch runs must finish well inside the CI time. The cuts below
+were measured on the charge runs of the pfdcp bench (points 0.48, 0.85 and
+1.34 V in one session) and on the gain deck (code 32, 0.85 V), each against
+the same deck with one thing changed, at tt. The tolerances are 3 ps of
+static phase error, 1 dB of spur and 0.5% of pulse gain.
+
+1. Options. reltol 5e-4 with chgtol 1e-16 moved the static phase error at
+   0.48 V by 6.5 ps and the slope at 0.48 V by 5%, and with chgtol 3e-17 by
+   3.4 ps and 1.9% at 1.34 V, so reltol stays at 2e-4. chgtol 1e-16 at
+   reltol 2e-4 took 11% off the charge runs and held at tt, but on the gain
+   deck at ss (code 16, oscillator replaced) it moved the pulse gain by
+   +0.28% on top of the +0.28% of the oscillator's replacement, 0.56% in all,
+   so chgtol stays at 3e-17.
+2. Oscillator. The powered-down oscillator (146 of about 725 devices) is
+   replaced by its bias branch and the gates on ibias_vco, with the
+   oscillator's device names and sizes. This took 39% off the charge runs and
+   37% off the gain deck. Its input pair draws no gate current in the kit's
+   models, so the input only adds capacitance on vctrl. The ac runs put it at
+   42 fF (|Z| at 50 MHz went from 704 to 711 Ohm without it, 0.08 dB of
+   spur), so the pfdcp deck carries a 42 fF capacitor on vctrl in its place.
+   The model decks have no ac run and need none.
+3. Slow falling edges. Falls of 1.5 ns, placed a quarter period after the
+   rising edges, kept every figure within 0.3 ps and 0.05 dB, but the CPU did
+   not fall (160 s against 161 s), so the edges were left as they were.
+4. Fewer rising edges. Taking the code 32 pulse gain from the static runs
+   and cutting warm-up cycles were not tried in this cut.
+
+The options were checked against reltol 1e-5 and chgtol 1e-18 on the charge
+runs and the gain deck at tt, as the table below gives. They were not checked
+against that reference at ss or ff.
+
+=================  ===============  ===============  ===============  ===============
+Figure             reference        2e-4 / 3e-17     2e-4 / 1e-16     5e-4 / 1e-16
+=================  ===============  ===============  ===============  ===============
+zero, 0.48 V       -147.06 ps       -146.46 ps       -146.86 ps       -140.51 ps
+zero, 0.85 V       15.83 ps         15.76 ps         15.56 ps         15.38 ps
+zero, 1.34 V       202.23 ps        201.89 ps        201.37 ps        201.19 ps
+spur, 0.48 V       -54.16 dBc       -54.17 dBc       -54.17 dBc       -53.82 dBc
+gain deck, 32      126.54 uA        not run          127.06 uA        not run
+charge runs CPU    940 s            182 s            161 s            102 s
+=================  ===============  ===============  ===============  ===============
+
+The gain deck at 2e-4 and 3e-17 (the first cut's options) gave 126.50 uA in
+the first cut's own runs. With the oscillator replaced and 1.5 ns falls the
+gain deck at 2e-4 and 1e-16 gave 126.71 uA (+0.13% against the reference).
+
+The pfdcp bench of the first cut and of this one (``signoff sim`` at tt, ss
+and ff, no samples) are compared in the table below, points in the order of
+the rows. The machine carried a load average of about 23 on 8 cores from
+other work during these runs, so the CPU figures are inflated and move
+between runs.
+
+=============================  =======================  =======================  =======================
+Figure                         tt old / new             ss old / new             ff old / new
+=============================  =======================  =======================  =======================
+static_phase_error_ps          66.11 15.54 55.57 /      96.61 3.752 63.88 /      71.69 6.066 37.48 /
+                               66.3 15.64 55.52         96.56 3.795 63.76        71.63 6.026 37.41
+spur_dbc                       -58.02 -64 -73.59 /      -57.1 -64.5 -77.84 /     -58.46 -62.69 -70.13 /
+                               -58.03 -63.98 -73.56     -57.1 -64.5 -77.87       -58.44 -62.69 -70.12
+static_phase_error_drift_ps    146.9 201.9 /            210.1 427 /              131 101.5 /
+                               146.9 201.4              209.8 427.3              131.7 101.4
+spur_drift_dbc                 -54.17 -63.5 /           -52.75 -58.12 /          -54.69 -71.01 /
+                               -54.17 -63.52            -52.75 -58.12            -54.69 -71.06
+pulse_gain_ratio               1.057 0.9815 0.927 /     1.068 0.9856 0.9278 /    1.032 0.9751 0.9261 /
+                               1.055 0.9832 0.9308      1.069 0.9854 0.9265      1.031 0.9766 0.9276
+cpu_s                          662.7 / 481.4            652.6 / 443.8            713.3 / 499
+=============================  =======================  =======================  =======================
+
+The new runs at tt and ff were made with chgtol 1e-16, before it was
+dropped. The ss run above is the final form (chgtol 3e-17). The ss run with
+chgtol 1e-16 read the code 16 ratio at 1.074, 0.56% above the old run, at
+400.6 CPU-s. Every static phase error agrees within 0.7 ps, every spur
+within 0.06 dB and every ratio within 0.41% (tt, code 48, chgtol 1e-16).
+The bench's CPU fell by about 30%, well short of the 150 to 200 CPU-s that
+was aimed at.
+
+The pump point of the model benches (code 32, 0.85 V) and the droop run,
+old and new ``pump_point`` and ``droop`` in run folders of their own, are
+compared in the table below. The new runs were made with chgtol 1e-16,
+before it was dropped, and were not repeated with 3e-17.
+
+==========================  ====================  ====================  ====================
+Figure                      tt old / new          ss old / new          ff old / new
+==========================  ====================  ====================  ====================
+pulse gain (uA)             126.72 / 126.79       100.73 / 100.87       157.51 / 157.92
+aligned charge (fC)         -2.031 / -2.034       -0.382 / -0.377       1.149 / 1.149
+pulse widths (ps)           624.1, 622.6 /        814.3, 814.0 /        502.9, 501.0 /
+                            624.0, 622.6          814.3, 813.9          502.8, 500.9
+droop time (ps)             873 / 870             1022 / 1006           835 / 817
+CPU, point and droop (s)    76 + 77 / 56 + 62     74 + 90 / 48 + 60     89 + 91 / 63 + 65
+==========================  ====================  ====================  ====================
+
+The pulse gains move by up to 0.26% and the CPU falls by 23 to 34%. The
+droop time moves by -1.6% at ss and -2.2% at ff. Which of the two changes
+moves it was not separated, and the droop has no tolerance of its own.
 
 7. Oscillator, output-clock and start-up benches
 ================================================

@@ -119,6 +119,20 @@ def test_pump_decks_share_options():
     assert "reltol" in c.deck_options("gain") and "chgtol" in c.deck_options("gain")
 
 
+@pytest.mark.parametrize("deck", ["pump", "gain"])
+def test_oscillator_stand_in_matches_the_oscillator(deck):
+    # the stand-in's devices keep the oscillator's names and sizes, gates on ibias
+    cell = (c.DECKS.parent.parent / "ip" / "vco.spice").read_text()
+    sizes = {name: rest for name, rest in re.findall(r"^(XM\w+)\s+\S+\s+\S+\s+\S+\s+\S+\s+(\S+ .*?)\s*(?:\$.*)?$",
+                                                   cell, re.M)}
+    stand_in = re.findall(r"^(XM\w+)\s+\S+\s+(\S+)\s+\S+\s+\S+\s+(\S+ .*?)\s*$",
+                          (c.DECKS / f"{deck}.spice").read_text(), re.M)
+    assert [name for name, _, _ in stand_in] == ["XMB0", "XMB1", "XMB2", "XMB3", "XMB4", "XMB7", "XMQ10"]
+    for name, gate, rest in stand_in:
+        assert rest == sizes[name]
+        assert gate == ("0" if name == "XMB1" else "ibias_vco")
+
+
 def test_deck_options_needs_one_line(tmp_path, monkeypatch):
     (tmp_path / "twice.spice").write_text(".option reltol=1e-4\n.option chgtol=1e-17\n")
     monkeypatch.setattr(c, "DECKS", tmp_path)

@@ -62,7 +62,7 @@ def test_fb_edge_from_a_control_variable():
 def test_charge_run_script(run_folder):
     points = [0.48, 0.85, 1.34]
     tables = [run_folder / f"current{k}.txt" for k in range(3)]
-    deck = pfdcp.pump_deck(12, tables, points)
+    deck = pfdcp.pump_deck(tables, points)
     control = deck[deck.index(".control"):]
 
     # one paused transient a point, then one ac run a point
@@ -82,6 +82,15 @@ def test_charge_run_script(run_folder):
     assert found == pytest.approx([m + s * pfdcp.PERIOD / 2 for m in middles for s in (-1, 1)], abs=1e-15)
     pause = float(re.search(r"stop when time > (\S+)", control).group(1))
     assert middles[1] + pfdcp.PERIOD / 2 < pause < middles[2] - pfdcp.PERIOD / 4
+
+
+def test_charge_runs_share_the_oscillator_stand_in(run_folder):
+    deck = pfdcp.pump_deck([run_folder / "current0.txt"], [0.85])
+    stand_in = re.findall(r"^XM\w+ +.*$", deck, re.M)
+    gain = (pfdcp.characterise.DECKS / "gain.spice").read_text()
+    assert stand_in and stand_in == re.findall(r"^XM\w+ +.*$", gain, re.M)
+    assert not re.search(r"^xvco ", deck, re.M)
+    assert re.search(r"^Cvin +vctrl 0 4\.2e-14$", deck, re.M)
 
 
 PAUSE = """3 : condition met: stop  when time > 5.3e-08

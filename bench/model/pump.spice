@@ -12,14 +12,15 @@
 * point still sits about 0.1 fC below the later ones, so nothing is measured
 * before the third.
 * vctrl is held through a small resistor, so the charge into the holding
-* source is the pump's net charge, leakage of the filter and the oscillator
-* input included.  The oscillator is powered down, because its ring would set
-* the time step, and its input still loads vctrl.
+* source is the pump's net charge, the leakage of the filter included.  The
+* powered-down oscillator stands in as its bias branch and the gates on it,
+* which takes 40% off the CPU.  Its input pair carries no gate current in the
+* kit's models, so it adds no leakage to vctrl.
 * The first edges come 2 ns after en rises, so an fb edge 1 ns early still
 * finds the detector enabled.
 
 .param period=20n edge=70p first_edge=3n source_r=100 en_release=1n
-.param hold_r=1m div_load=5f
+.param hold_r=1m
 
 * fb rising edges, warm-up first
 .param fb0={first_edge+offset1}          fb1={first_edge+period+offset1}
@@ -71,8 +72,15 @@ xbias  vdd 0 0 ibias_cp ibias_vco bias
 xpfd   vdd 0 ref fb en test_up test_dn up upb dn dnb pfd
 xcp    vdd 0 ibias_cp up upb dn dnb i5 i4 i3 i2 i1 i0 vctrl cp
 xlpf   vdd 0 vctrl preset lpf
-xvco   vdd 0 vctrl ibias_vco vdd vdd 0 0 0 osc vco
-Cdiv   osc 0 {div_load}
+
+* powered-down oscillator, bias branch and the gates on it
+XMB0   ibias_vco ibias_vco vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMB1   ibias_vco 0         vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMB2   0 ibias_vco vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMB3   0 ibias_vco vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMB4   0 ibias_vco vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMB7   0 ibias_vco vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMQ10  0 ibias_vco vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 m=2 mult=2
 
 * ----------------------------------------------------------------------------
 * Analysis
@@ -80,8 +88,9 @@ Cdiv   osc 0 {div_load}
 * The default charge tolerance (10 fC) is far above the charges measured
 * here, and at the default reltol the pulse gain moves by up to 10% with the
 * options of the run.  Against reltol 1e-5 and chgtol 1e-18 these options
-* move the pulse gain by 0.03% at tt and 0.16% at ss and the aligned charge
-* by 0.003 fC (code 32, 0.85 V), with a sixth of the time points.
+* move the pulse gain by 0.03% at tt and 0.16% at ss (code 32, 0.85 V).
+* chgtol 1e-16 moved it by a further 0.28% at ss (code 16), and reltol 5e-4
+* moved the static phase error of the pfdcp bench at 0.48 V by 3 to 6 ps.
 .option method=trap chgtol=3e-17 reltol=2e-4
 .save i(Vhold) v(up) v(dn)
 .control

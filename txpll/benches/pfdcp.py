@@ -10,9 +10,9 @@ runs of the oscillator alone.
 The pump runs share one ngspice session, so a mismatch sample is the same in
 all of them.  For each control point vctrl is held by a source, and the
 static phase error is the offset at which the net charge into vctrl over one
-reference cycle is zero.  The loop filter and the oscillator input stay on
-vctrl, so their leakage counts.  The oscillator is powered down in these
-runs, because its ring would set the time step.  One transient a point runs
+reference cycle is zero.  The loop filter stays on vctrl, so its leakage
+counts.  The powered-down oscillator is replaced by its bias branch, the
+gates on it and the capacitance of its input.  One transient a point runs
 a warm-up cycle and two measured cycles, at -40 and +40 ps, whose charges
 give a slope and a first zero.  Because the net charge bends at zero offset,
 where UP and DN swap which is longer, the run then pauses, fb's next edge is
@@ -85,6 +85,12 @@ PAUSE_AFTER = 1e-9
 # ngspice reports each pause with a doAnalyses line, whose text can be a
 # stale message of the operating point, so those lines are counted instead.
 PAUSED = r"^doAnalyses: "
+
+# The charge runs replace the powered-down oscillator by its bias branch and
+# the gates on it, which takes 40% off their CPU.  Its input pair carries no
+# gate current in the kit's models, so on vctrl it is a capacitance, which at
+# 50 MHz the ac runs with and without it put at 42 fF (tt).
+VCO_INPUT = 42e-15
 
 # oscillator runs
 KICK_NODE   = "xvco.n1"      # held low at the operating point, then released
@@ -181,7 +187,7 @@ def _window(cycle):
     return f"from={middle - PERIOD / 2:g} to={middle + PERIOD / 2:g}"
 
 
-def pump_deck(band, tables, points):
+def pump_deck(tables, points):
     """One paused charge run at every point, then an ac run at every point."""
     _, vdd, _ = spice.corner()
     stop = FIRST_EDGE + 3.5 * PERIOD + 0.1e-9
@@ -262,8 +268,16 @@ xbias  vdd 0 0 ibias_cp ibias_vco bias
 xpfd   vdd 0 ref fb en test_up test_dn up upb dn dnb pfd
 xcp    vdd 0 ibias_cp up upb dn dnb icp5 icp4 icp3 icp2 icp1 icp0 vctrl cp
 xlpf   vdd 0 vctrl preset lpf
-xvco   vdd 0 vctrl ibias_vco vdd {_levels(band, 4)} osc vco
-Cdiv   osc 0 {DIV_LOAD:g}
+
+* powered-down oscillator
+XMB0   ibias_vco ibias_vco vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMB1   ibias_vco 0         vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMB2   0 ibias_vco vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMB3   0 ibias_vco vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMB4   0 ibias_vco vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMB7   0 ibias_vco vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMQ10  0 ibias_vco vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 m=2 mult=2
+Cvin   vctrl 0 {VCO_INPUT:g}
 
 * ----------------------------------------------------------------------------
 * Analysis
@@ -302,7 +316,7 @@ def main():
 
     tables = [folder / f"pfdcp_current{k}.txt" for k in range(len(points))]
     log = spice.run("pfdcp", spice.deck(f"pfdcp band {band} at {corner}",
-                                        pump_deck(band, tables, points)), allowed=(PAUSED,))
+                                        pump_deck(tables, points)), allowed=(PAUSED,))
     check_pauses(log, len(points))
     names = [f"q_{k}_{n}" for k in range(len(points)) for n in range(3)]
     names += [f"impedance_{k}" for k in range(len(points))]
