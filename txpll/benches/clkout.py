@@ -14,6 +14,7 @@ import sys
 import numpy as np
 
 from txpll import measure, spice
+from txpll.benches.vco import BIT_SOURCES
 
 # ----------------------------------------------------------------------------
 # Settings
@@ -45,19 +46,6 @@ STEP   = 10e-12
 # ----------------------------------------------------------------------------
 # Deck
 # ----------------------------------------------------------------------------
-
-BIT_SOURCES = """
-* band bits as full-swing levels, selected by the 0/1 sources
-Vs3    s3     0 0
-Vs2    s2     0 0
-Vs1    s1     0 0
-Vs0    s0     0 0
-Bb3    b3     0 v = v(vdd) * v(s3)
-Bb2    b2     0 v = v(vdd) * v(s2)
-Bb1    b1     0 v = v(vdd) * v(s1)
-Bb0    b0     0 v = v(vdd) * v(s0)
-"""
-
 
 def bench_deck(band, stop, step, table):
     bits = " ".join("vdd" if (band >> k) & 1 else "0" for k in (3, 2, 1, 0))

@@ -116,6 +116,19 @@ def guesses(nodeset):
     return ".nodeset " + " ".join(f"v({node})={value:.6g}" for node, value in nodeset.items())
 
 
+BIT_SOURCES = """
+* band bits as full-swing levels, selected by the 0/1 sources
+Vs3    s3     0 0
+Vs2    s2     0 0
+Vs1    s1     0 0
+Vs0    s0     0 0
+Bb3    b3     0 v = v(vdd) * v(s3)
+Bb2    b2     0 v = v(vdd) * v(s2)
+Bb1    b1     0 v = v(vdd) * v(s1)
+Bb0    b0     0 v = v(vdd) * v(s0)
+"""
+
+
 def bench_deck(runs, nodeset=None):
     return f"""
 * ----------------------------------------------------------------------------
@@ -128,15 +141,7 @@ Vbyp   bypass 0 0
 Vctrl  vsrc   0 {PRESET}
 Rctrl  vsrc   vctrl {R_SOURCE:g}
 
-* band bits as full-swing levels, selected by the 0/1 sources
-Vs3    s3     0 0
-Vs2    s2     0 0
-Vs1    s1     0 0
-Vs0    s0     0 0
-Bb3    b3     0 v = v(vdd) * v(s3)
-Bb2    b2     0 v = v(vdd) * v(s2)
-Bb1    b1     0 v = v(vdd) * v(s1)
-Bb0    b0     0 v = v(vdd) * v(s0)
+{BIT_SOURCES.strip()}
 
 * ----------------------------------------------------------------------------
 * Oscillator and its loads
