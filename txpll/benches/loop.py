@@ -4,13 +4,14 @@
 """Lock transient of the whole synthesizer at the corner of the run.
 
 The transistor run starts as the logic hands over: band and code are those
-that pll_ctrl picks against the model measured at this corner, the detector is
+that pll_ctrl picks against the model of this corner, the parameter file
+that make model-params writes from the model bench, the detector is
 held in reset at the operating point and enabled before the first edges, the
 filter is preset near lock, and the reference arrives 2 ns after the first fb
 edge.
 """
 
-import os
+import json
 import sys
 
 import numpy as np
@@ -52,11 +53,10 @@ WINDOW         = 25         # reference cycles judged, also averaged for power
 EXCURSION_SPAN = 50e-9
 KVCO_SPAN      = 0.05       # V either side of lock
 
-# oscillator runs
-BAND_STOP     = 25e-9
-TUNE_SETTLE   = 10e-9
-PRESET_SHARE  = 0.472       # of vdd, the filter's preset tap
 WINDOW_LOW, WINDOW_HIGH = 0.45, 1.25
+
+# the model of each corner, written by make model-params from the model bench
+MODEL_PARAMS  = spice.ROOT / "tests" / "cases" / "model_params_{corner}.json"
 
 # plot data and model parameters
 # Bins that divide the reference period see the ripple at the same phase in
@@ -64,61 +64,6 @@ WINDOW_LOW, WINDOW_HIGH = 0.45, 1.25
 PLOT_FILE     = "lock_waveform.npz"
 PARAMS_FILE   = "loop_params.json"
 PLOT_BIN      = PERIOD / 20
-
-
-def _level(bit):
-    return "{vdd}" if bit else "0"
-
-
-def _bits(code, width):
-    return [(code >> k) & 1 for k in reversed(range(width))]
-
-
-# ----------------------------------------------------------------------------
-# Oscillator runs
-# ----------------------------------------------------------------------------
-
-def _oscillators(name, copies, loaded, stop):
-    """Frequencies of oscillator copies, each (band, vctrl), at this corner."""
-    lines = ["Vdd vdd 0 {vdd}", "Vpd pd 0 0", "Vref ref 0 0", "Vbypass bypass 0 0"]
-    probes = []
-    for k, (band, vctrl) in enumerate(copies):
-        pins = " ".join(f"band{k}_{j}" for j in range(4))
-        lines += [f"Vctrl{k} vctrl{k} 0 {vctrl}",
-                  f"xbias{k} vdd 0 pd icp{k} ibias{k} bias",
-                  f"Rcp{k} vdd icp{k} 100k",
-                  f"xvco{k} vdd 0 vctrl{k} ibias{k} pd {pins} out{k} vco"]
-        lines += [f"Vband{k}_{j} band{k}_{j} 0 {_level(bit)}"
-                  for j, bit in enumerate(_bits(band, 4))]
-        if loaded:
-            lines += [f"xdiv2{k} vdd 0 out{k} pd half{k} div2",
-                      f"xclkbuf{k} vdd 0 out{k} ref bypass pd clk{k} clkbuf",
-                      f"Cclk{k} clk{k} 0 {CLK_LOAD:g}"]
-        probes.append(f"v(out{k})")
-
-    table = spice.environment()[2] / f"{name}.txt"
-    body = "\n".join(lines) + f"""
-.option method=trap klu
-.save {' '.join(probes)}
-.tran {STEP:g} {stop:g} 0 {STEP:g}
-.control
-set num_threads=1
-run
-wrdata {table} {' '.join(probes)}
-.endc
-"""
-    spice.run(name, spice.deck(f"{name} oscillator runs", body))
-    waves = spice.wrdata(table, probes)
-    _, vdd, _ = spice.corner()
-    found = []
-    for probe in probes:
-        t, v = waves[probe]
-        try:
-            found.append(measure.frequency(t, v, vdd / 2, TUNE_SETTLE))
-        except measure.MeasureError:
-            found.append(0.0)
-    table.unlink()
-    return found
 
 
 # ----------------------------------------------------------------------------
@@ -322,87 +267,57 @@ def kvco_at(band, volts):
     return (high - low) / (2 * KVCO_SPAN)
 
 
-def model_parameters(curves, preset, band, volts, blocks):
-    """Model parameters measured at this corner for the bands the logic sees.
+# ----------------------------------------------------------------------------
+# Handover
+# ----------------------------------------------------------------------------
 
-    The search and the trim see every band only at the preset point, and the
-    loop only its lock band, so the bands measured in full are those near the
-    target.  Every other band's curve is the nearest measured one scaled by
-    the two bands' frequencies at the preset.  The oscillator starts settled,
-    so the start-up run is left out.
+def committed_model():
+    """The corner's parameter file that make model-params writes, checked against the run.
+
+    It holds the model bench's measurements at this corner, the same file
+    that the logic bench runs pll_ctrl against.
     """
     corner, vdd, temp = spice.corner()
-    table = []
-    for number in range(model.BANDS):
-        nearest = min(curves, key=lambda measured: abs(measured - number))
-        table.append([float(f * preset[number] / preset[nearest]) for f in curves[nearest]]
-                     if number not in curves else [float(f) for f in curves[number]])
-    frequency = float(np.interp(volts, characterise.VCTRL, table[band]))
-    control_delay, control_tau = characterise.control_step(band, volts, frequency)
-    pump_tables, reset, lpf, delay = blocks
-    return {
-        "generated": f"loop bench at {corner}, bands {sorted(curves)} measured in full",
-        "corner": corner, "process": os.environ.get("SIGNOFF_PROCESS", corner[:2]),
-        "vdd_v": vdd, "temp_c": temp, "fref_hz": FREF,
-        "detector": {"reset_delay_s": reset},
-        "pump": pump_tables,
-        "filter": lpf,
-        "vco": {"vctrl_v": list(characterise.VCTRL), "f_hz": table,
-                "control_delay_s": control_delay, "control_tau_s": control_tau,
-                "start_t_s": [0.0], "start_ratio": [1.0]},
-        "divider": {"delay_s": delay},
-    }
+    path = MODEL_PARAMS.parent / MODEL_PARAMS.name.format(corner=corner)
+    try:
+        params = model.check_params(json.loads(path.read_text()))
+    except (OSError, ValueError, model.ModelError) as error:
+        raise spice.SimulationError(f"model parameters of corner {corner}: {error}") from None
+    if params["corner"] != corner or abs(params["vdd_v"] - vdd) > 1e-6 or abs(params["temp_c"] - temp) > 1e-6:
+        raise spice.SimulationError(f"{path} was measured at {params['corner']}, {params['vdd_v']:g} V and "
+                                    f"{params['temp_c']:g} C, not at {corner}, {vdd:g} V and {temp:g} C")
+    return path, params
 
 
 def calibrate():
     """Band, code and lock voltage that pll_ctrl gives against the model here.
 
-    Returns them with the parameter file the model comparison uses.
+    Returns them with the parameter file the model comparison uses, whose
+    control step is measured again at the lock band and whose oscillator
+    starts settled.
     """
     _, _, folder = spice.environment()
-    _, vdd, _ = spice.corner()
-    coarse = _oscillators("loop_bands", [(band, PRESET_SHARE * vdd) for band in range(16)],
-                          loaded=False, stop=BAND_STOP)
-    if min(coarse) <= 0:
-        raise spice.SimulationError("a band does not oscillate at the preset point")
-    nearest = min(range(16), key=lambda band: abs(np.log(coarse[band] / TARGET)))
-    bands = [band for band in (nearest - 1, nearest, nearest + 1) if 0 <= band < 16]
-    pumps = characterise.pump_tasks()
-    found = characterise.side_by_side(pumps + [("filter", characterise.loop_filter, ()),
-                                               ("divider", characterise.divider, ())]
-                                      + [(f"band{band}", characterise.tuning, ([band],))
-                                         for band in bands])
-    pump_tables, reset = characterise.pump_tables(found[:len(pumps)])
-    lpf, delay = found[len(pumps):len(pumps) + 2]
-    curves = {band: curve for part in found[len(pumps) + 2:] for band, curve in part.items()}
-    blocks = (pump_tables, reset, lpf, delay)
-    preset_v = blocks[2]["preset_v"]
+    corner, _, _ = spice.corner()
+    source, params = committed_model()
+    try:
+        found = cold_start(str(source), RATIO_CODE, str(folder / "logic"))
+    except BenchError as error:
+        raise spice.SimulationError(f"cold start: {error}") from None
+    if not found.get("locked"):
+        raise spice.SimulationError(f"the logic did not lock against the model: {found}")
+    band, code = int(found["band"]), int(found["icp"])
+    volts = model.lock_voltage(params, band, TARGET)
 
-    # a band outside the measured ones is measured and the search run again
-    band, volts = nearest, preset_v
-    for _ in range(2):
-        params = model_parameters(curves, coarse, band, volts, blocks)
-        path = folder / PARAMS_FILE
-        characterise.write(params, path)
-        try:
-            found = cold_start(str(path), RATIO_CODE, str(folder / "logic"))
-        except BenchError as error:
-            raise spice.SimulationError(f"cold start: {error}") from None
-        if not found.get("locked"):
-            raise spice.SimulationError(f"the logic did not lock against the model: {found}")
-        band, code = int(found["band"]), int(found["icp"])
-        volts = model.lock_voltage(model.check_params(params), band, TARGET)
-        if band in curves:
-            break
-        curves.update(characterise.tuning([band]))
-    else:
-        raise spice.SimulationError(f"the search chose band {band}, outside the measured bands")
-
-    params = model_parameters(curves, coarse, band, volts, blocks)
-    characterise.write(params, folder / PARAMS_FILE)
-    print(f"calibration against the model: band {band}, code {code}, lock near {volts:.4f} V "
-          f"(bands {sorted(curves)} measured in full)", file=sys.stderr)
-    return band, code, float(np.clip(volts, WINDOW_LOW, WINDOW_HIGH)), params
+    frequency = float(np.interp(volts, characterise.VCTRL, params["vco"]["f_hz"][band]))
+    control_delay, control_tau = characterise.control_step(band, volts, frequency)
+    measured = json.loads(source.read_text())
+    measured["generated"] = f"loop bench at {corner}, from {source.name} with the control step at band {band}"
+    measured["vco"].update(control_delay_s=control_delay, control_tau_s=control_tau,
+                           start_t_s=[0.0], start_ratio=[1.0])
+    characterise.write(measured, folder / PARAMS_FILE)
+    print(f"calibration against the model of {source.name}: band {band}, code {code}, "
+          f"lock near {volts:.4f} V", file=sys.stderr)
+    return band, code, float(np.clip(volts, WINDOW_LOW, WINDOW_HIGH)), measured
 
 
 def compare(run, edges, lock, measured):
