@@ -75,6 +75,11 @@ model-params:
 	        || exit 1; \
 	done
 
+# phase margin at tt with the filter measured from its schematic
+.PHONY: filter-check
+filter-check:
+	$(PYTHON) -m txpll.filter_check
+
 # highest frequency that each ratio still divides, above the signed-off span
 .PHONY: divider-limit
 divider-limit:

@@ -804,18 +804,36 @@ the pfdcp samples, then a loop run, then the filter fault's model runs.
 Several cuts shorten it.
 
 * The temperature ends left the model bench for a drift bench of their own,
-  whose rows stand at tt alone. The filter fault, which reruns the model
-  bench, no longer measures the ends, and the model bench at tt takes as long
-  as at the other corners.
+  whose rows stand at tt alone, and the model bench at tt takes as long as
+  at the other corners.
 * The independent block measurements of the model, drift and loop benches
   (the pump table a code at a time, the filter, the divider and groups of
-  bands) run side by side in four processes, each in a subfolder of the run folder, because the decks write
-  their tables under fixed names. The figures come from the same decks.
+  bands) run side by side in four processes, each in a subfolder of the run
+  folder, because the decks write their tables under fixed names. The
+  figures come from the same decks.
 * The divider bench's search above the 2.0 GHz span judges no row and took
   about as many runs as the span itself. It moved to ``make divider-limit``.
 * The pump and the txpll configurations are signed off side by side.
 * The loop bench's pump slope at lock is the pump point of the model's
   tables, run at the lock voltage, in place of a second copy of that run.
+* The loop bench hands over from the committed model of its corner
+  (``tests/cases/model_params_CORNER.json``, which ``make model-params``
+  writes from the model bench and which the logic bench also runs against),
+  with only the control step measured again at the lock band. Its own block
+  measurements took 15 to 30 minutes under load, and the handover now takes
+  30 s. At tt it gives band 12, code 20 and 0.8184 V, against band 12, code
+  20 and 0.8187 V from its own measurements. The parameter files were
+  regenerated from the model bench of the ``.ci/run`` of commit 8643918, and
+  a stale file shows as a model row of the loop bench that misses.
+* The filter fault (C1 at half) was caught by the model bench's phase-margin
+  row, which reran the model bench at three corners after the spec check,
+  about 15 minutes and 80 CPU-minutes. It is now caught by ``make
+  filter-check``, which runs the model's filter deck on the schematic at tt,
+  puts the fitted filter into the committed tt model and holds the sampled
+  loop's phase margin after trim, at each ratio, to the specification's
+  phase_margin row. It takes a minute. Clean, it reads R 5.00 kOhm, C1 100.1
+  pF, C2 4.42 pF and 62.1 to 62.2 deg; with the fault, C1 51.0 pF and 51.1
+  to 51.3 deg.
 
 The loop transient alone, with the extracted pump and the buffered detector
 at tt (band 12, code 20, preset 0.8187 V), took 2400 CPU-s with five other

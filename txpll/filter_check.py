@@ -1,0 +1,84 @@
+# ----------------------------------------------------------------------------
+# filter_check.py   phase margin with the filter from its schematic
+# ----------------------------------------------------------------------------
+"""Phase margin at tt with the loop filter measured from ip/lpf.spice.
+
+The filter deck of the model bench runs at tt on the schematics of the
+blocks it holds, and the fitted R, C1 and C2 replace those of the committed
+tt model.  pll_ctrl then trims the loop against that model at each ratio, and
+the sampled loop's phase margin is held to the specification's row.  The run
+takes about a minute, where the model bench takes twenty.
+"""
+
+import json
+import os
+import sys
+import tomllib
+from pathlib import Path
+
+from txpll import characterise, spice
+from txpll.logic import BenchError, cold_start
+from txpll.model import RATIOS, ModelError, check_params, sampled_loop
+
+# ----------------------------------------------------------------------------
+# Settings
+# ----------------------------------------------------------------------------
+CORNER = ("tt", 1.8, 27)
+CELLS  = ("bias", "pfd", "cp", "lpf", "vco", "div2")
+MODEL  = spice.ROOT / "tests" / "cases" / "model_params_tt.json"
+LIMITS = spice.ROOT / "signoff" / "txpll.limits.toml"
+FOLDER = spice.ROOT / "build" / "filter_check"
+
+
+def margin_limit():
+    """Least phase margin (deg) of the specification's phase_margin row."""
+    rows = tomllib.loads(LIMITS.read_text())["spec"]
+    return float(next(row["min"] for row in rows if row["name"] == "phase_margin"))
+
+
+def run_folder():
+    """Header, cells and environment of a tt run in build/filter_check."""
+    name, vdd, temp = CORNER
+    FOLDER.mkdir(parents=True, exist_ok=True)
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    header = FOLDER / "header.spice"
+    header.write_text(f"* {name}\n.lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice {name}\n"
+                      f".temp {temp:g}\n.param vdd={vdd:g}\n")
+    cells = FOLDER / "cells.spice"
+    cells.write_text("".join(f".include {spice.ROOT / 'ip' / cell}.spice\n" for cell in CELLS))
+    os.environ.update(SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(cells), SIGNOFF_DIR=str(FOLDER),
+                      SIGNOFF_CORNER=name, SIGNOFF_VDD=f"{vdd:g}", SIGNOFF_TEMP=f"{temp:g}",
+                      SIGNOFF_PROCESS=name)
+
+
+def main():
+    run_folder()
+    limit = margin_limit()
+    params = json.loads(MODEL.read_text())
+    params["filter"] = characterise.loop_filter()
+    params["generated"] = f"{MODEL.name} with the filter measured from ip/lpf.spice at tt"
+    path = FOLDER / "params.json"
+    characterise.write(params, path)
+    checked = check_params(params)
+    lpf = params["filter"]
+    print(f"filter: R {lpf['r_ohm'] / 1e3:.2f} kOhm, C1 {lpf['c1_f'] * 1e12:.1f} pF, "
+          f"C2 {lpf['c2_f'] * 1e12:.2f} pF")
+
+    failed = False
+    for ratio in RATIOS:
+        found = cold_start(str(path), ratio, str(FOLDER / f"logic_ratio{ratio}"))
+        band, icp, vctrl = int(found["band"]), int(found["icp"]), float(found["vctrl"])
+        _, margin = sampled_loop(checked, ratio, band, icp, vctrl)
+        low = margin < limit
+        failed |= low
+        print(f"ratio {RATIOS[ratio]}: band {band}, code {icp}, lock at {vctrl:.3f} V, "
+              f"phase margin {margin:.1f} deg{' below ' + format(limit, 'g') if low else ''}")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SimulationError, BenchError, ModelError, OSError, KeyError, ValueError) as error:
+        print(f"filter check failed to run: {error}", file=sys.stderr)
+        sys.exit(2)

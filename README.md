@@ -167,7 +167,9 @@ The model (`txpll/model.py`) steps the loop edge by edge. The detector's UP and 
 
 The model bench (`txpll/benches/model.py`, decks in `bench/model/`) measures every parameter at the corner of its run, writes `params.json` into its run folder, runs pll_ctrl in Icarus through cocotb against the model from a cold start at each ratio, and prints the bandwidth, phase margin and lock time with the band, code and control voltage at lock.
 
-The drift bench (`txpll/benches/drift.py`, tt only) measures the same blocks at -40 and 125 C, each end in a process and run folder of its own, and runs the loop trimmed at one end with the codes of the other. The model, drift and loop benches take their independent block measurements (the pump table a code at a time, the filter, the divider and groups of bands) side by side in four processes, each in a subfolder of the run folder.
+The drift bench (`txpll/benches/drift.py`, tt only) measures the same blocks at -40 and 125 C, each end in a process and run folder of its own, and runs the loop trimmed at one end with the codes of the other. The model and drift benches take their independent block measurements (the pump table a code at a time, the filter, the divider and groups of bands) side by side in four processes, each in a subfolder of the run folder.
+
+The loop bench (`txpll/benches/loop.py`, deck `bench/loop.spice`) hands over from the committed model of its corner (`tests/cases/model_params_CORNER.json`, written by `make model-params`): pll_ctrl's cold start against that model gives the band, the code and the preset, the control step is measured again at the lock band, and the whole synthesizer then runs on transistors for 90 reference cycles from a 2 ns phase step. The model rows of the loop bench compare that model with the transistor loop, so a stale parameter file shows there.
 
 The model bench also estimates the random jitter at its corner (`txpll/jitter.py`). The oscillator's phase noise comes from an impulse-sensitivity function of the ring, taken from charge kicks in one transient at the locked band and control voltage, with each ring device's noise from `.noise` at bias points along the cycle (`txpll/ring_noise.py`, decks in `bench/noise/`). The noise of the control path, the fixed current, the summing mirrors and the bias comes from `.noise` at the operating point, turned into frequency noise with the oscillator's measured gain from current. The pump, filter resistor, divider and detector are taken from `.noise` or their edges. Each source is shaped by the model's transfer functions at the lowest trimmed bandwidth and integrated from 10 kHz to 25 MHz, and the bench lists every source with its share of the variance. The figure is an estimate from sensitivities and device noise, not a noise simulation of the loop.
 
@@ -193,6 +195,7 @@ make test           # pytest, then signoff run on every configuration in signoff
 | `make layout-plot` | `doc/cp_layout.png` from the built GDS |
 | `make noise-plot` | the model bench at tt and `doc/phase_noise.png`, phase noise by source |
 | `make flow` | pll_ctrl through the stock OpenROAD flow on sky130hd into `build/flow` (`flow/run.sh`) |
+| `make filter-check` | the model's filter deck on the schematic at tt, and the sampled loop's phase margin after trim at each ratio with the committed tt model, held to the phase_margin row; the filter fault's check |
 | `make divider-limit` | the divider bench with its search above the span, the highest frequency each ratio divides at `CORNER` (default tt), into `build/divider_limit_CORNER.txt` |
 
 `.ci/run` installs what the project uses and runs `make build`, which draws the pump, and `make test`. `signoff/cp.toml` signs off the drawn pump on its own (DRC, LVS, capacitance extraction and the pump bench), and `signoff/txpll.toml` the synthesizer. Each configuration's log goes to `build/signoff_NAME.log` and is printed when its run ends.
