@@ -825,6 +825,12 @@ Several cuts shorten it.
   20 and 0.8187 V from its own measurements. The parameter files were
   regenerated from the model bench of the ``.ci/run`` of commit 8643918, and
   a stale file shows as a model row of the loop bench that misses.
+* The pulse gain runs (three gain decks a run, about a third of a pfdcp
+  run's CPU) left the pfdcp bench for a pumpgain bench with the
+  pulse_gain_ratio row. Its row stands after the specification's rows, so
+  its 48 runs start after the loop runs, and the 48 pfdcp runs that the loop
+  runs wait for are shorter. The decks and their figures are the same (tt,
+  nominal: 1.052, 0.979 and 0.927 in 183 CPU-s).
 * The filter fault (C1 at half) was caught by the model bench's phase-margin
   row, which reran the model bench at three corners after the spec check,
   about 15 minutes and 80 CPU-minutes. It is now caught by ``make

@@ -25,10 +25,7 @@ reference-frequency component times the impedance at vctrl, taken from an ac
 run with the pump idle and vctrl held only through a large resistor, is the
 ripple that the oscillator gain converts.
 
-Pulse gain over DC current comes from the gain deck of the model benches,
-one session a code.  Pulse and DC runs of a code share that session and so
-one mismatch draw, which the ratio needs.  Its draw differs from that of the
-static phase error runs, whose netlist order differs.
+Pulse gain over DC current is the pumpgain bench's.
 """
 
 import re
@@ -38,7 +35,6 @@ import numpy as np
 
 from txpll import characterise, measure, spice
 from txpll.benches import nearest_band
-from txpll.logic import trim_constants
 
 # ----------------------------------------------------------------------------
 # Settings
@@ -53,9 +49,6 @@ POINTS   = (0.65, 0.85, 1.05)
 # control voltages that a loop locked at an end of the lock region reaches at
 # the other end of the temperature range (oscillator bench drift, tt, ss, ff)
 DRIFT_POINTS = (0.48, 1.34)
-
-# pulse gain over DC current, at the preset
-GAIN_CODES = (16, 32, 48)
 
 # ref and fb edges, as from an inverter through its output resistance
 EDGE       = 70e-12
@@ -353,17 +346,6 @@ def main():
               f"zero at {zero[point] * 1e12:+.1f} ps, Kvco {kvco[point] / 1e6:.0f} MHz/V, "
               f"{impedance:.0f} Ohm at vctrl", file=sys.stderr)
 
-    # pulse gain over DC current
-    # The trim takes the pulse gain to go as code + TRIM_OFFSET where the DC
-    # current goes as code, so the ratio is read against that.
-    _, offset = trim_constants()
-    ratios = []
-    for code, gain in zip(GAIN_CODES, characterise.pump_gains(PRESET, GAIN_CODES)):
-        ratio = gain["pulse_gain_a"] / (0.5 * (gain["up_dc_a"] + gain["dn_dc_a"]))
-        ratios.append(ratio * code / (code + offset))
-        print(f"code {code} at {PRESET:.2f} V: pulse gain {gain['pulse_gain_a'] * 1e6:.1f} uA, "
-              f"DC {gain['up_dc_a'] * 1e6:.1f} / {gain['dn_dc_a'] * 1e6:.1f} uA", file=sys.stderr)
-
     print(f"{corner}: band {band}", file=sys.stderr)
     for point in POINTS:
         spice.report("static_phase_error_ps", abs(zero[point]) * 1e12)
@@ -373,6 +355,4 @@ def main():
         spice.report("static_phase_error_drift_ps", abs(zero[point]) * 1e12)
     for point in DRIFT_POINTS:
         spice.report("spur_drift_dbc", spur[point])
-    for ratio in ratios:
-        spice.report("pulse_gain_ratio", ratio)
     spice.report("cpu_s", spice.cpu_seconds() - start)
