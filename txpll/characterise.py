@@ -540,11 +540,6 @@ def pump_tables(results):
             "droop_s": droop_s}, reset
 
 
-def pump(header=None, tag=""):
-    """Pump tables (one row a code) and the detector's reset delay, in this process."""
-    return pump_tables([pump_code(code, header, tag) for code in PUMP_CODES])
-
-
 # ----------------------------------------------------------------------------
 # Filter, divider, control path and start-up
 # ----------------------------------------------------------------------------

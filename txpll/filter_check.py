@@ -17,8 +17,9 @@ import tomllib
 from pathlib import Path
 
 from txpll import characterise, spice
-from txpll.logic import BenchError, cold_start
-from txpll.model import RATIOS, ModelError, check_params, sampled_loop
+from txpll.benches.model import trimmed_loops
+from txpll.logic import BenchError
+from txpll.model import RATIOS, ModelError, check_params
 
 # ----------------------------------------------------------------------------
 # Settings
@@ -65,14 +66,11 @@ def main():
           f"C2 {lpf['c2_f'] * 1e12:.2f} pF")
 
     failed = False
-    for ratio in RATIOS:
-        found = cold_start(str(path), ratio, str(FOLDER / f"logic_ratio{ratio}"))
-        band, icp, vctrl = int(found["band"]), int(found["icp"]), float(found["vctrl"])
-        _, margin = sampled_loop(checked, ratio, band, icp, vctrl)
-        low = margin < limit
+    for ratio, trim in trimmed_loops(path, checked, FOLDER).items():
+        low = trim["margin"] < limit
         failed |= low
-        print(f"ratio {RATIOS[ratio]}: band {band}, code {icp}, lock at {vctrl:.3f} V, "
-              f"phase margin {margin:.1f} deg{' below ' + format(limit, 'g') if low else ''}")
+        print(f"ratio {RATIOS[ratio]}: band {trim['band']}, code {trim['icp']}, lock at {trim['vctrl']:.3f} V, "
+              f"phase margin {trim['margin']:.1f} deg{' below ' + format(limit, 'g') if low else ''}")
     return 1 if failed else 0
 
 
