@@ -33,11 +33,11 @@ The blocks are listed in the table below.
 
 ## 2. Results
 
-The figures below come from several runs, and the run column of each table names the one a figure comes from. No whole sign-off of the synthesizer with the drawn pump had finished when these tables were written. The `.ci/run` of commit 616930e signed off the pump (SIGNOFF PASS) and had finished the oscillator, model, pfdcp and output-clock benches, with its loop runs still going (section 7). The runs are these.
+The figures below come from several runs, and the run column of each table names the one a figure comes from. No whole sign-off of the synthesizer with the drawn pump had finished when these tables were written. The `.ci/run` of commit 616930e signed off the pump (SIGNOFF PASS) and ended SIGNOFF OPEN for the synthesizer, every failing row being listed in `signoff/pending` (section 7), in 6927 s. The runs are these.
 
 | Run | What was run |
 |---|---|
-| CI 616930e | `.ci/run` of commit 616930e on a fresh clone with an empty HOME (started 01:06 UTC); the figures here are of the benches it had finished by 02:20 (vco, model, pfdcp with 16 seeds at each corner, pumpgain with 16 seeds at tt and ss, clkout), while its loop, drift, divider and startup runs went on |
+| CI 616930e | `.ci/run` of commit 616930e on a fresh clone with an empty HOME (started 01:06 UTC); pfdcp, pumpgain and clkout with 16 seeds at each corner |
 | CI b6ed1d3 | `.ci/run` of commit b6ed1d3 on a fresh clone with an empty HOME, stopped after about an hour |
 | sim 3167bb6 | `signoff sim` of one bench on the working tree that became commit 3167bb6, `--samples 0` (nominal) |
 | model 3167bb6 | `make model-params` on that tree (model bench at tt, ss and ff, nominal; the tt run stopped at its time limit after its main figures, and sim e4b45a7 gives the same main figures) |
@@ -55,7 +55,7 @@ The drawn pump's own rows are listed in the table below. The pump bench holds vc
 | pump static phase error, worst of three control voltages, extracted | at most 190 ps | 117.6 | 136.3 | 113.3 | CI b6ed1d3, `signoff/cp.toml` |
 | DRC (KLayout and Magic), LVS | clean, match | clean, 82 devices and 14 ports match | – | – | CI b6ed1d3, `signoff/cp.toml` |
 | area from LVS, wiring capacitance | reported only | 31337 um2, 2752 fF | – | – | CI b6ed1d3, `signoff/cp.toml` |
-| pulse_gain_ratio (DR-10), 16 seeds (ff: first 5) | 0.89 to 1.11 | 0.914 to 1.163 | 0.910 to 1.194 | 0.927 to 1.109 | CI 616930e, pumpgain bench, open |
+| pulse_gain_ratio (DR-10), 16 seeds | 0.89 to 1.11 | 0.914 to 1.163 | 0.910 to 1.194 | 0.916 to 1.109 | CI 616930e, pumpgain bench, open |
 | static phase error at 0.65, 0.85 and 1.05 V in the loop's detector and pump, 16 seeds | at most 300 ps | 119.9 | 166.4 | 115.1 | CI 616930e |
 | spur, three control voltages, 16 seeds | at most -32 dBc | -54.5 | -53.5 | -55.2 | CI 616930e |
 | static phase error at 0.48 and 1.34 V, 16 seeds | at most 300 ps | 238.0 | 468.1 | 172.4 | CI 616930e, open at ss |
@@ -79,21 +79,23 @@ The other rows are listed in the table below.
 | lock_time, cold start to lock | at most 25 us | 16.6 to 17.2 | 16.6 to 17.3 | 16.5 to 17.2 | model 3167bb6 |
 | jitter, 10 kHz to 25 MHz, estimate | at most 15 ps rms | 14.12 | 14.79 | 13.25 | CI 616930e |
 | trim_code (DR-4), lock_region (DR-2) | 2 to 62, 0.65 to 1.05 V | 20, 0.83 to 0.94 | 21 to 22, 0.73 to 0.83 | 18 to 19, 0.85 to 0.92 | model 3167bb6 |
-| drift_lock, drift_window, drift_bandwidth, drift_phase_margin: trimmed at one temperature end, run at the other (DR-5) | locked, 0.45 to 1.25 V, 1.5 to 2.5 MHz, 55 deg | locked, 0.81 to 1.00 V, 1.98 to 2.33 MHz, 61.5 to 62.1 deg | – | – | sim e4b45a7 |
+| drift_lock, drift_window, drift_bandwidth, drift_phase_margin: trimmed at one temperature end, run at the other (DR-5) | locked, 0.45 to 1.25 V, 1.5 to 2.5 MHz, 55 deg | locked, 0.81 to 1.00 V, 1.99 to 2.34 MHz, 61.4 to 62.1 deg | – | – | CI 616930e, drift bench (model) |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | – | – | `make logic-bench` on commit 3167bb6's parameter files, after the pending fix of this commit |
 | slack, routing | at least 0 ns, 0 | 0.100, 0 | – | – | flow 3167bb6 |
 | duty_cycle, 16 seeds | 46 to 54% | 48.9 to 50.7 | 49.1 to 51.2 | 47.9 to 49.7 | CI 616930e |
-| divider_miscounts, 0.4 to 2.0 GHz | 0 | 0 | 0 | 0 | tt sim e4b45a7 (buffered detector), ss and ff CI f68ca62 |
-| start_error, started (DR-13) | at most 1%, 1 | 0.18, 1 | 0.34, 1 | 0.13, 1 | CI f68ca62 |
-| start_error_pd_low | at most 1% | 1.90 | 2.19 | 1.59 | CI f68ca62, open |
-| lock_tt and lock, closed loop | locked | locked | locked | locked | sim f9adcc3, schematic pump |
-| phase_error, closed loop | at most 300 ps | 83.6 | 6.7 | 81.8 | sim f9adcc3, schematic pump |
-| power, closed loop at 1.0 GHz | at most 14 mW | 2.87 | – | – | sim f9adcc3, schematic pump |
-| model_agreement, phase-step response | at most 20% | 1.20 | 2.09 | 1.06 | sim f9adcc3, schematic pump |
+| divider_miscounts, 0.4 to 2.0 GHz | 0 | 0 | 0 | 0 | CI 616930e, schematic |
+| start_error, started (DR-13) | at most 1%, 1 | 0.16, 1 | 0.33, 1 | 0.13, 1 | CI 616930e, schematic |
+| start_error_pd_low | at most 1% | 1.94 | 2.28 | 1.62 | CI 616930e, schematic, open |
+| lock_tt and lock, closed loop | locked | locked | locked | locked | CI 616930e, extracted pump |
+| phase_error, closed loop | at most 300 ps | 81.7 | 49.8 | 125.6 | CI 616930e, extracted pump |
+| power, closed loop at 1.0 GHz | at most 14 mW | 2.92 | – | – | CI 616930e, extracted pump |
+| model_agreement, phase-step response | at most 20% | 1.33 | 1.08 | 3.17 | CI 616930e, extracted pump |
+| model_pump_gain, model_kvco, model_bandwidth_fit | +/-3, +/-3, +/-10% | 0.71, -0.34, -3.1 | 1.33, -0.27, -2.8 | 0.18, 0.19, -4.5 | CI 616930e, extracted pump |
+| start_excursion | at most 120 mV | 57.0 | 50.8 | 64.5 | CI 616930e, extracted pump |
 
 The jitter estimate lists 35 sources. At tt the V-to-I's low-node device and four summing-mirror devices carry 11 to 18% of the variance each, and the pump, filter resistor, divider and detector together 0.36% (`doc/phase_noise.png`, model 3167bb6 at tt). The stretch rows are printed and not judged: jitter_stretch (11 ps) is missed at every corner, and spur_stretch (-38 dBc) is met.
 
-No whole loop bench with the drawn pump and the buffered detector has finished yet, so the loop rows above are those of `signoff sim` of the loop bench at commit f9adcc3, on the schematic pump and the earlier detector. The lock transient alone, run from the bench's own transient function at tt on the extracted pump and the buffered detector (band 12, code 20, preset 0.8187 V, the handover of the model at tt; working tree of commit a8741f0), locked with a static phase error of -81.9 ps and an fb period spread of 3.2 ps, in 2400 CPU-s. The lock transient `doc/lock_transient.png` is from that run, and the tuning curves `doc/vco_tuning.png` are from the vco bench at tt before the oscillator's last change.
+The loop rows come from the loop bench of the `.ci/run` of commit 616930e, which ran the whole synthesizer on transistors with the extracted pump and the buffered detector at each corner (bands 12, 14 and 9, codes 20, 22 and 18 at tt, ss and ff). The lock transient `doc/lock_transient.png` is still from the schematic-pump run of commit f9adcc3, and the tuning curves `doc/vco_tuning.png` are from the vco bench at tt before the oscillator's last change.
 ## 3. Control logic and register port
 
 pll_ctrl runs on the reference clock (clk_ref). rst_n is asserted asynchronously and released on a clock edge, and every output is defined during and after reset. fb is counted by a Gray-code counter in its own clock domain and read in the reference domain through two flip-flops. Count windows open and close on the falling edge of clk_ref, half a period from the locked fb edge, so every count in lock is exact.
