@@ -1,19 +1,17 @@
 # ----------------------------------------------------------------------------
-# test_pfdcp.py   fb source and charge-run script of the pump bench
+# test_pfdcp.py   plain decks and wrapper of the pfdcp bench
 # ----------------------------------------------------------------------------
+import math
 import re
 
-import numpy as np
 import pytest
 
+from txpll import characterise
 from txpll.benches import pfdcp
 
 VDD = 1.8
-
-
-def pairs(wave):
-    values = np.array([float(value) for value in wave.split()])
-    return values[0::2], values[1::2]
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+NUMBER = re.compile(r"(?<![\w.])(\d+\.?\d*(?:e[-+]?\d+)?)(meg|[tgkmunpf])?(?![\w.])", re.I)
 
 
 @pytest.fixture
@@ -27,71 +25,171 @@ def run_folder(tmp_path, monkeypatch):
     return tmp_path
 
 
+def deck(name):
+    return (pfdcp.DECKS / name).read_text()
+
+
+def value(text):
+    """A SPICE number, suffix included."""
+    match = NUMBER.fullmatch(text.strip())
+    scale = SCALE[match.group(2).lower()] if match.group(2) else 1.0
+    return float(match.group(1)) * scale
+
+
+def evaluate(text, values):
+    """.param and .csparam values of a deck, in order, after the given ones."""
+    values = dict(values)
+    names = {"floor": math.floor, **values}
+    for line in text.replace("\n+", " ").splitlines():
+        if not line.startswith((".param ", ".csparam ")):
+            continue
+        for name, expression in re.findall(r"(\w+)=(\{[^}]*\}|\S+)", line):
+            if expression.startswith("{"):
+                python = NUMBER.sub(lambda m: repr(value(m.group(0))), expression[1:-1])
+                values[name] = names[name] = eval(python, {"__builtins__": {}}, names)
+            else:
+                values[name] = names[name] = value(expression)
+    return values
+
+
+def captured(monkeypatch, function, *args):
+    """Wrapper text that the driver hands to spice.run."""
+    texts = []
+
+    def run(name, text, allowed=()):
+        texts.append(text)
+        raise KeyboardInterrupt
+
+    monkeypatch.setattr(pfdcp.spice, "run", run)
+    with pytest.raises(KeyboardInterrupt):
+        function(*args)
+    return texts[0]
+
+
 # ----------------------------------------------------------------------------
-# fb source
+# Wrappers
 # ----------------------------------------------------------------------------
+
+def test_pump_wrapper(run_folder, monkeypatch):
+    text = captured(monkeypatch, pfdcp.run_deck, "pump.spice", "pfdcp", "pfdcp band 12 at tt",
+                    pfdcp.pump_params(), pfdcp._points([0.48, 0.65, 1.34]))
+    lines = text.splitlines()
+    assert lines[0] == "* pfdcp band 12 at tt"
+    assert lines[1:3] == [f".include {run_folder / 'header.spice'}", f".include {run_folder / 'cells.spice'}"]
+    assert lines[3] == ".param icp=32 offset_low=-4e-11 offset_high=4e-11"
+    assert lines[4] == ".csparam count=3 point0=0.48 point1=0.65 point2=1.34"
+    assert lines[5:] == [f".include {pfdcp.DECKS / 'pump.spice'}", ".end"]
+
+
+def test_oscillator_wrapper(run_folder, monkeypatch):
+    text = captured(monkeypatch, pfdcp.oscillator_frequencies, "pfdcp_kvco", 12, [0.65 - 0.05, 0.65 + 0.05])
+    assert ".param band=12\n.csparam count=2 point0=0.6 point1=0.7\n" in text
+    assert f".include {pfdcp.DECKS / 'kvco.spice'}\n" in text
+
+
+# ----------------------------------------------------------------------------
+# Pump deck
+# ----------------------------------------------------------------------------
+
+def pump_values():
+    return evaluate(deck("pump.spice"), {"vdd": VDD, **pfdcp.pump_params()})
+
 
 def test_fb_edges_sit_at_their_offsets():
-    offsets = (-40e-12, -40e-12, 40e-12, 230e-12)
-    _, wave = pfdcp.fb_wave(VDD, offsets)
-    times, levels = pairs(wave)
-    assert np.all(np.diff(times) > 0)
-    rises = times[1:][np.diff(levels) > 0] - pfdcp.EDGE
-    expected = pfdcp.FIRST_EDGE + pfdcp.PERIOD * np.arange(4) + offsets
-    assert rises == pytest.approx(expected, abs=1e-15)
+    values = pump_values()
+    low, high = pfdcp.OFFSETS
+    for cycle, offset in enumerate((low, low, high, high)):
+        rise = pfdcp.FIRST_EDGE + cycle * pfdcp.PERIOD + offset
+        assert values[f"rise{cycle}"] == pytest.approx(rise, abs=1e-15)
+        assert values[f"top{cycle}"] - values[f"rise{cycle}"] == pytest.approx(values["edge"], abs=1e-15)
+        assert values[f"fall{cycle}"] - values[f"rise{cycle}"] == pytest.approx(pfdcp.PERIOD / 2, abs=1e-15)
+        assert values[f"bottom{cycle}"] - values[f"fall{cycle}"] == pytest.approx(values["edge"], abs=1e-15)
+    assert values["last"] == pytest.approx(pfdcp.FIRST_EDGE + 3 * pfdcp.PERIOD, abs=1e-15)
 
 
-def test_fb_falls_half_a_period_after_it_rises():
-    _, wave = pfdcp.fb_wave(VDD, (0.0, 1e-9))
-    times, levels = pairs(wave)
-    falls = times[:-1][np.diff(levels) < 0]
-    rises = times[:-1][np.diff(levels) > 0]
-    assert falls - rises == pytest.approx([pfdcp.PERIOD / 2] * 2, abs=1e-15)
+def test_windows_and_pause():
+    # each measured cycle in its own reference period, from the middle of the
+    # one before; the pause after the offset_high cycle, before the moved edge
+    values = pump_values()
+    middles = [pfdcp.FIRST_EDGE + k * pfdcp.PERIOD for k in (1, 2, 3)]
+    windows = [values[f"window{k}"] for k in range(1, 5)]
+    assert windows == pytest.approx([m - pfdcp.PERIOD / 2 for m in middles] + [middles[-1] + pfdcp.PERIOD / 2],
+                                    abs=1e-15)
+    assert middles[1] + pfdcp.PERIOD / 2 < values["pause"] < middles[2] - pfdcp.PERIOD / 4
+    assert values["stop"] > windows[-1]
+    assert values["fref"] == pytest.approx(pfdcp.FREF)
 
 
-def test_fb_edge_from_a_control_variable():
-    lets, wave = pfdcp.fb_wave(VDD, (0.0, "guess"))
-    assert re.search(r"^let guess_1_0 = 2\.2e-08 \+ guess \+ 0$", lets, re.M)
-    assert "$&guess_1_0 0 $&guess_1_1 1.8 $&guess_1_2 1.8 $&guess_1_3 0" in wave
+def test_reference_matches_the_driver():
+    # the ref source takes literal times, which must agree with the .param values
+    values = pump_values()
+    pulse = re.search(r"^Vref +ref_s +0 pulse\(0 \{vdd\} (.*)\)$", deck("pump.spice"), re.M).group(1).split()
+    first, rise, fall, width, period = (value(text) for text in pulse)
+    assert first == pytest.approx(pfdcp.FIRST_EDGE, abs=1e-18) == pytest.approx(values["first_edge"], abs=1e-18)
+    assert period == pytest.approx(pfdcp.PERIOD, abs=1e-18) == pytest.approx(values["period"], abs=1e-18)
+    assert rise == fall == pytest.approx(values["edge"], abs=1e-18)
+    assert width == pytest.approx(period / 2 - rise, abs=1e-18)
 
 
-# ----------------------------------------------------------------------------
-# Charge runs
-# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("code", [0, 16, 32, 48, 63])
+def test_code_sources(code):
+    values = {"vdd": VDD, "icp": code, "floor": math.floor}
+    sources = re.findall(r"^Vi(\d) +icp\d +0 \{(.*)\}$", deck("pump.spice"), re.M)
+    assert len(sources) == 6
+    for bit, expression in sources:
+        assert eval(expression, {"__builtins__": {}}, values) == VDD * (code >> int(bit) & 1)
 
-def test_charge_run_script(run_folder):
-    points = [0.48, 0.85, 1.34]
-    tables = [run_folder / f"current{k}.txt" for k in range(3)]
-    deck = pfdcp.pump_deck(tables, points)
-    control = deck[deck.index(".control"):]
+
+def test_charge_run_script():
+    text = deck("pump.spice")
+    control = text[text.index(".control"):]
 
     # one paused transient a point, then one ac run a point
-    assert control.count("\ntran ") == 3 and control.count("\nresume\n") == 3
-    assert control.count("\nac lin 1 5e+07 5e+07\n") == 3
-    assert control.rindex("\nresume\n") < control.index("alter Rhold")
-    assert f".option {pfdcp.PUMP_OPTIONS}" in deck
-    for index, point in enumerate(points[1:], 1):
-        assert f"alter Vhold dc={point:g}" in control
-        assert f"print impedance_{index}" in control
-
-    # the first charges sit in the periods of the gain deck's cycles, the last
-    # in the period of the paused cycle
-    windows = re.findall(r"meas tran q_0_\d integ i\(Vhold\) from=(\S+) to=(\S+)", control)
-    middles = [pfdcp.FIRST_EDGE + k * pfdcp.PERIOD for k in (1, 2, 3)]
-    found = [float(value) for window in windows for value in window]
-    assert found == pytest.approx([m + s * pfdcp.PERIOD / 2 for m in middles for s in (-1, 1)], abs=1e-15)
-    pause = float(re.search(r"stop when time > (\S+)", control).group(1))
-    assert middles[1] + pfdcp.PERIOD / 2 < pause < middles[2] - pfdcp.PERIOD / 4
+    assert control.count("\n  tran ") == 1 and control.count("\n  resume\n") == 1
+    assert control.count("\n  ac lin 1 $&fref $&fref\n") == 1
+    assert control.index("stop when") < control.index("\n  tran ") < control.index("resume")
+    assert control.rindex("resume") < control.index("alter Rhold") < control.index("ac lin")
+    assert control.count("while $index < $&count") == 2
+    for name in ("q_{$index}_0", "q_{$index}_1", "q_{$index}_2", "impedance_{$index}"):
+        assert f" {name} " in control
+    assert "print zero\n" in control and "wrdata pfdcp_current{$index}.txt i(Vhold)\n" in control
 
 
-def test_charge_runs_share_the_oscillator_stand_in(run_folder):
-    deck = pfdcp.pump_deck([run_folder / "current0.txt"], [0.85])
-    stand_in = re.findall(r"^XM\w+ +.*$", deck, re.M)
-    gain = (pfdcp.characterise.DECKS / "gain.spice").read_text()
+def test_pump_takes_the_gain_deck_options():
+    found = re.findall(r"^\.option\s+(.+?)\s*$", deck("pump.spice"), re.M)
+    assert found == [characterise.deck_options("gain")]
+
+
+def test_charge_runs_share_the_oscillator_stand_in():
+    text = deck("pump.spice")
+    stand_in = re.findall(r"^XM\w+ +.*$", text, re.M)
+    gain = (characterise.DECKS / "gain.spice").read_text()
     assert stand_in and stand_in == re.findall(r"^XM\w+ +.*$", gain, re.M)
-    assert not re.search(r"^xvco ", deck, re.M)
-    assert re.search(r"^Cvin +vctrl 0 4\.2e-14$", deck, re.M)
+    assert not re.search(r"^xvco ", text, re.M)
+    assert value(re.search(r"^Cvin +vctrl 0 (\S+)$", text, re.M).group(1)) == pytest.approx(42e-15)
 
+
+# ----------------------------------------------------------------------------
+# Oscillator deck
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("band", [0, 5, 12, 15])
+def test_band_sources(band):
+    values = {"vdd": VDD, "band": band, "floor": math.floor}
+    sources = re.findall(r"^Vb(\d) +b\d +0 \{(.*)\}$", deck("kvco.spice"), re.M)
+    assert len(sources) == 4
+    for bit, expression in sources:
+        assert eval(expression, {"__builtins__": {}}, values) == VDD * (band >> int(bit) & 1)
+
+
+def test_oscillator_script():
+    control = deck("kvco.spice")[deck("kvco.spice").index(".control"):]
+    assert "alter Vctrl dc = $&volts\n  run\n  wrdata kvco_{$index}.txt v(osc)\n" in control
+
+
+# ----------------------------------------------------------------------------
+# Pauses
+# ----------------------------------------------------------------------------
 
 PAUSE = """3 : condition met: stop  when time > 5.3e-08
 doAnalyses: {message}

@@ -25,6 +25,7 @@ reference-frequency component times the impedance at vctrl, taken from an ac
 run with the pump idle and vctrl held only through a large resistor, is the
 ripple that the oscillator gain converts.
 
+The runs are the plain decks of bench/pfdcp, kvco.spice and pump.spice.
 Pulse gain over DC current is the pumpgain bench's.
 """
 
@@ -33,12 +34,13 @@ import sys
 
 import numpy as np
 
-from txpll import characterise, measure, spice
+from txpll import measure, spice
 from txpll.benches import nearest_band
 
 # ----------------------------------------------------------------------------
 # Settings
 # ----------------------------------------------------------------------------
+DECKS    = spice.ROOT / "bench" / "pfdcp"
 FREF     = 50e6
 PERIOD   = 1 / FREF
 TARGET   = 1.0e9
@@ -50,53 +52,36 @@ POINTS   = (0.65, 0.85, 1.05)
 # the other end of the temperature range (oscillator bench drift, tt, ss, ff)
 DRIFT_POINTS = (0.48, 1.34)
 
-# ref and fb edges, as from an inverter through its output resistance
-EDGE       = 70e-12
-SOURCE_R   = 100             # Ohm
+# first ref rising edge, as in the pump deck, and the fb offsets of the
+# charge runs (fb minus ref)
 FIRST_EDGE = 2e-9
-OFFSETS    = (-40e-12, 40e-12)   # fb minus ref
-
-# The detector is held in reset at the operating point, where its latches
-# could otherwise settle with both outputs high.
-EN_RELEASE = 1e-9
-
-# vctrl is held through HOLD_R in the charge runs and through FREE_R, which
-# only sets the operating point, in the ac runs
-HOLD_R = 1e-3
-FREE_R = 1e6
-
-# The charge runs take the gain deck's options.  At the default reltol the
-# zero of the 0.48 V point read -125 ps against -147 ps (tt).
-PUMP_OPTIONS  = characterise.deck_options("gain")
-PUMP_STEP     = 5e-12
-PUMP_MAX_STEP = 100e-12
-
-# The charge run pauses this long after the +40 ps cycle's window, before
-# the earliest zero that the fb source can place.
-PAUSE_AFTER = 1e-9
+OFFSETS    = (-40e-12, 40e-12)
 
 # ngspice reports each pause with a doAnalyses line, whose text can be a
 # stale message of the operating point, so those lines are counted instead.
 PAUSED = r"^doAnalyses: "
 
-# The charge runs replace the powered-down oscillator by its bias branch and
-# the gates on it, which takes 40% off their CPU.  Its input pair carries no
-# gate current in the kit's models, so on vctrl it is a capacitance, which at
-# 50 MHz the ac runs with and without it put at 42 fF (tt).
-VCO_INPUT = 42e-15
-
 # oscillator runs
-KICK_NODE   = "xvco.n1"      # held low at the operating point, then released
-OSC_STOP    = 10e-9
 OSC_SETTLE  = 3e-9
-OSC_STEP    = 10e-12
 KVCO_SPAN   = 0.05           # V either side of a point
-DIV_LOAD    = 5e-15          # div2 input, wire load
 
 
-def _levels(value, bits):
-    """Control pins of a code tied to the rails, MSB first."""
-    return " ".join("vdd" if (value >> k) & 1 else "0" for k in reversed(range(bits)))
+def _format(value):
+    return f"{value:.9g}" if isinstance(value, float) else str(value)
+
+
+def run_deck(deck, name, title, params, csparams, allowed=()):
+    """Run a deck of bench/pfdcp after its .param and .csparam values; the log text."""
+    header, netlist, _ = spice.environment()
+    lines = [f"* {title}", f".include {header}", f".include {netlist}"]
+    for keyword, values in ((".param", params), (".csparam", csparams)):
+        lines.append(keyword + " " + " ".join(f"{key}={_format(value)}" for key, value in values.items()))
+    lines += [f".include {DECKS / deck}", ".end", ""]
+    return spice.run(name, "\n".join(lines), allowed)
+
+
+def _points(points):
+    return {"count": len(points), **{f"point{k}": float(point) for k, point in enumerate(points)}}
 
 
 # ----------------------------------------------------------------------------
@@ -105,33 +90,12 @@ def _levels(value, bits):
 
 def oscillator_frequencies(name, band, voltages):
     """Oscillator frequency (Hz) at each control voltage, one session."""
-    _, _, folder = spice.environment()
     corner, vdd, _ = spice.corner()
-    tables = [folder / f"{name}_{k}.txt" for k in range(len(voltages))]
-    runs = "".join(f"alter Vctrl dc={volts:g}\nrun\nwrdata {table} v(osc)\n"
-                   for volts, table in zip(voltages, tables))
-    body = f"""
-Vdd    vdd    0 {{vdd}}
-Vctrl  vctrl  0 {voltages[0]:g}
-xbias  vdd 0 0 ibias_cp ibias_vco bias
-XMcp   ibias_cp ibias_cp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.6 ps=8.6
-xvco   vdd 0 vctrl ibias_vco 0 {_levels(band, 4)} osc vco
-Cdiv   osc 0 {DIV_LOAD:g}
-
-.ic v({KICK_NODE})=0
-.option method=trap
-.save v(osc)
-.tran {OSC_STEP:g} {OSC_STOP:g} 0 {OSC_STEP:g}
-.control
-set num_threads=1
-{runs}.endc
-"""
-    spice.run(name, spice.deck(f"{name} band {band} at {corner}", body))
+    run_deck("kvco.spice", name, f"{name} band {band} at {corner}", {"band": band}, _points(voltages))
 
     rates = []
-    for volts, table in zip(voltages, tables):
-        t, v = spice.wrdata(table, ("osc",))["osc"]
-        table.unlink()
+    for index, volts in enumerate(voltages):
+        t, v = spice.table(f"kvco_{index}.txt", ("osc",))["osc"]
         try:
             rates.append(measure.frequency(t, v, vdd / 2, OSC_SETTLE))
         except measure.MeasureError as error:
@@ -149,138 +113,10 @@ def find_band():
 # Pump runs
 # ----------------------------------------------------------------------------
 
-def fb_wave(vdd, offsets):
-    """PWL pairs of fb with one rising edge a reference cycle at each offset.
-
-    An offset may be a number or the name of a control variable.
-    """
-    values = []
-    for cycle, offset in enumerate(offsets):
-        rise = f"{FIRST_EDGE + cycle * PERIOD:g}"
-        if isinstance(offset, str):
-            names = [f"{offset}_{cycle}_{k}" for k in range(4)]
-            lets = [f"let {name} = {rise} + {offset} + {shift:g}\n"
-                    for name, shift in zip(names, (0, EDGE, PERIOD / 2, PERIOD / 2 + EDGE))]
-            times = [f"$&{name}" for name in names]
-        else:
-            lets = []
-            start = FIRST_EDGE + cycle * PERIOD + offset
-            times = [f"{start + shift:.12g}" for shift in (0, EDGE, PERIOD / 2, PERIOD / 2 + EDGE)]
-        values.append(("".join(lets), times))
-    lets = "".join(let for let, _ in values)
-    pairs = ["0 0"]
-    for _, (rise, top, fall, bottom) in values:
-        pairs += [f"{rise} 0", f"{top} {vdd:g}", f"{fall} {vdd:g}", f"{bottom} 0"]
-    return lets, " ".join(pairs)
-
-
-def _window(cycle):
-    """Reference period of a measured cycle, from the middle of the one before."""
-    middle = FIRST_EDGE + cycle * PERIOD
-    return f"from={middle - PERIOD / 2:g} to={middle + PERIOD / 2:g}"
-
-
-def pump_deck(tables, points):
-    """One paused charge run at every point, then an ac run at every point."""
-    _, vdd, _ = spice.corner()
-    stop = FIRST_EDGE + 3.5 * PERIOD + 0.1e-9
-    pause = FIRST_EDGE + 2.5 * PERIOD + PAUSE_AFTER
+def pump_params():
+    """.param values of the pump deck."""
     low, high = OFFSETS
-    _, first_wave = fb_wave(vdd, (low, low, high, high))
-
-    # charge runs
-    # A warm-up cycle, -40 and +40 ps give the slope and a first zero.  The run
-    # pauses while fb's last edge is moved to that zero, and the charge of
-    # that cycle over the slope corrects for the bend at zero offset.
-    control = ""
-    for index, (point, table) in enumerate(zip(points, tables)):
-        if index:
-            control += (f"alter Vhold dc={point:g}\n"
-                        f"alter @Vfb[pwl] = [ {first_wave} ]\n")
-        lets, wave = fb_wave(vdd, (low, low, high, "guess"))
-        control += (f"stop when time > {pause:g}\n"
-                    f"tran {PUMP_STEP:g} {stop:g} 0 {PUMP_MAX_STEP:g}\n"
-                    f"delete all\n"
-                    f"meas tran q_{index}_0 integ i(Vhold) {_window(1)}\n"
-                    f"meas tran q_{index}_1 integ i(Vhold) {_window(2)}\n"
-                    # measures live in the plot of their run, so they travel as variables
-                    f"set q_{index}_0 = $&q_{index}_0\n"
-                    f"set q_{index}_1 = $&q_{index}_1\n"
-                    f"let slope = (($q_{index}_1) - ($q_{index}_0)) / {high - low:g}\n"
-                    f"let guess = {low:g} - ($q_{index}_0) / slope\n"
-                    f"set slope_{index} = $&slope\n"
-                    f"set guess_{index} = $&guess\n"
-                    + lets +
-                    f"alter @Vfb[pwl] = [ {wave} ]\n"
-                    f"resume\n"
-                    f"meas tran q_{index}_2 integ i(Vhold) {_window(3)}\n"
-                    f"let zero = $guess_{index} - q_{index}_2 / ($slope_{index})\n"
-                    f"print zero\n"
-                    f"wrdata {table} i(Vhold)\n")
-
-    # impedance at vctrl, pump idle
-    control += f"alter Rhold = {FREE_R:g}\n"
-    for index, point in enumerate(points):
-        control += (f"alter Vhold dc={point:g}\n"
-                    f"ac lin 1 {FREF:g} {FREF:g}\n"
-                    f"let impedance_{index} = mag(v(vctrl))\n"
-                    f"print impedance_{index}\n")
-
-    code = {k: "{vdd}" if ICP_CODE >> k & 1 else "0" for k in range(6)}
-    return f"""
-* ----------------------------------------------------------------------------
-* Supplies and controls
-* ----------------------------------------------------------------------------
-Vdd    vdd     0 {{vdd}}
-Ven    en      0 pwl(0 0 {EN_RELEASE:g} 0 {EN_RELEASE + EDGE:g} {{vdd}})
-Vtup   test_up 0 0
-Vtdn   test_dn 0 0
-Vpre   preset  0 0
-Vi5    icp5    0 {code[5]}
-Vi4    icp4    0 {code[4]}
-Vi3    icp3    0 {code[3]}
-Vi2    icp2    0 {code[2]}
-Vi1    icp1    0 {code[1]}
-Vi0    icp0    0 {code[0]}
-Vhold  hold    0 {points[0]:g}
-Rhold  hold    vctrl {HOLD_R:g}
-Iac    0       vctrl dc 0 ac 1
-
-* ----------------------------------------------------------------------------
-* ref and fb
-* ----------------------------------------------------------------------------
-Vref   ref_s   0 pulse(0 {{vdd}} {FIRST_EDGE:g} {EDGE:g} {EDGE:g} {PERIOD / 2 - EDGE:g} {PERIOD:g})
-Rref   ref_s   ref {SOURCE_R}
-Vfb    fb_s    0 pwl({first_wave})
-Rfb    fb_s    fb {SOURCE_R}
-
-* ----------------------------------------------------------------------------
-* Blocks
-* ----------------------------------------------------------------------------
-xbias  vdd 0 0 ibias_cp ibias_vco bias
-xpfd   vdd 0 ref fb en test_up test_dn up upb dn dnb pfd
-xcp    vdd 0 ibias_cp up upb dn dnb icp5 icp4 icp3 icp2 icp1 icp0 vctrl cp
-xlpf   vdd 0 vctrl preset lpf
-
-* powered-down oscillator
-XMB0   ibias_vco ibias_vco vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMB1   ibias_vco 0         vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMB2   0 ibias_vco vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMB3   0 ibias_vco vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMB4   0 ibias_vco vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMB7   0 ibias_vco vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMQ10  0 ibias_vco vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 m=2 mult=2
-Cvin   vctrl 0 {VCO_INPUT:g}
-
-* ----------------------------------------------------------------------------
-* Analysis
-* ----------------------------------------------------------------------------
-.option {PUMP_OPTIONS}
-.save i(Vhold) v(vctrl)
-.control
-set num_threads=1
-{control}.endc
-"""
+    return {"icp": ICP_CODE, "offset_low": low, "offset_high": high}
 
 
 def check_pauses(log, runs):
@@ -298,7 +134,6 @@ def check_pauses(log, runs):
 
 def main():
     corner, _, _ = spice.corner()
-    _, _, folder = spice.environment()
     start = spice.cpu_seconds()
 
     band = find_band()
@@ -307,9 +142,8 @@ def main():
     rates = oscillator_frequencies("pfdcp_kvco", band, probes)
     kvco = {p: (rates[2 * k + 1] - rates[2 * k]) / (2 * KVCO_SPAN) for k, p in enumerate(points)}
 
-    tables = [folder / f"pfdcp_current{k}.txt" for k in range(len(points))]
-    log = spice.run("pfdcp", spice.deck(f"pfdcp band {band} at {corner}",
-                                        pump_deck(tables, points)), allowed=(PAUSED,))
+    log = run_deck("pump.spice", "pfdcp", f"pfdcp band {band} at {corner}", pump_params(),
+                   _points(points), allowed=(PAUSED,))
     check_pauses(log, len(points))
     names = [f"q_{k}_{n}" for k in range(len(points)) for n in range(3)]
     names += [f"impedance_{k}" for k in range(len(points))]
@@ -329,8 +163,7 @@ def main():
         zero[point] = zeros[index]
 
         # pump current over the period of the cycle at the zero
-        t, current = spice.wrdata(tables[index], ("current",))["current"]
-        tables[index].unlink()
+        t, current = spice.table(f"pfdcp_current{index}.txt", ("current",))["current"]
         inside = (t > middle - PERIOD / 2) & (t < middle + PERIOD / 2)
         window = np.concatenate(([middle - PERIOD / 2], t[inside], [middle + PERIOD / 2]))
         impedance = found[f"impedance_{index}"]
