@@ -1,8 +1,11 @@
 * ----------------------------------------------------------------------------
 * divider.spice   feedback divider count at one input frequency
 * ----------------------------------------------------------------------------
-* The wrapper sets freq, ratio1, ratio0, step and stop, and includes the
-* kit's standard cells ahead of this file.
+* The driver sets freq, ratio1, ratio0, step and stop.
+
+* ngspice expands $PDK_ROOT in an include path, and the driver sets it to
+* /opt/pdk when the environment leaves it unset.
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * Pulse breakpoints that fall within 10 fs of each other after many periods
 * stopped runs with a time step too small, so they are merged.

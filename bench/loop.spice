@@ -1,6 +1,12 @@
 * ----------------------------------------------------------------------------
 * loop.spice   closed-loop lock transient of txpll
 * ----------------------------------------------------------------------------
+* The driver sets band, icp and ratio (codes), vctrl_preset, c1_preset,
+* en_start, ref_start, edge, en_r, ref_r, fref, clk_load, step and stop.
+
+* ngspice looks for a relative include from the working folder before this
+* file's folder, so no ip/ folder may sit beside the run folder.
+.include ../ip/txpll.spice
 
 * ----------------------------------------------------------------------------
 * Supply and static controls

@@ -40,7 +40,6 @@ DECK     = spice.ROOT / "bench" / "divider.spice"
 # The search above the span judges no row and costs as many runs as the span,
 # so sign-off leaves it out and make divider-limit runs it.
 SEARCH   = os.environ.get("DIVIDER_SEARCH") == "1"
-CELLS    = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 
 # ----------------------------------------------------------------------------
@@ -95,12 +94,11 @@ def divide(ratio, freq):
     step = 1 / (STEPS * freq)
     name = f"divider_{ratio}_{freq / 1e6:.0f}"
     bit1, bit0 = RATIOS[ratio]
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    os.environ.setdefault("PDK_ROOT", "/opt/pdk")
     text = "\n".join([
         f"* divider ratio {ratio} at {freq / 1e9:.2f} GHz, {corner}",
         f".include {header}",
         f".include {netlist}",
-        f".include {pdk}/{CELLS}",
         f".param freq={freq:.6g} ratio1={bit1} ratio0={bit0} step={step:.4g} stop={stop:.4g}",
         f".include {DECK}",
         ".end", ""])

@@ -76,7 +76,7 @@ def _run_deck(name, values):
     corner, _, _ = spice.corner()
     params = "\n".join(f".param {key} = {value:.9g}" for key, value in values.items())
     body = f"{params}\n.include {spice.ROOT / DECK}"
-    log = spice.run(name, spice.deck(f"{name} at {corner}", body, includes=["ip/txpll.spice"]))
+    log = spice.run(name, spice.deck(f"{name} at {corner}", body))
     table = folder / TABLE
     waves = spice.wrdata(table, PROBES)
 
