@@ -155,3 +155,27 @@ logic-bench:
 # pll_ctrl through the OpenROAD flow into build/flow
 flow:
 	flow/run.sh
+
+# ----------------------------------------------------------------------------
+# Datasheet figures
+# ----------------------------------------------------------------------------
+.PHONY: cold-start-plot power-split
+
+# loop model's cold start at tt with the committed parameters
+cold-start-plot:
+	$(PYTHON) -m txpll.plots cold_start tests/cases/model_params_tt.json doc/cold_start.png
+
+# Supply power of each block in lock at tt, about 12 CPU-minutes, outside CI.
+# The pump is the extracted netlist that signoff run signoff/cp.toml writes.
+CP_NETLIST ?= build/signoff/cp/netlists/cp.spice
+POWER_CELLS = bias pfd lpf vco div2 mmd clkbuf
+
+power-split:
+	@test -s $(CP_NETLIST) || { echo "no extracted pump at $(CP_NETLIST)"; exit 1; }
+	@mkdir -p build/power
+	@printf '.lib %s/sky130A/libs.tech/combined/sky130.lib.spice tt\n.param vdd=1.8\n.temp 27\n' "$${PDK_ROOT:-/opt/pdk}" > build/power/corner.spice
+	@{ for cell in $(POWER_CELLS); do echo ".include $(CURDIR)/ip/$$cell.spice"; done; \
+	   echo ".include $(abspath $(CP_NETLIST))"; } > build/power/cells.spice
+	(cd build/power && ngspice -b $(CURDIR)/bench/power.spice) > build/power/power.log 2>&1 \
+	    || { tail -20 build/power/power.log; exit 1; }
+	@grep -E '^(p_[a-z0-9]+|vctrl_mean|fb_mean_period_ns|Transient analysis time) += ' build/power/power.log

@@ -238,132 +238,224 @@ code. Acquisition sets lock after four consecutive 32-cycle windows of exactly
 
 From the write that clears pd, once the 16-cycle hold has passed, the lock pin
 rises after at least 811 cycles plus the trim code, which is 16.2 us plus 20 ns
-a code step. The lock time from a cold start is 16.5 to 17.3 us at tt, ss
-and ff over the three ratios (lock_time row of section 6, model bench on the
-tree of commit 3167bb6), against the specification's 25 us. The timing figure from the model's
-cold start is not drawn yet.
+a code step. The lock time from a cold start is 16.54 to 17.26 us over tt, ss
+and ff and the three ratios (lock_time row of section 6, model, sign-off of
+commit 616930e), against the specification's 25 us.
+
+5.1 Cold start
+--------------
+
+The figure below shows a cold start of pll_ctrl against the loop model at tt
+and a ratio of 20, with the committed tt parameters of the model. It is drawn
+by ``make cold-start-plot``, which runs the logic bench's cold-start case with
+a record of every reference cycle (``python3 -m txpll.plots cold_start``).
+The parameters were written by ``make model-params`` from the model bench of
+the ``.ci/run`` of commit 8643918, and the same case in the sign-off of commit
+616930e gave the same band, code and lock time.
+
+.. figure:: cold_start.png
+   :width: 100%
+
+   Cold start at tt and N = 20 (model). From the top: vctrl and the C1 node,
+   the oscillator frequency with the 1.0 GHz target dotted, and the
+   sequencer's step read from the state field. The grey lines mark the step
+   changes.
+
+The steps of this start are listed in the table below, in time after pd falls.
+
+=============  ==================  ==================================================
+Step           Time                What the figure shows
+=============  ==================  ==================================================
+power-up       0 to 1.28 us        vctrl and C1 preset to 0.85 V, band 8 at 0.78 GHz
+band search    1.28 to 4.98 us     windows on bands 8, 12, 14, 13 and 12, 12 kept
+trim           4.98 to 13.98 us    vctrl 1.12 V with UP forced, 0.59 V with DN forced
+acquisition    13.98 to 16.56 us   preset released, vctrl settles at 0.826 V
+locked         from 16.58 us       lock pin high, code 20, 1.000 GHz
+=============  ==================  ==================================================
+
+During the trim the C1 node moves to 0.88 and 0.82 V, because the forced pump
+current also flows through the source resistance of the preset divider. The
+first DN pulse after en rises pulls vctrl down by 0.17 V, and the loop brings
+it back within about 1.5 us.
 
 6. Electrical characteristics
 =============================
 
-No whole sign-off of the synthesizer with the drawn pump has finished yet, so
-the figures below come from the runs listed in the table below, and the run
-column of the main table names the one each figure comes from.
+Every figure in this section comes from the sign-off of commit 616930e, the
+``.ci/run`` of that commit on a fresh clone with an empty HOME, which took
+6927 s. The synthesizer's configuration ended SIGNOFF OPEN with 37 of its 42
+judged rows met, every missed row being one that stands open (section 9.4),
+and the pump's own configuration passed (section 6.2).
 
-=============  ==========================================================================
-Run            What was run
-=============  ==========================================================================
-CI b6ed1d3     ``.ci/run`` of commit b6ed1d3 on a fresh clone, stopped after about an
-               hour: the pump's sign-off, the vco bench and the pfdcp bench at tt with
-               16 seeds and at ss with 4 seeds had finished
-sim 3167bb6    ``signoff sim`` of the pfdcp bench, nominal, on the tree of commit 3167bb6
-model 3167bb6  the model bench at tt, ss and ff, nominal, on that tree; its runs at the
-               temperature ends were stopped by the bench's time limit
-flow 3167bb6   the flow bench on that tree
-sim e4b45a7    the model bench at tt at commit e4b45a7, with its
-               temperature ends
-logic e10ed7b  ``make logic-bench`` on the parameter files of commit e10ed7b
-CI f68ca62     the ``.ci/run`` of commit f68ca62 (clkout, divider and startup benches),
-               before the oscillator's V-to-I change and the detector's buffers
-sim f9adcc3    the loop bench at commit f9adcc3, on the schematic pump and the earlier
-               detector
-=============  ==========================================================================
+6.1 Synthesizer
+---------------
 
-In the main table, (4) marks a figure over the first 4 seeds and (n) a
-nominal figure where the row asks for 16 seeds. The corners are tt (tt models, 1.8 V, 27 C), ss (ss models,
-1.71 V, 125 C, high R and C) and ff (ff models, 1.89 V, -40 C, low R and C).
-The first 21 rows carry the specification's limits, and the other 23 are the
-project's own rows, which follow the design review record. The source column
-says whether a figure comes from the model, the schematic or the extracted
-pump. The model bench takes the extracted
-pump's parameters, and runs pll_ctrl against the model for lock_time,
-trim_code and lock_region. The logic and flow benches have no corner, so their
-figure stands in the tt column. A dash marks a corner at which a row is not
-run. The rows are listed in the table below.
+The corners are tt (tt models, 1.8 V, 27 C), ss (ss models, 1.71 V, 125 C,
+high R and C) and ff (ff models, 1.89 V, -40 C, low R and C). The first 21
+rows carry the specification's limits, and the other 23 are the project's own
+rows, which follow the design review record. The source column gives what
+each figure was simulated on, as listed in the table below.
 
-====================  =========================================  =================  ===============  ===============  ===============  =====================  =============
-Row                   Meaning                                    Limit              tt               ss               ff               Source                 Run
-====================  =========================================  =================  ===============  ===============  ===============  =====================  =============
-range_low             band 0, lowest frequency in the window     at most 0.8 GHz    0.439            0.346            0.548            schematic              CI b6ed1d3
-range_high            top band, highest frequency in the window  at least 1.0 GHz   1.468            1.233            1.697            schematic              CI b6ed1d3
-band_overlap          overlap of adjacent bands, least pair      at least 20%       71.9             64.5             76.2             schematic              CI b6ed1d3
-bandwidth             -3 dB bandwidth after trim, each ratio     1.5 to 2.5 MHz     2.08-2.18        2.05-2.37        2.08-2.12        model, extracted pump  model 3167bb6
-phase_margin          sampled-loop phase margin after trim       at least 55 deg    62.0             59.9-60.9        61.5             model, extracted pump  model 3167bb6
-lock_time             cold start to lock, logic with the model   at most 25 us      16.6-17.2        16.6-17.3        16.5-17.2        model, extracted pump  model 3167bb6
-jitter                random jitter 10 kHz to 25 MHz, estimate   at most 15 ps rms  14.15            14.80            13.28            model, extracted pump  model 3167bb6
-jitter_stretch        stretch goal for the random jitter         at most 11 ps rms  14.15            14.80            13.28            model, extracted pump  model 3167bb6
-spur                  reference spur                             at most -32 dBc    -54.4            -54.9 (4)        -58.4 (n)        extracted pump         CI b6ed1d3
-spur_stretch          stretch goal for the reference spur        at most -38 dBc    -54.4            -54.9 (4)        -58.4 (n)        extracted pump         CI b6ed1d3
-phase_error           static phase error, nominal                at most 300 ps     83.6             6.7              81.8             schematic pump         sim f9adcc3
-phase_error_mismatch  static phase error under mismatch          at most 300 ps     120.3            130.8 (4)        72.0 (n)         extracted pump         CI b6ed1d3
-duty_cycle            output duty cycle into 100 fF              46 to 54%          48.9-50.7        49.1-51.3        48.0-49.8        schematic              CI f68ca62
-power                 supply power in lock at 1.0 GHz            at most 14 mW      2.87             –                –                schematic pump         sim f9adcc3
-lock_tt               closed loop reaches and holds lock         locked             locked           –                –                schematic pump         sim f9adcc3
-lock                  closed loop reaches and holds lock         locked             locked           locked           locked           schematic pump         sim f9adcc3
-model_agreement       model against transistors, phase step      at most 20%        1.20             2.09             1.06             schematic pump         sim f9adcc3
-logic_bench           failing cases of the logic bench           0                  0                –                –                logic against model    logic e10ed7b
-logic_reset           unknown outputs after reset                0                  0                –                –                logic in Icarus        logic e10ed7b
-slack                 worst setup and hold slack, 5% derate      at least 0 ns      0.100            –                –                routed logic           flow 3167bb6
-routing               routing and design-rule violations         0                  0                –                –                routed logic           flow 3167bb6
-band0_preset          band 0 at the preset                       at most 0.76 GHz   0.533            0.413            0.673            schematic              CI b6ed1d3
-band15_preset         band 15 at the preset                      at least 1.05 GHz  1.302            1.094            1.519            schematic              CI b6ed1d3
-kvco_linearity        trim secant over Kvco at 0.85 V            0.9 to 1.1         1.004-1.007      1.002-1.006      1.007-1.011      schematic              CI b6ed1d3
-kvco_ends             Kvco at 0.65 and 1.05 V over the secant    0.95 to 1.05       0.912-1.103      0.859-1.156      0.949-1.075      schematic              CI b6ed1d3
-drift                 change at fixed codes over T and supply    at most 8%         4.3-4.6          6.8-7.2          8.0-8.8          schematic              CI b6ed1d3
-vctrl_leak            current drawn from vctrl at 125 C          -50 to 50 nA       0                0                0                schematic              CI b6ed1d3
-pulse_gain_ratio      pulse gain over DC, over the trim's ratio  0.89 to 1.11       0.912-1.158      0.929-1.187 (4)  0.895-0.959 (n)  extracted pump         CI b6ed1d3
-phase_error_drift     static phase error at 0.48 and 1.34 V      at most 300 ps     237.2            469 (4)          127.5 (n)        extracted pump         CI b6ed1d3
-spur_drift            reference spur at 0.48 and 1.34 V          at most -32 dBc    -51.1            -51.3 (4)        -54.8 (n)        extracted pump         CI b6ed1d3
-trim_code             pump code chosen by the trim               2 to 62            20               21-22            18-19            model, extracted pump  model 3167bb6
-lock_region           vctrl at lock after the band search        0.65 to 1.05 V     0.83-0.94        0.73-0.83        0.85-0.92        model, extracted pump  model 3167bb6
-drift_lock            lock held with the other end's codes       locked             locked           –                –                model, extracted pump  sim e4b45a7
-drift_window          vctrl with the other end's codes           0.45 to 1.25 V     0.81-1.00        –                –                model, extracted pump  sim e4b45a7
-drift_bandwidth       bandwidth with the other end's codes       1.5 to 2.5 MHz     1.98-2.33        –                –                model, extracted pump  sim e4b45a7
-drift_phase_margin    phase margin with the other end's codes    at least 55 deg    61.5-62.1        –                –                model, extracted pump  sim e4b45a7
-model_pump_gain       model pump gain against transistors        -3 to 3%           -0.23            -0.06            -0.28            schematic pump         sim f9adcc3
-model_kvco            model Kvco against transistors             -3 to 3%           +0.01            -0.75            -0.17            schematic pump         sim f9adcc3
-model_bandwidth_fit   fitted bandwidth, model against loop       -10 to 10%         -1.57            +0.04            -1.76            schematic pump         sim f9adcc3
-start_excursion       vctrl excursion 50 ns after en rises       at most 120 mV     54.4             51.0             68.2             schematic pump         sim f9adcc3
-divider_miscounts     miscounts at 0.4 to 2.0 GHz                0                  0                0                0                schematic              CI f68ca62
-start_error           start error, pd pulses and pd held         at most 1%         0.18             0.34             0.13             schematic              CI f68ca62
-start_error_pd_low    start error, ramps with pd low             at most 1%         1.90             2.19             1.59             schematic              CI f68ca62
-started               bias and oscillator start on a ramp        started            1                1                1                schematic              CI f68ca62
-====================  =========================================  =================  ===============  ===============  ===============  =====================  =============
+=========  ==========================================================================
+Source     What the bench simulates
+=========  ==========================================================================
+schematic  every block as its SPICE schematic, with junction areas and estimated
+           wire loads
+extracted  the pump extracted from its layout with its wiring capacitance, and every
+           other block as its schematic
+model      the loop model, with parameters that the same run measured at that corner
+           on the schematic blocks and the extracted pump, and pll_ctrl's RTL
+           against it for lock_time, trim_code, lock_region and logic_bench
+RTL        pll_ctrl in Icarus
+routed     pll_ctrl after the OpenROAD flow, at its own slow and fast Liberty corners
+=========  ==========================================================================
+
+The run's own table labels every transistor and model row "on the schematic",
+but its notes list only the blocks other than the pump as simulated from
+their netlists, and every bench that holds the pump ran its extracted netlist. The rows under mismatch (spur, phase_error_mismatch,
+duty_cycle, pulse_gain_ratio, phase_error_drift and spur_drift) ran 16 fixed
+seeds at every corner, and give the worst figure over the seeds, or the range
+for duty_cycle and pulse_gain_ratio. A range elsewhere spans the ratios,
+bands or control voltages of the row. The logic and flow benches have no
+corner, so their figure stands in the tt column. A dash marks a corner at
+which a row is not run. The rows are listed in the table below.
+
+====================  =========================================  =================  ==============  ==============  ==============  =========  ========  ===============
+Row                   Meaning                                    Limit              tt              ss              ff              Source     Bench     Result
+====================  =========================================  =================  ==============  ==============  ==============  =========  ========  ===============
+range_low             band 0, lowest frequency in the window     at most 0.8 GHz    0.439           0.346           0.548           schematic  vco       met
+range_high            band 15, highest frequency in the window   at least 1.0 GHz   1.468           1.233           1.697           schematic  vco       met
+band_overlap          overlap of adjacent bands, least pair      at least 20%       71.9            64.5            76.2            schematic  vco       met
+bandwidth             -3 dB bandwidth after trim, each ratio     1.5 to 2.5 MHz     2.09 to 2.18    2.05 to 2.37    2.09 to 2.12    model      model     met
+phase_margin          sampled-loop phase margin after trim       at least 55 deg    62.0            59.8 to 60.9    61.5 to 61.6    model      model     met
+lock_time             cold start to lock, logic with the model   at most 25 us      16.58 to 17.22  16.60 to 17.26  16.54 to 17.18  model      model     met
+jitter                random jitter 10 kHz to 25 MHz, estimate   at most 15 ps rms  14.12           14.79           13.25           model      model     met
+jitter_stretch        stretch goal for the random jitter         at most 11 ps rms  14.12           14.79           13.25           model      model     stretch, missed
+spur                  reference spur, worst of 16 seeds          at most -32 dBc    -54.5           -53.5           -55.2           extracted  pfdcp     met
+spur_stretch          stretch goal for the reference spur        at most -38 dBc    -58.0           -57.1           -58.5           extracted  pfdcp     stretch, met
+phase_error           static phase error, nominal                at most 300 ps     81.7            49.8            125.6           extracted  loop      met
+phase_error_mismatch  static phase error, worst of 16 seeds      at most 300 ps     119.9           166.4           115.1           extracted  pfdcp     met
+duty_cycle            output duty cycle into 100 fF, 16 seeds    46 to 54%          48.89 to 50.70  49.08 to 51.15  47.93 to 49.71  schematic  clkout    met
+power                 supply power in lock at 1.0 GHz            at most 14 mW      2.92            –               –               extracted  loop      met
+lock_tt               closed loop reaches and holds lock         locked             locked          –               –               extracted  loop      met
+lock                  closed loop reaches and holds lock         locked             locked          locked          locked          extracted  loop      met
+model_agreement       model against transistors, phase step      at most 20%        1.33            1.08            3.17            extracted  loop      met
+logic_bench           failing cases of the logic bench           0                  0               –               –               model      logic     met
+logic_reset           unknown outputs after reset                0                  0               –               –               RTL        logic     met
+slack                 worst setup and hold slack, 5% derate      at least 0 ns      0.100           –               –               routed     flow      met
+routing               routing and design-rule violations         0                  0               –               –               routed     flow      met
+band0_preset          band 0 at the preset                       at most 0.76 GHz   0.533           0.413           0.673           schematic  vco       met
+band15_preset         band 15 at the preset                      at least 1.05 GHz  1.302           1.094           1.519           schematic  vco       met
+kvco_linearity        trim secant over Kvco at 0.85 V            0.9 to 1.1         1.006           1.005 to 1.007  1.008 to 1.010  schematic  vco       met
+kvco_ends             Kvco at 0.65 and 1.05 V over the secant    0.95 to 1.05       0.912 to 1.103  0.859 to 1.155  0.948 to 1.074  schematic  vco       missed
+drift                 change at fixed codes over T and supply    at most 8%         4.34 to 4.59    6.76 to 7.22    8.01 to 8.81    schematic  vco       missed
+vctrl_leak            current drawn from vctrl at 125 C          -50 to 50 nA       0               0               0               schematic  vco       met
+pulse_gain_ratio      pulse gain over DC, over the trim's ratio  0.89 to 1.11       0.914 to 1.163  0.910 to 1.194  0.916 to 1.109  extracted  pumpgain  missed
+phase_error_drift     static phase error at 0.48 and 1.34 V      at most 300 ps     238.0           468.1           172.4           extracted  pfdcp     missed
+spur_drift            reference spur at 0.48 and 1.34 V          at most -32 dBc    -51.3           -49.9           -51.9           extracted  pfdcp     met
+trim_code             pump code chosen by the trim               2 to 62            20              21 to 22        18 to 19        model      model     met
+lock_region           vctrl at lock after the band search        0.65 to 1.05 V     0.826 to 0.935  0.733 to 0.835  0.850 to 0.920  model      model     met
+drift_lock            lock held with the other end's codes       locked             locked          –               –               model      drift     met
+drift_window          vctrl with the other end's codes           0.45 to 1.25 V     0.807 to 0.998  –               –               model      drift     met
+drift_bandwidth       bandwidth with the other end's codes       1.5 to 2.5 MHz     1.99 to 2.34    –               –               model      drift     met
+drift_phase_margin    phase margin with the other end's codes    at least 55 deg    61.44 to 62.05  –               –               model      drift     met
+model_pump_gain       model pump gain against transistors        -3 to 3%           +0.71           +1.33           +0.18           extracted  loop      met
+model_kvco            model Kvco against transistors             -3 to 3%           -0.34           -0.27           +0.19           extracted  loop      met
+model_bandwidth_fit   fitted bandwidth, model against loop       -10 to 10%         -3.11           -2.85           -4.48           extracted  loop      met
+start_excursion       vctrl excursion 50 ns after en rises       at most 120 mV     57.0            50.8            64.5            extracted  loop      met
+divider_miscounts     miscounts at 0.4 to 2.0 GHz                0                  0               0               0               schematic  divider   met
+start_error           start error, pd pulses and pd held         at most 1%         0.16            0.33            0.13            schematic  startup   met
+start_error_pd_low    start error, ramps with pd low             at most 1%         1.94            2.28            1.62            schematic  startup   missed
+started               bias and oscillator start on a ramp        started            started         started         started         schematic  startup   met
+====================  =========================================  =================  ==============  ==============  ==============  =========  ========  ===============
 
 The stretch rows (jitter_stretch and spur_stretch) are printed but not judged.
-Rows with 16 seeds give the worst figure over the seeds. The rows drift,
-kvco_ends, pulse_gain_ratio, phase_error_drift and start_error_pd_low were
-missed in earlier runs and stand open (section 9.4).
+The missed rows are kvco_ends, drift (at ff), pulse_gain_ratio,
+phase_error_drift (at ss) and start_error_pd_low, and each stands open with
+its reason (section 9.4).
+
+6.2 Drawn pump
+--------------
+
+The drawn pump has a sign-off configuration of its own, which passed in the
+same run. Its results are listed in the table below. The pump bench holds
+vctrl at 0.65, 0.85 and 1.05 V at code 32 and drives equal UP and DN pulses,
+and the figure is the worst of the three control voltages.
+
+=======================  =====================  ========================================  ==========
+Check                    Limit                  Figure                                    Source
+=======================  =====================  ========================================  ==========
+DRC (KLayout and Magic)  no violation           no violation                              layout
+LVS                      match                  82 devices and 14 ports match             layout
+wiring capacitance       reported only          2752 fF                                   extracted
+pump static phase error  at most 190 ps         117.6 (tt), 136.3 (ss), 113.3 (ff) ps     extracted
+planted layout fault     caught by LVS          caught                                    layout
+=======================  =====================  ========================================  ==========
+
+Density rules and antenna rules were not run, and the pump bench ran without
+mismatch.
 
 7. Power by block
 =================
 
-The supply power in lock at tt and 1.0 GHz is measured as a whole by the loop
-bench, with every analog block on transistors. The last figure is 2.87 mW
-(power row of section 6, loop bench at commit f9adcc3 on the schematic pump
-and the earlier detector), against the specification's 14 mW. The loop bench
-has not finished a run with the drawn pump. A split of the
-power by block has not been measured yet, and no figure is given for the
-supply current in power-down.
+The supply power in lock at tt and 1.0 GHz is 2.92 mW (power row of section
+6, loop bench, extracted), against the specification's 14 mW. The split by
+block was measured by ``make power-split`` on the blocks of commit 616930e,
+outside CI. That run holds the leaves of the analog top as the top wires them,
+each on a supply source of its own, with the extracted pump of the sign-off of
+commit 616930e. Band 12, code 20 and vctrl 0.8203 V are those of the loop
+bench at tt in that sign-off, and the reference edge falls on an fb edge, so
+the loop starts in lock. The average current of each source over 20 reference
+cycles, after 4 cycles of settling, gives the figures in the table below.
+Over that window vctrl averaged 0.8206 V, and the fb period 19.995 ns.
+
+======  ==========================================  ===========  =====  ===========
+Block   Function                                    Power (mW)   Share  Budget (mW)
+======  ==========================================  ===========  =====  ===========
+vco     V-to-I, fixed current and three-stage ring  1.783        61.1%  3
+clkbuf  bypass mux and buffer into 100 fF           0.612        21.0%  1.5
+cp      pump with replica bias and amplifiers       0.202        6.9%   0.4
+mmd     divide by 8, 9 or 10                        0.122        4.2%   0.6
+div2    TSPC divide-by-2                            0.087        3.0%   0.4
+pfd     detector with input buffers                 0.066        2.3%   –
+bias    beta multiplier with start-up               0.045        1.5%   0.1
+lpf     filter, preset divider off                  below 0.001  0.0%   –
+total   analog blocks                               2.918        100%   about 7
+======  ==========================================  ===========  =====  ===========
+
+The total agrees with the loop bench's 2.917 mW. The budget column is the
+first-cut budget of the architecture (txpll architecture, section 2), whose
+total includes pll_ctrl. The bias cell's outputs are current sinks, so the
+current that they carry is drawn from the supplies of the pump and the
+oscillator and counted there. The reference source's own current is not
+counted, as in the loop bench. The run took 711 s of transient on one thread.
+
+pll_ctrl runs from the supply of the standard cells and is not part of the
+figures above. The flow's power report in the same sign-off gives 1.63 mW at
+the slow Liberty corner (ss, 100 C, 1.60 V) and 2.36 mW at the fast one (ff,
+-40 C, 1.95 V), routed. This is a vectorless estimate with the tool's default
+switching activity and with fb at its constrained 9.0 ns period, where fb runs
+at 20 ns in lock, so it overstates the locked logic. No figure at tt is given.
+The supply current in power-down has not been measured.
 
 8. Area
 =======
 
 Area is reported only, and no limit applies to it. The parts that have a
-layout are listed in the table below.
+layout are listed in the table below, with figures from the sign-off of commit
+616930e.
 
-===============  ============================  ==============  ==================================
-Part             Area                          Source          Run
-===============  ============================  ==============  ==================================
-cp with replica  31337 um2                     extracted, LVS  ``signoff run signoff/cp.toml``
-pll_ctrl cells   15,720 um2, 48% utilisation   routed logic    flow bench, tree of commit 3167bb6
-pll_ctrl die     about 189 x 189 um            routed logic    flow bench, tree of commit 3167bb6
-===============  ============================  ==============  ==================================
+===============  ============================  =========  =============================================
+Part             Area                          Source     From
+===============  ============================  =========  =============================================
+cp with replica  31337 um2                     extracted  LVS of the pump's configuration
+pll_ctrl cells   15720 um2, 48% utilisation    routed     flow bench, design area after the final report
+pll_ctrl die     189.2 x 189.2 um              routed     flow bench, floorplan
+===============  ============================  =========  =============================================
 
-The committed pump layout carries 2752 fF of extracted wiring capacitance in
-all, with about 38 fF on vy and 36 fF on vx (sign-off extraction of the
-committed layout, run outside CI). bias, pfd, lpf, vco, div2, mmd and clkbuf
-are schematics and have no drawn area.
+The pump's extraction in that run holds 2752 fF of wiring capacitance in all,
+with 38 fF on vy, 36 fF on vx and 46 fF on vctrl. bias, pfd, lpf, vco, div2,
+mmd and clkbuf are schematics and have no drawn area.
 
 9. Integration notes
 ====================
@@ -422,47 +514,46 @@ clk_ref, fb                     uncertainty, setup and hold                0.2 a
 The register port leaves 8 ns for the read path from bus_addr to bus_rdata,
 and the host samples bus_rdata at the next rising edge. The analog controls
 are levels that no clock samples. The fb period is band 15's top frequency at
-ff (1.697 GHz, vco bench at ff on the schematic) over 16, rounded down.
+ff (1.697 GHz, range_high row of section 6, schematic) over 16, rounded down.
 
 9.4 Open items
 --------------
 
-The items below stand open in the project's list of open items, each with its
-best figure and the run it comes from.
+The items below stand open in the project's list of open items. Each gives
+its figures from the sign-off of commit 616930e unless another run is named.
 
-**Oscillator drift (drift).** At fixed band and code the oscillator moves 8.0
-to 8.8% at ff over -40 to 125 C and the 5% supply range, against 8%, and 4.3
-to 4.6% at tt and 6.8 to 7.2% at ss (vco bench, schematic).
+**Oscillator drift (drift).** At fixed band and code the oscillator moves 8.01
+to 8.81% at ff over -40 to 125 C and the 5% supply range, against 8%. It moves
+4.34 to 4.59% at tt and 6.76 to 7.22% at ss (vco bench, schematic).
 
-**Kvco at the window's ends (kvco_ends).** Kvco at 0.65 and 1.05 V differs from
-the trim's 0.60 to 1.10 V secant by up to 15 to 16% at ss, 9 to 11% at tt and
-5 to 8% at ff, against 5% (vco bench, schematic), so the bandwidth after trim
-moves with the lock voltage. The model's bandwidth rows carry the effect.
+**Kvco at the window's ends (kvco_ends).** Kvco at 0.65 and 1.05 V over the
+trim's 0.60 to 1.10 V secant reads 0.859 to 1.155 at ss, 0.912 to 1.103 at tt
+and 0.948 to 1.074 at ff, against 0.95 to 1.05 (vco bench, schematic). The
+bandwidth after trim therefore moves with the lock voltage, and the model's
+bandwidth rows carry the effect.
 
-**Pulse gain against the trim (pulse_gain_ratio).** The extracted pump's
-pulse gain exceeds its DC current by 12.5, 10.1 and 6.5 code units at codes
-16, 32 and 48, which the trim's fixed offset of 11 cannot follow. The ratio
-reads 0.92 to 1.06 nominal (pfdcp bench, extracted pump, tt, ss and ff), and
-0.912 to 1.158 over 16 seeds at tt and 0.929 to 1.187 over the first 4 seeds
-at ss (CI b6ed1d3), against 0.89 to 1.11.
+**Pulse gain against the trim (pulse_gain_ratio).** The extracted pump's pulse
+gain exceeds its DC current by 12.5, 10.1 and 6.5 code units at codes 16, 32
+and 48 (design notes, section 1.7), which the trim's fixed offset of 11 cannot
+follow. Over 16 seeds the ratio reads 0.914 to 1.163 at tt, 0.910 to 1.194 at
+ss and 0.916 to 1.109 at ff (pumpgain bench, extracted), against 0.89 to 1.11.
 
 **Static phase error at 1.34 V (phase_error_drift).** At ss the UP sources
 lose headroom above the 1.25 V window, and the static phase error at 1.34 V
-reaches 426 ps nominal, against 300 ps (pfdcp bench, extracted pump, 201 ps
-at tt and 128 ps at ff), and 469 ps over the first 4 seeds at ss (CI
-b6ed1d3). A loop locked at 1.05 V at one temperature end reaches 1.34 V
-at the other.
+reaches 468.1 ps over 16 seeds, against 300 ps. It reads at most 238.0 ps at
+tt and 172.4 ps at ff (pfdcp bench, extracted). A loop locked at 1.05 V at one
+temperature end reaches 1.34 V at the other.
 
 **Start with pd low (start_error_pd_low).** With pd low through a 100 us
-supply ramp the fast start never opens, and the oscillator is 1.6 to 2.2% off
-at the first search window, against 1% (startup bench, schematic). With pd
-held through the ramp, as reset holds it, the error is under 0.1%.
+supply ramp the fast start never opens, and the oscillator is 1.94% off at
+the first search window at tt, 2.28% at ss and 1.62% at ff, against 1%
+(startup bench, schematic). The start_error row, which covers ramps with pd
+held as reset holds it, reads at most 0.33%.
 
 **Lock on a slowly slipping loop.** With the end band 0.1% short of the
 target, lock can be claimed on a loop that slips too slowly for the count
-windows to see: two claims were held up to 627 of 1036 cycles (logic bench
-against the model on the parameter files of commit e10ed7b, a listed miss of
-DR-8). At 0.5% short no lock was claimed in that run.
+windows to see. Two claims were held up to 634 of 1036 cycles (logic bench,
+a listed miss of DR-8). At 0.5% short no lock was claimed.
 
 **Crossings.** The crossing corners were run once, without mismatch, on the
 schematic pump only (design notes, section 3). There the static phase error at

@@ -80,8 +80,10 @@ that covers the finding, or says that it is not built yet.
      - high
      - Low-pass of 100 kHz or below on the fixed branch ahead of the summing
        mirror, and long, large summing mirrors.
-     - Designed into the oscillator. The model's jitter row with its sources
-       by name is not built yet.
+     - The model bench's row jitter at tt, ss and ff, which lists every
+       noise source by name with its share of the integrated jitter (the
+       summing mirrors, the fixed-current filter and the V-to-I among them),
+       and the stretch row jitter_stretch.
    * - DR-7
      - Lock near 1.2 V, output-conductance mismatch and UP switch leakage at
        125 C add up to 285 to 348 ps of static phase error.
@@ -138,9 +140,9 @@ it.
      - The model takes its pump gain from charge-against-width runs, never
        from the DC current, and the trim target of the logic carries the
        ratio of pulse gain to DC current.
-     - The pfdcp row pulse_gain_ratio (charge per unit phase offset over DC
-       current, read against the trim's code offset) at codes 16, 32 and 48
-       with 16 seeds at tt, ss and ff; the model bench's bandwidth row after
+     - The row pulse_gain_ratio of the pump gain bench (charge per unit
+       phase offset over DC current, read against the trim's code offset)
+       at codes 16, 32 and 48 with 16 seeds at tt, ss and ff; the model bench's bandwidth row after
        trim at tt, ss and ff. The drawn pump gives 1.14 to 1.78 times its DC
        current at codes 48 to 16 (pfdcp bench on the extracted pump at tt),
        after the detector's own gain of 1.055 against the offset was removed

@@ -90,8 +90,11 @@ def _runner(build_dir):
     return runner, build_dir
 
 
-def run_cases(cases, params, build_dir, name="bench"):
-    """Runs the named cases in one simulation and returns their results."""
+def run_cases(cases, params, build_dir, name="bench", trace=None):
+    """Runs the named cases in one simulation and returns their results.
+
+    With trace, a cold-start case writes every cycle of its run to that file.
+    """
     runner, build_dir = _runner(build_dir)
     results_file = build_dir / f"{name}_results.json"
     results_file.unlink(missing_ok=True)
@@ -101,6 +104,8 @@ def run_cases(cases, params, build_dir, name="bench"):
         "LOGIC_RESULTS": str(results_file),
         "HOME":          os.environ.get("HOME") or str(build_dir),
     }
+    if trace is not None:
+        environment["LOGIC_TRACE"] = str(Path(trace).resolve())
     try:
         runner.test(test_module=BENCH, hdl_toplevel="pll_ctrl", build_dir=build_dir,
                     test_dir=build_dir, extra_env=environment,

@@ -4,7 +4,8 @@
 """Figures drawn from bench run folders.
 
 python3 -m txpll.plots lock RUN_FOLDER OUTPUT.png draws the lock transient,
-python3 -m txpll.plots noise RUN_FOLDER OUTPUT.png the phase noise by source.
+python3 -m txpll.plots noise RUN_FOLDER OUTPUT.png the phase noise by source,
+python3 -m txpll.plots cold_start PARAMS.json OUTPUT.png the model's cold start.
 """
 
 import sys
@@ -16,10 +17,17 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from txpll import jitter, measure  # noqa: E402
+from txpll import jitter, logic, measure  # noqa: E402
+from txpll.model import RATIOS  # noqa: E402
 
 LOCK_FILE  = "lock_waveform.npz"
 NOISE_FILE = "phase_noise.csv"
+
+# cold start at 1.0 GHz, traced in a run folder of its own
+COLD_START_RATIO  = 2
+COLD_START_FOLDER = logic.ROOT / "build" / "cold_start"
+COLD_START_LEAD   = 25         # reference cycles shown before pd falls
+STEP_NAMES        = ("power-down", "power-up", "band search", "trim", "acquisition", "locked")
 
 # sources under this share of the variance are drawn as one curve
 NOISE_SHOWN = 0.01
@@ -98,12 +106,70 @@ def phase_noise(folder, output):
     plt.close(figure)
 
 
-PLOTS = {"lock": lock, "noise": phase_noise}
+def cold_start(params, output):
+    """vctrl, oscillator frequency and sequencer step of pll_ctrl's cold start on the model."""
+    params = Path(params).resolve()
+    trace = COLD_START_FOLDER / "cold_start_trace.npz"
+    trace.unlink(missing_ok=True)
+    case = f"cold_start_{COLD_START_RATIO}"
+    results = logic.run_cases([case], {"tt": params}, COLD_START_FOLDER, name="cold_start",
+                              trace=trace)
+    result = results.get(case, {})
+    if not result.get("passed") or not trace.is_file():
+        raise logic.BenchError(f"cold start did not lock or wrote no trace: {result}")
+    data = np.load(trace)
+
+    # time from pd falling, the step held over cycles where the bus is busy
+    released = int(np.flatnonzero((data["pd"][:-1] == 1) & (data["pd"][1:] == 0))[0]) + 1
+    shown = slice(max(released - COLD_START_LEAD, 0), None)
+    time = (data["cycle"][shown] - data["cycle"][released]) * data["period_s"] * 1e6
+    state = data["state"][shown].copy()
+    for k in range(1, state.size):
+        if state[k] < 0:
+            state[k] = state[k - 1]
+    changes = np.flatnonzero(np.diff(state) != 0) + 1
+    lock = data["lock"][shown]
+    lock_at = time[np.flatnonzero(lock > 0)[0]]
+    target = RATIOS[COLD_START_RATIO] / float(data["period_s"]) / 1e9
+
+    figure, (top, middle, bottom) = plt.subplots(
+        3, 1, sharex=True, figsize=(8, 6.4), dpi=90, gridspec_kw={"height_ratios": [3, 3, 2]})
+    top.plot(time, data["vctrl"][shown], color="tab:blue", linewidth=1, label="vctrl")
+    top.plot(time, data["vc1"][shown], color="tab:grey", linewidth=1, linestyle="--", label="C1")
+    top.set_ylabel("V")
+    top.legend(loc="lower right", fontsize=8)
+    top.set_title(f"Cold start at tt, N = {RATIOS[COLD_START_RATIO]}: pll_ctrl against the loop model",
+                  fontsize=10)
+
+    middle.plot(time, data["frequency"][shown] / 1e9, color="tab:green", linewidth=1)
+    middle.axhline(target, color="black", linewidth=0.8, linestyle=":")
+    middle.set_ylabel("oscillator (GHz)")
+
+    bottom.step(time, state, where="post", color="tab:red", linewidth=1.2)
+    bottom.set_yticks(range(len(STEP_NAMES)))
+    bottom.set_yticklabels(STEP_NAMES, fontsize=7)
+    bottom.set_ylim(-0.5, len(STEP_NAMES) - 0.5)
+    bottom.set_ylabel("step")
+    bottom.set_xlabel("time after pd falls (us)")
+    bottom.annotate(f"lock at {lock_at:.2f} us", (lock_at, len(STEP_NAMES) - 1),
+                    xytext=(-6, -12), textcoords="offset points", ha="right", fontsize=8)
+
+    # step boundaries on every panel
+    for axes in (top, middle, bottom):
+        axes.grid(alpha=0.3)
+        for k in changes:
+            axes.axvline(time[k], color="black", linewidth=0.5, alpha=0.4)
+    figure.tight_layout()
+    figure.savefig(output)
+    plt.close(figure)
+
+
+PLOTS = {"lock": lock, "noise": phase_noise, "cold_start": cold_start}
 
 
 def main(argv):
     if len(argv) != 3 or argv[0] not in PLOTS:
-        print(f"usage: python3 -m txpll.plots {{{','.join(PLOTS)}}} RUN_FOLDER OUTPUT.png",
+        print(f"usage: python3 -m txpll.plots {{{','.join(PLOTS)}}} RUN_FOLDER|PARAMS OUTPUT.png",
               file=sys.stderr)
         return 2
     PLOTS[argv[0]](argv[1], argv[2])

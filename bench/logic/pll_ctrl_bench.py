@@ -345,13 +345,39 @@ async def calibrate(loop, ratio_code, auto_recal=1, limit=CALIBRATION):
     return figures, recorder
 
 
+class Trace:
+    """Every cycle's controls, status and plant state, for the cold-start figure."""
+
+    NAMES = ("cycle", "pd", "en", "preset", "test_up", "test_dn", "band", "icp", "lock",
+             "state", "vctrl", "vc1", "frequency")
+
+    def __init__(self, loop):
+        self.loop = loop
+        self.rows = []
+        loop.watchers.append(self)
+
+    def __call__(self, s):
+        plant = self.loop.plant
+        state = s.state if s.state is not None else -1
+        self.rows.append((s.cycle, s.pd, s.en, s.preset, s.test_up, s.test_dn, s.band, s.icp,
+                          s.lock, state, plant.vctrl, plant.vc1, plant.frequency))
+
+    def save(self, path):
+        columns = np.array(self.rows, dtype=float).T
+        np.savez(path, period_s=PERIOD * 1e-12,
+                 **{name: column for name, column in zip(self.NAMES, columns)})
+
+
 # ----------------------------------------------------------------------------
 # Cases
 # ----------------------------------------------------------------------------
 async def case_cold_start(dut, corners, ratio_code):
     params = corners["tt"]
     loop = await new_loop(dut, params)
+    trace = Trace(loop) if os.environ.get("LOGIC_TRACE") else None
     figures, _ = await calibrate(loop, ratio_code)
+    if trace is not None:
+        trace.save(os.environ["LOGIC_TRACE"])
     note = (f"N {RATIOS[ratio_code]} band {figures['band']} icp {figures['icp']} "
             f"vctrl {figures['vctrl']:.3f} V")
     require(figures["locked"], f"no lock, {note}", figures)

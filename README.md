@@ -200,6 +200,8 @@ make test           # pytest, then signoff run on every configuration in signoff
 | `make flow` | pll_ctrl through the stock OpenROAD flow on sky130hd into `build/flow` (`flow/run.sh`) |
 | `make filter-check` | the model's filter deck on the schematic at tt, and the sampled loop's phase margin after trim at each ratio with the committed tt model, held to the phase_margin row; the filter fault's check |
 | `make divider-limit` | the divider bench with its search above the span, the highest frequency each ratio divides at `CORNER` (default tt), into `build/divider_limit_CORNER.txt` |
+| `make cold-start-plot` | pll_ctrl's cold start against the model with the committed tt parameters, drawn into `doc/cold_start.png` |
+| `make power-split` | supply power of each block in lock at tt (`bench/power.spice`, about 12 CPU-minutes, outside CI), with the extracted pump of `CP_NETLIST` |
 
 `.ci/run` installs what the project uses and runs `make build`, which draws the pump, and `make test`. `signoff/cp.toml` signs off the drawn pump on its own (DRC, LVS, capacitance extraction and the pump bench), and `signoff/txpll.toml` the synthesizer. Each configuration's log goes to `build/signoff_NAME.log` and is printed when its run ends.
 
