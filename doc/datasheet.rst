@@ -555,8 +555,10 @@ target, lock can be claimed on a loop that slips too slowly for the count
 windows to see. Two claims were held up to 634 of 1036 cycles (logic bench,
 a listed miss of DR-8). At 0.5% short no lock was claimed.
 
-**Crossings.** The crossing corners were run once, without mismatch, on the
-schematic pump only (design notes, section 3). There the static phase error at
-1.34 V reaches 350 ps at ss models with low R and C, and the duty cycle reads
-47.2% and 51.8% at two ff crossings, inside the row but short of the 2% margin
-that DR-17 asks. The clkout bench with 16 seeds was not run there.
+**Crossings.** The four crossing corners ran once, without mismatch, and the
+clkout bench with 16 seeds (design notes, section 3, runs at commit f776efa,
+pfdcp on the extracted pump, the rest schematic). The duty cycle reads 45.50
+to 47.79% over the seeds with high R and C at ff, 1.89 V and -40 C, so 2 of
+16 seeds fall below the specification's 46%. The static phase error at
+1.34 V reaches 448 ps at ss models with low R and C, and the start error with
+pd low 3.84% at the high-R ff crossing.

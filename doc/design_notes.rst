@@ -689,45 +689,61 @@ Each block's shortest bench ran once, without mismatch, at the four crossings
 of ``bench/crossings.toml``: ss_cold (ss models, 1.71 V, -40 C, high R and C),
 ff_hot (ff models, 1.71 V, 125 C, low R and C), ss_lowrc (ss models, 1.71 V,
 125 C, low R and C) and ff_highrc (ff models, 1.89 V, -40 C, high R and C).
-Every figure here is a schematic figure from ``signoff sim`` on that
-configuration or one that includes it. The vco runs came after the drift
-correction and before the fast-start tail boost, which leaves the vco bench's
-figures unchanged at ss_cold and tt. The clkout runs came after the duty
-centring. The startup, divider and pfdcp runs came on the final circuits,
-except the ss_cold startup and divider runs, which came with the fix they
-prompted. The table below gives the figures that bear on a row.
+The clkout bench also ran with 16 mismatch seeds at each crossing. Every
+figure comes from ``signoff sim`` on that configuration. The pfdcp figures
+are on the drawn pump, extracted with its wiring capacitance, and every other
+figure is a schematic figure. The vco runs came after the drift correction
+and before the fast-start tail boost, which leaves the vco bench's figures
+unchanged at ss_cold and tt. The divider runs at ss_cold, ff_hot and ss_lowrc
+came on the final circuits, the one at ss_cold with the fix it prompted. The
+clkout, pfdcp and startup runs and the divider runs at ff_highrc came at
+commit f776efa. The divider limit is the highest input frequency that every
+ratio still divides, from the search above the span (``make
+divider-limit``). The table below gives the figures that bear on a row.
 
-=========================  ===========  ===========  ===========  ===========
-Figure                     ss_cold      ff_hot       ss_lowrc     ff_highrc
-=========================  ===========  ===========  ===========  ===========
-range_low (GHz)            0.356        0.605        0.570        0.324
-range_high (GHz)           1.304        1.642        1.430        1.357
-band_overlap (%)           63.8         70.1         63.4         65.0
-band0_preset (GHz)         0.423        0.693        0.637        0.410
-band15_preset (GHz)        1.145        1.487        1.325        1.198
-drift (%)                  6.4 to 6.7   8.1 to 9.1   9.0 to 12.6  8.2 to 13.0
-kvco_ends                  0.90 to 1.11 0.87 to 1.15 0.83 to 1.20 0.97 to 1.05
-duty, no mismatch (%)      49.62        51.83        51.28        47.18
-start_error (%)            0.17         0.33         0.37         0.14
-start_error_pd_low (%)     1.92         0.98         0.62         3.71
-divider miscounts          0            0            0            DIVFF
-divider limit (GHz)        2.4          3.8          3.0          DIVFFMAX
-static phase error (ps)    53 to 96     2 to 69      11 to 43     6 to 50
-spur (dBc)                 -67.5        -62.1        -62.7        -64.5
-drift points SPE (ps)      3 to 248     112 to 223   108 to 350   75 to 81
-=========================  ===========  ===========  ===========  ===========
+=========================  ==============  ==============  ==============  ==============
+Figure                     ss_cold         ff_hot          ss_lowrc        ff_highrc
+=========================  ==============  ==============  ==============  ==============
+range_low (GHz)            0.356           0.605           0.570           0.324
+range_high (GHz)           1.304           1.642           1.430           1.357
+band_overlap (%)           63.8            70.1            63.4            65.0
+band0_preset (GHz)         0.423           0.693           0.637           0.410
+band15_preset (GHz)        1.145           1.487           1.325           1.198
+drift (%)                  6.4 to 6.7      8.1 to 9.1      9.0 to 12.6     8.2 to 13.0
+kvco_ends                  0.90 to 1.11    0.87 to 1.15    0.83 to 1.20    0.97 to 1.05
+duty, no mismatch (%)      49.58           51.77           51.24           47.05
+duty, 16 seeds (%)         48.24 to 50.35  50.64 to 52.26  50.09 to 52.05  45.50 to 47.79
+start_error (%)            0.08            0.31            0.36            0.17
+start_error_pd_low (%)     1.95            1.02            0.63            3.84
+divider miscounts          0               0               0               0
+divider limit (GHz)        2.4             3.8             3.0             4.2
+static phase error (ps)    65 to 157       18 to 95        2 to 75         1 to 91
+SPE at 0.48 V (ps)         22              174             172             168
+SPE at 1.34 V (ps)         347             322             448             137
+spur (dBc)                 -66.0           -58.3           -58.9           -59.7
+drift points spur (dBc)    -59.8           -54.3           -54.2           -55.1
+=========================  ==============  ==============  ==============  ==============
 
-Every row of the specification holds at the crossings. Two rows of the
-project's own miss there as at the main corners: drift (worst at ss_lowrc and
-ff_highrc, where the res_high_po share and the PMOS share of the fixed current
-move against each other) and kvco_ends. The pump's static phase error at
-1.34 V, the high drift point, reaches 350 ps at ss_lowrc, and the slow ramp
-with pd low leaves 3.7% at ff_highrc. The duty cycle without mismatch sits
-1.2% inside the row at ff_highrc, short of the 2% margin that the duty
-centring aimed at, because the ring's own duty spreads further there. At the
+Five rows miss at the crossings. Under mismatch the duty cycle reads 45.5%
+at ff_highrc, where 2 of 16 seeds fall below the 46% of duty_cycle, because
+the ring's own duty there is 44.5 to 46.7%. Only ss_cold keeps the 2% margin
+that DR-17 asks, since the nominal duty at ff_highrc and the greatest seeds at
+ff_hot (52.26%) and ss_lowrc (52.05%) lie beyond it. The buffer adds about
+one point at ff_highrc and none at ss_lowrc, so a buffer that moved every
+corner up by a point would meet the row at all seven corners but leave less
+margin hot. That change was not made. On the extracted pump the static phase
+error at 1.34 V, the high drift point, reaches 448 ps at ss_lowrc, 347 ps at
+ss_cold and 322 ps at ff_hot against the 300 ps of phase_error_drift, where
+the schematic pump gave 350 ps at ss_lowrc. The slow supply ramp with pd low
+leaves 3.84% at ff_highrc, 1.95% at ss_cold and 1.02% at ff_hot against the
+1% of start_error_pd_low, as at the main corners. The project's drift and
+kvco_ends rows miss there as at the main corners, worst at ss_lowrc and
+ff_highrc, where the res_high_po share and the PMOS share of the fixed
+current move against each other. Every other figure meets its row. At the
 start of the crossing runs ss_cold failed the start-up bench (the fast start
 too slow from an empty filter) and stopped the divider bench (its driver),
-both mended as section 1 describes.
+both mended as section 1 describes. The crossing misses stand in the
+project's list of open items.
 
 4. Run times
 ============
@@ -1178,3 +1194,45 @@ A 100 ns maximum step over the 100 us supply ramp saved 15% of that run's
 iterations and moved window frequencies by up to 0.045%. Running the clkout
 search on the loaded circuit in the session of the measured run saved no
 CPU (10.4 to 11.4 CPU-s against 10.6 to 12.1 CPU-s at tt).
+
+8. Plain decks
+==============
+
+The deck text of the vco, clkout and pfdcp benches left their drivers for
+plain decks under ``bench/``, and the loop and divider decks now include the
+top level and the standard cells themselves. Each driver writes a wrapper of
+the corner header, the netlist, ``.param`` and ``.csparam`` lines and the
+``.include`` of its deck, so any bench runs by hand in ngspice. The decks are
+listed in the table below with what changed in the results. Old and new deck
+text were run side by side on the corner header and cells of the tt runs of
+the sign-off of commit 616930e, with the sign-off's own ngspice init file.
+
+==========================================  ==============================================
+Deck                                        Comparison
+==========================================  ==============================================
+``bench/vco/oscillator, guess, sweep``      same tables and printed figures at tt, ss and
+                                            ff (full vco bench runs)
+``bench/clkout/search``                     band tables the same to the last bit
+``bench/clkout/clkout``                     up to 3 ppm in frequency and 0.0002 points in
+                                            duty cycle, no printed duty figure changed
+                                            over the nominal and 48 sample headers
+``bench/pfdcp/pump``                        log the same to the last digit at all five
+                                            points (full pfdcp run at tt)
+``bench/pfdcp/kvco``                        frequencies within 3 ppm and Kvco within
+                                            52 ppm, spur at 1.05 V -73.55 to -73.56 dBc
+``bench/loop``, ``bench/divider``           output the same to the last bit (shortened
+                                            loop run, full divider bench at tt)
+==========================================  ==============================================
+
+The clkout and pfdcp oscillator decks now set the band bits through sources
+where the old text tied the pins to vdd and ground. A plain deck cannot
+choose an instance line by band, because any ``.if`` in a deck stopped
+ngspice 45 with undefined parameters in the kit's capacitor models. The extra
+nodes move the ring's frequency in the last few ppm. A value passed through
+``.param`` or written with an SI suffix can also become a slightly different
+double in ngspice, so the pump deck keeps its fixed source values as literals.
+The clkbuf power, printed for information, moved in 2 of the 48 sample runs
+(0.6254 to 0.6302 mW at tt_sample_6), because its window is cut at sample
+points and the last clk_out edge moved by about 2 fs across one.
+ngspice tries a relative include from the working folder before the deck's
+own folder, so no ``ip/`` folder may sit beside a run folder.

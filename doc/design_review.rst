@@ -208,8 +208,10 @@ it.
      - medium
      - The input stack of clkbuf is narrowed, since its fall slows most at ss,
        and the merge pull-up and output pull-down restore the mean.
-     - The duty_cycle row with 16 seeds at tt, ss and ff; one seed-free run at
-       each crossing, recorded in the design notes.
+     - The duty_cycle row with 16 seeds at tt, ss and ff; the clkout bench
+       with and without 16 seeds at each crossing, recorded in the design
+       notes. With high R and C at ff, 1.89 V and -40 C two seeds read 45.5
+       and 45.7%, below the row, and that miss stands open.
    * - DR-18
      - The follower and V-to-I lag by a few degrees at crossover, which a
        static tuning curve leaves out.

@@ -14,19 +14,12 @@ import sys
 import numpy as np
 
 from txpll import measure, spice
-from txpll.benches.vco import BIT_SOURCES
+from txpll.benches.vco import wrapper
 
 # ----------------------------------------------------------------------------
 # Settings
 # ----------------------------------------------------------------------------
 TARGET   = 1.0e9
-VCTRL    = 0.85
-CLK_LOAD = 100e-15
-DIV_LOAD = 5e-15           # mmd input, wire load
-
-# The ring sits at its metastable point after the operating point, so one
-# ring node is held low there and released at t = 0.
-KICK_NODE = "xvco.n1"
 
 SEARCH_STOP   = 10e-9
 SEARCH_SETTLE = 3e-9
@@ -44,82 +37,16 @@ STEP   = 10e-12
 
 
 # ----------------------------------------------------------------------------
-# Deck
+# Runs
 # ----------------------------------------------------------------------------
-
-def bench_deck(band, stop, step, table):
-    bits = " ".join("vdd" if (band >> k) & 1 else "0" for k in (3, 2, 1, 0))
-    probes = "v(osc) v(clk_out) i(vbuf)"
-    runs = f"run\nwrdata {table} {probes}"
-    return oscillator_deck(bits, "", True, probes, f".tran {step:g} {stop:g} 0 {step:g}", runs)
-
-
-def search_deck(bands, stop, step, prefix):
-    """Unloaded oscillator runs of several bands in one session."""
-    runs = []
-    for band in bands:
-        runs += [f"alter Vs{k} dc = {(band >> k) & 1}" for k in (3, 2, 1, 0)]
-        runs += [f"tran {step:g} {stop:g} 0 {step:g}", f"wrdata {prefix}{band}.txt v(osc)", "destroy all"]
-    return oscillator_deck("b3 b2 b1 b0", BIT_SOURCES, False, "v(osc)", "", "\n".join(runs))
-
-
-def oscillator_deck(bits, controls, loaded, probes, analysis, runs):
-    lines = f"""
-* ----------------------------------------------------------------------------
-* Supplies and controls
-* ----------------------------------------------------------------------------
-Vdd    vdd    0 {{vdd}}
-Vbuf   vbuf   0 {{vdd}}
-Vpd    pd     0 0
-Vref   ref    0 0
-Vbyp   bypass 0 0
-Vctrl  vctrl  0 {VCTRL}
-{controls}
-* ----------------------------------------------------------------------------
-* Oscillator
-* ----------------------------------------------------------------------------
-xbias  vdd 0 pd ibias_cp ibias_vco bias
-xvco   vdd 0 vctrl ibias_vco pd {bits} osc vco
-
-* pump bias sink into a diode, as in the pump
-XMcp   ibias_cp ibias_cp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.6 ps=8.6
-"""
-    if loaded:
-        lines += f"""
-* ----------------------------------------------------------------------------
-* Loads
-* ----------------------------------------------------------------------------
-xdiv2   vdd  0 osc pd div2_out div2
-Cdiv    div2_out 0 {DIV_LOAD:g}
-xclkbuf vbuf 0 osc ref bypass pd clk_out clkbuf
-Cload   clk_out  0 {CLK_LOAD:g}
-"""
-    lines += f"""
-* ----------------------------------------------------------------------------
-* Analysis
-* ----------------------------------------------------------------------------
-.ic v({KICK_NODE})=0
-.option method=trap
-.save {probes}
-{analysis}
-.control
-set num_threads=1
-{runs}
-.endc
-"""
-    return lines
-
 
 def oscillate(name, band, stop, step, settle):
     """Waveforms of one loaded run; raises SimulationError when the ring is still."""
-    _, _, folder = spice.environment()
+    header, _, _ = spice.environment()
     corner, vdd, _ = spice.corner()
-    table = folder / f"{name}.txt"
-    names = ("osc", "clk_out", "supply")
-    deck = spice.deck(f"{name} band {band} at {corner}", bench_deck(band, stop, step, table))
-    spice.run(name, deck)
-    waves = spice.wrdata(table, names)
-    table.unlink()
+    spice.run(name, wrapper(f"{name} band {band} at {corner}", header, "bench/clkout/clkout.spice",
+                            {"band": band, "stop": stop, "step": step}))
+    waves = spice.table("clkout.txt", ("osc", "clk_out", "supply"))
     t, v = waves["osc"]
     try:
         f = measure.frequency(t, v, vdd / 2, settle)
@@ -134,15 +61,16 @@ def oscillate(name, band, stop, step, settle):
 
 def search(bands):
     """Unloaded frequency of each band, one session for all."""
-    _, _, folder = spice.environment()
+    header, _, _ = spice.environment()
     corner, vdd, _ = spice.corner()
     name = f"clkout_search{bands[0]}"
-    prefix = folder / f"{name}_band"
-    spice.run(name, spice.deck(f"{name} at {corner}",
-                               search_deck(bands, SEARCH_STOP, SEARCH_STEP, prefix)))
+    entries = [f".csparam bands={len(bands)}"]
+    entries += [f".csparam band_{entry}={band}" for entry, band in enumerate(bands)]
+    spice.run(name, wrapper(f"{name} at {corner}", header, "bench/clkout/search.spice",
+                            {"stop": SEARCH_STOP, "step": SEARCH_STEP}, lines=entries))
     found = {}
     for band in bands:
-        t, v = spice.table(f"{prefix.name}{band}.txt", ["osc"])["osc"]
+        t, v = spice.table(f"search_{band}.txt", ["osc"])["osc"]
         try:
             found[band] = measure.frequency(t, v, vdd / 2, SEARCH_SETTLE)
         except measure.MeasureError as error:

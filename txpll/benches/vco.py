@@ -3,12 +3,12 @@
 # ----------------------------------------------------------------------------
 """Tuning curves of the oscillator, loaded by div2 and clkbuf as in the top.
 
-One deck steps every band through the sweep points with alter, and every
-point starts again from its own operating point, so the V-to-I and the fixed
-current are settled when the ring starts.  The frequency is read on the ring
-node n3, whose slow edges interpolate to a small fraction of a picosecond.
-The drift deck reruns bands 0, 8 and 15 at the preset over temperature and
-supply at the corner's process, all in one session.
+bench/vco/sweep.spice steps every band through the sweep points with alter,
+and every point starts again from its own operating point, so the V-to-I and
+the fixed current are settled when the ring starts.  The frequency is read on
+the ring node n3, whose slow edges interpolate to a small fraction of a
+picosecond.  bench/drift/drift.spice reruns bands 0, 8 and 15 at the preset
+over temperature and supply at the corner's process, all in one session.
 """
 
 import csv
@@ -30,9 +30,6 @@ TRIM     = (0.60, 1.10)
 LOCK     = (0.65, 1.05)    # ends of the lock region
 END_SPAN = 0.05            # half-width of the secant taken at each end
 TARGET   = 1.0e9
-CLK_LOAD = 100e-15
-DIV_LOAD = 5e-15           # mmd input, wire load
-R_SOURCE = 1e3             # vctrl source resistance
 
 # Drift at fixed codes: bands at the preset over temperature and supply
 DRIFT_BANDS  = (0, 8, 15)
@@ -42,10 +39,8 @@ NOMINAL_VDD  = 1.8
 LEAK_TEMP    = 125
 LEAK_VCTRL   = (0.45, 0.85, 1.25)
 
-# The ring sits at its metastable point after the operating point, so one
-# ring node is held low there and released at t = 0.
+# ring node held low at the operating point, left out of the guesses
 KICK_NODE = "xvco.n1"
-RING_NODE = "xvco.n3"
 
 # The period on n3 settles to 3e-5 within 3 ns of the kick, and then beats
 # against the time step by about 2e-5 over four periods, which four whole
@@ -96,84 +91,44 @@ def _sizing(low, high):
 # Deck
 # ----------------------------------------------------------------------------
 
-def sweep_runs(plan, prefix):
-    runs = []
-    for band, v, stop, step, _ in plan:
-        runs += [f"alter Vs{k} dc = {(band >> k) & 1}" for k in (3, 2, 1, 0)]
-        runs += [f"alter Vctrl dc = {v:.2f}",
-                 f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
-                 f"wrdata {prefix}_{band}_{v:.3f} v({RING_NODE})",
-                 "destroy all"]
-    return "\n".join(runs)
-
-
-def operating_point_runs(band, v, raw):
-    bits = [f"alter Vs{k} dc = {(band >> k) & 1}" for k in (3, 2, 1, 0)]
-    return "\n".join(bits + [f"alter Vctrl dc = {v:.2f}", "save all", "op", "set filetype=ascii", f"write {raw}"])
-
-
 def guesses(nodeset):
     return ".nodeset " + " ".join(f"v({node})={value:.6g}" for node, value in nodeset.items())
 
 
-BIT_SOURCES = """
-* band bits as full-swing levels, selected by the 0/1 sources
-Vs3    s3     0 0
-Vs2    s2     0 0
-Vs1    s1     0 0
-Vs0    s0     0 0
-Bb3    b3     0 v = v(vdd) * v(s3)
-Bb2    b2     0 v = v(vdd) * v(s2)
-Bb1    b1     0 v = v(vdd) * v(s1)
-Bb0    b0     0 v = v(vdd) * v(s0)
-"""
+def plan_lines(plan):
+    """The run list of bench/vco/sweep.spice as .csparam lines, one a point.
+
+    vctrl is written with two decimals and the times with four digits, so
+    the preset point of the end bands runs at vctrl rounded to 10 mV.
+    """
+    lines = [f".csparam points={len(plan)}"]
+    for point, (band, v, stop, step, _) in enumerate(plan):
+        lines.append(f".csparam band_{point}={band} vctrl_{point}={v:.2f} "
+                     f"stop_{point}={stop:.4g} step_{point}={step:.4g}")
+    return lines
 
 
-def bench_deck(runs, nodeset=None):
-    return f"""
-* ----------------------------------------------------------------------------
-* Supplies and controls
-* ----------------------------------------------------------------------------
-Vdd    vdd    0 {{vdd}}
-Vpd    pd     0 0
-Vref   ref    0 0
-Vbyp   bypass 0 0
-Vctrl  vsrc   0 {PRESET}
-Rctrl  vsrc   vctrl {R_SOURCE:g}
-
-{BIT_SOURCES.strip()}
-
-* ----------------------------------------------------------------------------
-* Oscillator and its loads
-* ----------------------------------------------------------------------------
-xbias   vdd 0 pd ibias_cp ibias_vco bias
-XMcp    ibias_cp ibias_cp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=81 ps=81
-xvco    vdd 0 vctrl ibias_vco pd b3 b2 b1 b0 vco_out vco
-xdiv2   vdd 0 vco_out pd div2_out div2
-Cdiv    div2_out 0 {DIV_LOAD:g}
-xclkbuf vdd 0 vco_out ref bypass pd clk_out clkbuf
-Cload   clk_out  0 {CLK_LOAD:g}
-
-* ----------------------------------------------------------------------------
-* Analysis
-* ----------------------------------------------------------------------------
-.ic v({KICK_NODE})=0
-{guesses(nodeset) if nodeset else ""}
-.option method=trap
-.save v({RING_NODE})
-.control
-set num_threads=1
-{runs}
-.endc
-"""
+def wrapper(title, header, deck, params, nodeset=None, lines=()):
+    """Header, cells, .param values, extra lines and .nodeset ahead of a plain deck."""
+    _, netlist, _ = spice.environment()
+    values = " ".join(f"{key}={value:.6g}" for key, value in params.items())
+    text = [f"* {title}", f".include {header}", f".include {netlist}"]
+    if values:
+        text.append(f".param {values}")
+    text += lines
+    if nodeset:
+        text.append(guesses(nodeset))
+    text.append(f".include {spice.ROOT / deck}")
+    return "\n".join(text) + "\n.end\n"
 
 
 def operating_point(band=GUESS_POINT[0], v=GUESS_POINT[1]):
     """Node voltages of one sweep point, as .nodeset guesses for the others."""
-    _, _, folder = spice.environment()
+    header, _, folder = spice.environment()
     corner, _, _ = spice.corner()
     raw = folder / "vco_guess.raw"
-    spice.run("vco_guess", spice.deck(f"vco_guess at {corner}", bench_deck(operating_point_runs(band, v, raw))))
+    spice.run("vco_guess", wrapper(f"vco_guess at {corner}", header, "bench/vco/guess.spice",
+                                   {"band": band, "vctrl": v}))
     lines = raw.read_text().splitlines()
     raw.unlink()
     try:
@@ -191,14 +146,14 @@ def operating_point(band=GUESS_POINT[0], v=GUESS_POINT[1]):
 
 def run_plan(plan, name, nodeset):
     """Frequency and whole periods at each (band, vctrl) of the plan, one session."""
-    _, _, folder = spice.environment()
+    header, _, _ = spice.environment()
     corner, vdd, _ = spice.corner()
-    prefix = folder / name
-    spice.run(name, spice.deck(f"{name} at {corner}", bench_deck(sweep_runs(plan, prefix), nodeset)))
+    spice.run(name, wrapper(f"{name} at {corner}", header, "bench/vco/sweep.spice", {},
+                            nodeset, plan_lines(plan)))
 
     found = {}
-    for band, v, _, step, settle in plan:
-        t, wave = spice.table(f"{name}_{band}_{v:.3f}", ["ring"])["ring"]
+    for point, (band, v, _, step, settle) in enumerate(plan):
+        t, wave = spice.table(f"sweep_{point}.txt", ["ring"])["ring"]
         try:
             edges = measure.crossings(t, wave, vdd / 2, "rise")
             edges = edges[edges >= settle]
@@ -257,18 +212,6 @@ def header_copy(name, temp, vdd):
     path = folder / f"{name}_header.spice"
     path.write_text(f"* copy of the corner header with .temp and .param vdd changed\n{text}")
     return path
-
-
-def wrapper(title, header, deck, params, nodeset=None):
-    _, netlist, _ = spice.environment()
-    values = " ".join(f"{key}={value:.6g}" for key, value in params.items())
-    lines = [f"* {title}", f".include {header}", f".include {netlist}"]
-    if values:
-        lines.append(f".param {values}")
-    if nodeset:
-        lines.append(guesses(nodeset))
-    lines.append(f".include {spice.ROOT / deck}")
-    return "\n".join(lines) + "\n.end\n"
 
 
 def drift(vctrl, nodeset):
