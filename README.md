@@ -33,7 +33,7 @@ The blocks are listed in the table below.
 
 ## 2. Results
 
-The figures below come from several runs, and the run column of each table names the one a figure comes from. No whole sign-off of the synthesizer with the drawn pump had finished when these tables were written. The `.ci/run` of commit 616930e signed off the pump (SIGNOFF PASS) and ended SIGNOFF OPEN for the synthesizer, every failing row being listed in `signoff/pending` (section 7), in 6927 s. The runs are these.
+The figures below come from several runs, and the run column of each table names the one a figure comes from. The `.ci/run` of commit 616930e is the last whole sign-off with the drawn pump. It signed off the pump (SIGNOFF PASS) and ended SIGNOFF OPEN for the synthesizer, every failing row being listed in `signoff/pending` (section 7), in 6927 s. `doc/datasheet.rst` gives every row from that run. The runs are these.
 
 | Run | What was run |
 |---|---|
@@ -95,7 +95,7 @@ The other rows are listed in the table below.
 
 The jitter estimate lists 35 sources. At tt the V-to-I's low-node device and four summing-mirror devices carry 11 to 18% of the variance each, and the pump, filter resistor, divider and detector together 0.36% (`doc/phase_noise.png`, model 3167bb6 at tt). The stretch rows are printed and not judged: jitter_stretch (11 ps) is missed at every corner, and spur_stretch (-38 dBc) is met.
 
-The loop rows come from the loop bench of the `.ci/run` of commit 616930e, which ran the whole synthesizer on transistors with the extracted pump and the buffered detector at each corner (bands 12, 14 and 9, codes 20, 22 and 18 at tt, ss and ff). The lock transient `doc/lock_transient.png` is still from the schematic-pump run of commit f9adcc3, and the tuning curves `doc/vco_tuning.png` are from the vco bench at tt before the oscillator's last change.
+The loop rows come from the loop bench of the `.ci/run` of commit 616930e, which ran the whole synthesizer on transistors with the extracted pump and the buffered detector at each corner (bands 12, 14 and 9, codes 20, 22 and 18 at tt, ss and ff). The lock transient `doc/lock_transient.png` is drawn by `python3 -m txpll.plots lock` from the loop bench's waveform file of that run at tt, and the tuning curves `doc/vco_tuning.png` are from the vco bench at tt before the oscillator's last change.
 ## 3. Control logic and register port
 
 pll_ctrl runs on the reference clock (clk_ref). rst_n is asserted asynchronously and released on a clock edge, and every output is defined during and after reset. fb is counted by a Gray-code counter in its own clock domain and read in the reference domain through two flip-flops. Count windows open and close on the falling edge of clk_ref, half a period from the locked fb edge, so every count in lock is exact.
@@ -215,7 +215,7 @@ The folders are listed in the table below.
 | `rtl/` | pll_ctrl |
 | `layout/` | the pump's layout script and its plot script |
 | `flow/` | the OpenROAD flow script of pll_ctrl, its flow configuration and constraints |
-| `bench/` | plain ngspice decks of the newer benches (`loop.spice`, `divider.spice`, `startup.spice`, `model/`, `drift/`), the crossing configuration, the logic testbench (`logic/`), behavioural stand-ins and unit decks |
+| `bench/` | plain ngspice decks of every bench (`loop.spice`, `divider.spice`, `startup.spice`, `power.spice`, `vco/`, `clkout/`, `pfdcp/`, `model/`, `drift/`, `noise/`), the crossing configuration, the logic testbench (`logic/`), behavioural stand-ins and unit decks |
 | `txpll/` | bench drivers (`python3 -m txpll.bench NAME`), block measurements, loop model, logic runner, measurements and plots |
 | `tests/` | pytest of the measurements, the model and the trim arithmetic; `tests/cases/` holds the project's own test inputs, `tests/faults/` the planted faults |
 | `signoff/` | sign-off configurations, the locked limits and the open items |
@@ -223,4 +223,4 @@ The folders are listed in the table below.
 
 ## 7. Open items
 
-Everything not met or not built yet stands in `signoff/pending`, which CI prints. The rows still missed are the oscillator's drift at fixed codes at ff, Kvco at the window's ends, the pump's pulse gain over the trim's assumption, the static phase error at the high drift point at ss and the start error with pd low through a supply ramp, each with its best figure and its attempts in the design notes. The crossings have not been run on the extracted pump, and CI takes longer than the 30 minutes it aims at.
+Everything not met or not built yet stands in `signoff/pending`, which CI prints. The rows still missed are the oscillator's drift at fixed codes at ff, Kvco at the window's ends, the pump's pulse gain over the trim's assumption, the static phase error at the high drift point at ss and the start error with pd low through a supply ramp, each with its best figure and its attempts in the design notes. At the crossings (design notes, section 3) the duty cycle misses its row under mismatch with high R and C at ff, which is not yet mended, and CI takes longer than the 30 minutes it aims at.
