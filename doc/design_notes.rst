@@ -868,17 +868,18 @@ handover runs and the model comparison add about 15 minutes under load.
 5. Plots
 ========
 
-Both plots in this folder are drawn from the schematic runs of the ``.ci/run``
-sign-off at commit fdf3dd4. ``lock_transient.png`` is the tt corner of the loop
-bench (``python3 -m txpll.plots lock`` on its run folder), and
-``vco_tuning.png`` is the tt corner of the vco bench (``plot_tuning`` on its
-``vco_tuning.csv``). ``make loop`` and ``make vco-plot`` draw them again from
-fresh tt runs.
+``lock_transient.png`` and ``vco_tuning.png`` are drawn from the tt runs of
+the ``.ci/run`` sign-off of commit 616930e. ``lock_transient.png`` is the loop
+bench with the extracted pump (``python3 -m txpll.plots lock`` on its run
+folder), and ``vco_tuning.png`` is the vco bench on the schematic
+(``plot_tuning`` on its ``vco_tuning.csv``). ``make loop`` and ``make
+vco-plot`` draw them again from fresh tt runs.
 
 ``cp_layout.png`` is drawn from the GDS that ``make layout`` builds, by
 ``make layout-plot``. ``phase_noise.png`` shows the output phase noise of
 every source at tt from the model bench's ``phase_noise.csv`` (``make
-noise-plot``). The lock transient was drawn before the pump was extracted.
+noise-plot``). ``cold_start.png`` is pll_ctrl's cold start against the loop
+model with the committed tt parameters (``make cold-start-plot``).
 
 6. Pump decks
 =============

@@ -95,7 +95,7 @@ The other rows are listed in the table below.
 
 The jitter estimate lists 35 sources. At tt the V-to-I's low-node device and four summing-mirror devices carry 11 to 18% of the variance each, and the pump, filter resistor, divider and detector together 0.36% (`doc/phase_noise.png`, model 3167bb6 at tt). The stretch rows are printed and not judged: jitter_stretch (11 ps) is missed at every corner, and spur_stretch (-38 dBc) is met.
 
-The loop rows come from the loop bench of the `.ci/run` of commit 616930e, which ran the whole synthesizer on transistors with the extracted pump and the buffered detector at each corner (bands 12, 14 and 9, codes 20, 22 and 18 at tt, ss and ff). The lock transient `doc/lock_transient.png` is drawn by `python3 -m txpll.plots lock` from the loop bench's waveform file of that run at tt, and the tuning curves `doc/vco_tuning.png` are from the vco bench at tt before the oscillator's last change.
+The loop rows come from the loop bench of the `.ci/run` of commit 616930e, which ran the whole synthesizer on transistors with the extracted pump and the buffered detector at each corner (bands 12, 14 and 9, codes 20, 22 and 18 at tt, ss and ff). The lock transient `doc/lock_transient.png` is drawn by `python3 -m txpll.plots lock` from the loop bench's waveform file of that run at tt, and the tuning curves `doc/vco_tuning.png` from the vco bench's tuning table of that run at tt.
 ## 3. Control logic and register port
 
 pll_ctrl runs on the reference clock (clk_ref). rst_n is asserted asynchronously and released on a clock edge, and every output is defined during and after reset. fb is counted by a Gray-code counter in its own clock domain and read in the reference domain through two flip-flops. Count windows open and close on the falling edge of clk_ref, half a period from the locked fb edge, so every count in lock is exact.
