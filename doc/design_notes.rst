@@ -577,6 +577,48 @@ not kept). It needs decoupling on each gate line against the legs' Miller
 kicks, the dumps balanced again and a new unit row in the layout, and was
 not drawn.
 
+**Static phase error at the high drift point (phase_error_drift).** At ss
+(125 C, 1.71 V) the pfdcp bench read 427 ps at 1.34 V against 300 ps.
+Separate UP and DN pulses on the extracted pump showed that the DN charge a
+cycle is flat above 0.9 V, because vx stops near 0.79 V below the DN switch's
+gate. The UP charge falls by 30 fC from 1.05 to 1.34 V. About a third of that
+is DC current. The legs keep only 0.31 V at 1.34 V, and the replica's own UP
+source is in triode too, so vrep stops at 1.22 V and the UP current is 7.7%
+low. The rest is the charge that vy gives up as it falls from the supply at
+each pulse, which shrinks as vy follows vctrl upward. An ideal 1 nF on pbias
+changed the charge by 0.01 fC. Three attempts were made (design runs, not
+kept):
+
+1. UP legs and the replica's units at 1/0.52 um in place of 0.5/1 um, the
+   same area at four times the W/L. On the schematic the UP current at
+   1.34 V held within 0.3% of its 1.05 V value and vrep followed to 1.34 V.
+   Drawn with DRC and LVS clean, the pfdcp bench read 365.5 ps at 1.34 V at
+   ss (229.8 ps at tt, 142.3 ps at ff), nominal, and the pump bench 125 ps
+   worst at ss. The vy charge remains, and the balance at 0.85 V moved 6 fC
+   towards DN, so tt got worse. At 0.5 um the metal3 pads of a leg's
+   terminals sit 0.29 um apart, hence 0.52 um. Not kept, because it misses
+   the row and its pulse gain and mismatch runs were not made.
+2. Half the UP switch, with the replica's copies halved. On the schematic
+   the charge at 1.34 V went from -18.0 to -24.8 fC, because the larger drop
+   took the legs' headroom, so the switch's own capacitance does not set the
+   slope. Weaker DN switches moved the whole curve by 7 to 10 fC and kept its
+   span. Not drawn.
+3. A lower lock window, as an estimate only. Pump-bench figures on the
+   extracted pump at 0.38 and 1.25 V put the two drift ends near 255 to
+   295 ps nominal at ss for a shift of 0.07 to 0.1 V, inside the mismatch
+   spread of the row, with the low end below the 0.45 V that the replica
+   amplifier covers. No change to the calibration was made.
+
+The vco bench's drift table puts the high point at 1.14 to 1.18 V for a loop
+locked at 1.05 V at -40 C and run at 125 C and 1.71 V, and at 1.27 V when
+calibrated at 1.89 V. The bench's 1.34 V takes the whole 7% of the ss drift
+figure, which includes 125 C at 1.89 V, where the pump has 0.18 V more
+headroom. The drift points were left as they are, since moving them would
+change what the row judges. pll_ctrl recalibrates only on loss of lock, so
+it does not bound vctrl. Holding vy near vctrl while the UP switch is open,
+which removes the vy charge, is the next step and was not drawn. The row
+stays open.
+
 1.8 Random jitter
 -----------------
 
