@@ -544,11 +544,14 @@ reaches 468.1 ps over 16 seeds, against 300 ps. It reads at most 238.0 ps at
 tt and 172.4 ps at ff (pfdcp bench, extracted). A loop locked at 1.05 V at one
 temperature end reaches 1.34 V at the other.
 
-**Start with pd low (start_error_pd_low).** With pd low through a 100 us
-supply ramp the fast start never opens, and the oscillator is 1.94% off at
-the first search window at tt, 2.28% at ss and 1.62% at ff, against 1%
-(startup bench, schematic). The start_error row, which covers ramps with pd
-held as reset holds it, reads at most 0.33%.
+**Start with pd low (start_error_pd_low).** In the sign-off of commit 616930e,
+with pd low through a 100 us supply ramp the fast start never opened, and the
+oscillator was 1.94% off at the first search window at tt, 2.28% at ss and
+1.62% at ff, against 1% (startup bench, schematic). A supply-ramp sense in
+the oscillator now holds the fast-start window open while VDD rises. The
+startup bench on the schematic then gives 0.18, 0.31 and 0.10% at tt, ss and
+ff (design runs after commit 411240f, design notes section 1.1), and 1.02%
+at the ff_hot crossing, which stays open.
 
 **Lock on a slowly slipping loop.** With the end band 0.1% short of the
 target, lock can be claimed on a loop that slips too slowly for the count
@@ -557,8 +560,10 @@ a listed miss of DR-8). At 0.5% short no lock was claimed.
 
 **Crossings.** The four crossing corners ran once, without mismatch, and the
 clkout bench with 16 seeds (design notes, section 3, runs at commit f776efa,
-pfdcp on the extracted pump, the rest schematic). The duty cycle reads 45.50
-to 47.79% over the seeds with high R and C at ff, 1.89 V and -40 C, so 2 of
-16 seeds fall below the specification's 46%. The static phase error at
+pfdcp on the extracted pump, the rest schematic). The duty cycle read 45.50
+to 47.79% over the seeds with high R and C at ff, 1.89 V and -40 C, below the
+specification's 46%. After a change to clkbuf's merge and output stages it
+reads 47.39 to 49.62% there and 46.78 to 49.79% at ss, the least margin of
+the seven corners (design runs, schematic, design notes section 1.1). The static phase error at
 1.34 V reaches 448 ps at ss models with low R and C, and the start error with
 pd low 3.84% at the high-R ff crossing.

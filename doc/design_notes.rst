@@ -153,11 +153,34 @@ from 0.3 to 10 us now gives a frequency within 0.1% of settled from 1.28 us
 through the close of the window at tt, ss and ff.
 
 **Slow supply ramp with pd low.** On a 100 us supply ramp with pd low the
-timer follows the supply, the fast start never opens, and the filtered
-current lags the ramp. The oscillator is then 1.6 to 2.2% off 1.28 us after
-the ramp ends (startup bench, tt, ss and ff). With pd held through the ramp,
-as pll_ctrl's reset holds it, the error is under 0.1%. The row
-start_error_pd_low stays open.
+timer followed the supply, the fast start never opened, and the filtered
+current lagged the ramp. The oscillator was then 1.6 to 2.3% off 1.28 us
+after the ramp ended (startup bench, tt, ss and ff) and 3.7% off at the
+ff_highrc crossing. With pd held through the ramp, as pll_ctrl's reset holds
+it, the error was under 0.35%. A ramp sense was added, in which a capacitor
+from VDD feeds a diode that is mirrored onto a pull-up. Held in reset by the
+sense while VDD rose, the timer met the row at tt (0.14%), but it restarted
+only once the sense current had decayed, so the window closed 10.5 us after a
+100 us ramp with pd held instead of 1.95 us. With the sense holding the
+window open directly, through a NAND with the timer, the row was met at tt
+and ss (0.12 and 0.28%) and missed at ff (1.64%), where the narrow diode and
+its wide sink lost their ratio in weak inversion and the window never opened.
+The third attempt is kept. The sense opens the window directly, its sink is
+24 units of the diode, and the pull-up, a copy of the oscillator bias, is
+0.65 uA. The ramps with pd low now give 0.18, 0.31, 0.10 and 0.16% at tt, ss,
+ff and ff_highrc, and the pd pulses and pd-held ramps stay within 0.34%. The
+window still closes 1.95 us after pd falls at tt. The sense current decays
+slowly once VDD stops rising, so the window closes 0.2 to 2.3 us after a
+100 us ramp and 2.6 us or later after a 1 us ramp. The vco bench's figures at
+tt are unchanged. At the ff_hot crossing the pull-up is 0.92 uA against a
+1.12 uA sink (a sense deck that is not kept), the window does not open on the
+100 us ramp and the error is 1.02%, over the row's limit at that crossing.
+A smaller pull-up (about 0.45 uA at tt) is the next step, at the cost of a
+longer window after fast ramps. A supply step inside the specified range
+cannot open the window, because the capacitor then lifts the diode's gate by
+less than a threshold. With the ring held, a step of 1.8 to 1.89 V in 1 us at
+tt lifted it by 88 mV, and 1.71 to 1.89 V in 0.1 us at ff by 176 mV, and the
+window stayed shut (design runs, not kept).
 
 **Output duty follows the ring.** The duty at the ring node itself moved from
 47.0% at ff to 50.2% at ss, and the tap and buffer passed it on, so the
@@ -169,6 +192,24 @@ pull-up and output pull-down restore the mean. The clkout bench now gives
 seeds, with a 93 ps output fall at tt. At the crossings ff with high R and C
 reads 47.2% and ff hot at 1.71 V 51.8% without mismatch, inside the row but
 short of 2% of margin, because the ring's own duty spreads further there.
+
+**Duty spread at the crossings.** With mismatch the clkout bench gave 45.50
+to 47.79% at ff with high R and C at 1.89 V and -40 C, because the ring's own
+duty there is 44.5 to 46.7%. Width changes alone move the duty further at
+1.71 V and hot than at ff cold, so an even shift left less than 1% of margin
+at both ends (nominal screens of one device at a time at four crossings).
+Two buffer devices were given a longer channel instead. The merge pull-up at
+L = 0.18 um loses more drive at 1.71 V and ss than at 1.89 V, and the drive
+pull-down at L = 0.5 um gains more from cold than the short devices around
+it. The merge pull-down was widened, and the drive pull-up and output
+pull-down were narrowed to restore the mean. Over 16 seeds the clkout bench
+now gives 47.4 to 49.6% at ff_highrc, 49.8 to 51.9% at ff_hot, 47.8 to 50.9%
+at ss_lowrc and 50.0 to 52.6% at ss_cold, and 49.3 to 51.4% at tt, 46.8 to
+49.8% at ss and 49.8 to 51.7% at ff (design runs on the schematic, one
+attempt at 16 seeds). The buffer draws about 11% more at ff_highrc (0.75
+against 0.68 mW nominal). The least margin is now at ss, 0.8%, short of the
+2% that DR-17 aimed at. The output rise and fall times were not measured
+after the change.
 
 **Fast start too slow from an empty filter at ss and -40 C.** After a 10 us
 power-down or a supply ramp the fixed-current filter is empty, and the fast
@@ -756,7 +797,7 @@ kvco_ends                  0.90 to 1.11    0.87 to 1.15    0.83 to 1.20    0.97 
 duty, no mismatch (%)      49.58           51.77           51.24           47.05
 duty, 16 seeds (%)         48.24 to 50.35  50.64 to 52.26  50.09 to 52.05  45.50 to 47.79
 start_error (%)            0.08            0.31            0.36            0.17
-start_error_pd_low (%)     1.95            1.02            0.63            3.84
+start_error_pd_low (%)     1.95 / 0.07     1.02            0.63 / 0.63     3.84 / 0.16
 divider miscounts          0               0               0               0
 divider limit (GHz)        2.4             3.8             3.0             4.2
 static phase error (ps)    65 to 157       18 to 95        2 to 75         1 to 91
@@ -766,19 +807,20 @@ spur (dBc)                 -66.0           -58.3           -58.9           -59.7
 drift points spur (dBc)    -59.8           -54.3           -54.2           -55.1
 =========================  ==============  ==============  ==============  ==============
 
-Five rows miss at the crossings. Under mismatch the duty cycle reads 45.5%
-at ff_highrc, where 2 of 16 seeds fall below the 46% of duty_cycle, because
-the ring's own duty there is 44.5 to 46.7%. Only ss_cold keeps the 2% margin
+Five rows missed at the crossings. Under mismatch the duty cycle read 45.5%
+at ff_highrc, where 2 of 16 seeds fell below the 46% of duty_cycle, because
+the ring's own duty there is 44.5 to 46.7%. Only ss_cold kept the 2% margin
 that DR-17 asks, since the nominal duty at ff_highrc and the greatest seeds at
-ff_hot (52.26%) and ss_lowrc (52.05%) lie beyond it. The buffer adds about
-one point at ff_highrc and none at ss_lowrc, so a buffer that moved every
-corner up by a point would meet the row at all seven corners but leave less
-margin hot. That change was not made. On the extracted pump the static phase
+ff_hot (52.26%) and ss_lowrc (52.05%) lay beyond it. The buffer was changed
+after these runs (section 1.1, duty spread at the crossings), and the row now
+holds at all seven corners with at least 0.8% of margin. On the extracted pump the static phase
 error at 1.34 V, the high drift point, reaches 448 ps at ss_lowrc, 347 ps at
 ss_cold and 322 ps at ff_hot against the 300 ps of phase_error_drift, where
 the schematic pump gave 350 ps at ss_lowrc. The slow supply ramp with pd low
-leaves 3.84% at ff_highrc, 1.95% at ss_cold and 1.02% at ff_hot against the
-1% of start_error_pd_low, as at the main corners. The project's drift and
+left 3.84% at ff_highrc, 1.95% at ss_cold and 1.02% at ff_hot against the
+1% of start_error_pd_low, as at the main corners. With the ramp sense of
+section 1.1 (the second figure of that line, startup bench at ss_cold,
+ss_lowrc and ff_highrc, and 1.02% again at ff_hot) only ff_hot misses. The project's drift and
 kvco_ends rows miss there as at the main corners, worst at ss_lowrc and
 ff_highrc, where the res_high_po share and the PMOS share of the fixed
 current move against each other. Every other figure meets its row. At the

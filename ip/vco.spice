@@ -120,11 +120,24 @@ XCL   fg    vss   sky130_fd_pr__cap_mim_m3_1 w=70 l=70                         $
 * XMQ10 triples the amplifier's tail while the window is open.  From an
 * empty filter at ss and -40 C, fg must slew 0.73 V on XCL and the XMS1
 * gate, which 10 uA took 1.6 us, past the first search window at 1.28 us.
+* The window is also held open while VDD rises, so a supply ramp with pd
+* low ends with the filter settled.  The timer alone follows a 100 us ramp,
+* and the ring was 1.6 to 2.3% off at the first search window.  The sense
+* current decays slowly once VDD stops, so the window closes 0.2 to 2.3 us
+* after a 100 us ramp and 2.6 us or later after a 1 us ramp.
 XRT   pdb   pdd   vss sky130_fd_pr__res_high_po_0p35 l=800                     $ timer, about 4 us
 XCT   pdd   vss   sky130_fd_pr__cap_mim_m3_1 w=49 l=49                         $ timer, about 5 pF
 XMQ9  pdd   pd    vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ timer reset while pd is high, minimum size is fast enough
-XMQ1  pddb  pdd   vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ long against crowbar on the slow ramp
+XMQ1  pddb  pdd   qr    vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ long against crowbar on the slow ramp
+XMQ12 qr    rs    vss   vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ window also open while VDD rises, strong so the timer's threshold stays that of XMQ1
 XMQ2  pddb  pdd   vdd   vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ long against crowbar on the slow ramp
+XMQ13 pddb  rs    vdd   vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ window also open while VDD rises, size of XMQ2
+
+* supply ramp sense
+XCR   vdd   rmp   sky130_fd_pr__cap_mim_m3_1 w=35 l=35                         $ about 55 nA on a 100 us ramp
+XMQ14 rmp   rmp   vss   vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ sense diode, weak inversion on the slow ramp
+XMQ15 rs    rmp   vss   vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=24 mult=24  $ 24 diode units, 1.3 uA on a 100 us ramp, unit width kept for a true ratio in weak inversion
+XMQ16 rs    ibias vdd   vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.5 ad=0.406 as=0.406 pd=3.38 ps=3.38  $ 0.65 uA pull-up, 1.8 times under the sink of a 100 us ramp at ff, a smaller one lengthens the window
 XMQ3  fastb pdb   qn    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ start window NAND
 XMQ4  qn    pddb  vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ start window NAND
 XMQ5  fastb pdb   vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ start window NAND

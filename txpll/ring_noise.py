@@ -128,7 +128,7 @@ BIAS_GROUPS = (
     ("bias diode XMB0",                   ("xvco.xmb0",)),
     ("bias tails XMB2-XMB7",              tuple(f"xvco.xmb{k}" for k in range(2, 8))),
     ("controls XMI0-XMI9, XMB1",          tuple(f"xvco.xmi{k}" for k in range(10)) + ("xvco.xmb1",)),
-    ("fast start XMQ0-XMQ11, XRT",        tuple(f"xvco.xmq{k}" for k in range(12)) + ("xvco.xrt",)),
+    ("fast start XMQ0-XMQ16, XRT",        tuple(f"xvco.xmq{k}" for k in range(17)) + ("xvco.xrt",)),
     ("bias cell XMP1-XMP2",               ("xbias.xmp1", "xbias.xmp2")),
     ("bias cell XMN1-XMN2, XRS",          ("xbias.xmn1", "xbias.xmn2", "xbias.xrs")),
     ("bias cell XMO2",                    ("xbias.xmo2",)),
