@@ -550,7 +550,7 @@ oscillator was 1.94% off at the first search window at tt, 2.28% at ss and
 1.62% at ff, against 1% (startup bench, schematic). A supply-ramp sense in
 the oscillator now holds the fast-start window open while VDD rises. The
 startup bench on the schematic then gives 0.18, 0.31 and 0.10% at tt, ss and
-ff (design runs after commit 411240f, design notes section 1.1), and 1.02%
+ff (design runs on commit f776efa with the sense added, design notes section 1.1), and 1.02%
 at the ff_hot crossing, which stays open.
 
 **Lock on a slowly slipping loop.** With the end band 0.1% short of the
