@@ -131,13 +131,17 @@ def test_reference_matches_the_driver():
     assert width == pytest.approx(period / 2 - rise, abs=1e-18)
 
 
+def check_bit_sources(name, source, node, param, value, bits):
+    values = {"vdd": VDD, param: value, "floor": math.floor}
+    sources = re.findall(rf"^{source}(\d) +{node}\d +0 \{{(.*)\}}$", deck(name), re.M)
+    assert len(sources) == bits
+    for bit, expression in sources:
+        assert eval(expression, {"__builtins__": {}}, values) == VDD * (value >> int(bit) & 1)
+
+
 @pytest.mark.parametrize("code", [0, 16, 32, 48, 63])
 def test_code_sources(code):
-    values = {"vdd": VDD, "icp": code, "floor": math.floor}
-    sources = re.findall(r"^Vi(\d) +icp\d +0 \{(.*)\}$", deck("pump.spice"), re.M)
-    assert len(sources) == 6
-    for bit, expression in sources:
-        assert eval(expression, {"__builtins__": {}}, values) == VDD * (code >> int(bit) & 1)
+    check_bit_sources("pump.spice", "Vi", "icp", "icp", code, 6)
 
 
 def test_charge_run_script():
@@ -175,11 +179,7 @@ def test_charge_runs_share_the_oscillator_stand_in():
 
 @pytest.mark.parametrize("band", [0, 5, 12, 15])
 def test_band_sources(band):
-    values = {"vdd": VDD, "band": band, "floor": math.floor}
-    sources = re.findall(r"^Vb(\d) +b\d +0 \{(.*)\}$", deck("kvco.spice"), re.M)
-    assert len(sources) == 4
-    for bit, expression in sources:
-        assert eval(expression, {"__builtins__": {}}, values) == VDD * (band >> int(bit) & 1)
+    check_bit_sources("kvco.spice", "Vb", "b", "band", band, 4)
 
 
 def test_oscillator_script():
