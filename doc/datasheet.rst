@@ -474,8 +474,9 @@ frequency the search and the trim set, so the serializer must wait for lock.
 9.2 Supply, reset and calibration
 ---------------------------------
 
-The supply is 1.8 V +/-5% (1.71 to 1.89 V) over -40 to 125 C. rst_n must be
-held low while the supply ramps, so that pd stays high (section 9.4). rst_n is
+The supply is 1.8 V +/-5% (1.71 to 1.89 V) over -40 to 125 C. rst_n should be
+held low while the supply ramps, so that pd stays high, because with pd low
+the start error reaches 1.02% at one crossing (section 9.4). rst_n is
 asserted asynchronously and released through two flip-flops in each clock
 domain. Every output of pll_ctrl is defined during and after reset, with pd
 high, band 8, icp 32, ratio 2 and the other controls and lock low. Register writes take
