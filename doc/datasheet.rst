@@ -564,7 +564,8 @@ clkout bench with 16 seeds (design notes, section 3, runs at commit f776efa,
 pfdcp on the extracted pump, the rest schematic). The duty cycle read 45.50
 to 47.79% over the seeds with high R and C at ff, 1.89 V and -40 C, below the
 specification's 46%. After a change to clkbuf's merge and output stages it
-reads 47.39 to 49.62% there and 46.78 to 49.79% at ss, the least margin of
-the seven corners (design runs, schematic, design notes section 1.1). The static phase error at
+reads 47.39 to 49.62% there (design runs, schematic, design notes section
+1.1). The sign-off of commit eb53a65 read 46.42 to 51.14% at ss with the
+change, the least margin of the seven corners. The static phase error at
 1.34 V reaches 448 ps at ss models with low R and C, and the start error with
 pd low 3.84% at the high-R ff crossing.

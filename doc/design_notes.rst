@@ -207,9 +207,15 @@ now gives 47.4 to 49.6% at ff_highrc, 49.8 to 51.9% at ff_hot, 47.8 to 50.9%
 at ss_lowrc and 50.0 to 52.6% at ss_cold, and 49.3 to 51.4% at tt, 46.8 to
 49.8% at ss and 49.8 to 51.7% at ff (design runs on the schematic, one
 attempt at 16 seeds). The buffer draws about 11% more at ff_highrc (0.75
-against 0.68 mW nominal). The least margin is now at ss, 0.8%, short of the
-2% that DR-17 aimed at. The output rise and fall times were not measured
-after the change.
+against 0.68 mW nominal). The least margin was then at ss, 0.8%, short of the
+2% that DR-17 aimed at. The sign-off of commit eb53a65 gave 48.92 to 51.78%
+at tt, 46.42 to 51.14% at ss and 47.23 to 52.04% at ff over its own 16 seeds,
+so the least margin there is 0.42 points at ss. Its mismatch draws differ
+from those of the design runs, and from those of earlier sign-offs, because
+the oscillator's ramp sense adds devices ahead of the ring in the netlist
+(the ring's own duty in the first tt seed moved from 49.64 to 48.92% with no
+change to the ring). The output rise and fall times were not measured after
+the change.
 
 **Fast start too slow from an empty filter at ss and -40 C.** After a 10 us
 power-down or a supply ramp the fixed-current filter is empty, and the fast

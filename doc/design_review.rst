@@ -212,7 +212,8 @@ it.
        with and without 16 seeds at each crossing, recorded in the design
        notes. With high R and C at ff, 1.89 V and -40 C two seeds read 45.5
        and 45.7%, below the row. After a buffer change the row holds at
-       all seven corners, with 0.8% of margin at ss.
+       all seven corners, with 0.42 points of margin at ss in the sign-off
+       of commit eb53a65.
    * - DR-18
      - The follower and V-to-I lag by a few degrees at crossover, which a
        static tuning curve leaves out.
