@@ -80,6 +80,11 @@ model-params:
 filter-check:
 	$(PYTHON) -m txpll.filter_check
 
+# divider counts at tt at the top of the span; the divider fault's check
+.PHONY: divider-check
+divider-check:
+	$(PYTHON) -m txpll.divider_check
+
 # highest frequency that each ratio still divides, above the signed-off span
 .PHONY: divider-limit
 divider-limit:

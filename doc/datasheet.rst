@@ -238,9 +238,9 @@ code. Acquisition sets lock after four consecutive 32-cycle windows of exactly
 
 From the write that clears pd, once the 16-cycle hold has passed, the lock pin
 rises after at least 811 cycles plus the trim code, which is 16.2 us plus 20 ns
-a code step. The lock time from a cold start is 16.54 to 17.26 us over tt, ss
+a code step. The lock time from a cold start is 16.54 to 17.28 us over tt, ss
 and ff and the three ratios (lock_time row of section 6, model, sign-off of
-commit 616930e), against the specification's 25 us.
+commit eb53a65), against the specification's 25 us.
 
 5.1 Cold start
 --------------
@@ -251,7 +251,10 @@ by ``make cold-start-plot``, which runs the logic bench's cold-start case with
 a record of every reference cycle (``python3 -m txpll.plots cold_start``).
 The parameters were written by ``make model-params`` from the model bench of
 the ``.ci/run`` of commit 8643918, and the same case in the sign-off of commit
-616930e gave the same band, code and lock time.
+616930e gave the same band, code and lock time. The oscillator's ramp sense,
+added later, changes the ring current in the first microseconds after pd
+falls by about 0.3%, and the model bench of the sign-off of commit eb53a65
+chose code 19 at this ratio where the figure shows 20.
 
 .. figure:: cold_start.png
    :width: 100%
@@ -281,10 +284,10 @@ it back within about 1.5 us.
 6. Electrical characteristics
 =============================
 
-Every figure in this section comes from the sign-off of commit 616930e, the
+Every figure in this section comes from the sign-off of commit eb53a65, the
 ``.ci/run`` of that commit on a fresh clone with an empty HOME, which took
-6927 s. The synthesizer's configuration ended SIGNOFF OPEN with 37 of its 42
-judged rows met, every missed row being one that stands open (section 9.4),
+7068 s. The synthesizer's configuration ended SIGNOFF OPEN with 38 of its 42
+judged items met, every missed row being one that stands open (section 9.4),
 and the pump's own configuration passed (section 6.2).
 
 6.1 Synthesizer
@@ -326,20 +329,20 @@ Row                   Meaning                                    Limit          
 range_low             band 0, lowest frequency in the window     at most 0.8 GHz    0.439           0.346           0.548           schematic  vco       met
 range_high            band 15, highest frequency in the window   at least 1.0 GHz   1.468           1.233           1.697           schematic  vco       met
 band_overlap          overlap of adjacent bands, least pair      at least 20%       71.9            64.5            76.2            schematic  vco       met
-bandwidth             -3 dB bandwidth after trim, each ratio     1.5 to 2.5 MHz     2.09 to 2.18    2.05 to 2.37    2.09 to 2.12    model      model     met
-phase_margin          sampled-loop phase margin after trim       at least 55 deg    62.0            59.8 to 60.9    61.5 to 61.6    model      model     met
-lock_time             cold start to lock, logic with the model   at most 25 us      16.58 to 17.22  16.60 to 17.26  16.54 to 17.18  model      model     met
-jitter                random jitter 10 kHz to 25 MHz, estimate   at most 15 ps rms  14.12           14.79           13.25           model      model     met
-jitter_stretch        stretch goal for the random jitter         at most 11 ps rms  14.12           14.79           13.25           model      model     stretch, missed
-spur                  reference spur, worst of 16 seeds          at most -32 dBc    -54.5           -53.5           -55.2           extracted  pfdcp     met
+bandwidth             -3 dB bandwidth after trim, each ratio     1.5 to 2.5 MHz     2.03 to 2.13    2.09 to 2.36    2.09 to 2.12    model      model     met
+phase_margin          sampled-loop phase margin after trim       at least 55 deg    62.0            59.9 to 60.8    61.5 to 61.6    model      model     met
+lock_time             cold start to lock, logic with the model   at most 25 us      16.56 to 17.22  16.60 to 17.28  16.54 to 17.18  model      model     met
+jitter                random jitter 10 kHz to 25 MHz, estimate   at most 15 ps rms  14.46           14.61           13.23           model      model     met
+jitter_stretch        stretch goal for the random jitter         at most 11 ps rms  14.46           14.61           13.23           model      model     stretch, missed
+spur                  reference spur, worst of 16 seeds          at most -32 dBc    -54.4           -53.2           -55.1           extracted  pfdcp     met
 spur_stretch          stretch goal for the reference spur        at most -38 dBc    -58.0           -57.1           -58.5           extracted  pfdcp     stretch, met
-phase_error           static phase error, nominal                at most 300 ps     81.7            49.8            125.6           extracted  loop      met
+phase_error           static phase error, nominal                at most 300 ps     81.3            49.9            122.6           extracted  loop      met
 phase_error_mismatch  static phase error, worst of 16 seeds      at most 300 ps     119.9           166.4           115.1           extracted  pfdcp     met
-duty_cycle            output duty cycle into 100 fF, 16 seeds    46 to 54%          48.89 to 50.70  49.08 to 51.15  47.93 to 49.71  schematic  clkout    met
-power                 supply power in lock at 1.0 GHz            at most 14 mW      2.92            –               –               extracted  loop      met
+duty_cycle            output duty cycle into 100 fF, 16 seeds    46 to 54%          49.48 to 51.78  46.42 to 50.12  50.28 to 52.04  schematic  clkout    met
+power                 supply power in lock at 1.0 GHz            at most 14 mW      2.99            –               –               extracted  loop      met
 lock_tt               closed loop reaches and holds lock         locked             locked          –               –               extracted  loop      met
 lock                  closed loop reaches and holds lock         locked             locked          locked          locked          extracted  loop      met
-model_agreement       model against transistors, phase step      at most 20%        1.33            1.08            3.17            extracted  loop      met
+model_agreement       model against transistors, phase step      at most 20%        1.31            1.08            3.11            extracted  loop      met
 logic_bench           failing cases of the logic bench           0                  0               –               –               model      logic     met
 logic_reset           unknown outputs after reset                0                  0               –               –               RTL        logic     met
 slack                 worst setup and hold slack, 5% derate      at least 0 ns      0.100           –               –               routed     flow      met
@@ -347,32 +350,32 @@ routing               routing and design-rule violations         0              
 band0_preset          band 0 at the preset                       at most 0.76 GHz   0.533           0.413           0.673           schematic  vco       met
 band15_preset         band 15 at the preset                      at least 1.05 GHz  1.302           1.094           1.519           schematic  vco       met
 kvco_linearity        trim secant over Kvco at 0.85 V            0.9 to 1.1         1.006           1.005 to 1.007  1.008 to 1.010  schematic  vco       met
-kvco_ends             Kvco at 0.65 and 1.05 V over the secant    0.95 to 1.05       0.912 to 1.103  0.859 to 1.155  0.948 to 1.074  schematic  vco       missed
+kvco_ends             Kvco at 0.65 and 1.05 V over the secant    0.95 to 1.05       0.912 to 1.103  0.859 to 1.155  0.948 to 1.075  schematic  vco       missed
 drift                 change at fixed codes over T and supply    at most 8%         4.34 to 4.59    6.76 to 7.22    8.01 to 8.81    schematic  vco       missed
 vctrl_leak            current drawn from vctrl at 125 C          -50 to 50 nA       0               0               0               schematic  vco       met
 pulse_gain_ratio      pulse gain over DC, over the trim's ratio  0.89 to 1.11       0.914 to 1.163  0.910 to 1.194  0.916 to 1.109  extracted  pumpgain  missed
 phase_error_drift     static phase error at 0.48 and 1.34 V      at most 300 ps     238.0           468.1           172.4           extracted  pfdcp     missed
-spur_drift            reference spur at 0.48 and 1.34 V          at most -32 dBc    -51.3           -49.9           -51.9           extracted  pfdcp     met
-trim_code             pump code chosen by the trim               2 to 62            20              21 to 22        18 to 19        model      model     met
-lock_region           vctrl at lock after the band search        0.65 to 1.05 V     0.826 to 0.935  0.733 to 0.835  0.850 to 0.920  model      model     met
+spur_drift            reference spur at 0.48 and 1.34 V          at most -32 dBc    -51.2           -49.7           -51.9           extracted  pfdcp     met
+trim_code             pump code chosen by the trim               2 to 62            19 to 20        21 to 23        18 to 19        model      model     met
+lock_region           vctrl at lock after the band search        0.65 to 1.05 V     0.815 to 0.924  0.744 to 0.848  0.850 to 0.920  model      model     met
 drift_lock            lock held with the other end's codes       locked             locked          –               –               model      drift     met
 drift_window          vctrl with the other end's codes           0.45 to 1.25 V     0.807 to 0.998  –               –               model      drift     met
-drift_bandwidth       bandwidth with the other end's codes       1.5 to 2.5 MHz     1.99 to 2.34    –               –               model      drift     met
-drift_phase_margin    phase margin with the other end's codes    at least 55 deg    61.44 to 62.05  –               –               model      drift     met
-model_pump_gain       model pump gain against transistors        -3 to 3%           +0.71           +1.33           +0.18           extracted  loop      met
-model_kvco            model Kvco against transistors             -3 to 3%           -0.34           -0.27           +0.19           extracted  loop      met
-model_bandwidth_fit   fitted bandwidth, model against loop       -10 to 10%         -3.11           -2.85           -4.48           extracted  loop      met
+drift_bandwidth       bandwidth with the other end's codes       1.5 to 2.5 MHz     1.98 to 2.34    –               –               model      drift     met
+drift_phase_margin    phase margin with the other end's codes    at least 55 deg    61.44 to 62.04  –               –               model      drift     met
+model_pump_gain       model pump gain against transistors        -3 to 3%           +0.73           +1.29           +0.22           extracted  loop      met
+model_kvco            model Kvco against transistors             -3 to 3%           -0.35           -0.27           +0.17           extracted  loop      met
+model_bandwidth_fit   fitted bandwidth, model against loop       -10 to 10%         -3.26           -2.88           -4.29           extracted  loop      met
 start_excursion       vctrl excursion 50 ns after en rises       at most 120 mV     57.0            50.8            64.5            extracted  loop      met
 divider_miscounts     miscounts at 0.4 to 2.0 GHz                0                  0               0               0               schematic  divider   met
-start_error           start error, pd pulses and pd held         at most 1%         0.16            0.33            0.13            schematic  startup   met
-start_error_pd_low    start error, ramps with pd low             at most 1%         1.94            2.28            1.62            schematic  startup   missed
+start_error           start error, pd pulses and pd held         at most 1%         0.19            0.34            0.10            schematic  startup   met
+start_error_pd_low    start error, ramps with pd low             at most 1%         0.15            0.28            0.09            schematic  startup   met
 started               bias and oscillator start on a ramp        started            started         started         started         schematic  startup   met
 ====================  =========================================  =================  ==============  ==============  ==============  =========  ========  ===============
 
 The stretch rows (jitter_stretch and spur_stretch) are printed but not judged.
-The missed rows are kvco_ends, drift (at ff), pulse_gain_ratio,
-phase_error_drift (at ss) and start_error_pd_low, and each stands open with
-its reason (section 9.4).
+The missed rows are kvco_ends, drift (at ff), pulse_gain_ratio and
+phase_error_drift (at ss), and each stands open with its reason (section
+9.4).
 
 6.2 Drawn pump
 --------------
@@ -398,10 +401,11 @@ mismatch.
 7. Power by block
 =================
 
-The supply power in lock at tt and 1.0 GHz is 2.92 mW (power row of section
+The supply power in lock at tt and 1.0 GHz is 2.99 mW (power row of section
 6, loop bench, extracted), against the specification's 14 mW. The split by
 block was measured by ``make power-split`` on the blocks of commit 616930e,
-outside CI. That run holds the leaves of the analog top as the top wires them,
+outside CI, before the clkbuf change that raised the loop's figure from 2.92
+to 2.99 mW, and it was not run again. That run holds the leaves of the analog top as the top wires them,
 each on a supply source of its own, with the extracted pump of the sign-off of
 commit 616930e. Band 12, code 20 and vctrl 0.8203 V are those of the loop
 bench at tt in that sign-off, and the reference edge falls on an fb edge, so
@@ -521,7 +525,7 @@ ff (1.697 GHz, range_high row of section 6, schematic) over 16, rounded down.
 --------------
 
 The items below stand open in the project's list of open items. Each gives
-its figures from the sign-off of commit 616930e unless another run is named.
+its figures from the sign-off of commit eb53a65 unless another run is named.
 
 **Oscillator drift (drift).** At fixed band and code the oscillator moves 8.01
 to 8.81% at ff over -40 to 125 C and the 5% supply range, against 8%. It moves
@@ -545,14 +549,13 @@ reaches 468.1 ps over 16 seeds, against 300 ps. It reads at most 238.0 ps at
 tt and 172.4 ps at ff (pfdcp bench, extracted). A loop locked at 1.05 V at one
 temperature end reaches 1.34 V at the other.
 
-**Start with pd low (start_error_pd_low).** In the sign-off of commit 616930e,
-with pd low through a 100 us supply ramp the fast start never opened, and the
-oscillator was 1.94% off at the first search window at tt, 2.28% at ss and
-1.62% at ff, against 1% (startup bench, schematic). A supply-ramp sense in
-the oscillator now holds the fast-start window open while VDD rises. The
-startup bench on the schematic then gives 0.18, 0.31 and 0.10% at tt, ss and
-ff (design runs on commit f776efa with the sense added, design notes section 1.1), and 1.02%
-at the ff_hot crossing, which stays open.
+**Start with pd low at one crossing.** With pd low through a 100 us supply
+ramp the start error reads 0.15, 0.28 and 0.09% at tt, ss and ff with the
+oscillator's ramp sense, which holds the fast-start window open while VDD
+rises. In the sign-off of commit 616930e, before the sense, it read 1.94,
+2.28 and 1.62%. At the ff_hot crossing (ff models, 1.71 V, 125 C, low R and
+C) the window still does not open on that ramp, and the error is 1.02%
+(startup bench, schematic, design notes section 1.1).
 
 **Lock on a slowly slipping loop.** With the end band 0.1% short of the
 target, lock can be claimed on a loop that slips too slowly for the count
@@ -565,7 +568,7 @@ pfdcp on the extracted pump, the rest schematic). The duty cycle read 45.50
 to 47.79% over the seeds with high R and C at ff, 1.89 V and -40 C, below the
 specification's 46%. After a change to clkbuf's merge and output stages it
 reads 47.39 to 49.62% there (design runs, schematic, design notes section
-1.1). The sign-off of commit eb53a65 read 46.42 to 51.14% at ss with the
+1.1). The sign-off of commit eb53a65 read 46.42 to 50.12% at ss with the
 change, the least margin of the seven corners. The static phase error at
 1.34 V reaches 448 ps at ss models with low R and C, and the start error with
 pd low 3.84% at the high-R ff crossing.

@@ -180,7 +180,11 @@ longer window after fast ramps. A supply step inside the specified range
 cannot open the window, because the capacitor then lifts the diode's gate by
 less than a threshold. With the ring held, a step of 1.8 to 1.89 V in 1 us at
 tt lifted it by 88 mV, and 1.71 to 1.89 V in 0.1 us at ff by 176 mV, and the
-window stayed shut (design runs, not kept).
+window stayed shut (design runs, not kept). The sense moves the ring
+current in the first microseconds after pd falls by about 0.3% (the model
+bench's start table at tt), so the model bench's trim now chooses code 19
+at ratios 16 and 20 at tt where it chose 20. The committed parameter files
+of the model predate the sense, and ``make model-params`` was not run since.
 
 **Output duty follows the ring.** The duty at the ring node itself moved from
 47.0% at ff to 50.2% at ss, and the tap and buffer passed it on, so the
@@ -208,8 +212,8 @@ at ss_lowrc and 50.0 to 52.6% at ss_cold, and 49.3 to 51.4% at tt, 46.8 to
 49.8% at ss and 49.8 to 51.7% at ff (design runs on the schematic, one
 attempt at 16 seeds). The buffer draws about 11% more at ff_highrc (0.75
 against 0.68 mW nominal). The least margin was then at ss, 0.8%, short of the
-2% that DR-17 aimed at. The sign-off of commit eb53a65 gave 48.92 to 51.78%
-at tt, 46.42 to 51.14% at ss and 47.23 to 52.04% at ff over its own 16 seeds,
+2% that DR-17 aimed at. The sign-off of commit eb53a65 gave 49.48 to 51.78%
+at tt, 46.42 to 50.12% at ss and 50.28 to 52.04% at ff over its own 16 seeds,
 so the least margin there is 0.42 points at ss. Its mismatch draws differ
 from those of the design runs, and from those of earlier sign-offs, because
 the oscillator's ramp sense adds devices ahead of the ring in the netlist
@@ -954,6 +958,17 @@ and an fb period spread of 3.2 ps. With a 40 ps time step it took 1880 CPU-s,
 but the phase error moved to -60.5 ps and the fb period spread to 19.7 ps,
 so the step stays at 20 ps. The bench's limit is now 90 minutes, because the
 handover runs and the model comparison add about 15 minutes under load.
+
+The ``.ci/run`` of commit eb53a65 took 7068 s on a fresh clone, 6083 s in
+the spec check and 964 s in the faults check. The spec check is bound by
+simulator CPU. Its benches reported about 45000 CPU-s, and pumpgain, loop,
+startup and model each took 5 to 35% more CPU than in the run of commit
+616930e with unchanged decks, so the machine itself was slower. Most of the
+faults check was the divider fault, which reran the divider bench at three
+corners on two workers. That fault is now caught by ``make divider-check``,
+which runs the divider deck at tt at 2.0 GHz for each ratio: no miscount
+clean and 4 of 4 fb periods miscounted at every ratio with the fault, in
+about 2.5 minutes each (design runs on commit eb53a65).
 
 5. Plots
 ========

@@ -33,10 +33,11 @@ The blocks are listed in the table below.
 
 ## 2. Results
 
-The figures below come from several runs, and the run column of each table names the one a figure comes from. The `.ci/run` of commit 616930e is the last whole sign-off with the drawn pump. It signed off the pump (SIGNOFF PASS) and ended SIGNOFF OPEN for the synthesizer, every failing row being listed in `signoff/pending` (section 7), in 6927 s. `doc/datasheet.rst` gives every row from that run. The runs are these.
+The figures below come from several runs, and the run column of each table names the one a figure comes from. The `.ci/run` of commit eb53a65 is the last whole sign-off. It signed off the pump (SIGNOFF PASS) and ended SIGNOFF OPEN for the synthesizer with 38 of 42 items met, every failing row being listed in `signoff/pending` (section 7), in 7068 s. `doc/datasheet.rst` gives every row from that run. The runs are these.
 
 | Run | What was run |
 |---|---|
+| CI eb53a65 | `.ci/run` of commit eb53a65 on a fresh clone with an empty HOME (started 07:08 UTC, 7068 s), after the oscillator's ramp sense and the clkbuf change; pfdcp, pumpgain and clkout with 16 seeds at each corner |
 | CI 616930e | `.ci/run` of commit 616930e on a fresh clone with an empty HOME (started 01:06 UTC); pfdcp, pumpgain and clkout with 16 seeds at each corner |
 | CI b6ed1d3 | `.ci/run` of commit b6ed1d3 on a fresh clone with an empty HOME, stopped after about an hour |
 | sim 3167bb6 | `signoff sim` of one bench on the working tree that became commit 3167bb6, `--samples 0` (nominal) |
@@ -55,10 +56,10 @@ The drawn pump's own rows are listed in the table below. The pump bench holds vc
 | pump static phase error, worst of three control voltages, extracted | at most 190 ps | 117.6 | 136.3 | 113.3 | CI b6ed1d3, `signoff/cp.toml` |
 | DRC (KLayout and Magic), LVS | clean, match | clean, 82 devices and 14 ports match | – | – | CI b6ed1d3, `signoff/cp.toml` |
 | area from LVS, wiring capacitance | reported only | 31337 um2, 2752 fF | – | – | CI b6ed1d3, `signoff/cp.toml` |
-| pulse_gain_ratio (DR-10), 16 seeds | 0.89 to 1.11 | 0.914 to 1.163 | 0.910 to 1.194 | 0.916 to 1.109 | CI 616930e, pumpgain bench, open |
-| static phase error at 0.65, 0.85 and 1.05 V in the loop's detector and pump, 16 seeds | at most 300 ps | 119.9 | 166.4 | 115.1 | CI 616930e |
-| spur, three control voltages, 16 seeds | at most -32 dBc | -54.5 | -53.5 | -55.2 | CI 616930e |
-| static phase error at 0.48 and 1.34 V, 16 seeds | at most 300 ps | 238.0 | 468.1 | 172.4 | CI 616930e, open at ss |
+| pulse_gain_ratio (DR-10), 16 seeds | 0.89 to 1.11 | 0.914 to 1.163 | 0.910 to 1.194 | 0.916 to 1.109 | CI eb53a65, pumpgain bench, open |
+| static phase error at 0.65, 0.85 and 1.05 V in the loop's detector and pump, 16 seeds | at most 300 ps | 119.9 | 166.4 | 115.1 | CI eb53a65 |
+| spur, three control voltages, 16 seeds | at most -32 dBc | -54.4 | -53.2 | -55.1 | CI eb53a65 |
+| static phase error at 0.48 and 1.34 V, 16 seeds | at most 300 ps | 238.0 | 468.1 | 172.4 | CI eb53a65, open at ss |
 
 The schematic of the same pump, before its wire loads left the schematic, read 89, 76 and 85 ps in the pump bench at tt, ss and ff, so the drawn wiring adds about 30 to 60 ps (design notes, section 1.7).
 
@@ -74,28 +75,28 @@ The other rows are listed in the table below.
 | kvco_ends (DR-11) | 0.95 to 1.05 | 0.912 to 1.103 | 0.859 to 1.156 | 0.949 to 1.075 | CI b6ed1d3, open |
 | drift at fixed codes (DR-19) | at most 8% | 4.3 to 4.6 | 6.8 to 7.2 | 8.0 to 8.8 | CI b6ed1d3, open at ff |
 | vctrl_leak at 125 C | +/-50 nA | 0 | 0 | 0 | CI b6ed1d3 |
-| bandwidth, after trim, ratios 16, 18, 20 | 1.5 to 2.5 MHz | 2.08 to 2.18 | 2.05 to 2.37 | 2.08 to 2.12 | model 3167bb6 |
-| phase_margin | at least 55 deg | 62.0 | 59.9 to 60.9 | 61.5 | model 3167bb6 |
-| lock_time, cold start to lock | at most 25 us | 16.6 to 17.2 | 16.6 to 17.3 | 16.5 to 17.2 | model 3167bb6 |
-| jitter, 10 kHz to 25 MHz, estimate | at most 15 ps rms | 14.12 | 14.79 | 13.25 | CI 616930e |
-| trim_code (DR-4), lock_region (DR-2) | 2 to 62, 0.65 to 1.05 V | 20, 0.83 to 0.94 | 21 to 22, 0.73 to 0.83 | 18 to 19, 0.85 to 0.92 | model 3167bb6 |
-| drift_lock, drift_window, drift_bandwidth, drift_phase_margin: trimmed at one temperature end, run at the other (DR-5) | locked, 0.45 to 1.25 V, 1.5 to 2.5 MHz, 55 deg | locked, 0.81 to 1.00 V, 1.99 to 2.34 MHz, 61.4 to 62.1 deg | – | – | CI 616930e, drift bench (model) |
+| bandwidth, after trim, ratios 16, 18, 20 | 1.5 to 2.5 MHz | 2.03 to 2.13 | 2.09 to 2.36 | 2.09 to 2.12 | CI eb53a65 |
+| phase_margin | at least 55 deg | 62.0 | 59.9 to 60.8 | 61.5 to 61.6 | CI eb53a65 |
+| lock_time, cold start to lock | at most 25 us | 16.6 to 17.2 | 16.6 to 17.3 | 16.5 to 17.2 | CI eb53a65 |
+| jitter, 10 kHz to 25 MHz, estimate | at most 15 ps rms | 14.46 | 14.61 | 13.23 | CI eb53a65 |
+| trim_code (DR-4), lock_region (DR-2) | 2 to 62, 0.65 to 1.05 V | 19 to 20, 0.82 to 0.92 | 21 to 23, 0.74 to 0.85 | 18 to 19, 0.85 to 0.92 | CI eb53a65 |
+| drift_lock, drift_window, drift_bandwidth, drift_phase_margin: trimmed at one temperature end, run at the other (DR-5) | locked, 0.45 to 1.25 V, 1.5 to 2.5 MHz, 55 deg | locked, 0.81 to 1.00 V, 1.98 to 2.34 MHz, 61.4 to 62.0 deg | – | – | CI eb53a65, drift bench (model) |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | – | – | `make logic-bench` on commit 3167bb6's parameter files, after the pending fix of this commit |
 | slack, routing | at least 0 ns, 0 | 0.100, 0 | – | – | flow 3167bb6 |
-| duty_cycle, 16 seeds | 46 to 54% | 48.9 to 50.7 | 49.1 to 51.2 | 47.9 to 49.7 | CI 616930e |
-| divider_miscounts, 0.4 to 2.0 GHz | 0 | 0 | 0 | 0 | CI 616930e, schematic |
-| start_error, started (DR-13) | at most 1%, 1 | 0.16, 1 | 0.33, 1 | 0.13, 1 | CI 616930e, schematic |
-| start_error_pd_low | at most 1% | 1.94 | 2.28 | 1.62 | CI 616930e, schematic, open |
-| lock_tt and lock, closed loop | locked | locked | locked | locked | CI 616930e, extracted pump |
-| phase_error, closed loop | at most 300 ps | 81.7 | 49.8 | 125.6 | CI 616930e, extracted pump |
-| power, closed loop at 1.0 GHz | at most 14 mW | 2.92 | – | – | CI 616930e, extracted pump |
-| model_agreement, phase-step response | at most 20% | 1.33 | 1.08 | 3.17 | CI 616930e, extracted pump |
-| model_pump_gain, model_kvco, model_bandwidth_fit | +/-3, +/-3, +/-10% | 0.71, -0.34, -3.1 | 1.33, -0.27, -2.8 | 0.18, 0.19, -4.5 | CI 616930e, extracted pump |
-| start_excursion | at most 120 mV | 57.0 | 50.8 | 64.5 | CI 616930e, extracted pump |
+| duty_cycle, 16 seeds | 46 to 54% | 49.5 to 51.8 | 46.4 to 50.1 | 50.3 to 52.0 | CI eb53a65, after the clkbuf change |
+| divider_miscounts, 0.4 to 2.0 GHz | 0 | 0 | 0 | 0 | CI eb53a65, schematic |
+| start_error, started (DR-13) | at most 1%, 1 | 0.19, 1 | 0.34, 1 | 0.10, 1 | CI eb53a65, schematic |
+| start_error_pd_low | at most 1% | 0.15 | 0.28 | 0.09 | CI eb53a65, schematic, with the ramp sense |
+| lock_tt and lock, closed loop | locked | locked | locked | locked | CI eb53a65, extracted pump |
+| phase_error, closed loop | at most 300 ps | 81.3 | 49.9 | 122.6 | CI eb53a65, extracted pump |
+| power, closed loop at 1.0 GHz | at most 14 mW | 2.99 | – | – | CI eb53a65, extracted pump |
+| model_agreement, phase-step response | at most 20% | 1.31 | 1.08 | 3.11 | CI eb53a65, extracted pump |
+| model_pump_gain, model_kvco, model_bandwidth_fit | +/-3, +/-3, +/-10% | 0.73, -0.35, -3.3 | 1.29, -0.27, -2.9 | 0.22, 0.17, -4.3 | CI eb53a65, extracted pump |
+| start_excursion | at most 120 mV | 57.0 | 50.8 | 64.5 | CI eb53a65, extracted pump |
 
 The jitter estimate lists 35 sources. At tt the V-to-I's low-node device and four summing-mirror devices carry 11 to 18% of the variance each, and the pump, filter resistor, divider and detector together 0.36% (`doc/phase_noise.png`, model 3167bb6 at tt). The stretch rows are printed and not judged: jitter_stretch (11 ps) is missed at every corner, and spur_stretch (-38 dBc) is met.
 
-The loop rows come from the loop bench of the `.ci/run` of commit 616930e, which ran the whole synthesizer on transistors with the extracted pump and the buffered detector at each corner (bands 12, 14 and 9, codes 20, 22 and 18 at tt, ss and ff). The lock transient `doc/lock_transient.png` is drawn by `python3 -m txpll.plots lock` from the loop bench's waveform file of that run at tt, and the tuning curves `doc/vco_tuning.png` from the vco bench's tuning table of that run at tt.
+The loop rows come from the loop bench of the `.ci/run` of commit eb53a65, which ran the whole synthesizer on transistors with the extracted pump and the buffered detector at each corner (bands 12, 14 and 9, codes 20, 22 and 18 at tt, ss and ff). The lock transient `doc/lock_transient.png` is drawn by `python3 -m txpll.plots lock` from the loop bench's waveform file of that run at tt, and the tuning curves `doc/vco_tuning.png` from the vco bench's tuning table of that run at tt.
 ## 3. Control logic and register port
 
 pll_ctrl runs on the reference clock (clk_ref). rst_n is asserted asynchronously and released on a clock edge, and every output is defined during and after reset. fb is counted by a Gray-code counter in its own clock domain and read in the reference domain through two flip-flops. Count windows open and close on the falling edge of clk_ref, half a period from the locked fb edge, so every count in lock is exact.
@@ -223,4 +224,4 @@ The folders are listed in the table below.
 
 ## 7. Open items
 
-Everything not met or not built yet stands in `signoff/pending`, which CI prints. The rows still missed are the oscillator's drift at fixed codes at ff, Kvco at the window's ends, the pump's pulse gain over the trim's assumption, the static phase error at the high drift point at ss and the start error with pd low through a supply ramp, each with its best figure and its attempts in the design notes. At the crossings (design notes, section 3) the duty cycle misses its row under mismatch with high R and C at ff, which is not yet mended, and CI takes longer than the 30 minutes it aims at.
+Everything not met or not built yet stands in `signoff/pending`, which CI prints. The rows still missed are the oscillator's drift at fixed codes at ff, Kvco at the window's ends, the pump's pulse gain over the trim's assumption, and the static phase error at the high drift point at ss, each with its best figure and its attempts in the design notes. At the crossings (design notes, section 3) the duty cycle misses its row under mismatch with high R and C at ff, which is not yet mended, and CI takes longer than the 30 minutes it aims at.
