@@ -9,7 +9,6 @@ It takes a few minutes, where the divider bench at three corners takes
 fifteen.
 """
 
-import os
 import sys
 
 from txpll import measure, spice
@@ -24,23 +23,8 @@ FREQ   = divider.SPAN[-1]
 FOLDER = spice.ROOT / "build" / "divider_check"
 
 
-def run_folder():
-    """Header, cells and environment of a tt run in build/divider_check."""
-    name, vdd, temp = CORNER
-    FOLDER.mkdir(parents=True, exist_ok=True)
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    header = FOLDER / "header.spice"
-    header.write_text(f"* {name}\n.lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice {name}\n"
-                      f".temp {temp:g}\n.param vdd={vdd:g}\n")
-    cells = FOLDER / "cells.spice"
-    cells.write_text("".join(f".include {spice.ROOT / 'ip' / cell}.spice\n" for cell in CELLS))
-    os.environ.update(SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(cells), SIGNOFF_DIR=str(FOLDER),
-                      SIGNOFF_CORNER=name, SIGNOFF_VDD=f"{vdd:g}", SIGNOFF_TEMP=f"{temp:g}",
-                      SIGNOFF_PROCESS=name)
-
-
 def main():
-    run_folder()
+    spice.local_run(FOLDER, CELLS, CORNER)
     failed = False
     for ratio in divider.RATIOS:
         wrong = divider.divide(ratio, FREQ)

@@ -11,10 +11,8 @@ takes about a minute, where the model bench takes twenty.
 """
 
 import json
-import os
 import sys
 import tomllib
-from pathlib import Path
 
 from txpll import characterise, spice
 from txpll.benches.model import trimmed_loops
@@ -37,23 +35,8 @@ def margin_limit():
     return float(next(row["min"] for row in rows if row["name"] == "phase_margin"))
 
 
-def run_folder():
-    """Header, cells and environment of a tt run in build/filter_check."""
-    name, vdd, temp = CORNER
-    FOLDER.mkdir(parents=True, exist_ok=True)
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    header = FOLDER / "header.spice"
-    header.write_text(f"* {name}\n.lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice {name}\n"
-                      f".temp {temp:g}\n.param vdd={vdd:g}\n")
-    cells = FOLDER / "cells.spice"
-    cells.write_text("".join(f".include {spice.ROOT / 'ip' / cell}.spice\n" for cell in CELLS))
-    os.environ.update(SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(cells), SIGNOFF_DIR=str(FOLDER),
-                      SIGNOFF_CORNER=name, SIGNOFF_VDD=f"{vdd:g}", SIGNOFF_TEMP=f"{temp:g}",
-                      SIGNOFF_PROCESS=name)
-
-
 def main():
-    run_folder()
+    spice.local_run(FOLDER, CELLS, CORNER)
     limit = margin_limit()
     params = json.loads(MODEL.read_text())
     params["filter"] = characterise.loop_filter()

@@ -131,3 +131,18 @@ def cpu_seconds():
     """CPU time of the simulator runs of this process so far."""
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
+
+
+def local_run(folder, cells, corner=("tt", 1.8, 27)):
+    """Header, cells and environment of a run outside signoff in folder."""
+    name, vdd, temp = corner
+    folder.mkdir(parents=True, exist_ok=True)
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    header = folder / "header.spice"
+    header.write_text(f"* {name}\n.lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice {name}\n"
+                      f".temp {temp:g}\n.param vdd={vdd:g}\n")
+    netlist = folder / "cells.spice"
+    netlist.write_text("".join(f".include {ROOT / 'ip' / cell}.spice\n" for cell in cells))
+    os.environ.update(SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist), SIGNOFF_DIR=str(folder),
+                      SIGNOFF_CORNER=name, SIGNOFF_VDD=f"{vdd:g}", SIGNOFF_TEMP=f"{temp:g}",
+                      SIGNOFF_PROCESS=name)
