@@ -6,6 +6,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 SIM      = build/signoff/txpll.sim
 
+# corner header of the runs outside signoff, typical models at 1.8 V and 27 C
+TT_HEADER = printf '.lib %s/sky130A/libs.tech/combined/sky130.lib.spice tt\n.param vdd=1.8\n.temp 27\n' "$${PDK_ROOT:-/opt/pdk}"
+
 .PHONY: all build test pytest signoff loop vco-plot model-params unit clean layout layout-plot
 
 all: build
@@ -116,7 +119,7 @@ crossings:
 # unit decks include corner.spice from their run folder
 unit:
 	@mkdir -p build/unit
-	@printf '.lib %s/sky130A/libs.tech/combined/sky130.lib.spice tt\n.param vdd=1.8\n.temp 27\n' "$${PDK_ROOT:-/opt/pdk}" > build/unit/corner.spice
+	@$(TT_HEADER) > build/unit/corner.spice
 	@for deck in bench/unit/*.spice; do \
 	    echo "== $$deck"; (cd build/unit && ngspice -b ../../$$deck) > build/unit/$$(basename $$deck .spice).log 2>&1 \
 	        && grep -E '^[a-z_0-9]+ *= ' build/unit/$$(basename $$deck .spice).log || { echo "FAILED $$deck"; exit 1; }; \
@@ -178,7 +181,7 @@ POWER_CELLS = bias pfd lpf vco div2 mmd clkbuf
 power-split:
 	@test -s $(CP_NETLIST) || { echo "no extracted pump at $(CP_NETLIST)"; exit 1; }
 	@mkdir -p build/power
-	@printf '.lib %s/sky130A/libs.tech/combined/sky130.lib.spice tt\n.param vdd=1.8\n.temp 27\n' "$${PDK_ROOT:-/opt/pdk}" > build/power/corner.spice
+	@$(TT_HEADER) > build/power/corner.spice
 	@{ for cell in $(POWER_CELLS); do echo ".include $(CURDIR)/ip/$$cell.spice"; done; \
 	   echo ".include $(abspath $(CP_NETLIST))"; } > build/power/cells.spice
 	(cd build/power && ngspice -b $(CURDIR)/bench/power.spice) > build/power/power.log 2>&1 \

@@ -66,7 +66,7 @@ XMN13 mux_b     sel_in   vss       vss sky130_fd_pr__nfet_01v8 w=1.8  l=0.15 ad=
 * comes down towards that at ff cold.
 XMP14 drive     mux      vdd       vdd sky130_fd_pr__pfet_01v8 w=3.2  l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98  $ weak rise delays the output fall and lifts the mean duty
 XMN14 drive     mux      vss       vss sky130_fd_pr__nfet_01v8 w=2    l=0.5  ad=0.58  as=0.58  pd=4.58 ps=4.58  $ long for the temperature tracking
-XMP15 out       drive    vdd       vdd sky130_fd_pr__pfet_01v8 w=16   l=0.15 ad=4.64  as=4.64  pd=32.6 ps=32.6  $ 57 ps rise into 100 fF at tt
+XMP15 out       drive    vdd       vdd sky130_fd_pr__pfet_01v8 w=16   l=0.15 ad=4.64  as=4.64  pd=32.6 ps=32.6  $ wide for a fast rise into 100 fF
 XMN15 out       drive    vss       vss sky130_fd_pr__nfet_01v8 w=2.4  l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38  $ narrow for a later fall, sets the mean duty
 
 * ----------------------------------------------------------------------------
