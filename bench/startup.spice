@@ -2,7 +2,8 @@
 * startup.spice   bias and oscillator start after a ramp or power-down
 * ----------------------------------------------------------------------------
 * The wrapper sets v0, ramp, pd0, pd1, pd2, pd_rise, pd_fall, settle, first,
-* spacing, window, maxstep and stop.
+* spacing, window, maxstep and stop, and pause_time and last_window, the end
+* and the start of the last window of a shorter run.
 
 * reltol at 3e-4 keeps the window frequencies within 0.1% of a run at 1e-4.
 .option method=trap minbreak=1e-14 reltol=3e-4
@@ -50,11 +51,27 @@ XMhold xvco.n1 hold 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.
 * ----------------------------------------------------------------------------
 * Analysis
 * ----------------------------------------------------------------------------
+* The run pauses at the end of the shorter run and goes on to stop only
+* when the fast-start window has not opened and closed before the start of
+* its last window, where the driver would otherwise run the case again.
 .save v(vco_out) v(xvco.fast) v(xvco.fg) v(vdd)
 .tran {maxstep} {stop} 0 {maxstep}
+.csparam pause_at={pause_time} last_start={last_window} release_at={pd_fall} half_vdd={vdd / 2} full_stop={stop}
 .control
 set num_threads=1
 set numdgt=12
-run
+if pause_at lt full_stop
+  stop when time > $&pause_at
+  run
+  meas tran fast_peak max  v(xvco.fast) from=$&release_at to=$&last_start
+  meas tran fast_end  find v(xvco.fast) at=$&last_start
+  let closed = (fast_peak gt half_vdd) * (fast_end lt half_vdd)
+  if closed eq 0
+    delete all
+    resume
+  end
+else
+  run
+end
 wrdata startup.txt v(vco_out) v(xvco.fast) v(xvco.fg) v(vdd)
 .endc

@@ -4,7 +4,8 @@
 import numpy as np
 import pytest
 
-from txpll.benches.divider import DriverError, miscounts, search
+from txpll.benches import divider
+from txpll.benches.divider import DriverError, miscounts, run_length, search
 from txpll.measure import MeasureError
 from txpll.spice import SimulationError
 
@@ -61,6 +62,33 @@ def test_settle_drops_early_periods():
 def test_garbled_input_fails(inputs, fb):
     with pytest.raises(MeasureError):
         miscounts(inputs, fb, 16, 0.0, 6)
+
+
+@pytest.mark.parametrize("ratio", list(divider.RATIOS))
+@pytest.mark.parametrize("freq", divider.SPAN)
+@pytest.mark.parametrize("lead", [0.0, 0.5, 1.0])
+@pytest.mark.parametrize("delay", [0.1e-9, 1.0e-9])
+def test_run_holds_the_counted_periods(ratio, freq, lead, delay):
+    # the first fb edge at any place in the first fb period after the guard
+    period = 1 / freq
+    stop = run_length(ratio, freq)
+    inputs = divider.START + period * np.arange(int((stop - divider.START) * freq))
+    first = divider.GUARD + int(lead * ratio)
+    fb = inputs[first::ratio] + delay
+    fb = fb[fb < stop]
+    settle = divider.START + divider.GUARD * period
+    assert miscounts(inputs, fb, ratio, settle, divider.COUNTED) == 0
+
+
+def test_run_one_period_short_misses_a_count():
+    ratio, freq = 16, 2.0e9
+    period = 1 / freq
+    stop = run_length(ratio, freq) - ratio * period
+    inputs = divider.START + period * np.arange(int((stop - divider.START) * freq))
+    fb = inputs[divider.GUARD + ratio::ratio] + 0.5e-9
+    fb = fb[fb < stop]
+    settle = divider.START + divider.GUARD * period
+    assert miscounts(inputs, fb, ratio, settle, divider.COUNTED) > 0
 
 
 def probe_with(divides_to, driver_to=None):

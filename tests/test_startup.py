@@ -4,8 +4,11 @@
 import numpy as np
 import pytest
 
-from txpll.benches.startup import complete, last_fall, micro, window_frequencies
+from txpll.benches import startup
+from txpll.benches.startup import (check_pauses, complete, last_fall, micro, window_end, window_frequencies,
+                                   windows_held)
 from txpll.measure import MeasureError
+from txpll.spice import SimulationError
 
 STEP = 1e-12
 
@@ -76,3 +79,36 @@ def test_complete_needs_a_window_after_the_close():
     assert complete((None, offsets, None, 1.95e-6))
     assert not complete((None, offsets, None, 2.30e-6))
     assert not complete((None, offsets, None, None))
+
+
+def test_window_end_holds_the_last_window():
+    first = 2.0e-6
+    assert window_end(first, 1) == pytest.approx(first + startup.WINDOW + 1e-9)
+    assert window_end(first, 5) - window_end(first, 3) == pytest.approx(2 * startup.SPACING)
+
+
+def test_windows_held_by_a_paused_or_a_whole_run():
+    first = 2.0e-6
+    assert windows_held(window_end(first, 4) + 2e-12, first, 4) == 4
+    assert windows_held(window_end(first, startup.WINDOWS), first, 4) == startup.WINDOWS
+
+
+@pytest.mark.parametrize("end", [2.0e-6, 2.6e-6, float("nan")])
+def test_a_run_ended_elsewhere_fails(end):
+    with pytest.raises(SimulationError):
+        windows_held(end, 2.0e-6, 4)
+
+
+def test_pause_after_its_stop_condition_passes():
+    check_pauses("x\n5 : condition met: stop  when time > 2.6e-06\ndoAnalyses: pause requested\n")
+    check_pauses("5 : condition met: stop  when time > 2.6e-06\n"
+                 "doAnalyses: Too many iterations without convergence\n")
+
+
+@pytest.mark.parametrize("log", [
+    "doAnalyses: Too many iterations without convergence\n",
+    "5 : condition met: stop  when time > 2.6e-06\nx\ndoAnalyses: pause requested\n",
+])
+def test_pause_without_a_stop_condition_fails(log):
+    with pytest.raises(SimulationError):
+        check_pauses(log)

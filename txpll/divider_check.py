@@ -5,8 +5,7 @@
 
 The divider bench's deck runs each ratio at 2.0 GHz on the schematics of
 div2, mmd, clkbuf and pfd, and every fb period must hold exactly the ratio.
-It takes a few minutes, where the divider bench at three corners takes
-fifteen.
+These are three of the nine runs that the divider bench makes at a corner.
 """
 
 import sys

@@ -5,11 +5,12 @@
 
 Each run drives div2 from a pulse source through a kit inverter chain, with
 the output buffer and the detector as loads, and counts input periods in
-every fb period.  With DIVIDER_SEARCH=1 a bisection above the span finds the
-highest frequency that still divides, which is printed for information.  The search starts
-from a guess, the last ratio's limit or the corner's, since the ratios
-usually share their limit.  A driver that misses edges above the span
-bounds that search, and inside the span fails the run.
+each of the first fb periods after the start.  With DIVIDER_SEARCH=1 a
+bisection above the span finds the highest frequency that still divides,
+which is printed for information.  The search starts from a guess, the last
+ratio's limit or the corner's, since the ratios usually share their limit.
+A driver that misses edges above the span bounds that search, and inside
+the span fails the run.
 """
 
 import os
@@ -26,9 +27,21 @@ RATIOS   = {16: (0, 0), 18: (0, 1), 20: (1, 0)}
 SPAN     = (0.4e9, 1.2e9, 2.0e9)
 CEILING  = 5.0e9           # top of the search above the span, taken to fail
 RESOLVE  = 0.2e9           # resolution of that search
-SETTLE   = 1               # fb periods left out at the start
 COUNTED  = 4               # fb periods counted
 STEPS    = 50              # time steps an input period
+START    = 0.2e-9          # first source edge
+
+# fb edges within the first input periods after the start are left out, and
+# the first fb edge after them opens the counted periods.  Those periods held
+# the ratio at every ratio and frequency at tt, ss and ff.  The first edge
+# comes at most one fb period after the guard, and the run ends a few input
+# periods and the divider's delay (under 1 ns) after the last counted edge.
+# The stop falls in the low part of a source period, because a stop on a
+# source corner gave two time points at one time.
+GUARD      = 4             # input periods
+TAIL       = 2             # input periods
+DELAY      = 1.5e-9
+STOP_PHASE = 0.8           # share of a source period
 
 # The first ratio's search starts from the corner's limit in the CI run of
 # commit f68ca62 (schematic), and two runs then settle it where bisection
@@ -85,12 +98,17 @@ class DriverError(spice.SimulationError):
     """The bench's driver did not make the input frequency."""
 
 
+def run_length(ratio, freq):
+    """Stop time of a run that holds the counted fb periods wherever the first one falls."""
+    periods = (COUNTED + 1) * ratio + GUARD + TAIL + int(np.ceil(DELAY * freq))
+    return START + (periods + STOP_PHASE) / freq
+
+
 def divide(ratio, freq):
     """Miscounts of one run at one ratio and input frequency."""
     header, netlist, folder = spice.environment()
     corner, vdd, _ = spice.corner()
-    fb_period = ratio / freq
-    stop = 0.2e-9 + (SETTLE + COUNTED + 1.3) * fb_period
+    stop = run_length(ratio, freq)
     step = 1 / (STEPS * freq)
     name = f"divider_{ratio}_{freq / 1e6:.0f}"
     bit1, bit0 = RATIOS[ratio]
@@ -112,13 +130,13 @@ def divide(ratio, freq):
         period = np.median(measure.periods(edges))
     except measure.MeasureError as error:
         raise DriverError(f"driver at {freq / 1e9:.2f} GHz: {error}") from None
-    if abs(period * freq - 1) > 0.01 or edges.size < (stop - 0.2e-9) * freq - 2:
+    if abs(period * freq - 1) > 0.01 or edges.size < (stop - START) * freq - 2:
         raise DriverError(f"driver at {freq / 1e9:.2f} GHz misses edges")
     try:
         fb = measure.crossings(*waves["fb"], vdd / 2, "rise")
     except measure.MeasureError:
         return COUNTED
-    return miscounts(edges, fb, ratio, SETTLE * fb_period, COUNTED)
+    return miscounts(edges, fb, ratio, START + GUARD / freq, COUNTED)
 
 
 def search(ratio, low, guess=None, probe=divide):

@@ -13,13 +13,13 @@ after the fast-start window closes.  start_error_pct is the worst over the pd
 pulses and the ramps with pd held, start_error_pd_low_pct over the ramps with
 pd low.
 
-A run stops after the windows that its error needs, sized from the close
-expected at the corner, and runs again with every window when the fast-start
-window closes later or never opens.  The ramps with pd low always run every
-window, since a window without a ring there clears started.
+A run pauses after the windows that its error needs, sized from the close
+expected at the corner, and goes on to every window in the same session when
+the fast-start window closes later or never opens.  The ramps with pd low
+always run every window, since a window without a ring there clears started.
 """
 
-import os
+import re
 import sys
 
 import numpy as np
@@ -48,6 +48,11 @@ CLOSE        = {"tt": 1.95e-6, "ss": 2.77e-6, "ff": 1.41e-6}
 CLOSE_MARGIN = 0.1e-6
 
 DECK     = spice.ROOT / "bench" / "startup.spice"
+
+# ngspice ends a paused run with one of these lines, straight after the
+# line that names the stop condition, even when the run was sound
+PAUSED   = r"doAnalyses: (pause requested|Too many iterations without convergence)"
+STOPPED  = "condition met: stop"
 
 
 # ----------------------------------------------------------------------------
@@ -100,7 +105,8 @@ def run_case(name, ramp, width, held=False, windows=WINDOWS):
 
     A pulse case (width) starts settled and pulses pd.  A ramp case ramps
     the supply with pd low, or with pd high until the ramp ends (held).
-    The run stops after the given number of windows.
+    The run pauses after the given number of windows and goes on to every
+    window when the fast-start window has not closed before the last one.
     """
     header, netlist, folder = spice.environment()
     corner, vdd, _ = spice.corner()
@@ -113,10 +119,11 @@ def run_case(name, ramp, width, held=False, windows=WINDOWS):
         pd_rise, release = ramp + 1e-9, ramp + 2e-9
         maxstep = 20e-9 if ramp > 10e-6 else 5e-9
     first = release + SEARCH
-    stop = first + (windows - 1) * SPACING + WINDOW + 1e-9
+    stop = window_end(first, WINDOWS)
     values = {"v0": v0, "ramp": max(ramp, 1e-9), "pd0": levels[0], "pd1": levels[1], "pd2": levels[2],
               "pd_rise": pd_rise, "pd_fall": release, "settle": SETTLE, "first": first,
-              "spacing": SPACING, "window": WINDOW, "maxstep": maxstep, "stop": stop}
+              "spacing": SPACING, "window": WINDOW, "maxstep": maxstep, "stop": stop,
+              "pause_time": window_end(first, windows), "last_window": first + (windows - 1) * SPACING}
     text = "\n".join([
         f"* startup {name}, {corner}",
         f".include {header}",
@@ -124,16 +131,42 @@ def run_case(name, ramp, width, held=False, windows=WINDOWS):
         ".param " + " ".join(f"{key}={value:.6g}" for key, value in values.items()),
         f".include {DECK}",
         ".end", ""])
-    spice.run(f"startup_{name}", text)
+    check_pauses(spice.run(f"startup_{name}", text, allowed=(PAUSED,)))
 
     table = folder / "startup.txt"
     waves = spice.wrdata(table, ["out", "fast", "fg", "vdd"])
     table.unlink()
-    starts = first + SPACING * np.arange(windows)
+    held_windows = windows_held(waves["out"][0][-1], first, windows)
+    starts = first + SPACING * np.arange(held_windows)
     found = window_frequencies(*waves["out"], vdd / 2, starts, SKIP, WINDOW)
     settled = window_frequencies(*waves["out"], vdd / 2, [SETTLE], SKIP, WINDOW)[0]
     close = last_fall(*waves["fast"], vdd / 2, release)
     return settled if width else None, starts - release, found, None if close is None else close - release
+
+
+def check_pauses(log):
+    """SimulationError for a pause message that no stop condition explains."""
+    lines = log.splitlines()
+    for index, line in enumerate(lines):
+        if re.search(PAUSED, line) and (index == 0 or STOPPED not in lines[index - 1]):
+            raise spice.SimulationError(f"{line.strip()} without a stop condition")
+
+
+def window_end(first, windows):
+    """End of a run that holds the given number of windows."""
+    return first + (windows - 1) * SPACING + WINDOW + 1e-9
+
+
+def windows_held(end, first, windows):
+    """Windows of a run that ended at end: the shorter run's or every one.
+
+    A run that ended anywhere else raises SimulationError.
+    """
+    for count in (windows, WINDOWS):
+        if abs(end - window_end(first, count)) < 0.5 * WINDOW:
+            return count
+    raise spice.SimulationError(f"the run ended at {end * 1e6:.4f} us, after neither {windows} "
+                                f"nor {WINDOWS} windows")
 
 
 def complete(result):
@@ -150,9 +183,9 @@ def run_judged(name, ramp, width, held):
         return run_case(name, ramp, width, held)
     windows = min(WINDOWS, int((close + CLOSE_MARGIN - SEARCH) // SPACING) + 2)
     result = run_case(name, ramp, width, held, windows)
-    if not complete(result):
-        print(f"{corner}: {name}: the fast-start window outlasts {windows} windows, run again with "
-              f"{WINDOWS}", file=sys.stderr)
+    if not complete(result) and result[1].size < WINDOWS:
+        print(f"{corner}: {name}: the fast-start window outlasts {result[1].size} windows, run again "
+              f"with {WINDOWS}", file=sys.stderr)
         result = run_case(name, ramp, width, held)
     return result
 
@@ -174,7 +207,11 @@ def main():
     cases = [(f"pd_{micro(width)}", 0.0, width, False) for width in PULSES]
     cases += [(f"ramp_{micro(ramp)}", ramp, 0.0, False) for ramp in RAMPS]
     cases += [(f"ramp_{micro(ramp)}_pd", ramp, 0.0, True) for ramp in RAMPS]
-    results = {name: run_judged(name, ramp, width, held) for name, ramp, width, held in cases}
+    results = {}
+    for name, ramp, width, held in cases:
+        before = spice.cpu_seconds()
+        results[name] = run_judged(name, ramp, width, held)
+        print(f"{corner}: {name}: {spice.cpu_seconds() - before:.1f} CPU-s", file=sys.stderr)
 
     settled = [result[0] for result in results.values() if result[0] is not None]
     if not settled or min(settled) <= 0:
