@@ -101,7 +101,8 @@ def deck_params(deck):
 
 
 @pytest.mark.parametrize("deck, offsets", [
-    ("pump", ("offset1", "offset1", "offset1", "offset0", "offset2", "offset0")),
+    ("pump", ("offset1", "offset1", "offset1", "offset0", "offset2", "offset0",
+              "droop_low", "droop_high", "droop_low")),
     ("gain", ("offset_low", "offset_low", "offset_low", "offset_high", "offset_low")),
 ])
 def test_pump_deck_cycles(deck, offsets):
@@ -140,28 +141,64 @@ def test_deck_options_needs_one_line(tmp_path, monkeypatch):
         c.deck_options("twice")
 
 
-def pump_log(gain, drift, aligned=-2e-15):
-    """Pump deck log with the cycles in deck order and a steady drift a cycle."""
-    charges = {"charge1": aligned, "charge0": aligned - gain * 40e-12 + drift,
-               "charge2": aligned + gain * 40e-12 + 2 * drift,
-               "charge0_again": aligned - gain * 40e-12 + 3 * drift}
-    lines = ["up_dc = 9.6e-05", "dn_dc = -9.59e-05"]
-    lines += [f"{name} = {value:.9e}" for name, value in charges.items()]
-    lines += [f"{kind}_width{k} = 6.2e-10" for kind in ("up", "dn") for k in range(3)]
+def pump_log(gains, drift, aligned=-2e-15, droop=None):
+    """Pump deck log, one point a gain, cycles in deck order with a steady drift a cycle."""
+    lines = []
+    for k, gain in enumerate(gains):
+        charges = {"charge1": aligned, "charge0": aligned - gain * 40e-12 + drift,
+                   "charge2": aligned + gain * 40e-12 + 2 * drift,
+                   "charge0_again": aligned - gain * 40e-12 + 3 * drift}
+        lines += [f"up_dc_{k} = 9.6e-05", f"dn_dc_{k} = 9.59e-05"]
+        lines += [f"{name}_{k} = {value:.9e}" for name, value in charges.items()]
+        lines += [f"{kind}_width{index}_{k} = {6.2e-10 + 1e-12 * index:.6e}"
+                  for kind in ("up", "dn") for index in range(3)]
+    if droop is not None:
+        (low, _, high) = droop
+        lines += [f"droop_low = {low:.9e}", f"droop_high = {high:.9e}", f"droop_low_again = {low:.9e}"]
     return "\n".join(lines) + "\n"
 
 
 def test_pump_point_cancels_a_steady_drift(monkeypatch):
-    monkeypatch.setattr(c, "run_deck", lambda *args, **kwargs: pump_log(126e-6, 5e-17))
+    monkeypatch.setattr(c, "run_deck", lambda *args, **kwargs: pump_log([126e-6], 5e-17))
     found = c.pump_point(0.85, 32)
     assert found["pulse_gain_a"] == pytest.approx(126e-6, rel=1e-6)
     assert found["offset_c"] == pytest.approx(-2e-15, rel=1e-9)
     assert found["up_dc_a"] == pytest.approx(9.6e-5)
+    assert found["up_width_s"] == pytest.approx(6.21e-10)
 
 
-def test_charge_runs_take_three_offsets():
-    with pytest.raises(ValueError):
-        c._charge_runs(0.85, 32, (-40e-12, 40e-12), "two", None)
+def test_pump_code_reads_each_hold_in_order(monkeypatch):
+    gains = [84e-6, 86e-6, 87e-6]
+    monkeypatch.setattr(c, "run_deck", lambda *args, **kwargs: pump_log(gains, 5e-17))
+    code, found, droop_s = c.pump_code(16)
+    assert code == 16 and droop_s is None
+    assert [point["pulse_gain_a"] for point in found] == pytest.approx(gains, rel=1e-6)
+
+
+def test_pump_code_droop_from_its_session(monkeypatch):
+    offsets, charges = droop_charges(900e-12)
+    aligned = charges[1]
+    gains = [124e-6, DROOP_GAIN, 128e-6]
+    monkeypatch.setattr(c, "DROOP_OFFSETS", tuple(offsets))
+    seen = {}
+
+    def deck(deck, name, values, header=None, allowed=(), lines=()):
+        seen["lines"] = lines
+        log = pump_log(gains, 0.0, aligned, droop=charges)
+        return re.sub(r"^([ud][pn]_dc_1) = \S+", lambda m: m.group(1) + (
+            f" = {DROOP_UP:.9e}" if m.group(1).startswith("up") else f" = {DROOP_DN:.9e}"), log, flags=re.M)
+
+    monkeypatch.setattr(c, "run_deck", deck)
+    code, found, droop_s = c.pump_code(c.DROOP_POINT[0])
+    assert droop_s == pytest.approx(900e-12, rel=1e-4)
+    assert any("droop=1" in line for line in seen["lines"])
+
+
+def test_pump_session_missing_value_fails(monkeypatch):
+    log = pump_log([84e-6, 86e-6], 0.0).replace("charge2_1", "charge9_1")
+    monkeypatch.setattr(c, "run_deck", lambda *args, **kwargs: log)
+    with pytest.raises(SimulationError):
+        c.pump_session(16, (0.65, 0.85), "garbled")
 
 
 # ----------------------------------------------------------------------------
@@ -383,3 +420,137 @@ def test_start_ratio_rejects():
         c.start_ratio(t[:-1], np.ones_like(t), [1e-6])
     with pytest.raises(MeasureError):
         c.start_ratio(t, np.ones_like(t), [])
+
+
+# ----------------------------------------------------------------------------
+# Digests of the files measured
+# ----------------------------------------------------------------------------
+
+def source_tree(root):
+    (root / "ip").mkdir()
+    (root / "layout").mkdir()
+    (root / "ip" / "pfd.spice").write_text("* pfd\n")
+    (root / "ip" / "cp.spice").write_text("* cp\n")
+    (root / "layout" / "cp.tcl").write_text("# cp\n")
+    return ("ip/*.spice", "layout/cp.tcl")
+
+
+def test_digests_known_values(tmp_path):
+    patterns = source_tree(tmp_path)
+    found = c.digests(tmp_path, patterns)
+    assert list(found) == ["ip/cp.spice", "ip/pfd.spice", "layout/cp.tcl"]
+    # sha256sum of the text "* pfd" and a newline
+    assert found["ip/pfd.spice"] == "f574409a0c73e3b4d2a407b982dde36579227fd721ea7a13c2c3ac156d2e44ce"
+    assert c.stale(found, tmp_path, patterns) == []
+
+
+def test_stale_names_changed_added_and_removed_files(tmp_path):
+    patterns = source_tree(tmp_path)
+    recorded = c.digests(tmp_path, patterns)
+    (tmp_path / "ip" / "pfd.spice").write_text("* pfd, one device wider\n")
+    (tmp_path / "ip" / "vco.spice").write_text("* vco\n")
+    (tmp_path / "layout" / "cp.tcl").unlink()
+    (tmp_path / "layout" / "cp.tcl").write_text("# cp\n")
+    (tmp_path / "ip" / "cp.spice").unlink()
+    assert c.stale(recorded, tmp_path, patterns) == ["ip/cp.spice", "ip/pfd.spice", "ip/vco.spice"]
+
+
+def test_stale_rejects_missing_digests_and_files(tmp_path):
+    patterns = source_tree(tmp_path)
+    for recorded in (None, {}, "abc"):
+        with pytest.raises(ValueError):
+            c.stale(recorded, tmp_path, patterns)
+    with pytest.raises(SimulationError):
+        c.digests(tmp_path, patterns + ("bench/model/*.spice",))
+
+
+def test_pump_tasks_take_a_subset_of_codes():
+    tasks = c.pump_tasks(codes=(16, 32))
+    assert [args[0] for _, _, args in tasks] == [c.DROOP_POINT[0], 16]
+    with pytest.raises(ValueError):
+        c.pump_tasks(codes=(16, 48))
+
+
+# ----------------------------------------------------------------------------
+# Tuning sweep
+# ----------------------------------------------------------------------------
+
+@pytest.fixture
+def run_folder(tmp_path, monkeypatch):
+    for name in ("header.spice", "cells.spice"):
+        (tmp_path / name).write_text("* empty\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    return tmp_path
+
+
+def ring_frequency(band, volts, celsius):
+    return 0.6e9 * (1 + 0.06 * band) * (1 + 0.4 * (volts - 0.85)) * (1 - 5e-4 * (celsius - 27))
+
+
+def fake_tuning(folder, runs, slow=()):
+    """run_deck stand-in: an op guess, and a sine on n3 at ring_frequency for each planned point."""
+
+    def run(deck, name, values, header=None, allowed=(), lines=()):
+        runs.append((deck, name))
+        if deck == "guess":
+            (folder / "tuning_guess.raw").write_text(
+                "Title: guess\nVariables:\n\t0\tv(vdd)\tvoltage\n\t1\tv(xvco.n1)\tvoltage\n"
+                "\t2\tv(xvco.pbias)\tvoltage\nValues:\n 0\t1.8\n\t0.9\n\t0.7\n")
+            return ""
+        plan = dict(re.findall(r"(\w+_\d+)=(\S+)", " ".join(lines)))
+        for index in range(int(re.search(r"points=(\d+)", lines[0]).group(1))):
+            key = lambda name: float(plan[f"{name}_{index}"])
+            frequency = ring_frequency(int(key("band")), key("vctrl"), key("celsius"))
+            if (int(key("band")), key("vctrl")) in slow:
+                frequency *= 0.3
+            t = np.arange(0, key("stop"), key("step"))
+            wave = 0.9 + 0.9 * np.sin(2 * np.pi * frequency * t)
+            np.savetxt(folder / f"tuning_{index}.txt", np.column_stack([t, wave]))
+        return ""
+
+    return run
+
+
+def test_tuning_reads_each_band_and_point(run_folder, monkeypatch):
+    runs = []
+    monkeypatch.setattr(c, "run_deck", fake_tuning(run_folder, runs))
+    curves = c.tuning((3, 11))
+    assert [deck for deck, _ in runs] == ["guess", "vco"]
+    for band in (3, 11):
+        expected = [ring_frequency(band, volts, 27) for volts in c.VCTRL]
+        assert curves[band] == pytest.approx(expected, rel=1e-4)
+    assert not (run_folder / "tuning_guess.raw").exists()
+
+
+def test_tuning_at_another_temperature(run_folder, monkeypatch):
+    monkeypatch.setattr(c, "run_deck", fake_tuning(run_folder, []))
+    curves = c.tuning((8,), celsius=125)
+    assert curves[8][3] == pytest.approx(ring_frequency(8, c.VCTRL[3], 125), rel=1e-4)
+
+
+def test_tuning_runs_a_short_point_again(run_folder, monkeypatch):
+    runs = []
+    monkeypatch.setattr(c, "run_deck", fake_tuning(run_folder, runs, slow={(5, 0.45)}))
+    curves = c.tuning((5,))
+    assert [name for _, name in runs] == ["model_guess", "model_tuning", "model_tuning_again"]
+    assert curves[5][0] == pytest.approx(0.3 * ring_frequency(5, 0.45, 27), rel=1e-4)
+    assert curves[5][1] == pytest.approx(ring_frequency(5, 0.60, 27), rel=1e-4)
+
+
+def test_tuning_without_a_waveform_fails(run_folder, monkeypatch):
+    runs = []
+    tuning = fake_tuning(run_folder, runs)
+
+    def lose_one(deck, name, values, header=None, allowed=(), lines=()):
+        tuning(deck, name, values, header, allowed, lines)
+        if deck == "vco":
+            (run_folder / "tuning_2.txt").unlink()
+        return ""
+
+    monkeypatch.setattr(c, "run_deck", lose_one)
+    with pytest.raises(SimulationError):
+        c.tuning((0,))

@@ -48,3 +48,13 @@ def test_end_without_its_files_raises(tmp_path, monkeypatch):
     process, sub = drift.start_end(tmp_path, 125)
     with pytest.raises(spice.SimulationError, match="temperature end 125 C"):
         drift.finish_end(process, sub, 125)
+
+
+def test_trim_codes_inside_the_measured_ones_pass():
+    drift.check_codes({0: {"icp": 16}, 1: {"icp": 19}, 2: {"icp": 32}}, -40)
+
+
+@pytest.mark.parametrize("code", [15, 33, 48])
+def test_trim_code_outside_the_measured_ones_fails(code):
+    with pytest.raises(spice.SimulationError, match=f"{{1: {code}}} at 125 C"):
+        drift.check_codes({0: {"icp": 19}, 1: {"icp": code}}, 125)

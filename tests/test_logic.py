@@ -1,9 +1,14 @@
 # ----------------------------------------------------------------------------
 # test_logic.py     trim arithmetic of the pll_ctrl sequencer
 # ----------------------------------------------------------------------------
+import json
+import re
+
 import pytest
 
-from txpll.logic import CODE_MAX, CODE_MIN, TRIM_CODE, BenchError, trim_code, trim_constants
+from txpll import characterise
+from txpll.logic import (CODE_MAX, CODE_MIN, CORNERS, TRIM_CODE, BenchError, params_path,
+                         stale_tables, trim_code, trim_constants)
 
 TARGET = 74
 OFFSET = 11
@@ -69,3 +74,50 @@ def test_trim_constants_from_the_rtl(tmp_path):
     garbled.write_text("module pll_ctrl #(parameter int TRIM_TARGET = 77) ();\nendmodule\n")
     with pytest.raises(BenchError):
         trim_constants(garbled)
+
+
+# ----------------------------------------------------------------------------
+# Digests of the committed tables
+# ----------------------------------------------------------------------------
+
+def test_committed_tables_match_their_files():
+    stale_tables([params_path(corner) for corner in CORNERS])
+
+
+def table_copy(folder, name, change=None):
+    """A table in folder holding the digests of the files now, one changed if asked."""
+    params = json.loads(params_path("tt").read_text())
+    params["digests"] = characterise.digests()
+    if change:
+        params["digests"][change] = "0" * 64
+    path = folder / name
+    path.write_text(json.dumps(params))
+    return path
+
+
+def test_changed_digest_fails_naming_the_table(tmp_path):
+    intact = table_copy(tmp_path, "model_params_ss.json")
+    stale_tables([intact])
+    changed = table_copy(tmp_path, "model_params_tt.json", "bench/model/pump.spice")
+    with pytest.raises(BenchError, match=re.escape(str(changed))) as error:
+        stale_tables([intact, changed])
+    assert "bench/model/pump.spice" in str(error.value)
+    assert str(intact) not in str(error.value)
+
+
+def test_table_without_digests_fails(tmp_path):
+    path = tmp_path / "model_params_ff.json"
+    params = json.loads(params_path("ff").read_text())
+    params.pop("digests", None)
+    path.write_text(json.dumps(params))
+    with pytest.raises(BenchError, match="model_params_ff.json: records no digests"):
+        stale_tables([path])
+
+
+def test_missing_or_garbled_table_fails(tmp_path):
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text("{ not json")
+    with pytest.raises(BenchError, match="missing.json"):
+        stale_tables([tmp_path / "missing.json"])
+    with pytest.raises(BenchError, match="garbled.json"):
+        stale_tables([garbled])

@@ -9,6 +9,7 @@ that includes the corner header, the cells and the values of the run as
 be checked on signals with known answers.
 """
 
+import hashlib
 import json
 import os
 import re
@@ -71,6 +72,13 @@ START_TIMES   = tuple(np.round(np.arange(0, 3e-6, 50e-9), 12)) + (
                 3.5e-6, 4e-6, 5e-6, 6e-6, 8e-6, 10e-6, 15e-6, 20e-6, 30e-6)
 START_AGREE   = 0.01                      # end of the run against the operating point
 
+# tuning: the op of this band and vctrl gives every point its .nodeset guesses
+GUESS_POINT   = (8, 0.85)
+
+# The parameter file records the digests of the files it is measured from,
+# so that a table made before a change of any of them is caught.
+SOURCES = ("ip/*.spice", "layout/cp.tcl", "bench/model/*.spice")
+
 
 # ----------------------------------------------------------------------------
 # Deck runs
@@ -92,20 +100,17 @@ def _format(value):
     return f"{value:.9g}" if isinstance(value, float) else str(value)
 
 
-def run_deck(deck, name, values, header=None, allowed=()):
-    """Run one deck of bench/model with its .param values; the log text."""
+def run_deck(deck, name, values, header=None, allowed=(), lines=()):
+    """Run one deck of bench/model with its .param values and extra lines; the log text."""
     default, netlist, _ = spice.environment()
     path = DECKS / f"{deck}.spice"
     if not path.is_file():
         raise spice.SimulationError(f"missing deck {path}")
-    params = " ".join(f"{key}={_format(value)}" for key, value in values.items())
-    text = (f"* {name}\n"
-            f".include {header or default}\n"
-            f".include {netlist}\n"
-            f".param {params}\n"
-            f".include {path}\n"
-            f".end\n")
-    return spice.run(name, text, allowed)
+    text = [f"* {name}", f".include {header or default}", f".include {netlist}"]
+    if values:
+        text.append(".param " + " ".join(f"{key}={_format(value)}" for key, value in values.items()))
+    text += [*lines, f".include {path}", ".end"]
+    return spice.run(name, "\n".join(text) + "\n", allowed)
 
 
 def _in_folder(folder, function, args):
@@ -362,55 +367,90 @@ def start_ratio(t, current, times):
 # Tuning curves
 # ----------------------------------------------------------------------------
 
-def _tuning_run(band, plan, name, header):
-    """Frequency, whole periods and time step at each point of the plan."""
-    _, vdd, _ = spice.corner()
-    values = {f"band{k}": (band >> k) & 1 for k in range(4)}
-    for index, (point, stop, step, _) in enumerate(plan):
-        values.update({f"point{index}": point, f"stop{index}": stop, f"step{index}": step})
-    run_deck("vco", name, values, header)
+def operating_point(band, volts, celsius, header=None, tag=""):
+    """Node voltages of one tuning point, as .nodeset guesses for the others."""
+    _, _, folder = spice.environment()
+    raw = folder / "tuning_guess.raw"
+    run_deck("guess", f"model_guess{tag}", {"band": band, "vctrl": volts, "celsius": celsius}, header)
+    lines = raw.read_text().splitlines()
+    raw.unlink()
+    try:
+        names = [line.split()[1] for line in lines[lines.index("Variables:") + 1:lines.index("Values:")]]
+        values = [float(line.split()[-1]) for line in lines[lines.index("Values:") + 1:] if line.strip()]
+    except (ValueError, IndexError):
+        raise spice.SimulationError(f"{raw} is not an ascii operating point") from None
+    if len(names) != len(values):
+        raise spice.SimulationError(f"{raw} holds {len(values)} values for {len(names)} vectors")
+    # circuit nodes only; device-internal nodes and the kicked node are left alone
+    return {name[2:-1]: value for name, value in zip(names, values)
+            if name.startswith("v(") and "#" not in name and not name.startswith("v(m.")
+            and name[2:-1] != vco_bench.KICK_NODE}
 
-    found = []
-    for index, (point, _, step, settle) in enumerate(plan):
-        t, wave = spice.table(f"tuning_{index}.txt", ["out"])["out"]
+
+def _sweep(plan, name, nodeset, header):
+    """Frequency, whole periods and time step at each (band, vctrl, celsius) of the plan."""
+    _, vdd, _ = spice.corner()
+    lines = [f".csparam points={len(plan)}"]
+    for index, (band, volts, celsius, stop, step, _) in enumerate(plan):
+        lines.append(f".csparam band_{index}={band} vctrl_{index}={volts:.6g} celsius_{index}={celsius:g} "
+                     f"stop_{index}={stop:.6g} step_{index}={step:.6g}")
+    lines.append(vco_bench.guesses(nodeset))
+    run_deck("vco", name, {}, header, lines=lines)
+
+    found = {}
+    for index, (band, volts, celsius, _, step, settle) in enumerate(plan):
+        t, wave = spice.table(f"tuning_{index}.txt", ["ring"])["ring"]
         try:
             edges = measure.crossings(t, wave, vdd / 2, "rise")
             edges = edges[edges >= settle]
             frequency = measure.frequency(t, wave, vdd / 2, settle)
         except measure.MeasureError as error:
-            raise spice.SimulationError(f"band {band} at {point:.2f} V: {error}") from None
-        found.append((frequency, edges.size - 1, step))
+            raise spice.SimulationError(f"band {band} at {volts:.2f} V and {celsius:g} C: {error}") from None
+        found[band, volts, celsius] = (frequency, edges.size - 1, step)
     return found
 
 
-def tuning(bands=BANDS, header=None, tag="", scale=1.0):
-    """Tuning curve of each named band (Hz at each point of VCTRL), as a dict.
+def tuning_points(points, header=None, tag="", scale=1.0):
+    """Frequency at each (band, vctrl, celsius) of points, in one session.
 
     Runs are sized by cycles from a guess of the curve, as in the oscillator
-    bench, times scale, and a band with a point out of size runs again from
-    its measured frequencies.
+    bench, times scale, and a point out of size runs again from its measured
+    frequency.  Every point starts its operating point from the op of the
+    first point's temperature at GUESS_POINT.
     """
-    curves = {}
-    for band in bands:
-        guess = [scale * vco_bench._guess(band, v) for v in VCTRL]
-        plan = [(v, *vco_bench._sizing(vco_bench.GUESS_LOW * f, vco_bench.GUESS_HIGH * f))
-                for v, f in zip(VCTRL, guess)]
-        found = _tuning_run(band, plan, f"model_band{band}{tag}", header)
+    points = list(points)
+    nodeset = operating_point(*GUESS_POINT, points[0][2], header, tag)
+    plan = []
+    for band, volts, celsius in points:
+        guess = scale * vco_bench._guess(band, volts)
+        plan.append((band, volts, celsius,
+                     *vco_bench._sizing(vco_bench.GUESS_LOW * guess, vco_bench.GUESS_HIGH * guess)))
+    found = _sweep(plan, f"model_tuning{tag}", nodeset, header)
 
-        def fits(result):
-            frequency, cycles, step = result
-            return cycles >= vco_bench.MIN_CYCLES and frequency * step * vco_bench.MIN_STEPS <= 1
+    def fits(key):
+        frequency, cycles, step = found[key]
+        return cycles >= vco_bench.MIN_CYCLES and frequency * step * vco_bench.MIN_STEPS <= 1
 
-        if not all(fits(result) for result in found):
-            plan = [(v, *vco_bench._sizing(0.8 * result[0], 1.25 * result[0]))
-                    for v, result in zip(VCTRL, found)]
-            found = _tuning_run(band, plan, f"model_band{band}{tag}_again", header)
-            if not all(fits(result) for result in found):
-                raise spice.SimulationError(f"band {band} has a point with fewer than "
-                                            f"{vco_bench.MIN_CYCLES} periods or "
-                                            f"{vco_bench.MIN_STEPS} steps a period")
-        curves[band] = np.array([result[0] for result in found])
-    return curves
+    again = [key for key in found if not fits(key)]
+    if again:
+        plan = [(*key, *vco_bench._sizing(0.8 * found[key][0], 1.25 * found[key][0])) for key in again]
+        found.update(_sweep(plan, f"model_tuning{tag}_again", nodeset, header))
+    missed = [key for key in found if not fits(key)]
+    if missed:
+        raise spice.SimulationError(", ".join(f"band {band} at {volts:.2f} V and {celsius:g} C"
+                                              for band, volts, celsius in missed)
+                                    + f" gives fewer than {vco_bench.MIN_CYCLES} periods or "
+                                      f"{vco_bench.MIN_STEPS} steps a period")
+    return {key: found[key][0] for key in found}
+
+
+def tuning(bands=BANDS, header=None, tag="", scale=1.0, celsius=None):
+    """Tuning curve of each named band (Hz at each point of VCTRL), as a dict."""
+    if celsius is None:
+        celsius = spice.corner()[2]
+    found = tuning_points([(band, volts, celsius) for band in bands for volts in VCTRL],
+                          header, tag, scale)
+    return {band: np.array([found[band, volts, celsius] for volts in VCTRL]) for band in bands}
 
 
 def nearest_band(curves, volts, target=TARGET):
@@ -422,35 +462,45 @@ def nearest_band(curves, volts, target=TARGET):
 # Pump and detector
 # ----------------------------------------------------------------------------
 
-def _charge_runs(hold, code, offsets, name, header):
-    """Charges, pulse widths and forced currents of the pump deck, offset0's the mean of two."""
-    if len(offsets) != 3:
-        raise ValueError(f"the pump deck runs three offsets, not {len(offsets)}")
-    values = {"hold": hold, **_bits(code, 6, "icp")}
-    values.update({f"offset{k}": offset for k, offset in enumerate(offsets)})
-    log = run_deck("pump", name, values, header)
-    names = ["up_dc", "dn_dc", "charge0_again"] + [f"{kind}{k}" for k in range(len(offsets))
-                                                   for kind in ("charge", "up_width", "dn_width")]
-    found = spice.measures(log, names)
-    found["charge0"] = 0.5 * (found["charge0"] + found["charge0_again"])
-    charge = np.array([found[f"charge{k}"] for k in range(len(offsets))])
-    up = np.array([found[f"up_width{k}"] for k in range(len(offsets))])
-    dn = np.array([found[f"dn_width{k}"] for k in range(len(offsets))])
-    return found, charge, up, dn
+def pump_session(code, holds, name, header=None, droop_at=None):
+    """Pump points of one code at each control voltage of holds, in one session.
+
+    Each point holds the pulse gain, aligned charge, forced currents and the
+    aligned pulse widths.  With droop_at (an index into holds) that point also
+    carries droop_c, the charges at DROOP_OFFSETS.
+    """
+    values = {**_bits(code, 6, "icp"), "droop_low": DROOP_OFFSETS[0], "droop_high": DROOP_OFFSETS[-1]}
+    values.update({f"offset{k}": offset for k, offset in enumerate(PUMP_OFFSETS)})
+    lines = [f".csparam points={len(holds)} droop={-1 if droop_at is None else droop_at}"]
+    lines += [f".csparam hold_{k}={_format(float(hold))}" for k, hold in enumerate(holds)]
+    log = run_deck("pump", name, values, header, lines=lines)
+
+    aligned = PUMP_OFFSETS.index(0.0)
+    points = []
+    for k, hold in enumerate(holds):
+        names = ["up_dc", "dn_dc", "charge0_again"] + [f"{kind}{index}" for index in range(3)
+                                                       for kind in ("charge", "up_width", "dn_width")]
+        found = {key: value for key, value in
+                 zip(names, spice.measures(log, [f"{key}_{k}" for key in names]).values())}
+        charge = [0.5 * (found["charge0"] + found["charge0_again"]), found["charge1"], found["charge2"]]
+        try:
+            gain = pulse_gain(PUMP_OFFSETS, charge)
+        except measure.MeasureError as error:
+            raise spice.SimulationError(f"code {code} at {hold:.2f} V: {error}") from None
+        point = {"pulse_gain_a": gain, "offset_c": float(charge[aligned]),
+                 "up_dc_a": abs(found["up_dc"]), "dn_dc_a": abs(found["dn_dc"]),
+                 "up_width_s": found[f"up_width{aligned}"], "dn_width_s": found[f"dn_width{aligned}"]}
+        if k == droop_at:
+            droop = spice.measures(log, ["droop_low", "droop_high", "droop_low_again"])
+            point["droop_c"] = [0.5 * (droop["droop_low"] + droop["droop_low_again"]),
+                                point["offset_c"], droop["droop_high"]]
+        points.append(point)
+    return points
 
 
 def pump_point(hold, code, header=None, tag=""):
     """Charges at PUMP_OFFSETS and forced currents at one control voltage and code."""
-    found, charge, up, dn = _charge_runs(hold, code, PUMP_OFFSETS,
-                                         f"model_pump_{code}_{hold:.2f}{tag}", header)
-    aligned = PUMP_OFFSETS.index(0.0)
-    try:
-        gain = pulse_gain(PUMP_OFFSETS, charge)
-    except measure.MeasureError as error:
-        raise spice.SimulationError(f"code {code} at {hold:.2f} V: {error}") from None
-    return {"pulse_gain_a": gain, "offset_c": float(charge[aligned]),
-            "up_dc_a": abs(found["up_dc"]), "dn_dc_a": abs(found["dn_dc"]),
-            "up_width_s": float(up[aligned]), "dn_width_s": float(dn[aligned])}
+    return pump_session(code, [hold], f"model_pump_{code}_{hold:.2f}{tag}", header)[0]
 
 
 def gain_results(log, code, hold):
@@ -483,16 +533,14 @@ def pump_gains(hold, codes, header=None, tag=""):
     return results
 
 
-def droop(point, header=None, tag=""):
-    """Droop time constant from cycles at -1, 0 and +1 ns at one code and vctrl."""
-    code, hold = DROOP_POINT
-    _, charge, _, _ = _charge_runs(hold, code, DROOP_OFFSETS,
-                                   f"model_droop_{code}_{hold:.2f}{tag}", header)
+def droop(point, code, hold):
+    """Droop time constant from a pump point's charges at DROOP_OFFSETS."""
     try:
-        tau = droop_time(DROOP_OFFSETS, charge, point["pulse_gain_a"],
+        tau = droop_time(DROOP_OFFSETS, point["droop_c"], point["pulse_gain_a"],
                          point["up_dc_a"], point["dn_dc_a"])
     except measure.MeasureError as error:
         raise spice.SimulationError(f"droop at code {code} and {hold:.2f} V: {error}") from None
+    charge = point["droop_c"]
     slope = (charge[-1] - charge[0]) / (DROOP_OFFSETS[-1] - DROOP_OFFSETS[0])
     print(f"pump droop at code {code} and {hold:.2f} V: {tau * 1e12:.0f} ps "
           f"(slope over +-1 ns {slope * 1e6:.1f} uA)", file=sys.stderr)
@@ -501,33 +549,33 @@ def droop(point, header=None, tag=""):
 
 def pump_code(code, header=None, tag=""):
     """Pump points of one code at every control voltage, and the droop at its code."""
-    found = []
-    for point in PUMP_POINTS:
-        values = pump_point(point, code, header, tag)
-        found.append(values)
+    droop_at = PUMP_POINTS.index(DROOP_POINT[1]) if code == DROOP_POINT[0] else None
+    found = pump_session(code, PUMP_POINTS, f"model_pump_{code}{tag}", header, droop_at)
+    for point, values in zip(PUMP_POINTS, found):
         print(f"pump code {code} at {point:.2f} V: pulse gain {values['pulse_gain_a'] * 1e6:.1f} uA, "
               f"DC {values['up_dc_a'] * 1e6:.1f} / {values['dn_dc_a'] * 1e6:.1f} uA, "
               f"aligned {values['offset_c'] * 1e15:+.2f} fC, "
               f"pulses {values['up_width_s'] * 1e12:.0f} / {values['dn_width_s'] * 1e12:.0f} ps",
               file=sys.stderr)
-    droop_s = None
-    if code == DROOP_POINT[0]:
-        droop_s = droop(found[PUMP_POINTS.index(DROOP_POINT[1])], header, tag)
+    droop_s = None if droop_at is None else droop(found[droop_at], code, DROOP_POINT[1])
     return code, found, droop_s
 
 
-def pump_tasks(header=None, tag=""):
+def pump_tasks(header=None, tag="", codes=PUMP_CODES):
     """side_by_side tasks of the pump table, one a code, the droop's code first."""
-    codes = sorted(PUMP_CODES, key=lambda code: code != DROOP_POINT[0])
+    if DROOP_POINT[0] not in codes or RESET_POINT[0] not in codes:
+        raise ValueError(f"the pump codes {codes} leave out the droop or reset code")
+    codes = sorted(codes, key=lambda code: code != DROOP_POINT[0])
     return [(f"pump{code}", pump_code, (code, header, tag)) for code in codes]
 
 
 def pump_tables(results):
     """Pump tables (one row a code) and the detector's reset delay from pump_code's results."""
     by_code = {code: (found, droop_s) for code, found, droop_s in results}
+    codes = sorted(by_code)
     tables = {key: [] for key in ("pulse_gain_a", "offset_c", "up_dc_a", "dn_dc_a")}
     reset = droop_s = None
-    for code in PUMP_CODES:
+    for code in codes:
         found, this_droop = by_code[code]
         for key in tables:
             tables[key].append([values[key] for values in found])
@@ -536,7 +584,7 @@ def pump_tables(results):
             reset = 0.5 * (values["up_width_s"] + values["dn_width_s"])
         if this_droop is not None:
             droop_s = this_droop
-    return {"codes": list(PUMP_CODES), "vctrl_v": list(PUMP_POINTS), **tables,
+    return {"codes": codes, "vctrl_v": list(PUMP_POINTS), **tables,
             "droop_s": droop_s}, reset
 
 
@@ -624,34 +672,65 @@ def start(band, volts, header=None, tag=""):
 
 
 # ----------------------------------------------------------------------------
+# Digests of the files measured
+# ----------------------------------------------------------------------------
+
+def digests(root=spice.ROOT, patterns=SOURCES):
+    """sha256 of every file the parameters are measured from, by path under root."""
+    root = Path(root)
+    found = {}
+    for pattern in patterns:
+        paths = sorted(path for path in root.glob(pattern) if path.is_file())
+        if not paths:
+            raise spice.SimulationError(f"no file matches {pattern} under {root}")
+        for path in paths:
+            found[path.relative_to(root).as_posix()] = hashlib.sha256(path.read_bytes()).hexdigest()
+    return dict(sorted(found.items()))
+
+
+def stale(recorded, root=spice.ROOT, patterns=SOURCES):
+    """Files whose recorded digest differs from the file's now, or is missing on either side."""
+    if not isinstance(recorded, dict) or not recorded:
+        raise ValueError("records no digests of the files it was measured from")
+    current = digests(root, patterns)
+    return sorted(name for name in set(recorded) | set(current)
+                  if recorded.get(name) != current.get(name))
+
+
+# ----------------------------------------------------------------------------
 # Parameter file
 # ----------------------------------------------------------------------------
 
-def parameters(generated, header=None, temp=None, tag=""):
+def parameters(generated, header=None, temp=None, tag="", codes=PUMP_CODES):
     """The whole parameter file as a dict, measured at the corner of the run.
 
     header and temp name a copy of the corner header at another temperature.
+    codes are the pump codes of the pump tables.
     """
     corner, vdd, corner_temp = spice.corner()
     process = os.environ.get("SIGNOFF_PROCESS", corner[:2])
-    scale = 1.0 if temp is None else 1 + DRIFT_PER_C * (temp - corner_temp)
-    groups = [BANDS[k::WORKERS] for k in range(WORKERS)]
-    pumps = pump_tasks(header, tag)
-    found = side_by_side(pumps + [("filter", loop_filter, (header, tag)),
-                                  ("divider", divider, (header, tag))]
-                         + [(f"bands{k}", tuning, (group, header, tag, scale))
-                            for k, group in enumerate(groups)])
+    celsius = corner_temp if temp is None else temp
+    scale = 1 + DRIFT_PER_C * (celsius - corner_temp)
+    measured_from = digests()
+
+    # pump codes, tuning curves, filter and divider side by side
+    pumps = pump_tasks(header, tag, codes)
+    found = side_by_side(pumps + [("tuning", tuning, (BANDS, header, tag, scale, celsius)),
+                                  ("filter", loop_filter, (header, tag)),
+                                  ("divider", divider, (header, tag))])
     tables, reset = pump_tables(found[:len(pumps)])
-    lpf, delay = found[len(pumps):len(pumps) + 2]
-    curves = {band: curve for part in found[len(pumps) + 2:] for band, curve in part.items()}
+    curves, lpf, delay = found[len(pumps):]
+
+    # control step and start-up in the band nearest the target at the preset
     band = nearest_band(curves, lpf["preset_v"])
     frequency = float(np.interp(lpf["preset_v"], VCTRL, curves[band]))
-    control_delay, control_tau = control_step(band, lpf["preset_v"], frequency, header, tag)
-    start_t, ratio = start(band, lpf["preset_v"], header, tag)
+    (control_delay, control_tau), (start_t, ratio) = side_by_side([
+        ("step", control_step, (band, lpf["preset_v"], frequency, header, tag)),
+        ("start", start, (band, lpf["preset_v"], header, tag))])
     return {
         "generated": generated,
         "corner": corner, "process": process, "vdd_v": vdd,
-        "temp_c": corner_temp if temp is None else temp,
+        "temp_c": celsius,
         "fref_hz": FREF,
         "detector": {"reset_delay_s": reset},
         "pump": tables,
@@ -661,6 +740,7 @@ def parameters(generated, header=None, temp=None, tag=""):
                 "control_delay_s": control_delay, "control_tau_s": control_tau,
                 "start_t_s": start_t, "start_ratio": ratio},
         "divider": {"delay_s": delay},
+        "digests": measured_from,
     }
 
 
@@ -669,11 +749,22 @@ def write(params, path):
 
 
 def export(source, target, generated):
-    """Copy of a bench's parameter file with its generated note replaced."""
+    """Copy of a bench's parameter file with its generated note replaced.
+
+    The file must record the digests of the files it was measured from, and
+    they must match those files now.
+    """
     from txpll.model import load_params
 
     load_params(source)
     params = json.loads(Path(source).read_text())
+    try:
+        changed = stale(params.get("digests"))
+    except ValueError as error:
+        raise spice.SimulationError(f"{source}: {error}") from None
+    if changed:
+        raise spice.SimulationError(f"{source} was measured from other files than these: "
+                                    f"{', '.join(changed)}")
     params["generated"] = generated
     write(params, target)
 

@@ -60,6 +60,25 @@ def params_path(corner):
     return ROOT / "tests" / "cases" / f"model_params_{corner}.json"
 
 
+def stale_tables(paths):
+    """BenchError naming every table whose recorded digests differ from the files now."""
+    from txpll.characterise import stale
+    from txpll.spice import SimulationError
+
+    problems = []
+    for path in paths:
+        try:
+            recorded = json.loads(Path(path).read_text()).get("digests")
+            changed = stale(recorded)
+        except (OSError, ValueError, AttributeError, SimulationError) as error:
+            problems.append(f"{path}: {error}")
+            continue
+        if changed:
+            problems.append(f"{path} is stale: {', '.join(changed)} changed since it was measured")
+    if problems:
+        raise BenchError("; ".join(problems) + "; make model-params measures the tables again")
+
+
 def cpu_seconds():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
@@ -164,6 +183,7 @@ def listed_misses(path=PENDING):
 
 def bench(build_dir, cases=CASES):
     params = {corner: params_path(corner) for corner in CORNERS}
+    stale_tables(params.values())
     listed = listed_misses()
     results = run_cases(cases, params, build_dir)
 

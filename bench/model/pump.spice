@@ -1,16 +1,20 @@
 * ----------------------------------------------------------------------------
-* pump.spice   pump charge against detector pulse width at one point
+* pump.spice   pump charge against detector pulse width at one code
 * ----------------------------------------------------------------------------
-* The driver sets hold (the control voltage), icp5 to icp0 (0 or 1) and
-* offset0 to offset2, the fb edge minus the ref edge of the three measured
-* offsets.  One transient runs two warm-up cycles at offset1, then cycles at
-* offset1, offset0, offset2 and offset0 again, each integrated over its own
-* reference period from the middle of the cycle before.  The driver takes
-* the mean of the two offset0 cycles, which cancels a steady drift of the
-* charge from cycle to cycle in the slope.  That drift is about 0.05 fC a
-* cycle at tt and code 16, and at ss the second cycle after the operating
-* point still sits about 0.1 fC below the later ones, so nothing is measured
-* before the third.
+* The driver sets icp5 to icp0 (0 or 1), offset0 to offset2, the fb edge
+* minus the ref edge of the three measured offsets, and as .csparam lines
+* points, hold_0 to hold_(points-1) (the control voltages), droop (the index
+* of the hold that also runs the droop cycles, or -1) and droop_low and
+* droop_high (the droop offsets).  Each hold runs one transient of two
+* warm-up cycles at offset1, then cycles at offset1, offset0, offset2 and
+* offset0 again, each integrated over its own reference period from the
+* middle of the cycle before.  The driver takes the mean of the two offset0
+* cycles, which cancels a steady drift of the charge from cycle to cycle in
+* the slope.  That drift is about 0.05 fC a cycle at tt and code 16, and at
+* ss the second cycle after the operating point still sits about 0.1 fC
+* below the later ones, so nothing is measured before the third.  The droop
+* hold runs on with cycles at droop_low, droop_high and droop_low again,
+* whose charges against the aligned cycle's give the droop.
 * vctrl is held through a small resistor, so the charge into the holding
 * source is the pump's net charge, the leakage of the filter included.  The
 * powered-down oscillator stands in as its bias branch and the gates on it,
@@ -26,13 +30,16 @@
 .param fb0={first_edge+offset1}          fb1={first_edge+period+offset1}
 .param fb2={first_edge+2*period+offset1} fb3={first_edge+3*period+offset0}
 .param fb4={first_edge+4*period+offset2} fb5={first_edge+5*period+offset0}
+.param fb6={first_edge+6*period+droop_low} fb7={first_edge+7*period+droop_high}
+.param fb8={first_edge+8*period+droop_low}
 .param fall={period/2}
 
 .csparam supply={vdd} half={vdd/2}
-.csparam stop={first_edge+5.5*period+0.1n}
+.csparam stop={first_edge+5.5*period+0.1n} stop_droop={first_edge+8.5*period+0.1n}
 .csparam from2={first_edge+1.5*period} from3={first_edge+2.5*period}
 .csparam from4={first_edge+3.5*period} from5={first_edge+4.5*period}
-.csparam to5={first_edge+5.5*period}
+.csparam from6={first_edge+5.5*period} from7={first_edge+6.5*period}
+.csparam from8={first_edge+7.5*period} to8={first_edge+8.5*period}
 
 * ----------------------------------------------------------------------------
 * Supplies and controls
@@ -48,7 +55,7 @@ Vi3    i3      0 {icp3*vdd}
 Vi2    i2      0 {icp2*vdd}
 Vi1    i1      0 {icp1*vdd}
 Vi0    i0      0 {icp0*vdd}
-Vhold  held    0 {hold}
+Vhold  held    0 0.85
 Rhold  held    vctrl {hold_r}
 
 * ----------------------------------------------------------------------------
@@ -62,7 +69,10 @@ Vfb    fb_s    0 pwl(0 0
 +                    {fb2} 0 {fb2+edge} {vdd} {fb2+fall} {vdd} {fb2+fall+edge} 0
 +                    {fb3} 0 {fb3+edge} {vdd} {fb3+fall} {vdd} {fb3+fall+edge} 0
 +                    {fb4} 0 {fb4+edge} {vdd} {fb4+fall} {vdd} {fb4+fall+edge} 0
-+                    {fb5} 0 {fb5+edge} {vdd} {fb5+fall} {vdd} {fb5+fall+edge} 0)
++                    {fb5} 0 {fb5+edge} {vdd} {fb5+fall} {vdd} {fb5+fall+edge} 0
++                    {fb6} 0 {fb6+edge} {vdd} {fb6+fall} {vdd} {fb6+fall+edge} 0
++                    {fb7} 0 {fb7+edge} {vdd} {fb7+fall} {vdd} {fb7+fall+edge} 0
++                    {fb8} 0 {fb8+edge} {vdd} {fb8+fall} {vdd} {fb8+fall+edge} 0)
 Rfb    fb_s    fb {source_r}
 
 * ----------------------------------------------------------------------------
@@ -95,29 +105,45 @@ XMQ10  0 ibias_vco vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd
 .save i(Vhold) v(up) v(dn)
 .control
 set num_threads=1
+let point = 0
+while point < points
+  let hold = hold_$&point
+  alter Vhold dc = $&hold
 
-* forced currents, detector held in reset
-alter Vtup dc = $&supply
-op
-let up_dc = i(Vhold)
-print up_dc
-alter Vtup dc = 0
-alter Vtdn dc = $&supply
-op
-let dn_dc = -i(Vhold)
-print dn_dc
-alter Vtdn dc = 0
+  * forced currents, detector held in reset
+  alter Vtup dc = $&supply
+  op
+  let up_dc_{$&point} = i(Vhold)
+  print up_dc_{$&point}
+  alter Vtup dc = 0
+  alter Vtdn dc = $&supply
+  op
+  let dn_dc_{$&point} = -i(Vhold)
+  print dn_dc_{$&point}
+  alter Vtdn dc = 0
 
-* warm-up and measured cycles
-tran 5p $&stop 0 100p
-meas tran charge1 integ i(Vhold) from=$&from2 to=$&from3
-meas tran charge0 integ i(Vhold) from=$&from3 to=$&from4
-meas tran charge2 integ i(Vhold) from=$&from4 to=$&from5
-meas tran charge0_again integ i(Vhold) from=$&from5 to=$&to5
-meas tran up_width1 trig v(up) val=$&half rise=3 targ v(up) val=$&half fall=3
-meas tran dn_width1 trig v(dn) val=$&half rise=3 targ v(dn) val=$&half fall=3
-meas tran up_width0 trig v(up) val=$&half rise=4 targ v(up) val=$&half fall=4
-meas tran dn_width0 trig v(dn) val=$&half rise=4 targ v(dn) val=$&half fall=4
-meas tran up_width2 trig v(up) val=$&half rise=5 targ v(up) val=$&half fall=5
-meas tran dn_width2 trig v(dn) val=$&half rise=5 targ v(dn) val=$&half fall=5
+  * warm-up and measured cycles
+  if point = droop
+    tran 5p $&stop_droop 0 100p
+  else
+    tran 5p $&stop 0 100p
+  end
+  meas tran charge1_{$&point} integ i(Vhold) from=$&from2 to=$&from3
+  meas tran charge0_{$&point} integ i(Vhold) from=$&from3 to=$&from4
+  meas tran charge2_{$&point} integ i(Vhold) from=$&from4 to=$&from5
+  meas tran charge0_again_{$&point} integ i(Vhold) from=$&from5 to=$&from6
+  meas tran up_width1_{$&point} trig v(up) val=$&half rise=3 targ v(up) val=$&half fall=3
+  meas tran dn_width1_{$&point} trig v(dn) val=$&half rise=3 targ v(dn) val=$&half fall=3
+  meas tran up_width0_{$&point} trig v(up) val=$&half rise=4 targ v(up) val=$&half fall=4
+  meas tran dn_width0_{$&point} trig v(dn) val=$&half rise=4 targ v(dn) val=$&half fall=4
+  meas tran up_width2_{$&point} trig v(up) val=$&half rise=5 targ v(up) val=$&half fall=5
+  meas tran dn_width2_{$&point} trig v(dn) val=$&half rise=5 targ v(dn) val=$&half fall=5
+  if point = droop
+    meas tran droop_low integ i(Vhold) from=$&from6 to=$&from7
+    meas tran droop_high integ i(Vhold) from=$&from7 to=$&from8
+    meas tran droop_low_again integ i(Vhold) from=$&from8 to=$&to8
+  end
+  destroy all
+  let point = point + 1
+end
 .endc

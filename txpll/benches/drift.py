@@ -26,6 +26,11 @@ FREF   = 50e6
 WINDOW = (0.45, 1.25)
 TEMPS  = (-40, 125)
 
+# The trim measures the loop at code 32 and sets codes of 17 to 19 at tt, so
+# the pump table's code 48 row never reaches the drift rows.  A trim outside
+# these codes fails the end rather than extrapolate the table.
+CODES  = (16, 32)
+
 
 # ----------------------------------------------------------------------------
 # Temperature ends
@@ -42,9 +47,20 @@ def temperature_end(end):
     path, params = measured(
         f"params_{end:g}C.json",
         f"drift bench at {corner} with the temperature set to {end:g} C, transistor "
-        f"schematics of every block, the pump extracted from its layout", end)
+        f"schematics of every block, the pump extracted from its layout, pump codes "
+        f"{CODES[0]} to {CODES[-1]}", end, CODES)
     results = trimmed_loops(path, params, folder)
+    check_codes(results, end)
     (folder / f"trimmed_{end:g}C.json").write_text(json.dumps(results, indent=1, default=float) + "\n")
+
+
+def check_codes(results, end, codes=CODES):
+    """SimulationError if a trim sets a pump code outside the measured ones."""
+    outside = {ratio: result["icp"] for ratio, result in results.items()
+               if not codes[0] <= result["icp"] <= codes[-1]}
+    if outside:
+        raise spice.SimulationError(f"trim codes {outside} at {end:g} C lie outside the measured "
+                                    f"pump codes {codes[0]} to {codes[-1]}")
 
 
 def start_end(folder, end):
