@@ -9,7 +9,7 @@ import sys
 from txpll.measure import MeasureError
 from txpll.spice import SimulationError
 
-BENCHES = ("vco", "clkout", "pfdcp", "pumpgain", "loop", "divider", "model", "drift", "startup", "flow")
+BENCHES = ("vco", "clkout", "pfdcp", "loop", "divider", "model", "drift", "startup", "flow")
 
 
 def main(argv):

@@ -1,10 +1,10 @@
 * ----------------------------------------------------------------------------
-* kvco.spice   oscillator frequency of one band at a list of points
+* kvco.spice   oscillator of the pump bench's band search
 * ----------------------------------------------------------------------------
-* The driver sets band (.param) and, as .csparam values, count and point0
-* onwards, the control voltages.  Each point starts again from its own
-* operating point and writes kvco_<index>.txt.  The pump's bias input (a
-* diode) and the divider's input (5 fF with its wire) are the loads.
+* The pump deck's control script loads this circuit into its own session and
+* runs it there, altering Vctrl and the band sources Vb3 to Vb0 between runs.
+* The driver sets band (.param), the band at the start.  The pump's bias
+* input (a diode) and the divider's input (5 fF with its wire) are the loads.
 
 * ----------------------------------------------------------------------------
 * Supplies and controls
@@ -28,21 +28,5 @@ Cdiv   osc 0 5f
 * ring node is held low there and released at t = 0.
 .ic v(xvco.n1)=0
 
-* ----------------------------------------------------------------------------
-* Analysis
-* ----------------------------------------------------------------------------
 .option method=trap
 .save v(osc)
-.tran 1e-11 1e-8 0 1e-11
-.control
-set num_threads=1
-set index = 0
-while $index < $&count
-  let volts = point{$index}
-  alter Vctrl dc = $&volts
-  run
-  wrdata kvco_{$index}.txt v(osc)
-  let next = $index + 1
-  set index = $&next
-end
-.endc
