@@ -39,10 +39,12 @@ signoff:
 # ----------------------------------------------------------------------------
 # Design runs
 # ----------------------------------------------------------------------------
-# A missed row other than lock is printed and does not stop the plot.
+# The whole transistor loop for 90 reference cycles, where the sign-off runs
+# the settling and check runs.  A missed row other than lock is printed and
+# does not stop the plot.
 loop:
 	@mkdir -p build
-	signoff sim signoff/txpll.toml loop --corner $(CORNER) --samples 0 | tee build/loop_$(CORNER).txt
+	LOOP_FULL=1 signoff sim signoff/txpll.toml loop --corner $(CORNER) --samples 0 | tee build/loop_$(CORNER).txt
 	$(PYTHON) -m txpll.plots lock $(SIM).loop/spec/loop/$(CORNER) doc/lock_transient.png
 	@grep -Eq "^loop $(CORNER): .*locked=1([^0-9.]|$$)" build/loop_$(CORNER).txt \
 	    || { echo "the loop did not lock at $(CORNER)"; exit 1; }

@@ -7,8 +7,11 @@ import numpy as np
 import pytest
 
 from txpll import model
-from txpll.benches.loop import (bin_means, errors_at_reference, excursion, fit_loop_gain,
-                                model_error_pct, step_responses, window_mean)
+from txpll.benches.loop import (cycle_charges, zero_charge_offset, bin_means, counts_per_period, cycle_checks, errors_at_reference,
+                                excursion, fit_loop_gain, high_times, model_error_pct,
+                                output_stage_delays, step_responses,
+                                tuning_table, window_mean, worst_period_miss,
+                                wrong_corrections)
 from txpll.measure import MeasureError
 
 FREF = 50e6
@@ -197,3 +200,219 @@ def test_fit_rejects_garbled_or_short_errors():
 def test_fit_rejects_a_gain_outside_its_range():
     with pytest.raises(MeasureError):
         fit_loop_gain(synthetic_errors(6.0), loop_at)
+
+
+# ----------------------------------------------------------------------------
+# count and correction of the check run
+# ----------------------------------------------------------------------------
+
+def test_counts_per_period_of_a_divide_by_20():
+    osc = 0.3e-9 + 1e-9 * np.arange(205)
+    fb = 1.8e-9 + 20e-9 * np.arange(10)
+    assert list(counts_per_period(osc, fb)) == [20] * 9
+    assert list(counts_per_period(0.35e-9 + 0.5e-9 * np.arange(410), fb)) == [40] * 9
+
+
+def test_counts_per_period_see_a_missing_and_an_extra_edge():
+    osc = np.delete(0.3e-9 + 1e-9 * np.arange(205), 47)
+    osc = np.sort(np.append(osc, 119.8e-9))
+    counts = counts_per_period(osc, 1.8e-9 + 20e-9 * np.arange(10))
+    assert list(counts) == [20, 20, 19, 20, 20, 21, 20, 20, 20]
+
+
+def test_counts_per_period_reject_short_or_garbled_edges():
+    fb = 1.8e-9 + 20e-9 * np.arange(10)
+    with pytest.raises(MeasureError):
+        counts_per_period(0.3e-9 + 1e-9 * np.arange(100), fb)
+    with pytest.raises(MeasureError):
+        counts_per_period([np.nan] * 300, fb)
+    with pytest.raises(MeasureError):
+        counts_per_period(0.3e-9 + 1e-9 * np.arange(205), fb[::-1])
+
+
+def pulses(starts, widths, stop=200e-9, edge=20e-12, points=200001):
+    t = np.linspace(0, stop, points)
+    v = np.zeros(t.size)
+    for start, width in zip(starts, widths):
+        v = np.maximum(v, np.clip(0.5 + np.minimum(t - start, start + width - t) / edge, 0, 1))
+    return t, 1.8 * v
+
+
+def test_high_times_of_known_pulses():
+    ref = 10e-9 + 20e-9 * np.arange(5)
+    widths = [0.5e-9, 0.6e-9, 0.62e-9, 0.3e-9, 1.1e-9]
+    t, v = pulses(ref, widths)
+    found = high_times(t, v, 0.9, ref - 8e-9, ref + 8e-9)
+    assert found == pytest.approx(widths, abs=0.2e-12)
+    t, v = pulses(ref, 2 * np.array(widths))
+    assert high_times(t, v, 0.9, ref - 8e-9, ref + 8e-9) == pytest.approx(2 * np.array(widths),
+                                                                           abs=0.2e-12)
+
+
+def test_high_times_of_a_span_inside_a_pulse():
+    t, v = pulses([10e-9], [10e-9])
+    assert high_times(t, v, 0.9, [12e-9, 5e-9], [15e-9, 12e-9]) == pytest.approx([3e-9, 2e-9],
+                                                                                  abs=0.1e-12)
+
+
+def test_high_times_reject_spans_outside_or_garbled_records():
+    t, v = pulses([10e-9], [1e-9])
+    with pytest.raises(MeasureError):
+        high_times(t, v, 0.9, [190e-9], [210e-9])
+    with pytest.raises(MeasureError):
+        high_times(t, v, 0.9, [20e-9], [10e-9])
+    garbled = v.copy()
+    garbled[10] = np.nan
+    with pytest.raises(MeasureError):
+        high_times(t, garbled, 0.9, [5e-9], [15e-9])
+
+
+def test_wrong_corrections_count_each_sign_and_skip_the_floor():
+    errors = np.array([80e-12, -60e-12, 5e-12, 120e-12, -30e-12])
+    assert wrong_corrections(errors, errors + 3e-12) == (0, 4)
+    assert wrong_corrections(errors, -errors) == (4, 4)
+    net = errors.copy()
+    net[1] = 40e-12
+    assert wrong_corrections(errors, net) == (1, 4)
+    assert wrong_corrections(errors[::-1], net[::-1]) == (1, 4)
+
+
+def test_wrong_corrections_reject_mismatched_or_garbled_input():
+    with pytest.raises(MeasureError):
+        wrong_corrections([1e-10, 2e-10], [1e-10])
+    with pytest.raises(MeasureError):
+        wrong_corrections([np.nan], [1e-10])
+    with pytest.raises(MeasureError):
+        wrong_corrections([], [])
+
+
+def test_cycle_checks_of_a_locked_and_a_miswired_detector():
+    ref = 10e-9 + 20e-9 * np.arange(8)
+    errors = np.array([80, 60, 40, 30, -20, -40, 70, 50]) * 1e-12
+    fb = ref + errors
+    reset = 0.5e-9
+
+    # UP runs from ref to the reset after the later edge, DN from fb to it
+    later = np.maximum(ref, fb) + reset
+    waves = {"up": pulses(ref, later - ref, stop=180e-9), "dn": pulses(fb, later - fb, stop=180e-9)}
+    osc = 9.5e-9 + 1e-9 * np.arange(170)
+    found = cycle_checks(waves, ref, fb, osc, 1.8)
+    assert found["miscounted"] == 0 and found["wrong"] == 0 and found["judged"] == 8
+    assert found["net"] == pytest.approx(errors, abs=0.5e-12)
+    swapped = cycle_checks({"up": waves["dn"], "dn": waves["up"]}, ref, fb, osc, 1.8)
+    assert swapped["wrong"] == 8
+
+
+# ----------------------------------------------------------------------------
+# fitted blocks
+# ----------------------------------------------------------------------------
+
+def test_output_stage_delays_after_the_latest_fall():
+    rqb = 1e-9 + 20e-9 * np.arange(6)
+    assert output_stage_delays(rqb, rqb[1:] + 31e-12) == pytest.approx([31e-12] * 5)
+    assert output_stage_delays(rqb, rqb[1:] + 62e-12) == pytest.approx([62e-12] * 5)
+    with pytest.raises(MeasureError):
+        output_stage_delays(rqb, [0.5e-9])
+    with pytest.raises(MeasureError):
+        output_stage_delays([np.nan], [2e-9])
+
+
+def test_tuning_table_puts_the_points_near_lock_in_place():
+    volts = [0.45, 0.60, 0.75, 0.85, 0.95, 1.10, 1.25]
+    frequencies = [0.84e9, 0.91e9, 0.97e9, 1.01e9, 1.05e9, 1.10e9, 1.15e9]
+    near = {0.768: 0.976e9, 0.818: 0.995e9, 0.868: 1.013e9}
+    table_volts, table_frequencies = tuning_table(volts, frequencies, near)
+    assert table_volts == pytest.approx([0.45, 0.60, 0.768, 0.818, 0.868, 0.95, 1.10, 1.25])
+    assert table_frequencies[2:5] == pytest.approx([0.976e9, 0.995e9, 1.013e9])
+    assert table_frequencies[5] == pytest.approx(1.05e9)
+
+
+def test_tuning_table_rejects_a_falling_or_garbled_curve():
+    volts = [0.45, 0.60, 0.75, 0.85, 0.95, 1.10, 1.25]
+    near = {0.768: 0.976e9, 0.818: 0.995e9, 0.868: 1.013e9}
+    with pytest.raises(MeasureError):
+        tuning_table(volts, [0.84e9, 0.91e9, 0.97e9, 1.01e9, 1.05e9, 1.00e9, 1.15e9], near)
+    with pytest.raises(MeasureError):
+        tuning_table(volts, [0.84e9, np.nan, 0.97e9, 1.01e9, 1.05e9, 1.10e9, 1.15e9], near)
+    with pytest.raises(MeasureError):
+        tuning_table(volts[:-1], [0.84e9, 0.91e9, 0.97e9, 1.01e9, 1.05e9, 1.10e9, 1.15e9], near)
+
+
+def test_worst_period_miss_in_both_orders():
+    fb = np.cumsum([10e-9, 20e-9, 20.012e-9, 19.975e-9, 20.004e-9])
+    assert worst_period_miss(fb) == (pytest.approx(25e-12), 2)
+    back = np.cumsum([10e-9, 20.004e-9, 19.975e-9, 20.012e-9, 20e-9])
+    assert worst_period_miss(back) == (pytest.approx(25e-12), 1)
+    assert worst_period_miss(np.cumsum([1e-9, 20.05e-9, 20e-9]))[0] == pytest.approx(50e-12)
+    with pytest.raises(MeasureError):
+        worst_period_miss([5e-9])
+    with pytest.raises(MeasureError):
+        worst_period_miss([5e-9, np.nan, 45e-9])
+
+
+
+# ----------------------------------------------------------------------------
+# Check run's zero of charge
+# ----------------------------------------------------------------------------
+
+def _filter_record(charges, ref, c1_f=100e-12, c2_f=4e-12):
+    """vctrl and C1 stepping by each cycle's charge at its reference edge."""
+    t = np.linspace(0, ref[-1] + 20e-9, 20001)
+    stored = np.zeros_like(t)
+    for edge, charge in zip(ref, charges):
+        stored += charge * (t >= edge)
+    volts = 0.8 + stored / (c1_f + c2_f)
+    return (t, volts), (t, volts)
+
+
+def test_cycle_charges_recover_each_cycle():
+    ref = 10e-9 + 20e-9 * np.arange(6)
+    charges = np.array([1e-15, -2e-15, 3e-15, 0.5e-15, -1e-15, 2e-15])
+    vctrl, c1 = _filter_record(charges, ref)
+    found = cycle_charges(vctrl, c1, 100e-12, 4e-12, ref)
+    assert np.allclose(found, charges, rtol=1e-9, atol=1e-21)
+
+
+def test_cycle_charges_scale_with_the_capacitors():
+    ref = 10e-9 + 20e-9 * np.arange(4)
+    charges = np.full(4, 1e-15)
+    vctrl, c1 = _filter_record(charges, ref)
+    found = cycle_charges(vctrl, c1, 200e-12, 8e-12, ref)
+    assert np.allclose(found, 2 * charges, rtol=1e-9)
+
+
+def test_cycle_charges_reject_a_cycle_past_the_record_or_garbled_input():
+    ref = 10e-9 + 20e-9 * np.arange(4)
+    vctrl, c1 = _filter_record(np.zeros(4), ref)
+    with pytest.raises(MeasureError):
+        cycle_charges(vctrl, c1, 100e-12, 4e-12, np.append(ref, ref[-1] + 40e-9))
+    with pytest.raises(MeasureError):
+        cycle_charges(vctrl, c1, 100e-12, 4e-12, ref[::-1])
+    with pytest.raises(MeasureError):
+        cycle_charges((vctrl[0], vctrl[1][:-1]), c1, 100e-12, 4e-12, ref)
+    with pytest.raises(MeasureError):
+        cycle_charges(vctrl, c1, -100e-12, 4e-12, ref)
+
+
+def test_zero_charge_offset_of_a_known_line():
+    errors = np.array([-94, -90, -85, -80, -74, -67]) * 1e-12
+    gain = 60e-6
+    zero, slope = zero_charge_offset(errors, gain * (errors - -105e-12))
+    assert zero == pytest.approx(-105e-12, abs=1e-15)
+    assert slope == pytest.approx(gain, rel=1e-9)
+    zero, _ = zero_charge_offset(errors[::-1], (gain * (errors - 40e-12))[::-1])
+    assert zero == pytest.approx(40e-12, abs=1e-15)
+
+
+def test_zero_charge_offset_rejects_a_falling_line_or_garbled_input():
+    errors = np.array([-30, -20, -10]) * 1e-12
+    with pytest.raises(MeasureError):
+        zero_charge_offset(errors, -60e-6 * errors)
+    with pytest.raises(MeasureError):
+        zero_charge_offset(np.full(3, -20e-12), [1e-15, 2e-15, 3e-15])
+    with pytest.raises(MeasureError):
+        zero_charge_offset(errors[:2], [1e-15, 2e-15])
+    with pytest.raises(MeasureError):
+        zero_charge_offset(errors, [1e-15, 2e-15])
+    with pytest.raises(MeasureError):
+        zero_charge_offset(errors, ["a", "b", "c"])

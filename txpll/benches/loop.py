@@ -1,18 +1,26 @@
 # ----------------------------------------------------------------------------
-# loop.py      closed-loop lock transient of the whole synthesizer
+# loop.py      closed-loop lock of the whole synthesizer
 # ----------------------------------------------------------------------------
-"""Lock transient of the whole synthesizer at the corner of the run.
+"""Lock of the whole synthesizer at the corner of the run.
 
-The transistor run starts as the logic hands over: band and code are those
-that pll_ctrl picks against the model of this corner, the parameter file
-that make model-params writes from the model bench, the detector is
-held in reset at the operating point and enabled before the first edges, the
-filter is preset near lock, and the reference arrives 2 ns after the first fb
-edge.
+The blocks are measured at the corner first, in this run folder, and pll_ctrl
+runs a cold start against that model for band and code.  The loop starts as
+the logic hands over: the detector is held in reset at the operating point
+and enabled before the first edges, the filter is preset near lock, and the
+reference arrives 2 ns after the first fb edge.
+
+The transistor loop takes over 30 minutes a corner to settle, so two runs
+stand in for it.  The settling run has the detector, pump, filter and bias
+on transistors and the oscillator and dividers fitted to what this run
+measured.  The check run has every block on transistors for ten reference
+cycles, started in lock from the settling run's end.  LOOP_FULL=1 runs the
+whole transistor loop for 90 cycles in their place.
 """
 
 import json
+import os
 import sys
+from pathlib import Path
 
 import numpy as np
 from scipy.optimize import minimize_scalar
@@ -30,9 +38,14 @@ RATIO_CODE = 2
 DIVIDE     = 20
 TARGET     = FREF * DIVIDE
 
+# decks, their tables and waveforms
 DECK          = "bench/loop.spice"
+SETTLE_DECK   = "bench/loop_settle.spice"
+LOAD_DECK     = "bench/loop_settle_load.spice"
 TABLE         = "loop.txt"
+SETTLE_TABLE  = "loop_settle.txt"
 PROBES        = ("ref", "fb", "up", "dn", "vctrl", "c1", "osc", "supply")
+SETTLE_PROBES = ("ref", "fb", "up", "dn", "vctrl", "c1", "rqb")
 
 EDGE          = 100e-12
 REF_R         = 50          # Ohm
@@ -44,24 +57,44 @@ EN_SETTLE     = 1e-9        # en high before the first judged fb edge
 REF_DELAY     = 2e-9        # after the first fb edge
 STEP          = 20e-12
 
-# The run stops a fixed count of reference cycles after the first reference
+# The settling run has no ring.  Its figures at 100 ps were within 1.3 ps and
+# 0.11 points of those at 20 ps at tt, for half the CPU.
+SETTLE_STEP   = 100e-12
+
+# The runs stop a fixed count of reference cycles after the first reference
 # edge.  The phase error stays within 50 ps of final from cycle 43 at ff to
 # cycle 54 at ss, so the judged last 25 cycles hold it within 4 to 28 ps.
 FIRST_STOP     = 60e-9      # finds the fb edges around en
 STOP_CYCLES    = 90
 WINDOW         = 25         # reference cycles judged, also averaged for power
+CHECK_CYCLES   = 10         # reference cycles of the check run, all judged
 EXCURSION_SPAN = 50e-9
 KVCO_SPAN      = 0.05       # V either side of lock
 
+# The fitted oscillator's table near lock, to cover the start's excursion
+NEAR_POINTS    = (-0.1, -0.05, 0.0, 0.05, 0.1)    # V from lock
+FIT_CYCLES     = 30
+FIT_LOW        = 0.95       # of the tuning curve, sizes those runs
+
 WINDOW_LOW, WINDOW_HIGH = 0.45, 1.25
 
-# the model of each corner, written by make model-params from the model bench
-MODEL_PARAMS  = spice.ROOT / "tests" / "cases" / "model_params_{corner}.json"
+# lock rule of every fb period, as in measure.lock_verdict
+PERIOD_TOL = 20e-12
+
+# Net detector pulses are judged against phase errors beyond this, because
+# UP and DN end a few ps apart at the reset.
+SIGN_FLOOR = 10e-12
+
+# The fitted mmd's delay leaves out div2's 1 ps and half of rqb's 150 ps
+# fall, and the output stage's delay is measured in the first short run.
+DIV2_DELAY  = 1e-12
+RQB_HALF    = 75e-12
 
 # plot data and model parameters
 # Bins that divide the reference period see the ripple at the same phase in
 # every cycle, so the plot shows no beat between ripple and bins.
 PLOT_FILE     = "lock_waveform.npz"
+BLOCKS_FILE   = "params.json"
 PARAMS_FILE   = "loop_params.json"
 PLOT_BIN      = PERIOD / 20
 
@@ -70,33 +103,37 @@ PLOT_BIN      = PERIOD / 20
 # Lock transient
 # ----------------------------------------------------------------------------
 
-def _run_deck(name, values):
-    """Run bench/loop.spice with the given parameters, return its waveforms."""
+def _run_deck(name, deck, table, probes, values, extra=""):
+    """Run a loop deck with the given parameters, return its waveforms."""
     _, _, folder = spice.environment()
     corner, _, _ = spice.corner()
     params = "\n".join(f".param {key} = {value:.9g}" for key, value in values.items())
-    body = f"{params}\n.include {spice.ROOT / DECK}"
+    body = f"{params}\n{extra}\n.include {spice.ROOT / deck}"
     log = spice.run(name, spice.deck(f"{name} at {corner}", body))
-    table = folder / TABLE
-    waves = spice.wrdata(table, PROBES)
+    path = folder / table
+    waves = spice.wrdata(path, probes)
 
     # ngspice can write a breakpoint twice, so repeated time points are dropped
-    t = waves[PROBES[0]][0]
+    t = waves[probes[0]][0]
     step = np.diff(t)
     if np.any(step < 0):
-        raise spice.SimulationError(f"time runs backwards in {table}")
+        raise spice.SimulationError(f"time runs backwards in {path}")
     keep = np.concatenate(([True], step > 0))
-    table.unlink()
+    path.unlink()
     return {name: (time[keep], value[keep]) for name, (time, value) in waves.items()}, log
 
 
-def transient(band, icp, vctrl, c1=None, cycles=STOP_CYCLES):
+def transient(band, icp, vctrl, c1=None, cycles=STOP_CYCLES, ref_delay=REF_DELAY,
+              settle=None):
     """Lock transient from the handover state: codes, filter preset, first edges.
 
     A short run with the detector held in reset finds the fb edges, which
     depend on the dividers' state at the operating point.  The full run
-    raises en early in a whole fb period and starts the reference REF_DELAY
-    after the next fb edge.  The runs are identical up to en.
+    raises en early in a whole fb period and starts the reference ref_delay
+    after the next fb edge.  The runs are identical up to en, but for the
+    fitted divider's delay in the settling run.  settle holds
+    the fitted blocks of the settling run; without it every block is on
+    transistors.
     """
     _, vdd, _ = spice.corner()
     values = {"band": band, "icp": icp, "ratio": RATIO_CODE,
@@ -104,8 +141,16 @@ def transient(band, icp, vctrl, c1=None, cycles=STOP_CYCLES):
               "en_start": 2 * FIRST_STOP, "edge": EDGE, "en_r": EN_R, "ref_r": REF_R,
               "fref": FREF, "clk_load": CLK_LOAD, "step": STEP,
               "ref_start": 1.0, "stop": FIRST_STOP}
+    if settle is None:
+        name, deck, table, probes, extra = "loop", DECK, TABLE, PROBES, ""
+    else:
+        name, deck, table, probes = "loop_settle", SETTLE_DECK, SETTLE_TABLE, SETTLE_PROBES
+        extra = settle["table"]
+        values.update(step=SETTLE_STEP, divide=DIVIDE // 2, control_delay=settle["control_delay"],
+                      control_lag=settle["control_lag"], vctrl_load=settle["vctrl_load"],
+                      divider_delay=settle["divider_delay"] - DIV2_DELAY - RQB_HALF)
 
-    waves, _ = _run_deck("loop_first", values)
+    waves, _ = _run_deck(f"{name}_first", deck, table, probes, values, extra)
     t, v = waves["fb"]
     edges = measure.crossings(t, v, vdd / 2)
     gaps = [k for k in range(edges.size - 1) if edges[k + 1] - edges[k] >= EN_GAP]
@@ -117,23 +162,44 @@ def transient(band, icp, vctrl, c1=None, cycles=STOP_CYCLES):
         raise spice.SimulationError(f"fb edge at {first_fb * 1e9:.3f} ns too close to en")
     values["en_start"] = en_start
 
+    # The fitted mmd's output stage, from rqb's fall to fb's rise, comes off
+    # its delay, which moves every fb edge of the full run as much earlier.
+    stage = None
+    if settle is not None:
+        t, v = waves["rqb"]
+        stage = float(np.median(output_stage_delays(measure.crossings(t, v, vdd / 2, "fall"),
+                                                    edges)))
+        values["divider_delay"] -= stage
+        first_fb -= stage
+
     # the reference source's edge is centred on the intended crossing
-    ref_start = first_fb + REF_DELAY - EDGE / 2
+    ref_start = first_fb + ref_delay - EDGE / 2
     values.update(ref_start=ref_start, stop=ref_start + (cycles - 0.5) * PERIOD)
-    waves, log = _run_deck("loop", values)
+    waves, log = _run_deck(name, deck, table, probes, values, extra)
 
     # The detector must come out of reset clean, so neither output may rise
     # before the first fb edge.
     early = {}
-    for name in ("up", "dn"):
-        t, v = waves[name]
-        early[name] = float(np.max(v[t < first_fb]))
-        if early[name] > vdd / 2:
-            raise spice.SimulationError(f"{name} rises before the first fb edge "
-                                        f"({early[name]:.3f} V)")
+    for probe in ("up", "dn"):
+        t, v = waves[probe]
+        early[probe] = float(np.max(v[t < first_fb]))
+        if early[probe] > vdd / 2:
+            raise spice.SimulationError(f"{probe} rises before the first fb edge "
+                                        f"({early[probe]:.3f} V)")
     return {"band": band, "icp": icp, "first_fb": first_fb,
             "vctrl_start": float(waves["vctrl"][1][0]), "c1_start": float(waves["c1"][1][0]),
-            "en_start": en_start, "early": early, "waves": waves, "log": log}
+            "en_start": en_start, "early": early, "waves": waves, "log": log,
+            "output_stage": stage}
+
+
+def output_stage_delays(rqb_falls, fb_rises):
+    """For each fb rise, its delay after the latest rqb fall before it (s)."""
+    rqb = measure._increasing(rqb_falls, "rqb falls")
+    fb = measure._increasing(fb_rises, "fb rises")
+    index = np.searchsorted(rqb, fb) - 1
+    if np.any(index < 0):
+        raise measure.MeasureError("an fb rise comes before any rqb fall")
+    return fb - rqb[index]
 
 
 def excursion(t, v, span):
@@ -166,6 +232,126 @@ def bin_means(t, v, width):
         raise measure.MeasureError(f"waveform is shorter than one bin of {width:g} s")
     area = np.concatenate(([0.0], np.cumsum(np.diff(t) * (v[1:] + v[:-1]) / 2)))
     return (edges[1:] + edges[:-1]) / 2, np.diff(np.interp(edges, t, area)) / width
+
+
+# ----------------------------------------------------------------------------
+# Count and correction
+# ----------------------------------------------------------------------------
+
+def counts_per_period(osc_edges, fb_edges):
+    """Oscillator edges from each fb edge up to the next one."""
+    osc = measure._increasing(osc_edges, "oscillator edges", 2)
+    fb = measure._increasing(fb_edges, "fb edges", 2)
+    if osc[0] > fb[0] or osc[-1] < fb[-1]:
+        raise measure.MeasureError("the oscillator edges do not span the fb edges")
+    return np.diff(np.searchsorted(osc, fb))
+
+
+def high_times(t, v, level, starts, stops):
+    """Time that v spends above level in each span from starts to stops (s)."""
+    t, v = measure._waveform(t, v)
+    level = measure._number(level, "level")
+    starts = measure._vector(starts, "span starts")
+    stops = measure._vector(stops, "span stops")
+    if starts.size != stops.size or np.any(stops <= starts):
+        raise measure.MeasureError("spans do not pair a start with a later stop")
+    if starts.min() < t[0] or stops.max() > t[-1]:
+        raise measure.MeasureError("a span lies outside the waveform")
+
+    # Crossings split the record into pieces wholly above or below level,
+    # and each piece counts by its midpoint.
+    below, above = v[:-1] - level, v[1:] - level
+    split = below * above < 0
+    share = below[split] / (below[split] - above[split])
+    times = np.sort(np.concatenate((t, t[:-1][split] + share * np.diff(t)[split])))
+    high = np.interp((times[:-1] + times[1:]) / 2, t, v) > level
+    cumulative = np.concatenate(([0.0], np.cumsum(np.diff(times) * high)))
+
+    def at(when):
+        index = np.clip(np.searchsorted(times, when, side="right") - 1, 0, high.size - 1)
+        return cumulative[index] + (when - times[index]) * high[index]
+
+    return at(stops) - at(starts)
+
+
+def worst_period_miss(fb_edges, period=PERIOD):
+    """Largest distance of an fb period from period (s), and its index."""
+    periods = measure.periods(fb_edges)
+    period = measure._number(period, "period", positive=True)
+    miss = np.abs(periods - period)
+    worst = int(np.argmax(miss))
+    return float(miss[worst]), worst
+
+
+def wrong_corrections(errors, net_pulses, floor=SIGN_FLOOR):
+    """Cycles whose net detector pulse (UP minus DN) does not oppose the phase error.
+
+    A positive error is fb late, which UP must correct.  Cycles with an error
+    within floor of zero are not judged.  Returns the count of wrong cycles
+    and the count of judged ones.
+    """
+    errors = measure._vector(errors, "phase errors")
+    net_pulses = measure._vector(net_pulses, "net pulses")
+    if errors.size != net_pulses.size:
+        raise measure.MeasureError(f"{errors.size} phase errors against {net_pulses.size} pulses")
+    floor = measure._number(floor, "floor")
+    judged = np.abs(errors) > floor
+    wrong = judged & (np.sign(net_pulses) != np.sign(errors))
+    return int(np.count_nonzero(wrong)), int(np.count_nonzero(judged))
+
+
+def cycle_charges(vctrl, c1, c1_f, c2_f, ref, period=PERIOD, lead=PERIOD / 4):
+    """Net charge into the filter over each reference cycle (C).
+
+    A cycle runs for one period from lead before its reference edge, a time
+    clear of every ref and fb edge, where the pump is idle, so C1 v(c1) +
+    C2 v(vctrl) at its two ends differ by the pump's charge of that cycle.
+    """
+    t_v, v = measure._waveform(*vctrl)
+    t_c, c = measure._waveform(*c1)
+    ref = measure._increasing(ref, "ref edges")
+    c1_f = measure._number(c1_f, "C1", positive=True)
+    c2_f = measure._number(c2_f, "C2", positive=True)
+    period = measure._number(period, "period", positive=True)
+    starts = ref - lead
+    ends = np.concatenate((starts, starts[-1:] + period))
+    if ends[0] < max(t_v[0], t_c[0]) or ends[-1] > min(t_v[-1], t_c[-1]):
+        raise measure.MeasureError("a reference cycle lies outside the filter waveforms")
+    stored = c1_f * np.interp(ends, t_c, c) + c2_f * np.interp(ends, t_v, v)
+    return np.diff(stored)
+
+
+def zero_charge_offset(errors, charges):
+    """Phase error at which the pump's net charge a cycle is zero (s).
+
+    A straight line through (error, charge) by least squares, whose charge
+    must rise with the error (fb later, more UP).  This is the static phase
+    error of the loop whether or not its phase has settled, with the same
+    definition as the pump-and-detector bench's zero.  Returns the zero and
+    the slope (A).
+    """
+    errors = measure._vector(errors, "phase errors", 3)
+    charges = measure._vector(charges, "charges", 3)
+    if errors.size != charges.size:
+        raise measure.MeasureError(f"{errors.size} phase errors against {charges.size} charges")
+    if np.ptp(errors) <= 0:
+        raise measure.MeasureError("the phase error does not vary over the cycles")
+    slope, offset = np.polyfit(errors, charges, 1)
+    if slope <= 0:
+        raise measure.MeasureError(f"net charge falls as fb comes later (slope {slope:g} A)")
+    return float(-offset / slope), float(slope)
+
+
+def cycle_checks(waves, ref, fb, osc, vdd):
+    """Count of every fb period and sign of every correction at the reference edges."""
+    counts = counts_per_period(osc, fb)
+    errors = errors_at_reference(ref, fb)
+    starts, stops = ref - 0.4 * PERIOD, ref + 0.4 * PERIOD
+    net = (high_times(*waves["up"], vdd / 2, starts, stops)
+           - high_times(*waves["dn"], vdd / 2, starts, stops))
+    wrong, judged = wrong_corrections(errors, net)
+    return {"counts": counts, "miscounted": int(np.count_nonzero(counts != DIVIDE)),
+            "errors": errors, "net": net, "wrong": wrong, "judged": judged}
 
 
 # ----------------------------------------------------------------------------
@@ -267,61 +453,30 @@ def kvco_at(band, volts):
     return (high - low) / (2 * KVCO_SPAN)
 
 
-# ----------------------------------------------------------------------------
-# Handover
-# ----------------------------------------------------------------------------
+def oscillator_near(band, volts, curve):
+    """Frequencies (Hz) at NEAR_POINTS about volts, with the loop deck's time step.
 
-def committed_model():
-    """The corner's parameter file that make model-params writes, checked against the run.
-
-    It holds the model bench's measurements at this corner, the same file
-    that the logic bench runs pll_ctrl against.
+    The ring's frequency moves by about 0.1% between time steps of 10 and
+    20 ps, which would start the check run 1 MHz off lock, so these runs
+    take the loop deck's step and FIT_CYCLES whole periods, sized from the
+    band's measured tuning curve.
     """
-    corner, vdd, temp = spice.corner()
-    path = MODEL_PARAMS.parent / MODEL_PARAMS.name.format(corner=corner)
-    try:
-        params = model.check_params(json.loads(path.read_text()))
-    except (OSError, ValueError, model.ModelError) as error:
-        raise spice.SimulationError(f"model parameters of corner {corner}: {error}") from None
-    if params["corner"] != corner or abs(params["vdd_v"] - vdd) > 1e-6 or abs(params["temp_c"] - temp) > 1e-6:
-        raise spice.SimulationError(f"{path} was measured at {params['corner']}, {params['vdd_v']:g} V and "
-                                    f"{params['temp_c']:g} C, not at {corner}, {vdd:g} V and {temp:g} C")
-    return path, params
+    plan = []
+    for offset in NEAR_POINTS:
+        v = volts + offset
+        low = FIT_LOW * float(np.interp(v, characterise.VCTRL, curve))
+        settle = vco_bench._sizing(low, low)[2]
+        plan.append((band, v, settle + FIT_CYCLES / low, STEP, settle))
+    found = vco_bench.run_plan(plan, "loop_fit", None)
+    for (_, v, *_), (frequency, cycles, _) in zip(plan, found.values()):
+        if cycles < FIT_CYCLES:
+            raise spice.SimulationError(f"band {band} at {v:.3f} V runs {cycles} periods, "
+                                        f"not {FIT_CYCLES}")
+    return {v: found[band, v][0] for _, v, *_ in plan}
 
 
-def calibrate():
-    """Band, code and lock voltage that pll_ctrl gives against the model here.
-
-    Returns them with the parameter file the model comparison uses, whose
-    control step is measured again at the lock band and whose oscillator
-    starts settled.
-    """
-    _, _, folder = spice.environment()
-    corner, _, _ = spice.corner()
-    source, params = committed_model()
-    try:
-        found = cold_start(str(source), RATIO_CODE, str(folder / "logic"))
-    except BenchError as error:
-        raise spice.SimulationError(f"cold start: {error}") from None
-    if not found.get("locked"):
-        raise spice.SimulationError(f"the logic did not lock against the model: {found}")
-    band, code = int(found["band"]), int(found["icp"])
-    volts = model.lock_voltage(params, band, TARGET)
-
-    frequency = float(np.interp(volts, characterise.VCTRL, params["vco"]["f_hz"][band]))
-    control_delay, control_tau = characterise.control_step(band, volts, frequency)
-    measured = json.loads(source.read_text())
-    measured["generated"] = f"loop bench at {corner}, from {source.name} with the control step at band {band}"
-    measured["vco"].update(control_delay_s=control_delay, control_tau_s=control_tau,
-                           start_t_s=[0.0], start_ratio=[1.0])
-    characterise.write(measured, folder / PARAMS_FILE)
-    print(f"calibration against the model of {source.name}: band {band}, code {code}, "
-          f"lock near {volts:.4f} V", file=sys.stderr)
-    return band, code, float(np.clip(volts, WINDOW_LOW, WINDOW_HIGH)), measured
-
-
-def compare(run, edges, lock, measured):
-    """Model against transistors from the same start; the four figures."""
+def compare(run, edges, lock, measured, kvco):
+    """Model against a loop run from the same start; the four figures."""
     band, icp = run["band"], run["icp"]
     ref, fb = edges
     errors = errors_at_reference(ref, fb)
@@ -335,9 +490,8 @@ def compare(run, edges, lock, measured):
     curve = model.TuningCurve(params["vco"]["vctrl_v"], params["vco"]["f_hz"][band])
     model_kvco = curve.gain(lock)
     pump_gain = pump_slope(lock, icp)
-    kvco = kvco_at(band, lock)
 
-    # bandwidth fitted to the transistor response
+    # bandwidth fitted to the loop's response
     lpf, vco = params["filter"], params["vco"]
 
     def loop_at(scale):
@@ -368,66 +522,365 @@ def compare(run, edges, lock, measured):
             "bandwidth_fit_error_pct": 100 * (fitted / model_fitted - 1)}
 
 
+def pump_bench_offset(code, vctrl):
+    """Signed static phase error (s) of the pump-and-detector deck at code and vctrl."""
+    from txpll.benches import pfdcp
+
+    if not hasattr(pfdcp, "static_phase_errors"):
+        raise spice.SimulationError("the pump-and-detector bench has no static_phase_errors")
+    found = pfdcp.static_phase_errors(code, [vctrl], "loop_pfdcp")
+    values = measure._vector(found, "pump bench phase errors", 1)
+    if values.size != 1:
+        raise measure.MeasureError(f"the pump bench gave {values.size} phase errors for one point")
+    return float(values[0])
+
+
+# ----------------------------------------------------------------------------
+# Handover
+# ----------------------------------------------------------------------------
+
+def blocks():
+    """Model parameters from block runs of this corner in this run folder."""
+    _, _, folder = spice.environment()
+    corner, vdd, temp = spice.corner()
+    params = characterise.parameters(f"loop bench at {corner} ({vdd:g} V, {temp:g} C), "
+                                     f"transistor schematics of every block, the pump "
+                                     f"extracted from its layout")
+    path = folder / BLOCKS_FILE
+    characterise.write(params, path)
+    try:
+        model.load_params(path)
+    except model.ModelError as error:
+        raise spice.SimulationError(f"{path}: {error}") from None
+    print(f"model parameters from the block runs in {folder}, written to {path}", file=sys.stderr)
+    return path
+
+
+def calibrate(source):
+    """Band, code and lock voltage that pll_ctrl gives against the model here.
+
+    Returns them with the parameter file the model comparison uses, whose
+    control step is measured again at the lock band and whose oscillator
+    starts settled, and the control step itself.
+    """
+    _, _, folder = spice.environment()
+    corner, _, _ = spice.corner()
+    params = model.load_params(source)
+    try:
+        found = cold_start(str(Path(source).resolve()), RATIO_CODE, str((folder / "logic").resolve()))
+    except BenchError as error:
+        raise spice.SimulationError(f"cold start: {error}") from None
+    if not isinstance(found, dict):
+        raise spice.SimulationError("the cold start reported no figures")
+    if not found.get("locked"):
+        raise spice.SimulationError(f"the logic did not lock against the model: {found}")
+    band, code = int(found["band"]), int(found["icp"])
+    volts = model.lock_voltage(params, band, TARGET)
+
+    frequency = float(np.interp(volts, characterise.VCTRL, params["vco"]["f_hz"][band]))
+    control_delay, control_tau = characterise.control_step(band, volts, frequency)
+    measured = json.loads(source.read_text())
+    measured["generated"] = (f"loop bench at {corner}, from {source} with the control step "
+                             f"at band {band}")
+    measured["vco"].update(control_delay_s=control_delay, control_tau_s=control_tau,
+                           start_t_s=[0.0], start_ratio=[1.0])
+    characterise.write(measured, folder / PARAMS_FILE)
+    print(f"calibration against the model of {source}: band {band}, code {code}, "
+          f"lock near {volts:.4f} V", file=sys.stderr)
+    return band, code, float(np.clip(volts, WINDOW_LOW, WINDOW_HIGH)), measured
+
+
+# ----------------------------------------------------------------------------
+# Fitted oscillator and dividers
+# ----------------------------------------------------------------------------
+
+def tuning_table(volts, frequencies, near, gap=0.02):
+    """Control voltages and frequencies of the fitted oscillator.
+
+    The band's tuning points, less those within gap of the points measured
+    near lock, with those points in their place.
+    """
+    volts = measure._increasing(volts, "tuning voltages", 2)
+    frequencies = measure._vector(frequencies, "tuning frequencies", 2)
+    if volts.size != frequencies.size:
+        raise measure.MeasureError(f"{volts.size} tuning voltages against "
+                                   f"{frequencies.size} frequencies")
+    near_volts = measure._increasing(sorted(near), "voltages near lock", 2)
+    near_frequencies = measure._vector([near[v] for v in sorted(near)], "frequencies near lock", 2)
+    keep = (volts < near_volts[0] - gap) | (volts > near_volts[-1] + gap)
+    table_volts = np.concatenate((volts[keep], near_volts))
+    table_frequencies = np.concatenate((frequencies[keep], near_frequencies))
+    order = np.argsort(table_volts)
+    table_volts, table_frequencies = table_volts[order], table_frequencies[order]
+    if np.any(np.diff(table_frequencies) <= 0) or np.any(table_frequencies <= 0):
+        raise measure.MeasureError("the tuning table does not rise with the control voltage")
+    return table_volts, table_frequencies
+
+
+def vctrl_load(band, volts):
+    """Capacitance (F) and conductance (S) of the oscillator's control input at fref."""
+    values = {**characterise._bits(band, 4, "band"), "volts": volts, "fref": FREF}
+    header, netlist, _ = spice.environment()
+    params = " ".join(f"{key}={characterise._format(value)}" for key, value in values.items())
+    text = (f"* loop_settle_load\n.include {header}\n.include {netlist}\n"
+            f".param {params}\n.include {spice.ROOT / LOAD_DECK}\n.end\n")
+    found = spice.measures(spice.run("loop_settle_load", text),
+                           ["vctrl_load", "vctrl_conductance"])
+    if found["vctrl_load"] <= 0:
+        raise spice.SimulationError(f"the control input reads {found['vctrl_load']:g} F")
+    return found["vctrl_load"], found["vctrl_conductance"]
+
+
+def fitted_blocks(band, lock, measured, near):
+    """Values and tuning table of the settling run's oscillator and dividers."""
+    volts, frequencies = tuning_table(characterise.VCTRL, measured["vco"]["f_hz"][band], near)
+    load, conductance = vctrl_load(band, lock)
+    cells = " ".join(f"{v:.6g}" for v in volts)
+    rates = " ".join(f"{f:.9g}" for f in frequencies)
+    table = (f".model vco_fitted_table d_osc(cntl_array=[{cells}] freq_array=[{rates}]\n"
+             f"+ duty_cycle=0.5 init_phase=0 rise_delay=1p fall_delay=1p)")
+    vco = measured["vco"]
+    print(f"fitted oscillator: band {band} from {volts[0]:.3f} to {volts[-1]:.3f} V in "
+          f"{volts.size} points, control delay {vco['control_delay_s'] * 1e9:.2f} ns and lag "
+          f"{vco['control_tau_s'] * 1e9:.2f} ns, control input {load * 1e15:.1f} fF and "
+          f"{conductance * 1e6:.2f} uS at {FREF / 1e6:g} MHz; divider delay "
+          f"{measured['divider']['delay_s'] * 1e12:.0f} ps", file=sys.stderr)
+    return {"table": table, "control_delay": vco["control_delay_s"],
+            "control_lag": vco["control_tau_s"], "vctrl_load": load,
+            "divider_delay": measured["divider"]["delay_s"]}
+
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+def edges_of(run, vdd, osc=True):
+    waves = run["waves"]
+    t = waves["ref"][0]
+    ref = measure.crossings(t, waves["ref"][1], vdd / 2)
+    fb = measure.crossings(t, waves["fb"][1], vdd / 2)
+    found = measure.crossings(t, waves["osc"][1], vdd / 2) if osc else None
+    return ref, fb, found
+
+
+def save_plot(run, ref, fb, extra=None):
+    _, _, folder = spice.environment()
+    corner, _, _ = spice.corner()
+    middle, mean = bin_means(*run["waves"]["vctrl"], PLOT_BIN)
+    plot = {"time": middle, "vctrl": mean, "ref_edges": ref, "fb_edges": fb,
+            "corner": corner, "band": run["band"], "preset": run["vctrl_start"]}
+    np.savez(folder / PLOT_FILE, **plot, **(extra or {}))
+
+
+def describe(name, run, verdict, errors, settled):
+    corner, _, _ = spice.corner()
+    print(f"{corner}, {name}: band {run['band']}, code {run['icp']}, vctrl "
+          f"{run['vctrl_start']:.4f} V and C1 {run['c1_start']:.4f} V at the start, UP and DN "
+          f"at most {run['early']['up']:.3f} and {run['early']['dn']:.3f} V before the first "
+          f"fb edge at {run['first_fb'] * 1e9:.3f} ns, first phase error "
+          f"{errors[0] * 1e12:.0f} ps, vctrl {settled:.4f} V in lock; {verdict.reason}",
+          file=sys.stderr)
+
+
+def print_checks(name, checks):
+    corner, _, _ = spice.corner()
+    counts = checks["counts"]
+    print(f"{corner}, {name}: {counts.size} fb periods of {counts.min()} to {counts.max()} "
+          f"oscillator periods; net detector pulses of {checks['net'].min() * 1e12:+.0f} to "
+          f"{checks['net'].max() * 1e12:+.0f} ps against phase errors of "
+          f"{checks['errors'].min() * 1e12:+.0f} to {checks['errors'].max() * 1e12:+.0f} ps, "
+          f"{checks['judged']} of {checks['errors'].size} cycles judged for sign",
+          file=sys.stderr)
+    print(f"{corner}, {name}: phase errors at the reference edges "
+          + ", ".join(f"{error * 1e12:+.0f}" for error in checks["errors"]) + " ps",
+          file=sys.stderr)
+
+
+def agreement(code, vctrl, static):
+    """Pump bench's signed static phase error minus the loop's own (s)."""
+    corner, _, _ = spice.corner()
+    bench = pump_bench_offset(code, vctrl)
+    print(f"{corner}: pump-and-detector deck at code {code} and {vctrl:.4f} V reads "
+          f"{bench * 1e12:+.1f} ps, the loop {static * 1e12:+.1f} ps (fb minus ref)",
+          file=sys.stderr)
+    return bench - static
+
+
+def two_runs(band, code, lock, measured, kvco):
+    """Settling run with fitted oscillator and dividers, then the transistor check run."""
+    corner, vdd, _ = spice.corner()
+    start = spice.cpu_seconds()
+
+    # settling run
+    near = oscillator_near(band, lock, measured["vco"]["f_hz"][band])
+    fitted = fitted_blocks(band, lock, measured, near)
+    settle = transient(band, code, lock, settle=fitted)
+    ran = spice.cpu_seconds()
+    ref, fb, _ = edges_of(settle, vdd, osc=False)
+    vctrl = settle["waves"]["vctrl"]
+    save_plot(settle, ref, fb)
+    verdict = measure.lock_verdict(ref, fb, None, period=PERIOD, window=WINDOW)
+    swing = excursion(*vctrl, settle["en_start"] + EXCURSION_SPAN)
+    judged = (ref[-WINDOW - 1], ref[-1])
+    settled = window_mean(*vctrl, *judged)
+    errors = errors_at_reference(ref, fb)
+    delay = fitted["divider_delay"]
+    print(f"settling run, fitted oscillator and dividers (output stage {settle['output_stage'] * 1e12:.1f} ps, "
+          f"divider delay {delay * 1e12:.0f} ps kept):", file=sys.stderr)
+    describe("settling run", settle, verdict, errors, settled)
+
+    # model from the same start
+    try:
+        found = compare(settle, (ref, fb), settled, measured, kvco)
+    except model.ModelError as error:
+        raise measure.MeasureError(f"model: {error}") from None
+    save_plot(settle, ref, fb, {"model_errors": found["model_errors"]})
+    compared = spice.cpu_seconds()
+
+    # Both filter nodes start at vctrl's mean over the settling run's last
+    # cycle, which is C1's in lock.  Started from the record's last values,
+    # 10 ns after a pump pulse, vctrl sat 0.4 to 0.8 mV above C1 and the
+    # check run began about 0.02% slow.
+    last = window_mean(*vctrl, ref[-2], ref[-1])
+    check = transient(band, code, last, last, cycles=CHECK_CYCLES + 1,
+                      ref_delay=-verdict.static_phase_error)
+    checked = spice.cpu_seconds()
+    check_ref, check_fb, check_osc = edges_of(check, vdd)
+    check_verdict = measure.lock_verdict(check_ref, check_fb, check_osc, period=PERIOD,
+                                         window=CHECK_CYCLES)
+    window = (check_ref[0], check_ref[-1])
+    power = -vdd * window_mean(*check["waves"]["supply"], *window)
+    check_settled = window_mean(*check["waves"]["vctrl"], *window)
+    check_fb = check_fb[check_fb >= check["first_fb"] - PERIOD / 2]
+    checks = cycle_checks(check["waves"], check_ref, check_fb, check_osc, vdd)
+    miss, worst = worst_period_miss(check_fb)
+
+    # The check run's phase still moves over its ten cycles, so its static
+    # phase error is the zero of the net charge a cycle against the phase
+    # error; the first cycle, out of the operating point, is left out.
+    lpf = measured["filter"]
+    record_end = check["waves"]["vctrl"][0][-1]
+    whole = check_ref - PERIOD / 4 + PERIOD <= record_end
+    charges = cycle_charges(check["waves"]["vctrl"], check["waves"]["c1"],
+                            lpf["c1_f"], lpf["c2_f"], check_ref[whole])
+    static, charge_slope = zero_charge_offset(checks["errors"][whole][1:], charges[1:])
+    print(f"check run: net charge against phase error over cycles 2 to {charges.size}, "
+          f"{charge_slope * 1e6:.1f} uA, zero at {static * 1e12:+.1f} ps; mean of the last "
+          f"five errors {check_verdict.static_phase_error * 1e12:+.1f} ps", file=sys.stderr)
+    print("check run, every block on transistors, started in lock from the settling run:",
+          file=sys.stderr)
+    describe("check run", check, check_verdict, checks["errors"], check_settled)
+    print_checks("check run", checks)
+
+    # The check run starts at the settling run's phase offset, which need not
+    # be the transistor loop's own, so only its fb periods are held to the
+    # lock rule.
+    held = miss <= PERIOD_TOL
+    locked = verdict.locked and held and not checks["miscounted"] and not checks["wrong"]
+    print(f"{corner}: locked when the settling run holds lock over its last {WINDOW} cycles "
+          f"and the check run keeps every count, every correction and every fb period within "
+          f"{PERIOD_TOL * 1e12:g} ps of {PERIOD * 1e9:g} ns over its {CHECK_CYCLES} cycles "
+          f"(worst, period {worst + 1}, {miss * 1e12:.1f} ps off)", file=sys.stderr)
+    print(f"{corner}: CPU {ran - start:.0f} s settling run, {compared - ran:.0f} s model "
+          f"comparison, {checked - compared:.0f} s check run", file=sys.stderr)
+
+    # figures, each naming its run
+    print(f"locked = {int(locked)}")
+    print("figures of the settling run (fitted oscillator and dividers):", file=sys.stderr)
+    spice.report("settle_locked", int(verdict.locked))
+    spice.report("vctrl_excursion_mv", swing * 1e3)
+    spice.report("settle_static_phase_error_ps", verdict.static_phase_error * 1e12)
+    spice.report("settle_fb_period_spread_ps", verdict.fb_period_spread * 1e12)
+    for name in ("model_error_pct", "pump_gain_error_pct", "kvco_error_pct",
+                 "bandwidth_fit_error_pct"):
+        spice.report(name, found[name])
+    spice.report("settle_cpu_s", ran - start)
+    spice.report("compare_cpu_s", compared - ran)
+    print("figures of the check run (every block on transistors):", file=sys.stderr)
+    spice.report("check_period_miss_ps", miss * 1e12)
+    spice.report("static_phase_error_ps", abs(static) * 1e12)
+    spice.report("check_end_phase_error_ps", check_verdict.static_phase_error * 1e12)
+    spice.report("check_charge_slope_ua", charge_slope * 1e6)
+    spice.report("power_mw", power * 1e3)
+    spice.report("miscounted_cycles", checks["miscounted"])
+    spice.report("wrong_corrections", checks["wrong"])
+    spice.report("check_fb_period_spread_ps", check_verdict.fb_period_spread * 1e12)
+    spice.report("check_osc_period_spread_ps", check_verdict.osc_period_spread * 1e12)
+    spice.report("check_cpu_s", checked - compared)
+    return code, check_settled, static
+
+
+def full_run(band, code, lock, measured, kvco):
+    """The whole transistor loop for STOP_CYCLES cycles."""
+    corner, vdd, _ = spice.corner()
+    start = spice.cpu_seconds()
+    run = transient(band, code, lock)
+    ran = spice.cpu_seconds()
+    ref, fb, osc = edges_of(run, vdd)
+    vctrl = run["waves"]["vctrl"]
+    save_plot(run, ref, fb)
+
+    verdict = measure.lock_verdict(ref, fb, osc, period=PERIOD, window=WINDOW)
+    # nothing moves vctrl before en rises, so the span counts from en
+    swing = excursion(*vctrl, run["en_start"] + EXCURSION_SPAN)
+    judged = (ref[-WINDOW - 1], ref[-1])
+    power = -vdd * window_mean(*run["waves"]["supply"], *judged)
+    settled = window_mean(*vctrl, *judged)
+    errors = errors_at_reference(ref, fb)
+    late = fb[fb >= ref[-WINDOW - 1] - PERIOD / 2]
+    checks = cycle_checks(run["waves"], ref[-WINDOW - 1:], late, osc, vdd)
+    print("transistor loop, every block on transistors, 90 cycles:", file=sys.stderr)
+    describe("transistor loop", run, verdict, errors, settled)
+    print_checks(f"transistor loop, last {WINDOW} cycles", checks)
+
+    try:
+        found = compare(run, (ref, fb), settled, measured, kvco)
+    except model.ModelError as error:
+        raise measure.MeasureError(f"model: {error}") from None
+    save_plot(run, ref, fb, {"model_errors": found["model_errors"]})
+    print(f"{corner}: CPU {ran - start:.0f} s lock transient, "
+          f"{spice.cpu_seconds() - ran:.0f} s model comparison", file=sys.stderr)
+
+    locked = verdict.locked and not checks["miscounted"] and not checks["wrong"]
+    print(f"locked = {int(locked)}")
+    spice.report("static_phase_error_ps", abs(verdict.static_phase_error) * 1e12)
+    spice.report("power_mw", power * 1e3)
+    spice.report("vctrl_excursion_mv", swing * 1e3)
+    spice.report("miscounted_cycles", checks["miscounted"])
+    spice.report("wrong_corrections", checks["wrong"])
+    spice.report("fb_period_spread_ps", verdict.fb_period_spread * 1e12)
+    spice.report("osc_period_spread_ps", verdict.osc_period_spread * 1e12)
+    spice.report("transient_cpu_s", ran - start)
+    for name in ("model_error_pct", "pump_gain_error_pct", "kvco_error_pct",
+                 "bandwidth_fit_error_pct"):
+        spice.report(name, found[name])
+    return code, settled, verdict.static_phase_error
+
+
 # ----------------------------------------------------------------------------
 # Main
 # ----------------------------------------------------------------------------
 
 def main():
-    _, _, folder = spice.environment()
-    corner, vdd, _ = spice.corner()
+    corner, _, _ = spice.corner()
     start = spice.cpu_seconds()
 
-    # handover from the logic
-    band, code, lock, measured = calibrate()
-    tuned = spice.cpu_seconds()
+    # blocks, handover from the logic and the oscillator near lock
+    source = blocks()
+    band, code, lock, measured = calibrate(source)
+    kvco = kvco_at(band, lock)
+    characterised = spice.cpu_seconds()
+    print(f"{corner}: CPU {characterised - start:.0f} s block runs, cold start and "
+          f"oscillator gain at lock", file=sys.stderr)
+    spice.report("characterise_cpu_s", characterised - start)
 
-    run = transient(band, code, lock)
-    ran = spice.cpu_seconds()
-    waves = run["waves"]
-    t = waves["ref"][0]
-    ref = measure.crossings(t, waves["ref"][1], vdd / 2)
-    fb = measure.crossings(t, waves["fb"][1], vdd / 2)
-    osc = measure.crossings(t, waves["osc"][1], vdd / 2)
-    vctrl = waves["vctrl"]
+    if os.environ.get("LOOP_FULL") == "1":
+        code, vctrl, static = full_run(band, code, lock, measured, kvco)
+    else:
+        code, vctrl, static = two_runs(band, code, lock, measured, kvco)
 
-    # plot data, kept even when the loop fails to lock
-    middle, mean = bin_means(*vctrl, PLOT_BIN)
-    plot = {"time": middle, "vctrl": mean, "ref_edges": ref, "fb_edges": fb,
-            "corner": corner, "band": band, "preset": run["vctrl_start"]}
-    np.savez(folder / PLOT_FILE, **plot)
-
-    # lock, power and the start
-    verdict = measure.lock_verdict(ref, fb, osc, period=PERIOD, window=WINDOW)
-    # nothing moves vctrl before en rises, so the span counts from en
-    swing = excursion(*vctrl, run["en_start"] + EXCURSION_SPAN)
-    judged = (ref[-WINDOW - 1], ref[-1])
-    power = -vdd * window_mean(*waves["supply"], *judged)
-    settled = window_mean(*vctrl, *judged)
-    errors = errors_at_reference(ref, fb)
-    print(f"{corner}: band {band}, code {code}, vctrl {run['vctrl_start']:.4f} V and "
-          f"C1 {run['c1_start']:.4f} V at the start, UP and DN at most "
-          f"{run['early']['up']:.3f} and {run['early']['dn']:.3f} V before the "
-          f"first fb edge at {run['first_fb'] * 1e9:.3f} ns, first phase error "
-          f"{errors[0] * 1e12:.0f} ps, vctrl {settled:.4f} V in lock; {verdict.reason}",
-          file=sys.stderr)
-    print(f"{corner}: CPU {tuned - start:.0f} s calibration, "
-          f"{ran - tuned:.0f} s lock transient", file=sys.stderr)
-    print(f"locked = {int(verdict.locked)}")
-    spice.report("static_phase_error_ps", abs(verdict.static_phase_error) * 1e12)
-    spice.report("power_mw", power * 1e3)
-    spice.report("vctrl_excursion_mv", swing * 1e3)
-    spice.report("fb_period_spread_ps", verdict.fb_period_spread * 1e12)
-    spice.report("osc_period_spread_ps", verdict.osc_period_spread * 1e12)
-    spice.report("transient_cpu_s", ran - tuned)
-
-    # model from the same start
-    try:
-        found = compare(run, (ref, fb), settled, measured)
-    except model.ModelError as error:
-        raise measure.MeasureError(f"model: {error}") from None
-    np.savez(folder / PLOT_FILE, **plot, model_errors=found["model_errors"])
-    for name in ("model_error_pct", "pump_gain_error_pct", "kvco_error_pct",
-                 "bandwidth_fit_error_pct"):
-        spice.report(name, found[name])
-    print(f"{corner}: CPU {spice.cpu_seconds() - ran:.0f} s model comparison", file=sys.stderr)
+    # pump bench at the loop's own code and control voltage
+    before = spice.cpu_seconds()
+    spice.report("pump_bench_agreement_ps", agreement(code, vctrl, static) * 1e12)
+    spice.report("agreement_cpu_s", spice.cpu_seconds() - before)
     spice.report("cpu_s", spice.cpu_seconds() - start)
