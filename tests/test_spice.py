@@ -6,6 +6,7 @@ from pathlib import Path
 import pytest
 
 from txpll.measure import crossings
+from txpll import spice
 from txpll.spice import SimulationError, measures, wrdata
 
 CASES = Path(__file__).parent / "cases"
@@ -55,3 +56,21 @@ def test_measures_missing_value_fails():
         measures(LOG, ["spur"])
     with pytest.raises(SimulationError):
         measures(LOG, ["jitter"])
+
+
+def test_operating_point_keeps_circuit_nodes(tmp_path):
+    raw = tmp_path / "op.raw"
+    raw.write_text("Title: op\nNo. Variables: 4\nVariables:\n\t0\tv(n1)\tvoltage\n\t1\tv(xr.n3)\tvoltage\n"
+                   "\t2\tv(m.xm1.msky#dbody)\tvoltage\n\t3\ti(vdd)\tcurrent\nValues:\n 0\t0.9\n\t1.25\n\t0.1\n\t-1e-3\n")
+    found = spice.operating_point(raw, skip=("xr.n3",))
+    assert found == {"n1": 0.9}
+    assert not raw.exists()
+
+
+def test_operating_point_rejects_a_missing_or_garbled_file(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        spice.operating_point(tmp_path / "none.raw")
+    raw = tmp_path / "bad.raw"
+    raw.write_text("Variables:\n\t0\tv(n1)\tvoltage\nValues:\n 0\tx\n")
+    with pytest.raises(spice.SimulationError):
+        spice.operating_point(raw)

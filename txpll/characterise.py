@@ -372,19 +372,7 @@ def operating_point(band, volts, celsius, header=None, tag=""):
     _, _, folder = spice.environment()
     raw = folder / "tuning_guess.raw"
     run_deck("guess", f"model_guess{tag}", {"band": band, "vctrl": volts, "celsius": celsius}, header)
-    lines = raw.read_text().splitlines()
-    raw.unlink()
-    try:
-        names = [line.split()[1] for line in lines[lines.index("Variables:") + 1:lines.index("Values:")]]
-        values = [float(line.split()[-1]) for line in lines[lines.index("Values:") + 1:] if line.strip()]
-    except (ValueError, IndexError):
-        raise spice.SimulationError(f"{raw} is not an ascii operating point") from None
-    if len(names) != len(values):
-        raise spice.SimulationError(f"{raw} holds {len(values)} values for {len(names)} vectors")
-    # circuit nodes only; device-internal nodes and the kicked node are left alone
-    return {name[2:-1]: value for name, value in zip(names, values)
-            if name.startswith("v(") and "#" not in name and not name.startswith("v(m.")
-            and name[2:-1] != vco_bench.KICK_NODE}
+    return spice.operating_point(raw, skip=(vco_bench.KICK_NODE,))
 
 
 def _sweep(plan, name, nodeset, header):

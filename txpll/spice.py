@@ -122,6 +122,29 @@ def measures(text, names):
     return found
 
 
+def operating_point(raw, skip=()):
+    """Circuit node voltages of an ascii raw file of one operating point, removed once read.
+
+    Device-internal nodes and the nodes in skip are left out, so the result
+    serves as .nodeset guesses.
+    """
+    raw = Path(raw)
+    if not raw.is_file():
+        raise SimulationError(f"no operating point file {raw}")
+    lines = raw.read_text().splitlines()
+    raw.unlink()
+    try:
+        names = [line.split()[1] for line in lines[lines.index("Variables:") + 1:lines.index("Values:")]]
+        values = [float(line.split()[-1]) for line in lines[lines.index("Values:") + 1:] if line.strip()]
+    except (ValueError, IndexError):
+        raise SimulationError(f"{raw} is not an ascii operating point") from None
+    if len(names) != len(values):
+        raise SimulationError(f"{raw} holds {len(values)} values for {len(names)} vectors")
+    return {name[2:-1]: value for name, value in zip(names, values)
+            if name.startswith("v(") and "#" not in name and not name.startswith("v(m.")
+            and name[2:-1] not in skip}
+
+
 def report(name, value, digits=4):
     """Print a figure the way signoff reads it."""
     print(f"{name} = {value:.{digits}g}", flush=True)

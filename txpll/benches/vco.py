@@ -129,19 +129,7 @@ def operating_point(band=GUESS_POINT[0], v=GUESS_POINT[1]):
     raw = folder / "vco_guess.raw"
     spice.run("vco_guess", wrapper(f"vco_guess at {corner}", header, "bench/vco/guess.spice",
                                    {"band": band, "vctrl": v}))
-    lines = raw.read_text().splitlines()
-    raw.unlink()
-    try:
-        names = [line.split()[1] for line in lines[lines.index("Variables:") + 1:lines.index("Values:")]]
-        values = [float(line.split()[-1]) for line in lines[lines.index("Values:") + 1:] if line.strip()]
-    except (ValueError, IndexError):
-        raise spice.SimulationError(f"{raw} is not an ascii operating point") from None
-    if len(names) != len(values):
-        raise spice.SimulationError(f"{raw} holds {len(values)} values for {len(names)} vectors")
-    # circuit nodes only; device-internal nodes and the kicked node are left alone
-    return {name[2:-1]: value for name, value in zip(names, values)
-            if name.startswith("v(") and "#" not in name and not name.startswith("v(m.")
-            and name[2:-1] != KICK_NODE}
+    return spice.operating_point(raw, skip=(KICK_NODE,))
 
 
 def run_plan(plan, name, nodeset):
