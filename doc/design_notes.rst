@@ -1342,3 +1342,1064 @@ The clkbuf power, printed for information, moved in 2 of the 48 sample runs
 points and the last clk_out edge moved by about 2 fs across one.
 ngspice tries a relative include from the working folder before the deck's
 own folder, so no ``ip/`` folder may sit beside a run folder.
+
+9. Sign-off within CI's budget
+==============================
+
+The sign-off took 98% of CI's 120 minutes (DR-24). The benches below were
+cut without removing a row, a corner or a seed, and the pump-and-detector,
+loop and output-clock benches were set on the loop's own operating point
+(DR-21 to DR-23). Each subsection gives the figures of the old and the new
+bench side by side, from ``signoff sim`` of the working trees named there,
+with the pump extracted from its layout and every other block schematic.
+CPU figures from a machine shared with other runs moved by up to 40% from
+one run of the same deck to the next, so only runs made at the same time
+compare closely.
+
+9.1 Pump-and-detector bench in one session
+------------------------------------------
+
+
+Design
+~~~~~~
+
+One session a sample
+^^^^^^^^^^^^^^^^^^^^
+
+The pfdcp bench now makes every run of a sample in one ngspice session,
+``bench/pfdcp/pump.spice``: the five pump points, one ac run, the pulse-gain
+runs at codes 16, 32 and 48 that the pumpgain bench made before, and the
+oscillator runs. The oscillator of ``bench/pfdcp/kvco.spice`` is loaded into
+the same session as a second circuit (``source``), so the pump transients
+carry none of its devices. Its file reads the same corner header, whose seed
+restarts the mismatch draws, so the oscillator draws are those of the former
+separate sessions (band 12 of sample 1 at tt read 0.99918 GHz in both). The
+band search (binary search with the nearest band on a log scale, as
+``nearest_band`` did) runs in the control script by altering the band
+sources between 6 ns oscillator runs.
+
+The pump devices are drawn before the new driver devices, so the blocks keep
+the mismatch draws they had (the seed runs in instance order). The pumpgain
+bench, its [[bench]] entry and ``txpll/benches/pumpgain.py`` are removed, and
+the row pulse_gain_ratio now reads ``pfdcp.pulse_gain_ratio``, computed as
+before from pulse gain over the mean DC current, times code / (code +
+TRIM_OFFSET). ``characterise.pump_gains`` and ``bench/model/gain.spice`` are
+no longer used by any bench; they were left in place.
+
+The bench prints one value a sample for static_phase_error_ps and spur_dbc,
+the worst of the points 0.65, 0.85 and 1.05 V. With three values a sample the
+rows phase_error_3sigma and spur_3sigma read "not measured" at HEAD (signoff
+sim of commit 91fe36f at tt), because a statistic needs one value a sample.
+The plain rows judge the same worst value as before. The drift figures still
+print one value a point.
+
+Method
+^^^^^^
+
+The changes of method are these.
+
+======================  ==========================================  ==========================================
+Item                    Before                                      Now
+======================  ==========================================  ==========================================
+pump point              warm-up, -40 ps, +40 ps, one moved cycle    -40 ps, +40 ps, two moved cycles
+zero                    source offset, slope of the first two       offset at the detector's pins, secant of
+                        cycles                                      the last two cycles
+impedance at vctrl      ac run at each point                        one ac run at 0.85 V
+pulse gain              session a code, first ref edge at 3 ns      in the session, codes altered, 2 ns
+oscillator runs         10 ns, session each band and Kvco set       6 ns, in the session
+solver                  SPARSE                                      KLU
+======================  ==========================================  ==========================================
+
+The zero is read where ref and fb reach the detector, the place where the
+loop bench reads its static phase error, because the loop's drivers delay fb
+about 70 ps more than ref at tt. The control script places the source edges
+from the skew (fb's delay less ref's) that each point's first cycle measures.
+The pulse-gain cycles stand at -40 and +40 ps at the pins for the same
+reason. With the zero up to 360 ps from the first two cycles, and the net
+charge bending at zero offset, a single move with the slope of the first two
+cycles left up to 7 fC in the moved cycle and an error near 20 ps at 0.48 V
+(tt, sample 1), so each point now takes two secant steps.
+
+The impedance at vctrl moves by less than 0.08 dB over the points, so one ac
+run at 0.85 V serves all of them. The table gives the impedance at each point
+against 0.85 V (tt from the per-point ac runs of the HEAD bench, ss and ff
+from an ac-only run of the new deck's circuit, nominal).
+
+======  ===============  ===============  ===============
+Point   tt               ss               ff
+======  ===============  ===============  ===============
+0.48 V  705 Ohm, +0.03   632.4, +0.021    787.6, +0.013
+0.65 V  704, +0.01       631.9, +0.015    786.6, +0.003
+0.85 V  703, 0           630.9, 0         786.3, 0
+1.05 V  701, -0.02       629.1, -0.024    784.1, -0.025
+1.34 V  699, -0.05       627.4, -0.048    779.7, -0.073
+======  ===============  ===============  ===============
+
+Differences are in dB. KLU against SPARSE on the pulse-gain run of code 16
+(sample 1, tt, two runs side by side) moved the pulse gain by 0.02% and took
+12.4 against 16.5 CPU-s.
+
+Codes and drivers of the loop (DR-21)
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The pump points run at the lowest code that the model bench's trim gave at
+the corner over the ratios: 19 at tt, 21 at ss and 18 at ff, and 18 at any
+other corner. The static phase error grows as the pump current falls, so the
+lowest code is each corner's worst case, and a table per corner keeps each
+corner at the loop's own current rather than ff's code everywhere.
+
+ref comes from the loop bench's source, 100 ps edges through 50 Ohm. fb comes
+from a transistor copy of the divider's output stage (XMN105 and XMP105 of
+mmd, with its 5 fF wire) in the bench deck, whose input is driven with the
+edges that the divider's internal node rqb has at tt: 73 ps falling and
+137 ps rising, 20 to 80% (a divider-only run, 500 MHz input, divide by 10).
+
+``txpll.benches.pfdcp.static_phase_errors(code, points, name)`` runs the pump
+deck nominally, without the oscillator and pulse-gain runs, and returns the
+signed zeros, fb minus ref at the detector, positive for fb late.
+
+Side-by-side at tt
+~~~~~~~~~~~~~~~~~~
+
+Three runs make the comparison, each with `signoff sim` at tt, nominal and
+two seeds, schematic blocks and the pump extracted from its layout: the
+bench at HEAD (commit 91fe36f, pfdcp and pumpgain), the new session at code
+32 with the old drivers (ideal sources through 100 Ohm, 70 ps edges, a copy
+of the working tree with those lines changed), and the new bench. The first
+two columns give the effect of the method, the last two the effect of the
+codes and drivers.
+
+The static phase errors (signed zero, ps) are these.
+
+=========  =====  ========  ========  =========
+Run        Point  HEAD      Method    New bench
+=========  =====  ========  ========  =========
+nominal    0.48   -146.8    -148.1    -344.4
+nominal    0.65   -66.0     -66.5     -222.3
+nominal    0.85   +15.6     +15.7     -90.2
+nominal    1.05   +55.6     +55.6     -23.2
+nominal    1.34   +201.6    +202.0    +163.2
+sample 1   0.48   -98.7     -99.2     -270.9
+sample 1   0.65   -21.5     -21.6     -154.6
+sample 1   0.85   +52.5     +52.3     -29.7
+sample 1   1.05   +91.7     +91.7     +28.2
+sample 1   1.34   +238.0    +238.1    +201.7
+sample 2   0.48   -155.4    -159.0    -360.4
+sample 2   0.65   -86.5     -87.7     -253.5
+sample 2   0.85   -7.7      -7.8      -124.0
+sample 2   1.05   +31.8     +30.9     -47.3
+sample 2   1.34   +175.5    +175.6    +133.5
+=========  =====  ========  ========  =========
+
+The spurs (dBc) are these.
+
+=========  =====  ========  ========  =========
+Run        Point  HEAD      Method    New bench
+=========  =====  ========  ========  =========
+nominal    0.48   -54.16    -53.94    -47.92
+nominal    0.65   -58.03    -57.94    -51.34
+nominal    0.85   -64.02    -64.27    -56.18
+nominal    1.05   -73.56    -73.24    -61.66
+nominal    1.34   -63.50    -63.46    -69.46
+sample 1   0.48   -56.13    -55.95    -49.43
+sample 1   0.65   -60.36    -60.47    -53.02
+sample 1   0.85   -68.80    -68.66    -58.95
+sample 1   1.05   -84.81    -87.78    -65.31
+sample 1   1.34   -60.91    -60.70    -64.39
+sample 2   0.48   -52.58    -52.41    -46.59
+sample 2   0.65   -56.33    -56.12    -50.06
+sample 2   0.85   -61.08    -61.36    -54.50
+sample 2   1.05   -66.89    -66.95    -59.17
+sample 2   1.34   -66.62    -66.46    -78.07
+=========  =====  ========  ========  =========
+
+The pulse gain over DC current, over the trim's ratio, is this (HEAD from
+the pumpgain bench, which runs the seeds alone).
+
+=========  =====  ======  ======  =========
+Run        Code   HEAD    Method  New bench
+=========  =====  ======  ======  =========
+nominal    16     --      1.056   1.041
+nominal    32     --      0.9773  0.975
+nominal    48     --      0.9252  0.9235
+sample 1   16     1.083   1.085   1.066
+sample 1   32     0.9938  0.9923  0.9848
+sample 1   48     0.929   0.9299  0.9302
+sample 2   16     1.163   1.158   1.147
+sample 2   32     1.027   1.022   1.017
+sample 2   48     0.9445  0.9431  0.9415
+=========  =====  ======  ======  =========
+
+The method moved the pulse-gain ratio by at most 0.49% (sample 2, code 32).
+The static phase error moved by at most 1.3 ps except at 0.48 V of sample 2
+(3.6 ps), and the spur by more than 0.2 dB at seven points (up to 0.32 dB,
+and 2.97 dB at -85 dBc). These are errors of the HEAD method, whose moved
+cycle kept up to 1.8 fC. A reference run of the new deck with six cycles a
+point (four secant steps, old drivers, code 32) gives the converged figures.
+
+=========  =====  ===========  ===========  ===========  ==========  =========  =========
+Run        Point  zero, ref    zero, new    zero, HEAD   spur, ref   spur, new  spur, HEAD
+=========  =====  ===========  ===========  ===========  ==========  =========  =========
+nominal    0.48   -147.68      -148.1       -146.8       -53.94      -53.94     -54.16
+nominal    0.85   +15.78       +15.7        +15.6        -64.35      -64.27     -64.02
+nominal    1.34   +202.00      +202.0       +201.6       -63.43      -63.46     -63.50
+sample 2   0.48   -158.31      -159.0       -155.4       -52.36      -52.41     -52.58
+sample 2   0.65   -87.66       -87.7        -86.5        -56.07      -56.12     -56.33
+sample 2   0.85   -7.78        -7.8         -7.7         -61.36      -61.36     -61.08
+sample 2   1.34   +175.91      +175.6       +175.5       -66.40      -66.46     -66.62
+=========  =====  ===========  ===========  ===========  ==========  =========  =========
+
+The new method lies within 0.7 ps and 0.08 dB of the reference at these
+points, and HEAD within 2.9 ps and 0.33 dB. At 1.05 V the charge of the
+cycles near the zero scatters by about 0.1 fC from cycle to cycle, so the
+extra secant steps of the reference wander there (its zero moved 4 ps and
+its spur 1.5 dB at -72 dBc), and that point has no converged reference. The
+spurs below -70 dBc follow residual charges of 0.1 fC and stand 38 dB inside
+the limit.
+
+The codes and drivers of the loop move the zero by -201 to -36 ps (towards
+fb early), the spur by -11.6 to +22.5 dB (most points higher, the largest
+move from -87.8 dBc), and the pulse-gain ratio by -1.0 to -1.8% at code 16
+and by at most 0.8% at codes 32 and 48. At tt the nominal zero at 0.85 V is
+now -90.2 ps, against a static phase error of magnitude 81.3 ps in the loop
+bench (code 20, fresh-clone CI of commit 488c084), where HEAD read +15.6 ps.
+
+New bench at ss and ff
+~~~~~~~~~~~~~~~~~~~~~~
+
+The new bench ran once at ss and once at ff, nominal (signoff sim of the
+working tree, schematic blocks, pump extracted). The figures are these.
+
+======================================  ==================  ==================
+Figure                                  ss (code 21)        ff (code 18)
+======================================  ==================  ==================
+zero at 0.48 / 0.65 / 0.85 V (ps)       -400.5 / -243.0     -323.6 / -230.7
+                                        / -96.0             / -124.2
+zero at 1.05 / 1.34 V (ps)              -0.6 / +440.7       -40.2 / +50.7
+static_phase_error_ps                   243                 230.7
+spur_dbc                                -51.68              -51.10
+static_phase_error_drift_ps             400.5, 440.7        323.6, 50.69
+spur_drift_dbc                          -47.80, -57.77      -47.75, -70.92
+pulse_gain_ratio (16, 32, 48)           1.074, 0.9886,      1.011, 0.9657,
+                                        0.9265              0.9231
+band, impedance at 0.85 V               14, 631 Ohm         9, 786 Ohm
+cpu_s                                   110                 124.4
+======================================  ==================  ==================
+
+CPU
+~~~
+
+CPU is the simulator's. The machine carried the other helpers' runs, so the
+same deck took up to 40% more CPU at one time than at another, and only runs
+made side by side compare well. The HEAD decks of sample 1 at tt (four band
+sessions, the Kvco session, the pump deck and the three gain decks, one after
+another) and the new session of the same sample ran at the same time on this
+machine. The table gives their CPU.
+
+============================================  ==========
+Runs of sample 1 at tt, side by side           CPU-s
+============================================  ==========
+HEAD band search, four sessions                7.6
+HEAD Kvco session                              11.7
+HEAD pump deck                                 82.9
+HEAD gain decks, codes 16, 32 and 48           65.7
+HEAD total                                     168.0
+new session                                    135.9
+============================================  ==========
+
+The merged bench takes about 19% less CPU than the two benches it replaces,
+far from the 75 CPU-s a sample asked. A profile of the new session (sample 1,
+tt) put 65 CPU-s in the five pump points, 72 in the three pulse-gain runs and
+17 in the oscillator circuit, of 157 in all at that time. The bench's own
+cpu_s read 110.8 to 128.8 (tt), 110 (ss) and 124.4 (ff) in the sign-off runs
+of section 2 and 3, against 94.8 to 100.9 for the HEAD pfdcp bench plus 54.7
+to 66.3 for the pumpgain bench in theirs.
+
+The operating points are not the cost here: each took 0.4 to 0.6 CPU-s with
+dynamic gmin stepping (the HEAD pump deck, sample 1, tt). The cost is the
+switching at each reference edge, about 1.5 ns at steps of a few ps under
+the gain deck's tolerances, 20 edges in the points and 15 in the pulse-gain
+runs. Three faster settings were tried and dropped:
+
+* A maximum step of 1 ns between edges (0.1 ns kept) saved about 30% and set
+  the DN latch with no input edge at 0.48 V.
+* trtol 20 (7 kept) saved 32% on a point and a gain run and moved the pulse
+  gain of code 16 by 2.3% (sample 1, tt).
+* One warm-up cycle in the gain runs (two kept) moved the ratio of code 16 by
+  0.65% (sample 1, tt).
+
+The new drivers cost about 20% more CPU than the ideal sources on the gain
+run of code 16 (two runs side by side).
+
+Design failures shown
+~~~~~~~~~~~~~~~~~~~~~
+
+With the loop's codes and drivers the bench now judges the loop's own offset,
+and the rows below miss on it. The design is unchanged.
+
+* phase_error_drift: 360.4 ps at tt sample 2 (0.48 V), 344.4 ps nominal at
+  tt, 400.5 and 440.7 ps at ss and 323.6 ps at ff, nominal. The 0.48 V end
+  now fails as well as 1.34 V at ss. Cause: at code 19 the pump current is
+  about 0.6 of code 32's, while the net charge at 0.48 V with fb 40 ps early
+  at the pins is still +17 to +23 fC (UP ahead), so the zero moves about
+  twice as far.
+* phase_error_3sigma (stretch): 413.8 ps over two seeds at tt.
+* pulse_gain_ratio: 1.147 at tt sample 2 (HEAD 1.163 on the pumpgain bench);
+  the row was open before.
+
+Runs outside signoff
+~~~~~~~~~~~~~~~~~~~~
+
+signoff runs ngspice with its own .spiceinit (ngbehavior=hsa, numdgt=10). A
+deck run by hand without it gives other figures: the zero of sample 1 at
+0.85 V read +2.4 ps against +52.5 ps, and the same transient took about 35%
+less CPU. Every hand run in these notes used a copy of that file.
+
+Not run
+~~~~~~~
+
+The bench did not run its 16 seeds at any corner, nor at the crossings, and
+ss and ff ran nominal only. ``static_phase_errors(19, [0.85])`` ran once on
+its own in the nominal tt run folder (-90.14 ps, 19 CPU-s, against -90.2 ps
+in the bench's session); the loop bench's call of it was not run here. The
+whole pytest suite ran once at the end: 1057 passed, and one test of the
+logic's committed model tables failed on missing file digests, outside this
+bench.
+
+
+9.2 Model and drift characterisation
+------------------------------------
+
+
+What changed
+~~~~~~~~~~~~
+
+The block characterisation of the loop model (``txpll/characterise.py`` and
+``bench/model``) was cut in ngspice sessions, the drift bench measures only
+the pump codes its rows reach, and the committed model tables now carry the
+digests of the files they were measured from.
+
+* Tuning curves. The 16 band sessions of ``vco.spice`` are one session of
+  the new ``vco.spice``, which steps every band and control voltage with
+  ``alter`` (band bits through 0/1 sources, as in the oscillator bench) and
+  ``option temp`` for the point's temperature. An operating point of band 8
+  at 0.85 V (``guess.spice``) gives every point its ``.nodeset`` guesses.
+  The circuit is in ``oscillator.spice``, with the pump's 8/1 input diode
+  on ibias_cp as before. The frequency is read on the ring node n3 over
+  four periods after 3 ns, as in the oscillator bench. A point out of size
+  runs again alone, where a band ran again whole before.
+* Pump table. ``pump.spice`` runs the three control voltages of one code
+  in one session (``alter`` of the holding source, fresh operating points
+  and transient for each). The droop run is gone: at code 32 and 0.85 V the
+  transient runs on for cycles at -1 ns, +1 ns and -1 ns, whose charges
+  against the aligned cycle give the droop time. ``pump_point`` (used by
+  the loop bench) runs the same deck with one control voltage.
+* Control step and start-up run side by side.
+* Drift bench. The temperature ends measure the pump at codes 16 and 32
+  only. The trim measures the loop at code 32 and sets codes 17 to 19 at
+  tt, and the model interpolates codes up to 32 from the rows of 16 and 32
+  alone, so the row of code 48 never reaches a drift row. An end whose trim
+  sets a code outside 16 to 32 fails rather than extrapolate the table.
+  Every other block is measured at both ends, because each moves a drift
+  row: R by 9.0%, the control delay by 16% and its lag by 10%, the pulse
+  gain by 2 to 6% and the divider delay by 21 ps between -40 and 125 C.
+* Digests. The parameter file records the sha256 of every ``ip/*.spice``,
+  ``layout/cp.tcl`` and ``bench/model/*.spice`` under ``digests``.
+  ``make model-params`` refuses a bench file whose digests do not match
+  the files, and the logic bench fails, naming each table, when a
+  committed table records no digests or a digest differs from its file.
+
+``characterise.parameters`` keeps its arguments and output, and takes an
+optional sixth argument ``codes`` (the pump codes, default 16, 32 and 48).
+Its output carries the extra key ``digests``, which ``check_params``
+ignores.
+
+Profile at tt
+~~~~~~~~~~~~~
+
+The table below gives the simulator CPU of each part of the model bench at
+tt (``signoff sim`` of the model bench, side by side with other helpers'
+runs), from wrappers timing each function. The old figures are from a run
+of the tree at commit 91fe36f, the new from ``make model-params`` of the
+working tree. Both ran one block at a time while the other helpers kept
+four to six ngspice processes busy, so the same unchanged deck moved by up
+to 2 times between runs (the filter deck took 7.4 to 15.5 CPU-s).
+
+===========================  ===================  ===================
+Part                         old (CPU-s)          new (CPU-s)
+===========================  ===================  ===================
+pump codes 16, 32, 48        71, 124 with droop,  105, 107 with droop,
+                             72                   85
+tuning curves                115 (16 sessions)    86 (1 session)
+filter                       6.7                  5.8
+divider                      25.3                 21.1
+control step                 5.7                  6.0
+start-up                     7.9                  8.9
+characterise.parameters      428                  426
+cold starts, three ratios    3.8                  4.3
+jitter: ring gain runs       30                   31
+jitter: ring kicks           82                   66
+jitter: device, bias, pump,  5                    5
+edges
+bench cpu_s                  551                  534
+===========================  ===================  ===================
+
+At tt the model bench is no cheaper within the scatter of the machine.
+The tuning curves fell by about a quarter, because the time in a tuning
+point is its transient (about 0.65 CPU-s) and not the 2 to 3 s of a deck
+load. The pump sessions did not fall in these runs, although a code 16
+session alone took 64 CPU-s against 76 for its three old sessions on a
+quieter machine. The two kick and gain runs of the jitter estimate take
+about a fifth of the bench and were not changed.
+
+Side by side at tt
+~~~~~~~~~~~~~~~~~~
+
+The model and drift benches have no mismatch rows, so they were run
+nominally. The table below gives the model bench at tt, old (tree at
+commit 91fe36f) against new (working tree), ratios in order.
+
+=======================  ===========================  ===========================
+Figure                   old                          new
+=======================  ===========================  ===========================
+band                     8 10 12                      8 10 12
+icp_code                 19 20 19                     19 20 19
+vctrl_lock_v             0.9239 0.9057 0.8152         0.9236 0.9054 0.8155
+lock_time_us             16.56 17.22 17.20            16.56 17.22 17.20
+bandwidth_mhz            2.029 2.085 2.127            2.040 2.098 2.127
+phase_margin_deg         62.04 62.02 61.99            62.04 62.01 62.00
+jitter_ps                14.46                        14.41
+cpu_s                    551                          534
+=======================  ===========================  ===========================
+
+The pump tables, the filter, the divider delay, the reset delay and the
+start-up ratio are the same to the last digit. The droop time moved from
+884 to 881 ps. The tuning frequencies moved by up to 583 ppm. The control
+delay moved by +11 ps and its lag by -19 ps; the step deck is unchanged,
+but its time step follows the measured frequency at the lock point, and
+that fit moves by tens of picoseconds with the step. Its effect on the
+rows is at most 0.01 deg.
+
+The bandwidth rises by up to 0.6% because the old curves read vco_out,
+whose fast edges put up to 3 ps on each interpolated crossing. A reference
+of bands 8, 10 and 12 on n3 over 24 periods at twice the time steps lies
+351 to 703 ppm above the old curves and 524 to 568 ppm above the new, so the
+new curves carry a smooth bias of the time step and the old ones 350 ppm of
+scatter on top. With the reference curves in the old and new tables the
+sampled loops give 2.041, 2.099 and 2.128 MHz against 2.040, 2.098 and
+2.127 MHz new and 2.029, 2.085 and 2.127 MHz old.
+
+The drift bench at tt, old (tree at commit 91fe36f, run earlier on a
+quieter machine) against new, is compared in the table below.
+
+=======================  ===========================  ===========================
+Figure                   old                          new
+=======================  ===========================  ===========================
+drift_lock_held          1 (all)                      1 (all)
+drift_vctrl_v            0.8067 to 0.9983             0.8064 to 0.9982
+drift_bandwidth_mhz      1.982 to 2.336               1.983 to 2.339
+drift_phase_margin_deg   61.44 to 62.04               61.44 to 62.04
+cpu_s                    1058                         568
+=======================  ===========================  ===========================
+
+The pump gains of codes 16 and 32 at both ends are the same to the last
+digit, the tuning frequencies moved by up to 438 ppm at -40 C and 231 ppm
+at 125 C, and the control delay by up to 28 ps. At 125 C the old sizing
+guess sent most bands round twice (295 CPU-s of tuning); the new sweep
+ran one point again.
+
+Other corners
+~~~~~~~~~~~~~
+
+The model bench at ss and ff (``make model-params``, working tree, both
+corners side by side with one block at a time) read the figures below,
+against the last fresh-clone CI, ratios in order.
+
+=======================  ==========================  ==========================
+Figure                   ss new (CI old)             ff new (CI old)
+=======================  ==========================  ==========================
+bandwidth_mhz            2.360 2.145 2.094           2.123 2.088 2.084
+                         (2.09 to 2.36)              (2.09 to 2.12)
+phase_margin_deg         59.89 60.62 60.77           61.56 61.48 61.47
+                         (59.9 to 60.8)              (61.5 to 61.6)
+lock_time_us             16.60 16.62 17.28           16.56 17.18 16.54
+                         (16.6 to 17.3)              (16.5 to 17.2)
+jitter_ps                14.60 (14.61)               13.26 (13.23)
+icp_code                 21 22 23 (21 to 23)         19 18 18 (18 to 19)
+vctrl_lock_v             0.744 0.824 0.848           0.920 0.876 0.850
+                         (0.74 to 0.85)              (0.85 to 0.92)
+cpu_s                    440                         558
+=======================  ==========================  ==========================
+
+The old benches were not run at ss and ff here, so their CPU is only the
+CI's (25 to 28 CPU-minutes a corner under CI's load).
+
+Cuts measured and left out
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+* Aligned charge from the outer cycles. The mean of the -40 and +40 ps
+  charges would save a sixth of each pump transient, but it reads 0.27 to
+  0.44 fC above the aligned cycle (codes 16 and 32, tt) and the reset delay
+  from the later pulse of each 4 ps short, so the aligned cycle stays.
+* KLU. The pump session on KLU took as long (67 against 64 CPU-s) and moved
+  the pulse gain by up to 0.17%.
+* Divider step. A 20 ps largest step read the divider delay 3.5 ps late
+  (480.2 against 476.7 ps), so the step stays at 10 ps.
+* One tuning session against sixteen. ``option temp`` in the loop costs
+  nothing measurable (21.9 against 21.3 CPU-s for 28 points).
+
+Open
+~~~~
+
+* ``characterise.parameters`` takes about 7 CPU-minutes at tt on this
+  machine under load, against the 4 aimed at, and the model bench about
+  9, against 7. The drift bench takes 9.5 CPU-minutes against 8. The pump
+  transients (about 19 CPU-s each, 4600 time points of which a fifth are
+  rejected) and the ring's kick run are the floor of the present decks.
+* The jitter estimate's kick and gain runs (about 105 CPU-s a corner)
+  were not touched.
+
+Checks run
+~~~~~~~~~~
+
+``make logic-bench`` on the regenerated tables reads failures = 0,
+unknown_outputs = 0 and the listed miss short_0.1pct (testbench CPU 86 s).
+``python3 -m pytest -q tests`` passed (1058 tests), among them a copied
+table with one digest changed, which fails naming that table, a table
+without digests, and the committed tables, which pass.
+
+
+9.3 Loop bench as a settling run and a check run
+------------------------------------------------
+
+
+Design
+~~~~~~
+
+The loop bench no longer runs the whole transistor loop for 90 reference
+cycles in sign-off.  It measures the blocks at its own corner, hands over from
+a cold start of pll_ctrl against that model, and then runs the two runs that
+the specification allows in place of a transistor loop of over 30 minutes a
+corner.
+
+The bench runs these steps in order at each corner:
+
+====================  =====================================================================
+Step                  What it does
+====================  =====================================================================
+Block runs            ``characterise.parameters`` in the bench's own run folder, written
+                      to ``params.json`` there; the log names the folder.
+Handover              cold start of pll_ctrl against that file (band, code), lock voltage
+                      from the model, control step again at the lock band, oscillator
+                      gain at lock +-50 mV (bench sizing, for the model_kvco row).
+Settling run          ``bench/loop_settle.spice``: bias, detector, extracted pump, filter
+                      and the output buffer on transistors, the oscillator and both
+                      dividers fitted at the corner (``bench/behavioural/*_fitted.spice``),
+                      90 reference cycles from the 2 ns phase step.
+Model comparison      the four model rows against the settling run, as before.
+Check run             ``bench/loop.spice`` unchanged, every block on transistors, 10
+                      reference cycles started from the settling run's final vctrl and
+                      C1 with the reference at its settled phase offset from fb.
+Pump bench agreement  ``pfdcp.static_phase_errors`` at the loop's code and the check run's
+                      settled vctrl, minus the check run's signed static phase error.
+====================  =====================================================================
+
+``LOOP_FULL=1`` (set by ``make loop``) runs the 90-cycle transistor loop in
+place of the two runs, with the same block runs, figures and plot.
+
+Fitted oscillator and dividers
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The stand-ins are fitted to what the bench itself measures at its corner.
+
+=====================  ======================================================================
+Quantity               Source
+=====================  ======================================================================
+Tuning table           the lock band's seven tuning points of ``params.json``, with the
+                       points within 20 mV of lock +-0.1 V replaced by five runs at lock,
+                       +-50 and +-100 mV, taken with the loop deck's own 20 ps step and
+                       30 whole periods (``d_osc``, linear between points)
+Control delay and lag  ``characterise.control_step`` at the lock band (a matched line and
+                       an RC in the stand-in)
+vctrl load             ac admittance of the transistor oscillator's control input at lock
+                       and 50 MHz (``bench/loop_settle_load.spice``), 54 fF at tt
+Bias branch            a copy of the oscillator's bias diode XMB0 on ibias_vco
+Divider delay          ``characterise.divider`` (477 ps at tt), kept from oscillator edge to
+                       fb: div2 1 ps, half of rqb's 150 ps fall, and the output inverter's
+                       own delay, measured in the settling run's short first run, come off
+                       the mmd count's delay
+fb driver              a copy of mmd's output inverter (XMN105, XMP105) and its 5 fF wire
+                       load, driven by a bridge with rqb's edges measured in the divider at
+                       tt (122 ps fall, 213 ps rise, 10 to 90%)
+=====================  ======================================================================
+
+The near-lock points take the loop deck's step because the ring's frequency
+depends on the time step: at band 12 and 0.8176 V at tt it read 1000.43 MHz
+with the oscillator bench's sizing (15.5 ps, 3 periods), 999.94 MHz at 20 ps
+and 1000.86 MHz at 10 ps (39 periods each).  With the bench-sized table the
+first check run started about 1 MHz off lock, its first fb period was 22 ps
+long, and the lock rule failed.
+
+Lock rule
+~~~~~~~~~
+
+``locked`` is 1 when the settling run meets the lock rule over its last 25
+cycles (every fb period within 20 ps of 20 ns, every phase error within 50 ps
+of the final value), and the check run keeps every count, every correction
+and every fb period within 20 ps of 20 ns over its ten cycles.  The check
+run's phase errors are not held to the 50 ps rule, because it starts at the
+settling run's phase offset, which is not the transistor loop's own (section
+6).
+
+A count is right when an fb period holds exactly 20 rising oscillator edges.
+A correction is right when the net detector pulse in a reference cycle (UP's
+high time minus DN's within 0.4 of a period of the reference edge) has the
+sign of the phase error (fb minus ref, so UP for a late fb); cycles with an
+error within 10 ps are not judged, because UP and DN end a few ps apart at
+the reset.  At tt all eleven cycles were judged.
+
+Settling run's time step
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The settling deck is new, and its largest time step was chosen by a side by
+side run at tt (development harness of the working tree, the same block
+parameters in both, nominal; the loop bench has no mismatch samples).  The
+figures agree within 1.3 ps and 0.11 points.
+
+=================================  ==========  ==========
+Figure (settling run, tt)          step 20 ps  step 100 ps
+=================================  ==========  ==========
+vctrl_excursion_mv                 56.50       56.53
+settle_static_phase_error_ps       -91.46      -92.72
+model_error_pct                    4.417       4.525
+bandwidth_fit_error_pct            -3.787      -3.856
+output stage delay (ps)            31.5        31.0
+settling run CPU (s, loaded)       410         190
+=================================  ==========  ==========
+
+Stop and resume
+~~~~~~~~~~~~~~~
+
+The separate 60 ns run that finds the fb edges was to be replaced by a pause
+in one session (``stop when time > 60n``, measure, ``alter``, ``resume``).
+On a small test deck ``resume`` kept going after ``delete all``, but
+``alter @ven[pwl]`` during the pause left the PWL source with a waveform
+that matched neither the old nor the new values (high from 10 ns, low after
+148 ns), and a PULSE source has no alterable delay.  The two-run form was
+kept: the short run costs about 3 CPU-s in the settling deck and 28 CPU-s in
+the transistor deck.
+
+Results by corner
+~~~~~~~~~~~~~~~~~
+
+The table below gives every figure of the working tree's loop bench from
+``signoff sim signoff/txpll.toml loop --corner C --samples 0 -j 1`` (runs
+tt3, ss3 and ff2 under build/h2/), with the pump extracted from its layout and
+every other block schematic.  The 90-cycle column at tt is ``make loop``
+(LOOP_FULL=1, every block on transistors, same working tree), and the last
+column is the fresh-clone CI of commit 488c084 (all-transistor, 90 cycles).
+Each figure names its run: settling (S), check (C), both (S+C), full
+transistor loop (F), pump deck (P).
+
+=================================  ======  ======  ======  ===========  =====================
+Figure                             tt      ss      ff      tt 90-cycle  CI 488c084 tt/ss/ff
+=================================  ======  ======  ======  ===========  =====================
+band, code                         12, 19  14, 23  9, 18   12, 19       12/14/9, 20/22/18
+locked (S+C; F)                    1       1       1       1            1/1/1
+vctrl_excursion_mv (S; F)          55.9    52.38   64.74   55.45        57.0/50.8/64.5
+settle_static_phase_error_ps (S)   -92.32  -38.71  -120.7  (F: -91.9)   81.3/49.9/122.6 (abs)
+model_error_pct (S; F)             4.18    3.59    4.675   2.393        1.31/1.08/3.11
+pump_gain_error_pct (S; F)         0.2712  1.331   0.1062  0.2259       0.73/1.29/0.22
+kvco_error_pct (S; F)              -0.266  0.070   -0.081  -0.314       -0.35/-0.27/0.17
+bandwidth_fit_error_pct (S; F)     -3.796  -2.47   -1.726  -3.733       -3.3/-2.9/-4.3
+static_phase_error_ps (C; F)       67.1    19.91   220.9   91.87        81.3/49.9/122.6
+power_mw (C; F)                    2.984   2.574   3.524   2.985        2.99 (tt)
+miscounted_cycles (C; F)           0       0       0       0            not printed
+wrong_corrections (C; F)           0       0       0       0            not printed
+check_period_miss_ps (C)           8.51    8.03    18.11   4.0 spread   --
+pump_bench_agreement_ps (P-C/F)    -41.49  -54.39  +99.41  -16.31       not printed
+=================================  ======  ======  ======  ===========  =====================
+
+Every row passes at each corner but pump_bench_agreement, which misses at
+all three against the mean of the check run's last errors (finding 2 below, and section 9.5 for the figure that replaced it) and is met against the
+90-cycle transistor loop at tt.  The model rows now compare the model with
+the settling run, whose detector, pump, filter and bias are transistors;
+model_error_pct reads 3.6 to 4.7% there against 2.4% for the transistor
+loop at tt, well inside 20%.  The bands and codes differ from the last CI's
+because the blocks are now measured in the bench's own run (code 19 where
+the committed file gave 20 at tt, as the design notes foresaw).
+
+CPU
+~~~
+
+The table below gives the CPU of each part in seconds, from the bench's own
+``cpu_s`` lines, on a machine loaded by four helpers.
+
+=====================  ======  ======  ======  ===========
+Part (CPU-s)           tt      ss      ff      tt 90-cycle
+=====================  ======  ======  ======  ===========
+block runs, handover   398.7   326.7   533.6   325.6
+settling run           195.7   195.2   184.3   --
+model comparison       20.6    24.2    24.7    26
+check run              196.2   177.8   214.1   --
+90-cycle transient     --      --      --      1316
+pump deck agreement    13.4    16.3    15.6    15.5
+whole bench (cpu_s)    824.6   740.1   972.3   1683
+=====================  ======  ======  ======  ===========
+
+Before, the loop bench took 30 to 47 CPU-minutes a corner (about 135
+CPU-minutes for three corners in the last CI) without block runs of its own.
+Now it takes 12 to 16 CPU-minutes a corner, of which 5.4 to 8.9 are the
+block runs.
+
+The block runs are ``characterise.parameters`` and are being made cheaper
+elsewhere; the settling and check runs together take 6.2 to 6.6 CPU-minutes
+a corner against the 8 aimed at, and 22 to 47 CPU-minutes for the 90-cycle
+transistor loop they replace.  The block runs use that function's own four
+worker processes, so each bench run had four ngspice processes for its first
+few minutes.
+
+Findings
+~~~~~~~~
+
+8.1 The check run does not start at the transistor loop's own frequency.
+The check run starts from the settling run's filter voltages and phase
+offset.  The fitted oscillator matches the transistor ring measured alone
+with the loop deck's step, but in the loop the ring runs a few hundredths of
+a percent off it, a different way at each corner.  Its phase errors then
+move over the ten cycles by +27 ps at tt, +17 ps at ss and -107 ps at ff
+(-94 to -67, -39 to -18 and back to -22, -122 to -229 ps), and its fb periods come within 8.5,
+8.0 and 18.1 ps of the 20 ps rule.  The check run's static phase error,
+the mean of its last five errors as the lock rule defines it, is therefore a
+moving value: 67.1 ps at tt against 91.9 ps from the 90-cycle transistor
+loop, 19.9 ps at ss against 49.9 ps, and 220.9 ps at ff against 122.6 ps in
+the last CI.  Two causes were
+found and fixed on the way: the near-lock table first came from the
+oscillator bench's sizing (0.05% off at 20 ps, first fb period 22 ps long),
+and the filter nodes first started from the record's last values, 10 ns after
+a pump pulse, 0.4 to 0.8 mV apart.  What is left is not found.  Runs of the
+settling deck with a transistor oscillator hanging on vctrl, on its own bias
+or on the shared one, moved the phase over 20 cycles exactly as without it
+(-97 to -106 ps in all three), so the oscillator's control input and bias
+load are not the cause.
+
+8.2 pump_bench_agreement is met against the settled loop and missed
+against the check run.  The pump deck reads -108.6 ps at tt (code 19,
+0.820 V).  The 90-cycle transistor loop reads -91.9 ps after 90 cycles
+(still moving by about 1.5 ps a cycle) and the settling run -92.3 ps, which
+give -16.3 and -16.3 ps.  Against the check run the row reads -41.5 ps at
+tt, -54.4 ps at ss and +99.4 ps at ff, and misses.  The row is as the task
+set it (against the check run); it needs either a check run that starts at
+the transistor loop's frequency (for example vctrl corrected by the ring's
+frequency measured under the settling run's vctrl waveform), or the
+settling run's static phase error as the loop's own, which is a decision for
+the team.
+
+8.3 The 90-cycle transistor loop is not settled at its end either.  Its
+last 25 phase errors at tt run from -48 to -95 ps, so the locked rows'
+"static" phase error of 91.9 ps is a value on a slow tail of the loop's zero
+(R C1 of about 0.5 us).  The settling run's tail is the same: continued for
+20 more cycles from its end it moved from -97 to -106 ps.
+
+Runs
+~~~~
+
+These runs were made, all of the working tree as it stood at the time:
+
+- ``signoff sim signoff/txpll.toml loop --corner tt|ss|ff --samples 0 -j 1
+  --out build/h2/{tt3,ss3,ff2}``: the results by corner above.  Earlier runs
+  tt1 and ss2 had the filter nodes started from the record's last values
+  (tt1 check run static 56.3 ps, agreement -52.2 ps; ss2 2.0 and -76.6 ps);
+  ss1 failed on a near-lock run sized from the oscillator bench's guess (29
+  of 30 periods), which is now sized from the measured curve; ff1 was
+  stopped and rerun as ff2.
+- ``make loop CORNER=tt``: the 90-cycle transistor loop, which also drew
+  doc/lock_transient.png.  ss and ff were not run with LOOP_FULL=1.
+- Development runs of the bench's functions with copied block parameters
+  (build/h2/dev) for the step side by side and the first check runs, and
+  three diagnostic decks (build/h2/diag) for finding 1 above.
+- ``python3 -m pytest -q tests/test_loop.py``: 30 passed; the whole suite, ``python3 -m pytest -q tests``, 1058 passed at 17:50.
+
+
+9.4 Output clock at every rate, divider and start-up benches
+------------------------------------------------------------
+
+
+Output clock bench (DR-23)
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+What changed
+^^^^^^^^^^^^
+
+The clkout bench now runs in one ngspice session a seed. The deck
+(``bench/clkout/clkout.spice``) holds the oscillator, div2 and clkbuf into
+100 fF in the same instance order as before, so the mismatch draws of each seed
+are those of the old bench. Its control section first walks the band sources
+with ``alter`` between short runs at the 0.85 V preset until two neighbouring
+bands straddle each of 1.0, 0.9 and 0.8 GHz, and picks the nearer band on a log
+scale, as ``nearest_band`` and pll_ctrl's search do. Each picked band then runs
+at vctrl 0.65 and 1.05 V. The search run of the 1.0 GHz band is also the old
+single point (1.0 GHz band at 0.85 V), where the buffer power is read, so no
+run is repeated. ``bench/clkout/search.spice`` is no longer used and was
+removed.
+
+The driver measures every search waveform again in Python and fails the run
+when those frequencies give a different band than the deck picked. The search
+now runs on the loaded oscillator (div2 and clkbuf attached), as in the top,
+where the old search ran the bare ring. At tt seed 1 band 12 read 1.0253 GHz
+loaded against 1.025 GHz bare, and the 1.0 GHz band picked nominally at tt, ss
+and ff and at tt seeds 1 and 2 is the one the old bench picked.
+
+The run settings changed as follows. The ring's period and duty hold from its
+first period after the kick, within a beat against the time step of 0.4 ps
+and 0.02 points (per-period table of the old deck, tt seed 1), so settling
+went from 3 to 2 ns and the stop from 13 to 7 ns. The
+time step went from 10 to 12.5 ps (80 steps a period at 1 GHz), and the deck
+uses ``.option klu``. Every duty moved by at most 0.02 points against a 10 ps,
+8 ns run of the same session (tt seed 1, seven points).
+
+Signoff accepts only one value a sample for the statistic row
+duty_cycle_3sigma: a first version that printed all seven ``duty_pct`` values
+left that row "not measured" (``signoff sim`` at tt, two seeds). The bench now
+prints one ``duty_pct`` a run, the point farthest from 50%. The limits are 46
+and 54%, symmetric about 50%, so the plain row duty_cycle judges exactly
+what it would judge on all seven values. Every point is also printed under its
+own name, ``duty_pct_<rate>mhz_<vctrl>mv``, with ``osc_duty_pct_...`` and
+``f_clk_ghz_...``. The 3sigma statistic on the worst point of each seed is
+pessimistic where the worst point changes side of 50% from seed to seed (tt):
+with two tt seeds it read 54.3%, from values of 49.42 and 51.28%.
+
+The buffer power is now integrated over the run and read at the clk_out edges
+by interpolation. The old window cut at the nearest time points moved the
+figure by about 1% with the window length (0.6775 to 0.6956 mW for windows of
+3 to 10 periods, tt seed 1); the new reading is 0.6965 mW for every window of 3
+to 10 periods.
+
+Side by side at the old single point
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The table compares the old bench (``signoff sim`` of git HEAD at tt, nominal
+and seeds 1 and 2) with the new session's run of the 1.0 GHz band at 0.85 V
+(``signoff sim`` of the working tree). All figures are schematic.
+
+========== ============ ============ ========== ============ ============ ========== ==========
+Run        old duty (%) new duty (%) difference old power    new power    old cpu_s  new cpu_s
+========== ============ ============ ========== ============ ============ ========== ==========
+tt nominal 50.64        50.637       -0.003     0.6862 mW    0.6874 mW    6.1        12.2
+tt seed 1  50.01        49.993       -0.017     0.6936 mW    0.6965 mW    7.4        13.3
+tt seed 2  50.96        50.959       -0.001     0.6720 mW    0.6772 mW    7.7        16.9
+ss nominal 48.61        48.617       +0.007     0.6187 mW    0.6219 mW    9.5        9.3
+ff nominal 51.12        51.097       -0.023     0.7347 mW    0.7372 mW    7.2        13.1
+========== ============ ============ ========== ============ ============ ========== ==========
+
+The old run at tt seed 1 printed 50.01; the old deck run again by hand on
+that seed's header gave 50.009. The power differs by the change of
+measurement in 1.1. CPU times were taken on a machine shared with other runs
+(load 5 to 6 on 8 cores), and the same run repeated by hand varied by up to
+30%. Over the 16 ss seeds the new session took 8.1 to 10.2 CPU-s.
+
+The six points
+^^^^^^^^^^^^^^
+
+The table gives the duty of clk_out at each rate and control voltage,
+nominal, from ``signoff sim`` of the working tree (schematic).
+
+=========== ======== ========= ========= =========
+Rate        vctrl    tt (%)    ss (%)    ff (%)
+=========== ======== ========= ========= =========
+1.0 GHz     0.65 V   50.236    48.577    50.452
+1.0 GHz     1.05 V   50.985    48.581    51.701
+0.9 GHz     0.65 V   50.161    48.875    50.249
+0.9 GHz     1.05 V   50.904    49.087    51.416
+0.8 GHz     0.65 V   50.143    49.140    50.163
+0.8 GHz     1.05 V   50.845    49.531    51.269
+1.0 GHz     0.85 V   50.637    48.617    51.097
+=========== ======== ========= ========= =========
+
+The bands picked were 12, 10 and 8 at tt, 14, 13 and 11 at ss and 9, 7 and 5
+at ff for 1.0, 0.9 and 0.8 GHz.
+
+With 16 seeds at ss (``signoff sim ... clkout --corner ss --samples 16``) the
+points read as follows (sample standard deviation; schematic).
+
+======================= ======= ======= ======= ======= ==============
+Point                   min (%) max (%) mean    std     mean - 3 std
+======================= ======= ======= ======= ======= ==============
+1.0 GHz at 0.65 V       46.597  49.991  48.429  1.072   45.213
+1.0 GHz at 1.05 V       46.185  50.175  48.359  1.239   44.643
+0.9 GHz at 0.65 V       47.163  50.163  48.752  0.957   45.880
+0.9 GHz at 1.05 V       47.075  50.511  48.906  1.077   45.675
+0.8 GHz at 0.65 V       47.737  50.280  49.040  0.837   46.529
+0.8 GHz at 1.05 V       47.938  50.769  49.366  0.922   46.601
+1.0 GHz at 0.85 V       46.428  50.123  48.431  1.156   44.965
+printed duty_pct        46.180  50.770  48.447  1.399   44.249
+======================= ======= ======= ======= ======= ==============
+
+Pooled over both control voltages, 1.0 GHz reads 46.18 to 50.17% (mean 48.39,
+std 1.14, mean - 3 std 44.97), 0.9 GHz 47.07 to 50.51% (48.83, 1.01, 45.81)
+and 0.8 GHz 47.74 to 50.77% (49.20, 0.88, 46.56). The row duty_cycle is met
+at ss with 0.18 points to spare (46.18% at the 1.0 GHz band and 1.05 V,
+sample 10). duty_cycle_3sigma, a stretch row, reads 44.25% and is missed. The
+1.0 GHz point at 0.85 V reproduces the figures of the last CI at ss (46.42 to
+50.12%, mean minus three deviations 44.96%) because the draws are the same.
+The miss belongs to the duty design (a buffer threshold that tracks the
+process, or a duty corrector), which was not part of this work. The 16-seed
+runs at tt and ff were not made.
+
+Divider bench
+~~~~~~~~~~~~~
+
+What changed
+^^^^^^^^^^^^
+
+Each run used to leave out one whole fb period after the operating point
+and count the next four, with a stop of 6.3 fb periods. The new runs leave out
+the fb edges of the first four input periods and count the four fb periods
+that follow the first fb edge after them, with a stop sized for the latest
+that first edge can come (one fb period after the guard) plus two input
+periods and 1.5 ns of divider delay. The stop falls at 0.8 of a source
+period, because a stop on a source corner gave two time points at one time in
+a first try (the bench then failed on a time column that was not strictly
+increasing). The ratios, frequencies (0.4, 1.2 and 2.0 GHz), the four counted
+periods at each, the driver, the loads and the time step are unchanged, and
+the deck is the committed one. ``make divider-check`` and the search behind
+``DIVIDER_SEARCH=1`` use the same run.
+
+Three other cuts were tried and dropped:
+
+* One transient a ratio over the three frequencies: ngspice holds one
+  maximum step for a transient, so the 0.4 GHz segment would run at the
+  2 GHz step (five times the steps), or the 2 GHz segment at a step that
+  moves fb edges. A 100 ps step at 0.4 GHz moved every fb edge by 30 ps,
+  and a 20 ps step at 2 GHz by 1.9 ps.
+* ``.option bypass=1`` left the fb edges within 0.01 ps at 2 GHz, but its CPU
+  saving could not be told from the machine's noise (24.7 against 25.1 CPU-s
+  at best of three alternating runs, and 304.1 CPU-s for a whole tt run with
+  it against 245.6 without), and in the start-up deck it moved the start
+  error from 0.19 to 50.7%. It was not kept anywhere.
+* ``reltol=2e-3`` did not reduce the Newton iterations (22976 against 23093).
+
+Device evaluation is about 70% of the divider's analysis time (``rusage all``
+at tt, ratio 16 at 2 GHz: 14.3 of 20.1 s of load), and every input period
+costs about 60 time points at every frequency, so the CPU follows the
+number of input periods simulated, which the counted periods fix.
+
+Side by side
+^^^^^^^^^^^^
+
+The table compares ``signoff sim`` of git HEAD with ``signoff sim`` of the
+working tree (schematic, nominal; the bench has no mismatch rows).
+
+====== ============== ============== =========== =========== ===================
+Corner old miscounts  new miscounts  old cpu_s   new cpu_s   time points old/new
+====== ============== ============== =========== =========== ===================
+tt     0              0              245.6       226.5       63094 / 54991
+ss     0              0              265.5       184.4       62412 / 54403
+ff     0              0              426.3       226.9       66065 / 57571
+====== ============== ============== =========== =========== ===================
+
+The total of time points over the nine runs fell by 13%, which is the
+structural saving. The CPU figures carry the noise of the shared machine.
+
+Fault check
+^^^^^^^^^^^
+
+``make -s divider-check`` was run in a copy of the working tree (without
+``build/``) with ``tests/faults/div_q_pullup_length.patch`` applied: it printed
+"4 of 4 fb periods miscounted" for ratios 16, 18 and 20 at 2.0 GHz and exited
+with an error (86.6 CPU-s). In a clean copy it printed "counts right" for all
+three and exited 0 (76.3 CPU-s).
+
+Start-up bench
+~~~~~~~~~~~~~~
+
+What changed
+^^^^^^^^^^^^
+
+A case that is sized to stop after the windows its error needs now pauses
+there in ngspice (``stop when time >``) and, when the fast-start window has not
+opened and closed before the start of its last window, resumes to all ten
+windows in the same session. The old bench ran such a case again from the
+start with all windows, which happened for ramp_1u_pd at every corner (it
+never opens at tt and ss and closes at 2.61 us at ff). The driver still runs a
+case again when its own reading of the waveform disagrees with the deck's.
+
+ngspice ends a paused run with "doAnalyses: pause requested" or, in some runs,
+"doAnalyses: Too many iterations without convergence" although the run is
+sound (pd_0u3 at tt). Both lines are accepted only directly after the line
+that names the stop condition, and the run's last time point must be the
+pause or the full stop, else the run fails.
+
+Shorter windows were tried and dropped. A 12 ns window with 4 ns of skip moved
+the case errors by up to 0.046 points, and a 14 ns window with 4 ns of skip by
+up to 0.055 points (ramp_100u), against the 0.02 points allowed.
+
+Side by side
+^^^^^^^^^^^^
+
+The table gives every figure of ``signoff sim`` of git HEAD and of the working
+tree (schematic, nominal).
+
+====================== ========= ========= ========= ========= ========= =========
+Figure (%)             tt old    tt new    ss old    ss new    ff old    ff new
+====================== ========= ========= ========= ========= ========= =========
+pd_0u3                 0.1443    0.1443    0.2942    0.2942    0.07301   0.07301
+pd_1u                  0.1878    0.1878    0.2835    0.2835    0.08727   0.08727
+pd_3u                  0.1448    0.1448    0.2914    0.2914    0.09182   0.09182
+pd_10u                 0.1471    0.1471    0.2964    0.2964    0.08854   0.08854
+ramp_1u                0.1458    0.1458    0.2787    0.2787    0.08551   0.08551
+ramp_100u              0.02219   0.02219   0.2739    0.2739    0.03605   0.03605
+ramp_1u_pd             0.1615    0.1682    0.2754    0.2754    0.09692   0.09963
+ramp_100u_pd           0.1872    0.1872    0.3358    0.3358    0.07114   0.07114
+start_error_pct        0.1878    0.1878    0.3358    0.3358    0.09692   0.09963
+start_error_pd_low_pct 0.1458    0.1458    0.2787    0.2787    0.08551   0.08551
+started                1         1         1         1         1         1
+cpu_s                  137.8     120.8     155.9     111.6     150.0     115.1
+====================== ========= ========= ========= ========= ========= =========
+
+ramp_1u_pd moved by 0.0067 points at tt and 0.0027 points at ff (where
+start_error_pct follows it), and not at ss, because the resumed run holds one
+more time point (the pause) than the old second run. Every other figure is
+unchanged. The CPU per case at tt (a run by hand of the working tree on the
+signoff folder's header) was 11.0, 11.0, 11.3 and 13.4 CPU-s for the four
+pulses, 16.7 and 20.4 for the ramps with pd low and 16.8 and 12.2 for the ramps
+with pd held, 112.8 CPU-s in all. The windows (16 ns of running ring each, 59
+of them at tt) are most of it.
+
+Search above the span
+^^^^^^^^^^^^^^^^^^^^^
+
+The search behind ``make divider-limit`` was run as ``DIVIDER_SEARCH=1 signoff
+sim signoff/txpll.toml divider --corner tt --samples 0`` with its own run
+folder (the make target itself was not run, since it writes into a shared
+folder). It gave 3.6 GHz for ratios 16, 18 and 20, none limited by the
+driver, and no miscount in the span (315.8 CPU-s, schematic). The same search on git HEAD gave
+the same figures (415.2 CPU-s).
+
+Runs not made
+~~~~~~~~~~~~~
+
+The 16-seed clkout runs at tt and ff, the crossings, and a whole ``signoff
+run`` were not made. CPU figures are single runs on a shared machine.
+
+9.5 Static phase error of the check run
+---------------------------------------
+
+The check run's phase errors still move over its ten cycles (section
+9.3), so the mean of its last five errors was not the loop's static phase
+error: at tt it read -67.1 ps where the settling run read -92.3 ps and the
+pump-and-detector deck -108.6 ps at the same code and control voltage. The
+check run now reads the static phase error as the zero of the net charge
+into the filter a cycle (C1 and C2 times the change of their voltages over a
+reference period that starts a quarter period before the reference edge,
+where the pump is idle) against the phase error at that edge, from a
+straight line through cycles 2 to 10. This is the pump-and-detector bench's
+own definition of its zero. The loop bench at tt (``signoff sim`` of the
+working tree that became commit a6d3191) read a zero of -119.4 ps with a
+slope of 65.2 uA, against -108.6 ps from the pump deck, so
+pump_bench_agreement reads +10.8 ps. The errors of those cycles span -94 to
+-67 ps, so the zero is extrapolated by about 25 ps, and the slope lies below
+the 93.1 uA pulse gain that the pump deck measures at lock. The figure is
+therefore good to about 10 ps at tt. The check run's last error stays in
+the log as check_end_phase_error_ps.
+

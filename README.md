@@ -171,9 +171,11 @@ The model (`txpll/model.py`) steps the loop edge by edge. The detector's UP and 
 
 The model bench (`txpll/benches/model.py`, decks in `bench/model/`) measures every parameter at the corner of its run, writes `params.json` into its run folder, runs pll_ctrl in Icarus through cocotb against the model from a cold start at each ratio, and prints the bandwidth, phase margin and lock time with the band, code and control voltage at lock.
 
-The drift bench (`txpll/benches/drift.py`, tt only) measures the same blocks at -40 and 125 C, each end in a process and run folder of its own, and runs the loop trimmed at one end with the codes of the other. The model and drift benches take their independent block measurements (the pump table a code at a time, the filter, the divider and groups of bands) side by side in four processes, each in a subfolder of the run folder.
+The drift bench (`txpll/benches/drift.py`, tt only) measures the same blocks at -40 and 125 C, each end in a process and run folder of its own, with the pump at codes 16 and 32, the two rows that the trimmed codes read, and runs the loop trimmed at one end with the codes of the other. The model characterisation runs the tuning points of every band in one ngspice session and each pump code in one session, and its independent parts (the pump codes, the filter, the divider and the bands) run side by side in four processes, each in a subfolder of the run folder.
 
-The loop bench (`txpll/benches/loop.py`, deck `bench/loop.spice`) hands over from the committed model of its corner (`tests/cases/model_params_CORNER.json`, written by `make model-params`): pll_ctrl's cold start against that model gives the band, the code and the preset, the control step is measured again at the lock band, and the whole synthesizer then runs on transistors for 90 reference cycles from a 2 ns phase step. The model rows of the loop bench compare that model with the transistor loop, so a stale parameter file shows there.
+The committed tables `tests/cases/model_params_CORNER.json`, written by `make model-params` from the model bench, serve the logic bench alone. Each records the sha256 of every file it was measured from (every `ip/` file, the pump's layout script and the model decks), and the logic bench fails, naming the table, when one of them has changed since.
+
+The loop bench (`txpll/benches/loop.py`) measures the model's parameters itself at its corner, writes them into its own run folder and names that folder in its log. pll_ctrl's cold start against that model gives the band, the code and the preset. Two runs then stand in for a transistor loop of over 30 minutes a corner, and every figure names its run. The settling run (`bench/loop_settle.spice`) holds the detector, the extracted pump, the filter, the bias and the output buffer on transistors, with the oscillator and the dividers behavioural (`bench/behavioural/*_fitted.spice`) and fitted to the lock band's tuning curve, control-path delay and lag, control-input load and divider delay measured by the bench at the same corner. It runs 90 reference cycles from a 2 ns phase step and gives lock, the start excursion and the model comparison rows. The check run (`bench/loop.spice`) runs every block on transistors for ten reference cycles, started from the settling run's filter voltages and phase offset, and gives the count of every fb period, the sign of every correction, the power and the static phase error. Its phase still moves over ten cycles, so the static phase error is the phase error at which the net charge into the filter a cycle is zero, from a straight line through the cycles' charges and errors, as the pump-and-detector bench defines its own zero. The bench then runs the pump-and-detector deck at its own code and control voltage and prints the difference, which the row pump_bench_agreement holds within 20 ps. `make loop` runs the whole synthesizer on transistors for 90 cycles in place of the two runs.
 
 The model bench also estimates the random jitter at its corner (`txpll/jitter.py`). The oscillator's phase noise comes from an impulse-sensitivity function of the ring, taken from charge kicks in one transient at the locked band and control voltage, with each ring device's noise from `.noise` at bias points along the cycle (`txpll/ring_noise.py`, decks in `bench/noise/`). The noise of the control path, the fixed current, the summing mirrors and the bias comes from `.noise` at the operating point, turned into frequency noise with the oscillator's measured gain from current. The pump, filter resistor, divider and detector are taken from `.noise` or their edges. Each source is shaped by the model's transfer functions at the lowest trimmed bandwidth and integrated from 10 kHz to 25 MHz, and the bench lists every source with its share of the variance. The figure is an estimate from sensitivities and device noise, not a noise simulation of the loop.
 
@@ -182,7 +184,7 @@ The model bench also estimates the random jitter at its corner (`txpll/jitter.py
 The project needs ngspice 45, the sky130A kit under `$PDK_ROOT`, Icarus Verilog 13 (`iverilog` and `vvp`), Python 3.11 with the packages in `requirements.txt` (cocotb among them), and the sign-off tool `signoff`, which is required. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in `signoff/pending`, which is not a sign-off.
 
 ```
-make loop           # closed loop on transistors at tt, its rows and doc/lock_transient.png
+make loop           # whole transistor loop for 90 cycles at tt, its rows and doc/lock_transient.png
 make test           # pytest, then signoff run on every configuration in signoff/, side by side
 ```
 
@@ -190,7 +192,7 @@ make test           # pytest, then signoff run on every configuration in signoff
 
 | Target | Action |
 |---|---|
-| `make logic-bench` | pll_ctrl's cocotb testbench against the model on `tests/cases/model_params_*.json`, then the Icarus reset test |
+| `make logic-bench` | pll_ctrl's cocotb testbench against the model on `tests/cases/model_params_*.json`, after the check of their digests, then the Icarus reset test |
 | `make model-params` | the model bench at tt, ss and ff, and the generated parameter files `tests/cases/model_params_{tt,ss,ff}.json` |
 | `make vco-plot` | tuning curves of all bands at tt into `doc/vco_tuning.png` |
 | `make crossings` | the shortest bench of each block at the four crossing corners of `bench/crossings.toml`, into `build/crossings.txt` |
