@@ -5,7 +5,8 @@
 * offset_high (fb edge minus ref edge at the detector) as .param values, and as
 * .csparam values count and point0 onwards (the control voltages of the
 * points), impedance_point, gains, gain_point and gain_code0 onwards (the
-* codes of the pulse-gain runs), and search (1 to run the oscillator).
+* codes of the pulse-gain runs), search (1 to run the oscillator) and
+* oscillator_settle, oscillator_stop and search_stop (its run times).
 *
 * Each point runs one transient with vctrl held through Rhold: a cycle at
 * offset_low and one at offset_high, then two cycles whose fb edges are
@@ -369,7 +370,7 @@ if $&search
     alter Vb2 dc = $&level2
     alter Vb1 dc = $&level1
     alter Vb0 dc = $&level0
-    tran 1e-11 $&oscillator_stop 0 1e-11
+    tran 1e-11 $&search_stop 0 1e-11
     meas tran first_{$band} when v(osc)=$&half rise=1 td=$&oscillator_settle
     meas tran second_{$band} when v(osc)=$&half rise=2 td=$&oscillator_settle
     let rate = 1 / (second_{$band} - first_{$band})

@@ -77,6 +77,11 @@ PAUSED = r"^doAnalyses: "
 OSCILLATOR_FILE = "pfdcp_oscillator.spice"
 OSC_SETTLE      = 3e-9
 OSC_STOP        = 6e-9
+
+# The search visits slow bands, whose second edge after the settling time
+# can come past OSC_STOP: band 5 at ss under mismatch did.  Band 0 at the
+# preset runs above 0.34 GHz at every corner, so two whole periods fit.
+SEARCH_STOP     = 9e-9
 KVCO_SPAN       = 0.05       # V either side of a point
 
 
@@ -98,7 +103,7 @@ def session_text(title, code, points, gain_codes=(), search=False):
                 **{f"gain_code{k}": int(c) for k, c in enumerate(gain_codes)},
                 "search": int(search), "search_point": PRESET, "search_target": TARGET,
                 "probe_span": KVCO_SPAN, "oscillator_settle": OSC_SETTLE,
-                "oscillator_stop": OSC_STOP}
+                "oscillator_stop": OSC_STOP, "search_stop": SEARCH_STOP}
     lines = [f"* {title}", f".include {header}", f".include {netlist}",
              _line(".param", params), _line(".csparam", csparams),
              f".include {DECKS / 'pump.spice'}", ".end", ""]
