@@ -78,7 +78,7 @@ def test_session_wrapper(run_folder):
     assert lines[4] == (".csparam count=2 point0=0.48 point1=0.65 impedance_point=0.85 gains=2 "
                         "gain_point=0.85 gain_code0=16 gain_code1=48 search=1 search_point=0.85 "
                         "search_target=1e+09 probe_span=0.05 oscillator_settle=3e-09 "
-                        "oscillator_stop=6e-09")
+                        "oscillator_stop=6e-09 search_stop=9e-09")
     assert lines[5:] == [f".include {pfdcp.DECKS / 'pump.spice'}", ".end"]
 
 
