@@ -37,6 +37,8 @@ The figures below come from several runs, and the run column of each table names
 
 | Run | What was run |
 |---|---|
+| CI 4c0d143 | `.ci/run` of commit 4c0d143 on a fresh clone with an empty HOME, after the sign-off budget work (design notes, section 9); its figures are those of the `.ci/run` of commit c90ccc2, which differed only in a key of `signoff/pending` |
+| sim a6d3191 | `signoff sim` of the loop bench at tt, ss and ff on the working tree that became commit a6d3191 |
 | CI eb53a65 | `.ci/run` of commit eb53a65 on a fresh clone with an empty HOME (started 07:08 UTC, 7068 s), after the oscillator's ramp sense and the clkbuf change; pfdcp, pumpgain and clkout with 16 seeds at each corner |
 | CI 616930e | `.ci/run` of commit 616930e on a fresh clone with an empty HOME (started 01:06 UTC); pfdcp, pumpgain and clkout with 16 seeds at each corner |
 | CI b6ed1d3 | `.ci/run` of commit b6ed1d3 on a fresh clone with an empty HOME, stopped after about an hour |
@@ -49,17 +51,17 @@ The figures below come from several runs, and the run column of each table names
 
 The pfdcp, model and loop benches simulate the pump extracted from its layout with its wiring capacitance, and every other block as its schematic with junction areas and estimated wire loads. Rows marked model come from the loop model with parameters measured at the same corner, and the logic rows from pll_ctrl in Icarus against that model. The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, high R and C) and ff (1.89 V, -40 C, low R and C). Rows with seeds give the worst figure over the seeds.
 
-The drawn pump's own rows are listed in the table below. The pump bench holds vctrl at 0.65, 0.85 and 1.05 V at code 32.
+The drawn pump's own rows are listed in the table below. The pump bench of `signoff/cp.toml` holds vctrl at 0.65, 0.85 and 1.05 V at code 32. The pfdcp bench of `signoff/txpll.toml` runs at the lowest code that the trim gives at each corner (19, 21 and 18 at tt, ss and ff), with ref and fb through the loop's drivers.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
 | pump static phase error, worst of three control voltages, extracted | at most 190 ps | 117.6 | 136.3 | 113.3 | CI b6ed1d3, `signoff/cp.toml` |
 | DRC (KLayout and Magic), LVS | clean, match | clean, 82 devices and 14 ports match | – | – | CI b6ed1d3, `signoff/cp.toml` |
 | area from LVS, wiring capacitance | reported only | 31337 um2, 2752 fF | – | – | CI b6ed1d3, `signoff/cp.toml` |
-| pulse_gain_ratio (DR-10), 16 seeds | 0.89 to 1.11 | 0.914 to 1.163 | 0.910 to 1.194 | 0.916 to 1.109 | CI eb53a65, pumpgain bench, open |
-| static phase error at 0.65, 0.85 and 1.05 V in the loop's detector and pump, 16 seeds | at most 300 ps | 119.9 | 166.4 | 115.1 | CI eb53a65 |
+| pulse_gain_ratio (DR-10), 16 seeds, in the pfdcp session | 0.89 to 1.11 | 0.906 to 1.198 over the three corners | | | CI 4c0d143, open |
+| static phase error at 0.65, 0.85 and 1.05 V at the trimmed code with the loop's drivers (DR-21), 16 seeds | at most 300 ps | 154.6 to 291.8 | up to 330.8 | 172.0 to 259.4 (11 seeds) | sim c2bed5f with 16 seeds at tt and ss; CI 4c0d143 reads 154.6 to 330.8 over the corners; open |
 | spur, three control voltages, 16 seeds | at most -32 dBc | -54.4 | -53.2 | -55.1 | CI eb53a65 |
-| static phase error at 0.48 and 1.34 V, 16 seeds | at most 300 ps | 238.0 | 468.1 | 172.4 | CI eb53a65, open at ss |
+| static phase error at 0.48 and 1.34 V, 16 seeds | at most 300 ps | 12.96 to 491.9 over the three corners | | | CI 4c0d143, open |
 
 The schematic of the same pump, before its wire loads left the schematic, read 89, 76 and 85 ps in the pump bench at tt, ss and ff, so the drawn wiring adds about 30 to 60 ps (design notes, section 1.7).
 
@@ -87,16 +89,18 @@ The other rows are listed in the table below.
 | divider_miscounts, 0.4 to 2.0 GHz | 0 | 0 | 0 | 0 | CI eb53a65, schematic |
 | start_error, started (DR-13) | at most 1%, 1 | 0.19, 1 | 0.34, 1 | 0.10, 1 | CI eb53a65, schematic |
 | start_error_pd_low | at most 1% | 0.15 | 0.28 | 0.09 | CI eb53a65, schematic, with the ramp sense |
-| lock_tt and lock, closed loop | locked | locked | locked | locked | CI eb53a65, extracted pump |
-| phase_error, closed loop | at most 300 ps | 81.3 | 49.9 | 122.6 | CI eb53a65, extracted pump |
-| power, closed loop at 1.0 GHz | at most 14 mW | 2.99 | – | – | CI eb53a65, extracted pump |
-| model_agreement, phase-step response | at most 20% | 1.31 | 1.08 | 3.11 | CI eb53a65, extracted pump |
-| model_pump_gain, model_kvco, model_bandwidth_fit | +/-3, +/-3, +/-10% | 0.73, -0.35, -3.3 | 1.29, -0.27, -2.9 | 0.22, 0.17, -4.3 | CI eb53a65, extracted pump |
-| start_excursion | at most 120 mV | 57.0 | 50.8 | 64.5 | CI eb53a65, extracted pump |
+| lock_tt and lock, settling run and check run | locked | locked | locked | locked | sim a6d3191, extracted pump |
+| loop_count, loop_correction, check run | 0, 0 | 0, 0 | 0, 0 | 0, 0 | sim a6d3191, every block on transistors |
+| phase_error, check run, zero of the net charge a cycle | at most 300 ps | 119.4 | 81.6 | 123.7 | sim a6d3191, every block on transistors, extracted pump |
+| pump_bench_agreement, pump deck at the loop's code and vctrl minus the check run | +/-20 ps | +10.8 | +7.3 | +2.2 | sim a6d3191 |
+| power, check run at 1.0 GHz | at most 14 mW | 2.98 | – | – | sim a6d3191, every block on transistors, extracted pump |
+| model_agreement, phase-step response | at most 20% | 4.18 | 3.59 | 4.68 | sim a6d3191, settling run |
+| model_pump_gain, model_kvco, model_bandwidth_fit | +/-3, +/-3, +/-10% | 0.27, -0.27, -3.8 | 1.33, 0.07, -2.5 | 0.11, -0.08, -1.7 | sim a6d3191, settling run |
+| start_excursion | at most 120 mV | 55.9 | 52.4 | 64.7 | sim a6d3191, settling run |
 
 The jitter estimate lists 35 sources. At tt the V-to-I's low-node device and four summing-mirror devices carry 11 to 18% of the variance each, and the pump, filter resistor, divider and detector together 0.36% (`doc/phase_noise.png`, model 3167bb6 at tt). The stretch rows are printed and not judged: jitter_stretch (11 ps) is missed at every corner, and spur_stretch (-38 dBc) is met.
 
-The loop rows come from the loop bench of the `.ci/run` of commit eb53a65, which ran the whole synthesizer on transistors with the extracted pump and the buffered detector at each corner (bands 12, 14 and 9, codes 20, 22 and 18 at tt, ss and ff). The lock transient `doc/lock_transient.png` is drawn by `python3 -m txpll.plots lock` from the loop bench's waveform file of that run at tt, and the tuning curves `doc/vco_tuning.png` from the vco bench's tuning table of that run at tt.
+The loop rows come from the loop bench's settling and check runs (section 4), each figure naming its run, with the extracted pump at every corner (bands 12, 14 and 9, codes 19, 23 and 18 at tt, ss and ff). `make loop`, the whole synthesizer on transistors for 90 cycles at tt on the same working tree, locked with a static phase error of 91.9 ps (mean of its last five errors, still moving by about 1.5 ps a cycle), 2.985 mW, model_error_pct 2.39 and pump_bench_agreement -16.3 ps, in 1316 CPU-s for its transient. The lock transient `doc/lock_transient.png` is drawn by `make loop` from that run, and the tuning curves `doc/vco_tuning.png` from the vco bench's tuning table of the `.ci/run` of commit 616930e at tt.
 ## 3. Control logic and register port
 
 pll_ctrl runs on the reference clock (clk_ref). rst_n is asserted asynchronously and released on a clock edge, and every output is defined during and after reset. fb is counted by a Gray-code counter in its own clock domain and read in the reference domain through two flip-flops. Count windows open and close on the falling edge of clk_ref, half a period from the locked fb edge, so every count in lock is exact.
@@ -226,4 +230,12 @@ The folders are listed in the table below.
 
 ## 7. Open items
 
-Everything not met or not built yet stands in `signoff/pending`, which CI prints. The rows still missed are the oscillator's drift at fixed codes at ff, Kvco at the window's ends, the pump's pulse gain over the trim's assumption, and the static phase error at the high drift point at ss, each with its best figure and its attempts in the design notes. At the crossings (design notes, section 3) the duty cycle misses its row under mismatch with high R and C at ff, which is not yet mended, and CI takes longer than the 30 minutes it aims at.
+Everything not met or not built yet stands in `signoff/pending`, which CI prints. The rows still missed are the oscillator's drift at fixed codes at ff, Kvco at the window's ends, the pump's pulse gain over the trim's assumption, the static phase error at the drift points, and, since the pump-and-detector bench runs at the loop's code with the loop's drivers, the static phase error under mismatch at ss (330.8 ps in one of 16 seeds), each with its best figure. The drift rows at ss and ff with the supply (DR-20) and a noise-transient check of the jitter estimate (DR-25) are not built yet. At the crossings (design notes, section 3) the duty cycle and the drift-point phase error are open, and CI still takes longer than the 30 minutes it aims at and more than 200 CPU-minutes (section 8).
+
+## 8. Run time
+
+`.ci/run` prints its own wall time and its CPU time, user and system with every child process. The `.ci/run` of commit c90ccc2 on a fresh clone with an empty HOME took 2258 s on this machine kind (8 vCPUs), against 6395 s for commit 488c084. CPU_SUMMARY
+
+The CPU of each bench is listed in the table below, in CPU-minutes summed over its runs at each corner (the count of runs in parentheses), from the `cpu_s` that each bench prints in the `.ci/run` of commit 4c0d143.
+
+CPU_TABLE
