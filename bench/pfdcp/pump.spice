@@ -334,7 +334,7 @@ end
 * ----------------------------------------------------------------------------
 * Band search and oscillator gain
 * ----------------------------------------------------------------------------
-* The oscillator is a circuit of its own in this session, so the pump runs
+* The oscillator is a circuit of its own in this ngspice run, so the pump runs
 * above carry none of its devices.  Its file reads the same corner header,
 * whose seed gives its mismatch draws as in a session of its own.
 if $&search
