@@ -234,8 +234,18 @@ Everything not met or not built yet stands in `signoff/pending`, which CI prints
 
 ## 8. Run time
 
-`.ci/run` prints its own wall time and its CPU time, user and system with every child process. The `.ci/run` of commit c90ccc2 on a fresh clone with an empty HOME took 2258 s on this machine kind (8 vCPUs), against 6395 s for commit 488c084. CPU_SUMMARY
+`.ci/run` prints its own wall time and its CPU time, user and system with every child process. The `.ci/run` of commit c90ccc2 on a fresh clone with an empty HOME took 2258 s on this machine kind (8 vCPUs), against 6395 s for commit 488c084. The benches of that run printed 252 CPU-minutes in all (table below), over the 200 CPU-minutes that CI must stay under, most of it in the 51 pfdcp samples, the pump table that every characterisation measures, and the loop's check run. The `.ci/run` of commit 4c0d143 was still running when these figures were read, so its own printed CPU line is not recorded here.
 
 The CPU of each bench is listed in the table below, in CPU-minutes summed over its runs at each corner (the count of runs in parentheses), from the `cpu_s` that each bench prints in the `.ci/run` of commit 4c0d143.
 
-CPU_TABLE
+| Bench | tt | ss | ff | All |
+|---|---|---|---|---|
+| clkout | 3.5 (16) | 2.8 (16) | 4.2 (16) | 10.4 |
+| divider | 4.5 (1) | 4.3 (1) | 4.6 (1) | 13.5 |
+| drift | 14.0 (1) | - | - | 14.0 |
+| loop | 15.9 (1) | 15.1 (1) | 17.6 (1) | 48.6 |
+| model | 10.3 (1) | 10.0 (1) | 12.2 (1) | 32.5 |
+| pfdcp | 40.4 (17) | 37.7 (17) | 46.7 (17) | 124.8 |
+| startup | 2.2 (1) | 2.1 (1) | 2.1 (1) | 6.4 |
+
+The vco bench prints its CPU in a log line of its own and is not in the table. The flow, logic and fault runs and the pump's own sign-off are not in it either.
