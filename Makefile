@@ -9,11 +9,11 @@ SIM      = build/signoff/txpll.sim
 # corner header of the runs outside signoff, typical models at 1.8 V and 27 C
 TT_HEADER = printf '.lib %s/sky130A/libs.tech/combined/sky130.lib.spice tt\n.param vdd=1.8\n.temp 27\n' "$${PDK_ROOT:-/opt/pdk}"
 
-.PHONY: all build test pytest signoff loop vco-plot model-params unit clean layout layout-plot
+.PHONY: all build test pytest signoff loop vco-plot model-params unit clean layout layout-plot extract
 
 all: build
 
-build: layout
+build: layout extract
 	$(PYTHON) -m compileall -q txpll tests bench/logic
 	@mkdir -p build/rtl
 	iverilog -g2012 -o build/rtl/pll_ctrl.vvp rtl/pll_ctrl.sv
@@ -142,6 +142,14 @@ layout:
 	@rm -f build/layout/cp.gds
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/cp.tcl < /dev/null > build/layout/cp.log 2>&1
 	@test -s build/layout/cp.gds || { tail -20 build/layout/cp.log; echo "layout/cp.tcl wrote no GDS"; exit 1; }
+
+# The benches simulate the pump's extraction with its parallel fingers merged.
+extract: layout
+	@mkdir -p build/extracted
+	@rm -f build/extracted/cp.spice build/extracted/cp_merged.spice
+	@signoff extract signoff/cp.toml cp > build/extracted/cp.log 2>&1 \
+	    || { cat build/extracted/cp.log; echo "signoff extract failed on cp"; exit 1; }
+	$(PYTHON) layout/merge.py build/extracted/cp.spice build/extracted/cp_merged.spice
 
 layout-plot: layout
 	$(PLOT_PYTHON) layout/plot.py build/layout/cp.gds doc/cp_layout.png
