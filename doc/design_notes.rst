@@ -2403,3 +2403,56 @@ the 93.1 uA pulse gain that the pump deck measures at lock. The figure is
 therefore good to about 10 ps at tt. The check run's last error stays in
 the log as check_end_phase_error_ps.
 
+
+9.6 Pump extraction with merged fingers
+---------------------------------------
+
+Magic extracts every finger of the pump's unit arrays as a device of its
+own, 365 transistors where the schematic has 67 lines, and about 60% of the
+CPU of every run that holds the pump went to those devices. ``make
+extract`` now writes the pump's extraction (``signoff extract`` on the
+pump's own configuration, wiring capacitance only) with its parallel fingers
+merged by ``layout/merge.py``: fingers with the same gate, bulk, model,
+width and length, whose drain and source join the same two nets, become one
+device with m and mult set to their count and the mean of their junction
+areas and perimeters. The 365 transistors become 71, and every capacitor and
+resistor of the extraction is kept. The txpll configuration simulates this
+netlist. The pump's own configuration still signs off Magic's netlist as
+extracted.
+
+The kit scales each device's mismatch by 1 / sqrt(l w mult), so a merged
+device has the spread of its fingers' sum, but one draw in place of one per
+finger. The seeds therefore draw other values than before. The nominal
+figures of the pump-and-detector bench are unchanged within the tolerances
+of section 9 (``signoff sim`` of commit 5a97ae1 and of its parent at tt,
+ss and ff, extracted pump, every other block schematic). The zero at
+1.05 V lies a few ps from the bend of the net charge at zero offset, and the
+same deck read it at -18.7 and -23.2 ps in two runs of the parent at tt, so
+its differences are within the deck's own spread.
+
+The table gives the nominal figures side by side.
+
+========= ====================== ============= ============= ==============
+Corner    Figure                 before merge  after merge   difference
+========= ====================== ============= ============= ==============
+tt        zero at 0.48 V         -344.4 ps     -343.7 ps     +0.7 ps
+tt        zero at 0.65 V         -222.3 ps     -222.1 ps     +0.2 ps
+tt        zero at 0.85 V         -90.2 ps      -90.2 ps      0.0 ps
+tt        zero at 1.05 V         -23.2 ps      -20.4 ps      +2.8 ps
+tt        zero at 1.34 V         +163.2 ps     +163.2 ps     0.0 ps
+tt        spur, worst window     -51.34 dBc    -51.34 dBc    0.00 dB
+tt        pulse gain, code 16    84.8 uA       84.6 uA       -0.24%
+tt        pulse gain, code 48    162.9 uA      162.7 uA      -0.12%
+ss        zero at 0.48 V         -400.5 ps     -400.4 ps     +0.1 ps
+ss        zero at 1.34 V         +440.7 ps     +440.8 ps     +0.1 ps
+ss        pulse gain, code 16    69.3 uA       69.6 uA       +0.43%
+ss        spur, worst window     -51.68 dBc    -51.68 dBc    0.00 dB
+ff        zero at 0.65 V         -230.7 ps     -230.7 ps     0.0 ps
+ff        pulse gain, code 16    103.5 uA      103.8 uA      +0.29%
+ff        spur, worst window     -51.10 dBc    -51.09 dBc    +0.01 dB
+========= ====================== ============= ============= ==============
+
+Every DC current read the same to 0.1 uA at every corner. A nominal
+pump-and-detector run took 126.8 CPU-s before and 62.0 CPU-s after at tt,
+and the two tt seeds 154 to 158 CPU-s before and 69 to 77 CPU-s after, run
+side by side.
