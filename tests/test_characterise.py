@@ -39,49 +39,11 @@ def test_pulse_gain_rejects(offset, charge):
         c.pulse_gain(offset, charge)
 
 
-# ----------------------------------------------------------------------------
-# Gain deck log
-# ----------------------------------------------------------------------------
-
-def gain_log(gain, skip=None, drift=0.0):
-    low, high = c.PUMP_OFFSETS[0], c.PUMP_OFFSETS[-1]
-    lines = [f"up_dc = {0.8 * gain:.10e}", f"dn_dc = {-0.79 * gain:.10e}",
-             f"charge_low          =  {3e-16 + drift + gain * low:.6e} from=  3.3e-08 to=  5.3e-08",
-             f"charge_high         =  {3e-16 + 2 * drift + gain * high:.6e} from=  5.3e-08 to=  7.3e-08",
-             f"charge_low_again    =  {3e-16 + 3 * drift + gain * low:.6e} from=  7.3e-08 to=  9.3e-08"]
-    return "\n".join(line for line in lines if skip is None or not line.startswith(skip)) + "\n"
-
-
-@pytest.mark.parametrize("gain", [60e-6, 125e-6, 170e-6])
-def test_gain_known_values(gain):
-    found = c.gain_results(gain_log(gain), 32, 0.85)
-    assert found["pulse_gain_a"] == pytest.approx(gain, rel=1e-5)
-    assert found["up_dc_a"] == pytest.approx(0.8 * gain, rel=1e-9)
-    assert found["dn_dc_a"] == pytest.approx(0.79 * gain, rel=1e-9)
-
-
-def test_gain_cancels_a_steady_drift():
-    found = c.gain_results(gain_log(86e-6, drift=5e-17), 16, 0.85)
-    assert found["pulse_gain_a"] == pytest.approx(86e-6, rel=1e-5)
-
-
 def test_gain_outer_offsets_give_the_fitted_slope():
     offsets = np.array(c.PUMP_OFFSETS)
     charge = 2e-16 + 118e-6 * offsets + 4e3 * offsets ** 2
     assert c.pulse_gain(offsets[[0, -1]], charge[[0, -1]]) == pytest.approx(
         c.pulse_gain(offsets, charge), rel=1e-12)
-
-
-@pytest.mark.parametrize("log", [
-    gain_log(125e-6, skip="charge_high"),       # missing charge
-    gain_log(125e-6, skip="charge_low_again"),  # missing second low cycle
-    gain_log(125e-6, skip="up_dc"),             # missing current
-    gain_log(-125e-6),                          # falling charge
-    "",                                         # empty log
-])
-def test_gain_rejects(log):
-    with pytest.raises(SimulationError):
-        c.gain_results(log, 32, 0.85)
 
 
 # ----------------------------------------------------------------------------
@@ -100,34 +62,29 @@ def deck_params(deck):
     return " ".join(line[len(".param"):] for line in text.splitlines() if line.startswith(".param"))
 
 
-@pytest.mark.parametrize("deck, offsets", [
-    ("pump", ("offset1", "offset1", "offset1", "offset0", "offset2", "offset0",
-              "droop_low", "droop_high", "droop_low")),
-    ("gain", ("offset_low", "offset_low", "offset_low", "offset_high", "offset_low")),
-])
-def test_pump_deck_cycles(deck, offsets):
+def test_pump_deck_cycles():
     # two warm-up cycles, then one cycle a charge, each in its own reference period
-    params = deck_params(deck)
+    offsets = ("offset1", "offset1", "offset1", "offset0", "offset2", "offset0",
+               "droop_low", "droop_high", "droop_low")
+    params = deck_params("pump")
     for cycle, offset in enumerate(offsets):
         shift = {0: "", 1: "period+"}.get(cycle, f"{cycle}*period+")
         assert f"fb{cycle}={{first_edge+{shift}{offset}}}" in params
-    windows = re.findall(r"(?:from|to)\d=\{first_edge\+(\S+)\*period\}", deck_csparams(deck))
+    windows = re.findall(r"(?:from|to)\d=\{first_edge\+(\S+)\*period\}", deck_csparams("pump"))
     assert sorted(float(value) for value in windows) == [k + 0.5 for k in range(1, len(offsets))]
 
 
-def test_pump_decks_share_options():
-    assert c.deck_options("pump") == c.deck_options("gain")
-    assert "reltol" in c.deck_options("gain") and "chgtol" in c.deck_options("gain")
+def test_pump_deck_sets_its_tolerances():
+    assert "reltol" in c.deck_options("pump") and "chgtol" in c.deck_options("pump")
 
 
-@pytest.mark.parametrize("deck", ["pump", "gain"])
-def test_oscillator_stand_in_matches_the_oscillator(deck):
+def test_oscillator_stand_in_matches_the_oscillator():
     # the stand-in's devices keep the oscillator's names and sizes, gates on ibias
     cell = (c.DECKS.parent.parent / "ip" / "vco.spice").read_text()
     sizes = {name: rest for name, rest in re.findall(r"^(XM\w+)\s+\S+\s+\S+\s+\S+\s+\S+\s+(\S+ .*?)\s*(?:\$.*)?$",
                                                    cell, re.M)}
     stand_in = re.findall(r"^(XM\w+)\s+\S+\s+(\S+)\s+\S+\s+\S+\s+(\S+ .*?)\s*$",
-                          (c.DECKS / f"{deck}.spice").read_text(), re.M)
+                          (c.DECKS / "pump.spice").read_text(), re.M)
     assert [name for name, _, _ in stand_in] == ["XMB0", "XMB1", "XMB2", "XMB3", "XMB4", "XMB7", "XMQ10"]
     for name, gate, rest in stand_in:
         assert rest == sizes[name]
@@ -469,6 +426,18 @@ def test_pump_tasks_take_a_subset_of_codes():
     assert [args[0] for _, _, args in tasks] == [c.DROOP_POINT[0], 16]
     with pytest.raises(ValueError):
         c.pump_tasks(codes=(16, 48))
+
+
+def test_check_codes_inside_the_measured_ones_pass():
+    c.check_codes({0: 16, 1: 19, 2: 32}, "tt", (16, 32))
+    c.check_codes({2: 48}, "tt", (48, 16, 32))
+
+
+@pytest.mark.parametrize("code", [15, 33, 48])
+def test_check_codes_name_a_code_outside_the_measured_ones(code):
+    with pytest.raises(SimulationError, match=f"{{2: {code}}} at ss lie outside the measured "
+                                              f"pump codes 16 to 32"):
+        c.check_codes({0: 19, 2: code}, "ss", (16, 32))
 
 
 # ----------------------------------------------------------------------------

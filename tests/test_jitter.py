@@ -323,3 +323,30 @@ def test_model_bench_takes_the_slowest_loop_in_either_order():
     assert slowest({0: fast, 1: slow, 2: dict(fast)}) == 1
     assert slowest({0: slow, 1: fast, 2: dict(fast)}) == 0
     assert slowest({0: fast, 1: dict(fast), 2: slow}) == 2
+
+
+def test_model_bench_cold_starts_in_one_logic_run(monkeypatch, tmp_path):
+    from txpll import logic
+    from txpll.benches import model
+
+    runs = []
+
+    def run_cases(cases, params, build_dir, name="bench", trace=None):
+        runs.append(cases)
+        return {case: {"passed": True, "figures": {"band": int(case[-1]) + 8}} for case in cases}
+
+    monkeypatch.setattr(logic, "run_cases", run_cases)
+    found = model._cold_starts(tmp_path / "params.json", tmp_path / "logic")
+    assert runs == [["cold_start_0", "cold_start_1", "cold_start_2"]]
+    assert {ratio: figures["band"] for ratio, figures in found.items()} == {0: 8, 1: 9, 2: 10}
+
+
+def test_model_bench_cold_start_without_figures_fails(monkeypatch, tmp_path):
+    from txpll import logic
+    from txpll.benches import model
+    from txpll.spice import SimulationError
+
+    monkeypatch.setattr(logic, "run_cases", lambda cases, *args, **kwargs:
+                        {case: {"passed": False, "figures": None} for case in cases[:2]})
+    with pytest.raises(SimulationError, match="ratio 0 reported no figures"):
+        model._cold_starts(tmp_path / "params.json", tmp_path / "logic")

@@ -6,7 +6,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from txpll import model
+from txpll import model, spice
+from txpll.benches import loop
 from txpll.benches.loop import (cycle_charges, zero_charge_offset, bin_means, counts_per_period, cycle_checks, errors_at_reference,
                                 excursion, fit_loop_gain, high_times, model_error_pct,
                                 output_stage_delays, step_responses,
@@ -397,22 +398,65 @@ def test_cycle_charges_reject_a_cycle_past_the_record_or_garbled_input():
 def test_zero_charge_offset_of_a_known_line():
     errors = np.array([-94, -90, -85, -80, -74, -67]) * 1e-12
     gain = 60e-6
-    zero, slope = zero_charge_offset(errors, gain * (errors - -105e-12))
+    zero, slope = zero_charge_offset(errors, gain * (errors - -105e-12), 90e-6)
     assert zero == pytest.approx(-105e-12, abs=1e-15)
     assert slope == pytest.approx(gain, rel=1e-9)
-    zero, _ = zero_charge_offset(errors[::-1], (gain * (errors - 40e-12))[::-1])
+    zero, _ = zero_charge_offset(errors[::-1], (gain * (errors - 40e-12))[::-1], 90e-6)
     assert zero == pytest.approx(40e-12, abs=1e-15)
+
+
+def test_zero_charge_offset_of_a_held_phase_takes_the_pulse_gain():
+    errors = np.array([-122.0, -121.2, -121.0, -121.4, -122.0]) * 1e-12
+    gain = 110e-6
+    charges = gain * (errors - -121.5e-12) + np.array([0.3, -0.2, 0.1, -0.1, 0.2]) * 1e-17
+    zero, slope = zero_charge_offset(errors, charges, gain)
+    assert slope == gain
+    assert zero == pytest.approx(-121.5e-12, abs=0.1e-12)
 
 
 def test_zero_charge_offset_rejects_a_falling_line_or_garbled_input():
     errors = np.array([-30, -20, -10]) * 1e-12
     with pytest.raises(MeasureError):
-        zero_charge_offset(errors, -60e-6 * errors)
+        zero_charge_offset(errors, -60e-6 * errors, 90e-6)
     with pytest.raises(MeasureError):
-        zero_charge_offset(np.full(3, -20e-12), [1e-15, 2e-15, 3e-15])
+        zero_charge_offset(np.full(3, -20e-12), [1e-15, 2e-15, 3e-15], 0.0)
     with pytest.raises(MeasureError):
-        zero_charge_offset(errors[:2], [1e-15, 2e-15])
+        zero_charge_offset(errors[:2], [1e-15, 2e-15], 90e-6)
     with pytest.raises(MeasureError):
-        zero_charge_offset(errors, [1e-15, 2e-15])
+        zero_charge_offset(errors, [1e-15, 2e-15], 90e-6)
     with pytest.raises(MeasureError):
-        zero_charge_offset(errors, ["a", "b", "c"])
+        zero_charge_offset(errors, ["a", "b", "c"], 90e-6)
+
+
+# ----------------------------------------------------------------------------
+# Handover
+# ----------------------------------------------------------------------------
+
+class LockVoltage(Exception):
+    pass
+
+
+def fake_handover(monkeypatch, tmp_path, code):
+    """calibrate against a cold start that sets code, stopped where it takes the lock voltage."""
+    def lock_voltage(*args):
+        raise LockVoltage
+
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setattr(loop.spice, "environment", lambda: (None, None, tmp_path))
+    monkeypatch.setattr(loop.model, "load_params", lambda source: {})
+    monkeypatch.setattr(loop.model, "lock_voltage", lock_voltage)
+    monkeypatch.setattr(loop, "cold_start", lambda *args: {"locked": True, "band": 12, "icp": code})
+
+
+@pytest.mark.parametrize("code", [15, 33, 48])
+def test_calibration_fails_on_a_code_outside_the_measured_ones(monkeypatch, tmp_path, code):
+    fake_handover(monkeypatch, tmp_path, code)
+    with pytest.raises(spice.SimulationError, match=f"{{2: {code}}} at tt lie outside"):
+        loop.calibrate(tmp_path / "params.json")
+
+
+@pytest.mark.parametrize("code", [16, 19, 32])
+def test_calibration_goes_on_with_a_code_inside_the_measured_ones(monkeypatch, tmp_path, code):
+    fake_handover(monkeypatch, tmp_path, code)
+    with pytest.raises(LockVoltage):
+        loop.calibrate(tmp_path / "params.json")

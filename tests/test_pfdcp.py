@@ -287,16 +287,16 @@ def test_secant_moves_reach_a_bent_zero():
     assert secant_zero(offsets[:2], charge(np.array(offsets[:2]))) == pytest.approx(-198.5e-12, abs=0.1e-12)
 
 
-def test_pump_takes_the_gain_deck_options():
+def test_pump_takes_the_model_pump_deck_options():
     found = re.findall(r"^\.option\s+(.+?)\s*$", deck("pump.spice"), re.M)
-    assert found == [characterise.deck_options("gain") + " klu"]
+    assert found == [characterise.deck_options("pump") + " klu"]
 
 
 def test_charge_runs_share_the_oscillator_stand_in():
     text = deck("pump.spice")
     stand_in = [line for line in re.findall(r"^XM\w+ +.*$", text, re.M) if not line.startswith("XMF")]
-    gain = (characterise.DECKS / "gain.spice").read_text()
-    assert stand_in and stand_in == re.findall(r"^XM\w+ +.*$", gain, re.M)
+    model = (characterise.DECKS / "pump.spice").read_text()
+    assert stand_in and stand_in == re.findall(r"^XM\w+ +.*$", model, re.M)
     assert not re.search(r"^xvco ", text, re.M)
     assert value(re.search(r"^Cvin +vctrl 0 (\S+)$", text, re.M).group(1)) == pytest.approx(42e-15)
 

@@ -33,6 +33,15 @@ def test_kick_shifts_known_delays():
     assert phases == pytest.approx(expected, abs=2e-3)
 
 
+def test_kick_shifts_of_a_bench_train():
+    # the bench's spacing and settling, each delay read before the next kick
+    assert r.KICK_SETTLE < r.KICK_CYCLES
+    starts = 2e-9 + (r.KICK_CYCLES + 1 / r.KICKS) * PERIOD * np.arange(r.KICKS)
+    delays = 1e-12 * np.sin(np.arange(r.KICKS))
+    _, found = r.kick_shifts(kicked_edges(starts, delays), starts, PERIOD, r.KICK_SETTLE)
+    assert found == pytest.approx(delays, abs=1e-18)
+
+
 def test_kick_shifts_phase_read_after_earlier_kicks():
     starts = np.array([2e-9, 6e-9])
     delays = np.array([100e-12, 0.0])
@@ -267,3 +276,49 @@ def test_device_sizes(tmp_path):
         r.device_sizes(tmp_path / "cells.spice", ["XMN1"])
     with pytest.raises(SimulationError):
         r.device_sizes(tmp_path / "cells.spice", ["XMH1"])
+
+
+# ----------------------------------------------------------------------------
+# Run sizing
+# ----------------------------------------------------------------------------
+
+class Planned(Exception):
+    pass
+
+
+@pytest.fixture
+def planned(monkeypatch):
+    """Values handed to each deck, the run stopped before ngspice."""
+    found = []
+
+    def run(deck, name, values, header=None):
+        found.append(values)
+        raise Planned
+
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setattr(r, "_run", run)
+    return found
+
+
+def test_gain_runs_sized_from_the_measured_frequency(planned):
+    with pytest.raises(Planned):
+        r.gain_runs(8, 0.92, frequency=0.8e9)
+    values = planned[0]
+    assert 1 / (values["step"] * 0.8e9 * (1 + 1e-3)) >= r.STEPS
+    assert values["stop"] * 0.8e9 * (1 - 1e-3) >= r.SETTLE + r.GAIN_CYCLES + 1
+    assert values["stop"] / values["step"] < 0.75 * (r.SETTLE + r.GAIN_CYCLES + 1) * r.STEPS \
+        * r.GUESS_HIGH / r.GUESS_LOW
+
+
+def test_kick_run_without_checks_leaves_out_the_n3_train(planned):
+    for checks in (True, False):
+        with pytest.raises(Planned):
+            r.kick_run(8, 0.92, PERIOD, checks=checks)
+    full, short = planned
+    for key in ("first_n1", "first_vp1", "first_vn1", "spacing", "step"):
+        assert short[key] == full[key]
+    assert full["first_n3"] < full["double_n1"] < full["stop"]
+    assert short["double_n1"] == pytest.approx(full["first_n3"], rel=1e-12)
+    assert short["first_n3"] > short["stop"]
+    assert full["stop"] - short["stop"] == pytest.approx(
+        r.CHECKS * (r.KICK_CYCLES + 1 / r.CHECKS) * PERIOD + PERIOD / 2, rel=1e-9)

@@ -77,7 +77,7 @@ GUESS_POINT   = (8, 0.85)
 
 # The parameter file records the digests of the files it is measured from,
 # so that a table made before a change of any of them is caught.
-SOURCES = ("ip/*.spice", "layout/cp.tcl", "bench/model/*.spice")
+SOURCES = ("ip/*.spice", "layout/cp.tcl", "layout/merge.py", "bench/model/*.spice")
 
 
 # ----------------------------------------------------------------------------
@@ -116,7 +116,10 @@ def run_deck(deck, name, values, header=None, allowed=(), lines=()):
 def _in_folder(folder, function, args):
     os.environ["SIGNOFF_DIR"] = str(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    return function(*args)
+    start = spice.cpu_seconds()
+    found = function(*args)
+    print(f"{folder.name}: {spice.cpu_seconds() - start:.1f} CPU-s", file=sys.stderr)
+    return found
 
 
 def side_by_side(tasks, workers=WORKERS):
@@ -491,36 +494,6 @@ def pump_point(hold, code, header=None, tag=""):
     return pump_session(code, [hold], f"model_pump_{code}_{hold:.2f}{tag}", header)[0]
 
 
-def gain_results(log, code, hold):
-    """Pulse gain and forced currents from a gain deck log.
-
-    The charge at offset_low is the mean of its two cycles.  A missing value or a charge that falls as fb comes later raises
-    SimulationError.
-    """
-    found = spice.measures(log, ["up_dc", "dn_dc", "charge_low", "charge_high", "charge_low_again"])
-    low = 0.5 * (found["charge_low"] + found["charge_low_again"])
-    try:
-        gain = pulse_gain([PUMP_OFFSETS[0], PUMP_OFFSETS[-1]], [low, found["charge_high"]])
-    except measure.MeasureError as error:
-        raise spice.SimulationError(f"code {code} at {hold:.2f} V: {error}") from None
-    return {"pulse_gain_a": gain, "up_dc_a": abs(found["up_dc"]), "dn_dc_a": abs(found["dn_dc"])}
-
-
-def pump_gains(hold, codes, header=None, tag=""):
-    """Pulse gain and forced currents of each code at one control voltage.
-
-    pump_point's slope over the three evenly spaced PUMP_OFFSETS equals the
-    slope through the outer two, so the aligned cycle is left out.
-    """
-    results = []
-    for code in codes:
-        values = {"hold": hold, **_bits(code, 6, "icp"),
-                  "offset_low": PUMP_OFFSETS[0], "offset_high": PUMP_OFFSETS[-1]}
-        log = run_deck("gain", f"model_gain_{code}_{hold:.2f}{tag}", values, header)
-        results.append(gain_results(log, code, hold))
-    return results
-
-
 def droop(point, code, hold):
     """Droop time constant from a pump point's charges at DROOP_OFFSETS."""
     try:
@@ -555,6 +528,15 @@ def pump_tasks(header=None, tag="", codes=PUMP_CODES):
         raise ValueError(f"the pump codes {codes} leave out the droop or reset code")
     codes = sorted(codes, key=lambda code: code != DROOP_POINT[0])
     return [(f"pump{code}", pump_code, (code, header, tag)) for code in codes]
+
+
+def check_codes(found, where, codes):
+    """SimulationError if a code of found (label: code) lies outside the measured pump codes."""
+    low, high = min(codes), max(codes)
+    outside = {label: code for label, code in found.items() if not low <= code <= high}
+    if outside:
+        raise spice.SimulationError(f"trim codes {outside} at {where} lie outside the measured "
+                                    f"pump codes {low} to {high}")
 
 
 def pump_tables(results):

@@ -71,8 +71,13 @@ CHECKS       = 8           # on n3, for the symmetry check
 KICK_CHARGE  = 2e-15
 KICK_EDGE    = 2e-12
 KICK_FLAT    = 1e-12
-KICK_CYCLES  = 3           # whole cycles from one kick to the next
 LINEAR_LIMIT = 0.1         # doubled kick against twice the single one
+
+# A kick's phase shift has settled one cycle after it.  Trains two cycles
+# apart, each kick read one cycle later, gave the ring's variance within 0.03%
+# of trains three cycles apart read two cycles later (tt, band 8).
+KICK_CYCLES  = 2           # whole cycles from one kick to the next
+KICK_SETTLE  = 1           # whole cycles from a kick to the edge that gives its delay
 
 # gain from the summing nodes
 GAIN_CURRENT = 2e-6
@@ -81,6 +86,11 @@ GAIN_MATCH   = 0.05        # tuning slope through the gains against the transien
 GAIN_CYCLES  = 14
 GUESS_LOW    = 0.8
 GUESS_HIGH   = 1.25
+# The tuning curve measured at the corner gives the free run's frequency
+# within 0.1%, so runs sized from it take about 30% fewer steps than runs
+# sized from the guess.
+MEASURED_LOW  = 0.97
+MEASURED_HIGH = 1.03
 
 # fit of the spectra
 # The kit's flicker falls slower than 1/f, so the white + flicker / f fit is
@@ -365,11 +375,18 @@ def _band_bits(band):
     return {f"band{k}": (band >> k) & 1 for k in range(4)}
 
 
-def gain_runs(band, vctrl, header=None, tag=""):
-    """Free-running waveforms, period and the frequency gains from pbias and nbias."""
+def gain_runs(band, vctrl, header=None, tag="", frequency=None):
+    """Free-running waveforms, period and the frequency gains from pbias and nbias.
+
+    The runs are sized from frequency (Hz, the measured tuning curve at band
+    and vctrl) when given, and from the oscillator bench's guess otherwise.
+    """
     _, vdd, _ = spice.corner()
-    guess = vco_bench._guess(band, vctrl)
-    low, high = GUESS_LOW * guess, GUESS_HIGH * guess
+    if frequency is None:
+        guess = vco_bench._guess(band, vctrl)
+        low, high = GUESS_LOW * guess, GUESS_HIGH * guess
+    else:
+        low, high = MEASURED_LOW * frequency, MEASURED_HIGH * frequency
     values = {**_band_bits(band), "vctrl_v": float(vctrl), "delta_i": GAIN_CURRENT, "delta_v": GAIN_VOLTS,
               "stop": (SETTLE + GAIN_CYCLES + 1) / low, "step": 1 / (STEPS * high)}
     _run("vco_gain", f"ring_gain{tag}", values, header)
@@ -444,11 +461,11 @@ def bias_points(free, period, vdd):
     return phases, points
 
 
-def kick_run(band, vctrl, period, header=None, tag=""):
+def kick_run(band, vctrl, period, header=None, tag="", checks=True):
     """Impulse sensitivity (rad/C) of n1, vp1 and vn1 at KICKS phases each.
 
-    Also returns the n3 check train and the doubled kicks, each as
-    (phase, sensitivity).
+    Also returns the n3 check train (None without checks) and the doubled
+    kicks, each as (phase, sensitivity).
     """
     _, vdd, _ = spice.corner()
     amp = KICK_CHARGE / (KICK_FLAT + KICK_EDGE)
@@ -462,9 +479,13 @@ def kick_run(band, vctrl, period, header=None, tag=""):
     gap = KICKS * spacing + period / 2
     trains = {"n1": first, "vp1": first + gap, "vn1": first + 2 * gap}
     first_n3 = first + 3 * gap
-    double_n1 = first_n3 + CHECKS * spacing_n3 + period / 2
+    double_n1 = first_n3 + (CHECKS * spacing_n3 + period / 2 if checks else 0.0)
     double_vn1 = double_n1 + spacing + period / 2
     stop = double_vn1 + (KICK_CYCLES + 1) * period
+
+    # without the check the n3 train starts after the run
+    if not checks:
+        first_n3 = stop + period
     values = {**_band_bits(band), "vctrl_v": float(vctrl), "stop": stop, "step": period / STEPS,
               "amp": amp, "edge": KICK_EDGE, "flat": KICK_FLAT, "spacing": spacing,
               "count": KICKS, "first_n1": trains["n1"], "first_vp1": trains["vp1"],
@@ -484,15 +505,17 @@ def kick_run(band, vctrl, period, header=None, tag=""):
     found = {}
     for node, start in trains.items():
         starts = start + spacing * np.arange(KICKS)
-        phases, delays = kick_shifts(edges, starts, free_period)
+        phases, delays = kick_shifts(edges, starts, free_period, KICK_SETTLE)
         found[node] = ((phases + middle / free_period) % 1.0,
                        sensitivity(delays, free_period, KICK_CHARGE))
-    starts = first_n3 + spacing_n3 * np.arange(CHECKS)
-    phases, delays = kick_shifts(edges, starts, free_period)
-    check = ((phases + middle / free_period) % 1.0, sensitivity(delays, free_period, KICK_CHARGE))
+    check = None
+    if checks:
+        starts = first_n3 + spacing_n3 * np.arange(CHECKS)
+        phases, delays = kick_shifts(edges, starts, free_period, KICK_SETTLE)
+        check = ((phases + middle / free_period) % 1.0, sensitivity(delays, free_period, KICK_CHARGE))
     doubled = {}
     for node, start in (("n1", double_n1), ("vn1", double_vn1)):
-        phases, delays = kick_shifts(edges, [start], free_period)
+        phases, delays = kick_shifts(edges, [start], free_period, KICK_SETTLE)
         doubled[node] = ((phases[0] + middle / free_period) % 1.0,
                          sensitivity(delays, free_period, 2 * KICK_CHARGE)[0])
     return found, check, doubled, free_period
@@ -556,16 +579,21 @@ def bias_run(band, vctrl, gains, header=None, tag=""):
 # Sources
 # ----------------------------------------------------------------------------
 
-def analyse(band=BAND, vctrl=VCTRL, header=None, tag=""):
-    """Sources and the figures behind them, as a dict."""
+def analyse(band=BAND, vctrl=VCTRL, header=None, tag="", checks=True, frequency=None):
+    """Sources and the figures behind them, as a dict.
+
+    checks adds the n3 kick train and the stage symmetry, which check that
+    the three stages are copies; the sources do not use them.  frequency
+    (Hz) sizes the gain runs, as in gain_runs.
+    """
     _, netlist, _ = spice.environment()
     _, vdd, _ = spice.corner()
     sizes = device_sizes(netlist, [instance for _, instance, *_ in RING])
 
-    free, period, gains, slopes = gain_runs(band, vctrl, header, tag)
-    lags, shape = symmetry(free, period, vdd)
+    free, period, gains, slopes = gain_runs(band, vctrl, header, tag, frequency)
+    lags, shape = symmetry(free, period, vdd) if checks else (None, None)
     phases, points = bias_points(free, period, vdd)
-    found, check, doubled, kick_period = kick_run(band, vctrl, period, header, tag)
+    found, check, doubled, kick_period = kick_run(band, vctrl, period, header, tag, checks)
 
     # linearity and symmetry of the kicks
     peak = {node: np.max(np.abs(h)) for node, (_, h) in found.items()}
@@ -576,8 +604,10 @@ def analyse(band=BAND, vctrl=VCTRL, header=None, tag=""):
         if linearity[node] > LINEAR_LIMIT:
             raise MeasureError(f"a doubled kick on {node} moves the phase {h / single:.3f} times "
                                f"as much per unit charge as a single one")
-    expected = periodic(*found["n1"], check[0] - lags["n3"])
-    mismatch = float(np.max(np.abs(check[1] - expected)) / peak["n1"])
+    mismatch = None
+    if checks:
+        expected = periodic(*found["n1"], check[0] - lags["n3"])
+        mismatch = float(np.max(np.abs(check[1] - expected)) / peak["n1"])
 
     # ring devices, channel noise from drain to source
     at = {node: periodic(*found[node], phases) for node in found}
@@ -601,7 +631,7 @@ def analyse(band=BAND, vctrl=VCTRL, header=None, tag=""):
     _, _, folder = spice.environment()
     with open(folder / f"ring_isf{tag}.csv", "w") as handle:
         handle.write("node,phase,h_rad_per_c\n")
-        for node, (phase, h) in list(found.items()) + [("n3", check)]:
+        for node, (phase, h) in list(found.items()) + ([("n3", check)] if checks else []):
             for x, y in sorted(zip(phase, h)):
                 handle.write(f"{node},{x:.5f},{y:.6e}\n")
     with open(folder / f"ring_devices{tag}.csv", "w") as handle:
@@ -618,9 +648,9 @@ def analyse(band=BAND, vctrl=VCTRL, header=None, tag=""):
             "check": check, "doubled": doubled}
 
 
-def sources(band, vctrl, header=None, tag=""):
-    """Frequency-noise sources of the oscillator at band and vctrl (V)."""
-    return analyse(band, vctrl, header, tag)["sources"]
+def sources(band, vctrl, header=None, tag="", frequency=None):
+    """Frequency-noise sources of the oscillator at band and vctrl (V), without the checks."""
+    return analyse(band, vctrl, header, tag, checks=False, frequency=frequency)["sources"]
 
 
 # ----------------------------------------------------------------------------

@@ -14,7 +14,7 @@ import os
 import subprocess
 import sys
 
-from txpll import spice
+from txpll import characterise, spice
 from txpll.benches.model import measured, trimmed_loops, _loop
 from txpll.measure import MeasureError
 from txpll.model import RATIOS, ModelError, load_params, lock_voltage
@@ -56,11 +56,8 @@ def temperature_end(end):
 
 def check_codes(results, end, codes=CODES):
     """SimulationError if a trim sets a pump code outside the measured ones."""
-    outside = {ratio: result["icp"] for ratio, result in results.items()
-               if not codes[0] <= result["icp"] <= codes[-1]}
-    if outside:
-        raise spice.SimulationError(f"trim codes {outside} at {end:g} C lie outside the measured "
-                                    f"pump codes {codes[0]} to {codes[-1]}")
+    characterise.check_codes({ratio: result["icp"] for ratio, result in results.items()},
+                             f"{end:g} C", codes)
 
 
 def start_end(folder, end):

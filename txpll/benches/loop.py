@@ -71,6 +71,11 @@ CHECK_CYCLES   = 10         # reference cycles of the check run, all judged
 EXCURSION_SPAN = 50e-9
 KVCO_SPAN      = 0.05       # V either side of lock
 
+# Oscillator runs near lock are rounded to 1 uV and written in full, because
+# the fitted table must hold each frequency at the voltage that was run.  At
+# 10 mV the table read about 450 ppm fast at tt and the check run's phase walked.
+PLACES         = 6
+
 # The fitted oscillator's table near lock, to cover the start's excursion
 NEAR_POINTS    = (-0.1, -0.05, 0.0, 0.05, 0.1)    # V from lock
 FIT_CYCLES     = 30
@@ -78,12 +83,21 @@ FIT_LOW        = 0.95       # of the tuning curve, sizes those runs
 
 WINDOW_LOW, WINDOW_HIGH = 0.45, 1.25
 
+# The logic trims to codes 18 to 23 over the corners, which the model reads
+# between the rows of 16 and 32 alone.  A code outside them fails the run.
+CODES          = (16, 32)
+
 # lock rule of every fb period, as in measure.lock_verdict
 PERIOD_TOL = 20e-12
 
 # Net detector pulses are judged against phase errors beyond this, because
 # UP and DN end a few ps apart at the reset.
 SIGN_FLOOR = 10e-12
+
+# Least spread of the check run's phase errors over which the zero of the net
+# charge takes a fitted slope.  At ff the phase held within 1 ps over the ten
+# cycles, where a fitted slope read 430 uA against 112 uA of pulse gain.
+FIT_SPAN   = 10e-12
 
 # The fitted mmd's delay leaves out div2's 1 ps and half of rqb's 150 ps
 # fall, and the output stage's delay is measured in the first short run.
@@ -321,22 +335,27 @@ def cycle_charges(vctrl, c1, c1_f, c2_f, ref, period=PERIOD, lead=PERIOD / 4):
     return np.diff(stored)
 
 
-def zero_charge_offset(errors, charges):
+def zero_charge_offset(errors, charges, gain):
     """Phase error at which the pump's net charge a cycle is zero (s).
 
     A straight line through (error, charge) by least squares, whose charge
     must rise with the error (fb later, more UP).  This is the static phase
     error of the loop whether or not its phase has settled, with the same
-    definition as the pump-and-detector bench's zero.  Returns the zero and
-    the slope (A).
+    definition as the pump-and-detector bench's zero.  Where the errors
+    spread less than FIT_SPAN the phase holds and no slope can be fitted, so
+    the line takes gain, the pump's pulse gain at lock (A), as its slope.
+    Returns the zero and the slope (A).
     """
     errors = measure._vector(errors, "phase errors", 3)
     charges = measure._vector(charges, "charges", 3)
+    gain = measure._number(gain, "pulse gain", positive=True)
     if errors.size != charges.size:
         raise measure.MeasureError(f"{errors.size} phase errors against {charges.size} charges")
-    if np.ptp(errors) <= 0:
-        raise measure.MeasureError("the phase error does not vary over the cycles")
-    slope, offset = np.polyfit(errors, charges, 1)
+    if np.ptp(errors) < FIT_SPAN:
+        slope = gain
+        offset = float(np.mean(charges - slope * errors))
+    else:
+        slope, offset = np.polyfit(errors, charges, 1)
     if slope <= 0:
         raise measure.MeasureError(f"net charge falls as fb comes later (slope {slope:g} A)")
     return float(-offset / slope), float(slope)
@@ -440,17 +459,17 @@ def pump_slope(hold, code):
 def kvco_at(band, volts):
     """Oscillator gain (Hz/V) at volts, loaded and sized as in the oscillator bench."""
     plan = []
-    for v in (volts - KVCO_SPAN, volts + KVCO_SPAN):
+    for v in (round(volts - KVCO_SPAN, PLACES), round(volts + KVCO_SPAN, PLACES)):
         guess = vco_bench._guess(band, v)
         plan.append((band, v, *vco_bench._sizing(vco_bench.GUESS_LOW * guess,
                                                  vco_bench.GUESS_HIGH * guess)))
-    found = vco_bench.run_plan(plan, "loop_kvco", None)
+    found = vco_bench.run_plan(plan, "loop_kvco", None, PLACES)
     for (_, v, *_), (frequency, cycles, step) in zip(plan, found.values()):
         if cycles < vco_bench.MIN_CYCLES or frequency * step * vco_bench.MIN_STEPS > 1:
             raise spice.SimulationError(f"band {band} at {v:.3f} V runs {cycles} periods at "
                                         f"{1 / (frequency * step):.0f} steps a period")
-    low, high = (found[band, v][0] for _, v, *_ in plan)
-    return (high - low) / (2 * KVCO_SPAN)
+    (_, below, *_), (_, above, *_) = plan
+    return (found[band, above][0] - found[band, below][0]) / (above - below)
 
 
 def oscillator_near(band, volts, curve):
@@ -463,11 +482,11 @@ def oscillator_near(band, volts, curve):
     """
     plan = []
     for offset in NEAR_POINTS:
-        v = volts + offset
+        v = round(volts + offset, PLACES)
         low = FIT_LOW * float(np.interp(v, characterise.VCTRL, curve))
         settle = vco_bench._sizing(low, low)[2]
         plan.append((band, v, settle + FIT_CYCLES / low, STEP, settle))
-    found = vco_bench.run_plan(plan, "loop_fit", None)
+    found = vco_bench.run_plan(plan, "loop_fit", None, PLACES)
     for (_, v, *_), (frequency, cycles, _) in zip(plan, found.values()):
         if cycles < FIT_CYCLES:
             raise spice.SimulationError(f"band {band} at {v:.3f} V runs {cycles} periods, "
@@ -519,7 +538,8 @@ def compare(run, edges, lock, measured, kvco):
             "model_error_pct": model_error_pct(model_errors, errors, errors[0]),
             "pump_gain_error_pct": 100 * (model_gain / pump_gain - 1),
             "kvco_error_pct": 100 * (model_kvco / kvco - 1),
-            "bandwidth_fit_error_pct": 100 * (fitted / model_fitted - 1)}
+            "bandwidth_fit_error_pct": 100 * (fitted / model_fitted - 1),
+            "pump_gain_a": pump_gain}
 
 
 def pump_bench_offset(code, vctrl):
@@ -545,7 +565,8 @@ def blocks():
     corner, vdd, temp = spice.corner()
     params = characterise.parameters(f"loop bench at {corner} ({vdd:g} V, {temp:g} C), "
                                      f"transistor schematics of every block, the pump "
-                                     f"extracted from its layout")
+                                     f"extracted from its layout, pump codes "
+                                     f"{CODES[0]} to {CODES[-1]}", codes=CODES)
     path = folder / BLOCKS_FILE
     characterise.write(params, path)
     try:
@@ -575,6 +596,7 @@ def calibrate(source):
     if not found.get("locked"):
         raise spice.SimulationError(f"the logic did not lock against the model: {found}")
     band, code = int(found["band"]), int(found["icp"])
+    characterise.check_codes({RATIO_CODE: code}, corner, CODES)
     volts = model.lock_voltage(params, band, TARGET)
 
     frequency = float(np.interp(volts, characterise.VCTRL, params["vco"]["f_hz"][band]))
@@ -635,7 +657,7 @@ def fitted_blocks(band, lock, measured, near):
     """Values and tuning table of the settling run's oscillator and dividers."""
     volts, frequencies = tuning_table(characterise.VCTRL, measured["vco"]["f_hz"][band], near)
     load, conductance = vctrl_load(band, lock)
-    cells = " ".join(f"{v:.6g}" for v in volts)
+    cells = " ".join(f"{v:.{PLACES}f}" for v in volts)
     rates = " ".join(f"{f:.9g}" for f in frequencies)
     table = (f".model vco_fitted_table d_osc(cntl_array=[{cells}] freq_array=[{rates}]\n"
              f"+ duty_cycle=0.5 init_phase=0 rise_delay=1p fall_delay=1p)")
@@ -763,7 +785,8 @@ def two_runs(band, code, lock, measured, kvco):
     whole = check_ref - PERIOD / 4 + PERIOD <= record_end
     charges = cycle_charges(check["waves"]["vctrl"], check["waves"]["c1"],
                             lpf["c1_f"], lpf["c2_f"], check_ref[whole])
-    static, charge_slope = zero_charge_offset(checks["errors"][whole][1:], charges[1:])
+    static, charge_slope = zero_charge_offset(checks["errors"][whole][1:], charges[1:],
+                                              found["pump_gain_a"])
     print(f"check run: net charge against phase error over cycles 2 to {charges.size}, "
           f"{charge_slope * 1e6:.1f} uA, zero at {static * 1e12:+.1f} ps; mean of the last "
           f"five errors {check_verdict.static_phase_error * 1e12:+.1f} ps", file=sys.stderr)

@@ -18,7 +18,7 @@ import sys
 from pathlib import Path
 
 from txpll import characterise, jitter, spice
-from txpll.model import RATIOS, ModelError, load_params, sampled_loop
+from txpll.model import RATIOS, ModelError, TuningCurve, load_params, sampled_loop
 
 # ----------------------------------------------------------------------------
 # Settings
@@ -26,16 +26,26 @@ from txpll.model import RATIOS, ModelError, load_params, sampled_loop
 SPECTRA = "phase_noise.csv"
 
 
-def _cold_start(path, ratio, build):
-    from txpll.logic import BenchError, cold_start
+def _cold_starts(path, build):
+    """Figures of a cold start at every ratio, all in one logic simulation.
 
+    Each case starts from reset with a new plant, as in the logic bench.
+    """
+    from txpll.logic import BenchError, run_cases
+
+    cases = {ratio: f"cold_start_{ratio}" for ratio in RATIOS}
     try:
-        result = cold_start(str(Path(path).resolve()), ratio, str(Path(build).resolve()))
+        found = run_cases(list(cases.values()), {"tt": str(Path(path).resolve())},
+                          str(Path(build).resolve()), name="cold_starts")
     except BenchError as error:
-        raise spice.SimulationError(f"cold start at ratio {ratio}: {error}") from None
-    if not isinstance(result, dict):
-        raise spice.SimulationError(f"cold start at ratio {ratio} reported no figures")
-    return result
+        raise spice.SimulationError(f"cold starts: {error}") from None
+    results = {}
+    for ratio, case in cases.items():
+        figures = (found.get(case) or {}).get("figures")
+        if not isinstance(figures, dict):
+            raise spice.SimulationError(f"cold start at ratio {ratio} reported no figures")
+        results[ratio] = figures
+    return results
 
 
 def _loop(params, ratio, band, icp, vctrl):
@@ -70,8 +80,7 @@ def measured(name, generated, temp=None, codes=characterise.PUMP_CODES):
 def trimmed_loops(path, params, folder):
     """Cold start and sampled loop for every ratio."""
     results = {}
-    for ratio in RATIOS:
-        start = _cold_start(path, ratio, folder / f"logic_ratio{ratio}")
+    for ratio, start in _cold_starts(path, folder / "logic").items():
         locked = bool(start.get("locked")) and not start.get("cal_fail")
         band, icp, vctrl = int(start["band"]), int(start["icp"]), float(start["vctrl"])
         bandwidth, margin = _loop(params, ratio, band, icp, vctrl)
@@ -104,7 +113,9 @@ def random_jitter(params, results, folder):
     band, icp, vctrl = trim["band"], trim["icp"], trim["vctrl"]
     try:
         locked = jitter.locked_loop(params, ratio, band, icp, vctrl)
-        sources = list(ring_noise.sources(band, vctrl)) + jitter.block_sources(params, icp, vctrl)
+        frequency = TuningCurve(params["vco"]["vctrl_v"], params["vco"]["f_hz"][band])(vctrl)
+        sources = (list(ring_noise.sources(band, vctrl, frequency=frequency))
+                   + jitter.block_sources(params, icp, vctrl))
         result = jitter.estimate(locked, sources)
     except (jitter.JitterError, ModelError) as error:
         raise spice.SimulationError(f"jitter estimate: {error}") from None
@@ -133,7 +144,9 @@ def main():
 
     path, params = measured("params.json", f"model bench at {corner} ({vdd:g} V, {temp:g} C), "
                                            f"transistor schematics of every block, the pump extracted from its layout")
+    blocks = spice.cpu_seconds()
     results = trimmed_loops(path, params, folder)
+    loops = spice.cpu_seconds()
     for ratio, result in results.items():
         print(f"locked = {int(result['locked'])}")
         spice.report("band", result["band"])
@@ -145,4 +158,7 @@ def main():
         spice.report("phase_margin_deg", result["margin"])
 
     random_jitter(params, results, folder)
-    spice.report("cpu_s", spice.cpu_seconds() - start)
+    end = spice.cpu_seconds()
+    print(f"CPU-s: blocks {blocks - start:.1f}, cold starts {loops - blocks:.1f}, "
+          f"jitter {end - loops:.1f}", file=sys.stderr)
+    spice.report("cpu_s", end - start)

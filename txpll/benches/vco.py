@@ -29,6 +29,7 @@ PRESET_SHARE = 0.472       # the lpf's preset divider, a share of VDD
 TRIM     = (0.60, 1.10)
 LOCK     = (0.65, 1.05)    # ends of the lock region
 END_SPAN = 0.05            # half-width of the secant taken at each end
+SWEEP_PLACES = 2           # decimals of vctrl in the sweep decks
 TARGET   = 1.0e9
 
 # Drift at fixed codes: bands at the preset over temperature and supply
@@ -95,15 +96,14 @@ def guesses(nodeset):
     return ".nodeset " + " ".join(f"v({node})={value:.6g}" for node, value in nodeset.items())
 
 
-def plan_lines(plan):
+def plan_lines(plan, places=6):
     """The run list of bench/vco/sweep.spice as .csparam lines, one a point.
 
-    vctrl is written with two decimals and the times with four digits, so
-    the preset point of the end bands runs at vctrl rounded to 10 mV.
+    vctrl is written with places decimals and the times with four digits.
     """
     lines = [f".csparam points={len(plan)}"]
     for point, (band, v, stop, step, _) in enumerate(plan):
-        lines.append(f".csparam band_{point}={band} vctrl_{point}={v:.2f} "
+        lines.append(f".csparam band_{point}={band} vctrl_{point}={v:.{places}f} "
                      f"stop_{point}={stop:.4g} step_{point}={step:.4g}")
     return lines
 
@@ -132,12 +132,12 @@ def operating_point(band=GUESS_POINT[0], v=GUESS_POINT[1]):
     return spice.operating_point(raw, skip=(KICK_NODE,))
 
 
-def run_plan(plan, name, nodeset):
+def run_plan(plan, name, nodeset, places=6):
     """Frequency and whole periods at each (band, vctrl) of the plan, one session."""
     header, _, _ = spice.environment()
     corner, vdd, _ = spice.corner()
     spice.run(name, wrapper(f"{name} at {corner}", header, "bench/vco/sweep.spice", {},
-                            nodeset, plan_lines(plan)))
+                            nodeset, plan_lines(plan, places)))
 
     found = {}
     for point, (band, v, _, step, settle) in enumerate(plan):
@@ -153,10 +153,14 @@ def run_plan(plan, name, nodeset):
 
 
 def sweep(points, nodeset):
-    """Tuning curves of every band (Hz at each of its points)."""
+    """Tuning curves of every band (Hz at each of its points).
+
+    vctrl is written with two decimals, so the preset point of the end bands
+    runs at the preset rounded to 10 mV.
+    """
     plan = [(band, v, *_sizing(GUESS_LOW * _guess(band, v), GUESS_HIGH * _guess(band, v)))
             for band in BANDS for v in points[band]]
-    found = run_plan(plan, "vco_sweep", nodeset)
+    found = run_plan(plan, "vco_sweep", nodeset, SWEEP_PLACES)
 
     def fits(key):
         f, cycles, step = found[key]
@@ -166,7 +170,7 @@ def sweep(points, nodeset):
     if again:
         plan = [(band, v, *_sizing(0.8 * found[band, v][0], 1.25 * found[band, v][0]))
                 for band, v in again]
-        found.update(run_plan(plan, "vco_sweep_again", nodeset))
+        found.update(run_plan(plan, "vco_sweep_again", nodeset, SWEEP_PLACES))
     missed = [key for key in found if not fits(key)]
     if missed:
         raise spice.SimulationError(", ".join(f"band {band} at {v:.2f} V" for band, v in missed)
