@@ -1384,7 +1384,7 @@ bench, its [[bench]] entry and ``txpll/benches/pumpgain.py`` are removed, and
 the row pulse_gain_ratio now reads ``pfdcp.pulse_gain_ratio``, computed as
 before from pulse gain over the mean DC current, times code / (code +
 TRIM_OFFSET). ``characterise.pump_gains`` and ``bench/model/gain.spice`` are
-no longer used by any bench; they were left in place.
+no longer used by any bench and were removed later (section 9.9).
 
 The bench prints one value a sample for static_phase_error_ps and spur_dbc,
 the worst of the points 0.65, 0.85 and 1.05 V. With three values a sample the
@@ -2456,3 +2456,86 @@ Every DC current read the same to 0.1 uA at every corner. A nominal
 pump-and-detector run took 126.8 CPU-s before and 62.0 CPU-s after at tt,
 and the two tt seeds 154 to 158 CPU-s before and 69 to 77 CPU-s after, run
 side by side.
+
+9.7 Loop bench at pump codes 16 and 32
+--------------------------------------
+
+The loop bench measures its pump table at codes 16 and 32 only, as the drift
+bench does. The logic trims the loop to codes 19, 23 and 18 at tt, ss and
+ff, and the model reads every code from 16 to 32 from the rows of 16 and 32
+alone, so the row of code 48 never reached a loop figure. A cold start that
+sets a code outside the measured ones fails the run and names the code
+(``characterise.check_codes``, shared with the drift bench). Two pairs of
+runs at tt (``signoff sim`` of commit 5a97ae1 and of the working tree,
+nominal, each pair at the same time) gave the same band, code, lock voltage
+and every printed figure to the last digit. The parameter files differ only
+by the row of code 48. The bench took 468 and 474 CPU-s before and 424 and
+455 CPU-s after.
+
+9.8 Oscillator runs near lock
+-----------------------------
+
+The fitted oscillator's table near lock and the oscillator gain at lock were
+measured with the oscillator bench's sweep deck, whose run list wrote vctrl
+with two decimals, while the table stored the frequencies at the unrounded
+voltages. At tt the lock lies at 0.8188 V and the runs were made at 0.82 V,
+so the table read 442 ppm fast at lock (554 ppm fast at ss, 973 ppm slow at
+ff). The settling run locked on that table, and the transistor ring of the
+check run then ran off lock by as much, which accounts for most of the walk
+of section 9.3 and for the 18.3 ps period miss at ff. These runs now write
+their voltages to 1 uV, so every deck, result and table entry holds the
+voltage that was run. The oscillator bench keeps its 10 mV points, and its
+decks are byte-identical.
+
+With the walk gone at ff the check run's phase held within 1 ps, where a
+straight line through charge and phase error has no defined slope (one run
+fitted 430 uA against 112 uA of pulse gain). Where the errors spread less
+than 10 ps, the zero of the net charge now takes the pump's pulse gain at
+lock as its slope. The table compares the loop bench before and after the
+voltage change (``signoff sim`` of the working tree at tt, ss and ff,
+nominal, each pair at the same time, before the slope rule).
+
+=============================== ========== ========== ========== ========== ========== ==========
+Figure                          tt before  tt after   ss before  ss after   ff before  ff after
+=============================== ========== ========== ========== ========== ========== ==========
+model_error_pct                 4.225      1.503      3.545      2.124      4.718      2.073
+bandwidth_fit_error_pct         -3.798     -2.652     -2.437     -1.216     -1.629     -2.894
+check_period_miss_ps            9.24       4.86       8.23       7.43       18.34      1.12
+check errors, first to last     -96 to -67 -91 to -113 -40 to -22 -34 to -89 -121 to -229 -122 to -122
+static_phase_error_ps           119.2      110.8      82.5       83.6       123.3      122.0
+pump_bench_agreement_ps         +10.6      +2.6       +8.2       +9.8       +1.8       -0.2
+power_mw                        2.984      2.986      2.574      2.575      3.524      3.522
+=============================== ========== ========== ========== ========== ========== ==========
+
+At tt and ss the phase still moves, now towards the transistor loop's own
+zero, because the settling run has not reached its zero after 90 cycles
+(finding 8.3 of section 9.3) and because the check run starts both filter
+nodes at vctrl's mean, which lies above C1 by the drop of the remaining pump
+current across R (0.44 mV at tt, 1.2 mV at ss). Starting both nodes at C1
+cut the walk to 13 ps at tt and 21 ps at ss in a trial copy. That change was
+not made, and the zero of the net charge stays the check run's static phase
+error.
+
+9.9 Model and drift benches without repeated runs
+-------------------------------------------------
+
+The three cold starts of the model and drift benches now run as the three
+cases of one logic simulation, each from reset with a new plant as in the
+logic bench. The jitter estimate sizes its gain runs from the measured
+tuning curve at the lock point, leaves out the n3 kick train and the stage
+symmetry that only the stand-alone ring noise report uses, and places its
+kicks two cycles apart, each delay read one cycle after its kick.
+``characterise.pump_gains`` and ``bench/model/gain.spice`` were removed. The
+model bench at tt (``signoff sim`` of commit 5a97ae1 and of the working tree,
+nominal, at the same time) gave the same bands, codes, lock voltages, lock
+times, bandwidths and margins to the last digit, and a jitter of 14.4098
+against 14.4120 ps. It took 277 against 327 CPU-s. A divider deck that ended
+at the first fb edges it needs saved 8 CPU-s a characterisation, but failed
+at ss, -40 C and 1.71 V, where the slow copy's first rise came before two
+fast input edges, so it was not kept.
+
+Two cuts were measured and left out. Sizing the drift ends' tuning runs from
+a better guess moved their frequencies by up to 272 ppm through the time
+step, which flipped one trim code at 125 C. A settling time of 2 ns in place
+of 3 ns in the tuning runs held 12 points within 15 ppm but would change
+every parameter file.
