@@ -2495,17 +2495,18 @@ lock as its slope. The table compares the loop bench before and after the
 voltage change (``signoff sim`` of the working tree at tt, ss and ff,
 nominal, each pair at the same time, before the slope rule).
 
-=============================== ========== ========== ========== ========== ========== ==========
-Figure                          tt before  tt after   ss before  ss after   ff before  ff after
-=============================== ========== ========== ========== ========== ========== ==========
-model_error_pct                 4.225      1.503      3.545      2.124      4.718      2.073
-bandwidth_fit_error_pct         -3.798     -2.652     -2.437     -1.216     -1.629     -2.894
-check_period_miss_ps            9.24       4.86       8.23       7.43       18.34      1.12
-check errors, first to last     -96 to -67 -91 to -113 -40 to -22 -34 to -89 -121 to -229 -122 to -122
-static_phase_error_ps           119.2      110.8      82.5       83.6       123.3      122.0
-pump_bench_agreement_ps         +10.6      +2.6       +8.2       +9.8       +1.8       -0.2
-power_mw                        2.984      2.986      2.574      2.575      3.524      3.522
-=============================== ========== ========== ========== ========== ========== ==========
+======================== ========= ======== ========= ======== ========= ========
+Figure                   tt before tt after ss before ss after ff before ff after
+======================== ========= ======== ========= ======== ========= ========
+model_error_pct          4.225     1.503    3.545     2.124    4.718     2.073
+bandwidth_fit_error_pct  -3.798    -2.652   -2.437    -1.216   -1.629    -2.894
+check_period_miss_ps     9.24      4.86     8.23      7.43     18.34     1.12
+check errors, first (ps) -96       -91      -40       -34      -121      -122
+check errors, last (ps)  -67       -113     -22       -89      -229      -122
+static_phase_error_ps    119.2     110.8    82.5      83.6     123.3     122.0
+pump_bench_agreement_ps  +10.6     +2.6     +8.2      +9.8     +1.8      -0.2
+power_mw                 2.984     2.986    2.574     2.575    3.524     3.522
+======================== ========= ======== ========= ======== ========= ========
 
 At tt and ss the phase still moves, now towards the transistor loop's own
 zero, because the settling run has not reached its zero after 90 cycles
