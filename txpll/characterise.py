@@ -84,15 +84,21 @@ SOURCES = ("ip/*.spice", "layout/cp.tcl", "layout/merge.py", "bench/model/*.spic
 # Deck runs
 # ----------------------------------------------------------------------------
 
-def header_at(temp):
-    """Copy of the corner header in the run folder with only .temp changed."""
+def header_at(temp, vdd=None):
+    """Copy of the corner header in the run folder with .temp, and vdd if given, changed."""
     header, _, folder = spice.environment()
     text = header.read_text()
     changed, count = re.subn(r"^\.temp\s+\S+", f".temp {temp:g}", text, flags=re.M)
     if count != 1:
         raise spice.SimulationError(f"{header} holds {count} .temp lines, expected one")
-    path = folder / f"header_{temp:g}C.spice"
-    path.write_text(f"* copy of {header.name}, only the temperature differs\n" + changed)
+    name, note = f"header_{temp:g}C", "only the temperature differs"
+    if vdd is not None:
+        changed, count = re.subn(r"^\.param\s+vdd\s*=\s*\S+", f".param vdd={vdd:g}", changed, flags=re.M)
+        if count != 1:
+            raise spice.SimulationError(f"{header} holds {count} .param vdd lines, expected one")
+        name, note = f"{name}_{vdd:g}V", "only the temperature and supply differ"
+    path = folder / f"{name}.spice"
+    path.write_text(f"* copy of {header.name}, {note}\n" + changed)
     return path
 
 

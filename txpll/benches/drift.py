@@ -1,12 +1,12 @@
 # ----------------------------------------------------------------------------
-# drift.py     loop trimmed at one temperature end, run at the other
+# drift.py     loop trimmed at one temperature and supply end, run at the other
 # ----------------------------------------------------------------------------
-"""Lock, window, bandwidth and margin across temperature at fixed codes.
+"""Lock, window, bandwidth and margin across temperature and supply at fixed codes.
 
-The model's blocks are measured at -40 and 125 C with the corner's header,
-its temperature alone changed, each end in a process and subfolder of its
-own.  pll_ctrl trims the loop against the model of each end, and the loop
-then runs with those codes against the model of the other end.
+The model's blocks are measured at two ends of temperature and supply
+together, with the corner's process, each end in a process and subfolder of
+its own.  pll_ctrl trims the loop against the model of each end, and the
+loop then runs with those codes against the model of the other end.
 """
 
 import json
@@ -24,64 +24,90 @@ from txpll.model import RATIOS, ModelError, load_params, lock_voltage
 # ----------------------------------------------------------------------------
 FREF   = 50e6
 WINDOW = (0.45, 1.25)
-TEMPS  = (-40, 125)
 
-# The trim measures the loop at code 32 and sets codes of 17 to 19 at tt, so
-# the pump table's code 48 row never reaches the drift rows.  A trim outside
-# these codes fails the end rather than extrapolate the table.
-CODES  = (16, 32)
+# Ends (C, V) of each corner: the diagonal of -40 to 125 C and 1.71 to
+# 1.89 V over which the ring moves most at fixed codes in the oscillator
+# bench's drift table (bands 8 and 15 at the preset).  At tt the ring is
+# fastest warm and at the high supply when cold, at ss and ff the cold, low
+# supply end lies farthest from the hot, high one.
+ENDS        = {"tt": ((-40, 1.89), (125, 1.71))}
+OTHER_ENDS  = ((-40, 1.71), (125, 1.89))
+
+# The trims set codes of 15 to 23 over the ends of tt, ss and ff, so the pump
+# table's code 48 row never reaches the drift rows, and code 8 bounds the
+# trims at -40 C and 1.89 V.  A trim outside these codes fails the end
+# rather than extrapolate the table.
+CODES  = (8, 16, 32)
 
 
 # ----------------------------------------------------------------------------
 # Temperature ends
 # ----------------------------------------------------------------------------
 
+def ends():
+    """The two (temperature, supply) ends of this corner."""
+    corner, _, _ = spice.corner()
+    return ENDS.get(corner, OTHER_ENDS)
+
+
+def label(end):
+    temp, vdd = end
+    return f"{temp:g} C and {vdd:g} V"
+
+
+def tag(end):
+    temp, vdd = end
+    return f"{temp:g}C_{vdd:g}V"
+
+
 def temperature_end(end):
-    """Blocks measured at one temperature end and the loop trimmed there.
+    """Blocks measured at one end of temperature and supply and the loop trimmed there.
 
     Runs in a process of its own, whose run folder is a subfolder of the
     bench's, and writes its parameters and trimmed loops there.
     """
     _, _, folder = spice.environment()
     corner, _, _ = spice.corner()
+    temp, vdd = end
     path, params = measured(
-        f"params_{end:g}C.json",
-        f"drift bench at {corner} with the temperature set to {end:g} C, transistor "
-        f"schematics of every block, the pump extracted from its layout, pump codes "
-        f"{CODES[0]} to {CODES[-1]}", end, CODES)
+        f"params_{tag(end)}.json",
+        f"drift bench at {corner} with the temperature set to {temp:g} C and the supply to "
+        f"{vdd:g} V, transistor schematics of every block, the pump extracted from its layout, "
+        f"pump codes {CODES[0]} to {CODES[-1]}", temp, CODES, vdd)
     results = trimmed_loops(path, params, folder)
     check_codes(results, end)
-    (folder / f"trimmed_{end:g}C.json").write_text(json.dumps(results, indent=1, default=float) + "\n")
+    (folder / f"trimmed_{tag(end)}.json").write_text(json.dumps(results, indent=1, default=float) + "\n")
 
 
 def check_codes(results, end, codes=CODES):
     """SimulationError if a trim sets a pump code outside the measured ones."""
     characterise.check_codes({ratio: result["icp"] for ratio, result in results.items()},
-                             f"{end:g} C", codes)
+                             label(end), codes)
 
 
 def start_end(folder, end):
-    """Start a temperature end in its own process and subfolder."""
-    sub = folder / f"{end:g}C"
+    """Start an end in its own process and subfolder, its supply that of the runs."""
+    temp, vdd = end
+    sub = folder / tag(end)
     sub.mkdir(parents=True, exist_ok=True)
     log = (sub / "command.log").open("w")
-    process = subprocess.Popen([sys.executable, "-m", "txpll.benches.drift", f"{end:g}"],
-                               env=dict(os.environ, SIGNOFF_DIR=str(sub)),
+    process = subprocess.Popen([sys.executable, "-m", "txpll.benches.drift", f"{temp:g}", f"{vdd:g}"],
+                               env=dict(os.environ, SIGNOFF_DIR=str(sub), SIGNOFF_VDD=f"{vdd:g}"),
                                stdout=log, stderr=subprocess.STDOUT)
     log.close()
     return process, sub
 
 
 def finish_end(process, sub, end):
-    """Parameters and trimmed loops of a temperature end, once it has run."""
+    """Parameters and trimmed loops of an end, once it has run."""
     code = process.wait()
     if code != 0:
-        raise spice.SimulationError(f"temperature end {end:g} C exited {code}; see {sub / 'command.log'}")
+        raise spice.SimulationError(f"end {label(end)} exited {code}; see {sub / 'command.log'}")
     try:
-        params = load_params(sub / f"params_{end:g}C.json")
-        found = json.loads((sub / f"trimmed_{end:g}C.json").read_text())
+        params = load_params(sub / f"params_{tag(end)}.json")
+        found = json.loads((sub / f"trimmed_{tag(end)}.json").read_text())
     except (OSError, ValueError, ModelError) as error:
-        raise spice.SimulationError(f"temperature end {end:g} C: {error}") from None
+        raise spice.SimulationError(f"end {label(end)}: {error}") from None
     return params, {int(ratio): result for ratio, result in found.items()}
 
 
@@ -125,26 +151,27 @@ def main():
     _, _, folder = spice.environment()
     start = spice.cpu_seconds()
 
-    ends = {end: start_end(folder, end) for end in TEMPS}
+    pair = ends()
+    running = {end: start_end(folder, end) for end in pair}
     try:
-        found = {end: finish_end(*ends.pop(end), end) for end in TEMPS}
+        found = {end: finish_end(*running.pop(end), end) for end in pair}
     finally:
-        for process, _ in ends.values():
+        for process, _ in running.values():
             process.kill()
             process.wait()
 
-    cold, hot = TEMPS
-    drift(f"{cold:g} C", found[cold][1], f"{hot:g} C", found[hot][0])
-    drift(f"{hot:g} C", found[hot][1], f"{cold:g} C", found[cold][0])
+    first, second = pair
+    drift(label(first), found[first][1], label(second), found[second][0])
+    drift(label(second), found[second][1], label(first), found[first][0])
 
     # CPU of both ends, whose processes have ended
     spice.report("cpu_s", spice.cpu_seconds() - start)
 
 
 if __name__ == "__main__":
-    # python3 -m txpll.benches.drift END runs one temperature end
+    # python3 -m txpll.benches.drift TEMP VDD runs one end
     try:
-        temperature_end(float(sys.argv[1]))
+        temperature_end((float(sys.argv[1]), float(sys.argv[2])))
     except (spice.SimulationError, MeasureError, ModelError) as error:
         print(f"temperature end failed: {error}", file=sys.stderr)
         sys.exit(1)

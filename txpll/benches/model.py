@@ -59,11 +59,11 @@ def _loop(params, ratio, band, icp, vctrl):
 # Parameter files
 # ----------------------------------------------------------------------------
 
-def measured(name, generated, temp=None, codes=characterise.PUMP_CODES):
-    """Parameters measured at the corner, or at temp with the corner's header."""
+def measured(name, generated, temp=None, codes=characterise.PUMP_CODES, vdd=None):
+    """Parameters measured at the corner, or at temp (and vdd) with the corner's header."""
     _, _, folder = spice.environment()
-    header = None if temp is None else characterise.header_at(temp)
-    tag = "" if temp is None else f"_{temp:g}C"
+    header = None if temp is None else characterise.header_at(temp, vdd)
+    tag = "" if temp is None else f"_{temp:g}C" + ("" if vdd is None else f"_{vdd:g}V")
     params = characterise.parameters(generated, header, temp, tag, codes)
     path = folder / name
     characterise.write(params, path)
