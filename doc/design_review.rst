@@ -289,8 +289,8 @@ shortest simulation that shows it, and the table gives the outcome.
 The calibrated loop was read against its netlists, the loop, pfdcp, clkout,
 drift and model benches with their decks, the open items against the logs,
 and a whole sign-off run on a fresh clone. The table below keeps each
-finding with its fix and the test or run that covers it. DR-20 and DR-25
-are not built yet and stand in ``signoff/pending``.
+finding with its fix and the test or run that covers it. DR-25 is not built
+yet, and the design fix of DR-20 is open. Both stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -307,8 +307,16 @@ are not built yet and stand in ``signoff/pending``.
        at fixed codes and the supply moves too. pfdcp's drift points 0.48
        and 1.34 V are an estimate, not what the drift rows measure.
      - medium
-     - Not built yet. The drift rows stay at tt with temperature alone.
-     - Not built yet (``signoff/pending``, item drift-corners).
+     - The drift bench trims the loop at one end of temperature and supply
+       and runs it at the other, at tt, ss and ff, on the diagonal over
+       which the ring moves most at each corner. pfdcp's drift points are
+       the widest control voltages that these rows reach, widened by 50 mV.
+       The loop's bandwidth still moves out of 1.5 to 2.5 MHz between the
+       ends, and no design change has been made for it.
+     - Rows drift_lock, drift_window, drift_bandwidth and
+       drift_phase_margin at tt, ss and ff; phase_error_drift and
+       spur_drift at the new drift points. drift_bandwidth stands in
+       ``signoff/pending``.
    * - DR-21
      - The pump-and-detector bench read 15.6, 3.8 and 5.8 ps at 0.85 V and
        code 32 with ideal drivers, while the transistor loop read 81.3, 49.9
@@ -350,8 +358,10 @@ are not built yet and stand in ``signoff/pending``.
        fitted at the corner and a ten-cycle check run on transistors. The
        pump-and-detector bench and the pulse-gain runs share one session a
        sample. The model characterisation runs every band in one session and
-       a pump code in one session, and the drift bench measures the two
-       codes its rows reach.
+       a pump code in one session, and the drift and loop benches measure
+       only the pump codes their trims reach. The benches simulate the
+       pump's extraction with its parallel fingers merged, which halves the
+       CPU of every run that holds the pump.
      - ``.ci/run`` prints its own wall and CPU time; the fresh-clone run is
        recorded in the README and in the design notes, section 9.
    * - DR-25

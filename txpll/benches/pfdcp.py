@@ -49,9 +49,10 @@ TARGET = 1.0e9
 PRESET = 0.85
 POINTS = (0.65, 0.85, 1.05)
 
-# control voltages that a loop locked at an end of the lock region reaches at
-# the other end of the temperature range (oscillator bench drift, tt, ss, ff)
-DRIFT_POINTS = (0.48, 1.34)
+# The widest control voltages that the drift rows reach at any corner (0.614
+# and 1.211 V at ff, drift bench of the working tree that became commit
+# a850df6), widened by 50 mV and rounded outwards.
+DRIFT_POINTS = (0.56, 1.27)
 
 # Lowest code that the trim of the model bench gave at each corner over the
 # ratios (tt 19 to 20, ss 21 to 23, ff 18 to 19).  Other corners take the

@@ -82,7 +82,7 @@ The other rows are listed in the table below.
 | lock_time, cold start to lock | at most 25 us | 16.6 to 17.2 | 16.6 to 17.3 | 16.5 to 17.2 | CI eb53a65 |
 | jitter, 10 kHz to 25 MHz, estimate | at most 15 ps rms | 14.46 | 14.61 | 13.23 | CI eb53a65 |
 | trim_code (DR-4), lock_region (DR-2) | 2 to 62, 0.65 to 1.05 V | 19 to 20, 0.82 to 0.92 | 21 to 23, 0.74 to 0.85 | 18 to 19, 0.85 to 0.92 | CI eb53a65 |
-| drift_lock, drift_window, drift_bandwidth, drift_phase_margin: trimmed at one temperature end, run at the other (DR-5) | locked, 0.45 to 1.25 V, 1.5 to 2.5 MHz, 55 deg | locked, 0.81 to 1.00 V, 1.98 to 2.34 MHz, 61.4 to 62.0 deg | – | – | CI eb53a65, drift bench (model) |
+| drift_lock, drift_window, drift_bandwidth, drift_phase_margin: trimmed at one end of temperature and supply, run at the other (DR-5, DR-20) | locked, 0.45 to 1.25 V, 1.5 to 2.5 MHz, 55 deg | locked, 0.79 to 0.96 V, 1.53 to 2.78 MHz, 61.3 to 61.8 deg | locked, 0.70 to 0.99 V, 1.45 to 3.09 MHz, 57.7 to 61.9 deg | locked, 0.61 to 1.21 V, 1.67 to 3.17 MHz, 59.1 to 61.3 deg | sim a850df6, drift bench (model), bandwidth open |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | – | – | `make logic-bench` on commit 3167bb6's parameter files, after the pending fix of this commit |
 | slack, routing | at least 0 ns, 0 | 0.100, 0 | – | – | flow 3167bb6 |
 | duty_cycle, 16 seeds | 46 to 54% | 49.5 to 51.8 | 46.4 to 50.1 | 50.3 to 52.0 | CI eb53a65, after the clkbuf change |
@@ -175,7 +175,7 @@ The model (`txpll/model.py`) steps the loop edge by edge. The detector's UP and 
 
 The model bench (`txpll/benches/model.py`, decks in `bench/model/`) measures every parameter at the corner of its run, writes `params.json` into its run folder, runs pll_ctrl in Icarus through cocotb against the model from a cold start at each ratio, and prints the bandwidth, phase margin and lock time with the band, code and control voltage at lock.
 
-The drift bench (`txpll/benches/drift.py`, tt only) measures the same blocks at -40 and 125 C, each end in a process and run folder of its own, with the pump at codes 16 and 32, the two rows that the trimmed codes read, and runs the loop trimmed at one end with the codes of the other. The model characterisation runs the tuning points of every band in one ngspice session and each pump code in one session, and its independent parts (the pump codes, the filter, the divider and the bands) run side by side in four processes, each in a subfolder of the run folder.
+The drift bench (`txpll/benches/drift.py`, at tt, ss and ff) measures the same blocks at two ends of temperature and supply together, -40 C and 125 C with 1.71 V and 1.89 V on the diagonal over which the ring moves most at the corner, each end in a process and run folder of its own, with the pump at codes 8, 16 and 32, and runs the loop trimmed at one end with the codes of the other. The model characterisation runs the tuning points of every band in one ngspice session and each pump code in one session, and its independent parts (the pump codes, the filter, the divider and the bands) run side by side in four processes, each in a subfolder of the run folder.
 
 The committed tables `tests/cases/model_params_CORNER.json`, written by `make model-params` from the model bench, serve the logic bench alone. Each records the sha256 of every file it was measured from (every `ip/` file, the pump's layout script and the model decks), and the logic bench fails, naming the table, when one of them has changed since.
 
@@ -230,7 +230,7 @@ The folders are listed in the table below.
 
 ## 7. Open items
 
-Everything not met or not built yet stands in `signoff/pending`, which CI prints. The rows still missed are the oscillator's drift at fixed codes at ff, Kvco at the window's ends, the pump's pulse gain over the trim's assumption, the static phase error at the drift points, and, since the pump-and-detector bench runs at the loop's code with the loop's drivers, the static phase error under mismatch at ss (330.8 ps in one of 16 seeds), each with its best figure. The drift rows at ss and ff with the supply (DR-20) and a noise-transient check of the jitter estimate (DR-25) are not built yet. At the crossings (design notes, section 3) the duty cycle and the drift-point phase error are open, and CI still takes longer than the 30 minutes it aims at and more than 200 CPU-minutes (section 8).
+Everything not met or not built yet stands in `signoff/pending`, which CI prints. The rows still missed are the oscillator's drift at fixed codes at ff, Kvco at the window's ends, the pump's pulse gain over the trim's assumption, the static phase error at the drift points, and, since the pump-and-detector bench runs at the loop's code with the loop's drivers, the static phase error under mismatch at ss (330.8 ps in one of 16 seeds), each with its best figure. With the loop trimmed at one end of temperature and supply and run at the other (DR-20), its bandwidth leaves 1.5 to 2.5 MHz at every corner, while lock, the control window and the margin hold. A noise-transient check of the jitter estimate (DR-25) is not built yet. At the crossings (design notes, section 3) the duty cycle and the drift-point phase error are open, and CI still takes longer than the 30 minutes it aims at and more than 200 CPU-minutes (section 8).
 
 ## 8. Run time
 
