@@ -2540,3 +2540,107 @@ a better guess moved their frequencies by up to 272 ppm through the time
 step, which flipped one trim code at 125 C. A settling time of 2 ns in place
 of 3 ns in the tuning runs held 12 points within 15 ppm but would change
 every parameter file.
+
+10. Drift and duty over temperature and supply
+==============================================
+
+10.1 Drift rows at every corner
+-------------------------------
+
+The drift bench now trims the loop at one end of temperature and supply
+together and runs it at the other, at tt, ss and ff (DR-20). The ends lie on
+the diagonal of -40 to 125 C and 1.71 to 1.89 V over which the ring moves
+most at fixed codes in the oscillator bench's drift table: -40 C at 1.89 V
+and 125 C at 1.71 V at tt, and -40 C at 1.71 V and 125 C at 1.89 V at ss and
+ff, where the other diagonal moves band 8 by 1.2 and 2.1% against 5.6 and
+7.2%. Each end runs the whole characterisation with the corner header's
+temperature and supply changed, and the bench's supply for its own
+thresholds. The trim at -40 C and 1.89 V sets code 15 at tt, below the pump
+table's code 16, so the ends measure codes 8, 16 and 32.
+
+The table gives the rows at each corner (``signoff sim`` of the working tree
+that became commit a850df6, nominal, model from blocks measured at each end).
+
+====== ============= ================ ================ ==================
+Corner drift_lock    drift_window (V) drift_bandwidth  drift_phase_margin
+====== ============= ================ ================ ==================
+tt     held          0.794 to 0.960   1.53 to 2.78 MHz 61.3 to 61.8 deg
+ss     held          0.697 to 0.989   1.45 to 3.09 MHz 57.7 to 61.9 deg
+ff     held          0.614 to 1.211   1.67 to 3.17 MHz 59.1 to 61.3 deg
+====== ============= ================ ================ ==================
+
+**Bandwidth over temperature and supply.** Lock, the control window and the
+margin hold at every corner, but the bandwidth leaves 1.5 to 2.5 MHz at each
+one. The trims at the two ends set codes 15 and 23 to 25 at tt and 11 to 13
+and 21 to 23 at ss, so the pump current and the oscillator gain at fixed
+codes move the loop gain by up to 1.6 times between the ends. With the
+temperature alone at tt the row read 1.98 to 2.34 MHz. No design change has
+been made for it yet, and the row stands in ``signoff/pending``.
+
+pfdcp's drift points are now the widest control voltages that these rows
+reach at any corner, 0.614 and 1.211 V at ff, widened by 50 mV to 0.56 and
+1.27 V. The static phase error there reads up to 348.7, 398.6 and 331.2 ps
+over 16 seeds at tt, ss and ff (``signoff sim`` of commit 29a8904), against
+up to 491.9 ps at 0.48 and 1.34 V before.
+
+10.2 Output buffer at three standard deviations
+-----------------------------------------------
+
+**Buffer mismatch at ss (DR-23).** The clkout bench missed duty_cycle_3sigma
+at ss (44.25%), because the buffer's own mismatch gave about 0.9 points of
+standard deviation there, against 0.33 for the ring's tap (32 buffers on one
+ring, design runs). Nearly all of it came from the 0.84 um input stack, about
+24 mV of threshold spread in the kit's model, which fell slowly on purpose to
+take out the corner shift. The 3.2 um drive pull-up and the 2.4 um output
+pull-down gave most of the rest.
+
+**Ring duty over the corners.** Without mismatch the tap's duty at the 1.0
+and 0.8 GHz bands and both ends of the lock region reads 49.3 to 50.0% at tt,
+50.2 to 50.9% at ss, 47.7 to 48.6% at ff, 49.3 to 49.9% at ss_cold, 50.6 to
+51.3% at ff_hot, 51.1 to 51.6% at ss_lowrc and 45.3 to 46.9% at ff_highrc. It
+follows the supply, the temperature and the R and C corner, and hardly the
+process. A buffer of balanced stages of 4 um and more shifted every corner
+by -1.0 to -1.5 points and passed this spread on. No buffer without a
+resistor can tell ff from ff_highrc.
+
+**Tracking delays.** A long input stack (L = 0.5 um) cut its mismatch
+fivefold but tripled the temperature tracking (-8.0 points at ss, +2.7 at
+ss_cold). Fix: the input gate's rise passes a res_high_po, the merge pull-up
+is a 15/0.5 um PMOS and the drive pull-down a 2.6/0.5 um NMOS, all large
+devices. The output then falls later at high R, rises later at 1.71 V and
+rises later hot.
+
+**Resistor head mismatch.** With a 0.35 um res_high_po of l = 1 um the
+buffer's spread at ss was 0.70 points, against 0.25 without the resistor,
+because the poly head carries about 9% mismatch at that width. Fix: 1.41 um
+wide and 5.3 um long (1.5 kOhm at tt), 0.34 points.
+
+**Duty gain of the merge gate.** With the merge pull-up at L = 0.69 um its
+gate loaded sel_in with about 90 fF. sel_in reached only 92% of the supply at
+1.06 GHz at ss, and the output duty moved 1.30 points per point of input
+duty. Fix: L = 0.5 um and a 6 um input PMOS, which gives 1.09 at ss and 1.00
+at ff (1.14 at ss before).
+
+The table gives the worst of the clkout bench's points over 16 seeds
+(``signoff sim`` of the working tree that became the commit of the new
+buffer, schematic): minimum, maximum, mean, standard deviation and the mean
+less and plus three deviations.
+
+========= ====== ====== ====== ===== ========= =========
+Corner    min    max    mean   std   mean-3std mean+3std
+========= ====== ====== ====== ===== ========= =========
+tt        49.11  51.75  51.10  0.61  49.28     52.92
+ss        49.51  52.13  51.39  0.60  49.59     53.19
+ff        47.96  50.90  49.55  0.88  46.90     52.19
+ss_cold   49.01  52.19  51.39  0.74  49.17     53.61
+ff_hot    48.22  49.60  49.10  0.36  48.03     50.18
+ss_lowrc  48.49  50.60  49.50  0.51  47.97     51.04
+ff_highrc 46.86  51.42  48.72  1.13  45.34     52.10
+========= ====== ====== ====== ===== ========= =========
+
+duty_cycle_3sigma is met at tt, ss and ff, and duty_cycle at the four
+crossings. The three-sigma figure at ff_highrc is not a row there, and reads
+45.34% because its worst point lies on either side of 50% from seed to seed.
+The buffer draws 0.893 mW at tt (0.683 mW before), and its rise and fall into
+100 fF at ss are 77 and 81 ps (unit deck). The divider bench at ss read no
+miscount with the new buffer as its load.

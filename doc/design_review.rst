@@ -348,7 +348,10 @@ yet, and the design fix of DR-20 is open. Both stand in ``signoff/pending``.
      - medium
      - The clkout bench runs, in one session a seed, the bands that the
        search picks for 0.8, 0.9 and 1.0 GHz at 0.65 and 1.05 V and prints
-       the worst. The duty design itself is not yet changed.
+       the worst. The buffer's input gate rises through a poly resistor and
+       its merge pull-up and drive pull-down are long, large devices, so
+       the duty tracks the ring's over R, supply and temperature with a
+       spread of 0.6 to 0.9 points (design notes, section 10.2).
      - Rows duty_cycle and duty_cycle_3sigma with 16 seeds at tt, ss and ff.
    * - DR-24
      - The sign-off took 98% of CI's 120 minutes and 761 CPU-minutes on 8
