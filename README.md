@@ -89,12 +89,12 @@ The other rows are listed in the table below.
 | divider_miscounts, 0.4 to 2.0 GHz | 0 | 0 | 0 | 0 | CI eb53a65, schematic |
 | start_error, started (DR-13) | at most 1%, 1 | 0.19, 1 | 0.34, 1 | 0.10, 1 | CI eb53a65, schematic |
 | start_error_pd_low | at most 1% | 0.15 | 0.28 | 0.09 | CI eb53a65, schematic, with the ramp sense |
-| lock_tt and lock, settling run and check run | locked | locked | locked | locked | sim a6d3191, extracted pump |
-| loop_count, loop_correction, check run | 0, 0 | 0, 0 | 0, 0 | 0, 0 | sim a6d3191, every block on transistors |
-| phase_error, check run, zero of the net charge a cycle | at most 300 ps | 119.4 | 81.6 | 123.7 | sim a6d3191, every block on transistors, extracted pump |
-| pump_bench_agreement, pump deck at the loop's code and vctrl minus the check run | +/-20 ps | +10.8 | +7.3 | +2.2 | sim a6d3191 |
-| power, check run at 1.0 GHz | at most 14 mW | 2.98 | – | – | sim a6d3191, every block on transistors, extracted pump |
-| model_agreement, phase-step response | at most 20% | 4.18 | 3.59 | 4.68 | sim a6d3191, settling run |
+| lock_tt and lock, settling run and check run | locked | locked | locked | locked | CI 9a81751, extracted pump |
+| loop_count, loop_correction, check run | 0, 0 | 0, 0 | 0, 0 | 0, 0 | CI 9a81751, every block on transistors |
+| phase_error, check run, zero of the net charge a cycle | at most 300 ps | 113.2 | 79.8 | 108.7 | CI 9a81751, every block on transistors, extracted pump |
+| pump_bench_agreement, pump deck at the loop's code and vctrl minus the check run | +/-20 ps | +4.5 | +9.5 | -0.6 | CI 9a81751 |
+| power, check run at 1.0 GHz | at most 14 mW | 3.22 | – | – | CI 9a81751, every block on transistors, extracted pump, new output buffer |
+| model_agreement, phase-step response | at most 20% | 1.57 | 1.89 | 1.71 | CI 9a81751, settling run |
 | model_pump_gain, model_kvco, model_bandwidth_fit | +/-3, +/-3, +/-10% | 0.27, -0.27, -3.8 | 1.33, 0.07, -2.5 | 0.11, -0.08, -1.7 | sim a6d3191, settling run |
 | start_excursion | at most 120 mV | 55.9 | 52.4 | 64.7 | sim a6d3191, settling run |
 
@@ -230,22 +230,22 @@ The folders are listed in the table below.
 
 ## 7. Open items
 
-Everything not met or not built yet stands in `signoff/pending`, which CI prints. The rows still missed are the oscillator's drift at fixed codes at ff, Kvco at the window's ends, the pump's pulse gain over the trim's assumption, the static phase error at the drift points, and, since the pump-and-detector bench runs at the loop's code with the loop's drivers, the static phase error under mismatch at ss (330.8 ps in one of 16 seeds), each with its best figure. With the loop trimmed at one end of temperature and supply and run at the other (DR-20), its bandwidth leaves 1.5 to 2.5 MHz at every corner, while lock, the control window and the margin hold. A noise-transient check of the jitter estimate (DR-25) is not built yet. At the crossings (design notes, section 3) the duty cycle and the drift-point phase error are open, and CI still takes longer than the 30 minutes it aims at and more than 200 CPU-minutes (section 8).
+Everything not met or not built yet stands in `signoff/pending`, which CI prints. The rows still missed are the oscillator's drift at fixed codes at ff, Kvco at the window's ends, the pump's pulse gain over the trim's assumption, the static phase error at the drift points, and, since the pump-and-detector bench runs at the loop's code with the loop's drivers, the static phase error under mismatch at ss (330.8 ps in one of 16 seeds), each with its best figure. With the loop trimmed at one end of temperature and supply and run at the other (DR-20), its bandwidth leaves 1.5 to 2.5 MHz at every corner, while lock, the control window and the margin hold. A noise-transient check of the jitter estimate (DR-25) is not built yet. At the crossings (design notes, section 3) the duty cycle and the drift-point phase error are open, and the new output buffer has no planted fault yet. CI took 27.6 minutes and 191 CPU-minutes on a fresh clone (section 8).
 
 ## 8. Run time
 
-`.ci/run` prints its own wall time and its CPU time, user and system with every child process. The `.ci/run` of commit c90ccc2 on a fresh clone with an empty HOME took 2258 s on this machine kind (8 vCPUs), against 6395 s for commit 488c084. The benches of that run printed 252 CPU-minutes in all (table below), over the 200 CPU-minutes that CI must stay under, most of it in the 51 pfdcp samples, the pump table that every characterisation measures, and the loop's check run. The `.ci/run` of commit 4c0d143 was still running when these figures were read, so its own printed CPU line is not recorded here.
+`.ci/run` prints its own wall time and its CPU time, user and system with every child process. The `.ci/run` of commit 9a81751 on a fresh clone with an empty HOME took 1654 s and 191 CPU-minutes (user 11347 s, system 139 s) on this machine kind (8 vCPUs), against 2349 s and 282 CPU-minutes for commit 4c0d143 and 6395 s and 761 CPU-minutes for commit 488c084. Most of the cut comes from the pump's extraction with its parallel fingers merged (design notes, section 9.6), and the drift bench now runs at three corners (section 10.1).
 
-The CPU of each bench is listed in the table below, in CPU-minutes summed over its runs at each corner (the count of runs in parentheses), from the `cpu_s` that each bench prints in the `.ci/run` of commit 4c0d143.
+The CPU of each bench is listed in the table below, in CPU-minutes summed over its runs at each corner (the count of runs in parentheses), from the `cpu_s` that each bench prints in the `.ci/run` of commit 9a81751.
 
 | Bench | tt | ss | ff | All |
 |---|---|---|---|---|
-| clkout | 3.5 (16) | 2.8 (16) | 4.2 (16) | 10.4 |
-| divider | 4.5 (1) | 4.3 (1) | 4.6 (1) | 13.5 |
-| drift | 14.0 (1) | - | - | 14.0 |
-| loop | 15.9 (1) | 15.1 (1) | 17.6 (1) | 48.6 |
-| model | 10.3 (1) | 10.0 (1) | 12.2 (1) | 32.5 |
-| pfdcp | 40.4 (17) | 37.7 (17) | 46.7 (17) | 124.8 |
-| startup | 2.2 (1) | 2.1 (1) | 2.1 (1) | 6.4 |
+| clkout | 3.8 (17) | 3.1 (17) | 4.3 (17) | 11.2 |
+| divider | 4.3 (1) | 4.0 (1) | 4.5 (1) | 12.9 |
+| drift | 10.1 (1) | 9.0 (1) | 11.1 (1) | 30.2 |
+| loop | 8.0 (1) | 8.3 (1) | 10.2 (1) | 26.6 |
+| model | 5.6 (1) | 5.2 (1) | 7.0 (1) | 17.7 |
+| pfdcp | 18.2 (17) | 17.3 (17) | 19.8 (17) | 55.3 |
+| startup | 2.4 (1) | 2.4 (1) | 2.4 (1) | 7.3 |
 
 The vco bench prints its CPU in a log line of its own and is not in the table. The flow, logic and fault runs and the pump's own sign-off are not in it either.
