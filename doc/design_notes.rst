@@ -2644,3 +2644,15 @@ crossings. The three-sigma figure at ff_highrc is not a row there, and reads
 The buffer draws 0.893 mW at tt (0.683 mW before), and its rise and fall into
 100 fF at ss are 77 and 81 ps (unit deck). The divider bench at ss read no
 miscount with the new buffer as its load.
+
+10.3 Lock claim on the regenerated tables
+-----------------------------------------
+
+**Lock claimed with the end band 0.5% short.** On the model tables
+regenerated for the merged pump extraction and the new buffer (commit
+021f39e), the logic bench's case short_0.5pct failed in the fresh-clone
+``.ci/run`` of that commit: the loop slips one cycle in about 236, more than
+the cycles that claim lock, so lock was claimed once and held 98 cycles
+until the slip cleared it. On the earlier tables it slipped sooner and never
+claimed. The cause is that of short_0.1pct (DR-8). No fix is made yet, and
+the case stands as a listed miss in ``signoff/pending``.

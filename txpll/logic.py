@@ -138,14 +138,25 @@ def run_cases(cases, params, build_dir, name="bench", trace=None):
         return json.load(handle)
 
 
+def cold_starts(params_path, ratio_codes, build_dir, name="cold_starts"):
+    """Cold starts of pll_ctrl against the model, one case a ratio, in one simulation.
+
+    Each case starts from reset with a new plant.  Returns {ratio: figures}.
+    """
+    cases = {ratio: f"cold_start_{ratio}" for ratio in ratio_codes}
+    results = run_cases(list(cases.values()), {"tt": params_path}, build_dir, name=name)
+    found = {}
+    for ratio, case in cases.items():
+        figures = (results.get(case) or {}).get("figures")
+        if not isinstance(figures, dict):
+            raise BenchError(f"cold start at ratio {ratio} reported no figures: {results.get(case)}")
+        found[ratio] = figures
+    return found
+
+
 def cold_start(params_path, ratio_code, build_dir):
     """Cold start of pll_ctrl against the model at one ratio."""
-    case = f"cold_start_{ratio_code}"
-    results = run_cases([case], {"tt": params_path}, build_dir, name=case)
-    result = results.get(case)
-    if result is None or "figures" not in result:
-        raise BenchError(f"cold start did not report: {result}")
-    return result["figures"]
+    return cold_starts(params_path, [ratio_code], build_dir, name=f"cold_start_{ratio_code}")[ratio_code]
 
 
 # ----------------------------------------------------------------------------

@@ -27,25 +27,13 @@ SPECTRA = "phase_noise.csv"
 
 
 def _cold_starts(path, build):
-    """Figures of a cold start at every ratio, all in one logic simulation.
+    """Figures of a cold start at every ratio, all in one logic simulation."""
+    from txpll.logic import BenchError, cold_starts
 
-    Each case starts from reset with a new plant, as in the logic bench.
-    """
-    from txpll.logic import BenchError, run_cases
-
-    cases = {ratio: f"cold_start_{ratio}" for ratio in RATIOS}
     try:
-        found = run_cases(list(cases.values()), {"tt": str(Path(path).resolve())},
-                          str(Path(build).resolve()), name="cold_starts")
+        return cold_starts(str(Path(path).resolve()), list(RATIOS), str(Path(build).resolve()))
     except BenchError as error:
         raise spice.SimulationError(f"cold starts: {error}") from None
-    results = {}
-    for ratio, case in cases.items():
-        figures = (found.get(case) or {}).get("figures")
-        if not isinstance(figures, dict):
-            raise spice.SimulationError(f"cold start at ratio {ratio} reported no figures")
-        results[ratio] = figures
-    return results
 
 
 def _loop(params, ratio, band, icp, vctrl):
