@@ -98,6 +98,22 @@ divider-limit:
 	    > build/divider_limit_$(CORNER).txt 2>&1; status=$$?; \
 	    cat build/divider_limit_$(CORNER).txt; exit $$status
 
+# drift rows on the model with the pump's supply law changed, from a drift run;
+# a study whose rows miss is recorded and does not fail, one that can't run does
+DRIFT_RUN     ?= build/signoff/txpll/spec/drift
+DRIFT_STUDIES ?= 1 1:66 0 -1 -1:69 -2
+
+.PHONY: drift-study
+drift-study:
+	@mkdir -p build
+	@status=0; : > build/drift_study.txt; \
+	for study in $(DRIFT_STUDIES); do \
+	    echo "== exponent and target $$study" >> build/drift_study.txt; \
+	    $(PYTHON) -m txpll.drift_study $(DRIFT_RUN) $$(echo $$study | tr ':' ' ') >> build/drift_study.txt 2>&1; \
+	    code=$$?; echo "exit $$code" >> build/drift_study.txt; [ $$code -le 1 ] || status=1; \
+	done; \
+	cat build/drift_study.txt; exit $$status
+
 # ----------------------------------------------------------------------------
 # Crossings
 # ----------------------------------------------------------------------------

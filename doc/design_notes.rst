@@ -2656,3 +2656,70 @@ the cycles that claim lock, so lock was claimed once and held 98 cycles
 until the slip cleared it. On the earlier tables it slipped sooner and never
 claimed. The cause is that of short_0.1pct (DR-8). No fix is made yet, and
 the case stands as a listed miss in ``signoff/pending``.
+
+10.4 Loop gain over temperature and supply
+------------------------------------------
+
+**Where the gain moves.** In the fresh-clone ``.ci/run`` of commit 9a81751
+the drift bandwidth reads 1.53 to 2.82 MHz at tt, 1.45 to 3.17 MHz at ss and
+1.67 to 3.17 MHz at ff, while lock, the control window (0.614 to 1.156 V) and
+the margin (at least 57.4 deg) hold. The loop gain Icp x R x Kvco moves by
+1.3 to 1.5 times between the ends of a corner, and nearly all of it comes
+from the supply. The pump gives Icp x R in proportion to vdd by design, 10.5%
+over 1.71 to 1.89 V. Kvco rises much faster with vdd. A design run of the
+oscillator at tt (band 8, ring node, a deck that is not kept) read 277 and
+323 MHz/V at -40 C and 1.71 and 1.89 V, and 260 and 336 MHz/V at 125 C, so
+Kvco goes about as vdd squared and hardly moves with temperature at a fixed
+supply. The slope of the V-to-I share changed by 6% over the same four ends.
+The ring itself runs faster for its current at a higher supply, and the drift
+correction lowers the fixed current to hold the frequency (149 to 121 uA at
+-40 C, 97 to 73 uA at 125 C). The ring's slope per unit current rises as its
+current falls, so the correction that holds the frequency at fixed codes
+raises Kvco with the supply.
+
+**Design studies.** Each study rescales the pump tables of the drift bench's
+two ends by (vdd / 1.8 V) to the power (n - 1), so that Icp x R follows vdd
+to the power n, lets pll_ctrl trim the loop at each end against that model,
+and runs it at the other end with the same codes (``make drift-study`` on the
+drift run folders of the fresh-clone ``.ci/run`` of commit 9a81751, model
+only, every other block as measured). n = 1 reproduces the bench's figures.
+The table gives the drift bandwidth in MHz.
+
+==========================================  ==============  ==============  ==============
+Study                                       tt              ss              ff
+==========================================  ==============  ==============  ==============
+n = 1, as built                             1.53 to 2.82    1.45 to 3.17    1.67 to 3.17
+n = 1, TRIM_TARGET 66 (trim with room)      1.41 to 2.50    1.32 to 2.84    1.55 to 2.94
+n = 0, Icp x R independent of the supply    1.70 to 2.52    1.59 to 2.78    1.82 to 2.86
+n = -1                                      1.90 to 2.24    1.74 to 2.56    2.01 to 2.64
+n = -1, TRIM_TARGET 69                      1.79 to 2.10    1.68 to 2.40    1.91 to 2.50
+n = -2                                      2.01 to 2.41    1.99 to 2.35    2.16 to 2.44
+==========================================  ==============  ==============  ==============
+
+1. A trim target with room. The spread at ss, 3.17 over 1.45, is 2.2 times,
+   where the row allows 1.67, so no target can hold it. A target of 66
+   instead of 74 lowers every figure by about 10% and misses at both ends.
+2. A pump current that does not follow the supply (n = 0), as a reference
+   of a gate voltage at its zero temperature coefficient would give. It
+   misses at every corner, by up to 0.36 MHz at ff.
+3. A pump current that falls with the supply. With n = -1 the row misses by
+   0.06 MHz at ss and 0.14 MHz at ff, and with the target lowered to 69 it
+   reaches 2.500 MHz at ff, with no margin. With n = -2 it holds at every
+   corner with at least 0.06 MHz of margin.
+
+The studies are of the model, with the pump's law imposed on its tables, and
+no circuit gives n = -2 here. Such a law needs a reference that is
+independent of the supply and of temperature, which the IP does not have:
+the bias is a beta multiplier and every other voltage is a share of vdd. The
+direct fix is at the oscillator. With its ring on a regulated supply from
+such a reference, Kvco and the drift at fixed codes would no longer follow
+vdd, and the pump's law n = 1 would leave about 10% of gain over the supply.
+Neither is built, and the row stays in ``signoff/pending``.
+
+**Tracking in lock.** Tracking of the pump code was considered and not
+built. A locked type-II loop settles to the same state whatever its gain, so
+pll_ctrl can read the gain only from the loop's response to a disturbance,
+for instance a divider phase step of one oscillator period. At 1 GHz that is
+a 1 ns step of the output phase, half a unit interval at 2 Gb/s, and reading
+the response to within 10% takes many steps. The trim's own forced UP and DN
+runs open the loop and stop the clock.

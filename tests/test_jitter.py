@@ -331,7 +331,7 @@ def test_model_bench_cold_starts_in_one_logic_run(monkeypatch, tmp_path):
 
     runs = []
 
-    def run_cases(cases, params, build_dir, name="bench", trace=None):
+    def run_cases(cases, params, build_dir, name="bench", trace=None, parameters=None):
         runs.append(cases)
         return {case: {"passed": True, "figures": {"band": int(case[-1]) + 8}} for case in cases}
 

@@ -91,7 +91,7 @@ class BenchError(RuntimeError):
     pass
 
 
-def _runner(build_dir):
+def _runner(build_dir, parameters=None):
     from cocotb_tools.runner import get_runner
 
     for path in (str(ROOT), str(BENCH_DIR)):
@@ -102,19 +102,20 @@ def _runner(build_dir):
     build_dir.mkdir(parents=True, exist_ok=True)
     try:
         runner.build(sources=[RTL], hdl_toplevel="pll_ctrl", build_dir=build_dir,
-                     timescale=("1ns", "1ps"), always=True,
+                     parameters=parameters or {}, timescale=("1ns", "1ps"), always=True,
                      log_file=build_dir / "build.log")
     except (SystemExit, Exception) as error:
         raise BenchError(f"pll_ctrl build failed ({error}), see {build_dir / 'build.log'}")
     return runner, build_dir
 
 
-def run_cases(cases, params, build_dir, name="bench", trace=None):
+def run_cases(cases, params, build_dir, name="bench", trace=None, parameters=None):
     """Runs the named cases in one simulation and returns their results.
 
     With trace, a cold-start case writes every cycle of its run to that file.
+    parameters overrides pll_ctrl's parameter defaults.
     """
-    runner, build_dir = _runner(build_dir)
+    runner, build_dir = _runner(build_dir, parameters)
     results_file = build_dir / f"{name}_results.json"
     results_file.unlink(missing_ok=True)
     environment = {
@@ -138,13 +139,14 @@ def run_cases(cases, params, build_dir, name="bench", trace=None):
         return json.load(handle)
 
 
-def cold_starts(params_path, ratio_codes, build_dir, name="cold_starts"):
+def cold_starts(params_path, ratio_codes, build_dir, name="cold_starts", parameters=None):
     """Cold starts of pll_ctrl against the model, one case a ratio, in one simulation.
 
     Each case starts from reset with a new plant.  Returns {ratio: figures}.
     """
     cases = {ratio: f"cold_start_{ratio}" for ratio in ratio_codes}
-    results = run_cases(list(cases.values()), {"tt": params_path}, build_dir, name=name)
+    results = run_cases(list(cases.values()), {"tt": params_path}, build_dir, name=name,
+                        parameters=parameters)
     found = {}
     for ratio, case in cases.items():
         figures = (results.get(case) or {}).get("figures")

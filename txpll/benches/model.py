@@ -26,12 +26,13 @@ from txpll.model import RATIOS, ModelError, TuningCurve, load_params, sampled_lo
 SPECTRA = "phase_noise.csv"
 
 
-def _cold_starts(path, build):
+def _cold_starts(path, build, parameters=None):
     """Figures of a cold start at every ratio, all in one logic simulation."""
     from txpll.logic import BenchError, cold_starts
 
     try:
-        return cold_starts(str(Path(path).resolve()), list(RATIOS), str(Path(build).resolve()))
+        return cold_starts(str(Path(path).resolve()), list(RATIOS), str(Path(build).resolve()),
+                           parameters=parameters)
     except BenchError as error:
         raise spice.SimulationError(f"cold starts: {error}") from None
 
@@ -65,10 +66,10 @@ def measured(name, generated, temp=None, codes=characterise.PUMP_CODES, vdd=None
 # Runs
 # ----------------------------------------------------------------------------
 
-def trimmed_loops(path, params, folder):
-    """Cold start and sampled loop for every ratio."""
+def trimmed_loops(path, params, folder, parameters=None):
+    """Cold start and sampled loop for every ratio, pll_ctrl's defaults overridden by parameters."""
     results = {}
-    for ratio, start in _cold_starts(path, folder / "logic").items():
+    for ratio, start in _cold_starts(path, folder / "logic", parameters).items():
         locked = bool(start.get("locked")) and not start.get("cal_fail")
         band, icp, vctrl = int(start["band"]), int(start["icp"]), float(start["vctrl"])
         bandwidth, margin = _loop(params, ratio, band, icp, vctrl)
