@@ -138,6 +138,7 @@ power-up       oscillator              low          preset                      
 band search    oscillator, trial band  low          preset                       switches open
 trim, test_up  oscillator, fast        low          above the preset             UP forced on at code 16
 trim, test_dn  oscillator, slow        low          below the preset             DN forced on at code 16
+trim, code     oscillator              low          returning to the preset      switches open, code 16
 bypass         ref                     as the step  as the step                  as the step
 =============  ======================  ===========  ===========================  =======================
 
@@ -165,11 +166,13 @@ or icp without a restart and can cost lock, so it is best written with pd set.
 
 Once locked, a window count other than 32, or UP or DN high at two consecutive
 falling edges of clk_ref, clears lock and sets lol. With auto_recal set, its
-reset value, the sequencer presets C1 for 32 cycles (0.64 us) and starts again
-from the band search, or from the step that the overrides allow. With
-auto_recal clear it returns to acquisition with the same band and code. The
-start bit and a write that changes ratio after power-up restart calibration
-in the same way, whatever auto_recal says.
+reset value, the sequencer starts again from the band search, or from the
+step that the overrides allow, and waits 32 cycles (0.64 us) before its first
+window. C1 is preset through the wait unless both overrides send the
+sequencer straight to acquisition. With auto_recal clear it returns to
+acquisition with the same band and code. The start bit and a write that
+changes ratio restart calibration in the same way once the sequencer is past
+power-up, whatever auto_recal says.
 
 4. Register map
 ===============
@@ -232,29 +235,37 @@ cycles with the pump forced up and again forced down, and sets
 icp = round(16 x 74 / difference) - 11, limited to 1 to 63, from the
 difference of the two counts at code 16. The code is found
 by repeated addition, one step a cycle, so the trim lasts 430 cycles plus the
-code. Acquisition sets lock after four consecutive 32-cycle windows of exactly
-32 fb edges with no UP or DN slip. cal_fail is set when acquisition has run
-1000 cycles (20 us) without lock, and the sequencer keeps trying.
+code. A code limited to 1 takes 420 to 430 cycles, and a count difference of
+zero or less gives code 63 after 419 cycles. Acquisition sets lock after four
+consecutive 32-cycle windows of exactly 32 fb edges with no UP or DN slip.
+cal_fail is set when acquisition has run 1000 cycles (20 us) without lock,
+and the sequencer keeps trying.
 
 From the write that clears pd, once the 16-cycle hold has passed, the lock pin
 rises after at least 811 cycles plus the trim code, which is 16.2 us plus 20 ns
-a code step. The lock time from a cold start is 16.54 to 17.28 us over tt, ss
-and ff and the three ratios (lock_time row of section 6, model, sign-off of
-commit eb53a65), against the specification's 25 us.
+a code step. pd falls two cycles after the write, so the lock pin rises at
+least 809 cycles plus the code after pd falls. The lock time from pd falling
+in a cold start is 16.54 to 17.26 us over tt, ss and ff and the three ratios
+(lock_time row of section 6, model), against the specification's 25 us. These
+figures come from the sign-off of commit 9a81751, the ``.ci/run`` of that
+commit on a fresh clone with an empty HOME.
 
 5.1 Cold start
 --------------
 
 The figure below shows a cold start of pll_ctrl against the loop model at tt
-and a ratio of 20, with the committed tt parameters of the model. It is drawn
-by ``make cold-start-plot``, which runs the logic bench's cold-start case with
-a record of every reference cycle (``python3 -m txpll.plots cold_start``).
-The parameters were written by ``make model-params`` from the model bench of
-the ``.ci/run`` of commit 8643918, and the same case in the sign-off of commit
-616930e gave the same band, code and lock time. The oscillator's ramp sense,
-added later, changes the ring current in the first microseconds after pd
-falls by about 0.3%, and the model bench of the sign-off of commit eb53a65
-chose code 19 at this ratio where the figure shows 20.
+and a ratio of 20. It is drawn by ``make cold-start-plot``, which runs the
+logic bench's cold-start case with a record of every reference cycle
+(``python3 -m txpll.plots cold_start``). It was drawn with the tt parameters
+that ``make model-params`` wrote from the model bench of the ``.ci/run`` of
+commit 8643918, and it has not been redrawn since. The committed parameters
+were written again at commit 021f39e, on the pump extraction with merged
+fingers and the new output buffer. On them the same case in the sign-off of
+commit 9a81751 chose band 12 and code 19 and locked at 0.809 V, 17.20 us
+after pd fell, which is one acquisition window after the earliest lock that
+code 19 allows (logic bench, model). The figure shows code 20 and lock at
+16.58 us. The model bench of that run gave the same band, code, voltage and
+lock time at this ratio.
 
 .. figure:: cold_start.png
    :width: 100%
@@ -284,134 +295,236 @@ it back within about 1.5 us.
 6. Electrical characteristics
 =============================
 
-Every figure in this section comes from the sign-off of commit eb53a65, the
-``.ci/run`` of that commit on a fresh clone with an empty HOME, which took
-7068 s. The synthesizer's configuration ended SIGNOFF OPEN with 38 of its 42
-judged items met, every missed row being one that stands open (section 9.4),
-and the pump's own configuration passed (section 6.2).
+Every figure in this section comes from the sign-off of commit 9a81751, the
+``.ci/run`` of that commit on a fresh clone with an empty HOME, unless another
+run is named. The run took 1654 s and 191 CPU-minutes. Its circuits are those
+described here, with the pump extraction with merged fingers and the output
+buffer of the design notes, section 10.2. The synthesizer's configuration
+ended SIGNOFF OPEN with 39 of its 45 judged rows met, and each missed row
+stands open (section 9.4). The pump's own configuration passed (section 6.4).
 
 6.1 Synthesizer
 ---------------
 
 The corners are tt (tt models, 1.8 V, 27 C), ss (ss models, 1.71 V, 125 C,
-high R and C) and ff (ff models, 1.89 V, -40 C, low R and C). The first 21
-rows carry the specification's limits, and the other 23 are the project's own
-rows, which follow the design review record. The source column gives what
-each figure was simulated on, as listed in the table below.
+high R and C) and ff (ff models, 1.89 V, -40 C, low R and C). The first 24
+rows carry the specification's limits, and five of them are stretch rows that
+are printed but not judged. The other 26 are the project's own rows, which
+follow the design review record. The source column gives what each figure
+was simulated on, as listed in the table below.
 
 =========  ==========================================================================
 Source     What the bench simulates
 =========  ==========================================================================
 schematic  every block as its SPICE schematic, with junction areas and estimated
            wire loads
-extracted  the pump extracted from its layout with its wiring capacitance, and every
-           other block as its schematic
-model      the loop model, with parameters that the same run measured at that corner
+extracted  the pump extracted from its layout with its wiring capacitance and its
+           parallel fingers merged, and every other block as its schematic
+model      the loop model, with parameters that the same bench measured at that
+           corner (or at each end of temperature and supply for the drift rows)
            on the schematic blocks and the extracted pump, and pll_ctrl's RTL
-           against it for lock_time, trim_code, lock_region and logic_bench
+           against it for lock_time, trim_code and lock_region
 RTL        pll_ctrl in Icarus
 routed     pll_ctrl after the OpenROAD flow, at its own slow and fast Liberty corners
 =========  ==========================================================================
 
-The run's own table labels every transistor and model row "on the schematic",
-but its notes list only the blocks other than the pump as simulated from
-their netlists, and every bench that holds the pump ran its extracted netlist. The rows under mismatch (spur, phase_error_mismatch,
-duty_cycle, pulse_gain_ratio, phase_error_drift and spur_drift) ran 16 fixed
-seeds at every corner, and give the worst figure over the seeds, or the range
-for duty_cycle and pulse_gain_ratio. A range elsewhere spans the ratios,
-bands or control voltages of the row. The logic and flow benches have no
-corner, so their figure stands in the tt column. A dash marks a corner at
+Every bench that holds the pump (loop, model, drift and pfdcp) ran its
+extracted netlist. The jitter, bandwidth and phase margin come from the model
+bench. The logic bench runs pll_ctrl against the committed model tables of
+commit 021f39e.
+
+The loop bench gives its rows from two runs, and the bench column names the
+run. The settling run holds the detector, the extracted pump, the filter, the
+bias and the output buffer on transistors, with the oscillator and the
+dividers behavioural and fitted at the corner, for 90 reference cycles from a
+2 ns phase step. The check run holds every block on transistors for ten
+reference cycles, started in lock from the settling run. lock and lock_tt
+need both runs, and pump_bench_agreement is the pump-and-detector deck at the
+loop's code and control voltage less the check run. The loop ran at band 12,
+14 and 9 with codes 19, 24 and 19 at tt, ss and ff.
+
+The rows under mismatch (spur, phase_error_mismatch, duty_cycle,
+pulse_gain_ratio, phase_error_drift and spur_drift) ran 16 fixed seeds at
+every corner and give the worst figure over the seeds, or the range for
+duty_cycle and pulse_gain_ratio. spur_3sigma and phase_error_3sigma give the
+mean plus three standard deviations over the same seeds, and
+duty_cycle_3sigma the mean less and plus three. A range elsewhere spans the
+ratios, bands or control voltages of the row. The logic and flow benches have
+no corner, so their figure stands in the tt column. A dash marks a corner at
 which a row is not run. The rows are listed in the table below.
 
-====================  =========================================  =================  ==============  ==============  ==============  =========  ========  ===============
-Row                   Meaning                                    Limit              tt              ss              ff              Source     Bench     Result
-====================  =========================================  =================  ==============  ==============  ==============  =========  ========  ===============
-range_low             band 0, lowest frequency in the window     at most 0.8 GHz    0.439           0.346           0.548           schematic  vco       met
-range_high            band 15, highest frequency in the window   at least 1.0 GHz   1.468           1.233           1.697           schematic  vco       met
-band_overlap          overlap of adjacent bands, least pair      at least 20%       71.9            64.5            76.2            schematic  vco       met
-bandwidth             -3 dB bandwidth after trim, each ratio     1.5 to 2.5 MHz     2.03 to 2.13    2.09 to 2.36    2.09 to 2.12    model      model     met
-phase_margin          sampled-loop phase margin after trim       at least 55 deg    62.0            59.9 to 60.8    61.5 to 61.6    model      model     met
-lock_time             cold start to lock, logic with the model   at most 25 us      16.56 to 17.22  16.60 to 17.28  16.54 to 17.18  model      model     met
-jitter                random jitter 10 kHz to 25 MHz, estimate   at most 15 ps rms  14.46           14.61           13.23           model      model     met
-jitter_stretch        stretch goal for the random jitter         at most 11 ps rms  14.46           14.61           13.23           model      model     stretch, missed
-spur                  reference spur, worst of 16 seeds          at most -32 dBc    -54.4           -53.2           -55.1           extracted  pfdcp     met
-spur_stretch          stretch goal for the reference spur        at most -38 dBc    -58.0           -57.1           -58.5           extracted  pfdcp     stretch, met
-phase_error           static phase error, nominal                at most 300 ps     81.3            49.9            122.6           extracted  loop      met
-phase_error_mismatch  static phase error, worst of 16 seeds      at most 300 ps     119.9           166.4           115.1           extracted  pfdcp     met
-duty_cycle            output duty cycle into 100 fF, 16 seeds    46 to 54%          49.48 to 51.78  46.42 to 50.12  50.28 to 52.04  schematic  clkout    met
-power                 supply power in lock at 1.0 GHz            at most 14 mW      2.99            –               –               extracted  loop      met
-lock_tt               closed loop reaches and holds lock         locked             locked          –               –               extracted  loop      met
-lock                  closed loop reaches and holds lock         locked             locked          locked          locked          extracted  loop      met
-model_agreement       model against transistors, phase step      at most 20%        1.31            1.08            3.11            extracted  loop      met
-logic_bench           failing cases of the logic bench           0                  0               –               –               model      logic     met
-logic_reset           unknown outputs after reset                0                  0               –               –               RTL        logic     met
-slack                 worst setup and hold slack, 5% derate      at least 0 ns      0.100           –               –               routed     flow      met
-routing               routing and design-rule violations         0                  0               –               –               routed     flow      met
-band0_preset          band 0 at the preset                       at most 0.76 GHz   0.533           0.413           0.673           schematic  vco       met
-band15_preset         band 15 at the preset                      at least 1.05 GHz  1.302           1.094           1.519           schematic  vco       met
-kvco_linearity        trim secant over Kvco at 0.85 V            0.9 to 1.1         1.006           1.005 to 1.007  1.008 to 1.010  schematic  vco       met
-kvco_ends             Kvco at 0.65 and 1.05 V over the secant    0.95 to 1.05       0.912 to 1.103  0.859 to 1.155  0.948 to 1.075  schematic  vco       missed
-drift                 change at fixed codes over T and supply    at most 8%         4.34 to 4.59    6.76 to 7.22    8.01 to 8.81    schematic  vco       missed
-vctrl_leak            current drawn from vctrl at 125 C          -50 to 50 nA       0               0               0               schematic  vco       met
-pulse_gain_ratio      pulse gain over DC, over the trim's ratio  0.89 to 1.11       0.914 to 1.163  0.910 to 1.194  0.916 to 1.109  extracted  pumpgain  missed
-phase_error_drift     static phase error at 0.48 and 1.34 V      at most 300 ps     238.0           468.1           172.4           extracted  pfdcp     missed
-spur_drift            reference spur at 0.48 and 1.34 V          at most -32 dBc    -51.2           -49.7           -51.9           extracted  pfdcp     met
-trim_code             pump code chosen by the trim               2 to 62            19 to 20        21 to 23        18 to 19        model      model     met
-lock_region           vctrl at lock after the band search        0.65 to 1.05 V     0.815 to 0.924  0.744 to 0.848  0.850 to 0.920  model      model     met
-drift_lock            lock held with the other end's codes       locked             locked          –               –               model      drift     met
-drift_window          vctrl with the other end's codes           0.45 to 1.25 V     0.807 to 0.998  –               –               model      drift     met
-drift_bandwidth       bandwidth with the other end's codes       1.5 to 2.5 MHz     1.98 to 2.34    –               –               model      drift     met
-drift_phase_margin    phase margin with the other end's codes    at least 55 deg    61.44 to 62.04  –               –               model      drift     met
-model_pump_gain       model pump gain against transistors        -3 to 3%           +0.73           +1.29           +0.22           extracted  loop      met
-model_kvco            model Kvco against transistors             -3 to 3%           -0.35           -0.27           +0.17           extracted  loop      met
-model_bandwidth_fit   fitted bandwidth, model against loop       -10 to 10%         -3.26           -2.88           -4.29           extracted  loop      met
-start_excursion       vctrl excursion 50 ns after en rises       at most 120 mV     57.0            50.8            64.5            extracted  loop      met
-divider_miscounts     miscounts at 0.4 to 2.0 GHz                0                  0               0               0               schematic  divider   met
-start_error           start error, pd pulses and pd held         at most 1%         0.19            0.34            0.10            schematic  startup   met
-start_error_pd_low    start error, ramps with pd low             at most 1%         0.15            0.28            0.09            schematic  startup   met
-started               bias and oscillator start on a ramp        started            started         started         started         schematic  startup   met
-====================  =========================================  =================  ==============  ==============  ==============  =========  ========  ===============
+====================  =========================================  =================  ==============  ==============  ==============  =========  ==============  ==========================
+Row                   Meaning                                    Limit              tt              ss              ff              Source     Bench           Result
+====================  =========================================  =================  ==============  ==============  ==============  =========  ==============  ==========================
+range_low             band 0, lowest frequency in the window     at most 0.8 GHz    0.439           0.346           0.548           schematic  vco             met
+range_high            band 15, highest frequency in the window   at least 1.0 GHz   1.468           1.233           1.697           schematic  vco             met
+band_overlap          overlap of adjacent bands, least pair      at least 20%       71.9            64.5            76.2            schematic  vco             met
+bandwidth             -3 dB bandwidth after trim, each ratio     1.5 to 2.5 MHz     2.05 to 2.13    2.15 to 2.29    2.09 to 2.14    model      model           met
+phase_margin          sampled-loop phase margin after trim       at least 55 deg    62.0            60.1 to 60.6    61.5 to 61.6    model      model           met
+lock_time             pd falling to lock, logic with the model   at most 25 us      16.56 to 17.20  16.66 to 17.26  16.54 to 16.56  model      model           met
+jitter                random jitter 10 kHz to 25 MHz, estimate   at most 15 ps rms  14.30           14.96           13.26           model      model           met
+jitter_stretch        stretch goal for the random jitter         at most 11 ps rms  14.30           14.96           13.26           model      model           stretch, not met
+spur                  reference spur, worst of 16 seeds          at most -32 dBc    -48.94          -49.03          -49.03          extracted  pfdcp           met
+spur_3sigma           reference spur, mean plus 3 sigma          at most -32 dBc    -48.27          -48.15          -48.48          extracted  pfdcp           stretch, met
+spur_stretch          stretch goal for the reference spur        at most -38 dBc    -51.34          -51.68          -51.09          extracted  pfdcp           stretch, met
+phase_error           static phase error, nominal                at most 300 ps     113.2           79.8            108.7           extracted  loop, check     met
+phase_error_mismatch  static phase error, worst of 16 seeds      at most 300 ps     287.8           319.5           285.5           extracted  pfdcp           not met, in the open items
+phase_error_3sigma    static phase error, mean plus 3 sigma      at most 300 ps     316.2           365.9           309.2           extracted  pfdcp           stretch, not met
+duty_cycle            output duty cycle into 100 fF, 16 seeds    46 to 54%          49.11 to 51.75  49.51 to 52.13  47.96 to 50.90  schematic  clkout          met
+duty_cycle_3sigma     duty cycle, mean less and plus 3 sigma     46 to 54%          49.28 to 52.92  49.59 to 53.19  46.90 to 52.19  schematic  clkout          stretch, met
+power                 supply power in lock at 1.0 GHz            at most 14 mW      3.22            –               –               extracted  loop, check     met
+lock_tt               closed loop reaches and holds lock         locked             locked          –               –               extracted  loop, both      met
+lock                  closed loop reaches and holds lock         locked             locked          locked          locked          extracted  loop, both      met
+model_agreement       model against transistors, phase step      at most 20%        1.57            1.89            1.71            extracted  loop, settling  met
+logic_bench           failing cases of the logic bench           0                  0               –               –               model      logic           met
+logic_reset           unknown outputs after reset                0                  0               –               –               RTL        logic           met
+slack                 worst setup and hold slack, 5% derate      at least 0 ns      0.100           –               –               routed     flow            met
+routing               routing and design-rule violations         0                  0               –               –               routed     flow            met
+band0_preset          band 0 at the preset                       at most 0.76 GHz   0.533           0.413           0.673           schematic  vco             met
+band15_preset         band 15 at the preset                      at least 1.05 GHz  1.302           1.094           1.519           schematic  vco             met
+kvco_linearity        trim secant over Kvco at 0.85 V            0.9 to 1.1         1.005 to 1.007  1.005 to 1.007  1.007 to 1.010  schematic  vco             met
+kvco_ends             Kvco at 0.65 and 1.05 V over the secant    0.95 to 1.05       0.912 to 1.104  0.859 to 1.155  0.948 to 1.075  schematic  vco             not met, in the open items
+drift                 change at fixed codes over T and supply    at most 8%         4.34 to 4.59    6.76 to 7.22    8.00 to 8.81    schematic  vco             not met, in the open items
+vctrl_leak            current drawn from vctrl at 125 C          -50 to 50 nA       0               0               0               schematic  vco             met
+pulse_gain_ratio      pulse gain over DC, over the trim's ratio  0.89 to 1.11       0.909 to 1.149  0.910 to 1.203  0.912 to 1.093  extracted  pfdcp           not met, in the open items
+phase_error_drift     static phase error at 0.56 and 1.27 V      at most 300 ps     348.7           398.6           331.2           extracted  pfdcp           not met, in the open items
+spur_drift            reference spur at 0.56 and 1.27 V          at most -32 dBc    -47.23          -47.15          -47.11          extracted  pfdcp           met
+trim_code             pump code chosen by the trim               2 to 62            19              20 to 24        18 to 19        model      model           met
+lock_region           vctrl at lock after the band search        0.65 to 1.05 V     0.809 to 0.917  0.744 to 0.847  0.849 to 0.919  model      model           met
+drift_lock            lock held with the other end's codes       locked             locked          locked          locked          model      drift           met
+drift_window          vctrl with the other end's codes           0.45 to 1.25 V     0.788 to 0.960  0.697 to 0.989  0.614 to 1.156  model      drift           met
+drift_bandwidth       bandwidth with the other end's codes       1.5 to 2.5 MHz     1.53 to 2.82    1.45 to 3.17    1.67 to 3.17    model      drift           not met, in the open items
+drift_phase_margin    phase margin with the other end's codes    at least 55 deg    61.3 to 61.7    57.4 to 61.9    59.1 to 61.5    model      drift           met
+model_pump_gain       model pump gain against transistors        -3 to 3%           +0.29           +2.21           +0.06           extracted  loop, settling  met
+model_kvco            model Kvco against transistors             -3 to 3%           -0.37           -0.14           +0.01           extracted  loop, settling  met
+model_bandwidth_fit   fitted bandwidth, model against loop       -10 to 10%         -2.82           -1.89           -2.44           extracted  loop, settling  met
+start_excursion       vctrl excursion 50 ns after en rises       at most 120 mV     55.9            53.2            67.2            extracted  loop, settling  met
+loop_count            fb periods not of the ratio                0                  0               0               0               extracted  loop, check     met
+loop_correction       corrections of the wrong sign              0                  0               0               0               extracted  loop, check     met
+pump_bench_agreement  pump deck less the check run               -20 to 20 ps       +4.5            +9.5            -0.6            extracted  loop, check     met
+divider_miscounts     miscounts at 0.4 to 2.0 GHz                0                  0               0               0               schematic  divider         met
+start_error           start error, pd pulses and pd held         at most 1%         0.15            0.33            0.10            schematic  startup         met
+start_error_pd_low    start error, ramps with pd low             at most 1%         0.15            0.30            0.09            schematic  startup         met
+started               bias and oscillator start on a ramp        started            started         started         started         schematic  startup         met
+====================  =========================================  =================  ==============  ==============  ==============  =========  ==============  ==========================
 
-The stretch rows (jitter_stretch and spur_stretch) are printed but not judged.
-The missed rows are kvco_ends, drift (at ff), pulse_gain_ratio and
-phase_error_drift (at ss), and each stands open with its reason (section
-9.4).
+Six rows are not met, and each stands in the open items with its reason
+(section 9.4). phase_error_mismatch reads 319.5 ps at ss, where 3 of the 16
+seeds exceed 300 ps. kvco_ends misses at every corner, drift at ff (8.00 to
+8.81%), pulse_gain_ratio at tt (1.149) and ss (1.203), and phase_error_drift
+and drift_bandwidth at every corner. Of the stretch rows, jitter_stretch and
+phase_error_3sigma are not met at any corner, and spur_3sigma, spur_stretch
+and duty_cycle_3sigma are met at every corner. The jitter is an estimate from
+simulated sensitivities and device noise, not a noise simulation of the loop,
+and its margin at ss is given in section 9.4.
 
-6.2 Drawn pump
+6.2 Drift over temperature and supply
+-------------------------------------
+
+The drift bench trims the loop at one end of temperature and supply and runs
+it at the other with the band and code of the first, at each ratio. The ends
+lie on the diagonal over which the ring moves most at fixed codes at the
+corner, -40 C with 1.89 V and 125 C with 1.71 V at tt, and -40 C with 1.71 V
+and 125 C with 1.89 V at ss and ff. The process and the R and C corner stay
+those of the corner. The drift rows of section 6.1 gather the figures, and
+the table below gives them by direction, each range over the three ratios
+(model from blocks measured at each end, extracted pump).
+
+======  =============  =============  ========  ====  ==============  ================  ============
+Corner  Trimmed at     Run at         Codes     Lock  vctrl (V)       Bandwidth (MHz)   Margin (deg)
+======  =============  =============  ========  ====  ==============  ================  ============
+tt      -40 C, 1.89 V  125 C, 1.71 V  15 to 16  held  0.794 to 0.960  1.529 to 1.819    61.3 to 61.6
+tt      125 C, 1.71 V  -40 C, 1.89 V  22 to 25  held  0.788 to 0.862  2.701 to 2.817    61.5 to 61.7
+ss      -40 C, 1.71 V  125 C, 1.89 V  21 to 23  held  0.884 to 0.989  2.985 to 3.170    57.4 to 58.2
+ss      125 C, 1.89 V  -40 C, 1.71 V  11 to 13  held  0.697 to 0.774  1.447 to 1.492    61.8 to 61.9
+ff      -40 C, 1.71 V  125 C, 1.89 V  21 to 23  held  0.614 to 0.647  2.996 to 3.173    61.2 to 61.5
+ff      125 C, 1.89 V  -40 C, 1.71 V  18 to 19  held  1.063 to 1.156  1.670 to 1.689    59.1 to 59.2
+======  =============  =============  ========  ====  ==============  ================  ============
+
+Lock, the control window and the phase margin hold in every direction.
+drift_bandwidth is not met, and it stands in the open items (section 9.4).
+The bandwidth rises above 2.5 MHz at tt when the loop trimmed hot runs cold,
+and at ss and ff when the loop trimmed cold runs hot. At ss it falls below
+1.5 MHz the other way. Every control voltage of the table lies between the
+pump-and-detector bench's drift points, 0.56 and 1.27 V.
+
+6.3 Output clock
+----------------
+
+The clkout bench drives clk_out into 100 fF from the oscillator through
+clkbuf, at the bands for 0.8, 0.9 and 1.0 GHz with vctrl at 0.65 and 1.05 V
+and at the 1.0 GHz band at the preset. It runs 16 fixed seeds of mismatch at
+every corner (schematic). The duty of a seed is that of its point farthest
+from 50%. clkbuf runs from a supply source of its own, and its power is the
+mean over whole clk_out periods at the 1.0 GHz band at the preset. The
+figures are listed in the table below.
+
+======  ==============  ======================  ================  ===========
+Corner  Duty (%)        Mean -/+ 3 sigma (%)    clkbuf (mW)       Result
+======  ==============  ======================  ================  ===========
+tt      49.11 to 51.75  49.28 to 52.92          0.8593 to 0.9142  met
+ss      49.51 to 52.13  49.59 to 53.19          0.8025 to 0.8396  met
+ff      47.96 to 50.90  46.90 to 52.19          0.9417 to 0.9870  met
+======  ==============  ======================  ================  ===========
+
+duty_cycle and duty_cycle_3sigma are met at every corner against 46 to 54%,
+the three-sigma figure with 0.90 points of margin at ff. The buffer's power
+is reported only, and no limit applies to it.
+
+6.4 Drawn pump
 --------------
 
 The drawn pump has a sign-off configuration of its own, which passed in the
-same run. Its results are listed in the table below. The pump bench holds
-vctrl at 0.65, 0.85 and 1.05 V at code 32 and drives equal UP and DN pulses,
-and the figure is the worst of the three control voltages.
+same run with every check, namely DRC, LVS, extraction, its spec check with
+the pump bench, and its planted fault. The records of that run give the area from
+LVS but not the pump bench's figures, the device count or the wiring
+capacitance. Those are given from the earlier ``.ci/run`` of commit b6ed1d3,
+and the sign-off of commit 616930e read the same. The layout script, the
+pump's schematic and the pump bench are unchanged since commit 18be969, which
+precedes both. The pump bench holds vctrl at 0.65, 0.85 and 1.05 V at code 32
+and drives equal UP and DN pulses, and the figure is the worst of the three
+control voltages. The results are listed in the table below.
 
-=======================  =====================  ========================================  ==========
-Check                    Limit                  Figure                                    Source
-=======================  =====================  ========================================  ==========
-DRC (KLayout and Magic)  no violation           no violation                              layout
-LVS                      match                  82 devices and 14 ports match             layout
-wiring capacitance       reported only          2752 fF                                   extracted
-pump static phase error  at most 190 ps         117.6 (tt), 136.3 (ss), 113.3 (ff) ps     extracted
-planted layout fault     caught by LVS          caught                                    layout
-=======================  =====================  ========================================  ==========
+=======================  =====================  ========================================  ==========  =======
+Check                    Limit                  Figure                                    Source      Run
+=======================  =====================  ========================================  ==========  =======
+DRC                      no violation           no violation                              layout      9a81751
+LVS                      match                  match                                     layout      9a81751
+LVS                      match                  82 devices and 14 ports match             layout      b6ed1d3
+area from LVS            reported only          31337 um2                                 layout      9a81751
+wiring capacitance       reported only          2752 fF                                   extracted   b6ed1d3
+pump static phase error  at most 190 ps         met                                       extracted   9a81751
+pump static phase error  at most 190 ps         117.6 (tt), 136.3 (ss), 113.3 (ff) ps     extracted   b6ed1d3
+planted layout fault     caught by LVS          caught                                    layout      9a81751
+=======================  =====================  ========================================  ==========  =======
 
 Density rules and antenna rules were not run, and the pump bench ran without
-mismatch.
+mismatch. The benches of the synthesizer simulate a netlist of the same
+extraction with its parallel fingers merged into devices with a multiplier.
 
 7. Power by block
 =================
 
-The supply power in lock at tt and 1.0 GHz is 2.99 mW (power row of section
-6, loop bench, extracted), against the specification's 14 mW. The split by
-block was measured by ``make power-split`` on the blocks of commit 616930e,
-outside CI, before the clkbuf change that raised the loop's figure from 2.92
-to 2.99 mW, and it was not run again. That run holds the leaves of the analog top as the top wires them,
-each on a supply source of its own, with the extracted pump of the sign-off of
-commit 616930e. Band 12, code 20 and vctrl 0.8203 V are those of the loop
-bench at tt in that sign-off, and the reference edge falls on an fb edge, so
-the loop starts in lock. The average current of each source over 20 reference
-cycles, after 4 cycles of settling, gives the figures in the table below.
-Over that window vctrl averaged 0.8206 V, and the fb period 19.995 ns.
+The supply power in lock at tt and 1.0 GHz is 3.22 mW, against the
+specification's 14 mW (power row of section 6, check run of the loop bench,
+every block on transistors with the extracted pump). The check runs at ss and
+ff read 2.80 and 3.78 mW, which no row judges. These figures come from the
+sign-off of commit 9a81751, the ``.ci/run`` of that commit on a fresh clone
+with an empty HOME. clkbuf's own power is given in section 6.3.
+
+The split by block in the table below was measured by ``make power-split`` on
+the blocks of commit 616930e, outside CI, and it was not run again after the
+oscillator's ramp sense, the two clkbuf changes and the pump extraction with
+merged fingers. Its clkbuf figure of 0.612 mW is therefore superseded by the
+clkout bench's figure of section 6.3, and its total no longer matches the
+loop bench. That run holds the
+leaves of the analog top as the top wires them, each on a supply source of
+its own, with the extracted pump of the sign-off of commit 616930e. Band 12,
+code 20 and vctrl 0.8203 V are those of the loop bench at tt in that
+sign-off, and the reference edge falls on an fb edge, so the loop starts in
+lock. The average current of each source over 20 reference cycles, after 4
+cycles of settling, gives the figures in the table below. Over that window
+vctrl averaged 0.8206 V, and the fb period 19.995 ns.
 
 ======  ==========================================  ===========  =====  ===========
 Block   Function                                    Power (mW)   Share  Budget (mW)
@@ -427,7 +540,7 @@ lpf     filter, preset divider off                  below 0.001  0.0%   –
 total   analog blocks                               2.918        100%   about 7
 ======  ==========================================  ===========  =====  ===========
 
-The total agrees with the loop bench's 2.917 mW. The budget column is the
+The total agreed with the loop bench's 2.917 mW in that sign-off. The budget column is the
 first-cut budget of the architecture (txpll architecture, section 2), whose
 total includes pll_ctrl. The bias cell's outputs are current sinks, so the
 current that they carry is drawn from the supplies of the pump and the
@@ -435,31 +548,37 @@ oscillator and counted there. The reference source's own current is not
 counted, as in the loop bench. The run took 711 s of transient on one thread.
 
 pll_ctrl runs from the supply of the standard cells and is not part of the
-figures above. The flow's power report in the same sign-off gives 1.63 mW at
-the slow Liberty corner (ss, 100 C, 1.60 V) and 2.36 mW at the fast one (ff,
--40 C, 1.95 V), routed. This is a vectorless estimate with the tool's default
-switching activity and with fb at its constrained 9.0 ns period, where fb runs
-at 20 ns in lock, so it overstates the locked logic. No figure at tt is given.
-The supply current in power-down has not been measured.
+figures above. The flow's power report in the sign-off of commit 616930e gives
+1.63 mW at the slow Liberty corner (ss, 100 C, 1.60 V) and 2.36 mW at the fast
+one (ff, -40 C, 1.95 V), routed. This is a vectorless estimate with the tool's
+default switching activity and with fb at its constrained 9.0 ns period, where
+fb runs at 20 ns in lock, so it overstates the locked logic. No figure at tt
+is given. pll_ctrl and its flow are unchanged since, and the records of the
+later sign-off do not carry the power report. The supply current in
+power-down has not been measured.
 
 8. Area
 =======
 
 Area is reported only, and no limit applies to it. The parts that have a
-layout are listed in the table below, with figures from the sign-off of commit
-616930e.
+layout are listed in the table below. The pump's area comes from the sign-off
+of commit 9a81751, the ``.ci/run`` of that commit on a fresh clone with an
+empty HOME. pll_ctrl's figures come from the flow bench of the sign-off of
+commit 616930e, because the later records do not carry the flow's area
+reports, and pll_ctrl and its flow are unchanged since.
 
 ===============  ============================  =========  =============================================
 Part             Area                          Source     From
 ===============  ============================  =========  =============================================
-cp with replica  31337 um2                     extracted  LVS of the pump's configuration
+cp with replica  31337 um2                     extracted  LVS of the pump's configuration, 9a81751
 pll_ctrl cells   15720 um2, 48% utilisation    routed     flow bench, design area after the final report
 pll_ctrl die     189.2 x 189.2 um              routed     flow bench, floorplan
 ===============  ============================  =========  =============================================
 
-The pump's extraction in that run holds 2752 fF of wiring capacitance in all,
-with 38 fF on vy, 36 fF on vx and 46 fF on vctrl. bias, pfd, lpf, vco, div2,
-mmd and clkbuf are schematics and have no drawn area.
+The pump's extraction in the sign-off of commit 616930e holds 2752 fF of
+wiring capacitance in all, with 38 fF on vy, 36 fF on vx and 46 fF on vctrl.
+bias, pfd, lpf, vco, div2, mmd and clkbuf are schematics and have no drawn
+area.
 
 9. Integration notes
 ====================
@@ -525,50 +644,80 @@ ff (1.697 GHz, range_high row of section 6, schematic) over 16, rounded down.
 --------------
 
 The items below stand open in the project's list of open items. Each gives
-its figures from the sign-off of commit eb53a65 unless another run is named.
+its figures from the sign-off of commit 9a81751, the ``.ci/run`` of that
+commit on a fresh clone with an empty HOME, unless another run is named.
 
-**Oscillator drift (drift).** At fixed band and code the oscillator moves 8.01
+**Oscillator drift (drift).** At fixed band and code the oscillator moves 8.00
 to 8.81% at ff over -40 to 125 C and the 5% supply range, against 8%. It moves
 4.34 to 4.59% at tt and 6.76 to 7.22% at ss (vco bench, schematic).
 
 **Kvco at the window's ends (kvco_ends).** Kvco at 0.65 and 1.05 V over the
-trim's 0.60 to 1.10 V secant reads 0.859 to 1.155 at ss, 0.912 to 1.103 at tt
-and 0.948 to 1.074 at ff, against 0.95 to 1.05 (vco bench, schematic). The
+trim's 0.60 to 1.10 V secant reads 0.859 to 1.155 at ss, 0.912 to 1.104 at tt
+and 0.948 to 1.075 at ff, against 0.95 to 1.05 (vco bench, schematic). The
 bandwidth after trim therefore moves with the lock voltage, and the model's
 bandwidth rows carry the effect.
 
 **Pulse gain against the trim (pulse_gain_ratio).** The extracted pump's pulse
 gain exceeds its DC current by 12.5, 10.1 and 6.5 code units at codes 16, 32
 and 48 (design notes, section 1.7), which the trim's fixed offset of 11 cannot
-follow. Over 16 seeds the ratio reads 0.914 to 1.163 at tt, 0.910 to 1.194 at
-ss and 0.916 to 1.109 at ff (pumpgain bench, extracted), against 0.89 to 1.11.
+follow. Over 16 seeds the ratio reads 0.909 to 1.149 at tt, 0.910 to 1.203 at
+ss and 0.912 to 1.093 at ff (pfdcp bench, extracted), against 0.89 to 1.11.
 
-**Static phase error at 1.34 V (phase_error_drift).** At ss the UP sources
-lose headroom above the 1.25 V window, and the static phase error at 1.34 V
-reaches 468.1 ps over 16 seeds, against 300 ps. It reads at most 238.0 ps at
-tt and 172.4 ps at ff (pfdcp bench, extracted). A loop locked at 1.05 V at one
-temperature end reaches 1.34 V at the other.
+**Static phase error under mismatch (phase_error_mismatch).** With the pump at
+the trimmed code and ref and fb through the loop's drivers (DR-21), the
+pump-and-detector bench carries the loop's own offset, 90 to 124 ps at 0.85 V
+in the nominal runs. The worst of 0.65, 0.85 and 1.05 V over 16 seeds reads
+197.9 to 287.8 ps at tt, 210.6 to 319.5 ps at ss and 205.2 to 285.5 ps at ff
+(pfdcp bench, extracted), against 300 ps. Three seeds at ss exceed it, each
+at 0.65 V.
 
-**Start with pd low at one crossing.** With pd low through a 100 us supply
-ramp the start error reads 0.15, 0.28 and 0.09% at tt, ss and ff with the
-oscillator's ramp sense, which holds the fast-start window open while VDD
-rises. In the sign-off of commit 616930e, before the sense, it read 1.94,
-2.28 and 1.62%. At the ff_hot crossing (ff models, 1.71 V, 125 C, low R and
-C) the window still does not open on that ramp, and the error is 1.02%
-(startup bench, schematic, design notes section 1.1).
+**Static phase error at the drift points (phase_error_drift).** The drift
+points are 0.56 and 1.27 V, the widest control voltages of the drift rows in
+the run that set them (0.614 and 1.211 V at ff, ``signoff sim`` of the
+working tree that became commit a850df6), widened by 50 mV. The static phase
+error there reads 283.9, 322.3 and 277.4 ps at tt, ss and ff without
+mismatch, and up to 348.7, 398.6 and 331.2 ps over 16 seeds (pfdcp bench,
+extracted), against 300 ps. Every figure over 300 ps lies at 0.56 V. In this
+run the drift rows stay within 0.614 and 1.156 V (section 6.2).
+
+**Bandwidth over temperature and supply (drift_bandwidth).** With the loop
+trimmed at one end of temperature and supply and run at the other (DR-20),
+the bandwidth reads 1.529 to 2.817 MHz at tt, 1.447 to 3.170 MHz at ss and
+1.670 to 3.173 MHz at ff, against 1.5 to 2.5 MHz, while lock, the control
+window and the margin hold (drift bench, model, section 6.2). The trims at
+the two ends set codes 15 to 16 and 22 to 25 at tt, 21 to 23 and 11 to 13 at
+ss, and 21 to 23 and 18 to 19 at ff, so the pump current and the oscillator
+gain at fixed codes move the loop gain between the ends. No design change has
+been made for it yet.
+
+**Jitter estimate (jitter).** The estimate reads 14.30, 14.96 and 13.26 ps at
+tt, ss and ff against 15 ps, which leaves 0.04 ps of margin at ss (model
+bench). It has not been checked against a free-running oscillator run with
+seeded noise sources (DR-25), because that check is not built yet.
+
+**Start with pd low at one crossing.** With pd low through supply ramps of 1
+and 100 us the start error reads 0.15, 0.30 and 0.09% at tt, ss and ff with
+the oscillator's ramp sense, which holds the fast-start window open while VDD
+rises (startup bench, schematic). In the sign-off of commit 616930e, before
+the sense, it read 1.94, 2.28 and 1.62%. At the ff_hot crossing (ff models,
+1.71 V, 125 C, low R and C) the window still does not open on the 100 us ramp,
+and the error is 1.02% (startup bench, schematic, design notes section 1.1).
 
 **Lock on a slowly slipping loop.** With the end band 0.1% short of the
-target, lock can be claimed on a loop that slips too slowly for the count
-windows to see. Two claims were held up to 634 of 1036 cycles (logic bench,
-a listed miss of DR-8). At 0.5% short no lock was claimed.
+target the loop slips one cycle in 1036, too slowly for the count windows to
+see, and two lock claims were held up to 1625 cycles, one of them past a
+slip. With the band 0.5% short it slips one cycle in 236, and one claim was
+held 98 cycles until the slip cleared it (design notes, section 10.3). Both
+cases are listed misses of the logic bench (DR-8, model). At 1.0 and 3.0%
+short no lock was claimed and cal_fail was set.
 
-**Crossings.** The four crossing corners ran once, without mismatch, and the
-clkout bench with 16 seeds (design notes, section 3, runs at commit f776efa,
-pfdcp on the extracted pump, the rest schematic). The duty cycle read 45.50
-to 47.79% over the seeds with high R and C at ff, 1.89 V and -40 C, below the
-specification's 46%. After a change to clkbuf's merge and output stages it
-reads 47.39 to 49.62% there (design runs, schematic, design notes section
-1.1). The sign-off of commit eb53a65 read 46.42 to 50.12% at ss with the
-change, the least margin of the seven corners. The static phase error at
-1.34 V reaches 448 ps at ss models with low R and C, and the start error with
-pd low 3.84% at the high-R ff crossing.
+**Crossings.** With the output buffer of the design notes, section 10.2, the
+duty cycle over 16 seeds reads 49.01 to 52.19% at ss_cold, 48.22 to 49.60% at
+ff_hot, 48.49 to 50.60% at ss_lowrc and 46.86 to 51.42% at ff_highrc
+(``signoff sim`` of the working tree that became the commit of the new
+buffer, schematic), so duty_cycle holds at the four crossings. The other
+benches were not run at the crossings after the buffer, the new drift points
+and the pump extraction with merged fingers. At commit f776efa the static
+phase error at 1.34 V reached 448 ps at ss_lowrc, 347 ps at ss_cold and 322
+ps at ff_hot (pfdcp on the extracted pump). The drift points are now 0.56
+and 1.27 V.

@@ -2709,12 +2709,14 @@ n = -2                                      2.01 to 2.41    1.99 to 2.35    2.16
 
 The studies are of the model, with the pump's law imposed on its tables, and
 no circuit gives n = -2 here. Such a law needs a reference that is
-independent of the supply and of temperature, which the IP does not have:
-the bias is a beta multiplier and every other voltage is a share of vdd. The
-direct fix is at the oscillator. With its ring on a regulated supply from
-such a reference, Kvco and the drift at fixed codes would no longer follow
-vdd, and the pump's law n = 1 would leave about 10% of gain over the supply.
-Neither is built, and the row stays in ``signoff/pending``.
+independent of the supply and of temperature, which the IP does not have. The
+bias is a beta multiplier, and every other voltage is a share of vdd. A ring
+on a regulated supply from such a reference would take the supply out of Kvco
+and of the drift at fixed codes. With the pump as built the loop gain would
+then follow vdd as in the study n = -1, which still misses at ss and ff, so
+the pump's current would also have to stop following the supply, which the
+study n = -2 stands for. Neither is built, and the row stays in
+``signoff/pending``.
 
 **Tracking in lock.** Tracking of the pump code was considered and not
 built. A locked type-II loop settles to the same state whatever its gain, so

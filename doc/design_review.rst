@@ -312,11 +312,14 @@ yet, and the design fix of DR-20 is open. Both stand in ``signoff/pending``.
        which the ring moves most at each corner. pfdcp's drift points are
        the widest control voltages that these rows reach, widened by 50 mV.
        The loop's bandwidth still moves out of 1.5 to 2.5 MHz between the
-       ends, and no design change has been made for it.
+       ends, because Kvco goes about as vdd squared and the pump's Icp x R
+       as vdd. Studies on the model show that a pump current falling as
+       1/vdd squared would hold it, which needs a reference independent of
+       the supply that the IP does not have (design notes, section 10.4).
      - Rows drift_lock, drift_window, drift_bandwidth and
        drift_phase_margin at tt, ss and ff; phase_error_drift and
-       spur_drift at the new drift points. drift_bandwidth stands in
-       ``signoff/pending``.
+       spur_drift at the new drift points; ``make drift-study`` for the
+       supply laws. drift_bandwidth stands in ``signoff/pending``.
    * - DR-21
      - The pump-and-detector bench read 15.6, 3.8 and 5.8 ps at 0.85 V and
        code 32 with ideal drivers, while the transistor loop read 81.3, 49.9
@@ -352,7 +355,9 @@ yet, and the design fix of DR-20 is open. Both stand in ``signoff/pending``.
        its merge pull-up and drive pull-down are long, large devices, so
        the duty tracks the ring's over R, supply and temperature with a
        spread of 0.6 to 0.9 points (design notes, section 10.2).
-     - Rows duty_cycle and duty_cycle_3sigma with 16 seeds at tt, ss and ff.
+     - Rows duty_cycle and duty_cycle_3sigma with 16 seeds at tt, ss and
+       ff; duty_cycle with 16 seeds at the four crossings (design notes,
+       section 10.2).
    * - DR-24
      - The sign-off took 98% of CI's 120 minutes and 761 CPU-minutes on 8
        cores, so a 2-core machine could not run it.

@@ -33,35 +33,33 @@ The blocks are listed in the table below.
 
 ## 2. Results
 
-The figures below come from several runs, and the run column of each table names the one a figure comes from. The `.ci/run` of commit eb53a65 is the last whole sign-off. It signed off the pump (SIGNOFF PASS) and ended SIGNOFF OPEN for the synthesizer with 38 of 42 items met, every failing row being listed in `signoff/pending` (section 7), in 7068 s. `doc/datasheet.rst` gives every row from that run. The runs are these.
+The figures below come from several runs, and the run column of each table names the one a figure comes from. The `.ci/run` of commit 9a81751 is the last whole sign-off, and its circuits are those of the present tree. It signed off the pump (SIGNOFF PASS) and ended SIGNOFF OPEN for the synthesizer with 39 of 45 items met, every failing row being listed in `signoff/pending` (section 7), in 1654 s. `doc/datasheet.rst` gives every row from that run. The runs are these.
 
 | Run | What was run |
 |---|---|
-| CI 4c0d143 | `.ci/run` of commit 4c0d143 on a fresh clone with an empty HOME, after the sign-off budget work (design notes, section 9); its figures are those of the `.ci/run` of commit c90ccc2, which differed only in a key of `signoff/pending` |
-| sim a6d3191 | `signoff sim` of the loop bench at tt, ss and ff on the working tree that became commit a6d3191 |
-| CI eb53a65 | `.ci/run` of commit eb53a65 on a fresh clone with an empty HOME (started 07:08 UTC, 7068 s), after the oscillator's ramp sense and the clkbuf change; pfdcp, pumpgain and clkout with 16 seeds at each corner |
+| CI 9a81751 | `.ci/run` of commit 9a81751 on a fresh clone with an empty HOME (1654 s), after the pump extraction with merged fingers, the loop bench at pump codes 16 and 32, the drift rows at tt, ss and ff, the drift points at 0.56 and 1.27 V, the new output buffer and the model tables of commit 021f39e; pfdcp and clkout with 16 seeds at each corner |
+| sim a6d3191 | `signoff sim` of the loop bench at tt, ss and ff on the working tree that became commit a6d3191, and `make loop` at tt on the same tree |
 | CI 616930e | `.ci/run` of commit 616930e on a fresh clone with an empty HOME (started 01:06 UTC); pfdcp, pumpgain and clkout with 16 seeds at each corner |
 | CI b6ed1d3 | `.ci/run` of commit b6ed1d3 on a fresh clone with an empty HOME, stopped after about an hour |
 | sim 3167bb6 | `signoff sim` of one bench on the working tree that became commit 3167bb6, `--samples 0` (nominal) |
 | model 3167bb6 | `make model-params` on that tree (model bench at tt, ss and ff, nominal; the tt run stopped at its time limit after its main figures, and sim e4b45a7 gives the same main figures) |
 | flow 3167bb6 | the flow bench on that tree |
-| CI f68ca62 | the `.ci/run` of commit f68ca62 (clkout, divider and startup benches), before the oscillator's V-to-I change and the detector's buffers |
-| sim f9adcc3 | `signoff sim` of the loop bench at tt, ss and ff at commit f9adcc3, on the schematic pump and the earlier detector |
 | sim e4b45a7 | `signoff sim` at tt at commit e4b45a7 of the divider bench and of the model bench, whose temperature ends ran in their own processes (44 minutes beside three loop runs) |
 
-The pfdcp, model and loop benches simulate the pump extracted from its layout with its wiring capacitance, and every other block as its schematic with junction areas and estimated wire loads. Rows marked model come from the loop model with parameters measured at the same corner, and the logic rows from pll_ctrl in Icarus against that model. The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, high R and C) and ff (1.89 V, -40 C, low R and C). Rows with seeds give the worst figure over the seeds.
+The pfdcp, model, drift and loop benches simulate the pump extracted from its layout with its wiring capacitance and its parallel fingers merged, and every other block as its schematic with junction areas and estimated wire loads. Rows marked model come from the loop model with parameters measured at the same corner, and the logic rows from pll_ctrl in Icarus against that model. The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, high R and C) and ff (1.89 V, -40 C, low R and C). Rows with seeds give the worst figure over the seeds.
 
 The drawn pump's own rows are listed in the table below. The pump bench of `signoff/cp.toml` holds vctrl at 0.65, 0.85 and 1.05 V at code 32. The pfdcp bench of `signoff/txpll.toml` runs at the lowest code that the trim gives at each corner (19, 21 and 18 at tt, ss and ff), with ref and fb through the loop's drivers.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
 | pump static phase error, worst of three control voltages, extracted | at most 190 ps | 117.6 | 136.3 | 113.3 | CI b6ed1d3, `signoff/cp.toml` |
-| DRC (KLayout and Magic), LVS | clean, match | clean, 82 devices and 14 ports match | – | – | CI b6ed1d3, `signoff/cp.toml` |
-| area from LVS, wiring capacitance | reported only | 31337 um2, 2752 fF | – | – | CI b6ed1d3, `signoff/cp.toml` |
-| pulse_gain_ratio (DR-10), 16 seeds, in the pfdcp session | 0.89 to 1.11 | 0.906 to 1.198 over the three corners | | | CI 4c0d143, open |
-| static phase error at 0.65, 0.85 and 1.05 V at the trimmed code with the loop's drivers (DR-21), 16 seeds | at most 300 ps | 154.6 to 291.8 | up to 330.8 | 172.0 to 259.4 (11 seeds) | sim c2bed5f with 16 seeds at tt and ss; CI 4c0d143 reads 154.6 to 330.8 over the corners; open |
-| spur, three control voltages, 16 seeds | at most -32 dBc | -54.4 | -53.2 | -55.1 | CI eb53a65 |
-| static phase error at 0.48 and 1.34 V, 16 seeds | at most 300 ps | 12.96 to 491.9 over the three corners | | | CI 4c0d143, open |
+| DRC (KLayout and Magic), LVS | clean, match | clean, 82 devices and 14 ports match | – | – | CI b6ed1d3, `signoff/cp.toml`; CI 9a81751 passed every check of it again |
+| area from LVS, wiring capacitance | reported only | 31337 um2, 2752 fF | – | – | CI b6ed1d3, `signoff/cp.toml`; CI 9a81751 reads the same area |
+| pulse_gain_ratio (DR-10), 16 seeds, in the pfdcp session | 0.89 to 1.11 | 0.909 to 1.149 | 0.910 to 1.203 | 0.912 to 1.093 | CI 9a81751, open at tt and ss |
+| static phase error at 0.65, 0.85 and 1.05 V at the trimmed code with the loop's drivers (DR-21), 16 seeds | at most 300 ps | 197.9 to 287.8 | 210.6 to 319.5 | 205.2 to 285.5 | CI 9a81751, open at ss (3 of 16 seeds over 300 ps) |
+| spur, three control voltages, 16 seeds | at most -32 dBc | -48.94 | -49.03 | -49.03 | CI 9a81751 |
+| static phase error at the drift points 0.56 and 1.27 V, 16 seeds | at most 300 ps | up to 348.7 | up to 398.6 | up to 331.2 | CI 9a81751, open at every corner |
+| reference spur at 0.56 and 1.27 V, 16 seeds | at most -32 dBc | -47.23 | -47.15 | -47.11 | CI 9a81751 |
 
 The schematic of the same pump, before its wire loads left the schematic, read 89, 76 and 85 ps in the pump bench at tt, ss and ff, so the drawn wiring adds about 30 to 60 ps (design notes, section 1.7).
 
@@ -69,38 +67,40 @@ The other rows are listed in the table below.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| range_low, lowest frequency of band 0 | at most 0.8 GHz | 0.439 | 0.346 | 0.548 | CI b6ed1d3 |
-| range_high, highest frequency of band 15 | at least 1.0 GHz | 1.468 | 1.233 | 1.697 | CI b6ed1d3 |
-| band_overlap, least adjacent pair | at least 20% | 71.9 | 64.5 | 76.2 | CI b6ed1d3 |
-| band0_preset, band15_preset | at most 0.76, at least 1.05 GHz | 0.533, 1.302 | 0.413, 1.094 | 0.673, 1.519 | CI b6ed1d3 |
-| kvco_linearity | 0.9 to 1.1 | 1.004 to 1.007 | 1.002 to 1.006 | 1.007 to 1.011 | CI b6ed1d3 |
-| kvco_ends (DR-11) | 0.95 to 1.05 | 0.912 to 1.103 | 0.859 to 1.156 | 0.949 to 1.075 | CI b6ed1d3, open |
-| drift at fixed codes (DR-19) | at most 8% | 4.3 to 4.6 | 6.8 to 7.2 | 8.0 to 8.8 | CI b6ed1d3, open at ff |
-| vctrl_leak at 125 C | +/-50 nA | 0 | 0 | 0 | CI b6ed1d3 |
-| bandwidth, after trim, ratios 16, 18, 20 | 1.5 to 2.5 MHz | 2.03 to 2.13 | 2.09 to 2.36 | 2.09 to 2.12 | CI eb53a65 |
-| phase_margin | at least 55 deg | 62.0 | 59.9 to 60.8 | 61.5 to 61.6 | CI eb53a65 |
-| lock_time, cold start to lock | at most 25 us | 16.6 to 17.2 | 16.6 to 17.3 | 16.5 to 17.2 | CI eb53a65 |
-| jitter, 10 kHz to 25 MHz, estimate | at most 15 ps rms | 14.46 | 14.61 | 13.23 | CI eb53a65 |
-| trim_code (DR-4), lock_region (DR-2) | 2 to 62, 0.65 to 1.05 V | 19 to 20, 0.82 to 0.92 | 21 to 23, 0.74 to 0.85 | 18 to 19, 0.85 to 0.92 | CI eb53a65 |
-| drift_lock, drift_window, drift_bandwidth, drift_phase_margin: trimmed at one end of temperature and supply, run at the other (DR-5, DR-20) | locked, 0.45 to 1.25 V, 1.5 to 2.5 MHz, 55 deg | locked, 0.79 to 0.96 V, 1.53 to 2.78 MHz, 61.3 to 61.8 deg | locked, 0.70 to 0.99 V, 1.45 to 3.09 MHz, 57.7 to 61.9 deg | locked, 0.61 to 1.21 V, 1.67 to 3.17 MHz, 59.1 to 61.3 deg | sim a850df6, drift bench (model), bandwidth open |
-| logic_bench, logic_reset | 0, 0 | 0, 0 | – | – | `make logic-bench` on commit 3167bb6's parameter files, after the pending fix of this commit |
-| slack, routing | at least 0 ns, 0 | 0.100, 0 | – | – | flow 3167bb6 |
-| duty_cycle, 16 seeds | 46 to 54% | 49.5 to 51.8 | 46.4 to 50.1 | 50.3 to 52.0 | CI eb53a65, after the clkbuf change |
-| divider_miscounts, 0.4 to 2.0 GHz | 0 | 0 | 0 | 0 | CI eb53a65, schematic |
-| start_error, started (DR-13) | at most 1%, 1 | 0.19, 1 | 0.34, 1 | 0.10, 1 | CI eb53a65, schematic |
-| start_error_pd_low | at most 1% | 0.15 | 0.28 | 0.09 | CI eb53a65, schematic, with the ramp sense |
+| range_low, lowest frequency of band 0 | at most 0.8 GHz | 0.439 | 0.346 | 0.548 | CI 9a81751, schematic |
+| range_high, highest frequency of band 15 | at least 1.0 GHz | 1.468 | 1.233 | 1.697 | CI 9a81751, schematic |
+| band_overlap, least adjacent pair | at least 20% | 71.9 | 64.5 | 76.2 | CI 9a81751, schematic |
+| band0_preset, band15_preset | at most 0.76, at least 1.05 GHz | 0.533, 1.302 | 0.413, 1.094 | 0.673, 1.519 | CI 9a81751, schematic |
+| kvco_linearity | 0.9 to 1.1 | 1.005 to 1.007 | 1.005 to 1.007 | 1.007 to 1.010 | CI 9a81751, schematic |
+| kvco_ends (DR-11) | 0.95 to 1.05 | 0.912 to 1.104 | 0.859 to 1.155 | 0.948 to 1.075 | CI 9a81751, schematic, open |
+| drift at fixed codes (DR-19) | at most 8% | 4.3 to 4.6 | 6.8 to 7.2 | 8.0 to 8.8 | CI 9a81751, schematic, open at ff |
+| vctrl_leak at 125 C | +/-50 nA | 0 | 0 | 0 | CI 9a81751, schematic |
+| bandwidth, after trim, ratios 16, 18, 20 | 1.5 to 2.5 MHz | 2.05 to 2.13 | 2.15 to 2.29 | 2.09 to 2.14 | CI 9a81751, model bench |
+| phase_margin | at least 55 deg | 62.0 | 60.1 to 60.6 | 61.5 to 61.6 | CI 9a81751, model bench |
+| lock_time, pd falling to lock | at most 25 us | 16.6 to 17.2 | 16.7 to 17.3 | 16.5 to 16.6 | CI 9a81751, model bench |
+| jitter, 10 kHz to 25 MHz, estimate | at most 15 ps rms | 14.30 | 14.96 | 13.26 | CI 9a81751, model bench |
+| trim_code (DR-4), lock_region (DR-2) | 2 to 62, 0.65 to 1.05 V | 19, 0.81 to 0.92 | 20 to 24, 0.74 to 0.85 | 18 to 19, 0.85 to 0.92 | CI 9a81751, model bench |
+| drift_lock, drift_window, drift_bandwidth, drift_phase_margin: trimmed at one end of temperature and supply, run at the other, -40 C with 1.89 V and 125 C with 1.71 V at tt, -40 C with 1.71 V and 125 C with 1.89 V at ss and ff (DR-5, DR-20) | locked, 0.45 to 1.25 V, 1.5 to 2.5 MHz, 55 deg | locked, 0.79 to 0.96 V, 1.53 to 2.82 MHz, 61.3 to 61.7 deg | locked, 0.70 to 0.99 V, 1.45 to 3.17 MHz, 57.4 to 61.9 deg | locked, 0.61 to 1.16 V, 1.67 to 3.17 MHz, 59.1 to 61.5 deg | CI 9a81751, drift bench (model), bandwidth open at every corner |
+| logic_bench, logic_reset | 0, 0 | 0, 0 | – | – | CI 9a81751, on the model tables of commit 021f39e |
+| slack, routing | at least 0 ns, 0 | 0.100, 0 | – | – | CI 9a81751, flow bench |
+| duty_cycle, 16 seeds | 46 to 54% | 49.1 to 51.8 | 49.5 to 52.1 | 48.0 to 50.9 | CI 9a81751, schematic, new output buffer |
+| duty_cycle_3sigma, mean less and plus three deviations over the seeds (printed, not judged) | 46 to 54% | 49.3 to 52.9 | 49.6 to 53.2 | 46.9 to 52.2 | CI 9a81751, schematic, new output buffer |
+| clkbuf power at the 1.0 GHz band at the preset, 16 seeds | reported only | 0.86 to 0.91 mW | 0.80 to 0.84 mW | 0.94 to 0.99 mW | CI 9a81751, clkout bench, schematic |
+| divider_miscounts, 0.4 to 2.0 GHz | 0 | 0 | 0 | 0 | CI 9a81751, schematic |
+| start_error, started (DR-13) | at most 1%, 1 | 0.15, 1 | 0.33, 1 | 0.10, 1 | CI 9a81751, schematic |
+| start_error_pd_low | at most 1% | 0.15 | 0.30 | 0.09 | CI 9a81751, schematic, with the ramp sense |
 | lock_tt and lock, settling run and check run | locked | locked | locked | locked | CI 9a81751, extracted pump |
 | loop_count, loop_correction, check run | 0, 0 | 0, 0 | 0, 0 | 0, 0 | CI 9a81751, every block on transistors |
 | phase_error, check run, zero of the net charge a cycle | at most 300 ps | 113.2 | 79.8 | 108.7 | CI 9a81751, every block on transistors, extracted pump |
 | pump_bench_agreement, pump deck at the loop's code and vctrl minus the check run | +/-20 ps | +4.5 | +9.5 | -0.6 | CI 9a81751 |
 | power, check run at 1.0 GHz | at most 14 mW | 3.22 | – | – | CI 9a81751, every block on transistors, extracted pump, new output buffer |
 | model_agreement, phase-step response | at most 20% | 1.57 | 1.89 | 1.71 | CI 9a81751, settling run |
-| model_pump_gain, model_kvco, model_bandwidth_fit | +/-3, +/-3, +/-10% | 0.27, -0.27, -3.8 | 1.33, 0.07, -2.5 | 0.11, -0.08, -1.7 | sim a6d3191, settling run |
-| start_excursion | at most 120 mV | 55.9 | 52.4 | 64.7 | sim a6d3191, settling run |
+| model_pump_gain, model_kvco, model_bandwidth_fit | +/-3, +/-3, +/-10% | 0.29, -0.37, -2.8 | 2.21, -0.14, -1.9 | 0.06, 0.01, -2.4 | CI 9a81751, settling run |
+| start_excursion | at most 120 mV | 55.9 | 53.2 | 67.2 | CI 9a81751, settling run |
 
-The jitter estimate lists 35 sources. At tt the V-to-I's low-node device and four summing-mirror devices carry 11 to 18% of the variance each, and the pump, filter resistor, divider and detector together 0.36% (`doc/phase_noise.png`, model 3167bb6 at tt). The stretch rows are printed and not judged: jitter_stretch (11 ps) is missed at every corner, and spur_stretch (-38 dBc) is met.
+The jitter estimate lists 35 sources. At tt the V-to-I's low-node device and four summing-mirror devices carry 11 to 18% of the variance each, and the pump, filter resistor, divider and detector together 0.35% (model bench of CI 9a81751 at tt; `doc/phase_noise.png` is drawn from model 3167bb6 at tt). The stretch rows are printed and not judged: jitter_stretch (11 ps) and phase_error_3sigma (300 ps, 316.2, 365.9 and 309.2 ps at tt, ss and ff) are missed at every corner, and spur_stretch (-38 dBc), spur_3sigma and duty_cycle_3sigma are met.
 
-The loop rows come from the loop bench's settling and check runs (section 4), each figure naming its run, with the extracted pump at every corner (bands 12, 14 and 9, codes 19, 23 and 18 at tt, ss and ff). `make loop`, the whole synthesizer on transistors for 90 cycles at tt on the same working tree, locked with a static phase error of 91.9 ps (mean of its last five errors, still moving by about 1.5 ps a cycle), 2.985 mW, model_error_pct 2.39 and pump_bench_agreement -16.3 ps, in 1316 CPU-s for its transient. The lock transient `doc/lock_transient.png` is drawn by `make loop` from that run, and the tuning curves `doc/vco_tuning.png` from the vco bench's tuning table of the `.ci/run` of commit 616930e at tt.
+The loop rows come from the loop bench's settling and check runs (section 4), each figure naming its run, with the extracted pump at every corner (bands 12, 14 and 9, codes 19, 24 and 19 at tt, ss and ff in CI 9a81751). `make loop`, the whole synthesizer on transistors for 90 cycles at tt on the working tree that became commit a6d3191, before the pump extraction with merged fingers and the new output buffer, locked with a static phase error of 91.9 ps (mean of its last five errors, still moving by about 1.5 ps a cycle), 2.985 mW, model_error_pct 2.39 and pump_bench_agreement -16.3 ps, in 1316 CPU-s for its transient. The lock transient `doc/lock_transient.png` is drawn by `make loop` from that run, and the tuning curves `doc/vco_tuning.png` from the vco bench's tuning table of the `.ci/run` of commit 616930e at tt.
 ## 3. Control logic and register port
 
 pll_ctrl runs on the reference clock (clk_ref). rst_n is asserted asynchronously and released on a clock edge, and every output is defined during and after reset. fb is counted by a Gray-code counter in its own clock domain and read in the reference domain through two flip-flops. Count windows open and close on the falling edge of clk_ref, half a period from the locked fb edge, so every count in lock is exact.
@@ -153,9 +153,9 @@ After reset pd is set. Clearing pd, with the wanted ratio in the same write, sta
 | Step | state | Action | Reference cycles |
 |---|---|---|---|
 | power-down | 0 | everything off | at least 16 after reset or a power-down request |
-| power-up | 1 | pd released, C1 preset | 64 |
+| power-up | 1 | pd released, C1 preset | 65 |
 | band search | 2 | loop open, 4-bit binary search and one neighbour window, 32-cycle windows | 185 |
-| trim | 3 | pump forced up, then down, at code 16, 192-cycle windows | about 460 |
+| trim | 3 | pump forced up, then down, at code 16, 192-cycle windows | 430 plus the code |
 | acquisition | 4 | preset released, detector enabled | until lock |
 | locked | 5 | lock set | until loss of lock |
 
@@ -167,7 +167,7 @@ Once locked, a window count other than 32, or UP or DN still high at the falling
 
 ### 3.5 Physical flow
 
-pll_ctrl goes through the stock OpenROAD flow on sky130hd by one script (`flow/run.sh`, `make flow`), routed to the end. The constraints (`flow/pll_ctrl.sdc`) give clk_ref at 50 MHz and fb as an asynchronous second clock at 9.0 ns, the period of band 15's highest frequency at ff (1.697 GHz, oscillator bench at ff on the schematic) over 16, rounded down. up and dn arrive up to 3 ns after the rising edge of clk_ref, the register port has 6 ns on each side, and the analog controls have half a period. Setup and hold are timed at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty views, the nearest that the kit's hd library has to the project's corners, with a 5% derate early and late. The flow bench reads the flow's own reports and prints the worst slack and the count of routing violations and unrouted nets. In the flow bench's run on the working tree that became commit 3167bb6 the worst slack was 0.100 ns (hold at the fast corner) with no violation, and pll_ctrl took 15,720 um2 of standard cells at 48% utilisation on a die of about 189 x 189 um (reported only).
+pll_ctrl goes through the stock OpenROAD flow on sky130hd by one script (`flow/run.sh`, `make flow`), routed to the end. The constraints (`flow/pll_ctrl.sdc`) give clk_ref at 50 MHz and fb as an asynchronous second clock at 9.0 ns, the period of band 15's highest frequency at ff (1.697 GHz, oscillator bench at ff on the schematic) over 16, rounded down. up and dn arrive up to 3 ns after the rising edge of clk_ref, the register port has 6 ns on each side, and the analog controls have half a period. Setup and hold are timed at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty views, the nearest that the kit's hd library has to the project's corners, with a 5% derate early and late. The flow bench reads the flow's own reports and prints the worst slack and the count of routing violations and unrouted nets. In the flow bench of CI 9a81751 the worst slack was 0.100 ns (hold at the fast corner) with no violation. In the flow bench's run on the working tree that became commit 3167bb6, with the same pll_ctrl and flow, pll_ctrl took 15,720 um2 of standard cells at 48% utilisation on a die of about 189 x 189 um (reported only).
 
 ## 4. Loop model
 
@@ -230,7 +230,7 @@ The folders are listed in the table below.
 
 ## 7. Open items
 
-Everything not met or not built yet stands in `signoff/pending`, which CI prints. The rows still missed are the oscillator's drift at fixed codes at ff, Kvco at the window's ends, the pump's pulse gain over the trim's assumption, the static phase error at the drift points, and, since the pump-and-detector bench runs at the loop's code with the loop's drivers, the static phase error under mismatch at ss (330.8 ps in one of 16 seeds), each with its best figure. With the loop trimmed at one end of temperature and supply and run at the other (DR-20), its bandwidth leaves 1.5 to 2.5 MHz at every corner, while lock, the control window and the margin hold. A noise-transient check of the jitter estimate (DR-25) is not built yet. At the crossings (design notes, section 3) the duty cycle and the drift-point phase error are open, and the new output buffer has no planted fault yet. CI took 27.6 minutes and 191 CPU-minutes on a fresh clone (section 8).
+Everything not met or not built yet stands in `signoff/pending`, which CI prints. The rows still missed are the oscillator's drift at fixed codes at ff, Kvco at the window's ends, the pump's pulse gain over the trim's assumption, the static phase error at the drift points, and, since the pump-and-detector bench runs at the loop's code with the loop's drivers, the static phase error under mismatch at ss (319.5 ps, 3 of 16 seeds over 300 ps in CI 9a81751), each with its best figure. With the loop trimmed at one end of temperature and supply and run at the other (DR-20), its bandwidth leaves 1.5 to 2.5 MHz at every corner, while lock, the control window and the margin hold. The logic bench's cases short_0.1pct and short_0.5pct claim lock on a loop that slips too slowly for the count windows and stand as listed misses (DR-8). A noise-transient check of the jitter estimate (DR-25) is not built yet, and the estimate leaves 0.04 ps of margin at ss in CI 9a81751. At the crossings (design notes, section 3) the duty cycle and the drift-point phase error are open, and the new output buffer has no planted fault yet. CI took 27.6 minutes and 191 CPU-minutes on a fresh clone (section 8).
 
 ## 8. Run time
 
@@ -240,7 +240,7 @@ The CPU of each bench is listed in the table below, in CPU-minutes summed over i
 
 | Bench | tt | ss | ff | All |
 |---|---|---|---|---|
-| clkout | 3.8 (17) | 3.1 (17) | 4.3 (17) | 11.2 |
+| clkout | 3.8 (16) | 3.1 (16) | 4.3 (16) | 11.2 |
 | divider | 4.3 (1) | 4.0 (1) | 4.5 (1) | 12.9 |
 | drift | 10.1 (1) | 9.0 (1) | 11.1 (1) | 30.2 |
 | loop | 8.0 (1) | 8.3 (1) | 10.2 (1) | 26.6 |
