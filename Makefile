@@ -90,6 +90,11 @@ filter-check:
 divider-check:
 	$(PYTHON) -m txpll.divider_check
 
+# clk_out duty at tt with the buffer from its schematic; the buffer fault's check
+.PHONY: clkbuf-check
+clkbuf-check:
+	$(PYTHON) -m txpll.clkbuf_check
+
 # highest frequency that each ratio still divides, above the signed-off span
 .PHONY: divider-limit
 divider-limit:

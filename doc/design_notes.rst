@@ -2645,6 +2645,19 @@ The buffer draws 0.893 mW at tt (0.683 mW before), and its rise and fall into
 100 fF at ss are 77 and 81 ps (unit deck). The divider bench at ss read no
 miscount with the new buffer as its load.
 
+**Planted fault.** The buffer's planted slip draws the merge pull-up XMP10 at
+0.15 um, the kit's minimum and the length of the merge gate's NMOS, in place
+of 0.5 um, while XMP11 keeps 0.5 um. With the clock selected, mux and then
+clk_out rise early, and the duty climbs. ``make clkbuf-check`` runs the
+clkout bench's session at tt without mismatch, on the schematics of the
+oscillator, div2 and clkbuf, and holds the duty at each of its seven points
+to the duty_cycle row, in about 15 CPU-s. Without the slip the duty reads
+50.15 to 51.10%, and with it 54.73 to 58.04%, over the row at every point
+(``make clkbuf-check`` on a copy of the working tree and on a patched copy).
+In design runs of the same session at ss, ff and the four crossings the
+slip's worst point lay over 54% as well, and so did those of two other slips
+that were tried (XMN14 at L = 0.15 um and XR6 shorted, the latter below 46%).
+
 10.3 Lock claim on the regenerated tables
 -----------------------------------------
 

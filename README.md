@@ -206,6 +206,7 @@ make test           # pytest, then signoff run on every configuration in signoff
 | `make noise-plot` | the model bench at tt and `doc/phase_noise.png`, phase noise by source |
 | `make flow` | pll_ctrl through the stock OpenROAD flow on sky130hd into `build/flow` (`flow/run.sh`) |
 | `make filter-check` | the model's filter deck on the schematic at tt, and the sampled loop's phase margin after trim at each ratio with the committed tt model, held to the phase_margin row; the filter fault's check |
+| `make clkbuf-check` | the clkout bench's session at tt, nominal, on the schematics of the oscillator, div2 and clkbuf, with the duty of clk_out at each of its seven points held to the duty_cycle row; the output buffer fault's check, about 15 CPU-s |
 | `make divider-limit` | the divider bench with its search above the span, the highest frequency each ratio divides at `CORNER` (default tt), into `build/divider_limit_CORNER.txt` |
 | `make cold-start-plot` | pll_ctrl's cold start against the model with the committed tt parameters, drawn into `doc/cold_start.png` |
 | `make power-split` | supply power of each block in lock at tt (`bench/power.spice`, about 12 CPU-minutes, outside CI), with the extracted pump of `CP_NETLIST` |
@@ -230,7 +231,7 @@ The folders are listed in the table below.
 
 ## 7. Open items
 
-Everything not met or not built yet stands in `signoff/pending`, which CI prints. The rows still missed are the oscillator's drift at fixed codes at ff, Kvco at the window's ends, the pump's pulse gain over the trim's assumption, the static phase error at the drift points, and, since the pump-and-detector bench runs at the loop's code with the loop's drivers, the static phase error under mismatch at ss (319.5 ps, 3 of 16 seeds over 300 ps in CI 9a81751), each with its best figure. With the loop trimmed at one end of temperature and supply and run at the other (DR-20), its bandwidth leaves 1.5 to 2.5 MHz at every corner, while lock, the control window and the margin hold. The logic bench's cases short_0.1pct and short_0.5pct claim lock on a loop that slips too slowly for the count windows and stand as listed misses (DR-8). A noise-transient check of the jitter estimate (DR-25) is not built yet, and the estimate leaves 0.04 ps of margin at ss in CI 9a81751. At the crossings (design notes, section 3) the duty cycle and the drift-point phase error are open, and the new output buffer has no planted fault yet. CI took 27.6 minutes and 191 CPU-minutes on a fresh clone (section 8).
+Everything not met or not built yet stands in `signoff/pending`, which CI prints. The rows still missed are the oscillator's drift at fixed codes at ff, Kvco at the window's ends, the pump's pulse gain over the trim's assumption, the static phase error at the drift points, and, since the pump-and-detector bench runs at the loop's code with the loop's drivers, the static phase error under mismatch at ss (319.5 ps, 3 of 16 seeds over 300 ps in CI 9a81751), each with its best figure. With the loop trimmed at one end of temperature and supply and run at the other (DR-20), its bandwidth leaves 1.5 to 2.5 MHz at every corner, while lock, the control window and the margin hold. The logic bench's cases short_0.1pct and short_0.5pct claim lock on a loop that slips too slowly for the count windows and stand as listed misses (DR-8). A noise-transient check of the jitter estimate (DR-25) is not built yet, and the estimate leaves 0.04 ps of margin at ss in CI 9a81751. At the crossings (design notes, section 3) the duty cycle and the drift-point phase error are open. CI took 27.6 minutes and 191 CPU-minutes on a fresh clone (section 8).
 
 ## 8. Run time
 
