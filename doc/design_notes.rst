@@ -302,7 +302,7 @@ code 32 the slope is 125 uA over +-40 ps and 112 uA over +-1 ns, because the
 current at the end of a long pulse falls toward its DC value (98.8 uA). Fix:
 the gain is taken against the offset, and a droop time constant (610 ps at
 tt) is fitted from one run at +-1 ns, so the model delivers
-offset_c + sign(d) (I_dc |d| + (g - I_dc) tau (1 - exp(-|d| / tau))) a cycle.
+``offset_c + sign(d) (I_dc |d| + (g - I_dc) tau (1 - exp(-|d| / tau)))`` a cycle.
 At tt the pump row then read -0.3% and the model's phase-step response agreed
 with the transistors within 1.2% of the step. A linear loop fitted to the
 2 ns step still read 15% below the small-signal bandwidth, because that step
@@ -782,62 +782,62 @@ Each block's shortest bench ran once, without mismatch, at the four crossings
 of ``bench/crossings.toml``: ss_cold (ss models, 1.71 V, -40 C, high R and C),
 ff_hot (ff models, 1.71 V, 125 C, low R and C), ss_lowrc (ss models, 1.71 V,
 125 C, low R and C) and ff_highrc (ff models, 1.89 V, -40 C, high R and C).
-The clkout bench also ran with 16 mismatch seeds at each crossing. Every
-figure comes from ``signoff sim`` on that configuration. The pfdcp figures
-are on the drawn pump, extracted with its wiring capacitance, and every other
-figure is a schematic figure. The vco runs came after the drift correction
-and before the fast-start tail boost, which leaves the vco bench's figures
-unchanged at ss_cold and tt. The divider runs at ss_cold, ff_hot and ss_lowrc
-came on the final circuits, the one at ss_cold with the fix it prompted. The
-clkout, pfdcp and startup runs and the divider runs at ff_highrc came at
-commit f776efa. The divider limit is the highest input frequency that every
-ratio still divides, from the search above the span (``make
-divider-limit``). The table below gives the figures that bear on a row.
+The runs hold the output buffer of section 10.2, the drift points 0.56 and
+1.27 V of section 10.1 and the pump extraction with merged fingers. Every
+figure below comes from ``signoff sim`` of commit fdc7a77 on
+``bench/crossings.toml`` (the runs of ``make crossings``, nominal). The pfdcp
+figures are on the drawn pump, extracted with its wiring capacitance, and
+every other figure is a schematic figure. The pump-and-detector bench runs
+code 18 at the crossings, as at every corner other than tt, ss and ff
+(DR-21). The duty row gives the clkout bench's seven points, and the static
+phase error row the magnitudes at 0.65, 0.85 and 1.05 V. The duty cycle over
+16 mismatch seeds at the crossings is given in section 10.2.
+
+The table below gives the figures that bear on a row.
 
 =========================  ==============  ==============  ==============  ==============
 Figure                     ss_cold         ff_hot          ss_lowrc        ff_highrc
 =========================  ==============  ==============  ==============  ==============
-range_low (GHz)            0.356           0.605           0.570           0.324
-range_high (GHz)           1.304           1.642           1.430           1.357
-band_overlap (%)           63.8            70.1            63.4            65.0
-band0_preset (GHz)         0.423           0.693           0.637           0.410
-band15_preset (GHz)        1.145           1.487           1.325           1.198
-drift (%)                  6.4 to 6.7      8.1 to 9.1      9.0 to 12.6     8.2 to 13.0
-kvco_ends                  0.90 to 1.11    0.87 to 1.15    0.83 to 1.20    0.97 to 1.05
-duty, no mismatch (%)      49.58           51.77           51.24           47.05
-duty, 16 seeds (%)         48.24 to 50.35  50.64 to 52.26  50.09 to 52.05  45.50 to 47.79
-start_error (%)            0.08            0.31            0.36            0.17
-start_error_pd_low (%)     1.95 / 0.07     1.02            0.63 / 0.63     3.84 / 0.16
+range_low (GHz)            0.3534          0.5987          0.5659          0.3208
+range_high (GHz)           1.287           1.623           1.419           1.335
+band_overlap (%)           62.93           69.87           62.91           64.01
+band0_preset (GHz)         0.4171          0.6841          0.6315          0.4036
+band15_preset (GHz)        1.132           1.470           1.315           1.182
+drift (%)                  6.76 to 7.22    7.99 to 9.02    8.60 to 12.26   8.06 to 12.78
+kvco_ends                  0.910 to 1.102  0.874 to 1.142  0.819 to 1.197  0.969 to 1.052
+duty, no mismatch (%)      50.29 to 51.34  48.99 to 49.79  49.40 to 49.95  48.37 to 50.53
+start_error (%)            0.095           0.330           0.360           0.124
+start_error_pd_low (%)     0.074           1.065           0.628           0.116
 divider miscounts          0               0               0               0
-divider limit (GHz)        2.4             3.8             3.0             4.2
-static phase error (ps)    65 to 157       18 to 95        2 to 75         1 to 91
-SPE at 0.48 V (ps)         22              174             172             168
-SPE at 1.34 V (ps)         347             322             448             137
-spur (dBc)                 -66.0           -58.3           -58.9           -59.7
-drift points spur (dBc)    -59.8           -54.3           -54.2           -55.1
+static phase error (ps)    22.5 to 93.7    33.6 to 257.5   56.3 to 268.6   10.9 to 266.1
+SPE at 0.56 V (ps)         170.4           320.5           342.5           327.5
+SPE at 1.27 V (ps)         153.7           164.3           228.7           50.0
+pulse_gain_ratio           0.904 to 0.965  0.938 to 1.142  0.923 to 1.045  0.921 to 1.034
+spur (dBc)                 -55.70          -51.60          -51.60          -52.55
+drift points spur (dBc)    -53.24          -49.74          -49.51          -50.57
 =========================  ==============  ==============  ==============  ==============
 
-Five rows missed at the crossings. Under mismatch the duty cycle read 45.5%
-at ff_highrc, where 2 of 16 seeds fell below the 46% of duty_cycle, because
-the ring's own duty there is 44.5 to 46.7%. Only ss_cold kept the 2% margin
-that DR-17 asks, since the nominal duty at ff_highrc and the greatest seeds at
-ff_hot (52.26%) and ss_lowrc (52.05%) lay beyond it. The buffer was changed
-after these runs (section 1.1, duty spread at the crossings), and the row now
-holds at all seven corners with at least 0.8% of margin. On the extracted pump the static phase
-error at 1.34 V, the high drift point, reaches 448 ps at ss_lowrc, 347 ps at
-ss_cold and 322 ps at ff_hot against the 300 ps of phase_error_drift, where
-the schematic pump gave 350 ps at ss_lowrc. The slow supply ramp with pd low
-left 3.84% at ff_highrc, 1.95% at ss_cold and 1.02% at ff_hot against the
-1% of start_error_pd_low, as at the main corners. With the ramp sense of
-section 1.1 (the second figure of that line, startup bench at ss_cold,
-ss_lowrc and ff_highrc, and 1.02% again at ff_hot) only ff_hot misses. The project's drift and
-kvco_ends rows miss there as at the main corners, worst at ss_lowrc and
-ff_highrc, where the res_high_po share and the PMOS share of the fixed
-current move against each other. Every other figure meets its row. At the
-start of the crossing runs ss_cold failed the start-up bench (the fast start
-too slow from an empty filter) and stopped the divider bench (its driver),
-both mended as section 1 describes. The crossing misses stand in the
-project's list of open items.
+Five rows miss at the crossings. The project's drift and kvco_ends rows miss
+as at the main corners. The drift at fixed codes reads 9.02% at ff_hot, 12.26%
+at ss_lowrc and 12.78% at ff_highrc against the 8% of the row. ss_cold holds
+with the figures of ss (6.76 to 7.22%), whose process and R and C corner it
+shares, since the row sweeps temperature and supply itself. Kvco at the ends
+leaves 0.95 to 1.05 at every crossing, most at ss_lowrc, and ff_highrc misses
+only at the top (1.052). At the 0.56 V drift point the static phase error
+reads 320.5 ps at ff_hot, 342.5 ps at ss_lowrc and 327.5 ps at ff_highrc
+against the 300 ps of phase_error_drift, as at ss, where the nominal run gave
+322.3 ps (fresh-clone .ci/run of commit 9a81751). At 1.27 V it stays within
+228.7 ps at every crossing. After the 100 us supply ramp with pd low the start
+error at ff_hot is 1.065% against the 1% of start_error_pd_low, because the
+fast-start window does not open on that ramp (section 1.1). The pulse gain
+ratio at code 16 reads 1.142 at ff_hot against the 0.89 to 1.11 of
+pulse_gain_ratio, beyond the 1.014 to 1.079 of the nominal runs at tt, ss and
+ff (fresh-clone .ci/run of commit 9a81751). The duty cycle, the start error
+after pd pulses and pd-held ramps, the divider and the spurs meet their rows
+at every crossing, and so do the rows that the table omits (kvco_linearity
+1.005 to 1.021, vctrl_leak 0 nA, started). The divider limit was not measured
+again, since the divider bench reads no miscount at any crossing. The crossing
+misses stand in the project's list of open items.
 
 4. Run times
 ============
@@ -1132,7 +1132,7 @@ static phase error, 1 dB of spur and 0.5% of pulse gain.
    oscillator's device names and sizes. This took 39% off the charge runs and
    37% off the gain deck. Its input pair draws no gate current in the kit's
    models, so the input only adds capacitance on vctrl. The ac runs put it at
-   42 fF (|Z| at 50 MHz went from 704 to 711 Ohm without it, 0.08 dB of
+   42 fF (the magnitude of Z at 50 MHz went from 704 to 711 Ohm without it, 0.08 dB of
    spur), so the pfdcp deck carries a 42 fF capacitor on vctrl in its place.
    The model decks have no ac run and need none.
 3. Slow falling edges. Falls of 1.5 ns, placed a quarter period after the
