@@ -33,7 +33,7 @@ The blocks are listed in the table below.
 
 ## 2. Results
 
-The figures below come from several runs, and the run column of each table names the one a figure comes from. The `.ci/run` of commit 9a81751 is the last whole sign-off, and its circuits are those of the present tree. It signed off the pump (SIGNOFF PASS) and ended SIGNOFF OPEN for the synthesizer with 39 of 45 items met, every failing row being listed in `signoff/pending` (section 7), in 1654 s. `doc/datasheet.rst` gives every row from that run. The runs are these.
+The figures below come from several runs, and the run column of each table names the one a figure comes from. The `.ci/run` of commit 9a81751 is the last whole sign-off, and its circuits are those of the present tree. It signed off the pump (SIGNOFF PASS) and ended SIGNOFF OPEN for the synthesizer with 39 of 45 items met, every failing row being listed in `signoff/pending` (section 7), in 1654 s. `doc/datasheet.rst` gives every row from that run. The `.ci/run` of commit e61f388 on a fresh clone, after the output buffer's planted fault, the drift study and the crossings, printed the same figure for every row, and SIGNOFF PASS for the pump, in 1576 s. The runs are these.
 
 | Run | What was run |
 |---|---|
@@ -231,22 +231,22 @@ The folders are listed in the table below.
 
 ## 7. Open items
 
-Everything not met or not built yet stands in `signoff/pending`, which CI prints. The rows still missed are the oscillator's drift at fixed codes at ff, Kvco at the window's ends, the pump's pulse gain over the trim's assumption, the static phase error at the drift points, and, since the pump-and-detector bench runs at the loop's code with the loop's drivers, the static phase error under mismatch at ss (319.5 ps, 3 of 16 seeds over 300 ps in CI 9a81751), each with its best figure. With the loop trimmed at one end of temperature and supply and run at the other (DR-20), its bandwidth leaves 1.5 to 2.5 MHz at every corner, while lock, the control window and the margin hold. The logic bench's cases short_0.1pct and short_0.5pct claim lock on a loop that slips too slowly for the count windows and stand as listed misses (DR-8). A noise-transient check of the jitter estimate (DR-25) is not built yet, and the estimate leaves 0.04 ps of margin at ss in CI 9a81751. At the crossings (design notes, section 3) the duty cycle and the drift-point phase error are open. CI took 27.6 minutes and 191 CPU-minutes on a fresh clone (section 8).
+Everything not met or not built yet stands in `signoff/pending`, which CI prints. The rows still missed are the oscillator's drift at fixed codes at ff, Kvco at the window's ends, the pump's pulse gain over the trim's assumption, the static phase error at the drift points, and, since the pump-and-detector bench runs at the loop's code with the loop's drivers, the static phase error under mismatch at ss (319.5 ps, 3 of 16 seeds over 300 ps in CI 9a81751), each with its best figure. With the loop trimmed at one end of temperature and supply and run at the other (DR-20), its bandwidth leaves 1.5 to 2.5 MHz at every corner, while lock, the control window and the margin hold. The logic bench's cases short_0.1pct and short_0.5pct claim lock on a loop that slips too slowly for the count windows and stand as listed misses (DR-8). A noise-transient check of the jitter estimate (DR-25) is not built yet, and the estimate leaves 0.04 ps of margin at ss in CI 9a81751. The drift bandwidth's three design studies on the model (design notes, section 10.4, `make drift-study`) show that only a pump current falling as 1/vdd squared would hold it, which needs a reference independent of the supply that the IP does not have. At the crossings (design notes, section 3) drift, kvco_ends, the static phase error at the 0.56 V drift point, start_error_pd_low at ff_hot and pulse_gain_ratio at ff_hot miss, while the duty cycle holds. CI took 26.3 minutes and 180 CPU-minutes on a fresh clone (section 8).
 
 ## 8. Run time
 
-`.ci/run` prints its own wall time and its CPU time, user and system with every child process. The `.ci/run` of commit 9a81751 on a fresh clone with an empty HOME took 1654 s and 191 CPU-minutes (user 11347 s, system 139 s) on this machine kind (8 vCPUs), against 2349 s and 282 CPU-minutes for commit 4c0d143 and 6395 s and 761 CPU-minutes for commit 488c084. Most of the cut comes from the pump's extraction with its parallel fingers merged (design notes, section 9.6), and the drift bench now runs at three corners (section 10.1).
+`.ci/run` prints its own wall time and its CPU time, user and system with every child process. The `.ci/run` of commit e61f388 on a fresh clone with an empty HOME took 1576 s and 180 CPU-minutes (user 10671 s, system 136 s) on this machine kind (8 vCPUs), against 1654 s and 191 CPU-minutes for commit 9a81751, 2349 s and 282 CPU-minutes for commit 4c0d143 and 6395 s and 761 CPU-minutes for commit 488c084. Most of the cut since commit 488c084 comes from the pump's extraction with its parallel fingers merged (design notes, section 9.6), and the drift bench runs at three corners (section 10.1). CPU figures on this machine move by several percent from run to run with the same benches.
 
-The CPU of each bench is listed in the table below, in CPU-minutes summed over its runs at each corner (the count of runs in parentheses), from the `cpu_s` that each bench prints in the `.ci/run` of commit 9a81751.
+The CPU of each bench is listed in the table below, in CPU-minutes summed over its runs at each corner (the count of runs in parentheses), from the `cpu_s` that each bench prints in the `.ci/run` of commit e61f388.
 
 | Bench | tt | ss | ff | All |
 |---|---|---|---|---|
-| clkout | 3.8 (16) | 3.1 (16) | 4.3 (16) | 11.2 |
-| divider | 4.3 (1) | 4.0 (1) | 4.5 (1) | 12.9 |
-| drift | 10.1 (1) | 9.0 (1) | 11.1 (1) | 30.2 |
-| loop | 8.0 (1) | 8.3 (1) | 10.2 (1) | 26.6 |
-| model | 5.6 (1) | 5.2 (1) | 7.0 (1) | 17.7 |
-| pfdcp | 18.2 (17) | 17.3 (17) | 19.8 (17) | 55.3 |
-| startup | 2.4 (1) | 2.4 (1) | 2.4 (1) | 7.3 |
+| clkout | 3.4 (16) | 2.6 (16) | 4.1 (16) | 10.1 |
+| divider | 4.0 (1) | 3.8 (1) | 4.5 (1) | 12.3 |
+| drift | 9.4 (1) | 8.3 (1) | 9.9 (1) | 27.6 |
+| loop | 7.6 (1) | 7.4 (1) | 9.5 (1) | 24.5 |
+| model | 5.2 (1) | 5.0 (1) | 6.5 (1) | 16.7 |
+| pfdcp | 17.2 (17) | 16.4 (17) | 18.3 (17) | 51.9 |
+| startup | 2.5 (1) | 2.4 (1) | 2.5 (1) | 7.4 |
 
-The vco bench prints its CPU in a log line of its own and is not in the table. The flow, logic and fault runs and the pump's own sign-off are not in it either.
+The vco bench prints its CPU in a log line of its own and is not in the table. The flow, logic and fault runs and the pump's own sign-off are not in it either. The faults took 155 s of wall time, with the output buffer's check adding about 30 CPU-s.
