@@ -55,6 +55,14 @@ def test_white_frequency_noise_of_a_free_running_oscillator():
     assert result.spectra["ring"][0] == pytest.approx(h0 / F1 ** 2, rel=1e-9)
 
 
+def test_output_phase_noise_sums_every_source():
+    free = flat_loop(0.0)
+    result = jitter.estimate(free, [Source("a", "vco_frequency", 40.0, 0.0),
+                                    Source("b", "vco_frequency", 120.0, 0.0)])
+    expected = 10 * math.log10(160.0 / 1e6 ** 2 / 2)
+    assert jitter.phase_noise(result, 1e6) == pytest.approx(expected, abs=1e-3)
+
+
 def test_flicker_frequency_noise_closed_form():
     h = 4e6                                          # Hz^2, S_f = h / f
     free = flat_loop(0.0)

@@ -310,6 +310,11 @@ def table(result):
     return lines
 
 
+def phase_noise(result, f_hz):
+    """L(f) of the output in dBc/Hz at f_hz, every source summed."""
+    return float(dbc(sum(result.at(source.name, f_hz) for source in result.sources)))
+
+
 def write_spectra(result, path):
     """CSV of S_phi_out (rad^2/Hz) against offset, one column a source and the total."""
     names = [source.name for source in result.sources]

@@ -24,6 +24,7 @@ from txpll.model import RATIOS, ModelError, TuningCurve, load_params, sampled_lo
 # Settings
 # ----------------------------------------------------------------------------
 SPECTRA = "phase_noise.csv"
+PHASE_NOISE_AT = (1e5, 1e6, 1e7)
 
 
 def _cold_starts(path, build, parameters=None):
@@ -120,6 +121,9 @@ def random_jitter(params, results, folder):
           "external and not included.", file=sys.stderr)
     for line in jitter.table(result):
         print(line, file=sys.stderr)
+    levels = ", ".join(f"{jitter.phase_noise(result, offset):.1f} dBc/Hz at {offset / 1e6:g} MHz"
+                       for offset in PHASE_NOISE_AT)
+    print(f"output phase noise {levels}", file=sys.stderr)
 
 
 # ----------------------------------------------------------------------------
