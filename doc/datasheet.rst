@@ -681,14 +681,17 @@ extracted), against 300 ps. Every figure over 300 ps lies at 0.56 V. In this
 run the drift rows stay within 0.614 and 1.156 V (section 6.2).
 
 **Bandwidth over temperature and supply (drift_bandwidth).** With the loop
-trimmed at one end of temperature and supply and run at the other (DR-20),
-the bandwidth reads 1.529 to 2.817 MHz at tt, 1.447 to 3.170 MHz at ss and
-1.670 to 3.173 MHz at ff, against 1.5 to 2.5 MHz, while lock, the control
-window and the margin hold (drift bench, model, section 6.2). The trims at
-the two ends set codes 15 to 16 and 22 to 25 at tt, 21 to 23 and 11 to 13 at
-ss, and 21 to 23 and 18 to 19 at ff, so the pump current and the oscillator
-gain at fixed codes move the loop gain between the ends. No design change has
-been made for it yet.
+trimmed at one end of temperature and supply and run at the other (DR-20), the
+bandwidth reads 1.529 to 2.817 MHz at tt, 1.447 to 3.170 MHz at ss and 1.670
+to 3.173 MHz at ff, against 1.5 to 2.5 MHz, while lock, the control window and
+the margin hold (drift bench, model, section 6.2). The trims at the two ends
+set codes 15 to 16 and 22 to 25 at tt, 21 to 23 and 11 to 13 at ss, and 21 to
+23 and 18 to 19 at ff, so the pump current and the oscillator gain at fixed
+codes move the loop gain between the ends. Kvco goes about as vdd squared and
+the pump's Icp x R as vdd. Studies on the model show that only a pump current
+falling as 1/vdd squared would hold the row, which needs a reference
+independent of the supply that this IP does not have (design notes, section
+10.4).
 
 **Jitter estimate (jitter).** The estimate reads 14.30, 14.96 and 13.26 ps at
 tt, ss and ff against 15 ps, which leaves 0.04 ps of margin at ss (model
