@@ -95,6 +95,15 @@ divider-check:
 clkbuf-check:
 	$(PYTHON) -m txpll.clkbuf_check
 
+# accumulated jitter of the free-running oscillator at tt, noise transient against the estimate
+JITTER_RUN ?= build/signoff/txpll.sim.model/spec/model/tt
+
+.PHONY: jitter-check
+jitter-check:
+	@mkdir -p build
+	@$(PYTHON) -m txpll.jitter_check $(JITTER_RUN) > build/jitter_check.txt 2>&1; status=$$?; \
+	    cat build/jitter_check.txt; exit $$status
+
 # highest frequency that each ratio still divides, above the signed-off span
 .PHONY: divider-limit
 divider-limit:

@@ -719,6 +719,38 @@ vco bench at tt, every oscillator row as before): 14.0 ps at tt. Attempt 2 is
 in the schematic. What remains is shared by XMS5, XMX5, XMS1, XMS2 and XMS3
 at 11 to 18% each.
 
+**Estimate against a noise transient (DR-25).** The oscillator part of the
+jitter estimate was checked against a noise transient by ``make jitter-
+check`` on the working tree at commit d3ffff9 (schematic, tt). The free-
+running oscillator runs at band 10 and 0.8987 V, the lock point of the
+estimate in the model bench, with a seeded noise current across the channel
+of each of the 34 devices of the nine sources that carry 93.3% of the
+estimate's variance. Each current is white plus flicker, sized from its
+device's own .noise spectrum. The white part is a held trrandom sequence and
+the flicker a seeded 1/f sequence read from a file, and the ring devices'
+currents follow their noise over the cycle. The accumulated jitter of n1 over
+two seeded runs of 3 us is compared in the table below with the estimator's
+prediction for the same sources from 0.3 to 449 MHz.
+
+========  =======  ============  =============  =====  ===============
+Span      Periods  Transient     Prediction     Ratio  Scatter, 1 sigma
+========  =======  ============  =============  =====  ===============
+100 ns    90       12.82 ps      14.11 ps       0.909  8.7%
+200 ns    179      19.56 ps      21.50 ps       0.910  12.6%
+500 ns    449      32.68 ps      36.82 ps       0.888  19.7%
+1000 ns   897      47.84 ps      48.28 ps       0.991  26.4%
+========  =======  ============  =============  =====  ===============
+
+The transient agrees within 25% at every span, so the check is met. It reads
+9 to 11% below the prediction from 100 to 500 ns. The statistical scatter,
+worked out from the prediction's own spectrum, is 9% at 100 ns and 26% at 1
+us, so the 1 us figure bounds the estimate only loosely. The run took 1595
+CPU-s. The check covers the oscillator's noise model (kick sensitivities,
+bias-node gains and fits), not the loop shaping or the pump, filter, divider
+and detector sources, which carry under 1% at tt. The bias devices are sized
+at the operating point with the ring at its metastable point, as the
+estimator does.
+
 1.9 pll_ctrl flow
 -----------------
 
