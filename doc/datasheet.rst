@@ -502,6 +502,30 @@ Density rules and antenna rules were not run, and the pump bench ran without
 mismatch. The benches of the synthesizer simulate a netlist of the same
 extraction with its parallel fingers merged into devices with a multiplier.
 
+6.5 Phase noise and figure of merit
+-----------------------------------
+
+The output phase noise is the model bench's estimate at the slowest trimmed
+loop of each corner, from simulated device noise of the schematic blocks and
+the extracted pump, with the reference excluded. The figure of merit is 10 log
+of the rms jitter squared over 1 s squared times the power over 1 mW, with the
+power of the loop bench's check run at 1.0 GHz. The table below gives the
+figures of the fresh-clone ``.ci/run`` of commit e61f388, whose model and loop
+figures equal those of commit 9a81751.
+
+======  ===============  ===============  ===============  =========  =========  ========
+Corner  L at 100 kHz     L at 1 MHz       L at 10 MHz      Jitter     Power      FoM
+======  ===============  ===============  ===============  =========  =========  ========
+tt      -92.2 dBc/Hz     -88.5 dBc/Hz     -108.4 dBc/Hz    14.30 ps   3.22 mW    -211.8 dB
+ss      -90.7 dBc/Hz     -88.5 dBc/Hz     -108.0 dBc/Hz    14.96 ps   2.80 mW    -212.0 dB
+ff      -94.4 dBc/Hz     -88.7 dBc/Hz     -108.8 dBc/Hz    13.26 ps   3.78 mW    -211.8 dB
+======  ===============  ===============  ===============  =========  =========  ========
+
+The jitter is integrated from 10 kHz to 25 MHz. The power at ss and ff is
+printed by the check run and not judged. ``doc/phase_noise.png`` shows the
+output phase noise at tt by source. At tt the oscillator's bias path carries
+about 70% of the variance (section 9.4).
+
 7. Power by block
 =================
 
@@ -695,8 +719,11 @@ independent of the supply that this IP does not have (design notes, section
 
 **Jitter estimate (jitter).** The estimate reads 14.30, 14.96 and 13.26 ps at
 tt, ss and ff against 15 ps, which leaves 0.04 ps of margin at ss (model
-bench). It has not been checked against a free-running oscillator run with
-seeded noise sources (DR-25), because that check is not built yet.
+bench). Its oscillator part was checked against a free-running oscillator with
+seeded noise currents on the devices of 93% of the variance at tt (make
+jitter-check on the working tree at commit d3ffff9), and the transient read 1
+to 11% below the estimate over 100 ns to 1 us, within the 25% asked. A bias
+path that brings the jitter to 10 ps is not built.
 
 **Start with pd low at one crossing.** With pd low through supply ramps of 1
 and 100 us the start error reads 0.15, 0.30 and 0.09% at tt, ss and ff with

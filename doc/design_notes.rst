@@ -751,6 +751,42 @@ and detector sources, which carry under 1% at tt. The bias devices are sized
 at the operating point with the ring at its metastable point, as the
 estimator does.
 
+**Bias path for a lower jitter (DR-25).** Two changes to the oscillator's
+bias path were tried in design runs on the schematic and are not in it,
+because each made the drift at fixed codes worse at one corner. The figures
+come from ``signoff sim`` of the model and vco benches on copies of the
+working tree at commit d3ffff9 with the change, against the fresh-clone
+``.ci/run`` of commit 9a81751.
+
+1. NMOS summing diode. XMS5 (5.4/0.5 um) carried 17.8% of the variance at
+   tt. The kit's NMOS threshold peaks near L = 0.5 um, so a longer diode gives
+   a lower Vgs, and a single device at L = 2 um holds nbias only at W = 15 um
+   for a fifth of the flicker power. Four devices of L = 0.5 um in series, each
+   of four 6 um fingers (18 times the gate area), held nbias within 9 mV and
+   the current unchanged, cut XMS5 to 1.7% and the estimate from 14.30 to
+   13.03 ps at tt, 14.96 to 13.55 ps at ss and 13.26 to 11.88 ps at ff. Kvco
+   fell by about 2%, and the drift at fixed codes rose from 8.0 to 8.8% to 8.3
+   to 9.9% at ff and from 4.3 to 4.6% to 4.9 to 5.5% at tt, while it fell to
+   5.4 to 6.1% at ss. About a quarter of the drift change came from the extra
+   capacitance on nbias, and the rest was not found.
+
+2. V-to-I and follower. The V-to-I ran 2.17 times its current through a
+   shorter XRV with XMS2 copying 0.8 of it (Kvco held at 368 MHz/V), XMX5 at
+   240/3 um kept saturated at 0.2 V, the V-to-I amplifier's tail was tripled
+   to hold its bandwidth, the follower's NMOS mirrors went to L = 4 um, and
+   XMS1 and XMF1 to L = 6 um. The estimate fell from 14.30 to 12.83 ps at tt,
+   for 0.09 mW more, with XMX5's share from 35.6 to 17.2 ps squared and the
+   amplifier's from 15.1 to 3.6 ps squared. The drift at fixed codes rose from 6.8 to
+   7.2% to 7.1 to 7.8% at ss and band15_preset at ss fell to 1.084 GHz, while
+   kvco_ends came within its row at ff. The cause of the ss drift was not
+   found.
+
+Together the two would leave about 11.5 ps at tt, short of the 10 ps that
+DR-25 asks. Summing mirrors and starving sources of pfet_01v8_lvt at L = 0.5
+um ran the ring 22% fast at band 10 and doubled XMS5's share, so that route
+needs the NMOS side, the PMOS side and the band capacitors sized together.
+The item stands in ``signoff/pending``.
+
 1.9 pll_ctrl flow
 -----------------
 
@@ -1014,8 +1050,9 @@ vco-plot`` draw them again from fresh tt runs.
 
 ``cp_layout.png`` is drawn from the GDS that ``make layout`` builds, by
 ``make layout-plot``. ``phase_noise.png`` shows the output phase noise of
-every source at tt from the model bench's ``phase_noise.csv`` (``make
-noise-plot``). ``cold_start.png`` is pll_ctrl's cold start against the loop
+every source at tt from the model bench's ``phase_noise.csv`` of the
+fresh-clone ``.ci/run`` of commit e61f388 (``python3 -m txpll.plots noise`` on
+its run folder; ``make noise-plot`` draws it from a fresh tt run). ``cold_start.png`` is pll_ctrl's cold start against the loop
 model with the committed tt parameters (``make cold-start-plot``).
 
 6. Pump decks

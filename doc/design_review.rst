@@ -289,8 +289,9 @@ shortest simulation that shows it, and the table gives the outcome.
 The calibrated loop was read against its netlists, the loop, pfdcp, clkout,
 drift and model benches with their decks, the open items against the logs,
 and a whole sign-off run on a fresh clone. The table below keeps each
-finding with its fix and the test or run that covers it. DR-25 is not built
-yet, and the design fix of DR-20 is open. Both stand in ``signoff/pending``.
+finding with its fix and the test or run that covers it. The quieter bias
+path of DR-25 is not built, and the design fix of DR-20 is open. Both stand
+in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -377,5 +378,11 @@ yet, and the design fix of DR-20 is open. Both stand in ``signoff/pending``.
        of the ring's bias path, and has never been checked against a noise
        transient.
      - medium
-     - Not built yet.
-     - Not built yet (``signoff/pending``, item jitter-check).
+     - The estimate is checked against a free-running oscillator with
+       seeded noise currents on the devices of 93% of its variance, sized
+       from their .noise spectra. The quieter bias path is not built; two
+       attempts on the schematic cut the estimate to about 13 ps and made
+       the drift at fixed codes worse (design notes, section 1.8).
+     - ``make jitter-check`` (met, the transient 1 to 11% below the
+       prediction at 100 ns to 1 us); the 10 ps stands in
+       ``signoff/pending`` (item jitter-margin).

@@ -98,7 +98,7 @@ The other rows are listed in the table below.
 | model_pump_gain, model_kvco, model_bandwidth_fit | +/-3, +/-3, +/-10% | 0.29, -0.37, -2.8 | 2.21, -0.14, -1.9 | 0.06, 0.01, -2.4 | CI 9a81751, settling run |
 | start_excursion | at most 120 mV | 55.9 | 53.2 | 67.2 | CI 9a81751, settling run |
 
-The jitter estimate lists 35 sources. At tt the V-to-I's low-node device and four summing-mirror devices carry 11 to 18% of the variance each, and the pump, filter resistor, divider and detector together 0.35% (model bench of CI 9a81751 at tt; `doc/phase_noise.png` is drawn from model 3167bb6 at tt). The stretch rows are printed and not judged: jitter_stretch (11 ps) and phase_error_3sigma (300 ps, 316.2, 365.9 and 309.2 ps at tt, ss and ff) are missed at every corner, and spur_stretch (-38 dBc), spur_3sigma and duty_cycle_3sigma are met.
+The jitter estimate lists 35 sources. At tt the V-to-I's low-node device and four summing-mirror devices carry 11 to 18% of the variance each, and the pump, filter resistor, divider and detector together 0.35% (model bench of CI 9a81751 at tt; `doc/phase_noise.png` is drawn from the model bench of CI e61f388 at tt, the same figures). The output phase noise at tt reads -92.2, -88.5 and -108.4 dBc/Hz at 100 kHz, 1 MHz and 10 MHz, and with the check run's 3.22 mW the loop's jitter figure of merit is -211.8 dB (datasheet, section 6.5). `make jitter-check` found the oscillator's share of the estimate 1 to 11% above a seeded noise transient at 100 ns to 1 us, within its 25% (design notes, section 1.8). The stretch rows are printed and not judged: jitter_stretch (11 ps) and phase_error_3sigma (300 ps, 316.2, 365.9 and 309.2 ps at tt, ss and ff) are missed at every corner, and spur_stretch (-38 dBc), spur_3sigma and duty_cycle_3sigma are met.
 
 The loop rows come from the loop bench's settling and check runs (section 4), each figure naming its run, with the extracted pump at every corner (bands 12, 14 and 9, codes 19, 24 and 19 at tt, ss and ff in CI 9a81751). `make loop`, the whole synthesizer on transistors for 90 cycles at tt on the working tree that became commit a6d3191, before the pump extraction with merged fingers and the new output buffer, locked with a static phase error of 91.9 ps (mean of its last five errors, still moving by about 1.5 ps a cycle), 2.985 mW, model_error_pct 2.39 and pump_bench_agreement -16.3 ps, in 1316 CPU-s for its transient. The lock transient `doc/lock_transient.png` is drawn by `make loop` from that run, and the tuning curves `doc/vco_tuning.png` from the vco bench's tuning table of the `.ci/run` of commit 616930e at tt.
 ## 3. Control logic and register port
@@ -232,7 +232,7 @@ The folders are listed in the table below.
 
 ## 7. Open items
 
-Everything not met or not built yet stands in `signoff/pending`, which CI prints. The rows still missed are the oscillator's drift at fixed codes at ff, Kvco at the window's ends, the pump's pulse gain over the trim's assumption, the static phase error at the drift points, and, since the pump-and-detector bench runs at the loop's code with the loop's drivers, the static phase error under mismatch at ss (319.5 ps, 3 of 16 seeds over 300 ps in CI 9a81751), each with its best figure. With the loop trimmed at one end of temperature and supply and run at the other (DR-20), its bandwidth leaves 1.5 to 2.5 MHz at every corner, while lock, the control window and the margin hold. The logic bench's cases short_0.1pct and short_0.5pct claim lock on a loop that slips too slowly for the count windows and stand as listed misses (DR-8). A noise-transient check of the jitter estimate (DR-25) is not built yet, and the estimate leaves 0.04 ps of margin at ss in CI 9a81751. The drift bandwidth's three design studies on the model (design notes, section 10.4, `make drift-study`) show that only a pump current falling as 1/vdd squared would hold it, which needs a reference independent of the supply that the IP does not have. At the crossings (design notes, section 3) drift, kvco_ends, the static phase error at the 0.56 V drift point, start_error_pd_low at ff_hot and pulse_gain_ratio at ff_hot miss, while the duty cycle holds. CI took 26.3 minutes and 180 CPU-minutes on a fresh clone (section 8).
+Everything not met or not built yet stands in `signoff/pending`, which CI prints. The rows still missed are the oscillator's drift at fixed codes at ff, Kvco at the window's ends, the pump's pulse gain over the trim's assumption, the static phase error at the drift points, and, since the pump-and-detector bench runs at the loop's code with the loop's drivers, the static phase error under mismatch at ss (319.5 ps, 3 of 16 seeds over 300 ps in CI 9a81751), each with its best figure. With the loop trimmed at one end of temperature and supply and run at the other (DR-20), its bandwidth leaves 1.5 to 2.5 MHz at every corner, while lock, the control window and the margin hold. The logic bench's cases short_0.1pct and short_0.5pct claim lock on a loop that slips too slowly for the count windows and stand as listed misses (DR-8). The jitter estimate leaves 0.04 ps of margin at ss, and DR-25's quieter bias path for 10 ps is not built; two attempts on the schematic are recorded (design notes, section 1.8). The drift bandwidth's three design studies on the model (design notes, section 10.4, `make drift-study`) show that only a pump current falling as 1/vdd squared would hold it, which needs a reference independent of the supply that the IP does not have. At the crossings (design notes, section 3) drift, kvco_ends, the static phase error at the 0.56 V drift point, start_error_pd_low at ff_hot and pulse_gain_ratio at ff_hot miss, while the duty cycle holds. CI took 26.3 minutes and 180 CPU-minutes on a fresh clone (section 8).
 
 ## 8. Run time
 
