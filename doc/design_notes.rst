@@ -781,11 +781,21 @@ working tree at commit d3ffff9 with the change, against the fresh-clone
    kvco_ends came within its row at ff. The cause of the ss drift was not
    found.
 
-Together the two would leave about 11.5 ps at tt, short of the 10 ps that
-DR-25 asks. Summing mirrors and starving sources of pfet_01v8_lvt at L = 0.5
-um ran the ring 22% fast at band 10 and doubled XMS5's share, so that route
-needs the NMOS side, the PMOS side and the band capacitors sized together.
-The item stands in ``signoff/pending``.
+3. A larger NMOS diode at the same density. Four units of XMS4 and of XMS5
+   (each as before) hold the diode's current density, so nbias and the ring's
+   current stay, and cut the estimate to 13.26, 13.89 and 12.06 ps at tt, ss
+   and ff. The NMOS side then carries four times the summed current, about
+   0.2 mA at tt, so about 1 mW more. The drift at fixed codes read 8.0 to
+   9.1% at ff and 4.4 to 4.8% at tt, again above the present figures, which
+   points at the capacitance on nbias (``signoff sim`` of the vco and model
+   benches at tt, ss and ff on a copy of the working tree at commit 0a32fb1
+   with the change, schematic).
+
+Attempts 1 and 2 together would leave about 11.5 ps at tt, short of the 10 ps
+that DR-25 asks. Summing mirrors and starving sources of pfet_01v8_lvt at L =
+0.5 um ran the ring 22% fast at band 10 and doubled XMS5's share, so that
+route needs the NMOS side, the PMOS side and the band capacitors sized
+together. The item stands in ``signoff/pending``.
 
 1.9 pll_ctrl flow
 -----------------
