@@ -256,16 +256,10 @@ commit on a fresh clone with an empty HOME.
 The figure below shows a cold start of pll_ctrl against the loop model at tt
 and a ratio of 20. It is drawn by ``make cold-start-plot``, which runs the
 logic bench's cold-start case with a record of every reference cycle
-(``python3 -m txpll.plots cold_start``). It was drawn with the tt parameters
-that ``make model-params`` wrote from the model bench of the ``.ci/run`` of
-commit 8643918, and it has not been redrawn since. The committed parameters
-were written again at commit 021f39e, on the pump extraction with merged
-fingers and the new output buffer. On them the same case in the sign-off of
-commit 9a81751 chose band 12 and code 19 and locked at 0.809 V, 17.20 us
-after pd fell, which is one acquisition window after the earliest lock that
-code 19 allows (logic bench, model). The figure shows code 20 and lock at
-16.58 us. The model bench of that run gave the same band, code, voltage and
-lock time at this ratio.
+(``python3 -m txpll.plots cold_start``), on the tt parameters that ``make
+model-params`` wrote at commit 021f39e, from the pump extraction with merged
+fingers and the new output buffer. The sign-off of commit 9a81751 gave the
+same band, code, voltage and lock time for this case (logic bench, model).
 
 .. figure:: cold_start.png
    :width: 100%
@@ -281,16 +275,16 @@ The steps of this start are listed in the table below, in time after pd falls.
 Step           Time                What the figure shows
 =============  ==================  ==================================================
 power-up       0 to 1.28 us        vctrl and C1 preset to 0.85 V, band 8 at 0.78 GHz
-band search    1.28 to 4.98 us     windows on bands 8, 12, 14, 13 and 12, 12 kept
-trim           4.98 to 13.98 us    vctrl 1.12 V with UP forced, 0.59 V with DN forced
-acquisition    13.98 to 16.56 us   preset released, vctrl settles at 0.826 V
-locked         from 16.58 us       lock pin high, code 20, 1.000 GHz
+band search    1.28 to 4.98 us     windows on bands 8, 12, 10, 11 and 12, 12 kept
+trim           4.98 to 13.96 us    vctrl 1.12 V with UP forced, 0.58 V with DN forced
+acquisition    13.96 to 17.18 us   preset released, vctrl settles at 0.809 V
+locked         from 17.20 us       lock pin high, code 19, 1.000 GHz
 =============  ==================  ==================================================
 
 During the trim the C1 node moves to 0.88 and 0.82 V, because the forced pump
 current also flows through the source resistance of the preset divider. The
-first DN pulse after en rises pulls vctrl down by 0.17 V, and the loop brings
-it back within about 1.5 us.
+first UP pulses after en rises lift vctrl by 0.10 V, and the loop brings it
+back within about 1.5 us.
 
 6. Electrical characteristics
 =============================
