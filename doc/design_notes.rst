@@ -1060,9 +1060,9 @@ vco-plot`` draw them again from fresh tt runs.
 
 ``cp_layout.png`` is drawn from the GDS that ``make layout`` builds, by
 ``make layout-plot``. ``phase_noise.png`` shows the output phase noise of
-every source at tt from the model bench's ``phase_noise.csv`` of the fresh-
-clone ``.ci/run`` of commit e61f388 (``python3 -m txpll.plots noise`` on its
-run folder; ``make noise-plot`` draws it from a fresh tt run).
+every source at tt from the model bench's ``phase_noise.csv`` of the
+fresh-clone ``.ci/run`` of commit e61f388 (``python3 -m txpll.plots noise``
+on its run folder; ``make noise-plot`` draws it from a fresh tt run).
 ``cold_start.png`` is pll_ctrl's cold start against the loop model with the
 committed tt parameters of commit 021f39e (``make cold-start-plot``).
 
