@@ -720,9 +720,9 @@ in the schematic. What remains is shared by XMS5, XMX5, XMS1, XMS2 and XMS3
 at 11 to 18% each.
 
 **Estimate against a noise transient (DR-25).** The oscillator part of the
-jitter estimate was checked against a noise transient by ``make jitter-
-check`` on the working tree at commit d3ffff9 (schematic, tt). The free-
-running oscillator runs at band 10 and 0.8987 V, the lock point of the
+jitter estimate was checked against a noise transient by ``make
+jitter-check`` on the working tree at commit d3ffff9 (schematic, tt). The
+free-running oscillator runs at band 10 and 0.8987 V, the lock point of the
 estimate in the model bench, with a seeded noise current across the channel
 of each of the 34 devices of the nine sources that carry 93.3% of the
 estimate's variance. Each current is white plus flicker, sized from its
