@@ -2,16 +2,16 @@
 * power.spice  supply power of each block in lock at tt
 * ----------------------------------------------------------------------------
 * The leaves of the top are wired as in txpll.spice, each on a supply source
-* of its own. Band, code and vctrl are those of the loop bench at tt and
-* 1.0 GHz in the .ci/run of commit 616930e (band 12, code 20, 0.8203 V in
-* lock). The reference source's own current is not counted, as in the loop
-* bench.
+* of its own. Band, code and vctrl are those of the loop bench's check run
+* at tt and 1.0 GHz in the .ci/run of commit c132d2a (band 12, code 19,
+* 0.8203 V in lock). The reference source's own current is not counted, as
+* in the loop bench.
 .include corner.spice
 .include cells.spice
 
-.param band=12 icp=20 ratio=2 vctrl_lock=0.8203
+.param band=12 icp=19 ratio=2 vctrl_lock=0.8203
 .param fref=50e6 edge=100p ref_r=50 en_r=1k clk_load=100f step=20p
-.param en_start=24.03n ref_start=43.31n
+.param en_start=24.03n ref_start=33.65n
 .param settle=4 cycles=20
 
 .param stop={ref_start+(settle+cycles)/fref+1n}
@@ -56,7 +56,7 @@ Vratio0  ratio0   0 {vdd * (ratio - 2 * floor(ratio / 2))}
 * Enable and reference
 * ----------------------------------------------------------------------------
 * en rises inside the first whole fb period, and the reference edge falls on
-* the next fb edge (43.31 ns with these cells at tt), so the loop starts in
+* the next fb edge (33.65 ns with these cells at tt), so the loop starts in
 * lock.
 Ven      en_src   0 pwl(0 0 {en_start} 0 {en_start + edge} {vdd})
 Ren      en_src   en {en_r}

@@ -531,39 +531,38 @@ sign-off of commit 9a81751, the ``.ci/run`` of that commit on a fresh clone
 with an empty HOME. clkbuf's own power is given in section 6.3.
 
 The split by block in the table below was measured by ``make power-split`` on
-the blocks of commit 616930e, outside CI, and it was not run again after the
-oscillator's ramp sense, the two clkbuf changes and the pump extraction with
-merged fingers. Its clkbuf figure of 0.612 mW is therefore superseded by the
-clkout bench's figure of section 6.3, and its total no longer matches the
-loop bench. That run holds the
-leaves of the analog top as the top wires them, each on a supply source of
-its own, with the extracted pump of the sign-off of commit 616930e. Band 12,
-code 20 and vctrl 0.8203 V are those of the loop bench at tt in that
-sign-off, and the reference edge falls on an fb edge, so the loop starts in
-lock. The average current of each source over 20 reference cycles, after 4
+the working tree at commit 0465992, outside CI, with the extracted pump of the
+fresh-clone ``.ci/run`` of commit c132d2a. The run holds the leaves of the
+analog top as the top wires them, each on a supply source of its own. Band 12,
+code 19 and vctrl 0.8203 V are those of the loop bench's check run at tt in
+that sign-off, and the reference edge falls on an fb edge, so the loop starts
+in lock. The average current of each source over 20 reference cycles, after 4
 cycles of settling, gives the figures in the table below. Over that window
-vctrl averaged 0.8206 V, and the fb period 19.995 ns.
+vctrl averaged 0.8207 V, and the fb period 19.994 ns.
 
 ======  ==========================================  ===========  =====  ===========
 Block   Function                                    Power (mW)   Share  Budget (mW)
 ======  ==========================================  ===========  =====  ===========
-vco     V-to-I, fixed current and three-stage ring  1.783        61.1%  3
-clkbuf  bypass mux and buffer into 100 fF           0.612        21.0%  1.5
-cp      pump with replica bias and amplifiers       0.202        6.9%   0.4
-mmd     divide by 8, 9 or 10                        0.122        4.2%   0.6
-div2    TSPC divide-by-2                            0.087        3.0%   0.4
-pfd     detector with input buffers                 0.066        2.3%   –
-bias    beta multiplier with start-up               0.045        1.5%   0.1
+vco     V-to-I, fixed current and three-stage ring  1.812        56.2%  3
+clkbuf  bypass mux and buffer into 100 fF           0.889        27.6%  1.5
+cp      pump with replica bias and amplifiers       0.202        6.3%   0.4
+mmd     divide by 8, 9 or 10                        0.122        3.8%   0.6
+div2    TSPC divide-by-2                            0.087        2.7%   0.4
+pfd     detector with input buffers                 0.066        2.1%   –
+bias    beta multiplier with start-up               0.045        1.4%   0.1
 lpf     filter, preset divider off                  below 0.001  0.0%   –
-total   analog blocks                               2.918        100%   about 7
+total   analog blocks                               3.224        100%   about 7
 ======  ==========================================  ===========  =====  ===========
 
-The total agreed with the loop bench's 2.917 mW in that sign-off. The budget column is the
+The total agrees with the loop bench's 3.22 mW. The budget column is the
 first-cut budget of the architecture (txpll architecture, section 2), whose
 total includes pll_ctrl. The bias cell's outputs are current sinks, so the
 current that they carry is drawn from the supplies of the pump and the
 oscillator and counted there. The reference source's own current is not
-counted, as in the loop bench. The run took 711 s of transient on one thread.
+counted, as in the loop bench. The run took 288 s of transient on one thread.
+A first run with the reference edge of the earlier cells (43.31 ns) did not
+start in lock and averaged a 20.50 ns fb period, so the edge was moved to the
+new cells' fb edge at 33.65 ns.
 
 pll_ctrl runs from the supply of the standard cells and is not part of the
 figures above. The flow's power report in the sign-off of commit 616930e gives

@@ -1051,12 +1051,13 @@ about 2.5 minutes each (design runs on commit eb53a65).
 5. Plots
 ========
 
-``lock_transient.png`` and ``vco_tuning.png`` are drawn from the tt runs of
-the ``.ci/run`` sign-off of commit 616930e. ``lock_transient.png`` is the loop
-bench with the extracted pump (``python3 -m txpll.plots lock`` on its run
-folder), and ``vco_tuning.png`` is the vco bench on the schematic
-(``plot_tuning`` on its ``vco_tuning.csv``). ``make loop`` and ``make
-vco-plot`` draw them again from fresh tt runs.
+``lock_transient.png`` is the 90-cycle transistor loop of ``make loop`` at tt
+on the working tree at commit 0465992, with the extracted pump (``python3 -m
+txpll.plots lock`` on its run folder). It locked with a static phase error of
+97.1 ps, 3.223 mW, model_error_pct 2.49 and pump_bench_agreement -11.1 ps.
+``vco_tuning.png`` is drawn by ``make vco-plot`` from the vco bench at tt on
+the working tree at commit 0465992 (schematic, ``plot_tuning`` on its
+``vco_tuning.csv``).
 
 ``cp_layout.png`` is drawn from the GDS that ``make layout`` builds, by
 ``make layout-plot``. ``phase_noise.png`` shows the output phase noise of

@@ -38,7 +38,6 @@ The figures below come from several runs, and the run column of each table names
 | Run | What was run |
 |---|---|
 | CI 9a81751 | `.ci/run` of commit 9a81751 on a fresh clone with an empty HOME (1654 s), after the pump extraction with merged fingers, the loop bench at pump codes 16 and 32, the drift rows at tt, ss and ff, the drift points at 0.56 and 1.27 V, the new output buffer and the model tables of commit 021f39e; pfdcp and clkout with 16 seeds at each corner |
-| sim a6d3191 | `signoff sim` of the loop bench at tt, ss and ff on the working tree that became commit a6d3191, and `make loop` at tt on the same tree |
 | CI 616930e | `.ci/run` of commit 616930e on a fresh clone with an empty HOME (started 01:06 UTC); pfdcp, pumpgain and clkout with 16 seeds at each corner |
 | CI b6ed1d3 | `.ci/run` of commit b6ed1d3 on a fresh clone with an empty HOME, stopped after about an hour |
 | sim 3167bb6 | `signoff sim` of one bench on the working tree that became commit 3167bb6, `--samples 0` (nominal) |
@@ -100,7 +99,7 @@ The other rows are listed in the table below.
 
 The jitter estimate lists 35 sources. At tt the V-to-I's low-node device and four summing-mirror devices carry 11 to 18% of the variance each, and the pump, filter resistor, divider and detector together 0.35% (model bench of CI 9a81751 at tt; `doc/phase_noise.png` is drawn from the model bench of CI e61f388 at tt, the same figures). The output phase noise at tt reads -92.2, -88.5 and -108.4 dBc/Hz at 100 kHz, 1 MHz and 10 MHz, and with the check run's 3.22 mW the loop's jitter figure of merit is -211.8 dB (datasheet, section 6.5). `make jitter-check` found the oscillator's share of the estimate 1 to 11% above a seeded noise transient at 100 ns to 1 us, within its 25% (design notes, section 1.8). The stretch rows are printed and not judged: jitter_stretch (11 ps) and phase_error_3sigma (300 ps, 316.2, 365.9 and 309.2 ps at tt, ss and ff) are missed at every corner, and spur_stretch (-38 dBc), spur_3sigma and duty_cycle_3sigma are met.
 
-The loop rows come from the loop bench's settling and check runs (section 4), each figure naming its run, with the extracted pump at every corner (bands 12, 14 and 9, codes 19, 24 and 19 at tt, ss and ff in CI 9a81751). `make loop`, the whole synthesizer on transistors for 90 cycles at tt on the working tree that became commit a6d3191, before the pump extraction with merged fingers and the new output buffer, locked with a static phase error of 91.9 ps (mean of its last five errors, still moving by about 1.5 ps a cycle), 2.985 mW, model_error_pct 2.39 and pump_bench_agreement -16.3 ps, in 1316 CPU-s for its transient. The lock transient `doc/lock_transient.png` is drawn by `make loop` from that run, and the tuning curves `doc/vco_tuning.png` from the vco bench's tuning table of the `.ci/run` of commit 616930e at tt.
+The loop rows come from the loop bench's settling and check runs (section 4), each figure naming its run, with the extracted pump at every corner (bands 12, 14 and 9, codes 19, 24 and 19 at tt, ss and ff in CI 9a81751). `make loop`, the whole synthesizer on transistors for 90 cycles at tt on the working tree at commit 0465992 (the circuits of CI c132d2a), locked with a static phase error of 97.1 ps (mean of its last five errors, still moving by about 2 ps a cycle), 3.223 mW, model_error_pct 2.49 and pump_bench_agreement -11.1 ps, in 684 CPU-s for its transient and 951 CPU-s in all (14 minutes). The lock transient `doc/lock_transient.png` is drawn by `make loop` from that run, and the tuning curves `doc/vco_tuning.png` by `make vco-plot` from the vco bench at tt on the same tree.
 ## 3. Control logic and register port
 
 pll_ctrl runs on the reference clock (clk_ref). rst_n is asserted asynchronously and released on a clock edge, and every output is defined during and after reset. fb is counted by a Gray-code counter in its own clock domain and read in the reference domain through two flip-flops. Count windows open and close on the falling edge of clk_ref, half a period from the locked fb edge, so every count in lock is exact.
