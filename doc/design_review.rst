@@ -114,7 +114,7 @@ that covers the finding, or says that it is not built yet.
        applies the same rule.
 
 2. Findings on the first transistor loop
-=======================================
+========================================
 
 The first closed loop on transistors was read against its netlists, bench
 decks and logs, with hand calculations of the loop from the logged pump and
