@@ -213,8 +213,9 @@ flow:
 cold-start-plot:
 	$(PYTHON) -m txpll.plots cold_start tests/cases/model_params_tt.json doc/cold_start.png
 
-# Supply power of each block in lock at tt, about 12 CPU-minutes, outside CI.
+# Supply power of each block in lock at tt, about 5 CPU-minutes, outside CI.
 # The pump is the extracted netlist that signoff run signoff/cp.toml writes.
+# A run whose mean fb period is off 20 ns by over 20 ps was not in lock, and fails.
 CP_NETLIST ?= build/signoff/cp/netlists/cp.spice
 POWER_CELLS = bias pfd lpf vco div2 mmd clkbuf
 
@@ -227,3 +228,7 @@ power-split:
 	(cd build/power && ngspice -b $(CURDIR)/bench/power.spice) > build/power/power.log 2>&1 \
 	    || { tail -20 build/power/power.log; exit 1; }
 	@grep -E '^(p_[a-z0-9]+|vctrl_mean|fb_mean_period_ns|Transient analysis time) += ' build/power/power.log
+	@awk '/^fb_mean_period_ns += /{found=1; off=$$3-20; if (off<0) off=-off; if (off>0.02) bad=1} \
+	    END{if (!found) {print "no fb period in build/power/power.log"; exit 1} \
+	        if (bad) {print "the loop is not in lock: the fb period is off 20 ns by over 20 ps"; exit 1}}' \
+	    build/power/power.log

@@ -715,8 +715,8 @@ tt, ss and ff against 15 ps, which leaves 0.04 ps of margin at ss (model
 bench). Its oscillator part was checked against a free-running oscillator with
 seeded noise currents on the devices of 93% of the variance at tt (make
 jitter-check on the working tree at commit d3ffff9), and the transient read 1
-to 11% below the estimate over 100 ns to 1 us, within the 25% asked. A bias
-path that brings the jitter to 10 ps is not built.
+to 11% below the estimate over 100 ns to 1 us, within the 25% that DR-25 sets.
+A bias path that brings the jitter to 10 ps is not built.
 
 **Start with pd low at one crossing.** With pd low through supply ramps of 1
 and 100 us the start error reads 0.15, 0.30 and 0.09% at tt, ss and ff with

@@ -452,6 +452,23 @@ takes the gain through the oscillator bench's one-session runner (374.6 MHz/V at
 band 12 and 0.8187 V at tt), and every attribute that the project's modules take
 from one another was checked to exist.
 
+**Power deck out of lock.** ``make power-split`` on the present circuits
+first read 3.162 mW with a mean fb period of 20.50 ns and vctrl at 0.772 V,
+so the loop was slipping over its window, and the run still exited cleanly.
+The deck's reference edge (43.31 ns) was the fb edge of the cells of commit
+616930e, and with the new output buffer and the merged pump the first fb edge
+after en falls at 33.65 ns (a 70 ns run of the deck at tt, schematic with the
+extracted pump). Fix: the edge moved to 33.65 ns and the code to the check
+run's 19, which gave 3.224 mW with the fb period at 19.994 ns, and ``make
+power-split`` now fails when the mean fb period is off 20 ns by more than 20
+ps.
+
+**Repeated PWL source in the noise transient.** In ``make jitter-check`` the
+ring devices' noise is scaled by a periodic function of time. As a repeated
+PWL source it stopped ngspice with a vanishing time step, because its corners
+landed within rounding of the trrandom steps. Fix: the scaling is a B-source
+``pwl()`` of time.
+
 1.6 Loop model and logic
 ------------------------
 
@@ -2730,14 +2747,14 @@ miscount with the new buffer as its load.
 0.15 um, the kit's minimum and the length of the merge gate's NMOS, in place
 of 0.5 um, while XMP11 keeps 0.5 um. With the clock selected, mux and then
 clk_out rise early, and the duty climbs. ``make clkbuf-check`` runs the
-clkout bench's session at tt without mismatch, on the schematics of the
+clkout bench's deck at tt without mismatch, on the schematics of the
 oscillator, div2 and clkbuf, and holds the duty at each of its seven points
 to the duty_cycle row, in about 15 CPU-s. Without the slip the duty reads
 50.15 to 51.10%, and with it 54.73 to 58.04%, over the row at every point
 (``make clkbuf-check`` on a copy of the working tree and on a patched copy).
-In design runs of the same session at ss, ff and the four crossings the
-slip's worst point lay over 54% as well, and so did those of two other slips
-that were tried (XMN14 at L = 0.15 um and XR6 shorted, the latter below 46%).
+In design runs of the same deck at ss, ff and the four crossings the slip's
+worst point lay over 54% as well, and so did those of two other slips that
+were tried (XMN14 at L = 0.15 um and XR6 shorted, the latter below 46%).
 
 10.3 Lock claim on the regenerated tables
 -----------------------------------------
@@ -2761,15 +2778,15 @@ the margin (at least 57.4 deg) hold. The loop gain Icp x R x Kvco moves by
 1.3 to 1.5 times between the ends of a corner, and nearly all of it comes
 from the supply. The pump gives Icp x R in proportion to vdd by design, 10.5%
 over 1.71 to 1.89 V. Kvco rises much faster with vdd. A design run of the
-oscillator at tt (band 8, ring node, a deck that is not kept) read 277 and
-323 MHz/V at -40 C and 1.71 and 1.89 V, and 260 and 336 MHz/V at 125 C, so
-Kvco goes about as vdd squared and hardly moves with temperature at a fixed
-supply. The slope of the V-to-I share changed by 6% over the same four ends.
-The ring itself runs faster for its current at a higher supply, and the drift
-correction lowers the fixed current to hold the frequency (149 to 121 uA at
--40 C, 97 to 73 uA at 125 C). The ring's slope per unit current rises as its
-current falls, so the correction that holds the frequency at fixed codes
-raises Kvco with the supply.
+oscillator at tt (schematic, band 8, ring node, a deck that is not kept) read
+277 and 323 MHz/V at -40 C and 1.71 and 1.89 V, and 260 and 336 MHz/V at 125
+C, so Kvco goes about as vdd squared and hardly moves with temperature at a
+fixed supply. The slope of the V-to-I share changed by 6% over the same four
+ends. The ring itself runs faster for its current at a higher supply, and the
+drift correction lowers the fixed current to hold the frequency (149 to 121
+uA at -40 C, 97 to 73 uA at 125 C). The ring's slope per unit current rises
+as its current falls, so the correction that holds the frequency at fixed
+codes raises Kvco with the supply.
 
 **Design studies.** Each study rescales the pump tables of the drift bench's
 two ends by (vdd / 1.8 V) to the power (n - 1), so that Icp x R follows vdd

@@ -40,8 +40,14 @@ def test_law_of_one_leaves_the_tables(tmp_path):
     assert written["pump"] == original["pump"]
 
 
-def test_row_from_the_configuration():
-    assert drift_study.bandwidth_row() == (1.5e6, 2.5e6)
+def test_rows_from_the_configuration_and_the_limits():
+    from txpll import spice
+
+    row = spice.spec_row("drift_bandwidth", drift_study.CONFIG)
+    assert (row["min"], row["max"]) == (1.5, 2.5)
+    assert spice.spec_row("duty_cycle")["min"] == 46
+    with pytest.raises(KeyError, match="no nokit_row row"):
+        spice.spec_row("nokit_row")
 
 
 def test_a_run_folder_without_two_ends_fails(tmp_path):

@@ -3,14 +3,13 @@
 # ----------------------------------------------------------------------------
 """Duty cycle of clk_out at tt with the output buffer from ip/clkbuf.spice.
 
-The clkout bench's session runs nominal at tt on the schematics of bias, vco,
-div2 and clkbuf, and the duty at every point is held to the specification's
-duty_cycle row.  It is the clkout bench's session at one corner without
-mismatch.
+The clkout bench's deck runs nominal at tt on the schematics of bias, vco,
+div2 and clkbuf, and the duty at its seven points is held to the
+specification's duty_cycle row.  It is the clkout bench at one corner
+without mismatch.
 """
 
 import sys
-import tomllib
 
 from txpll import measure, spice
 from txpll.benches import clkout
@@ -21,23 +20,14 @@ from txpll.benches.vco import PRESET
 # ----------------------------------------------------------------------------
 CORNER = ("tt", 1.8, 27)
 CELLS  = ("bias", "vco", "div2", "clkbuf")
-LIMITS = spice.ROOT / "signoff" / "txpll.limits.toml"
 FOLDER = spice.ROOT / "build" / "clkbuf_check"
-
-
-def duty_limits():
-    """Least and greatest duty (%) of the specification's duty_cycle row."""
-    rows = tomllib.loads(LIMITS.read_text())["spec"]
-    row = next((row for row in rows if row["name"] == "duty_cycle"), None)
-    if row is None:
-        raise KeyError(f"no duty_cycle row in {LIMITS.name}")
-    return float(row["min"]), float(row["max"])
 
 
 def main():
     spice.local_run(FOLDER, CELLS, CORNER)
     _, vdd, _ = CORNER
-    low, high = duty_limits()
+    row = spice.spec_row("duty_cycle")
+    low, high = float(row["min"]), float(row["max"])
     start = spice.cpu_seconds()
 
     picked, points, preset = clkout.session()

@@ -7,7 +7,7 @@ Reads the two ends of each corner from a drift bench run folder and scales
 the pump tables of each end by (vdd / 1.8 V) ** (exponent - 1), so that
 Icp x R follows vdd ** exponent where the pump's reference gives vdd ** 1.
 pll_ctrl then trims the loop at each end against the scaled model, with
-TRIM_TARGET overridden if asked, and the loop runs at the other end with
+TRIM_TARGET overridden if given, and the loop runs at the other end with
 those codes.  Every other block keeps its measured tables, so the figures
 show what a pump reference with that supply law would do, not a circuit.
 
@@ -15,15 +15,13 @@ show what a pump reference with that supply law would do, not a circuit.
 """
 
 import json
-import math
 import sys
-import tomllib
 from pathlib import Path
 
 from txpll import spice
-from txpll.benches.drift import FREF, WINDOW
-from txpll.benches.model import _loop, trimmed_loops
-from txpll.model import RATIOS, ModelError, load_params, lock_voltage
+from txpll.benches import drift
+from txpll.benches.model import trimmed_loops
+from txpll.model import ModelError, load_params
 
 # ----------------------------------------------------------------------------
 # Settings
@@ -33,12 +31,6 @@ PUMP_TABLES = ("pulse_gain_a", "up_dc_a", "dn_dc_a", "offset_c")
 FOLDER      = spice.ROOT / "build" / "drift_study"
 CONFIG      = spice.ROOT / "signoff" / "txpll.toml"
 
-
-def bandwidth_row():
-    """Limits (Hz) of the project's drift_bandwidth row."""
-    rows = tomllib.loads(CONFIG.read_text())["spec"]
-    row = next(row for row in rows if row["name"] == "drift_bandwidth")
-    return float(row["min"]) * 1e6, float(row["max"]) * 1e6
 
 
 def scaled(source, exponent, destination):
@@ -55,7 +47,7 @@ def scaled(source, exponent, destination):
 
 
 def study_corner(corner_folder, exponent, parameters, out):
-    """Bandwidths of the cross runs at one corner; prints a line a run."""
+    """Bandwidths of the cross runs at one corner, as the drift bench prints them."""
     ends = sorted(path for path in corner_folder.iterdir() if path.is_dir() and "C_" in path.name)
     if len(ends) != 2:
         raise ValueError(f"{corner_folder}: expected two end folders, found {len(ends)}")
@@ -66,23 +58,9 @@ def study_corner(corner_folder, exponent, parameters, out):
         params = scaled(end / f"params_{end.name}.json", exponent, path)
         found[end.name] = (params, trimmed_loops(path, params, out / end.name, parameters))
 
-    bandwidths = []
     first, second = found
-    for trimmed, run in ((first, second), (second, first)):
-        params = found[run][0]
-        for ratio, trim in found[trimmed][1].items():
-            vctrl = lock_voltage(params, trim["band"], RATIOS[ratio] * FREF)
-            if not WINDOW[0] <= vctrl <= WINDOW[1]:
-                print(f"{corner_folder.name} trimmed at {trimmed}, run at {run}, ratio {RATIOS[ratio]}: "
-                      f"lock needs {vctrl:.3f} V, outside the control window")
-                bandwidths.append(float("nan"))
-                continue
-            bandwidth, margin = _loop(params, ratio, trim["band"], trim["icp"], vctrl)
-            bandwidths.append(bandwidth)
-            print(f"{corner_folder.name} trimmed at {trimmed}, run at {run}, ratio {RATIOS[ratio]}: "
-                  f"band {trim['band']}, code {trim['icp']}, {trim['bandwidth'] / 1e6:.3f} -> "
-                  f"{bandwidth / 1e6:.3f} MHz, lock at {vctrl:.3f} V, {margin:.1f} deg")
-    return bandwidths
+    return (drift.drift(first, found[first][1], second, found[second][0])
+            + drift.drift(second, found[second][1], first, found[first][0]))
 
 
 def main(argv):
@@ -96,13 +74,14 @@ def main(argv):
     if not corners:
         raise ValueError(f"{run}: no corner folders")
 
-    row = bandwidth_row()
+    limits = spice.spec_row("drift_bandwidth", CONFIG)
+    row = float(limits["min"]) * 1e6, float(limits["max"]) * 1e6
     label = f"exponent {exponent:g}" + (f", TRIM_TARGET {argv[2]}" if parameters else "")
     failed = False
     for corner in corners:
         out = FOLDER / f"{corner.name}_exponent{exponent:g}_target{argv[2] if parameters else 'default'}"
         bandwidths = study_corner(corner, exponent, parameters, out)
-        locked = [value for value in bandwidths if not math.isnan(value)]
+        locked = [value for value in bandwidths if value is not None]
         held = len(locked) == len(bandwidths) and all(row[0] <= value <= row[1] for value in locked)
         failed |= not held
         span = f"{min(locked) / 1e6:.3f} to {max(locked) / 1e6:.3f} MHz" if locked else "no lock"

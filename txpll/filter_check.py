@@ -12,7 +12,6 @@ takes about a minute, where the model bench takes twenty.
 
 import json
 import sys
-import tomllib
 
 from txpll import characterise, spice
 from txpll.benches.model import trimmed_loops
@@ -25,19 +24,12 @@ from txpll.model import RATIOS, ModelError, check_params
 CORNER = ("tt", 1.8, 27)
 CELLS  = ("bias", "pfd", "cp", "lpf", "vco", "div2")
 MODEL  = spice.ROOT / "tests" / "cases" / "model_params_tt.json"
-LIMITS = spice.ROOT / "signoff" / "txpll.limits.toml"
 FOLDER = spice.ROOT / "build" / "filter_check"
-
-
-def margin_limit():
-    """Least phase margin (deg) of the specification's phase_margin row."""
-    rows = tomllib.loads(LIMITS.read_text())["spec"]
-    return float(next(row["min"] for row in rows if row["name"] == "phase_margin"))
 
 
 def main():
     spice.local_run(FOLDER, CELLS, CORNER)
-    limit = margin_limit()
+    limit = float(spice.spec_row("phase_margin")["min"])
     params = json.loads(MODEL.read_text())
     params["filter"] = characterise.loop_filter()
     params["generated"] = f"{MODEL.name} with the filter measured from ip/lpf.spice at tt"

@@ -12,15 +12,26 @@ import os
 import re
 import resource
 import subprocess
+import tomllib
 from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT   = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "txpll.limits.toml"
 
 
 class SimulationError(RuntimeError):
     pass
+
+
+def spec_row(name, path=LIMITS):
+    """The [[spec]] row of that name in a configuration or limits file."""
+    rows = tomllib.loads(Path(path).read_text())["spec"]
+    row = next((row for row in rows if row["name"] == name), None)
+    if row is None:
+        raise KeyError(f"no {name} row in {Path(path).name}")
+    return row
 
 
 def environment():

@@ -116,7 +116,11 @@ def finish_end(process, sub, end):
 # ----------------------------------------------------------------------------
 
 def drift(trim_label, trims, run_label, params):
-    """The loop trimmed at one temperature, run at another with the same codes."""
+    """The loop trimmed at one temperature, run at another with the same codes.
+
+    Returns the bandwidth of each ratio, None where lock does not hold.
+    """
+    bandwidths = []
     for ratio, trim in trims.items():
         target = RATIOS[ratio] * FREF
         try:
@@ -125,6 +129,8 @@ def drift(trim_label, trims, run_label, params):
             vctrl = None
         held = vctrl is not None and WINDOW[0] <= vctrl <= WINDOW[1]
         print(f"drift_lock_held = {int(held)}")
+        if not held:
+            bandwidths.append(None)
         if vctrl is None:
             print(f"trimmed at {trim_label}, run at {run_label}, ratio {RATIOS[ratio]}: "
                   f"band {trim['band']} never reaches {target / 1e9:g} GHz", file=sys.stderr)
@@ -135,12 +141,14 @@ def drift(trim_label, trims, run_label, params):
                   f"lock needs {vctrl:.3f} V, outside the control window", file=sys.stderr)
             continue
         bandwidth, margin = _loop(params, ratio, trim["band"], trim["icp"], vctrl)
+        bandwidths.append(bandwidth)
         spice.report("drift_bandwidth_mhz", bandwidth / 1e6)
         spice.report("drift_phase_margin_deg", margin)
         print(f"trimmed at {trim_label}, run at {run_label}, ratio {RATIOS[ratio]}: band "
               f"{trim['band']}, code {trim['icp']}, lock at {trim['vctrl']:.3f} -> {vctrl:.3f} V, "
               f"{trim['bandwidth'] / 1e6:.3f} -> {bandwidth / 1e6:.3f} MHz, "
               f"{trim['margin']:.1f} -> {margin:.1f} deg", file=sys.stderr)
+    return bandwidths
 
 
 # ----------------------------------------------------------------------------

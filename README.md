@@ -205,11 +205,11 @@ make test           # pytest, then signoff run on every configuration in signoff
 | `make noise-plot` | the model bench at tt and `doc/phase_noise.png`, phase noise by source |
 | `make flow` | pll_ctrl through the stock OpenROAD flow on sky130hd into `build/flow` (`flow/run.sh`) |
 | `make filter-check` | the model's filter deck on the schematic at tt, and the sampled loop's phase margin after trim at each ratio with the committed tt model, held to the phase_margin row; the filter fault's check |
-| `make clkbuf-check` | the clkout bench's session at tt, nominal, on the schematics of the oscillator, div2 and clkbuf, with the duty of clk_out at each of its seven points held to the duty_cycle row; the output buffer fault's check, about 15 CPU-s |
+| `make clkbuf-check` | the clkout bench's deck at tt, nominal, on the schematics of the oscillator, div2 and clkbuf, with the duty of clk_out at each of its seven points held to the duty_cycle row; the output buffer fault's check, about 15 CPU-s |
 | `make jitter-check` | the free-running oscillator at tt at the lock point of the jitter estimate in a model bench run (`JITTER_RUN`, default the tt run under `build/signoff`), with seeded noise currents on the devices of the sources that carry 90% of the estimate's variance, each sized from its device's .noise spectrum; the accumulated jitter of two 3 us transients over 100 ns to 1 us against the estimator's prediction for the same sources, which must agree within 25%, into `build/jitter_check.txt`; outside CI, about 27 CPU-minutes |
 | `make divider-limit` | the divider bench with its search above the span, the highest frequency each ratio divides at `CORNER` (default tt), into `build/divider_limit_CORNER.txt` |
 | `make cold-start-plot` | pll_ctrl's cold start against the model with the committed tt parameters, drawn into `doc/cold_start.png` |
-| `make power-split` | supply power of each block in lock at tt (`bench/power.spice`, about 12 CPU-minutes, outside CI), with the extracted pump of `CP_NETLIST` |
+| `make power-split` | supply power of each block in lock at tt (`bench/power.spice`, about 5 CPU-minutes, outside CI; fails when the loop is not in lock), with the extracted pump of `CP_NETLIST` |
 
 `.ci/run` installs what the project uses and runs `make build`, which draws the pump, and `make test`. `signoff/cp.toml` signs off the drawn pump on its own (DRC, LVS, capacitance extraction and the pump bench), and `signoff/txpll.toml` the synthesizer. Each configuration's log goes to `build/signoff_NAME.log` and is printed when its run ends.
 
