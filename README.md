@@ -231,11 +231,11 @@ The folders are listed in the table below.
 
 ## 7. Open items
 
-Everything not met or not built yet stands in `signoff/pending`, which CI prints. The rows still missed are the oscillator's drift at fixed codes at ff, Kvco at the window's ends, the pump's pulse gain over the trim's assumption, the static phase error at the drift points, and, since the pump-and-detector bench runs at the loop's code with the loop's drivers, the static phase error under mismatch at ss (319.5 ps, 3 of 16 seeds over 300 ps in CI 9a81751), each with its best figure. With the loop trimmed at one end of temperature and supply and run at the other (DR-20), its bandwidth leaves 1.5 to 2.5 MHz at every corner, while lock, the control window and the margin hold. The logic bench's cases short_0.1pct and short_0.5pct claim lock on a loop that slips too slowly for the count windows and stand as listed misses (DR-8). The jitter estimate leaves 0.04 ps of margin at ss, and DR-25's quieter bias path for 10 ps is not built; two attempts on the schematic are recorded (design notes, section 1.8). The drift bandwidth's three design studies on the model (design notes, section 10.4, `make drift-study`) show that only a pump current falling as 1/vdd squared would hold it, which needs a reference independent of the supply that the IP does not have. At the crossings (design notes, section 3) drift, kvco_ends, the static phase error at the 0.56 V drift point, start_error_pd_low at ff_hot and pulse_gain_ratio at ff_hot miss, while the duty cycle holds. CI took 27.5 minutes and 187 CPU-minutes on a fresh clone of commit c132d2a (section 8).
+Everything not met or not built yet stands in `signoff/pending`, which CI prints. The rows still missed are the oscillator's drift at fixed codes at ff, Kvco at the window's ends, the pump's pulse gain over the trim's assumption, the static phase error at the drift points, and, since the pump-and-detector bench runs at the loop's code with the loop's drivers, the static phase error under mismatch at ss (319.5 ps, 3 of 16 seeds over 300 ps in CI 9a81751), each with its best figure. With the loop trimmed at one end of temperature and supply and run at the other (DR-20), its bandwidth leaves 1.5 to 2.5 MHz at every corner, while lock, the control window and the margin hold. The logic bench's cases short_0.1pct and short_0.5pct claim lock on a loop that slips too slowly for the count windows and stand as listed misses (DR-8). The jitter estimate leaves 0.04 ps of margin at ss, and DR-25's quieter bias path for 10 ps is not built; two attempts on the schematic are recorded (design notes, section 1.8). The drift bandwidth's three design studies on the model (design notes, section 10.4, `make drift-study`) show that only a pump current falling as 1/vdd squared would hold it, which needs a reference independent of the supply that the IP does not have. At the crossings (design notes, section 3) drift, kvco_ends, the static phase error at the 0.56 V drift point, start_error_pd_low at ff_hot and pulse_gain_ratio at ff_hot miss, while the duty cycle holds. CI took 27.5 minutes and 187 CPU-minutes on a fresh clone of commit c132d2a, and 31.1 minutes with 208 and 214 CPU-minutes, over the budget, on two runs of commit bc799ac (section 8).
 
 ## 8. Run time
 
-`.ci/run` prints its own wall time and its CPU time, user and system with every child process. The `.ci/run` of commit c132d2a on a fresh clone with an empty HOME took 1649 s and 187 CPU-minutes (user 11122 s, system 145 s) on this machine kind (8 vCPUs), with every row's figure as in that of commit e61f388, which took 1576 s and 180 CPU-minutes (user 10671 s, system 136 s). They compare with 1654 s and 191 CPU-minutes for commit 9a81751, 2349 s and 282 CPU-minutes for commit 4c0d143 and 6395 s and 761 CPU-minutes for commit 488c084. Most of the cut since commit 488c084 comes from the pump's extraction with its parallel fingers merged (design notes, section 9.6), and the drift bench runs at three corners (section 10.1). CPU figures on this machine move by several percent from run to run with the same benches.
+`.ci/run` prints its own wall time and its CPU time, user and system with every child process. The `.ci/run` of commit bc799ac on a fresh clone was green in 1868 s but printed 208 and, run again, 214 CPU-minutes, over the 200 of the budget, with every bench's `cpu_s` 10 to 45% above the figures below and no circuit or deck changed (`signoff/pending`, item ci-time). The `.ci/run` of commit c132d2a on a fresh clone with an empty HOME took 1649 s and 187 CPU-minutes (user 11122 s, system 145 s) on this machine kind (8 vCPUs), with every row's figure as in that of commit e61f388, which took 1576 s and 180 CPU-minutes (user 10671 s, system 136 s). They compare with 1654 s and 191 CPU-minutes for commit 9a81751, 2349 s and 282 CPU-minutes for commit 4c0d143 and 6395 s and 761 CPU-minutes for commit 488c084. Most of the cut since commit 488c084 comes from the pump's extraction with its parallel fingers merged (design notes, section 9.6), and the drift bench runs at three corners (section 10.1). CPU figures on this machine move by several percent from run to run with the same benches.
 
 The CPU of each bench is listed in the table below, in CPU-minutes summed over its runs at each corner (the count of runs in parentheses), from the `cpu_s` that each bench prints in the `.ci/run` of commit e61f388.
 
