@@ -235,7 +235,7 @@ Everything not met or not built yet stands in `signoff/pending`, which CI prints
 
 ## 8. Run time
 
-`.ci/run` prints its own wall time and its CPU time, user and system with every child process. The `.ci/run` of commit bc799ac on a fresh clone was green in 1868 s but printed 208 and, run again, 214 CPU-minutes, over the 200 of the budget, with every bench's `cpu_s` 10 to 45% above the figures below and no circuit or deck changed (`signoff/pending`, item ci-time). The `.ci/run` of commit c132d2a on a fresh clone with an empty HOME took 1649 s and 187 CPU-minutes (user 11122 s, system 145 s) on this machine kind (8 vCPUs), with every row's figure as in that of commit e61f388, which took 1576 s and 180 CPU-minutes (user 10671 s, system 136 s). They compare with 1654 s and 191 CPU-minutes for commit 9a81751, 2349 s and 282 CPU-minutes for commit 4c0d143 and 6395 s and 761 CPU-minutes for commit 488c084. Most of the cut since commit 488c084 comes from the pump's extraction with its parallel fingers merged (design notes, section 9.6), and the drift bench runs at three corners (section 10.1). CPU figures on this machine move by several percent from run to run with the same benches.
+`.ci/run` prints its own wall time and its CPU time, user and system with every child process. The `.ci/run` of commit bc799ac on a fresh clone was green in 1868 s but printed 208 and, run again, 214 CPU-minutes, over the 200 of the budget, with each bench's `cpu_s` summed over its corners 4% (clkout) to 41% (model) above the figures below and no circuit or bench deck changed (`signoff/pending`, item ci-time). The `.ci/run` of commit c132d2a on a fresh clone with an empty HOME took 1649 s and 187 CPU-minutes (user 11122 s, system 145 s) on this machine kind (8 vCPUs), with every row's figure as in that of commit e61f388, which took 1576 s and 180 CPU-minutes (user 10671 s, system 136 s). They compare with 1654 s and 191 CPU-minutes for commit 9a81751, 2349 s and 282 CPU-minutes for commit 4c0d143 and 6395 s and 761 CPU-minutes for commit 488c084. Most of the cut since commit 488c084 comes from the pump's extraction with its parallel fingers merged (design notes, section 9.6), and the drift bench runs at three corners (section 10.1). CPU figures on this machine move by several percent from run to run with the same benches.
 
 The CPU of each bench is listed in the table below, in CPU-minutes summed over its runs at each corner (the count of runs in parentheses), from the `cpu_s` that each bench prints in the `.ci/run` of commit e61f388.
 
