@@ -347,60 +347,60 @@ ratios, bands or control voltages of the row. The logic and flow benches have
 no corner, so their figure stands in the tt column. A dash marks a corner at
 which a row is not run. The rows are listed in the table below.
 
-====================  =========================================  =================  ==============  ==============  ==============  =========  ==============  ==========================
-Row                   Meaning                                    Limit              tt              ss              ff              Source     Bench           Result
-====================  =========================================  =================  ==============  ==============  ==============  =========  ==============  ==========================
-range_low             band 0, lowest frequency in the window     at most 0.8 GHz    0.439           0.346           0.548           schematic  vco             met
-range_high            band 15, highest frequency in the window   at least 1.0 GHz   1.468           1.233           1.697           schematic  vco             met
-band_overlap          overlap of adjacent bands, least pair      at least 20%       71.9            64.5            76.2            schematic  vco             met
-bandwidth             -3 dB bandwidth after trim, each ratio     1.5 to 2.5 MHz     2.05 to 2.13    2.15 to 2.29    2.09 to 2.14    model      model           met
-phase_margin          sampled-loop phase margin after trim       at least 55 deg    62.0            60.1 to 60.6    61.5 to 61.6    model      model           met
-lock_time             pd falling to lock, logic with the model   at most 25 us      16.56 to 17.20  16.66 to 17.26  16.54 to 16.56  model      model           met
-jitter                random jitter 10 kHz to 25 MHz, estimate   at most 15 ps rms  14.30           14.96           13.26           model      model           met
-jitter_stretch        stretch goal for the random jitter         at most 11 ps rms  14.30           14.96           13.26           model      model           stretch, not met
-spur                  reference spur, worst of 16 seeds          at most -32 dBc    -48.94          -49.03          -49.03          extracted  pfdcp           met
-spur_3sigma           reference spur, mean plus 3 sigma          at most -32 dBc    -48.27          -48.15          -48.48          extracted  pfdcp           stretch, met
-spur_stretch          stretch goal for the reference spur        at most -38 dBc    -51.34          -51.68          -51.09          extracted  pfdcp           stretch, met
-phase_error           static phase error, nominal                at most 300 ps     113.2           79.8            108.7           extracted  loop, check     met
-phase_error_mismatch  static phase error, worst of 16 seeds      at most 300 ps     287.8           319.5           285.5           extracted  pfdcp           not met, in the open items
-phase_error_3sigma    static phase error, mean plus 3 sigma      at most 300 ps     316.2           365.9           309.2           extracted  pfdcp           stretch, not met
-duty_cycle            output duty cycle into 100 fF, 16 seeds    46 to 54%          49.11 to 51.75  49.51 to 52.13  47.96 to 50.90  schematic  clkout          met
-duty_cycle_3sigma     duty cycle, mean less and plus 3 sigma     46 to 54%          49.28 to 52.92  49.59 to 53.19  46.90 to 52.19  schematic  clkout          stretch, met
-power                 supply power in lock at 1.0 GHz            at most 14 mW      3.22            –               –               extracted  loop, check     met
-lock_tt               closed loop reaches and holds lock         locked             locked          –               –               extracted  loop, both      met
-lock                  closed loop reaches and holds lock         locked             locked          locked          locked          extracted  loop, both      met
-model_agreement       model against transistors, phase step      at most 20%        1.57            1.89            1.71            extracted  loop, settling  met
-logic_bench           failing cases of the logic bench           0                  0               –               –               model      logic           met
-logic_reset           unknown outputs after reset                0                  0               –               –               RTL        logic           met
-slack                 worst setup and hold slack, 5% derate      at least 0 ns      0.100           –               –               routed     flow            met
-routing               routing and design-rule violations         0                  0               –               –               routed     flow            met
-band0_preset          band 0 at the preset                       at most 0.76 GHz   0.533           0.413           0.673           schematic  vco             met
-band15_preset         band 15 at the preset                      at least 1.05 GHz  1.302           1.094           1.519           schematic  vco             met
-kvco_linearity        trim secant over Kvco at 0.85 V            0.9 to 1.1         1.005 to 1.007  1.005 to 1.007  1.007 to 1.010  schematic  vco             met
-kvco_ends             Kvco at 0.65 and 1.05 V over the secant    0.95 to 1.05       0.912 to 1.104  0.859 to 1.155  0.948 to 1.075  schematic  vco             not met, in the open items
-drift                 change at fixed codes over T and supply    at most 8%         4.34 to 4.59    6.76 to 7.22    8.00 to 8.81    schematic  vco             not met, in the open items
-vctrl_leak            current drawn from vctrl at 125 C          -50 to 50 nA       0               0               0               schematic  vco             met
-pulse_gain_ratio      pulse gain over DC, over the trim's ratio  0.89 to 1.11       0.909 to 1.149  0.910 to 1.203  0.912 to 1.093  extracted  pfdcp           not met, in the open items
-phase_error_drift     static phase error at 0.56 and 1.27 V      at most 300 ps     348.7           398.6           331.2           extracted  pfdcp           not met, in the open items
-spur_drift            reference spur at 0.56 and 1.27 V          at most -32 dBc    -47.23          -47.15          -47.11          extracted  pfdcp           met
-trim_code             pump code chosen by the trim               2 to 62            19              20 to 24        18 to 19        model      model           met
-lock_region           vctrl at lock after the band search        0.65 to 1.05 V     0.809 to 0.917  0.744 to 0.847  0.849 to 0.919  model      model           met
-drift_lock            lock held with the other end's codes       locked             locked          locked          locked          model      drift           met
-drift_window          vctrl with the other end's codes           0.45 to 1.25 V     0.788 to 0.960  0.697 to 0.989  0.614 to 1.156  model      drift           met
-drift_bandwidth       bandwidth with the other end's codes       1.5 to 2.5 MHz     1.53 to 2.82    1.45 to 3.17    1.67 to 3.17    model      drift           not met, in the open items
-drift_phase_margin    phase margin with the other end's codes    at least 55 deg    61.3 to 61.7    57.4 to 61.9    59.1 to 61.5    model      drift           met
-model_pump_gain       model pump gain against transistors        -3 to 3%           +0.29           +2.21           +0.06           extracted  loop, settling  met
-model_kvco            model Kvco against transistors             -3 to 3%           -0.37           -0.14           +0.01           extracted  loop, settling  met
-model_bandwidth_fit   fitted bandwidth, model against loop       -10 to 10%         -2.82           -1.89           -2.44           extracted  loop, settling  met
-start_excursion       vctrl excursion 50 ns after en rises       at most 120 mV     55.9            53.2            67.2            extracted  loop, settling  met
-loop_count            fb periods not of the ratio                0                  0               0               0               extracted  loop, check     met
-loop_correction       corrections of the wrong sign              0                  0               0               0               extracted  loop, check     met
-pump_bench_agreement  pump deck less the check run               -20 to 20 ps       +4.5            +9.5            -0.6            extracted  loop, check     met
-divider_miscounts     miscounts at 0.4 to 2.0 GHz                0                  0               0               0               schematic  divider         met
-start_error           start error, pd pulses and pd held         at most 1%         0.15            0.33            0.10            schematic  startup         met
-start_error_pd_low    start error, ramps with pd low             at most 1%         0.15            0.30            0.09            schematic  startup         met
-started               bias and oscillator start on a ramp        started            started         started         started         schematic  startup         met
-====================  =========================================  =================  ==============  ==============  ==============  =========  ==============  ==========================
+====================  =========================================================  =================  ==============  ==============  ==============  =========  ==============  ==========================
+Row                   Meaning                                                    Limit              tt              ss              ff              Source     Bench           Result
+====================  =========================================================  =================  ==============  ==============  ==============  =========  ==============  ==========================
+range_low             band 0, lowest frequency over 0.45 to 1.25 V               at most 0.8 GHz    0.439           0.346           0.548           schematic  vco             met
+range_high            band 15, highest frequency over 0.45 to 1.25 V             at least 1.0 GHz   1.468           1.233           1.697           schematic  vco             met
+band_overlap          overlap of adjacent bands over 0.45 to 1.25 V, least pair  at least 20%       71.9            64.5            76.2            schematic  vco             met
+bandwidth             -3 dB bandwidth after trim, each ratio                     1.5 to 2.5 MHz     2.05 to 2.13    2.15 to 2.29    2.09 to 2.14    model      model           met
+phase_margin          sampled-loop phase margin after trim                       at least 55 deg    62.0            60.1 to 60.6    61.5 to 61.6    model      model           met
+lock_time             pd falling to lock, logic with the model                   at most 25 us      16.56 to 17.20  16.66 to 17.26  16.54 to 16.56  model      model           met
+jitter                random jitter 10 kHz to 25 MHz, estimate                   at most 15 ps rms  14.30           14.96           13.26           model      model           met
+jitter_stretch        stretch goal for the random jitter                         at most 11 ps rms  14.30           14.96           13.26           model      model           stretch, not met
+spur                  reference spur, worst of 16 seeds                          at most -32 dBc    -48.94          -49.03          -49.03          extracted  pfdcp           met
+spur_3sigma           reference spur, mean plus 3 sigma                          at most -32 dBc    -48.27          -48.15          -48.48          extracted  pfdcp           stretch, met
+spur_stretch          stretch goal for the reference spur                        at most -38 dBc    -51.34          -51.68          -51.09          extracted  pfdcp           stretch, met
+phase_error           static phase error, nominal                                at most 300 ps     113.2           79.8            108.7           extracted  loop, check     met
+phase_error_mismatch  static phase error, worst of 16 seeds                      at most 300 ps     287.8           319.5           285.5           extracted  pfdcp           not met, in the open items
+phase_error_3sigma    static phase error, mean plus 3 sigma                      at most 300 ps     316.2           365.9           309.2           extracted  pfdcp           stretch, not met
+duty_cycle            output duty cycle into 100 fF, 16 seeds                    46 to 54%          49.11 to 51.75  49.51 to 52.13  47.96 to 50.90  schematic  clkout          met
+duty_cycle_3sigma     duty cycle, mean less and plus 3 sigma                     46 to 54%          49.28 to 52.92  49.59 to 53.19  46.90 to 52.19  schematic  clkout          stretch, met
+power                 supply power in lock at 1.0 GHz                            at most 14 mW      3.22            –               –               extracted  loop, check     met
+lock_tt               closed loop reaches and holds lock                         locked             locked          –               –               extracted  loop, both      met
+lock                  closed loop reaches and holds lock                         locked             locked          locked          locked          extracted  loop, both      met
+model_agreement       model against transistors, phase step                      at most 20%        1.57            1.89            1.71            extracted  loop, settling  met
+logic_bench           failing cases of the logic bench                           0                  0               –               –               model      logic           met
+logic_reset           unknown outputs after reset                                0                  0               –               –               RTL        logic           met
+slack                 worst setup and hold slack, 5% derate                      at least 0 ns      0.100           –               –               routed     flow            met
+routing               routing and design-rule violations                         0                  0               –               –               routed     flow            met
+band0_preset          band 0 at the preset                                       at most 0.76 GHz   0.533           0.413           0.673           schematic  vco             met
+band15_preset         band 15 at the preset                                      at least 1.05 GHz  1.302           1.094           1.519           schematic  vco             met
+kvco_linearity        trim secant over Kvco at 0.85 V                            0.9 to 1.1         1.005 to 1.007  1.005 to 1.007  1.007 to 1.010  schematic  vco             met
+kvco_ends             Kvco at 0.65 and 1.05 V over the secant                    0.95 to 1.05       0.912 to 1.104  0.859 to 1.155  0.948 to 1.075  schematic  vco             not met, in the open items
+drift                 change at fixed codes over T and supply                    at most 8%         4.34 to 4.59    6.76 to 7.22    8.00 to 8.81    schematic  vco             not met, in the open items
+vctrl_leak            current drawn from vctrl at 125 C                          -50 to 50 nA       0               0               0               schematic  vco             met
+pulse_gain_ratio      pulse gain over DC, over the trim's ratio                  0.89 to 1.11       0.909 to 1.149  0.910 to 1.203  0.912 to 1.093  extracted  pfdcp           not met, in the open items
+phase_error_drift     static phase error at 0.56 and 1.27 V                      at most 300 ps     348.7           398.6           331.2           extracted  pfdcp           not met, in the open items
+spur_drift            reference spur at 0.56 and 1.27 V                          at most -32 dBc    -47.23          -47.15          -47.11          extracted  pfdcp           met
+trim_code             pump code chosen by the trim                               2 to 62            19              20 to 24        18 to 19        model      model           met
+lock_region           vctrl at lock after the band search                        0.65 to 1.05 V     0.809 to 0.917  0.744 to 0.847  0.849 to 0.919  model      model           met
+drift_lock            lock held with the other end's codes                       locked             locked          locked          locked          model      drift           met
+drift_window          vctrl with the other end's codes                           0.45 to 1.25 V     0.788 to 0.960  0.697 to 0.989  0.614 to 1.156  model      drift           met
+drift_bandwidth       bandwidth with the other end's codes                       1.5 to 2.5 MHz     1.53 to 2.82    1.45 to 3.17    1.67 to 3.17    model      drift           not met, in the open items
+drift_phase_margin    phase margin with the other end's codes                    at least 55 deg    61.3 to 61.7    57.4 to 61.9    59.1 to 61.5    model      drift           met
+model_pump_gain       model pump gain against transistors                        -3 to 3%           +0.29           +2.21           +0.06           extracted  loop, settling  met
+model_kvco            model Kvco against transistors                             -3 to 3%           -0.37           -0.14           +0.01           extracted  loop, settling  met
+model_bandwidth_fit   fitted bandwidth, model against loop                       -10 to 10%         -2.82           -1.89           -2.44           extracted  loop, settling  met
+start_excursion       vctrl excursion 50 ns after en rises                       at most 120 mV     55.9            53.2            67.2            extracted  loop, settling  met
+loop_count            fb periods not of the ratio                                0                  0               0               0               extracted  loop, check     met
+loop_correction       corrections of the wrong sign                              0                  0               0               0               extracted  loop, check     met
+pump_bench_agreement  pump deck less the check run                               -20 to 20 ps       +4.5            +9.5            -0.6            extracted  loop, check     met
+divider_miscounts     miscounts at 0.4 to 2.0 GHz                                0                  0               0               0               schematic  divider         met
+start_error           start error, pd pulses and pd held                         at most 1%         0.15            0.33            0.10            schematic  startup         met
+start_error_pd_low    start error, ramps with pd low                             at most 1%         0.15            0.30            0.09            schematic  startup         met
+started               bias and oscillator start on a ramp                        started            started         started         started         schematic  startup         met
+====================  =========================================================  =================  ==============  ==============  ==============  =========  ==============  ==========================
 
 Six rows are not met, and each stands in the open items with its reason
 (section 9.4). phase_error_mismatch reads 319.5 ps at ss, where 3 of the 16

@@ -890,27 +890,27 @@ phase error row the magnitudes at 0.65, 0.85 and 1.05 V. The duty cycle over
 
 The table below gives the figures that bear on a row.
 
-=========================  ==============  ==============  ==============  ==============
-Figure                     ss_cold         ff_hot          ss_lowrc        ff_highrc
-=========================  ==============  ==============  ==============  ==============
-range_low (GHz)            0.3534          0.5987          0.5659          0.3208
-range_high (GHz)           1.287           1.623           1.419           1.335
-band_overlap (%)           62.93           69.87           62.91           64.01
-band0_preset (GHz)         0.4171          0.6841          0.6315          0.4036
-band15_preset (GHz)        1.132           1.470           1.315           1.182
-drift (%)                  6.76 to 7.22    7.99 to 9.02    8.60 to 12.26   8.06 to 12.78
-kvco_ends                  0.910 to 1.102  0.874 to 1.142  0.819 to 1.197  0.969 to 1.052
-duty, no mismatch (%)      50.29 to 51.34  48.99 to 49.79  49.40 to 49.95  48.37 to 50.53
-start_error (%)            0.095           0.330           0.360           0.124
-start_error_pd_low (%)     0.074           1.065           0.628           0.116
-divider miscounts          0               0               0               0
-static phase error (ps)    22.5 to 93.7    33.6 to 257.5   56.3 to 268.6   10.9 to 266.1
-SPE at 0.56 V (ps)         170.4           320.5           342.5           327.5
-SPE at 1.27 V (ps)         153.7           164.3           228.7           50.0
-pulse_gain_ratio           0.904 to 0.965  0.938 to 1.142  0.923 to 1.045  0.921 to 1.034
-spur (dBc)                 -55.70          -51.60          -51.60          -52.55
-drift points spur (dBc)    -53.24          -49.74          -49.51          -50.57
-=========================  ==============  ==============  ==============  ==============
+====================================  ==============  ==============  ==============  ==============
+Figure                                ss_cold         ff_hot          ss_lowrc        ff_highrc
+====================================  ==============  ==============  ==============  ==============
+range_low over 0.45 to 1.25 V (GHz)   0.3534          0.5987          0.5659          0.3208
+range_high over 0.45 to 1.25 V (GHz)  1.287           1.623           1.419           1.335
+band_overlap over 0.45 to 1.25 V (%)  62.93           69.87           62.91           64.01
+band0_preset (GHz)                    0.4171          0.6841          0.6315          0.4036
+band15_preset (GHz)                   1.132           1.470           1.315           1.182
+drift (%)                             6.76 to 7.22    7.99 to 9.02    8.60 to 12.26   8.06 to 12.78
+kvco_ends                             0.910 to 1.102  0.874 to 1.142  0.819 to 1.197  0.969 to 1.052
+duty, no mismatch (%)                 50.29 to 51.34  48.99 to 49.79  49.40 to 49.95  48.37 to 50.53
+start_error (%)                       0.095           0.330           0.360           0.124
+start_error_pd_low (%)                0.074           1.065           0.628           0.116
+divider miscounts                     0               0               0               0
+static phase error (ps)               22.5 to 93.7    33.6 to 257.5   56.3 to 268.6   10.9 to 266.1
+SPE at 0.56 V (ps)                    170.4           320.5           342.5           327.5
+SPE at 1.27 V (ps)                    153.7           164.3           228.7           50.0
+pulse_gain_ratio                      0.904 to 0.965  0.938 to 1.142  0.923 to 1.045  0.921 to 1.034
+spur (dBc)                            -55.70          -51.60          -51.60          -52.55
+drift points spur (dBc)               -53.24          -49.74          -49.51          -50.57
+====================================  ==============  ==============  ==============  ==============
 
 Five rows miss at the crossings. The project's drift and kvco_ends rows miss
 as at the main corners. The drift at fixed codes reads 9.02% at ff_hot, 12.26%

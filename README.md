@@ -66,9 +66,9 @@ The other rows are listed in the table below.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| range_low, lowest frequency of band 0 | at most 0.8 GHz | 0.439 | 0.346 | 0.548 | CI 9a81751, schematic |
-| range_high, highest frequency of band 15 | at least 1.0 GHz | 1.468 | 1.233 | 1.697 | CI 9a81751, schematic |
-| band_overlap, least adjacent pair | at least 20% | 71.9 | 64.5 | 76.2 | CI 9a81751, schematic |
+| range_low, band 0, lowest frequency over 0.45 to 1.25 V | at most 0.8 GHz | 0.439 | 0.346 | 0.548 | CI 9a81751, schematic |
+| range_high, band 15, highest frequency over 0.45 to 1.25 V | at least 1.0 GHz | 1.468 | 1.233 | 1.697 | CI 9a81751, schematic |
+| band_overlap, overlap of adjacent bands over 0.45 to 1.25 V, least pair | at least 20% | 71.9 | 64.5 | 76.2 | CI 9a81751, schematic |
 | band0_preset, band15_preset | at most 0.76, at least 1.05 GHz | 0.533, 1.302 | 0.413, 1.094 | 0.673, 1.519 | CI 9a81751, schematic |
 | kvco_linearity | 0.9 to 1.1 | 1.005 to 1.007 | 1.005 to 1.007 | 1.007 to 1.010 | CI 9a81751, schematic |
 | kvco_ends (DR-11) | 0.95 to 1.05 | 0.912 to 1.104 | 0.859 to 1.155 | 0.948 to 1.075 | CI 9a81751, schematic, open |
