@@ -64,7 +64,7 @@ def deck_params(deck):
 
 def test_pump_deck_cycles():
     # two warm-up cycles, then one cycle a charge, each in its own reference period
-    offsets = ("offset1", "offset1", "offset1", "offset0", "offset2", "offset0",
+    offsets = ("offset1", "offset1", "offset1", "offset0", "offset2", "offset0", "offset3",
                "droop_low", "droop_high", "droop_low")
     params = deck_params("pump")
     for cycle, offset in enumerate(offsets):
@@ -98,13 +98,17 @@ def test_deck_options_needs_one_line(tmp_path, monkeypatch):
         c.deck_options("twice")
 
 
-def pump_log(gains, drift, aligned=-2e-15, droop=None):
-    """Pump deck log, one point a gain, cycles in deck order with a steady drift a cycle."""
+def pump_log(gains, drift, aligned=-2e-15, droop=None, dn_share=0.8):
+    """Pump deck log, one point a gain, cycles in deck order with a steady drift a cycle.
+
+    The DN side beyond -40 ps has dn_share of the gain.
+    """
     lines = []
     for k, gain in enumerate(gains):
         charges = {"charge1": aligned, "charge0": aligned - gain * 40e-12 + drift,
                    "charge2": aligned + gain * 40e-12 + 2 * drift,
-                   "charge0_again": aligned - gain * 40e-12 + 3 * drift}
+                   "charge0_again": aligned - gain * 40e-12 + 3 * drift,
+                   "charge3": aligned - gain * 40e-12 - dn_share * gain * 80e-12 + 4 * drift}
         lines += [f"up_dc_{k} = 9.6e-05", f"dn_dc_{k} = 9.59e-05"]
         lines += [f"{name}_{k} = {value:.9e}" for name, value in charges.items()]
         lines += [f"{kind}_width{index}_{k} = {6.2e-10 + 1e-12 * index:.6e}"
@@ -122,6 +126,37 @@ def test_pump_point_cancels_a_steady_drift(monkeypatch):
     assert found["offset_c"] == pytest.approx(-2e-15, rel=1e-9)
     assert found["up_dc_a"] == pytest.approx(9.6e-5)
     assert found["up_width_s"] == pytest.approx(6.21e-10)
+
+
+@pytest.mark.parametrize("dn_share", [0.8, 1.25])
+def test_pump_point_side_gains(monkeypatch, dn_share):
+    monkeypatch.setattr(c, "run_deck", lambda *args, **kwargs: pump_log([100e-6], 0.0,
+                                                                         dn_share=dn_share))
+    found = c.pump_point(0.85, 20)
+    assert found["up_gain_a"] == pytest.approx(100e-6, rel=1e-6)
+    assert found["dn_bend_gain_a"] == pytest.approx(100e-6, rel=1e-6)
+    assert found["dn_gain_a"] == pytest.approx(dn_share * 100e-6, rel=1e-6)
+
+
+def test_chords_known_slopes():
+    offsets = np.array((c.PUMP_DN_OFFSET,) + c.PUMP_OFFSETS)
+    slopes = [78e-6, 90e-6, 104e-6]
+    charge = np.concatenate(([0.0], np.cumsum(np.diff(offsets) * slopes))) - 5e-15
+    assert c.chords(offsets, charge) == pytest.approx(slopes, rel=1e-9)
+
+
+@pytest.mark.parametrize("offset, charge", [
+    ((-120e-12, -40e-12, 0.0, 40e-12), (-9e-15, -1e-15, -3e-15, 4e-15)),   # falls within the bend
+    ((-120e-12, -40e-12, 0.0, 40e-12), (-9e-15, -3e-15, 0.0, -1e-15)),    # UP side falls
+    ((40e-12, 0.0, -40e-12, -120e-12), (4e-15, 0.0, -3e-15, -9e-15)),     # offsets fall
+    ((-40e-12, -40e-12), (-3e-15, 0.0)),                                  # repeated offset
+    ((-40e-12, 0.0, 40e-12), (-3e-15, 0.0)),                              # ragged
+    ((-40e-12,), (-3e-15,)),                                              # one run
+    ((-40e-12, 0.0), (-3e-15, float("nan"))),                             # non-finite
+])
+def test_chords_reject(offset, charge):
+    with pytest.raises(MeasureError):
+        c.chords(offset, charge)
 
 
 def test_pump_code_reads_each_hold_in_order(monkeypatch):

@@ -11,9 +11,9 @@ import pytest
 from scipy.interpolate import PchipInterpolator
 from scipy.linalg import expm
 
-from txpll.model import (RATIOS, Filter, ModelError, Plant, PumpTable, TuningCurve,
-                         check_params, load_params, lock_voltage, open_loop, phase_errors,
-                         sampled_loop)
+from txpll.model import (Filter, ModelError, Plant, PumpTable, RATIOS, TuningCurve,
+                        check_params, load_params, lock_voltage, open_loop,
+                        phase_errors, sampled_loop)
 
 DESIGN = Path(__file__).parent / "cases" / "model_params_design.json"
 TREF   = 20e-9
@@ -121,6 +121,10 @@ def edited(change):
     edited(lambda p: p["pump"].update(droop_s=-1e-10)),                      # negative droop
     edited(lambda p: p["pump"].update(droop_s="0.5n")),                      # text for a number
     edited(lambda p: p["pump"].update(droop_s=[1e-10])),                     # list for a number
+    edited(lambda p: p["pump"].pop("dn_bend_gain_a")),                       # missing bend slope
+    edited(lambda p: p["pump"].pop("bend_s")),                               # missing bend width
+    edited(lambda p: p["pump"].update(bend_s=0.0)),                          # zero bend width
+    edited(lambda p: p["pump"].update(bend_s=-4e-11)),                       # negative bend width
 ])
 def test_bad_parameter_file_raises(tmp_path, text):
     with pytest.raises(ModelError):
@@ -265,8 +269,14 @@ def test_droop_charge_closed_form(design, offset):
     table = PumpTable(drooping(design)["pump"], ICP)
     dc = 80e-6 if offset > 0 else 70e-6
     width = abs(offset)
-    expected = 7e-15 + math.copysign(
-        dc * width + (100e-6 - dc) * 0.8e-9 * (1 - math.exp(-width / 0.8e-9)), offset)
+    tau, bend = 0.8e-9, 40e-12
+    if offset >= 0:
+        side = dc * width + (100e-6 - dc) * tau * (1 - math.exp(-width / tau))
+    else:
+        # the bend's slope up to 40 ps, then the droop law from there on
+        side = (100e-6 * bend + dc * (width - bend)
+                + (100e-6 - dc) * tau * (math.exp(-bend / tau) - math.exp(-width / tau)))
+    expected = 7e-15 + math.copysign(side, offset)
     assert table.charge(offset, 0.85) == pytest.approx(expected, rel=1e-12, abs=1e-24)
 
 
@@ -302,9 +312,58 @@ def test_plant_delivers_droop_charge(design, lock, first_fb):
     assert charge == pytest.approx(expected, rel=1e-9, abs=0)
 
 
-def test_droop_leaves_small_signal_gain(design, lock):
-    assert sampled_loop(drooping(design), RATIO, BAND, ICP, lock) == pytest.approx(
-        sampled_loop(design, RATIO, BAND, ICP, lock), rel=1e-12)
+def sided(params, up, bend, dn, aligned):
+    params = copy.deepcopy(params)
+    params["pump"]["up_gain_a"] = params["pump"]["up_gain_a"] * up
+    params["pump"]["dn_bend_gain_a"] = params["pump"]["dn_bend_gain_a"] * bend
+    params["pump"]["dn_gain_a"] = params["pump"]["dn_gain_a"] * dn
+    params["pump"]["offset_c"] = np.full((3, 3), aligned)
+    return params
+
+
+@pytest.mark.parametrize("up, bend, dn, aligned, expected", [
+    (1.3, 0.9, 0.8, 6e-15, 80e-6),      # DN side beyond the bend (75 ps)
+    (1.3, 0.9, 0.8, 2e-15, 90e-6),      # DN side within the bend (22 ps)
+    (0.8, 1.2, 1.3, 6e-15, 130e-6),
+    (1.3, 0.9, 0.8, -6e-15, 130e-6),    # UP side
+    (0.8, 1.2, 1.3, -6e-15, 80e-6),
+    (1.3, 0.9, 0.8, 0.0, 110e-6)])      # on the bend, the mean of the sides
+def test_lock_gain_takes_the_slope_that_holds_the_zero(design, up, bend, dn, aligned, expected):
+    table = PumpTable(check_params(sided(design, up, bend, dn, aligned))["pump"], ICP)
+    assert table.lock_gain(0.85) == pytest.approx(expected, rel=1e-9)
+    # the zero of the net charge lies on that slope
+    width = None
+    for offset in np.linspace(-300e-12, 300e-12, 60001):
+        if table.charge(offset, 0.85) >= 0:
+            width = offset
+            break
+    step = 1e-13
+    slope = (table.charge(width + step, 0.85) - table.charge(width - step, 0.85)) / (2 * step)
+    if aligned != 0:
+        assert slope == pytest.approx(expected, rel=1e-3)
+
+
+@pytest.mark.parametrize("width", [100e-12, 0.8e-9, 3e-9])
+def test_lock_gain_on_the_droop(design, width):
+    # beyond the bend the DN side follows dc + (g - dc) exp(-w / tau) from the bend on
+    params = drooping(design)
+    table = PumpTable(check_params(params)["pump"], ICP)
+    g, dc, tau, bend = 100e-6, 70e-6, 0.8e-9, 40e-12
+    charge = g * bend + dc * (width - bend) + (g - dc) * tau * (math.exp(-bend / tau)
+                                                             - math.exp(-width / tau))
+    assert table.side_charge(False, width, 0.85) == pytest.approx(charge, rel=1e-9)
+    params["pump"]["offset_c"] = np.full((3, 3), charge)
+    table = PumpTable(check_params(params)["pump"], ICP)
+    assert table.lock_gain(0.85) == pytest.approx(dc + (g - dc) * math.exp(-width / tau), rel=1e-6)
+
+
+def test_sampled_loop_takes_the_slope_at_lock(design, lock):
+    low = sided(design, 1.3, 0.9, 0.8, 6e-15)
+    scaled = sided(design, 0.8, 0.8, 0.8, 0.0)
+    assert sampled_loop(low, RATIO, BAND, ICP, lock) == pytest.approx(
+        sampled_loop(scaled, RATIO, BAND, ICP, lock), rel=1e-9)
+    assert sampled_loop(low, RATIO, BAND, ICP, lock)[0] < 0.85 * sampled_loop(
+        design, RATIO, BAND, ICP, lock)[0]
 
 
 def test_detector_held_in_reset(design, lock):
@@ -392,7 +451,8 @@ def test_continuous_limit_matches_textbook(design, lock):
 def test_pump_gain_moves_bandwidth_as_textbook(design, lock):
     params = quiet(design, fref=5e9)
     doubled = copy.deepcopy(params)
-    doubled["pump"]["pulse_gain_a"] = doubled["pump"]["pulse_gain_a"] * 2
+    for key in ("up_gain_a", "dn_bend_gain_a", "dn_gain_a"):
+        doubled["pump"][key] = doubled["pump"][key] * 2
     kvco = TuningCurve(design["vco"]["vctrl_v"], design["vco"]["f_hz"][BAND]).gain(lock)
     expected = (textbook(200e-6, kvco, 20, 5e3, 1e-10, 4.3e-12)[2]
                 / textbook(100e-6, kvco, 20, 5e3, 1e-10, 4.3e-12)[2])

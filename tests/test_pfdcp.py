@@ -62,7 +62,9 @@ def evaluate(text, values):
 
 def pump_values():
     low, high = pfdcp.OFFSETS
-    return evaluate(deck("pump.spice"), {"vdd": VDD, "icp": 19, "offset_low": low, "offset_high": high})
+    gain_low, gain_high = pfdcp.GAIN_OFFSETS
+    return evaluate(deck("pump.spice"), {"vdd": VDD, "icp": 19, "offset_low": low, "offset_high": high,
+                                         "gain_low": gain_low, "gain_high": gain_high})
 
 
 # ----------------------------------------------------------------------------
@@ -74,8 +76,9 @@ def test_session_wrapper(run_folder):
     lines = text.splitlines()
     assert lines[0] == "* pfdcp code 19 at tt"
     assert lines[1:3] == [f".include {run_folder / 'header.spice'}", f".include {run_folder / 'cells.spice'}"]
-    assert lines[3] == ".param icp=19 offset_low=-4e-11 offset_high=4e-11"
-    assert lines[4] == (".csparam count=2 point0=0.48 point1=0.65 impedance_point=0.85 gains=2 "
+    assert lines[3] == (".param icp=19 offset_low=-4e-11 offset_high=4e-11 gain_low=-1.2e-10 "
+                        "gain_high=-4e-11")
+    assert lines[4] == (".csparam count=2 point0=0.48 point1=0.65 slope_span=0 impedance_point=0.85 gains=2 "
                         "gain_point=0.85 gain_code0=16 gain_code1=48 search=1 search_point=0.85 "
                         "search_target=1e+09 probe_span=0.05 oscillator_settle=3e-09 "
                         "oscillator_stop=6e-09 search_stop=9e-09")
@@ -122,6 +125,45 @@ def test_static_phase_errors(run_folder, monkeypatch):
     assert ".param icp=20 " in text and " count=2 point0=0.82 point1=0.9 " in text
     assert " gains=0 " in text and " search=0 " in text
     assert not (run_folder / pfdcp.OSCILLATOR_FILE).exists()
+
+
+def test_lock_points_with_slopes(run_folder, monkeypatch):
+    log = (PAUSE.format(message="pause requested") * 3
+           + "zero = -9.5e-11\nslope = 7.8e-05\nzero = 2.5e-11\nslope = 1.04e-04\n")
+    texts = fake_run(monkeypatch, log)
+    assert pfdcp.lock_points(22, [0.7, 0.9], "loop_pfdcp", 20e-12) == [(-9.5e-11, 7.8e-05),
+                                                                       (2.5e-11, 1.04e-04)]
+    assert " slope_span=2e-11 " in texts[0][1]
+
+
+@pytest.mark.parametrize("tail", [
+    "zero = -9.5e-11\nslope = 7.8e-05\nzero = 2.5e-11\n",                     # one slope short
+    "zero = -9.5e-11\nslope = 7.8e-05\nzero = 2.5e-11\nslope = -1e-05\n",    # falling charge
+])
+def test_lock_points_reject(run_folder, monkeypatch, tail):
+    fake_run(monkeypatch, PAUSE.format(message="pause requested") * 3 + tail)
+    with pytest.raises(SimulationError):
+        pfdcp.lock_points(22, [0.7, 0.9], "loop_pfdcp", 20e-12)
+
+
+def test_slope_cycles_straddle_the_zero():
+    # the two slope cycles sit slope_span either side of the zero, read at the detector
+    script = control("pump.spice")
+    block = script[script.index("if $&slope_span > 0\n    delete all\n    let edge4"):]
+    assert "let edge4 = $&first_edge + 4 * $&period + zero - $&slope_span - ($skew)" in block
+    assert "let edge5 = $&first_edge + 5 * $&period + zero + $&slope_span - ($skew)" in block
+    assert "q_{$index}_4 integ i(Vhold) from=$&window4 to=$&window5" in block
+    assert "q_{$index}_5 integ i(Vhold) from=$&window5 to=$&window6" in block
+    assert ("let slope = (q_{$index}_5 - q_{$index}_4) / ((fb_{$index}_5 - ref_{$index}_5) "
+            "- (fb_{$index}_4 - ref_{$index}_4))") in block
+    assert block.index("print slope") < block.index("wrdata pfdcp_current")
+
+
+def test_lock_points_need_the_third_pause(run_folder, monkeypatch):
+    fake_run(monkeypatch, PAUSE.format(message="pause requested") * 2
+             + "zero = -9.5e-11\nslope = 7.8e-05\nzero = 2.5e-11\nslope = 1.04e-04\n")
+    with pytest.raises(SimulationError):
+        pfdcp.lock_points(22, [0.7, 0.9], "loop_pfdcp", 20e-12)
 
 
 def test_static_phase_errors_rejects(run_folder, monkeypatch):
@@ -196,7 +238,7 @@ def test_fb_wave_falls_into_the_stage():
     text = deck("pump.spice").replace("\n+", " ")
     declared = re.search(r"^Vfb +fb_in +0 +pwl\((.*)\)$", text, re.M).group(1).split()
     waves = re.findall(r"alter @Vfb\[pwl\] = \[(.*?)\]", text)
-    assert waves and all(len(wave.split()) == len(declared) == 42 for wave in waves)
+    assert waves and all(len(wave.split()) == len(declared) == 50 for wave in waves)
 
 
 def check_bit_sources(name, source, node, param, code, bits):
@@ -227,10 +269,13 @@ def test_gain_code_levels(code):
 def test_control_script():
     script = control("pump.spice")
 
-    # one transient a point paused twice, one ac run, a transient a gain code
-    assert script.count("\n  tran 5e-12 $&stop 0 1e-10\n") == 1
+    # one transient a point paused twice (three times with the slope), one ac
+    # run, a transient a gain code
+    assert script.count("\n    tran 5e-12 $&stop 0 1e-10\n") == 1
+    assert script.count("\n    tran 5e-12 $&slope_stop 0 1e-10\n") == 1
     assert script.count("\n  tran 5e-12 $&gain_stop 0 1e-10\n") == 1
     assert script.count("\n  resume\n") == 2 and script.count("\nac lin 1 $&fref $&fref\n") == 1
+    assert script.count("\n    resume\n") == 1 and script.count("stop when time > $&pause3") == 1
     first, second = (script.index(f"stop when time > $&pause{k}") for k in (1, 2))
     assert first < script.index("$&stop 0") < script.index("delete all") < second < script.index("resume")
     assert script.index("resume") < script.rindex("delete all") < script.rindex("resume")
@@ -258,10 +303,10 @@ def test_control_script():
     assert "let source0 = $&offset_low - ($skew)" in script
     assert script.index("let skew = offset_0 - ($source0)") < script.index("let edge2 = $&first_edge + 2 * $&period + move")
 
-    # two warm-up cycles, offset_low, offset_high and offset_low again
+    # two warm-up cycles, gain_low, gain_high and gain_low again
     gain = script[script.index("Pulse gain and forced currents"):]
-    offsets = re.findall(r"let edge\d = \$&first_edge \+ (?:\d \* )?(?:\$&period \+ )?\$&(offset_\w+) - \(\$skew\)", gain)
-    assert offsets == ["offset_low", "offset_low", "offset_low", "offset_high", "offset_low"]
+    offsets = re.findall(r"let edge\d = \$&first_edge \+ (?:\d \* )?(?:\$&period \+ )?\$&(gain_\w+) - \(\$skew\)", gain)
+    assert offsets == ["gain_low", "gain_low", "gain_low", "gain_high", "gain_low"]
     for name, first in (("charge_low", 2), ("charge_high", 3), ("charge_low_again", 4)):
         assert f"{name}_{{$index}} integ i(Vhold) from=$&window{first} to=$&window{first + 1}" in gain
 
@@ -425,7 +470,7 @@ def test_chosen_band_rejects(log):
 
 def gain_log(code_gains, skip=None):
     """A log of pulse-gain runs; each code's DC currents at 0.8 and 0.76 of its pulse gain."""
-    low, high = pfdcp.OFFSETS
+    low, high = pfdcp.GAIN_OFFSETS
     lines = []
     for k, gain in enumerate(code_gains):
         lines += [f"up_dc_{k} = {0.8 * gain:.10e}", f"dn_dc_{k} = {-0.76 * gain:.10e}",

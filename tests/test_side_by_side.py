@@ -46,7 +46,9 @@ def test_a_failed_task_raises_its_error(run_folder):
 
 
 def point(gain, width):
-    return {"pulse_gain_a": gain, "offset_c": 1e-16, "up_dc_a": 0.9 * gain, "dn_dc_a": 0.91 * gain,
+    return {"pulse_gain_a": gain, "up_gain_a": 1.1 * gain, "dn_bend_gain_a": 0.95 * gain,
+            "dn_gain_a": 0.85 * gain,
+            "offset_c": 1e-16, "up_dc_a": 0.9 * gain, "dn_dc_a": 0.91 * gain,
             "up_width_s": width, "dn_width_s": width + 2e-12}
 
 
@@ -60,6 +62,7 @@ def test_pump_tables_take_codes_in_any_order():
     for row, code in zip(tables["pulse_gain_a"], characterise.PUMP_CODES):
         assert row == pytest.approx([code * 3e-6 + k * 1e-7 for k in range(points)])
     assert tables["droop_s"] == 900e-12
+    assert tables["bend_s"] == -characterise.PUMP_OFFSETS[0] > 0
     assert reset == pytest.approx(401e-12)
 
 

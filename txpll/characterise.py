@@ -42,6 +42,11 @@ DRIFT_PER_C = 0.0009
 PUMP_CODES   = (16, 32, 48)
 PUMP_POINTS  = (0.65, 0.85, 1.05)
 PUMP_OFFSETS = (-40e-12, 0.0, 40e-12)     # fb edge minus ref edge
+
+# The net charge bends at aligned edges, where UP and DN swap which pulse is
+# longer, and each side has its own slope.  The loop locks on the DN side at
+# low codes, so the DN side is also taken beyond the bend, out to this offset.
+PUMP_DN_OFFSET = -120e-12
 RESET_POINT  = (32, 0.85)                 # code and vctrl of the reset-delay run
 DROOP_POINT  = (32, 0.85)                 # code and vctrl of the droop run
 DROOP_OFFSETS = (-1e-9, 0.0, 1e-9)
@@ -173,6 +178,20 @@ def pulse_gain(offset, charge):
     if slope <= 0:
         raise measure.MeasureError(f"net charge falls as fb comes later (slope {slope:g} A)")
     return float(slope)
+
+
+def chords(offset, charge):
+    """Slopes (A) of the net charge between neighbouring offsets, which must rise."""
+    offset = measure._vector(offset, "ref/fb offset", 2)
+    charge = measure._vector(charge, "charge", 2)
+    if offset.size != charge.size:
+        raise measure.MeasureError(f"{offset.size} offsets against {charge.size} charges")
+    if np.any(np.diff(offset) <= 0):
+        raise measure.MeasureError(f"offsets {offset} do not rise")
+    slopes = np.diff(charge) / np.diff(offset)
+    if np.any(slopes <= 0):
+        raise measure.MeasureError(f"net charge falls as fb comes later (slopes {slopes} A)")
+    return [float(slope) for slope in slopes]
 
 
 def droop_time(offset, charge, gain, up_dc, dn_dc):
@@ -462,12 +481,13 @@ def nearest_band(curves, volts, target=TARGET):
 def pump_session(code, holds, name, header=None, droop_at=None):
     """Pump points of one code at each control voltage of holds, in one session.
 
-    Each point holds the pulse gain, aligned charge, forced currents and the
-    aligned pulse widths.  With droop_at (an index into holds) that point also
-    carries droop_c, the charges at DROOP_OFFSETS.
+    Each point holds the pulse gain, the slopes of the DN side beyond and
+    within the bend and of the UP side, aligned charge, forced currents and
+    the aligned pulse widths.  With droop_at (an index into holds) that point
+    also carries droop_c, the charges at DROOP_OFFSETS.
     """
     values = {**_bits(code, 6, "icp"), "droop_low": DROOP_OFFSETS[0], "droop_high": DROOP_OFFSETS[-1]}
-    values.update({f"offset{k}": offset for k, offset in enumerate(PUMP_OFFSETS)})
+    values.update({f"offset{k}": offset for k, offset in enumerate(PUMP_OFFSETS + (PUMP_DN_OFFSET,))})
     lines = [f".csparam points={len(holds)} droop={-1 if droop_at is None else droop_at}"]
     lines += [f".csparam hold_{k}={_format(float(hold))}" for k, hold in enumerate(holds)]
     log = run_deck("pump", name, values, header, lines=lines)
@@ -475,16 +495,20 @@ def pump_session(code, holds, name, header=None, droop_at=None):
     aligned = PUMP_OFFSETS.index(0.0)
     points = []
     for k, hold in enumerate(holds):
-        names = ["up_dc", "dn_dc", "charge0_again"] + [f"{kind}{index}" for index in range(3)
-                                                       for kind in ("charge", "up_width", "dn_width")]
+        names = ["up_dc", "dn_dc", "charge0_again", "charge3"] + [
+            f"{kind}{index}" for index in range(3) for kind in ("charge", "up_width", "dn_width")]
         found = {key: value for key, value in
                  zip(names, spice.measures(log, [f"{key}_{k}" for key in names]).values())}
         charge = [0.5 * (found["charge0"] + found["charge0_again"]), found["charge1"], found["charge2"]]
         try:
             gain = pulse_gain(PUMP_OFFSETS, charge)
+            dn_gain, bend_gain, up_gain = chords((PUMP_DN_OFFSET,) + PUMP_OFFSETS,
+                                                 [found["charge3"]] + charge)
         except measure.MeasureError as error:
             raise spice.SimulationError(f"code {code} at {hold:.2f} V: {error}") from None
-        point = {"pulse_gain_a": gain, "offset_c": float(charge[aligned]),
+        point = {"pulse_gain_a": gain, "up_gain_a": up_gain, "dn_bend_gain_a": bend_gain,
+                 "dn_gain_a": dn_gain,
+                 "offset_c": float(charge[aligned]),
                  "up_dc_a": abs(found["up_dc"]), "dn_dc_a": abs(found["dn_dc"]),
                  "up_width_s": found[f"up_width{aligned}"], "dn_width_s": found[f"dn_width{aligned}"]}
         if k == droop_at:
@@ -519,7 +543,9 @@ def pump_code(code, header=None, tag=""):
     droop_at = PUMP_POINTS.index(DROOP_POINT[1]) if code == DROOP_POINT[0] else None
     found = pump_session(code, PUMP_POINTS, f"model_pump_{code}{tag}", header, droop_at)
     for point, values in zip(PUMP_POINTS, found):
-        print(f"pump code {code} at {point:.2f} V: pulse gain {values['pulse_gain_a'] * 1e6:.1f} uA, "
+        print(f"pump code {code} at {point:.2f} V: pulse gain {values['pulse_gain_a'] * 1e6:.1f} uA "
+              f"(UP {values['up_gain_a'] * 1e6:.1f}, DN {values['dn_bend_gain_a'] * 1e6:.1f} "
+              f"and beyond the bend {values['dn_gain_a'] * 1e6:.1f} uA), "
               f"DC {values['up_dc_a'] * 1e6:.1f} / {values['dn_dc_a'] * 1e6:.1f} uA, "
               f"aligned {values['offset_c'] * 1e15:+.2f} fC, "
               f"pulses {values['up_width_s'] * 1e12:.0f} / {values['dn_width_s'] * 1e12:.0f} ps",
@@ -549,7 +575,8 @@ def pump_tables(results):
     """Pump tables (one row a code) and the detector's reset delay from pump_code's results."""
     by_code = {code: (found, droop_s) for code, found, droop_s in results}
     codes = sorted(by_code)
-    tables = {key: [] for key in ("pulse_gain_a", "offset_c", "up_dc_a", "dn_dc_a")}
+    tables = {key: [] for key in ("pulse_gain_a", "up_gain_a", "dn_bend_gain_a", "dn_gain_a",
+                                  "offset_c", "up_dc_a", "dn_dc_a")}
     reset = droop_s = None
     for code in codes:
         found, this_droop = by_code[code]
@@ -561,7 +588,7 @@ def pump_tables(results):
         if this_droop is not None:
             droop_s = this_droop
     return {"codes": codes, "vctrl_v": list(PUMP_POINTS), **tables,
-            "droop_s": droop_s}, reset
+            "bend_s": -PUMP_OFFSETS[0], "droop_s": droop_s}, reset
 
 
 # ----------------------------------------------------------------------------

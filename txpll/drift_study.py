@@ -27,7 +27,7 @@ from txpll.model import ModelError, load_params
 # Settings
 # ----------------------------------------------------------------------------
 NOMINAL_VDD = 1.8
-PUMP_TABLES = ("pulse_gain_a", "up_dc_a", "dn_dc_a", "offset_c")
+PUMP_TABLES = ("pulse_gain_a", "up_gain_a", "dn_bend_gain_a", "dn_gain_a", "up_dc_a", "dn_dc_a", "offset_c")
 FOLDER      = spice.ROOT / "build" / "drift_study"
 CONFIG      = spice.ROOT / "signoff" / "txpll.toml"
 

@@ -136,7 +136,7 @@ def locked_loop(params, ratio, band, icp, vctrl):
     curve = TuningCurve(params["vco"]["vctrl_v"], params["vco"]["f_hz"][band])
     lpf = params["filter"]
     return LockedLoop(loop=open_loop(params, ratio, band, icp, vctrl),
-                      gain=float(np.interp(vctrl, pump.vctrl, pump.gain)),
+                      gain=pump.lock_gain(vctrl),
                       kvco=curve.gain(vctrl), divide=RATIOS[ratio],
                       fref=params["fref_hz"], r=lpf["r_ohm"], c1=lpf["c1_f"],
                       c2=lpf["c2_f"], tau=params["vco"]["control_tau_s"])

@@ -56,7 +56,8 @@ SCALARS = {
 POSITIVE    = {"fref_hz", "vdd_v", "r_ohm", "c1_f", "c2_f", "preset_r_ohm"}
 SIGNED      = {"temp_c", "preset_v"}
 TEXTS       = ("generated", "corner", "process")
-PUMP_TABLES = ("pulse_gain_a", "offset_c", "up_dc_a", "dn_dc_a")
+PUMP_TABLES = ("pulse_gain_a", "up_gain_a", "dn_bend_gain_a", "dn_gain_a", "offset_c",
+               "up_dc_a", "dn_dc_a")
 
 
 def _section(params, name):
@@ -139,6 +140,9 @@ def check_params(params):
             raise ModelError(f"parameter pump.{key} holds negative currents")
         checked["pump"][key] = table
     checked["pump"]["droop_s"] = _scalar(pump, "droop_s", "pump.")
+    checked["pump"]["bend_s"] = _scalar(pump, "bend_s", "pump.")
+    if not checked["pump"]["bend_s"] > 0:
+        raise ModelError("parameter pump.bend_s is not a positive width")
 
     # tuning curves and start-up
     vco = _section(params, "vco")
@@ -221,28 +225,69 @@ class PumpTable:
         rows = {key: _by_code(pump["codes"], pump[key], code, key != "offset_c")
                 for key in PUMP_TABLES}
         self.gain = [float(x) for x in rows["pulse_gain_a"]]
+        self.up_gain = [float(x) for x in rows["up_gain_a"]]
+        self.bend_gain = [float(x) for x in rows["dn_bend_gain_a"]]
+        self.dn_gain = [float(x) for x in rows["dn_gain_a"]]
         self.offset = [float(x) for x in rows["offset_c"]]
         self.up_dc = [float(x) for x in rows["up_dc_a"]]
         self.dn_dc = [float(x) for x in rows["dn_dc_a"]]
         self.droop = float(pump["droop_s"])
+        self.bend = float(pump["bend_s"])
+
+    def side_charge(self, up, width, v):
+        """Charge (C) of the UP or DN side's excess width over the other side.
+
+        UP: dc w + (g - dc) tau (1 - exp(-w / tau)).  DN: the bend's slope up
+        to the bend width, then the same droop law from there on.
+        """
+        if up:
+            return _droop(_linear(self.vctrl, self.up_gain, v), _linear(self.vctrl, self.up_dc, v),
+                          self.droop, width)
+        bend = _linear(self.vctrl, self.bend_gain, v)
+        if width <= self.bend:
+            return bend * width
+        g, dc = _linear(self.vctrl, self.dn_gain, v), _linear(self.vctrl, self.dn_dc, v)
+        return (bend * self.bend + _droop(g, dc, self.droop, width)
+                - _droop(g, dc, self.droop, self.bend))
+
+    def side_slope(self, up, width, v):
+        """Slope (A) of side_charge at width."""
+        if not up and width < self.bend:
+            return _linear(self.vctrl, self.bend_gain, v)
+        g = _linear(self.vctrl, self.up_gain if up else self.dn_gain, v)
+        dc = _linear(self.vctrl, self.up_dc if up else self.dn_dc, v)
+        return g if self.droop <= 0 else dc + (g - dc) * math.exp(-width / self.droop)
 
     def charge(self, offset, v):
         """Net charge (C) of one detector cycle with fb minus ref offset (s)."""
-        g = _linear(self.vctrl, self.gain, v)
-        dc = _linear(self.vctrl, self.up_dc if offset > 0 else self.dn_dc, v)
         return (_linear(self.vctrl, self.offset, v)
-                + math.copysign(_droop(g, dc, self.droop, abs(offset)), offset))
+                + math.copysign(self.side_charge(offset > 0, abs(offset), v), offset))
+
+    def lock_gain(self, v):
+        """Slope (A) of the net charge at its zero, where the loop locks at v.
+
+        Aligned pulses that leave a net charge make the loop lock with the
+        other side longer by the width whose charge cancels it.
+        """
+        aligned = _linear(self.vctrl, self.offset, v)
+        if aligned == 0:
+            return 0.5 * (self.side_slope(True, 0.0, v) + self.side_slope(False, 0.0, v))
+        up = aligned < 0
+        high = self.bend
+        while self.side_charge(up, high, v) < abs(aligned):
+            high *= 2
+            if high > 1e-6:
+                raise ModelError(f"no offset within 1 us cancels {aligned:g} C at {v:g} V")
+        width = brentq(lambda w: self.side_charge(up, w, v) - abs(aligned), 0.0, high,
+                       xtol=1e-18, rtol=1e-12)
+        return self.side_slope(up, width, v)
 
     def pulse_current(self, up, age, h, v):
         """Mean current over [age, age + h] of a pulse, UP or DN alone."""
-        g = _linear(self.vctrl, self.gain, v)
-        dc = _linear(self.vctrl, self.up_dc if up else self.dn_dc, v)
-        if self.droop <= 0 or h <= 0:
-            current = g
+        if h <= 0:
+            current = self.side_slope(up, age, v)
         else:
-            tau = self.droop
-            fall = -math.expm1(-h / tau) * math.exp(-age / tau)
-            current = dc + (g - dc) * tau * fall / h
+            current = (self.side_charge(up, age + h, v) - self.side_charge(up, age, v)) / h
         return current if up else -current
 
 
@@ -624,7 +669,7 @@ class Plant:
             delay = self.detector.reset_delay
             current = _linear(pump.vctrl, pump.offset, v) / delay if delay > 0 else 0.0
         elif self.detector.up != self.detector.dn:
-            # pulse: i = +-(dc + (g - dc) exp(-age / droop)), mean over the step
+            # pulse: the side's charge gained over the step, over the step
             # Pulses start at the pulse gain, never the DC current, because the
             # pump's off drains have not settled early in a pulse.
             age = self._t - self.detector.since
@@ -936,7 +981,7 @@ def open_loop(params, ratio, band, icp, vctrl):
     curve = TuningCurve(params["vco"]["vctrl_v"], params["vco"]["f_hz"][band])
     lpf = params["filter"]
     vco = params["vco"]
-    return SampledLoop(gain=_linear(pump.vctrl, pump.gain, vctrl),
+    return SampledLoop(gain=pump.lock_gain(vctrl),
                        kvco=curve.gain(vctrl),
                        divide=RATIOS[ratio],
                        fref=params["fref_hz"],

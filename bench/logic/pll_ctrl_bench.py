@@ -73,7 +73,7 @@ def scaled_vco(params, scale):
 
 def scaled_pump(params, gain):
     variant = copy.deepcopy(params)
-    for name in ("pulse_gain_a", "offset_c", "up_dc_a", "dn_dc_a"):
+    for name in ("pulse_gain_a", "up_gain_a", "dn_bend_gain_a", "dn_gain_a", "offset_c", "up_dc_a", "dn_dc_a"):
         variant["pump"][name] = [[value * gain for value in row] for row in params["pump"][name]]
     return variant
 

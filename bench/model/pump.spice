@@ -1,16 +1,17 @@
 * ----------------------------------------------------------------------------
 * pump.spice   pump charge against detector pulse width at one code
 * ----------------------------------------------------------------------------
-* The driver sets icp5 to icp0 (0 or 1), offset0 to offset2, the fb edge
-* minus the ref edge of the three measured offsets, and as .csparam lines
+* The driver sets icp5 to icp0 (0 or 1), offset0 to offset3, the fb edge
+* minus the ref edge of the four measured offsets, and as .csparam lines
 * points, hold_0 to hold_(points-1) (the control voltages), droop (the index
 * of the hold that also runs the droop cycles, or -1) and droop_low and
 * droop_high (the droop offsets).  Each hold runs one transient of two
-* warm-up cycles at offset1, then cycles at offset1, offset0, offset2 and
-* offset0 again, each integrated over its own reference period from the
-* middle of the cycle before.  The driver takes the mean of the two offset0
-* cycles, which cancels a steady drift of the charge from cycle to cycle in
-* the slope.  That drift is about 0.05 fC a cycle at tt and code 16, and at
+* warm-up cycles at offset1, then cycles at offset1, offset0, offset2,
+* offset0 again and offset3, each integrated over its own reference period
+* from the middle of the cycle before.  The driver takes the mean of the two
+* offset0 cycles, which cancels a steady drift of the charge from cycle to
+* cycle in the slope.  offset3 lies on the DN side beyond the bend of the
+* net charge at aligned edges, where the loop locks at low codes.  That drift is about 0.05 fC a cycle at tt and code 16, and at
 * ss the second cycle after the operating point still sits about 0.1 fC
 * below the later ones, so nothing is measured before the third.  The droop
 * hold runs on with cycles at droop_low, droop_high and droop_low again,
@@ -30,16 +31,18 @@
 .param fb0={first_edge+offset1}          fb1={first_edge+period+offset1}
 .param fb2={first_edge+2*period+offset1} fb3={first_edge+3*period+offset0}
 .param fb4={first_edge+4*period+offset2} fb5={first_edge+5*period+offset0}
-.param fb6={first_edge+6*period+droop_low} fb7={first_edge+7*period+droop_high}
-.param fb8={first_edge+8*period+droop_low}
+.param fb6={first_edge+6*period+offset3}
+.param fb7={first_edge+7*period+droop_low} fb8={first_edge+8*period+droop_high}
+.param fb9={first_edge+9*period+droop_low}
 .param fall={period/2}
 
 .csparam supply={vdd} half={vdd/2}
-.csparam stop={first_edge+5.5*period+0.1n} stop_droop={first_edge+8.5*period+0.1n}
+.csparam stop={first_edge+6.5*period+0.1n} stop_droop={first_edge+9.5*period+0.1n}
 .csparam from2={first_edge+1.5*period} from3={first_edge+2.5*period}
 .csparam from4={first_edge+3.5*period} from5={first_edge+4.5*period}
 .csparam from6={first_edge+5.5*period} from7={first_edge+6.5*period}
-.csparam from8={first_edge+7.5*period} to8={first_edge+8.5*period}
+.csparam from8={first_edge+7.5*period} from9={first_edge+8.5*period}
+.csparam to9={first_edge+9.5*period}
 
 * ----------------------------------------------------------------------------
 * Supplies and controls
@@ -72,7 +75,8 @@ Vfb    fb_s    0 pwl(0 0
 +                    {fb5} 0 {fb5+edge} {vdd} {fb5+fall} {vdd} {fb5+fall+edge} 0
 +                    {fb6} 0 {fb6+edge} {vdd} {fb6+fall} {vdd} {fb6+fall+edge} 0
 +                    {fb7} 0 {fb7+edge} {vdd} {fb7+fall} {vdd} {fb7+fall+edge} 0
-+                    {fb8} 0 {fb8+edge} {vdd} {fb8+fall} {vdd} {fb8+fall+edge} 0)
++                    {fb8} 0 {fb8+edge} {vdd} {fb8+fall} {vdd} {fb8+fall+edge} 0
++                    {fb9} 0 {fb9+edge} {vdd} {fb9+fall} {vdd} {fb9+fall+edge} 0)
 Rfb    fb_s    fb {source_r}
 
 * ----------------------------------------------------------------------------
@@ -132,6 +136,7 @@ while point < points
   meas tran charge0_{$&point} integ i(Vhold) from=$&from3 to=$&from4
   meas tran charge2_{$&point} integ i(Vhold) from=$&from4 to=$&from5
   meas tran charge0_again_{$&point} integ i(Vhold) from=$&from5 to=$&from6
+  meas tran charge3_{$&point} integ i(Vhold) from=$&from6 to=$&from7
   meas tran up_width1_{$&point} trig v(up) val=$&half rise=3 targ v(up) val=$&half fall=3
   meas tran dn_width1_{$&point} trig v(dn) val=$&half rise=3 targ v(dn) val=$&half fall=3
   meas tran up_width0_{$&point} trig v(up) val=$&half rise=4 targ v(up) val=$&half fall=4
@@ -139,9 +144,9 @@ while point < points
   meas tran up_width2_{$&point} trig v(up) val=$&half rise=5 targ v(up) val=$&half fall=5
   meas tran dn_width2_{$&point} trig v(dn) val=$&half rise=5 targ v(dn) val=$&half fall=5
   if point = droop
-    meas tran droop_low integ i(Vhold) from=$&from6 to=$&from7
-    meas tran droop_high integ i(Vhold) from=$&from7 to=$&from8
-    meas tran droop_low_again integ i(Vhold) from=$&from8 to=$&to8
+    meas tran droop_low integ i(Vhold) from=$&from7 to=$&from8
+    meas tran droop_high integ i(Vhold) from=$&from8 to=$&from9
+    meas tran droop_low_again integ i(Vhold) from=$&from9 to=$&to9
   end
   destroy all
   let point = point + 1

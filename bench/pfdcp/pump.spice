@@ -1,10 +1,11 @@
 * ----------------------------------------------------------------------------
 * pump.spice   pump points, pulse gain and band search in one session
 * ----------------------------------------------------------------------------
-* The driver sets icp (the pump code of the points) and offset_low and
-* offset_high (fb edge minus ref edge at the detector) as .param values, and as
+* The driver sets icp (the pump code of the points), offset_low and
+* offset_high (fb edge minus ref edge at the detector) and gain_low and
+* gain_high (the same for the pulse-gain runs) as .param values, and as
 * .csparam values count and point0 onwards (the control voltages of the
-* points), impedance_point, gains, gain_point and gain_code0 onwards (the
+* points), slope_span, impedance_point, gains, gain_point and gain_code0 onwards (the
 * codes of the pulse-gain runs), search (1 to run the oscillator) and
 * oscillator_settle, oscillator_stop and search_stop (its run times).
 *
@@ -20,11 +21,15 @@
 * held only through 1 MOhm.
 *
 * Each pulse-gain code runs two operating points with UP and then DN forced,
-* and one transient with two warm-up cycles at offset_low and cycles at
-* offset_low, offset_high and offset_low again.  The driver takes the mean
-* of the two offset_low cycles, which cancels a steady drift of the charge.
+* and one transient with two warm-up cycles at gain_low and cycles at
+* gain_low, gain_high and gain_low again.  The driver takes the mean of the
+* two gain_low cycles, which cancels a steady drift of the charge.
 * The offsets hold at the detector's pins, where the control script places
 * them from the skew that the points measured.
+*
+* With slope_span above zero each point runs on for two cycles at its zero
+* less and plus slope_span, whose charges give the slope of the net charge
+* at the zero, the loop's small-signal pump gain where it locks.
 *
 * With search set, the oscillator of kvco.spice is then loaded from
 * pfdcp_oscillator.spice, the band nearest search_target at search_point is
@@ -47,12 +52,16 @@
 * control script copies of the times and levels
 .csparam supply={vdd} half={vdd/2} fref={1/period} period={period}
 .csparam first_edge={first_edge} offset_low={offset_low} offset_high={offset_high}
+.csparam gain_low={gain_low} gain_high={gain_high}
 .csparam lead={lead} trail={trail} fall={period/2} start_level={vdd} edge_level=0
 .csparam window0=0 window1={first_edge+0.5*period} window2={first_edge+1.5*period}
 .csparam window3={first_edge+2.5*period} window4={first_edge+3.5*period}
 .csparam window5={first_edge+4.5*period}
+.csparam window6={first_edge+5.5*period}
 .csparam pause1={first_edge+1.5*period+pause_after} pause2={first_edge+2.5*period+pause_after}
+.csparam pause3={first_edge+3.5*period+pause_after}
 .csparam stop={first_edge+3.5*period+0.1n} gain_stop={first_edge+4.5*period+0.1n}
+.csparam slope_stop={first_edge+5.5*period+0.1n}
 .csparam unused_edge={first_edge+6*period} nominal_skew={nominal_skew}
 
 * ----------------------------------------------------------------------------
@@ -114,7 +123,8 @@ Vfb    fb_in   0 pwl(0 {vdd}
 +                    5e-08 {vdd} 6e-08 {vdd} 7e-08 {vdd} 8e-08 {vdd}
 +                    9e-08 {vdd} 1e-07 {vdd} 1.1e-07 {vdd} 1.2e-07 {vdd}
 +                    1.3e-07 {vdd} 1.4e-07 {vdd} 1.5e-07 {vdd} 1.6e-07 {vdd}
-+                    1.7e-07 {vdd} 1.8e-07 {vdd} 1.9e-07 {vdd} 2e-07 {vdd})
++                    1.7e-07 {vdd} 1.8e-07 {vdd} 1.9e-07 {vdd} 2e-07 {vdd}
++                    2.1e-07 {vdd} 2.2e-07 {vdd} 2.3e-07 {vdd} 2.4e-07 {vdd})
 XMFN   fb      fb_in   0   0   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26   $ as the divider's output pull-down
 XMFP   fb      fb_in   vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94   $ as the divider's output pull-up
 Cfb    fb      0       5f                                                                                 $ the divider's output wire
@@ -155,29 +165,38 @@ while $index < $&count
   let edge2 = $&first_edge + 2 * $&period + $&offset_low - ($skew)
   let edge3 = $&first_edge + 3 * $&period + $&offset_low - ($skew)
   let edge4 = $&unused_edge
+  let edge5 = $&unused_edge + $&period
   let on0 = edge0 + $&lead
   let on1 = edge1 + $&lead
   let on2 = edge2 + $&lead
   let on3 = edge3 + $&lead
   let on4 = edge4 + $&lead
+  let on5 = edge5 + $&lead
   let off0 = edge0 + $&fall
   let off1 = edge1 + $&fall
   let off2 = edge2 + $&fall
   let off3 = edge3 + $&fall
   let off4 = edge4 + $&fall
+  let off5 = edge5 + $&fall
   let end0 = off0 + $&trail
   let end1 = off1 + $&trail
   let end2 = off2 + $&trail
   let end3 = off3 + $&trail
   let end4 = off4 + $&trail
+  let end5 = off5 + $&trail
   alter @Vfb[pwl] = [ 0 $&start_level
 +                      $&edge0 $&start_level $&on0 $&edge_level $&off0 $&edge_level $&end0 $&start_level
 +                      $&edge1 $&start_level $&on1 $&edge_level $&off1 $&edge_level $&end1 $&start_level
 +                      $&edge2 $&start_level $&on2 $&edge_level $&off2 $&edge_level $&end2 $&start_level
 +                      $&edge3 $&start_level $&on3 $&edge_level $&off3 $&edge_level $&end3 $&start_level
-+                      $&edge4 $&start_level $&on4 $&edge_level $&off4 $&edge_level $&end4 $&start_level ]
++                      $&edge4 $&start_level $&on4 $&edge_level $&off4 $&edge_level $&end4 $&start_level
++                      $&edge5 $&start_level $&on5 $&edge_level $&off5 $&edge_level $&end5 $&start_level ]
   stop when time > $&pause1
-  tran 5e-12 $&stop 0 1e-10
+  if $&slope_span > 0
+    tran 5e-12 $&slope_stop 0 1e-10
+  else
+    tran 5e-12 $&stop 0 1e-10
+  end
   delete all
   meas tran q_{$index}_0 integ i(Vhold) from=$&window0 to=$&window1
   meas tran ref_{$index}_0 when v(ref)=$&half rise=1 td=$&window0
@@ -207,7 +226,8 @@ while $index < $&count
 +                      $&edge1 $&start_level $&on1 $&edge_level $&off1 $&edge_level $&end1 $&start_level
 +                      $&edge2 $&start_level $&on2 $&edge_level $&off2 $&edge_level $&end2 $&start_level
 +                      $&edge3 $&start_level $&on3 $&edge_level $&off3 $&edge_level $&end3 $&start_level
-+                      $&edge4 $&start_level $&on4 $&edge_level $&off4 $&edge_level $&end4 $&start_level ]
++                      $&edge4 $&start_level $&on4 $&edge_level $&off4 $&edge_level $&end4 $&start_level
++                      $&edge5 $&start_level $&on5 $&edge_level $&off5 $&edge_level $&end5 $&start_level ]
   stop when time > $&pause2
   resume
   delete all
@@ -230,7 +250,11 @@ while $index < $&count
 +                      $&edge1 $&start_level $&on1 $&edge_level $&off1 $&edge_level $&end1 $&start_level
 +                      $&edge2 $&start_level $&on2 $&edge_level $&off2 $&edge_level $&end2 $&start_level
 +                      $&edge3 $&start_level $&on3 $&edge_level $&off3 $&edge_level $&end3 $&start_level
-+                      $&edge4 $&start_level $&on4 $&edge_level $&off4 $&edge_level $&end4 $&start_level ]
++                      $&edge4 $&start_level $&on4 $&edge_level $&off4 $&edge_level $&end4 $&start_level
++                      $&edge5 $&start_level $&on5 $&edge_level $&off5 $&edge_level $&end5 $&start_level ]
+  if $&slope_span > 0
+    stop when time > $&pause3
+  end
   resume
   meas tran q_{$index}_3 integ i(Vhold) from=$&window3 to=$&window4
   meas tran ref_{$index}_3 when v(ref)=$&half rise=1 td=$&window3
@@ -243,6 +267,35 @@ while $index < $&count
   * zero from the secant of the last two cycles
   let zero = ($offset_3) - ($charge_3) * (($offset_3) - ($offset_2)) / (($charge_3) - ($charge_2))
   print zero
+
+  * two cycles either side of the zero for its slope
+  if $&slope_span > 0
+    delete all
+    let edge4 = $&first_edge + 4 * $&period + zero - $&slope_span - ($skew)
+    let edge5 = $&first_edge + 5 * $&period + zero + $&slope_span - ($skew)
+    let on4 = edge4 + $&lead
+    let on5 = edge5 + $&lead
+    let off4 = edge4 + $&fall
+    let off5 = edge5 + $&fall
+    let end4 = off4 + $&trail
+    let end5 = off5 + $&trail
+    alter @Vfb[pwl] = [ 0 $&start_level
++                        $&edge0 $&start_level $&on0 $&edge_level $&off0 $&edge_level $&end0 $&start_level
++                        $&edge1 $&start_level $&on1 $&edge_level $&off1 $&edge_level $&end1 $&start_level
++                        $&edge2 $&start_level $&on2 $&edge_level $&off2 $&edge_level $&end2 $&start_level
++                        $&edge3 $&start_level $&on3 $&edge_level $&off3 $&edge_level $&end3 $&start_level
++                        $&edge4 $&start_level $&on4 $&edge_level $&off4 $&edge_level $&end4 $&start_level
++                        $&edge5 $&start_level $&on5 $&edge_level $&off5 $&edge_level $&end5 $&start_level ]
+    resume
+    meas tran q_{$index}_4 integ i(Vhold) from=$&window4 to=$&window5
+    meas tran ref_{$index}_4 when v(ref)=$&half rise=1 td=$&window4
+    meas tran fb_{$index}_4 when v(fb)=$&half rise=1 td=$&window4
+    meas tran q_{$index}_5 integ i(Vhold) from=$&window5 to=$&window6
+    meas tran ref_{$index}_5 when v(ref)=$&half rise=1 td=$&window5
+    meas tran fb_{$index}_5 when v(fb)=$&half rise=1 td=$&window5
+    let slope = (q_{$index}_5 - q_{$index}_4) / ((fb_{$index}_5 - ref_{$index}_5) - (fb_{$index}_4 - ref_{$index}_4))
+    print slope
+  end
   wrdata pfdcp_current{$index}.txt i(Vhold)
   let next = $index + 1
   set index = $&next
@@ -296,33 +349,38 @@ while $index < $&gains
   print dn_dc_{$index}
   alter Vtdn dc = 0
 
-  * two warm-up cycles, then cycles at offset_low, offset_high and offset_low
-  let edge0 = $&first_edge + $&offset_low - ($skew)
-  let edge1 = $&first_edge + $&period + $&offset_low - ($skew)
-  let edge2 = $&first_edge + 2 * $&period + $&offset_low - ($skew)
-  let edge3 = $&first_edge + 3 * $&period + $&offset_high - ($skew)
-  let edge4 = $&first_edge + 4 * $&period + $&offset_low - ($skew)
+  * two warm-up cycles, then cycles at gain_low, gain_high and gain_low
+  let edge0 = $&first_edge + $&gain_low - ($skew)
+  let edge1 = $&first_edge + $&period + $&gain_low - ($skew)
+  let edge2 = $&first_edge + 2 * $&period + $&gain_low - ($skew)
+  let edge3 = $&first_edge + 3 * $&period + $&gain_high - ($skew)
+  let edge4 = $&first_edge + 4 * $&period + $&gain_low - ($skew)
+  let edge5 = $&unused_edge + $&period
   let on0 = edge0 + $&lead
   let on1 = edge1 + $&lead
   let on2 = edge2 + $&lead
   let on3 = edge3 + $&lead
   let on4 = edge4 + $&lead
+  let on5 = edge5 + $&lead
   let off0 = edge0 + $&fall
   let off1 = edge1 + $&fall
   let off2 = edge2 + $&fall
   let off3 = edge3 + $&fall
   let off4 = edge4 + $&fall
+  let off5 = edge5 + $&fall
   let end0 = off0 + $&trail
   let end1 = off1 + $&trail
   let end2 = off2 + $&trail
   let end3 = off3 + $&trail
   let end4 = off4 + $&trail
+  let end5 = off5 + $&trail
   alter @Vfb[pwl] = [ 0 $&start_level
 +                      $&edge0 $&start_level $&on0 $&edge_level $&off0 $&edge_level $&end0 $&start_level
 +                      $&edge1 $&start_level $&on1 $&edge_level $&off1 $&edge_level $&end1 $&start_level
 +                      $&edge2 $&start_level $&on2 $&edge_level $&off2 $&edge_level $&end2 $&start_level
 +                      $&edge3 $&start_level $&on3 $&edge_level $&off3 $&edge_level $&end3 $&start_level
-+                      $&edge4 $&start_level $&on4 $&edge_level $&off4 $&edge_level $&end4 $&start_level ]
++                      $&edge4 $&start_level $&on4 $&edge_level $&off4 $&edge_level $&end4 $&start_level
++                      $&edge5 $&start_level $&on5 $&edge_level $&off5 $&edge_level $&end5 $&start_level ]
   tran 5e-12 $&gain_stop 0 1e-10
   meas tran charge_low_{$index} integ i(Vhold) from=$&window2 to=$&window3
   meas tran charge_high_{$index} integ i(Vhold) from=$&window3 to=$&window4

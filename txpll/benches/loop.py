@@ -94,6 +94,11 @@ PERIOD_TOL = 20e-12
 # UP and DN end a few ps apart at the reset.
 SIGN_FLOOR = 10e-12
 
+# The pump deck's slope at its zero takes offsets this far either side of it,
+# clear of the bend of the net charge at aligned edges when the zero lies
+# beyond it.
+SLOPE_SPAN = 20e-12
+
 # Least spread of the check run's phase errors over which the zero of the net
 # charge takes a fitted slope.  At ff the phase held within 1 ps over the ten
 # cycles, where a fitted slope read 430 uA against 112 uA of pulse gain.
@@ -542,17 +547,25 @@ def compare(run, edges, lock, measured, kvco):
             "pump_gain_a": pump_gain}
 
 
-def pump_bench_offset(code, vctrl):
-    """Signed static phase error (s) of the pump-and-detector deck at code and vctrl."""
+def pump_bench_lock(code, vctrl):
+    """Signed static phase error (s) of the pump-and-detector deck at code and vctrl,
+    and the slope (A) of its net charge through that zero."""
     from txpll.benches import pfdcp
 
-    if not hasattr(pfdcp, "static_phase_errors"):
-        raise spice.SimulationError("the pump-and-detector bench has no static_phase_errors")
-    found = pfdcp.static_phase_errors(code, [vctrl], "loop_pfdcp")
-    values = measure._vector(found, "pump bench phase errors", 1)
-    if values.size != 1:
-        raise measure.MeasureError(f"the pump bench gave {values.size} phase errors for one point")
-    return float(values[0])
+    if not hasattr(pfdcp, "lock_points"):
+        raise spice.SimulationError("the pump-and-detector bench has no lock_points")
+    found = pfdcp.lock_points(code, [vctrl], "loop_pfdcp", SLOPE_SPAN)
+    if len(found) != 1:
+        raise measure.MeasureError(f"the pump bench gave {len(found)} points for one")
+    zero, slope = found[0]
+    return measure._number(zero, "pump bench phase error"), measure._number(slope, "pump bench slope",
+                                                                           positive=True)
+
+
+def lock_gain_error(params, code, vctrl, slope):
+    """Model's small-signal pump gain at lock over the pump deck's slope at its zero, less one."""
+    gain = model.PumpTable(model.check_params(params)["pump"], code).lock_gain(vctrl)
+    return gain / measure._number(slope, "pump bench slope", positive=True) - 1, gain
 
 
 # ----------------------------------------------------------------------------
@@ -718,14 +731,17 @@ def print_checks(name, checks):
           file=sys.stderr)
 
 
-def agreement(code, vctrl, static):
-    """Pump bench's signed static phase error minus the loop's own (s)."""
+def agreement(code, vctrl, static, measured):
+    """Pump bench's signed static phase error minus the loop's own (s), and the
+    model's pump gain at lock against the bench's slope at its zero."""
     corner, _, _ = spice.corner()
-    bench = pump_bench_offset(code, vctrl)
+    bench, slope = pump_bench_lock(code, vctrl)
+    error, gain = lock_gain_error(measured, code, vctrl, slope)
     print(f"{corner}: pump-and-detector deck at code {code} and {vctrl:.4f} V reads "
-          f"{bench * 1e12:+.1f} ps, the loop {static * 1e12:+.1f} ps (fb minus ref)",
-          file=sys.stderr)
-    return bench - static
+          f"{bench * 1e12:+.1f} ps, the loop {static * 1e12:+.1f} ps (fb minus ref); "
+          f"slope through that zero {slope * 1e6:.1f} uA over {SLOPE_SPAN * 2e12:.0f} ps, "
+          f"the model's sampled loop {gain * 1e6:.1f} uA", file=sys.stderr)
+    return bench - static, error
 
 
 def two_runs(band, code, lock, measured, kvco):
@@ -904,6 +920,8 @@ def main():
 
     # pump bench at the loop's own code and control voltage
     before = spice.cpu_seconds()
-    spice.report("pump_bench_agreement_ps", agreement(code, vctrl, static) * 1e12)
+    offset, gain_error = agreement(code, vctrl, static, measured)
+    spice.report("pump_bench_agreement_ps", offset * 1e12)
+    spice.report("lock_gain_error_pct", gain_error * 100)
     spice.report("agreement_cpu_s", spice.cpu_seconds() - before)
     spice.report("cpu_s", spice.cpu_seconds() - start)

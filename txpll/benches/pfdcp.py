@@ -27,8 +27,10 @@ The gain comes from the band nearest 1.0 GHz at the preset, found by a
 binary search in the session.
 
 The pulse gain over the DC current is read at codes 16, 32 and 48 at the
-preset.  The trim takes the pulse gain to go as code + TRIM_OFFSET where the
-DC current goes as code, so the ratio is read against that.
+preset, on the DN side beyond the bend of the net charge at aligned edges,
+where the trimmed loop locks.  The trim takes that gain to go as code +
+TRIM_OFFSET where the DC current goes as code, so the ratio is read against
+that.
 """
 
 import re
@@ -68,6 +70,9 @@ GAIN_CODES = (16, 32, 48)
 # holds its zero
 FIRST_EDGE = 2e-9
 OFFSETS    = (-40e-12, 40e-12)
+
+# pulse-gain runs, as the model's DN side beyond the bend
+GAIN_OFFSETS = (characterise.PUMP_DN_OFFSET, characterise.PUMP_OFFSETS[0])
 ZERO_CYCLE = 3
 
 # ngspice reports each pause with a doAnalyses line, whose text can be a
@@ -94,12 +99,15 @@ def _line(keyword, values):
     return keyword + " " + " ".join(f"{key}={_format(value)}" for key, value in values.items())
 
 
-def session_text(title, code, points, gain_codes=(), search=False):
+def session_text(title, code, points, gain_codes=(), search=False, slope_span=0.0):
     """Wrapper of the pump deck: header, cells and the driver's values."""
     header, netlist, _ = spice.environment()
     low, high = OFFSETS
-    params = {"icp": int(code), "offset_low": low, "offset_high": high}
+    gain_low, gain_high = GAIN_OFFSETS
+    params = {"icp": int(code), "offset_low": low, "offset_high": high,
+              "gain_low": gain_low, "gain_high": gain_high}
     csparams = {"count": len(points), **{f"point{k}": float(p) for k, p in enumerate(points)},
+                "slope_span": float(slope_span),
                 "impedance_point": PRESET, "gains": len(gain_codes), "gain_point": PRESET,
                 **{f"gain_code{k}": int(c) for k, c in enumerate(gain_codes)},
                 "search": int(search), "search_point": PRESET, "search_target": TARGET,
@@ -118,15 +126,16 @@ def oscillator_text(title):
                       ".param band=0", f".include {DECKS / 'kvco.spice'}", ".end", ""])
 
 
-def run_session(name, code, points, gain_codes=(), search=False):
+def run_session(name, code, points, gain_codes=(), search=False, slope_span=0.0):
     """One session of the pump deck; the log text."""
     corner, _, _ = spice.corner()
     _, _, folder = spice.environment()
     if search:
         (folder / OSCILLATOR_FILE).write_text(oscillator_text(f"{name} oscillator at {corner}"))
-    text = session_text(f"{name} code {code} at {corner}", code, points, gain_codes, search)
+    text = session_text(f"{name} code {code} at {corner}", code, points, gain_codes, search,
+                        slope_span)
     log = spice.run(name, text, allowed=(PAUSED,))
-    check_pauses(log, 2 * len(points))
+    check_pauses(log, (3 if slope_span > 0 else 2) * len(points))
     return log
 
 
@@ -143,11 +152,11 @@ def check_pauses(log, runs):
                                     f"in the log, expected {runs} pauses")
 
 
-def zeros(log, count):
-    """Zero-charge offsets (s) that the deck prints, one a point."""
-    found = [float(value) for value in re.findall(r"^zero = ([-+0-9.eE]+)\s*$", log, re.M)]
+def zeros(log, count, name="zero"):
+    """Zero-charge offsets (s) that the deck prints, one a point, or another value by name."""
+    found = [float(value) for value in re.findall(rf"^{name} = ([-+0-9.eE]+)\s*$", log, re.M)]
     if len(found) != count:
-        raise spice.SimulationError(f"{len(found)} zero-charge offsets in the log, expected {count}")
+        raise spice.SimulationError(f"{len(found)} {name} values in the log, expected {count}")
     return found
 
 
@@ -164,7 +173,7 @@ def chosen_band(log):
 def pulse_gain_ratios(log, codes, offset):
     """Pulse gain over DC current of each code, over (code + offset) / code."""
     ratios = []
-    low, high = OFFSETS
+    low, high = GAIN_OFFSETS
     for k, code in enumerate(codes):
         names = [f"{name}_{k}" for name in ("up_dc", "dn_dc", "charge_low", "charge_high",
                                             "charge_low_again")]
@@ -210,24 +219,35 @@ def spur(index, zero_cycle_middle, impedance, kvco):
 # Loop bench
 # ----------------------------------------------------------------------------
 
-def static_phase_errors(code, points, name="pfdcp_loop"):
-    """Signed zero-charge offsets (s) of the pump deck, nominal, one a point.
+def lock_points(code, points, name="pfdcp_loop", slope_span=0.0):
+    """Signed zero-charge offsets (s) of the pump deck, nominal, one a point, and slopes.
 
     The deck runs at pump code code with vctrl held at each of points, in the
     current run folder, without the oscillator or pulse-gain runs.  An offset
     is fb's rising edge minus ref's rising edge where they reach the
     detector, at half the supply: positive means fb late, the sign of the
-    loop bench's own static phase error.
+    loop bench's own static phase error.  With slope_span the slope (A) of
+    the net charge through the zero, from offsets slope_span either side of
+    it, comes with each; without it the slopes are None.
     """
     points = [float(point) for point in points]
     if not points:
         raise spice.SimulationError("no control voltage for the pump deck")
-    log = run_session(name, code, points)
+    log = run_session(name, code, points, slope_span=slope_span)
     found = zeros(log, len(points))
+    slopes = zeros(log, len(points), "slope") if slope_span > 0 else [None] * len(points)
+    for slope in slopes:
+        if slope is not None and not slope > 0:
+            raise spice.SimulationError(f"the net charge falls through its zero (slope {slope:g} A)")
     _, _, folder = spice.environment()
     for index in range(len(points)):
         (folder / f"pfdcp_current{index}.txt").unlink(missing_ok=True)
-    return found
+    return list(zip(found, slopes))
+
+
+def static_phase_errors(code, points, name="pfdcp_loop"):
+    """Signed zero-charge offsets (s) of the pump deck, nominal, one a point."""
+    return [zero for zero, _ in lock_points(code, points, name)]
 
 
 # ----------------------------------------------------------------------------
