@@ -159,7 +159,14 @@ XMS1  pbias fg    vss   vss sky130_fd_pr__nfet_01v8 w=203 l=4 ad=58.87 as=58.87 
 XMS2  pbias gx    vss   vss sky130_fd_pr__nfet_01v8 w=129.2 l=2 ad=37.468 as=37.468 pd=259.5 ps=259.5  $ 1.6 times the V-to-I current, long for flicker
 XMS3  pbias pbias vdd   vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ summing diode, density of the ring sources
 XMS4  nbias pbias vdd   vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ copy for the NMOS side
-XMS5  nbias nbias vss   vss sky130_fd_pr__nfet_01v8 w=5.4 l=0.5 ad=1.566 as=1.566 pd=11.38 ps=11.38  $ NMOS summing diode, density of the ring sinks
+* The NMOS summing diode is four series devices at the sinks' length: the
+* kit's NMOS threshold peaks near L = 0.5 um, so one long device would sit
+* at another Vgs than the sinks.  The stack keeps nbias and the ring current
+* with 18 times the gate area, for a twentieth of the diode's flicker.
+XMS5A nbias nbias ns1   vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=4 mult=4  $ NMOS summing diode, top of four
+XMS5B ns1   nbias ns2   vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=4 mult=4
+XMS5C ns2   nbias ns3   vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=4 mult=4
+XMS5D ns3   nbias vss   vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=4 mult=4
 XMS6  pbias pdb   vdd   vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ ring off in power-down
 XMS7  nbias pd    vss   vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ ring off in power-down
 

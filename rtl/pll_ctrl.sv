@@ -2,8 +2,8 @@
 // pll_ctrl.sv     start-up, calibration, lock detect and registers
 // ----------------------------------------------------------------------------
 module pll_ctrl #(
-  parameter int TRIM_TARGET    = 74,    // count difference that code 16 + TRIM_OFFSET suits, below 256
-  parameter int TRIM_OFFSET    = 11,    // pulse gain over DC current, as a code offset
+  parameter int TRIM_TARGET    = 72,    // count difference that code 16 + TRIM_OFFSET suits, below 256
+  parameter int TRIM_OFFSET    = 6,     // DN-side pulse gain over DC current, as a code offset
   parameter int PD_HOLD_CYCLES = 16     // shortest power-down, below 1024
 ) (
   input  logic        clk_ref,
@@ -344,8 +344,9 @@ module pll_ctrl #(
           TRIM: begin
             // code = round(16 x TRIM_TARGET / difference) - TRIM_OFFSET by
             // repeated addition, one step a cycle, to keep a divider out of the
-            // block.  The offset carries the pump's pulse gain, which exceeds
-            // its DC current by a nearly fixed current rather than a ratio.
+            // block.  The offset carries the pump's pulse gain on the DN side,
+            // where the loop locks, which exceeds its DC current by a nearly
+            // fixed current rather than a ratio.
             if (trim_step == 2'd2) begin
               if (trim_sum <= 18'(TRIM_LIMIT) && trim_count != 7'(CODE_MAX + TRIM_OFFSET)) begin
                 trim_count <= trim_count + 7'd1;

@@ -324,13 +324,16 @@ def test_garbled_spectra_file_raises(tmp_path):
 # Model bench
 # ----------------------------------------------------------------------------
 
-def test_model_bench_takes_the_slowest_loop_in_either_order():
-    from txpll.benches.model import slowest
+def test_model_bench_takes_the_worst_ratio_in_either_order():
+    from types import SimpleNamespace
 
-    fast, slow = {"bandwidth": 2.2e6}, {"bandwidth": 1.9e6}
-    assert slowest({0: fast, 1: slow, 2: dict(fast)}) == 1
-    assert slowest({0: slow, 1: fast, 2: dict(fast)}) == 0
-    assert slowest({0: fast, 1: dict(fast), 2: slow}) == 2
+    from txpll.benches.model import worst
+
+    low, high = SimpleNamespace(jitter_s=13e-12), SimpleNamespace(jitter_s=15.5e-12)
+    assert worst({0: low, 1: high, 2: low}) == 1
+    assert worst({0: high, 1: low, 2: low}) == 0
+    assert worst({0: low, 1: low, 2: high}) == 2
+    assert worst({0: high, 1: low, 2: high}) == 0
 
 
 def test_model_bench_cold_starts_in_one_logic_run(monkeypatch, tmp_path):

@@ -10,8 +10,8 @@ from txpll import characterise
 from txpll.logic import (CODE_MAX, CODE_MIN, CORNERS, TRIM_CODE, BenchError, params_path,
                          stale_tables, trim_code, trim_constants)
 
-TARGET = 74
-OFFSET = 11
+TARGET = 72
+OFFSET = 6
 
 
 @pytest.mark.parametrize("difference", range(1, 400))
@@ -52,7 +52,7 @@ def test_two_counts_of_error(true_difference, miscount):
 
 def test_offset_is_taken_after_rounding():
     assert trim_code(64, TARGET, OFFSET) == trim_code(64, TARGET) - OFFSET
-    assert trim_code(40, TARGET, OFFSET) == 19            # 29.6 rounds to 30
+    assert trim_code(40, TARGET, OFFSET) == 23            # 28.8 rounds to 29
     assert trim_code(5000, TARGET, OFFSET) == CODE_MIN
     assert trim_code(10, TARGET, OFFSET) == CODE_MAX
 

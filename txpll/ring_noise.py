@@ -118,7 +118,7 @@ BIAS_GROUPS = (
     ("summing mirror XMS2",               ("xvco.xms2",)),
     ("summing mirror XMS3",               ("xvco.xms3",)),
     ("summing mirror XMS4",               ("xvco.xms4",)),
-    ("summing mirror XMS5",               ("xvco.xms5",)),
+    ("summing diode XMS5A-XMS5D",         ("xvco.xms5a", "xvco.xms5b", "xvco.xms5c", "xvco.xms5d")),
     ("summing switches XMS6-XMS7",        ("xvco.xms6", "xvco.xms7")),
     ("fixed current XRF",                 ("xvco.xrf",)),
     ("fixed current XMF1",                ("xvco.xmf1",)),

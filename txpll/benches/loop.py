@@ -83,7 +83,7 @@ FIT_LOW        = 0.95       # of the tuning curve, sizes those runs
 
 WINDOW_LOW, WINDOW_HIGH = 0.45, 1.25
 
-# The logic trims to codes 18 to 23 over the corners, which the model reads
+# The logic trims to codes 22 to 28 over the corners, which the model reads
 # between the rows of 16 and 32 alone.  A code outside them fails the run.
 CODES          = (16, 32)
 

@@ -9,9 +9,9 @@ model, and the sampled loop is linearised at the band, code and control
 voltage it locks with.  The drift bench measures the same blocks at the
 temperature ends.
 
-The random jitter is estimated at the ratio whose trimmed loop is slowest,
-from the noise of the oscillator, pump, filter, divider and detector at the
-lock point, shaped by the sampled loop.
+The random jitter is estimated at every ratio's trimmed lock, from the noise
+of the oscillator, pump, filter, divider and detector at the lock point,
+shaped by the sampled loop, and the worst ratio is reported in full.
 """
 
 import sys
@@ -89,33 +89,44 @@ def trimmed_loops(path, params, folder, parameters=None):
 # Random jitter
 # ----------------------------------------------------------------------------
 
-def slowest(results):
-    """Ratio whose trimmed loop has the lowest bandwidth."""
-    return min(results, key=lambda ratio: (results[ratio]["bandwidth"], ratio))
-
-
-def random_jitter(params, results, folder):
-    """Jitter estimate at the slowest trimmed loop, with its share table."""
+def ratio_jitter(params, ratio, trim):
+    """Jitter estimate of one ratio's trimmed loop."""
     from txpll import ring_noise
 
-    ratio = slowest(results)
-    trim = results[ratio]
     band, icp, vctrl = trim["band"], trim["icp"], trim["vctrl"]
     try:
         locked = jitter.locked_loop(params, ratio, band, icp, vctrl)
         frequency = TuningCurve(params["vco"]["vctrl_v"], params["vco"]["f_hz"][band])(vctrl)
         sources = (list(ring_noise.sources(band, vctrl, frequency=frequency))
                    + jitter.block_sources(params, icp, vctrl))
-        result = jitter.estimate(locked, sources)
+        return jitter.estimate(locked, sources)
     except (jitter.JitterError, ModelError) as error:
-        raise spice.SimulationError(f"jitter estimate: {error}") from None
-    jitter.write_spectra(result, folder / SPECTRA)
-    spice.report("jitter_ps", result.jitter_s * 1e12)
+        raise spice.SimulationError(f"jitter estimate at ratio {RATIOS[ratio]}: {error}") from None
+
+
+def worst(estimates):
+    """Ratio whose jitter estimate is the largest."""
+    return max(estimates, key=lambda ratio: (estimates[ratio].jitter_s, -ratio))
+
+
+def random_jitter(params, results, folder):
+    """Jitter estimate at every trimmed loop, side by side, with the worst one's share table."""
+    ratios = sorted(results)
+    tasks = [(f"jitter{RATIOS[ratio]}", ratio_jitter, (params, ratio, results[ratio]))
+             for ratio in ratios]
+    estimates = dict(zip(ratios, characterise.side_by_side(tasks)))
 
     lo, hi = jitter.BAND
-    print(f"random jitter {result.jitter_s * 1e12:.2f} ps rms from {lo / 1e3:g} kHz to "
-          f"{hi / 1e6:g} MHz at ratio {RATIOS[ratio]}, band {band}, code {icp}, "
-          f"lock at {vctrl:.3f} V, {trim['bandwidth'] / 1e6:.3f} MHz", file=sys.stderr)
+    for ratio in ratios:
+        trim = results[ratio]
+        spice.report("jitter_ps", estimates[ratio].jitter_s * 1e12)
+        print(f"random jitter {estimates[ratio].jitter_s * 1e12:.2f} ps rms from {lo / 1e3:g} kHz to "
+              f"{hi / 1e6:g} MHz at ratio {RATIOS[ratio]}, band {trim['band']}, code {trim['icp']}, "
+              f"lock at {trim['vctrl']:.3f} V, {trim['bandwidth'] / 1e6:.3f} MHz", file=sys.stderr)
+    ratio = worst(estimates)
+    result = estimates[ratio]
+    jitter.write_spectra(result, folder / SPECTRA)
+    print(f"worst at ratio {RATIOS[ratio]}; its sources:", file=sys.stderr)
     print("This is an estimate from simulated sensitivities and device noise (model, "
           "schematic blocks and the extracted pump), not a noise simulation of the loop. The reference is "
           "external and not included.", file=sys.stderr)

@@ -57,10 +57,10 @@ POINTS = (0.65, 0.85, 1.05)
 DRIFT_POINTS = (0.56, 1.27)
 
 # Lowest code that the trim of the model bench gave at each corner over the
-# ratios (tt 19 to 20, ss 21 to 23, ff 18 to 19).  Other corners take the
-# lowest of all.
-TRIM_CODES  = {"tt": 19, "ss": 21, "ff": 18}
-LOWEST_CODE = 18
+# ratios (tt 24, ss 25 to 28, ff 22 to 24).  Other corners take the lowest
+# of all.
+TRIM_CODES  = {"tt": 24, "ss": 25, "ff": 22}
+LOWEST_CODE = 22
 
 # pulse gain over DC current
 GAIN_CODES = (16, 32, 48)
