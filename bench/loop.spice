@@ -58,6 +58,7 @@ Cload    clk_out  0 {clk_load}
 * ----------------------------------------------------------------------------
 .option method=trap klu
 .save v(ref) v(fb) v(up) v(dn) v(xpll.vctrl) v(xpll.xlpf.c1) v(xpll.vco_out) i(vdd)
++ v(xpll.xpfd.clk_r) v(xpll.xpfd.clk_f)
 .tran {step} {stop} 0 {step}
 
 .control
@@ -65,4 +66,5 @@ set num_threads=1
 run
 rusage totiter traniter tranpoints accept rejected trantime
 wrdata loop.txt v(ref) v(fb) v(up) v(dn) v(xpll.vctrl) v(xpll.xlpf.c1) v(xpll.vco_out) i(vdd)
++ v(xpll.xpfd.clk_r) v(xpll.xpfd.clk_f)
 .endc

@@ -534,6 +534,30 @@ was withdrawn after 76 cycles, and at 0.1% one claim outlasted a slip. Five
 exact windows (tried once) still claimed at 0.5%, so both cases are listed
 misses.
 
+**Loop gain read from aligned pulses.** The pump's net charge bends at
+aligned edges, where UP and DN swap which pulse is longer. At tt, code 19
+and 0.82 V its UP side rose 97 uA and its DN side 68 to 76 uA per unit of
+offset, against 58 uA of DC current, and the loop locks on the DN side: the
+pump deck with the loop's drivers read 74.3 uA through its zero, where the
+model's one line through -40, 0 and +40 ps gave 93.4 uA. The sampled loop,
+the jitter shaping and the trim's offset of 11 codes all took that line, so
+with the slope at lock the trimmed loop read 1.63 to 1.83 MHz and the jitter
+16.21, 16.32 and 15.41 ps at tt, ss and ff (model bench, ``signoff sim`` of
+commit 0edf88a). model_pump_gain compared the line with itself and could not
+see it. Fix: the model's pump deck adds a cycle at -120 ps, its tables hold
+the DN side beyond the bend (-120 to -40 ps) and within it (-40 ps to
+aligned) and the UP side, and the sampled loop takes the slope where the
+net charge crosses zero. The DN side exceeds its DC current by 5.9 to 7.8
+code units at codes 16 and 32 at every corner, so the trim's offset is now 6
+with a target of 72, and the project row model_lock_gain holds the model's
+gain at lock against the pump deck's slope through its zero.
+
+**Jitter taken at the slowest loop.** With the slope at lock the estimate at
+ss read 15.83, 15.04 and 14.06 ps at ratios 16, 18 and 20, and the bench
+gave only ratio 18's, its slowest loop. The ratio-16 lock at 0.73 V has the
+noisiest bias path. Fix: the model bench estimates every ratio side by side
+and reports each.
+
 1.7 Drawn pump
 --------------
 
@@ -768,12 +792,13 @@ and detector sources, which carry under 1% at tt. The bias devices are sized
 at the operating point with the ring at its metastable point, as the
 estimator does.
 
-**Bias path for a lower jitter (DR-25).** Two changes to the oscillator's
-bias path were tried in design runs on the schematic and are not in it,
-because each made the drift at fixed codes worse at one corner. The figures
-come from ``signoff sim`` of the model and vco benches on copies of the
-working tree at commit d3ffff9 with the change, against the fresh-clone
-``.ci/run`` of commit 9a81751.
+**Bias path for a lower jitter (DR-25).** Three changes to the oscillator's
+bias path were tried in design runs on the schematic. The first is in the
+schematic, since the estimate at the loop's real gain needed it (section
+1.6). The others are not, because each made the drift at fixed codes worse
+at one corner. The figures come from ``signoff sim`` of the model and vco
+benches on copies of the working tree at commit d3ffff9 with the change,
+against the fresh-clone ``.ci/run`` of commit 9a81751.
 
 1. NMOS summing diode. XMS5 (5.4/0.5 um) carried 17.8% of the variance at
    tt. The kit's NMOS threshold peaks near L = 0.5 um, so a longer diode gives
@@ -785,7 +810,10 @@ working tree at commit d3ffff9 with the change, against the fresh-clone
    fell by about 2%, and the drift at fixed codes rose from 8.0 to 8.8% to 8.3
    to 9.9% at ff and from 4.3 to 4.6% to 4.9 to 5.5% at tt, while it fell to
    5.4 to 6.1% at ss. About a quarter of the drift change came from the extra
-   capacitance on nbias, and the rest was not found.
+   capacitance on nbias, and the rest was not found. In the schematic the
+   vco bench reads the same drift, 4.91 to 5.54%, 5.42 to 6.10% and 8.35 to
+   9.90% at tt, ss and ff, with every other oscillator row as before
+   (``signoff sim`` of the working tree that became commit 73d84e1).
 
 2. V-to-I and follower. The V-to-I ran 2.17 times its current through a
    shorter XRV with XMS2 copying 0.8 of it (Kvco held at 368 MHz/V), XMX5 at

@@ -380,9 +380,76 @@ in ``signoff/pending``.
      - medium
      - The estimate is checked against a free-running oscillator with
        seeded noise currents on the devices of 93% of its variance, sized
-       from their .noise spectra. The quieter bias path is not built; two
-       attempts on the schematic cut the estimate to about 13 ps and made
-       the drift at fixed codes worse (design notes, section 1.8).
+       from their .noise spectra. The NMOS summing diode is four series
+       devices with 18 times the gate area (design notes, section 1.8). The
+       10 ps is not reached.
      - ``make jitter-check`` (met, the transient 1 to 11% below the
        prediction at 100 ns to 1 us); the 10 ps stands in
        ``signoff/pending`` (item jitter-margin).
+
+5. Findings on the loop within CI's budget
+==========================================
+
+The loop after the sign-off budget work was read against its netlists, the
+loop, pfdcp, drift and clkout benches and a whole sign-off run on a fresh
+clone. The table below keeps each finding with the test or run that covers
+it. Of the fixes, only the trim's refit on the DN side's gain is built, and
+the rest stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-26
+     - The pump's aligned charge falls about 0.7 fC a code unit, so the
+       trim's offset put the loop at codes 18 to 24, where
+       phase_error_mismatch reached 319.5 ps at ss.
+     - high
+     - Trim legs with no floating node, the dumps balanced where the trim
+       puts the code, and the pump redrawn. Not built. The trim's offset is
+       now fitted on the DN side's gain (6 codes), which puts the loop at
+       codes 22 to 28.
+     - phase_error_mismatch and pulse_gain_ratio with 16 seeds at tt, ss and
+       ff. The leg change, the run at codes 31 and 32 and the skewed
+       process corners are not built.
+   * - DR-27
+     - pfdcp judges the drift points at the corner's own temperature,
+       supply and code, not at the drift ends'.
+     - high
+     - pfdcp's drift points at the drift ends' code, temperature, supply and
+       control voltage, and a row against the drift bench's ends.
+     - Not built.
+   * - DR-28
+     - The check run starts in lock and gives the transistor loop no error
+       to correct, while the whole transistor loop now fits 30 minutes a
+       corner.
+     - medium
+     - The loop bench runs the whole transistor loop from the preset with
+       the 2 ns step until settled, at tt, ss and ff.
+     - Not built; ``make loop`` runs it at one corner.
+   * - DR-29
+     - The loop gain moves 1.5 to 1.6 times between the drift ends, which
+       were chosen for frequency drift.
+     - medium
+     - A pump reference that follows the oscillator's gain, a regulated ring
+       supply or tracking in lock, and drift ends where the loop gain moves
+       most.
+     - Not built; drift_bandwidth stands in ``signoff/pending``.
+   * - DR-30
+     - The sign-off printed 227 CPU-minutes on another machine of this
+       kind, over its 200.
+     - medium
+     - The sign-off within 170 CPU-minutes on the team's machine.
+     - Not built; item ci-time in ``signoff/pending``.
+   * - Lock gain
+     - The loop locks on the pump's DN side, a fifth below the
+       aligned-pulse slope that model and trim used. The jitter read 15.4
+       to 16.3 ps.
+     - high
+     - The model takes the slope at lock. The trim is refitted.
+     - Row model_lock_gain. Jitter at every ratio.

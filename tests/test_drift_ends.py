@@ -52,10 +52,10 @@ def test_end_without_its_files_raises(tmp_path, monkeypatch):
 
 
 def test_trim_codes_inside_the_measured_ones_pass():
-    drift.check_codes({0: {"icp": 8}, 1: {"icp": 15}, 2: {"icp": 32}}, (-40, 1.89))
+    drift.check_codes({0: {"icp": 16}, 1: {"icp": 23}, 2: {"icp": 32}}, (-40, 1.89))
 
 
-@pytest.mark.parametrize("code", [7, 33, 48])
+@pytest.mark.parametrize("code", [8, 15, 33, 48])
 def test_trim_code_outside_the_measured_ones_fails(code):
     with pytest.raises(spice.SimulationError, match=f"{{1: {code}}} at 125 C and 1.71 V"):
         drift.check_codes({0: {"icp": 19}, 1: {"icp": code}}, (125, 1.71))

@@ -297,11 +297,43 @@ def test_cycle_checks_of_a_locked_and_a_miswired_detector():
     later = np.maximum(ref, fb) + reset
     waves = {"up": pulses(ref, later - ref, stop=180e-9), "dn": pulses(fb, later - fb, stop=180e-9)}
     osc = 9.5e-9 + 1e-9 * np.arange(170)
-    found = cycle_checks(waves, ref, fb, osc, 1.8)
+    clocks = (ref + 70e-12, fb + 70e-12)
+    found = cycle_checks(waves, ref, fb, osc, 1.8, clocks)
     assert found["miscounted"] == 0 and found["wrong"] == 0 and found["judged"] == 8
     assert found["net"] == pytest.approx(errors, abs=0.5e-12)
-    swapped = cycle_checks({"up": waves["dn"], "dn": waves["up"]}, ref, fb, osc, 1.8)
+    assert found["seen"] == pytest.approx(errors, abs=1e-15)
+    swapped = cycle_checks({"up": waves["dn"], "dn": waves["up"]}, ref, fb, osc, 1.8, clocks)
     assert swapped["wrong"] == 8
+
+
+def test_corrections_are_judged_at_the_detector_clocks():
+    # fb's pin crosses half the supply 12 ps before the detector's clock sees it
+    ref = 10e-9 + 20e-9 * np.arange(6)
+    seen = np.array([-15, 1.5, -30, 25, -40, 18]) * 1e-12
+    fb = ref + seen - 12e-12
+    reset = 0.5e-9
+    clock_fb = ref + seen
+    later = np.maximum(ref, clock_fb) + reset
+    waves = {"up": pulses(ref, later - ref, stop=140e-9),
+             "dn": pulses(clock_fb, later - clock_fb, stop=140e-9)}
+    osc = 9.5e-9 + 1e-9 * np.arange(130)
+    found = cycle_checks(waves, ref, fb, osc, 1.8, (ref + 60e-12, clock_fb + 60e-12))
+    assert found["wrong"] == 0 and found["judged"] == 5
+    # the same pulses judged at the pins would read the 1.5 ps cycle as wrong
+    assert wrong_corrections(found["errors"], found["net"]) == (1, 5)
+    # a detector whose outputs are swapped is wrong in every judged cycle
+    swapped = cycle_checks({"up": waves["dn"], "dn": waves["up"]}, ref, fb, osc, 1.8,
+                           (ref + 60e-12, clock_fb + 60e-12))
+    assert swapped["wrong"] == 5
+
+
+def test_nearest_edges_either_side():
+    from txpll.benches.loop import nearest
+
+    edges = np.array([1.0, 2.0, 4.0])
+    assert list(nearest(edges, [0.2, 1.4, 1.6, 3.2, 9.0])) == [1.0, 1.0, 2.0, 4.0, 4.0]
+    with pytest.raises(MeasureError):
+        nearest([2.0, 1.0], [1.5])
 
 
 # ----------------------------------------------------------------------------

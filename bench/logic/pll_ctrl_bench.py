@@ -17,7 +17,7 @@ from cocotb.simtime import get_sim_time
 from cocotb.triggers import ReadOnly, Timer
 
 from txpll.logic import trim_code
-from txpll.model import RATIOS, Plant, load_params, lock_voltage
+from txpll.model import RATIOS, Plant, PumpTable, check_params, load_params, lock_voltage
 
 # ----------------------------------------------------------------------------
 # Settings
@@ -514,9 +514,12 @@ async def case_short(dut, corners, short_pct):
 
 
 async def case_static_error(dut, corners):
+    # aligned charge that the DN side cancels STATIC_ERROR after aligned edges
     params = copy.deepcopy(corners["tt"])
     pump = params["pump"]
-    pump["offset_c"] = [[gain * STATIC_ERROR for gain in row] for row in pump["pulse_gain_a"]]
+    checked = check_params(params)["pump"]
+    pump["offset_c"] = [[PumpTable(checked, code).side_charge(False, STATIC_ERROR, v) for v in pump["vctrl_v"]]
+                        for code in pump["codes"]]
     loop = await new_loop(dut, params)
     figures, recorder = await calibrate(loop, 2)
     require(figures["locked"], "no lock with the offset")

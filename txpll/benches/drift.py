@@ -33,11 +33,10 @@ WINDOW = (0.45, 1.25)
 ENDS        = {"tt": ((-40, 1.89), (125, 1.71))}
 OTHER_ENDS  = ((-40, 1.71), (125, 1.89))
 
-# The trims set codes of 15 to 23 over the ends of tt, ss and ff, so the pump
-# table's code 48 row never reaches the drift rows, and code 8 bounds the
-# trims at -40 C and 1.89 V.  A trim outside these codes fails the end
-# rather than extrapolate the table.
-CODES  = (8, 16, 32)
+# The trims set codes of 17 to 29 over the ends of tt, ss and ff, so the pump
+# table's rows of codes 16 and 32 hold every drift row.  A trim outside these
+# codes fails the end rather than extrapolate the table.
+CODES  = (16, 32)
 
 
 # ----------------------------------------------------------------------------

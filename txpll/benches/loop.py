@@ -44,7 +44,7 @@ SETTLE_DECK   = "bench/loop_settle.spice"
 LOAD_DECK     = "bench/loop_settle_load.spice"
 TABLE         = "loop.txt"
 SETTLE_TABLE  = "loop_settle.txt"
-PROBES        = ("ref", "fb", "up", "dn", "vctrl", "c1", "osc", "supply")
+PROBES        = ("ref", "fb", "up", "dn", "vctrl", "c1", "osc", "supply", "clk_ref", "clk_fb")
 SETTLE_PROBES = ("ref", "fb", "up", "dn", "vctrl", "c1", "rqb")
 
 EDGE          = 100e-12
@@ -91,7 +91,10 @@ CODES          = (16, 32)
 PERIOD_TOL = 20e-12
 
 # Net detector pulses are judged against phase errors beyond this, because
-# UP and DN end a few ps apart at the reset.
+# UP and DN end a few ps apart at the reset.  The errors are read on the
+# detector's buffered clocks, because fb's slower edge from the divider's
+# stage reaches them 10 to 13 ps later than ref's against where the pins
+# cross half the supply (check run at ss).
 SIGN_FLOOR = 10e-12
 
 # The pump deck's slope at its zero takes offsets this far either side of it,
@@ -366,16 +369,31 @@ def zero_charge_offset(errors, charges, gain):
     return float(-offset / slope), float(slope)
 
 
-def cycle_checks(waves, ref, fb, osc, vdd):
-    """Count of every fb period and sign of every correction at the reference edges."""
+def nearest(edges, to):
+    """For each time of to, the nearest of edges."""
+    edges = measure._increasing(edges, "edges")
+    to = measure._vector(to, "times")
+    after = np.clip(np.searchsorted(edges, to), 0, edges.size - 1)
+    before = np.clip(after - 1, 0, edges.size - 1)
+    return np.where(np.abs(edges[before] - to) <= np.abs(edges[after] - to), edges[before], edges[after])
+
+
+def cycle_checks(waves, ref, fb, osc, vdd, clocks):
+    """Count of every fb period and sign of every correction at the reference edges.
+
+    clocks are the rising edges of the detector's buffered ref and fb clocks,
+    whose offset at each reference edge is the error the detector acts on.
+    """
     counts = counts_per_period(osc, fb)
     errors = errors_at_reference(ref, fb)
+    clock_ref, clock_fb = clocks
+    seen = errors_at_reference(nearest(clock_ref, ref), clock_fb)
     starts, stops = ref - 0.4 * PERIOD, ref + 0.4 * PERIOD
     net = (high_times(*waves["up"], vdd / 2, starts, stops)
            - high_times(*waves["dn"], vdd / 2, starts, stops))
-    wrong, judged = wrong_corrections(errors, net)
+    wrong, judged = wrong_corrections(seen, net)
     return {"counts": counts, "miscounted": int(np.count_nonzero(counts != DIVIDE)),
-            "errors": errors, "net": net, "wrong": wrong, "judged": judged}
+            "errors": errors, "seen": seen, "net": net, "wrong": wrong, "judged": judged}
 
 
 # ----------------------------------------------------------------------------
@@ -698,6 +716,12 @@ def edges_of(run, vdd, osc=True):
     return ref, fb, found
 
 
+def clock_edges(run, vdd):
+    """Rising edges of the detector's buffered ref and fb clocks."""
+    waves = run["waves"]
+    return tuple(measure.crossings(*waves[name], vdd / 2) for name in ("clk_ref", "clk_fb"))
+
+
 def save_plot(run, ref, fb, extra=None):
     _, _, folder = spice.environment()
     corner, _, _ = spice.corner()
@@ -722,9 +746,9 @@ def print_checks(name, checks):
     counts = checks["counts"]
     print(f"{corner}, {name}: {counts.size} fb periods of {counts.min()} to {counts.max()} "
           f"oscillator periods; net detector pulses of {checks['net'].min() * 1e12:+.0f} to "
-          f"{checks['net'].max() * 1e12:+.0f} ps against phase errors of "
-          f"{checks['errors'].min() * 1e12:+.0f} to {checks['errors'].max() * 1e12:+.0f} ps, "
-          f"{checks['judged']} of {checks['errors'].size} cycles judged for sign",
+          f"{checks['net'].max() * 1e12:+.0f} ps against phase errors at the detector's clocks of "
+          f"{checks['seen'].min() * 1e12:+.0f} to {checks['seen'].max() * 1e12:+.0f} ps, "
+          f"{checks['judged']} of {checks['seen'].size} cycles judged for sign",
           file=sys.stderr)
     print(f"{corner}, {name}: phase errors at the reference edges "
           + ", ".join(f"{error * 1e12:+.0f}" for error in checks["errors"]) + " ps",
@@ -790,7 +814,7 @@ def two_runs(band, code, lock, measured, kvco):
     power = -vdd * window_mean(*check["waves"]["supply"], *window)
     check_settled = window_mean(*check["waves"]["vctrl"], *window)
     check_fb = check_fb[check_fb >= check["first_fb"] - PERIOD / 2]
-    checks = cycle_checks(check["waves"], check_ref, check_fb, check_osc, vdd)
+    checks = cycle_checks(check["waves"], check_ref, check_fb, check_osc, vdd, clock_edges(check, vdd))
     miss, worst = worst_period_miss(check_fb)
 
     # The check run's phase still moves over its ten cycles, so its static
@@ -867,7 +891,7 @@ def full_run(band, code, lock, measured, kvco):
     settled = window_mean(*vctrl, *judged)
     errors = errors_at_reference(ref, fb)
     late = fb[fb >= ref[-WINDOW - 1] - PERIOD / 2]
-    checks = cycle_checks(run["waves"], ref[-WINDOW - 1:], late, osc, vdd)
+    checks = cycle_checks(run["waves"], ref[-WINDOW - 1:], late, osc, vdd, clock_edges(run, vdd))
     print("transistor loop, every block on transistors, 90 cycles:", file=sys.stderr)
     describe("transistor loop", run, verdict, errors, settled)
     print_checks(f"transistor loop, last {WINDOW} cycles", checks)
