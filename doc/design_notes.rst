@@ -469,6 +469,16 @@ PWL source it stopped ngspice with a vanishing time step, because its corners
 landed within rounding of the trrandom steps. Fix: the scaling is a B-source
 ``pwl()`` of time.
 
+**Correction sign read at the pins.** With the refitted trim the loop's zero
+at ss lies 41 ps from aligned edges at the detector's pins, and the check run,
+started from the settling run's -8 ps, read one cycle at -10 ps with a net
+pulse of +3 ps as a wrong correction, so lock read 0 (``signoff run`` of
+commit 73d84e1). fb's edge from the divider's output stage is slower than
+ref's, so the detector's buffered clocks see it 10 to 13 ps later against
+where the pins cross half the supply. Fix: the sign is judged against the
+offset of the detector's buffered clocks, with the same 10 ps floor. The
+check run at ss then holds lock with no wrong correction.
+
 1.6 Loop model and logic
 ------------------------
 
@@ -556,7 +566,13 @@ gain at lock against the pump deck's slope through its zero.
 ss read 15.83, 15.04 and 14.06 ps at ratios 16, 18 and 20, and the bench
 gave only ratio 18's, its slowest loop. The ratio-16 lock at 0.73 V has the
 noisiest bias path. Fix: the model bench estimates every ratio side by side
-and reports each.
+and reports each. With the refitted trim and the NMOS summing diode of
+section 1.8 the trimmed loop reads 1.99 to 2.07, 2.17 to 2.20 and 1.89 to
+2.13 MHz and the jitter 12.78 to 13.27, 13.36 to 14.77 and 11.52 to 12.41 ps
+at tt, ss and ff over the ratios (fresh-clone ``.ci/run`` of commit 8ecd6f0).
+The logic bench's static-error case had set its aligned charge from the
+aligned-pulse slope and read 360 ps, so it now takes the charge that the
+model's DN side cancels at 300 ps.
 
 1.7 Drawn pump
 --------------
