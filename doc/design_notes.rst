@@ -918,65 +918,95 @@ run 11, and the sign-off run of section 3 holds them.
 ============
 
 Each block's shortest bench ran once, without mismatch, at the four crossings
-of ``bench/crossings.toml``: ss_cold (ss models, 1.71 V, -40 C, high R and C),
-ff_hot (ff models, 1.71 V, 125 C, low R and C), ss_lowrc (ss models, 1.71 V,
-125 C, low R and C) and ff_highrc (ff models, 1.89 V, -40 C, high R and C).
-The runs hold the output buffer of section 10.2, the drift points 0.56 and
-1.27 V of section 10.1 and the pump extraction with merged fingers. Every
-figure below comes from ``signoff sim`` of commit fdc7a77 on
-``bench/crossings.toml`` (the runs of ``make crossings``, nominal). The pfdcp
-figures are on the drawn pump, extracted with its wiring capacitance, and
-every other figure is a schematic figure. The pump-and-detector bench runs
-code 18 at the crossings, as at every corner other than tt, ss and ff
-(DR-21). The duty row gives the clkout bench's seven points, and the static
-phase error row the magnitudes at 0.65, 0.85 and 1.05 V. The duty cycle over
-16 mismatch seeds at the crossings is given in section 10.2.
+of ``bench/crossings.toml``, which are ss_cold (ss models, 1.71 V, -40 C, high
+R and C), ff_hot (ff models, 1.71 V, 125 C, low R and C), ss_lowrc (ss models,
+1.71 V, 125 C, low R and C) and ff_highrc (ff models, 1.89 V, -40 C, high R and
+C). The runs hold the drift points 0.56 and 1.27 V of section 10.1 and the pump
+extraction with merged fingers. Every figure below comes from ``signoff sim``
+of commit 4b370c1's circuits on ``bench/crossings.toml``, nominal. The pfdcp
+figures are on the drawn pump, extracted with its wiring capacitance, and the
+vco, clkout, divider and startup figures are schematic figures. The model rows
+come from the model bench and are model figures, with the parameters measured
+at each crossing on the schematic blocks and the extracted pump. The
+pump-and-detector bench runs code 22 at the crossings, the LOWEST_CODE of
+``txpll/benches/pfdcp.py`` that it takes at every corner other than tt, ss and
+ff, and its log at each crossing reads code 22. The trim of the model bench
+chooses codes 20 and 21 at ff_highrc, below that code. The duty row gives the
+clkout bench's seven points, the static phase error row the magnitudes at 0.65,
+0.85 and 1.05 V, and the pulse gain ratio row codes 16, 32 and 48 at 0.85 V.
+The model rows give the three ratios 16, 18 and 20, and the trim codes are
+listed in that order. The duty cycle over 16 mismatch seeds at the crossings is
+given in section 10.2.
 
 The table below gives the figures that bear on a row.
 
-====================================  ==============  ==============  ==============  ==============
-Figure                                ss_cold         ff_hot          ss_lowrc        ff_highrc
-====================================  ==============  ==============  ==============  ==============
-range_low over 0.45 to 1.25 V (GHz)   0.3534          0.5987          0.5659          0.3208
-range_high over 0.45 to 1.25 V (GHz)  1.287           1.623           1.419           1.335
-band_overlap over 0.45 to 1.25 V (%)  62.93           69.87           62.91           64.01
-band0_preset (GHz)                    0.4171          0.6841          0.6315          0.4036
-band15_preset (GHz)                   1.132           1.470           1.315           1.182
-drift (%)                             6.76 to 7.22    7.99 to 9.02    8.60 to 12.26   8.06 to 12.78
-kvco_ends                             0.910 to 1.102  0.874 to 1.142  0.819 to 1.197  0.969 to 1.052
-duty, no mismatch (%)                 50.29 to 51.34  48.99 to 49.79  49.40 to 49.95  48.37 to 50.53
-start_error (%)                       0.095           0.330           0.360           0.124
-start_error_pd_low (%)                0.074           1.065           0.628           0.116
-divider miscounts                     0               0               0               0
-static phase error (ps)               22.5 to 93.7    33.6 to 257.5   56.3 to 268.6   10.9 to 266.1
-SPE at 0.56 V (ps)                    170.4           320.5           342.5           327.5
-SPE at 1.27 V (ps)                    153.7           164.3           228.7           50.0
-pulse_gain_ratio                      0.904 to 0.965  0.938 to 1.142  0.923 to 1.045  0.921 to 1.034
-spur (dBc)                            -55.70          -51.60          -51.60          -52.55
-drift points spur (dBc)               -53.24          -49.74          -49.51          -50.57
-====================================  ==============  ==============  ==============  ==============
+======================================  ==============  ==============  ==============  ==============
+Figure                                  ss_cold         ff_hot          ss_lowrc        ff_highrc
+======================================  ==============  ==============  ==============  ==============
+range_low over 0.45 to 1.25 V (GHz)     0.3508          0.6026          0.5682          0.3203
+range_high over 0.45 to 1.25 V (GHz)    1.274           1.625           1.417           1.327
+band_overlap over 0.45 to 1.25 V (%)    62.06           69.25           61.82           63.18
+band0_preset (GHz)                      0.4130          0.6865          0.6321          0.4013
+band15_preset (GHz)                     1.122           1.474           1.316           1.177
+drift (%)                               5.42 to 6.10    8.34 to 10.12   6.96 to 10.90   8.94 to 14.04
+kvco_ends                               0.910 to 1.102  0.873 to 1.144  0.818 to 1.199  0.968 to 1.053
+duty, no mismatch (%)                   50.48 to 51.59  48.99 to 49.75  49.36 to 49.96  48.43 to 50.61
+start_error (%)                         0.096           0.310           0.352           0.084
+start_error_pd_low (%)                  0.083           1.027           0.615           0.091
+divider miscounts                       0               0               0               0
+static phase error (ps)                 31.5 to 84.5    8.1 to 197.3    17.8 to 195.5   13.7 to 199.1
+SPE at 0.56 V (ps)                      95.9            251.0           258.3           250.2
+SPE at 1.27 V (ps)                      182.5           173.0           242.7           66.8
+pulse_gain_ratio                        0.955 to 0.975  0.982 to 1.067  0.980 to 1.030  0.973 to 1.005
+spur (dBc)                              -58.78          -53.97          -53.97          -54.74
+drift points spur (dBc)                 -56.02          -52.13          -51.72          -52.71
+trimmed bandwidth (MHz)                 2.298 to 2.471  1.986 to 2.199  1.807 to 1.995  1.945 to 1.979
+phase margin (deg)                      60.1 to 60.6    60.8 to 61.0    60.5 to 61.0    62.5
+trim codes                              25, 26, 27      31, 32, 34      44, 44, 49      20, 21, 21
+lock vctrl (V)                          0.719 to 0.798  0.748 to 0.922  0.817 to 0.930  0.769 to 0.806
+jitter estimate (ps rms)                12.79 to 13.18  9.80 to 11.16   8.20 to 8.44    not measured
+======================================  ==============  ==============  ==============  ==============
 
-Five rows miss at the crossings. The project's drift and kvco_ends rows miss
-as at the main corners. The drift at fixed codes reads 9.02% at ff_hot, 12.26%
-at ss_lowrc and 12.78% at ff_highrc against the 8% of the row. ss_cold holds
-with the figures of ss (6.76 to 7.22%), whose process and R and C corner it
-shares, since the row sweeps temperature and supply itself. Kvco at the ends
-leaves 0.95 to 1.05 at every crossing, most at ss_lowrc, and ff_highrc misses
-only at the top (1.052). At the 0.56 V drift point the static phase error
-reads 320.5 ps at ff_hot, 342.5 ps at ss_lowrc and 327.5 ps at ff_highrc
-against the 300 ps of phase_error_drift, as at ss, where the nominal run gave
-322.3 ps (fresh-clone .ci/run of commit 9a81751). At 1.27 V it stays within
-228.7 ps at every crossing. After the 100 us supply ramp with pd low the start
-error at ff_hot is 1.065% against the 1% of start_error_pd_low, because the
-fast-start window does not open on that ramp (section 1.1). The pulse gain
-ratio at code 16 reads 1.142 at ff_hot against the 0.89 to 1.11 of
-pulse_gain_ratio, beyond the 1.014 to 1.079 of the nominal runs at tt, ss and
-ff (fresh-clone .ci/run of commit 9a81751). The duty cycle, the start error
-after pd pulses and pd-held ramps, the divider and the spurs meet their rows
-at every crossing, and so do the rows that the table omits (kvco_linearity
-1.005 to 1.021, vctrl_leak 0 nA, started). The divider limit was not measured
-again, since the divider bench reads no miscount at any crossing. The crossing
-misses stand in the project's list of open items.
+Three rows miss at the crossings, all of them the project's. The drift at
+fixed codes reads 10.12% at ff_hot, 10.90% at ss_lowrc and 14.04% at
+ff_highrc against the 8% of the drift row. ss_cold holds with the figures of
+ss (5.42 to 6.10%), whose process and R and C corner it shares, since the row
+sweeps temperature and supply itself. Kvco at the ends leaves the 0.95 to
+1.05 of kvco_ends at every crossing, most at ss_lowrc (0.818 to 1.199), and
+ff_highrc misses only at the top (1.053). After the 100 us supply ramp with pd
+low the start error at ff_hot is 1.027% against the 1% of start_error_pd_low.
+Section 1.1 gives the cause, a fast-start window that does not open on that
+ramp at ff_hot.
+
+The other rows hold at every crossing. Of the specification's rows on the
+blocks, range_low, range_high and band_overlap hold, the duty cycle stays
+within 48.43 to 51.59% against the 46 to 54% of duty_cycle, the static phase
+error at 0.65 to 1.05 V is at most 199.1 ps against the 300 ps of
+phase_error_mismatch, and the spur is at most -53.97 dBc against the -32 dBc
+of spur. Of the project's rows, band0_preset, band15_preset, kvco_linearity
+(1.004 to 1.022) and vctrl_leak (0 nA) hold. The start error after pd pulses
+and pd-held ramps is at most 0.352% against the 1% of start_error, the
+oscillator starts on every ramp, and the divider bench reads no miscount. The
+static phase error at the drift points is at most 258.3 ps (ss_lowrc at
+0.56 V) against the 300 ps of phase_error_drift, and the spur there at most
+-51.72 dBc against the -32 dBc of spur_drift. The pulse gain ratio stays
+within 0.955 to 1.067 against the 0.89 to 1.11 of pulse_gain_ratio.
+
+On the model the trimmed bandwidth lies within the specification's 1.5 to
+2.5 MHz at every crossing. At ss_cold it reads 2.471 MHz for ratio 16, 1.2%
+under the upper limit. The phase margin is at least 60.1 deg against the
+specification's 55 deg and the lock time 16.50 to 17.60 us against its 25 us.
+The trim codes 20 to 49 lie within the project's 2 to 62 and the control
+voltage at lock, 0.719 to 0.930 V, within the project's 0.65 to 1.05 V. The
+jitter estimate is at most 13.18 ps (ss_cold, ratio 16) against the
+specification's 15 ps. Its stretch row of 11 ps, which is printed and not
+judged, is exceeded at ss_cold and at ff_hot for ratios 16 and 18.
+
+The jitter estimate was not measured at ff_highrc. The model bench stopped in
+it after its trimmed loops had printed, because the estimator's own linearity
+check of the ring's kick response failed there, where a doubled kick on n1
+moves the phase 1.143 times as much per unit charge as a single one. The
+crossing misses stand in the project's list of open items.
 
 4. Run times
 ============
@@ -1113,9 +1143,13 @@ about 2.5 minutes each (design runs on commit eb53a65).
 ========
 
 ``lock_transient.png`` is the 90-cycle transistor loop of ``make loop`` at tt
-on the working tree at commit 0465992, with the extracted pump (``python3 -m
-txpll.plots lock`` on its run folder). It locked with a static phase error of
-97.1 ps, 3.223 mW, model_error_pct 2.49 and pump_bench_agreement -11.1 ps.
+on the working tree at commit f405850, with the extracted pump (``python3 -m
+txpll.plots lock`` on its run folder), band 12 and code 24. It locked with a
+static phase error of 47.95 ps, 3.225 mW, model_error_pct 2.85,
+pump_bench_agreement -9.8 ps and model_lock_gain +0.70%, in 752 CPU-s of
+transient and 1025 CPU-s in all. The vco tuning curves were drawn on the
+oscillator before its NMOS summing diode became four series devices, which
+moved Kvco by about 2%, and were not drawn again.
 ``vco_tuning.png`` is drawn by ``make vco-plot`` from the vco bench at tt on
 the working tree at commit 0465992 (schematic, ``plot_tuning`` on its
 ``vco_tuning.csv``).
