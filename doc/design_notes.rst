@@ -1143,7 +1143,7 @@ about 2.5 minutes each (design runs on commit eb53a65).
 ========
 
 ``lock_transient.png`` is the 90-cycle transistor loop of ``make loop`` at tt
-on the working tree at commit f405850, with the extracted pump (``python3 -m
+on the working tree at commit 19b69fd, with the extracted pump (``python3 -m
 txpll.plots lock`` on its run folder), band 12 and code 24. It locked with a
 static phase error of 47.95 ps, 3.225 mW, model_error_pct 2.85,
 pump_bench_agreement -9.8 ps and model_lock_gain +0.70%, in 752 CPU-s of
