@@ -252,9 +252,8 @@ at least 804 cycles plus the code after pd falls. The lock time from pd
 falling in a cold start is 16.56 to 17.28 us over tt, ss and ff and the three
 ratios (lock_time row of section 6, model), against the specification's
 25 us. The trimmed codes are 24 at tt, 25 to 28 at ss and 22 to 24 at ff
-(trim_code row of section 6, model). These figures come from the sign-off
-run of commit 73d84e1, that is ``signoff run`` of the committed tree on this
-machine.
+(trim_code row of section 6, model). These figures come from the
+fresh-clone ``.ci/run`` of commit 8ecd6f0.
 
 5.1 Cold start
 --------------
@@ -262,11 +261,11 @@ machine.
 The figure below shows a cold start of pll_ctrl against the loop model at tt
 and a ratio of 20. It is drawn by ``make cold-start-plot``, which runs the
 logic bench's cold-start case with a record of every reference cycle
-(``python3 -m txpll.plots cold_start``), on the tt parameters that ``make
-model-params`` wrote at commit 021f39e, with the trim of pll_ctrl at that
-commit. The figure and the table below therefore show code 19, where the
-sign-off run of commit 73d84e1 gives band 12, code 24, a lock at 0.824 V and
-the lock pin high 16.56 us after pd falls for this case (logic bench, model).
+(``python3 -m txpll.plots cold_start``), on the committed tt parameters that
+``make model-params`` wrote from the present circuits at commit 73d84e1, with
+the present pll_ctrl. It shows band 12, code 24, a lock at 0.824 V and the
+lock pin high 16.56 us after pd falls, the figures that the logic bench of
+the ``.ci/run`` of commit 8ecd6f0 gives for this case (model).
 
 .. figure:: cold_start.png
    :width: 100%
@@ -282,32 +281,31 @@ The steps of this start are listed in the table below, in time after pd falls.
 Step           Time                What the figure shows
 =============  ==================  ==================================================
 power-up       0 to 1.28 us        vctrl and C1 preset to 0.85 V, band 8 at 0.78 GHz
-band search    1.28 to 4.98 us     windows on bands 8, 12, 10, 11 and 12, 12 kept
+band search    1.28 to 4.98 us     windows on bands 8, 12, 14, 13 and 12, 12 kept
 trim           4.98 to 13.96 us    vctrl 1.12 V with UP forced, 0.58 V with DN forced
-acquisition    13.96 to 17.18 us   preset released, vctrl settles at 0.809 V
-locked         from 17.20 us       lock pin high, code 19, 1.000 GHz
+acquisition    13.96 to 16.54 us   preset released, vctrl settles at 0.824 V
+locked         from 16.56 us       lock pin high, code 24, 1.000 GHz
 =============  ==================  ==================================================
 
 During the trim the C1 node moves to 0.88 and 0.82 V, because the forced pump
-current also flows through the source resistance of the preset divider. The
-first UP pulses after en rises lift vctrl by 0.10 V, and the loop brings it
-back within about 1.5 us.
+current also flows through the source resistance of the preset divider. After
+en rises, vctrl falls from the preset's 0.85 V to 0.811 V within 0.4 us and
+settles at 0.824 V within about 1.5 us.
 
 6. Electrical characteristics
 =============================
 
-Every figure in this section comes from the sign-off run of commit 73d84e1
-unless another run is named. A sign-off run here means ``signoff run
-signoff/txpll.toml`` of the committed tree on this machine. Its circuits are
-those described here, with the pump extraction with merged fingers and the
-output buffer of the design notes, section 10.2. The figures of lock and
-loop_correction at ss come from the loop bench at ss on commit 8ecd6f0
-(``signoff sim``, the same circuits), whose every other loop figure at ss
-equals that of the sign-off run. Five rows are not met and stand open
-(section 9.4). They are kvco_ends at every corner, drift at ff,
-phase_error_drift at ss, drift_bandwidth at every corner and model_lock_gain
-at ss. The logic bench's row is described after the table of section 6.1.
-The pump's own configuration is described in section 6.4.
+Every figure in this section comes from the ``.ci/run`` of commit 8ecd6f0
+unless another run is named. That run started from a fresh clone with an
+empty HOME on this machine kind (8 vCPUs), and its circuits are those
+described here, with the pump extraction with merged fingers and the output
+buffer of the design notes, section 10.2. In it the synthesizer's
+configuration ended SIGNOFF OPEN, which is not a sign-off, with 41 of its 46
+judged rows met. The five rows not met stand open (section 9.4). They are
+kvco_ends at every corner, drift at ff, phase_error_drift at ss,
+drift_bandwidth at every corner and model_lock_gain at ss. The pump's own
+configuration passed (SIGNOFF PASS) in the same run, and section 6.4
+describes it.
 
 6.1 Synthesizer
 ---------------
@@ -406,7 +404,7 @@ power                 supply power in lock at 1.0 GHz                           
 lock_tt               closed loop reaches and holds lock                         locked             locked          –               –               extracted  loop, both      met
 lock                  closed loop reaches and holds lock                         locked             locked          locked          locked          extracted  loop, both      met
 model_agreement       model against transistors, phase step                      at most 20%        3.976           4.685           3.615           extracted  loop, settling  met
-logic_bench           failing cases of the logic bench                           0                  2               –               –               model      logic           not met in that run
+logic_bench           failing cases of the logic bench                           0                  0               –               –               model      logic           met
 logic_reset           unknown outputs after reset                                0                  0               –               –               RTL        logic           met
 slack                 worst setup and hold slack, 5% derate                      at least 0 ns      0.096           –               –               routed     flow            met
 routing               routing and design-rule violations                         0                  0               –               –               routed     flow            met
@@ -443,10 +441,9 @@ Five rows are not met, and each stands in the open items with its reason
 (section 9.4). kvco_ends misses at every corner, drift at ff (8.35 to 9.90%),
 phase_error_drift at ss (330.8 ps, with 4 of the 16 seeds over 300 ps, each at
 0.56 V), drift_bandwidth at every corner and model_lock_gain at ss (+5.10%).
-lock and loop_correction at ss are those of the loop bench at ss on commit
-8ecd6f0, which held lock with no correction of the wrong sign. In the sign-off
-run the logic bench counts two failing cases, static_error_300ps and
-short_0.5pct, and no run of the logic bench of commit 8ecd6f0 is given here.
+The loop held lock at every corner with no correction of the wrong sign. The
+logic bench counts no failing case. Its case short_0.1pct is a listed miss,
+which the bench prints and does not count (section 9.4).
 Of the stretch rows, jitter_stretch is not met at any corner, and
 spur_3sigma, spur_stretch, phase_error_3sigma and duty_cycle_3sigma are met
 at every corner. The jitter meets the specification's 15 ps at every corner,
@@ -514,28 +511,28 @@ is reported only, and no limit applies to it.
 --------------
 
 The drawn pump has a sign-off configuration of its own. It passed every check
-in the ``.ci/run`` of commit 9a81751 on a fresh clone with an empty HOME,
-namely DRC, LVS, extraction, its spec check with the pump bench, and its
-planted fault. The records of that run give the area from LVS but not the
-pump bench's figures, the device count or the wiring capacitance. Those are
-given from the earlier ``.ci/run`` of commit b6ed1d3,
-and the sign-off of commit 616930e read the same. The layout script, the
-pump's schematic and the pump bench are unchanged since commit 18be969, which
-precedes both. The pump bench holds vctrl at 0.65, 0.85 and 1.05 V at code 32
-and drives equal UP and DN pulses, and the figure is the worst of the three
-control voltages. The results are listed in the table below.
+(SIGNOFF PASS) in the ``.ci/run`` of commit 8ecd6f0 on a fresh clone with an
+empty HOME, namely DRC, LVS, extraction, its spec check with the pump bench,
+and its planted fault, as it did in that of commit 9a81751. The records of
+these runs give the area from LVS but not the pump bench's figures, the
+device count or the wiring capacitance. Those are given from the earlier
+``.ci/run`` of commit b6ed1d3, and the sign-off of commit 616930e read the
+same. The layout script, the pump's schematic and the pump bench are
+unchanged since commit 18be969, which precedes all of these runs. The pump
+bench holds vctrl at 0.65, 0.85 and 1.05 V at code 32 and drives equal UP and
+DN pulses, and the figure is the worst of the three control voltages. The results are listed in the table below.
 
 =======================  =====================  ========================================  ==========  =======
 Check                    Limit                  Figure                                    Source      Run
 =======================  =====================  ========================================  ==========  =======
-DRC                      no violation           no violation                              layout      9a81751
-LVS                      match                  match                                     layout      9a81751
+DRC                      no violation           no violation                              layout      8ecd6f0
+LVS                      match                  match                                     layout      8ecd6f0
 LVS                      match                  82 devices and 14 ports match             layout      b6ed1d3
-area from LVS            reported only          31337 um2                                 layout      9a81751
+area from LVS            reported only          31337 um2                                 layout      8ecd6f0
 wiring capacitance       reported only          2752 fF                                   extracted   b6ed1d3
-pump static phase error  at most 190 ps         met                                       extracted   9a81751
+pump static phase error  at most 190 ps         met                                       extracted   8ecd6f0
 pump static phase error  at most 190 ps         117.6 (tt), 136.3 (ss), 113.3 (ff) ps     extracted   b6ed1d3
-planted layout fault     caught by LVS          caught                                    layout      9a81751
+planted layout fault     caught by LVS          caught                                    layout      8ecd6f0
 =======================  =====================  ========================================  ==========  =======
 
 Density rules and antenna rules were not run, and the pump bench ran without
@@ -550,7 +547,7 @@ trimmed lock of each ratio, 16, 18 and 20, from simulated device noise of the
 schematic blocks and the extracted pump, with the reference excluded. The
 estimate uses the pump's slope at lock (section 6.1). The table below gives
 the figures of the worst of the three ratios at each corner, ratio 20 at tt,
-ratio 16 at ss and ratio 18 at ff, from the sign-off run of commit 73d84e1.
+ratio 16 at ss and ratio 18 at ff, from the ``.ci/run`` of commit 8ecd6f0.
 The figure of merit is 10 log of the rms jitter squared over 1 s squared
 times the power over 1 mW, with the power of the loop bench's check run at
 1.0 GHz in the same run.
@@ -573,7 +570,7 @@ XMS5 is four series devices, XMS5A to XMS5D, each 4 x 6/0.5 um, with 18 times
 the gate area of a single diode at the ring sinks' current density, for less
 flicker noise. It carries 1.0 to 2.5% of the variance at the worst ratio of
 each corner. ``doc/phase_noise.png`` shows the output phase noise at tt by
-source, drawn from the model bench of the ``.ci/run`` of commit e61f388.
+source, drawn from the model bench of the ``.ci/run`` of commit 8ecd6f0.
 
 7. Power by block
 =================
@@ -582,7 +579,7 @@ The supply power in lock at tt and 1.0 GHz is 3.23 mW (3.226 mW), against
 the specification's 14 mW (power row of section 6, check run of the loop
 bench, every block on transistors with the extracted pump). The check runs at
 ss and ff read 2.79 and 3.80 mW, which no row judges. These figures come from
-the sign-off run of commit 73d84e1. clkbuf's own power is given in section
+the ``.ci/run`` of commit 8ecd6f0. clkbuf's own power is given in section
 6.3.
 
 The split by block in the table below was measured by ``make power-split`` on
@@ -633,16 +630,16 @@ power-down has not been measured.
 =======
 
 Area is reported only, and no limit applies to it. The parts that have a
-layout are listed in the table below. The pump's area comes from the sign-off
-of commit 9a81751, the ``.ci/run`` of that commit on a fresh clone with an
-empty HOME. pll_ctrl's figures come from the flow bench of the sign-off of
+layout are listed in the table below. The pump's area comes from the
+``.ci/run`` of commit 8ecd6f0 on a fresh clone with an empty HOME. pll_ctrl's
+figures come from the flow bench of the sign-off of
 commit 616930e, because the later records do not carry the flow's area
 reports, and pll_ctrl and its flow are unchanged since.
 
 ===============  ============================  =========  =============================================
 Part             Area                          Source     From
 ===============  ============================  =========  =============================================
-cp with replica  31337 um2                     extracted  LVS of the pump's configuration, 9a81751
+cp with replica  31337 um2                     extracted  LVS of the pump's configuration, 8ecd6f0
 pll_ctrl cells   15720 um2, 48% utilisation    routed     flow bench, design area after the final report
 pll_ctrl die     189.2 x 189.2 um              routed     flow bench, floorplan
 ===============  ============================  =========  =============================================
@@ -710,7 +707,7 @@ clk_ref, fb                     uncertainty, setup and hold                0.2 a
 The register port leaves 8 ns for the read path from bus_addr to bus_rdata,
 and the host samples bus_rdata at the next rising edge. The analog controls
 are levels that no clock samples. The fb period is band 15's top frequency at
-ff over 16, rounded down to 9.0 ns. In the sign-off run of commit 73d84e1
+ff over 16, rounded down to 9.0 ns. In the ``.ci/run`` of commit 8ecd6f0
 that top frequency is 1.682 GHz (range_high row of section 6, schematic), a
 shortest fb period of 9.51 ns.
 
@@ -718,7 +715,7 @@ shortest fb period of 9.51 ns.
 --------------
 
 The items below stand open in the project's list of open items. Each gives
-its figures from the sign-off run of commit 73d84e1 unless another run is
+its figures from the ``.ci/run`` of commit 8ecd6f0 unless another run is
 named.
 
 **Oscillator drift (drift).** At fixed band and code the oscillator moves 8.35

@@ -8,8 +8,8 @@
 create_clock -name clk_ref -period 20.0 [get_ports clk_ref]
 
 # fb is fastest with band 15 at its top and ratio 16. The vco bench at ff on
-# the schematic puts that top at 1.697 GHz, 106.1 MHz or 9.43 ns at fb, and
-# the period is rounded down to 9.0 ns.
+# the schematic puts that top at 1.682 GHz (range_high, CI of commit 8ecd6f0),
+# 105.1 MHz or 9.51 ns at fb, and the period is rounded down to 9.0 ns.
 create_clock -name fb -period 9.0 [get_ports fb]
 
 # The only crossing is fb's Gray count, which the reference domain takes

@@ -33,12 +33,11 @@ The blocks are listed in the table below.
 
 ## 2. Results
 
-The figures below come from several runs, and the run column of each table names the one a figure comes from. The sign-off run of commit 73d84e1 gives every row of the synthesizer. A sign-off run here means `signoff run signoff/txpll.toml` of the committed tree on this machine, and the circuits of that commit are those of the present tree. lock and loop_correction at ss come from the loop bench at ss on commit 8ecd6f0 (`signoff sim`, the same circuits), whose every other loop figure at ss equals that of the sign-off run. Five rows are not met and stand in `signoff/pending` (section 7). They are kvco_ends, drift at ff, phase_error_drift at ss, drift_bandwidth and model_lock_gain at ss. `doc/datasheet.rst` gives every row from these runs. The pump's own configuration, `signoff/cp.toml`, passed (SIGNOFF PASS) in the `.ci/run` of commit 9a81751. The runs are these.
+The figures below come from several runs, and the run column of each table names the one a figure comes from. The `.ci/run` of commit 8ecd6f0 on a fresh clone gives every row of the synthesizer, and the circuits of that commit are those of the present tree. In that run `signoff/txpll.toml` ended SIGNOFF OPEN with 41 of its 46 judged rows met, and the five rows not met stand in `signoff/pending` (section 7). They are kvco_ends, drift at ff, phase_error_drift at ss, drift_bandwidth and model_lock_gain at ss. The pump's own configuration, `signoff/cp.toml`, passed (SIGNOFF PASS) in the same run. `doc/datasheet.rst` gives every row from these runs. The runs are these.
 
 | Run | What was run |
 |---|---|
-| sign-off 73d84e1 | `signoff run signoff/txpll.toml` of commit 73d84e1, the committed tree, on this machine; pfdcp and clkout with 16 seeds at each corner |
-| loop 8ecd6f0 | `signoff sim` of the loop bench at ss on commit 8ecd6f0, the same circuits |
+| CI 8ecd6f0 | `.ci/run` of commit 8ecd6f0 on a fresh clone with an empty HOME (2051 s, exit 0); pfdcp and clkout with 16 seeds at each corner |
 | CI 9a81751 | `.ci/run` of commit 9a81751 on a fresh clone with an empty HOME (1654 s), after the pump extraction with merged fingers, the loop bench at pump codes 16 and 32, the drift rows at tt, ss and ff, the drift points at 0.56 and 1.27 V, the new output buffer and the model tables of commit 021f39e; pfdcp and clkout with 16 seeds at each corner |
 | CI 616930e | `.ci/run` of commit 616930e on a fresh clone with an empty HOME (started 01:06 UTC); pfdcp, pumpgain and clkout with 16 seeds at each corner |
 | CI b6ed1d3 | `.ci/run` of commit b6ed1d3 on a fresh clone with an empty HOME, stopped after about an hour |
@@ -54,13 +53,13 @@ The drawn pump's own rows are listed in the table below. The pump bench of `sign
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
 | pump static phase error, worst of three control voltages, extracted | at most 190 ps | 117.6 | 136.3 | 113.3 | CI b6ed1d3, `signoff/cp.toml` |
-| DRC (KLayout and Magic), LVS | clean, match | clean, 82 devices and 14 ports match | – | – | CI b6ed1d3, `signoff/cp.toml`; CI 9a81751 passed every check of it again |
-| area from LVS, wiring capacitance | reported only | 31337 um2, 2752 fF | – | – | CI b6ed1d3, `signoff/cp.toml`; CI 9a81751 reads the same area |
-| pulse_gain_ratio (DR-10), 16 seeds, in the pfdcp session | 0.89 to 1.11 | 0.947 to 1.037 | 0.952 to 1.099 | 0.947 to 1.019 | sign-off 73d84e1 |
-| static phase error at 0.65, 0.85 and 1.05 V at the trimmed code with the loop's drivers (DR-21), 16 seeds | at most 300 ps | 136.9 to 211.3 | 161.3 to 260.8 | 145.1 to 212.5 | sign-off 73d84e1 |
-| spur, three control voltages, 16 seeds | at most -32 dBc | -51.22 | -50.59 | -50.90 | sign-off 73d84e1 |
-| static phase error at the drift points 0.56 and 1.27 V, 16 seeds | at most 300 ps | up to 261.7 | up to 330.8 | up to 250.9 | sign-off 73d84e1, open at ss |
-| reference spur at 0.56 and 1.27 V, 16 seeds | at most -32 dBc | -49.48 | -48.71 | -48.98 | sign-off 73d84e1 |
+| DRC (KLayout and Magic), LVS | clean, match | clean, 82 devices and 14 ports match | – | – | CI b6ed1d3, `signoff/cp.toml`; CI 9a81751 and CI 8ecd6f0 passed every check of it again |
+| area from LVS, wiring capacitance | reported only | 31337 um2, 2752 fF | – | – | CI b6ed1d3, `signoff/cp.toml`; CI 8ecd6f0 reads the same area |
+| pulse_gain_ratio (DR-10), 16 seeds, in the pfdcp session | 0.89 to 1.11 | 0.947 to 1.037 | 0.952 to 1.099 | 0.947 to 1.019 | CI 8ecd6f0 |
+| static phase error at 0.65, 0.85 and 1.05 V at the trimmed code with the loop's drivers (DR-21), 16 seeds | at most 300 ps | 136.9 to 211.3 | 161.3 to 260.8 | 145.1 to 212.5 | CI 8ecd6f0 |
+| spur, three control voltages, 16 seeds | at most -32 dBc | -51.22 | -50.59 | -50.90 | CI 8ecd6f0 |
+| static phase error at the drift points 0.56 and 1.27 V, 16 seeds | at most 300 ps | up to 261.7 | up to 330.8 | up to 250.9 | CI 8ecd6f0, open at ss |
+| reference spur at 0.56 and 1.27 V, 16 seeds | at most -32 dBc | -49.48 | -48.71 | -48.98 | CI 8ecd6f0 |
 
 The schematic of the same pump, before its wire loads left the schematic, read 89, 76 and 85 ps in the pump bench at tt, ss and ff, so the drawn wiring adds about 30 to 60 ps (design notes, section 1.7).
 
@@ -68,41 +67,41 @@ The other rows are listed in the table below.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| range_low, band 0, lowest frequency over 0.45 to 1.25 V | at most 0.8 GHz | 0.4395 | 0.3503 | 0.5438 | sign-off 73d84e1, schematic |
-| range_high, band 15, highest frequency over 0.45 to 1.25 V | at least 1.0 GHz | 1.463 | 1.236 | 1.682 | sign-off 73d84e1, schematic |
-| band_overlap, overlap of adjacent bands over 0.45 to 1.25 V, least pair | at least 20% | 71.25 | 63.65 | 75.73 | sign-off 73d84e1, schematic |
-| band0_preset, band15_preset | at most 0.76, at least 1.05 GHz | 0.531, 1.300 | 0.416, 1.100 | 0.666, 1.507 | sign-off 73d84e1, schematic |
-| kvco_linearity | 0.9 to 1.1 | 1.005 to 1.007 | 1.005 to 1.007 | 1.007 to 1.010 | sign-off 73d84e1, schematic |
-| kvco_ends (DR-11) | 0.95 to 1.05 | 0.912 to 1.104 | 0.857 to 1.158 | 0.950 to 1.075 | sign-off 73d84e1, schematic, open |
-| drift at fixed codes (DR-19) | at most 8% | 4.9 to 5.5 | 5.4 to 6.1 | 8.3 to 9.9 | sign-off 73d84e1, schematic, open at ff |
-| vctrl_leak at 125 C | +/-50 nA | 0 | 0 | 0 | sign-off 73d84e1, schematic |
-| bandwidth, after trim, ratios 16, 18, 20 | 1.5 to 2.5 MHz | 1.99 to 2.07 | 2.17 to 2.20 | 1.89 to 2.13 | sign-off 73d84e1, model bench |
-| phase_margin | at least 55 deg | 62.0 | 60.4 to 60.5 | 60.8 to 61.6 | sign-off 73d84e1, model bench |
-| lock_time, pd falling to lock | at most 25 us | 16.6 to 17.2 | 16.6 to 17.3 | 17.2 | sign-off 73d84e1, model bench |
-| jitter, 10 kHz to 25 MHz, estimate at each ratio's trimmed lock, ratios 16, 18, 20 | at most 15 ps rms | 12.78 to 13.27 | 13.36 to 14.77 | 11.52 to 12.41 | sign-off 73d84e1, model bench, the row takes the worst |
-| trim_code (DR-4), lock_region (DR-2) | 2 to 62, 0.65 to 1.05 V | 24, 0.82 to 0.94 | 25 to 28, 0.73 to 0.83 | 22 to 24, 0.88 to 0.95 | sign-off 73d84e1, model bench |
-| drift_lock, drift_window, drift_bandwidth, drift_phase_margin: trimmed at one end of temperature and supply, run at the other, -40 C with 1.89 V and 125 C with 1.71 V at tt, -40 C with 1.71 V and 125 C with 1.89 V at ss and ff (DR-5, DR-20) | locked, 0.45 to 1.25 V, 1.5 to 2.5 MHz, 55 deg | locked, 0.78 to 0.98 V, 1.46 to 3.23 MHz, 60.6 to 61.5 deg | locked, 0.72 to 0.87 V, 1.44 to 3.05 MHz, 57.9 to 61.9 deg | locked, 0.60 to 1.19 V, 1.96 to 2.78 MHz, 60.3 to 61.8 deg | sign-off 73d84e1, drift bench (model), bandwidth open at every corner |
-| logic_bench, logic_reset | 0, 0 | 2, 0 | – | – | sign-off 73d84e1, on the model tables of commit 73d84e1; the two cases are static_error_300ps and short_0.5pct |
-| slack, routing | at least 0 ns, 0 | 0.096, 0 | – | – | sign-off 73d84e1, flow bench |
-| duty_cycle, 16 seeds | 46 to 54% | 49.25 to 51.94 | 49.30 to 52.13 | 48.44 to 51.15 | sign-off 73d84e1, schematic |
-| duty_cycle_3sigma, mean less and plus three deviations over the seeds (printed, not judged) | 46 to 54% | 49.09 to 53.10 | 49.10 to 53.22 | 46.71 to 52.95 | sign-off 73d84e1, schematic |
-| clkbuf power at the 1.0 GHz band at the preset, 16 seeds | reported only | 0.86 to 0.91 mW | 0.81 to 0.84 mW | 0.94 to 0.99 mW | sign-off 73d84e1, clkout bench, schematic |
-| divider_miscounts, 0.4 to 2.0 GHz | 0 | 0 | 0 | 0 | sign-off 73d84e1, schematic |
-| start_error, started (DR-13) | at most 1%, 1 | 0.14, 1 | 0.36, 1 | 0.08, 1 | sign-off 73d84e1, schematic |
-| start_error_pd_low | at most 1% | 0.13 | 0.30 | 0.08 | sign-off 73d84e1, schematic, with the ramp sense |
-| lock_tt and lock, settling run and check run | locked | locked | locked | locked | sign-off 73d84e1, extracted pump; lock at ss from loop 8ecd6f0 |
-| loop_count, loop_correction, check run | 0, 0 | 0, 0 | 0, 0 | 0, 0 | sign-off 73d84e1, every block on transistors; loop_correction at ss from loop 8ecd6f0 |
-| phase_error, check run, zero of the net charge a cycle | at most 300 ps | 63.5 | 51.0 | 58.5 | sign-off 73d84e1, every block on transistors, extracted pump |
-| pump_bench_agreement, pump deck at the loop's code and vctrl minus the check run | +/-20 ps | +6.2 | +9.8 | +6.5 | sign-off 73d84e1 |
-| power, check run at 1.0 GHz | at most 14 mW | 3.23 | – | – | sign-off 73d84e1, every block on transistors, extracted pump |
-| model_agreement, phase-step response | at most 20% | 3.976 | 4.685 | 3.615 | sign-off 73d84e1, settling run |
-| model_pump_gain, model_kvco, model_bandwidth_fit | +/-3, +/-3, +/-10% | 2.06, -0.34, 2.2 | 2.51, -0.30, 2.4 | 1.80, 0.06, 1.0 | sign-off 73d84e1, settling run |
-| model_lock_gain, the model's small-signal pump gain at the loop's code and vctrl against the slope of net charge through its zero on the pump deck with the loop's drivers, 20 ps either side | +/-5% | +0.22 | +5.10 | -0.25 | sign-off 73d84e1, loop bench, extracted pump, open at ss |
-| start_excursion | at most 120 mV | 63.72 | 57.95 | 77.73 | sign-off 73d84e1, settling run |
+| range_low, band 0, lowest frequency over 0.45 to 1.25 V | at most 0.8 GHz | 0.4395 | 0.3503 | 0.5438 | CI 8ecd6f0, schematic |
+| range_high, band 15, highest frequency over 0.45 to 1.25 V | at least 1.0 GHz | 1.463 | 1.236 | 1.682 | CI 8ecd6f0, schematic |
+| band_overlap, overlap of adjacent bands over 0.45 to 1.25 V, least pair | at least 20% | 71.25 | 63.65 | 75.73 | CI 8ecd6f0, schematic |
+| band0_preset, band15_preset | at most 0.76, at least 1.05 GHz | 0.531, 1.300 | 0.416, 1.100 | 0.666, 1.507 | CI 8ecd6f0, schematic |
+| kvco_linearity | 0.9 to 1.1 | 1.005 to 1.007 | 1.005 to 1.007 | 1.007 to 1.010 | CI 8ecd6f0, schematic |
+| kvco_ends (DR-11) | 0.95 to 1.05 | 0.912 to 1.104 | 0.857 to 1.158 | 0.950 to 1.075 | CI 8ecd6f0, schematic, open |
+| drift at fixed codes (DR-19) | at most 8% | 4.9 to 5.5 | 5.4 to 6.1 | 8.3 to 9.9 | CI 8ecd6f0, schematic, open at ff |
+| vctrl_leak at 125 C | +/-50 nA | 0 | 0 | 0 | CI 8ecd6f0, schematic |
+| bandwidth, after trim, ratios 16, 18, 20 | 1.5 to 2.5 MHz | 1.99 to 2.07 | 2.17 to 2.20 | 1.89 to 2.13 | CI 8ecd6f0, model bench |
+| phase_margin | at least 55 deg | 62.0 | 60.4 to 60.5 | 60.8 to 61.6 | CI 8ecd6f0, model bench |
+| lock_time, pd falling to lock | at most 25 us | 16.6 to 17.2 | 16.6 to 17.3 | 17.2 | CI 8ecd6f0, model bench |
+| jitter, 10 kHz to 25 MHz, estimate at each ratio's trimmed lock, ratios 16, 18, 20 | at most 15 ps rms | 12.78 to 13.27 | 13.36 to 14.77 | 11.52 to 12.41 | CI 8ecd6f0, model bench, the row takes the worst |
+| trim_code (DR-4), lock_region (DR-2) | 2 to 62, 0.65 to 1.05 V | 24, 0.82 to 0.94 | 25 to 28, 0.73 to 0.83 | 22 to 24, 0.88 to 0.95 | CI 8ecd6f0, model bench |
+| drift_lock, drift_window, drift_bandwidth, drift_phase_margin: trimmed at one end of temperature and supply, run at the other, -40 C with 1.89 V and 125 C with 1.71 V at tt, -40 C with 1.71 V and 125 C with 1.89 V at ss and ff (DR-5, DR-20) | locked, 0.45 to 1.25 V, 1.5 to 2.5 MHz, 55 deg | locked, 0.78 to 0.98 V, 1.46 to 3.23 MHz, 60.6 to 61.5 deg | locked, 0.72 to 0.87 V, 1.44 to 3.05 MHz, 57.9 to 61.9 deg | locked, 0.60 to 1.19 V, 1.96 to 2.78 MHz, 60.3 to 61.8 deg | CI 8ecd6f0, drift bench (model), bandwidth open at every corner |
+| logic_bench, logic_reset | 0, 0 | 0, 0 | – | – | CI 8ecd6f0, on the model tables of commit 73d84e1; short_0.1pct is a listed miss |
+| slack, routing | at least 0 ns, 0 | 0.096, 0 | – | – | CI 8ecd6f0, flow bench |
+| duty_cycle, 16 seeds | 46 to 54% | 49.25 to 51.94 | 49.30 to 52.13 | 48.44 to 51.15 | CI 8ecd6f0, schematic |
+| duty_cycle_3sigma, mean less and plus three deviations over the seeds (printed, not judged) | 46 to 54% | 49.09 to 53.10 | 49.10 to 53.22 | 46.71 to 52.95 | CI 8ecd6f0, schematic |
+| clkbuf power at the 1.0 GHz band at the preset, 16 seeds | reported only | 0.86 to 0.91 mW | 0.81 to 0.84 mW | 0.94 to 0.99 mW | CI 8ecd6f0, clkout bench, schematic |
+| divider_miscounts, 0.4 to 2.0 GHz | 0 | 0 | 0 | 0 | CI 8ecd6f0, schematic |
+| start_error, started (DR-13) | at most 1%, 1 | 0.14, 1 | 0.36, 1 | 0.08, 1 | CI 8ecd6f0, schematic |
+| start_error_pd_low | at most 1% | 0.13 | 0.30 | 0.08 | CI 8ecd6f0, schematic, with the ramp sense |
+| lock_tt and lock, settling run and check run | locked | locked | locked | locked | CI 8ecd6f0, extracted pump |
+| loop_count, loop_correction, check run | 0, 0 | 0, 0 | 0, 0 | 0, 0 | CI 8ecd6f0, every block on transistors |
+| phase_error, check run, zero of the net charge a cycle | at most 300 ps | 63.5 | 51.0 | 58.5 | CI 8ecd6f0, every block on transistors, extracted pump |
+| pump_bench_agreement, pump deck at the loop's code and vctrl minus the check run | +/-20 ps | +6.2 | +9.8 | +6.5 | CI 8ecd6f0 |
+| power, check run at 1.0 GHz | at most 14 mW | 3.23 | – | – | CI 8ecd6f0, every block on transistors, extracted pump |
+| model_agreement, phase-step response | at most 20% | 3.976 | 4.685 | 3.615 | CI 8ecd6f0, settling run |
+| model_pump_gain, model_kvco, model_bandwidth_fit | +/-3, +/-3, +/-10% | 2.06, -0.34, 2.2 | 2.51, -0.30, 2.4 | 1.80, 0.06, 1.0 | CI 8ecd6f0, settling run |
+| model_lock_gain, the model's small-signal pump gain at the loop's code and vctrl against the slope of net charge through its zero on the pump deck with the loop's drivers, 20 ps either side | +/-5% | +0.22 | +5.10 | -0.25 | CI 8ecd6f0, loop bench, extracted pump, open at ss |
+| start_excursion | at most 120 mV | 63.72 | 57.95 | 77.73 | CI 8ecd6f0, settling run |
 
-The jitter estimate lists 35 sources. The model bench makes it at the trimmed lock of each ratio, and the row takes the worst, which is ratio 20 at tt, ratio 16 at ss (locked at 0.73 V) and ratio 18 at ff. At tt the V-to-I's low-node device XMX5 and the summing mirrors XMS1 to XMS3 carry 13 to 19% of the variance each, and the pump, filter resistor, divider and detector together 0.52% (model bench of the sign-off run of commit 73d84e1). The oscillator's NMOS summing diode XMS5 is four series devices, XMS5A to XMS5D, each 4 x 6/0.5 um, with 18 times the gate area of a single diode at the ring sinks' current density, for less flicker noise, and it carries 1.0 to 2.5% of the variance at the worst ratio of each corner. At the worst ratio the output phase noise reads -92.6, -88.2 and -107.7 dBc/Hz at tt, -92.6, -89.7 and -108.7 dBc/Hz at ss, and -95.4, -89.2 and -109.3 dBc/Hz at ff, each at 100 kHz, 1 MHz and 10 MHz. With the check runs' 3.23, 2.79 and 3.80 mW the loop's jitter figure of merit is -212.5, -212.2 and -212.3 dB at tt, ss and ff (datasheet, section 6.5). `doc/phase_noise.png` is drawn from the model bench of CI e61f388 at tt. `make jitter-check` on the working tree at commit d3ffff9 found the oscillator's share of the estimate 1 to 11% above a seeded noise transient at 100 ns to 1 us, within its 25% (design notes, section 1.8), and it has not been run on the present oscillator. The stretch rows are printed and not judged. jitter_stretch (11 ps) is missed at every corner, and phase_error_3sigma (300 ps, 238.6, 297.4 and 239.4 ps at tt, ss and ff), spur_stretch (-38 dBc), spur_3sigma and duty_cycle_3sigma are met.
+The jitter estimate lists 35 sources. The model bench makes it at the trimmed lock of each ratio, and the row takes the worst, which is ratio 20 at tt, ratio 16 at ss (locked at 0.73 V) and ratio 18 at ff. At tt the V-to-I's low-node device XMX5 and the summing mirrors XMS1 to XMS3 carry 13 to 19% of the variance each, and the pump, filter resistor, divider and detector together 0.52% (model bench of CI 8ecd6f0). The oscillator's NMOS summing diode XMS5 is four series devices, XMS5A to XMS5D, each 4 x 6/0.5 um, with 18 times the gate area of a single diode at the ring sinks' current density, for less flicker noise, and it carries 1.0 to 2.5% of the variance at the worst ratio of each corner. At the worst ratio the output phase noise reads -92.6, -88.2 and -107.7 dBc/Hz at tt, -92.6, -89.7 and -108.7 dBc/Hz at ss, and -95.4, -89.2 and -109.3 dBc/Hz at ff, each at 100 kHz, 1 MHz and 10 MHz. With the check runs' 3.23, 2.79 and 3.80 mW the loop's jitter figure of merit is -212.5, -212.2 and -212.3 dB at tt, ss and ff (datasheet, section 6.5). `doc/phase_noise.png` is drawn from the model bench of CI 8ecd6f0 at tt. `make jitter-check` on the working tree at commit d3ffff9 found the oscillator's share of the estimate 1 to 11% above a seeded noise transient at 100 ns to 1 us, within its 25% (design notes, section 1.8), and it has not been run on the present oscillator. The stretch rows are printed and not judged. jitter_stretch (11 ps) is missed at every corner, and phase_error_3sigma (300 ps, 238.6, 297.4 and 239.4 ps at tt, ss and ff), spur_stretch (-38 dBc), spur_3sigma and duty_cycle_3sigma are met.
 
-The loop rows come from the loop bench's settling and check runs (section 4), each figure naming its run, with the extracted pump at every corner (bands 12, 14 and 9, codes 24, 28 and 24 at tt, ss and ff in the sign-off run of commit 73d84e1). `make loop`, the whole synthesizer on transistors for 90 cycles at tt on the working tree at commit 0465992 (the circuits of CI c132d2a), locked with a static phase error of 97.1 ps (mean of its last five errors, still moving by about 2 ps a cycle), 3.223 mW, model_error_pct 2.49 and pump_bench_agreement -11.1 ps, in 684 CPU-s for its transient and 951 CPU-s in all (14 minutes). The lock transient `doc/lock_transient.png` is drawn by `make loop` from that run, and the tuning curves `doc/vco_tuning.png` by `make vco-plot` from the vco bench at tt on the same tree.
+The loop rows come from the loop bench's settling and check runs (section 4), each figure naming its run, with the extracted pump at every corner (bands 12, 14 and 9, codes 24, 28 and 24 at tt, ss and ff in CI 8ecd6f0). `make loop`, the whole synthesizer on transistors for 90 cycles at tt on the working tree at commit 0465992 (the circuits of CI c132d2a), locked with a static phase error of 97.1 ps (mean of its last five errors, still moving by about 2 ps a cycle), 3.223 mW, model_error_pct 2.49 and pump_bench_agreement -11.1 ps, in 684 CPU-s for its transient and 951 CPU-s in all (14 minutes). The lock transient `doc/lock_transient.png` is drawn by `make loop` from that run, and the tuning curves `doc/vco_tuning.png` by `make vco-plot` from the vco bench at tt on the same tree.
 ## 3. Control logic and register port
 
 pll_ctrl runs on the reference clock (clk_ref). rst_n is asserted asynchronously and released on a clock edge, and every output is defined during and after reset. fb is counted by a Gray-code counter in its own clock domain and read in the reference domain through two flip-flops. Count windows open and close on the falling edge of clk_ref, half a period from the locked fb edge, so every count in lock is exact.
@@ -161,7 +160,7 @@ After reset pd is set. Clearing pd, with the wanted ratio in the same write, sta
 | acquisition | 4 | preset released, detector enabled | until lock |
 | locked | 5 | lock set | until loss of lock |
 
-The search keeps the band whose count is nearer the target of 32 fb edges a window. The trim sets icp = round(16 x 72 / difference) - 6, limited to 1 to 63, where the difference is the fb count with UP forced less the count with DN forced. The drawn pump gives more charge per unit of phase offset on its UP side than on its DN side, and the trimmed loop locks on the DN side. The offset of 6 codes carries the pump's DN-side pulse gain, which exceeds its DC current by 5.9 to 7.8 code units at codes 16 and 32 at every corner (model pump tables). The trimmed codes are 24 at tt, 25 to 28 at ss and 22 to 24 at ff (trim_code row, sign-off run of commit 73d84e1). lock is set after four consecutive 32-cycle windows count exactly 32, with UP and DN low at the falling reference edges. cal_fail is set when the loop has not locked 1000 cycles (20 us) after acquisition starts. band_override skips the search and icp_override skips the trim.
+The search keeps the band whose count is nearer the target of 32 fb edges a window. The trim sets icp = round(16 x 72 / difference) - 6, limited to 1 to 63, where the difference is the fb count with UP forced less the count with DN forced. The drawn pump gives more charge per unit of phase offset on its UP side than on its DN side, and the trimmed loop locks on the DN side. The offset of 6 codes carries the pump's DN-side pulse gain, which exceeds its DC current by 5.9 to 7.8 code units at codes 16 and 32 at every corner (model pump tables). The trimmed codes are 24 at tt, 25 to 28 at ss and 22 to 24 at ff (trim_code row, CI 8ecd6f0). lock is set after four consecutive 32-cycle windows count exactly 32, with UP and DN low at the falling reference edges. cal_fail is set when the loop has not locked 1000 cycles (20 us) after acquisition starts. band_override skips the search and icp_override skips the trim.
 
 ### 3.4 Loss of lock and recalibration
 
@@ -169,7 +168,7 @@ Once locked, a window count other than 32, or UP or DN still high at the falling
 
 ### 3.5 Physical flow
 
-pll_ctrl goes through the stock OpenROAD flow on sky130hd by one script (`flow/run.sh`, `make flow`), routed to the end. The constraints (`flow/pll_ctrl.sdc`) give clk_ref at 50 MHz and fb as an asynchronous second clock at 9.0 ns, the period of band 15's highest frequency at ff over 16, rounded down. The oscillator bench at ff on the schematic puts that frequency at 1.682 GHz in the sign-off run of commit 73d84e1, a shortest fb period of 9.51 ns. up and dn arrive up to 3 ns after the rising edge of clk_ref, the register port has 6 ns on each side, and the analog controls have half a period. Setup and hold are timed at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty views, the nearest that the kit's hd library has to the project's corners, with a 5% derate early and late. The flow bench reads the flow's own reports and prints the worst slack and the count of routing violations and unrouted nets. In the flow bench of the sign-off run of commit 73d84e1 the worst slack was 0.096 ns (hold at the fast corner) with no violation. In the flow bench's run on the working tree that became commit 3167bb6, with the same pll_ctrl and flow, pll_ctrl took 15,720 um2 of standard cells at 48% utilisation on a die of about 189 x 189 um (reported only).
+pll_ctrl goes through the stock OpenROAD flow on sky130hd by one script (`flow/run.sh`, `make flow`), routed to the end. The constraints (`flow/pll_ctrl.sdc`) give clk_ref at 50 MHz and fb as an asynchronous second clock at 9.0 ns, the period of band 15's highest frequency at ff over 16, rounded down. The oscillator bench at ff on the schematic puts that frequency at 1.682 GHz in CI 8ecd6f0, a shortest fb period of 9.51 ns. up and dn arrive up to 3 ns after the rising edge of clk_ref, the register port has 6 ns on each side, and the analog controls have half a period. Setup and hold are timed at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty views, the nearest that the kit's hd library has to the project's corners, with a 5% derate early and late. The flow bench reads the flow's own reports and prints the worst slack and the count of routing violations and unrouted nets. In the flow bench of CI 8ecd6f0 the worst slack was 0.096 ns (hold at the fast corner) with no violation. In the flow bench's run on the working tree that became commit 3167bb6, with the same pll_ctrl and flow, pll_ctrl took 15,720 um2 of standard cells at 48% utilisation on a die of about 189 x 189 um (reported only).
 
 ## 4. Loop model
 
@@ -234,22 +233,22 @@ The folders are listed in the table below.
 
 ## 7. Open items
 
-Everything not met or not built yet stands in `signoff/pending`, which CI prints. In the sign-off run of commit 73d84e1 the rows still missed are the oscillator's drift at fixed codes at ff (8.3 to 9.9%), Kvco at the window's ends at every corner, the static phase error at the drift points at ss (330.8 ps, 4 of 16 seeds over 300 ps, each at 0.56 V), and the model's small-signal pump gain at lock at ss (+5.10% against +/-5%). With the loop trimmed at one end of temperature and supply and run at the other (DR-20), its bandwidth leaves 1.5 to 2.5 MHz at every corner, while lock, the control window and the margin hold. The logic bench's case short_0.1pct claims lock on a loop that slips too slowly for the count windows and stands as a listed miss (DR-8). The jitter estimate meets 15 ps at every corner, at most 14.77 ps at ss for ratio 16, and DR-25's target of 10 ps is not reached. Its quieter bias path is not built, and two attempts on the schematic are recorded (design notes, section 1.8). The drift bandwidth's three design studies on the model (design notes, section 10.4, `make drift-study`) show that only a pump current falling as 1/vdd squared would hold it, which needs a reference independent of the supply that the IP does not have. At the crossings (design notes, section 3) drift, kvco_ends, the static phase error at the 0.56 V drift point, start_error_pd_low at ff_hot and pulse_gain_ratio at ff_hot miss, while the duty cycle holds. CI took 27.5 minutes and 187 CPU-minutes on a fresh clone of commit c132d2a, and 31.1 minutes with 208 and 214 CPU-minutes, over the budget, on two runs of commit bc799ac (section 8).
+Everything not met or not built yet stands in `signoff/pending`, which CI prints. In CI 8ecd6f0 the rows still missed are the oscillator's drift at fixed codes at ff (8.3 to 9.9%), Kvco at the window's ends at every corner, the static phase error at the drift points at ss (330.8 ps, 4 of 16 seeds over 300 ps, each at 0.56 V), and the model's small-signal pump gain at lock at ss (+5.10% against +/-5%). With the loop trimmed at one end of temperature and supply and run at the other (DR-20), its bandwidth leaves 1.5 to 2.5 MHz at every corner, while lock, the control window and the margin hold. The logic bench's case short_0.1pct claims lock on a loop that slips too slowly for the count windows and stands as a listed miss (DR-8). The jitter estimate meets 15 ps at every corner, at most 14.77 ps at ss for ratio 16, and DR-25's target of 10 ps is not reached. Its quieter bias path is not built, and two attempts on the schematic are recorded (design notes, section 1.8). The drift bandwidth's three design studies on the model (design notes, section 10.4, `make drift-study`) show that only a pump current falling as 1/vdd squared would hold it, which needs a reference independent of the supply that the IP does not have. At the crossings (design notes, section 3) drift, kvco_ends, the static phase error at the 0.56 V drift point, start_error_pd_low at ff_hot and pulse_gain_ratio at ff_hot miss, while the duty cycle holds. CI took 34.2 minutes and 229 CPU-minutes, over the budget of 200, on a fresh clone of commit 8ecd6f0, after 208 and 214 CPU-minutes on two runs of commit bc799ac (section 8).
 
 ## 8. Run time
 
-`.ci/run` prints its own wall time and its CPU time, user and system with every child process. The `.ci/run` of commit bc799ac on a fresh clone was green in 1868 s but printed 208 and, run again, 214 CPU-minutes, over the 200 of the budget, with each bench's `cpu_s` summed over its corners 4% (clkout) to 41% (model) above the figures below and no circuit or bench deck changed (`signoff/pending`, item ci-time). The `.ci/run` of commit c132d2a on a fresh clone with an empty HOME took 1649 s and 187 CPU-minutes (user 11122 s, system 145 s) on this machine kind (8 vCPUs), with every row's figure as in that of commit e61f388, which took 1576 s and 180 CPU-minutes (user 10671 s, system 136 s). They compare with 1654 s and 191 CPU-minutes for commit 9a81751, 2349 s and 282 CPU-minutes for commit 4c0d143 and 6395 s and 761 CPU-minutes for commit 488c084. Most of the cut since commit 488c084 comes from the pump's extraction with its parallel fingers merged (design notes, section 9.6), and the drift bench runs at three corners (section 10.1). CPU figures on this machine move by several percent from run to run with the same benches.
+`.ci/run` prints its own wall time and its CPU time, user and system with every child process. The latest, the `.ci/run` of commit 8ecd6f0 on a fresh clone with an empty HOME on this machine kind (8 vCPUs), was green in 2051 s and printed 229 CPU-minutes (user 13624 s, system 168 s). That is over the 200 CPU-minutes of the budget, and its wall time is near the budget's 35 minutes (`signoff/pending`, item ci-time). The earlier fresh-clone runs took 1868 s with 208 and, run again, 214 CPU-minutes for commit bc799ac, 1649 s and 187 CPU-minutes for commit c132d2a, 1576 s and 180 CPU-minutes for commit e61f388, 1654 s and 191 CPU-minutes for commit 9a81751, 2349 s and 282 CPU-minutes for commit 4c0d143 and 6395 s and 761 CPU-minutes for commit 488c084. Most of the cut since commit 488c084 comes from the pump's extraction with its parallel fingers merged (design notes, section 9.6), and the drift bench runs at three corners (section 10.1). CPU figures on this machine move by several percent from run to run with the same benches.
 
-The CPU of each bench is listed in the table below, in CPU-minutes summed over its runs at each corner (the count of runs in parentheses), from the `cpu_s` that each bench prints in the `.ci/run` of commit e61f388.
+The CPU of each bench is listed in the table below, in CPU-minutes summed over its runs at each corner (the count of runs in parentheses), from the `cpu_s` that each bench prints in the `.ci/run` of commit 8ecd6f0.
 
 | Bench | tt | ss | ff | All |
 |---|---|---|---|---|
-| clkout | 3.4 (16) | 2.6 (16) | 4.1 (16) | 10.1 |
-| divider | 4.0 (1) | 3.8 (1) | 4.5 (1) | 12.3 |
-| drift | 9.4 (1) | 8.3 (1) | 9.9 (1) | 27.6 |
-| loop | 7.6 (1) | 7.4 (1) | 9.5 (1) | 24.5 |
-| model | 5.2 (1) | 5.0 (1) | 6.5 (1) | 16.7 |
-| pfdcp | 17.2 (17) | 16.4 (17) | 18.3 (17) | 51.9 |
-| startup | 2.5 (1) | 2.4 (1) | 2.5 (1) | 7.4 |
+| clkout | 4.2 (16) | 3.2 (16) | 5.2 (16) | 12.6 |
+| divider | 5.1 (1) | 4.7 (1) | 5.5 (1) | 15.3 |
+| drift | 11.6 (1) | 10.3 (1) | 12.2 (1) | 34.0 |
+| loop | 9.4 (1) | 9.2 (1) | 11.6 (1) | 30.2 |
+| model | 9.8 (1) | 9.5 (1) | 11.6 (1) | 30.9 |
+| pfdcp | 20.5 (17) | 18.1 (17) | 21.7 (17) | 60.3 |
+| startup | 3.0 (1) | 3.1 (1) | 3.0 (1) | 9.2 |
 
-The vco bench prints its CPU in a log line of its own and is not in the table. The flow, logic and fault runs and the pump's own sign-off are not in it either. The faults took 155 s of wall time, with the output buffer's check adding about 30 CPU-s.
+The model bench now estimates the jitter at all three ratios, which costs about 160 CPU-s more a corner than one ratio. The vco bench prints its CPU in a log line of its own and is not in the table. The flow, logic and fault runs and the pump's own sign-off are not in it either. The faults took 208 s of wall time in that run.
