@@ -668,7 +668,7 @@ frequency the search and the trim set, so the serializer must wait for lock.
 
 The supply is 1.8 V +/-5% (1.71 to 1.89 V) over -40 to 125 C. rst_n should be
 held low while the supply ramps, so that pd stays high, because with pd low
-the start error reaches 1.02% at one crossing (section 9.4). rst_n is
+the start error reaches 1.03% at one crossing (section 9.4). rst_n is
 asserted asynchronously and released through two flip-flops in each clock
 domain. Every output of pll_ctrl is defined during and after reset, with pd
 high, band 8, icp 32, ratio 2 and the other controls and lock low. Register writes take
@@ -778,7 +778,7 @@ the oscillator's ramp sense, which holds the fast-start window open while VDD
 rises (startup bench, schematic). In the sign-off of commit 616930e, before
 the sense, it read 1.94, 2.28 and 1.62%. At the ff_hot crossing (ff models,
 1.71 V, 125 C, low R and C) the window still does not open on the 100 us ramp,
-and the error is 1.02% (startup bench, schematic, design notes section 1.1).
+and the error is 1.03% (startup bench, schematic, design notes section 3).
 
 **Lock on a slowly slipping loop.** With the end band 0.1% short of the
 target the loop slips one cycle in 1036, too slowly for the count windows to
@@ -786,13 +786,16 @@ see, and two lock claims were held up to 885 cycles (logic bench, model). The
 case is a listed miss of the logic bench (DR-8). At 0.5, 1.0 and 3.0% short
 no lock was claimed and cal_fail was set.
 
-**Crossings.** With the output buffer of the design notes, section 10.2, the
-duty cycle over 16 seeds reads 49.01 to 52.19% at ss_cold, 48.22 to 49.60% at
-ff_hot, 48.49 to 50.60% at ss_lowrc and 46.86 to 51.42% at ff_highrc
-(``signoff sim`` of the working tree that became the commit of the new
-buffer, schematic), so duty_cycle holds at the four crossings. The other
-benches were not run at the crossings after the buffer, the new drift points
-and the pump extraction with merged fingers. At commit f776efa the static
-phase error at 1.34 V reached 448 ps at ss_lowrc, 347 ps at ss_cold and 322
-ps at ff_hot (pfdcp on the extracted pump). The drift points are now 0.56
-and 1.27 V.
+**Crossings.** Each block's shortest bench and the model bench ran once,
+without mismatch, at the four crossings (ss models cold, ff models hot at
+1.71 V, ss models hot with low R and C, ff models cold at 1.89 V with high R
+and C; ``signoff sim`` of the circuits of CI 8ecd6f0, design notes section
+3). The drift at fixed codes reads 10.12, 10.90 and 14.04% at three of them,
+Kvco at the window's ends leaves 0.95 to 1.05 at all four, and the start
+error with pd low reads 1.03% at ff_hot. Every other row holds there. The
+jitter estimate reads at most 13.18 ps at the three crossings where it ran,
+and the trimmed bandwidth reaches 2.471 MHz at ss models cold for ratio 16.
+At ff models cold with high R and C the estimate stopped in its own check of
+the ring's kick linearity (a doubled kick gives 1.143 times the phase per unit
+charge), so no jitter figure is given there. The duty cycle over 16 seeds
+holds at every crossing (design notes, section 10.2).

@@ -101,7 +101,7 @@ The other rows are listed in the table below.
 
 The jitter estimate lists 35 sources. The model bench makes it at the trimmed lock of each ratio, and the row takes the worst, which is ratio 20 at tt, ratio 16 at ss (locked at 0.73 V) and ratio 18 at ff. At tt the V-to-I's low-node device XMX5 and the summing mirrors XMS1 to XMS3 carry 13 to 19% of the variance each, and the pump, filter resistor, divider and detector together 0.52% (model bench of CI 8ecd6f0). The oscillator's NMOS summing diode XMS5 is four series devices, XMS5A to XMS5D, each 4 x 6/0.5 um, with 18 times the gate area of a single diode at the ring sinks' current density, for less flicker noise, and it carries 1.0 to 2.5% of the variance at the worst ratio of each corner. At the worst ratio the output phase noise reads -92.6, -88.2 and -107.7 dBc/Hz at tt, -92.6, -89.7 and -108.7 dBc/Hz at ss, and -95.4, -89.2 and -109.3 dBc/Hz at ff, each at 100 kHz, 1 MHz and 10 MHz. With the check runs' 3.23, 2.79 and 3.80 mW the loop's jitter figure of merit is -212.5, -212.2 and -212.3 dB at tt, ss and ff (datasheet, section 6.5). `doc/phase_noise.png` is drawn from the model bench of CI 8ecd6f0 at tt. `make jitter-check` on the working tree at commit d3ffff9 found the oscillator's share of the estimate 1 to 11% above a seeded noise transient at 100 ns to 1 us, within its 25% (design notes, section 1.8), and it has not been run on the present oscillator. The stretch rows are printed and not judged. jitter_stretch (11 ps) is missed at every corner, and phase_error_3sigma (300 ps, 238.6, 297.4 and 239.4 ps at tt, ss and ff), spur_stretch (-38 dBc), spur_3sigma and duty_cycle_3sigma are met.
 
-The loop rows come from the loop bench's settling and check runs (section 4), each figure naming its run, with the extracted pump at every corner (bands 12, 14 and 9, codes 24, 28 and 24 at tt, ss and ff in CI 8ecd6f0). `make loop`, the whole synthesizer on transistors for 90 cycles at tt on the working tree at commit 0465992 (the circuits of CI c132d2a), locked with a static phase error of 97.1 ps (mean of its last five errors, still moving by about 2 ps a cycle), 3.223 mW, model_error_pct 2.49 and pump_bench_agreement -11.1 ps, in 684 CPU-s for its transient and 951 CPU-s in all (14 minutes). The lock transient `doc/lock_transient.png` is drawn by `make loop` from that run, and the tuning curves `doc/vco_tuning.png` by `make vco-plot` from the vco bench at tt on the same tree.
+The loop rows come from the loop bench's settling and check runs (section 4), each figure naming its run, with the extracted pump at every corner (bands 12, 14 and 9, codes 24, 28 and 24 at tt, ss and ff in CI 8ecd6f0). `make loop`, the whole synthesizer on transistors for 90 cycles at tt on the working tree at commit 19b69fd (the circuits of CI 8ecd6f0), locked at band 12 and code 24 with a static phase error of 47.95 ps, 3.225 mW, model_error_pct 2.85, pump_bench_agreement -9.8 ps and model_lock_gain +0.70%, in 752 CPU-s for its transient and 1025 CPU-s in all. The lock transient `doc/lock_transient.png` is drawn by `make loop` from that run. The tuning curves `doc/vco_tuning.png` were drawn by `make vco-plot` from the vco bench at tt on the working tree at commit 0465992, before the NMOS summing diode became four series devices, which moved Kvco by about 2%.
 ## 3. Control logic and register port
 
 pll_ctrl runs on the reference clock (clk_ref). rst_n is asserted asynchronously and released on a clock edge, and every output is defined during and after reset. fb is counted by a Gray-code counter in its own clock domain and read in the reference domain through two flip-flops. Count windows open and close on the falling edge of clk_ref, half a period from the locked fb edge, so every count in lock is exact.
